@@ -1,0 +1,1 @@
+"""urcouplingreduce: coupled RC/RLC nets to crosstalk numbers (Freund, DAC'99)."""

@@ -1,0 +1,62 @@
+"""The project's limits and the one comparison every gate uses.
+
+Figures marked 'mission' are the user's, and tests/test_spec.py reads them back from
+../shared/reference/mission.md; the others are this project's own, each with its reason.
+"""
+from dataclasses import dataclass
+
+
+class GateError(AssertionError):
+    """A figure outside its gate."""
+
+
+@dataclass(frozen=True)
+class Gate:
+    name: str
+    rel: float = 0.0      # fraction of |reference|
+    abs: float = 0.0      # in the figure's SI unit
+
+    def bound(self, reference):
+        return max(self.rel * abs(reference), self.abs)
+
+    def ok(self, measured, reference):
+        return abs(measured - reference) <= self.bound(reference)
+
+    def check(self, measured, reference, what=""):
+        err = measured - reference
+        if not self.ok(measured, reference):
+            raise GateError(
+                f"{self.name}{' ' + what if what else ''}: {measured:.6g} vs reference "
+                f"{reference:.6g} (error {err:+.3g}, bound {self.bound(reference):.3g})")
+        return err
+
+
+# mission: "Delay and delta delay must be within 5% or 2 ps"; "Glitch peak must be within 15 mV"
+PLAYBACK_DELAY = Gate("playback delay", rel=0.05, abs=2e-12)
+PLAYBACK_GLITCH = Gate("playback glitch peak", abs=0.015)
+# mission: transistor-level worst error "at most 5% or 2 ps, whichever is larger"
+TRANSISTOR_WORST = Gate("transistor-level worst error", rel=0.05, abs=2e-12)
+# mission: "10% over whole timed paths"
+TIMED_PATH = Gate("timed path", rel=0.10)
+# mission: median error against the kit's tables: 10% extracted netlists, 25% plain
+MEDIAN_EXTRACTED = 0.10
+MEDIAN_PLAIN = 0.25
+# mission: each net a file "under 50 KB"; CI "ends within 60 minutes"
+CASE_MAX_BYTES = 50 * 1024
+CI_MAX_MINUTES = 60
+
+# Project's own.  OpenSTA against ngspice on the quiet wire delay driver pin -> receiver pin.
+# Bound: twice the brief's 5% / 2 ps, the most the mission allows for a class of arcs.
+# Measured reason: the Liberty's CLK->Q (and hence the driver waveform OpenSTA's delay
+# calculator assumes) is 3-7% off the schematic cells, and a reduced-order driver model
+# (Ceff with a ramp) cannot match a transistor waveform on a resistive net better than a
+# few percent (KIT_FACTS: -2..-3% dmp_ceff_two_pole on 1 kohm / 80 fF).
+STA_WIRE_DELAY = Gate("OpenSTA quiet wire delay", rel=0.10, abs=4e-12)
+# OpenRCX against the kit's closed-form extraction (Sakurai-Tamaru 1983, one ground plane).
+RCX_WIRE_R = Gate("OpenRCX victim wire R", rel=0.02)
+RCX_TOTAL_C = Gate("OpenRCX total C", rel=0.25)
+RCX_COUPLING_C = Gate("OpenRCX coupling C", rel=0.25)
+# Linear algebra identities: these are exact in exact arithmetic, so the bound is numerics.
+AC_MATCH = Gate("ngspice AC vs Z(s)", rel=1e-6)
+BASIS_INDEPENDENCE = Gate("basis independence", rel=1e-9)
+MOMENT_MATCH = Gate("moment matching", rel=1e-6)

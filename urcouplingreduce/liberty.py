@@ -1,0 +1,289 @@
+"""The few Liberty facts playback needs: the library header (units, thresholds, nominal
+conditions) and input pin capacitances.  Values leave this module in SI (seconds, farads,
+volts) and thresholds as fractions of the supply; temperatures stay in degrees Celsius, the
+unit both Liberty and SPICE's `.temp` use.  This is the one place Liberty units are converted.
+
+The parser reads Liberty's generic syntax (groups `name (args) { ... }`, simple attributes
+`name : value ;`, complex attributes `name (args) ;`), keeping each statement's line number
+so that every error names the file and line.
+"""
+import functools
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+
+class LibertyError(RuntimeError):
+    pass
+
+
+_TOKEN = re.compile(r"""
+    (?P<ws>[ \t\r\f]+|\\\r?\n) |
+    (?P<nl>\n) |
+    (?P<comment>/\*.*?\*/|//[^\n]*) |
+    (?P<string>"(?:[^"\\\n]|\\.)*") |
+    (?P<punct>[(){}:;,]) |
+    (?P<word>[^\s(){}:;,"]+)
+""", re.VERBOSE | re.DOTALL)
+
+
+def _tokens(text, path):
+    line = 1
+    pos = 0
+    n = len(text)
+    while pos < n:
+        m = _TOKEN.match(text, pos)
+        if m is None:
+            raise LibertyError(f"{path}:{line}: cannot read {text[pos:pos + 20]!r}")
+        kind = m.lastgroup
+        s = m.group()
+        if kind == "string":
+            yield "word", s[1:-1], line
+        elif kind in ("punct", "word"):
+            yield kind, s, line
+        line += s.count("\n")
+        pos = m.end()
+    yield "eof", "", line
+
+
+@dataclass
+class Group:
+    kind: str
+    args: list
+    line: int
+    attrs: dict = field(default_factory=dict)      # name -> (value, line)
+    complex: dict = field(default_factory=dict)    # name -> [(args, line), ...]
+    groups: list = field(default_factory=list)
+
+    def find(self, kind, name=None):
+        return [g for g in self.groups
+                if g.kind == kind and (name is None or (g.args and g.args[0] == name))]
+
+
+class _Parser:
+    def __init__(self, text, path):
+        self.path = path
+        self.toks = list(_tokens(text, path))
+        self.i = 0
+
+    def peek(self):
+        return self.toks[self.i]
+
+    def take(self, kind=None, value=None):
+        tok = self.toks[self.i]
+        if (kind and tok[0] != kind) or (value is not None and tok[1] != value):
+            want = value if value is not None else kind
+            raise LibertyError(f"{self.path}:{tok[2]}: expected {want!r}, found {tok[1]!r}")
+        self.i += 1
+        return tok
+
+    def args(self):
+        self.take("punct", "(")
+        out = []
+        while self.peek()[1] != ")":
+            tok = self.take()
+            if tok[0] == "eof":
+                raise LibertyError(f"{self.path}:{tok[2]}: end of file inside '( )'")
+            if tok[1] != ",":
+                out.append(tok[1])
+        self.take("punct", ")")
+        return out
+
+    def body(self, group):
+        while True:
+            kind, name, line = self.peek()
+            if kind == "eof" or name == "}":
+                return
+            self.take("word")
+            nxt = self.peek()
+            if nxt[1] == ":":
+                self.take()
+                value = []
+                while self.peek()[1] not in (";", "}") and self.peek()[0] != "eof" \
+                        and (not value or self.peek()[2] == line):
+                    value.append(self.take()[1])
+                if self.peek()[1] == ";":
+                    self.take()
+                if not value:
+                    raise LibertyError(f"{self.path}:{line}: attribute {name!r} has no value")
+                group.attrs[name] = (" ".join(value), line)
+            elif nxt[1] == "(":
+                args = self.args()
+                if self.peek()[1] == "{":
+                    self.take()
+                    sub = Group(name, args, line)
+                    self.body(sub)
+                    self.take("punct", "}")
+                    group.groups.append(sub)
+                else:
+                    if self.peek()[1] == ";":
+                        self.take()
+                    group.complex.setdefault(name, []).append((args, line))
+            else:
+                raise LibertyError(f"{self.path}:{nxt[2]}: after {name!r} expected ':' or "
+                                   f"'(', found {nxt[1]!r}")
+
+    def library(self):
+        kind, name, line = self.take("word")
+        if name != "library":
+            raise LibertyError(f"{self.path}:{line}: expected 'library', found {name!r}")
+        lib = Group(name, self.args(), line)
+        self.take("punct", "{")
+        self.body(lib)
+        self.take("punct", "}")
+        return lib
+
+
+@functools.lru_cache(maxsize=4)
+def _parse(path):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise LibertyError(f"{path}: Liberty file missing") from None
+    return _Parser(text, path).library()
+
+
+_PREFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0, "k": 1e3}
+
+
+def _unit(text, base, path, line):
+    """'1ns' -> 1e-9 (base 's'); also the complex form's ('1', 'pf')."""
+    m = re.fullmatch(r"\s*(1|10|100)\s*([fpnumk]?)" + base + r"\s*", text, re.IGNORECASE)
+    if m is None:
+        raise LibertyError(f"{path}:{line}: unit {text!r} is not 1/10/100 [fpnumk]{base}")
+    prefix = m.group(2)
+    # 'm' is milli except in 'M'...; Liberty writes these lower-case.
+    return float(m.group(1)) * _PREFIX[prefix.lower()]
+
+
+@dataclass(frozen=True)
+class OperatingConditions:
+    name: str
+    process: float
+    temperature: float       # degrees Celsius
+    voltage: float           # volts
+
+
+@dataclass(frozen=True)
+class Header:
+    path: Path
+    name: str
+    time_unit: float                 # seconds per Liberty time unit
+    capacitive_load_unit: float      # farads per Liberty capacitance unit
+    voltage_unit: float              # volts per Liberty voltage unit
+    input_threshold_rise: float      # fractions of the supply
+    input_threshold_fall: float
+    output_threshold_rise: float
+    output_threshold_fall: float
+    slew_lower_rise: float
+    slew_upper_rise: float
+    slew_lower_fall: float
+    slew_upper_fall: float
+    slew_derate_from_library: float
+    nom_voltage: float               # volts
+    nom_temperature: float           # degrees Celsius
+    nom_process: float
+    operating_conditions: dict       # name -> OperatingConditions
+    default_operating_conditions: str
+
+    def threshold(self, kind, rising):
+        """kind 'input' / 'output' / 'slew_lower' / 'slew_upper' -> fraction of the supply."""
+        return getattr(self, f"{kind}_{'rise' if rising else 'fall'}")
+
+
+def _lib(path):
+    from .kit import kit
+    return Path(path) if path is not None else kit().liberty
+
+
+def _number(lib, name, path):
+    try:
+        value, line = lib.attrs[name]
+    except KeyError:
+        raise LibertyError(f"{path}:{lib.line}: library has no '{name}' attribute") from None
+    try:
+        return float(value), line
+    except ValueError:
+        raise LibertyError(f"{path}:{line}: '{name}' is {value!r}, not a number") from None
+
+
+def _pct(lib, name, path):
+    value, line = _number(lib, name, path)
+    if not 0.0 < value < 100.0:
+        raise LibertyError(f"{path}:{line}: '{name}' is {value}, not within 0..100")
+    return value / 100.0
+
+
+def header(path=None):
+    """The library header of `path` (default: the kit's typical Liberty) in SI units."""
+    path = _lib(path)
+    lib = _parse(path)
+    t, tline = lib.attrs.get("time_unit", (None, lib.line))
+    v, vline = lib.attrs.get("voltage_unit", (None, lib.line))
+    if t is None or v is None:
+        raise LibertyError(f"{path}:{lib.line}: library lacks time_unit or voltage_unit")
+    caps = lib.complex.get("capacitive_load_unit")
+    if not caps:
+        raise LibertyError(f"{path}:{lib.line}: library has no capacitive_load_unit")
+    (cargs, cline), = caps
+    if len(cargs) != 2:
+        raise LibertyError(f"{path}:{cline}: capacitive_load_unit needs (number, unit)")
+    try:
+        cap_unit = float(cargs[0]) * _unit("1" + cargs[1], "f", path, cline)
+    except ValueError:
+        raise LibertyError(f"{path}:{cline}: capacitive_load_unit {cargs}") from None
+    voltage_unit = _unit(v, "v", path, vline)
+    conds = {}
+    for g in lib.find("operating_conditions"):
+        if not g.args:
+            raise LibertyError(f"{path}:{g.line}: operating_conditions without a name")
+        conds[g.args[0]] = OperatingConditions(
+            g.args[0], _number(g, "process", path)[0], _number(g, "temperature", path)[0],
+            _number(g, "voltage", path)[0] * voltage_unit)
+    default = lib.attrs.get("default_operating_conditions", ("", 0))[0]
+    if default and default not in conds:
+        raise LibertyError(f"{path}:{lib.attrs['default_operating_conditions'][1]}: "
+                           f"default_operating_conditions {default!r} is not defined")
+    slew_derate = (_number(lib, "slew_derate_from_library", path)[0]
+                   if "slew_derate_from_library" in lib.attrs else 1.0)
+    return Header(
+        path=path, name=lib.args[0] if lib.args else "",
+        time_unit=_unit(t, "s", path, tline),
+        capacitive_load_unit=cap_unit,
+        voltage_unit=voltage_unit,
+        input_threshold_rise=_pct(lib, "input_threshold_pct_rise", path),
+        input_threshold_fall=_pct(lib, "input_threshold_pct_fall", path),
+        output_threshold_rise=_pct(lib, "output_threshold_pct_rise", path),
+        output_threshold_fall=_pct(lib, "output_threshold_pct_fall", path),
+        slew_lower_rise=_pct(lib, "slew_lower_threshold_pct_rise", path),
+        slew_upper_rise=_pct(lib, "slew_upper_threshold_pct_rise", path),
+        slew_lower_fall=_pct(lib, "slew_lower_threshold_pct_fall", path),
+        slew_upper_fall=_pct(lib, "slew_upper_threshold_pct_fall", path),
+        slew_derate_from_library=slew_derate,
+        nom_voltage=_number(lib, "nom_voltage", path)[0] * voltage_unit,
+        nom_temperature=_number(lib, "nom_temperature", path)[0],
+        nom_process=_number(lib, "nom_process", path)[0],
+        operating_conditions=conds,
+        default_operating_conditions=default,
+    )
+
+
+def pin_capacitance(cell, pin, path=None):
+    """The Liberty `capacitance` of `cell`/`pin` in farads."""
+    path = _lib(path)
+    lib = _parse(path)
+    cells = lib.find("cell", cell)
+    if not cells:
+        raise LibertyError(f"{path}:{lib.line}: library has no cell {cell!r}")
+    if len(cells) > 1:
+        raise LibertyError(f"{path}:{cells[1].line}: cell {cell!r} defined twice")
+    c = cells[0]
+    pins = [g for g in c.find("pin") if pin in g.args]
+    if not pins:
+        raise LibertyError(f"{path}:{c.line}: cell {cell!r} has no pin {pin!r}")
+    p = pins[0]
+    if "capacitance" not in p.attrs:
+        raise LibertyError(f"{path}:{p.line}: pin {cell}/{pin} has no 'capacitance'")
+    value, _ = _number(p, "capacitance", path)
+    return value * header(path).capacitive_load_unit

@@ -1,0 +1,102 @@
+"""Run ngspice, one folder a run, one thread a run; never measure.
+
+KIT_FACTS (ngspice 45 + IHP SG13G2): `.spiceinit` is read from the working directory only, so
+each run folder gets a copy (plus `set num_threads=1`); `$PDK` must be `ihp-sg13g2` or the OSDI
+models and `cornerMOSlv.lib` are not found.
+"""
+import os
+import re
+import shutil
+import subprocess
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+from . import raw
+from .kit import kit as _kit
+
+MAX_WORKERS = 4          # the machine's 8 cores are shared; at most 4 ngspice at once
+
+DECK = "deck.sp"
+RAW = "out.raw"
+LOG = "ngspice.log"
+
+# Lines in ngspice's output that mean the numbers cannot be trusted.
+_FAILURE = re.compile(r"Error|singular matrix|Timestep too small|no convergence|"
+                      r"simulation\(s\) aborted|Fatal", re.IGNORECASE)
+
+
+class RunError(RuntimeError):
+    def __init__(self, folder, why):
+        super().__init__(f"ngspice run {folder}: {why}")
+        self.folder = Path(folder)
+
+
+def run(deck_text, folder, kit=None, scale_end=None):
+    """Write `deck_text` to `folder`/deck.sp, run `ngspice -b -r out.raw deck.sp` there and
+    return the plots of out.raw (see `raw.read`).
+
+    `scale_end`: if given, the last plot's scale (time) must reach it, else the run was cut
+    short.  Raises RunError naming the folder on any failure."""
+    kit = kit or _kit()
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    for stale in (RAW, LOG):
+        (folder / stale).unlink(missing_ok=True)
+    spiceinit = kit.spiceinit.read_text()
+    (folder / ".spiceinit").write_text(spiceinit.rstrip("\n") + "\nset num_threads=1\n")
+    (folder / DECK).write_text(deck_text)
+    env = dict(os.environ, PDK=kit.pdk, PDK_ROOT=str(kit.root.parent), OMP_NUM_THREADS="1")
+    ngspice = shutil.which("ngspice")
+    if ngspice is None:
+        raise RunError(folder, "ngspice not on PATH")
+    proc = subprocess.run([ngspice, "-b", "-r", RAW, DECK], cwd=folder, env=env,
+                          stdin=subprocess.DEVNULL, capture_output=True, text=True,
+                          errors="replace")
+    log = proc.stdout + ("\n--- stderr ---\n" + proc.stderr if proc.stderr else "")
+    (folder / LOG).write_text(log)
+    if proc.returncode != 0:
+        raise RunError(folder, f"exit code {proc.returncode}; see {folder / LOG}: "
+                               f"{_first_failure(log)}")
+    bad = _first_failure(log)
+    if bad:
+        raise RunError(folder, f"log says {bad!r}; see {folder / LOG}")
+    if not (folder / RAW).is_file():
+        raise RunError(folder, f"no {RAW} written; see {folder / LOG}")
+    try:
+        plots = raw.read(folder / RAW)
+    except raw.RawError as e:
+        raise RunError(folder, str(e)) from None
+    if scale_end is not None:
+        scale = plots[-1][plots[-1].scale]
+        if not scale[-1] >= scale_end * (1 - 1e-9):
+            raise RunError(folder, f"{plots[-1].plotname} ends at {scale[-1]:.6g}, "
+                                   f"expected {scale_end:.6g}")
+    return plots
+
+
+def _first_failure(log):
+    for line in log.splitlines():
+        if _FAILURE.search(line):
+            return line.strip()
+    return ""
+
+
+def _job(job):
+    deck_text, folder, kwargs = job
+    return run(deck_text, folder, **kwargs)
+
+
+def run_many(jobs, workers=MAX_WORKERS):
+    """Run jobs (deck_text, folder) or (deck_text, folder, run-kwargs) in a process pool.
+
+    Returns the results in job order; the first failed job's RunError is raised after all
+    jobs have finished."""
+    jobs = [(j[0], j[1], j[2] if len(j) > 2 else {}) for j in jobs]
+    workers = max(1, min(workers, MAX_WORKERS, len(jobs)))
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        futures = [pool.submit(_job, j) for j in jobs]
+        errors = [f.exception() for f in futures]
+    for e in errors:
+        if e is not None:
+            raise e
+    return [f.result() for f in futures]
