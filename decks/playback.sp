@@ -10,7 +10,7 @@
 VVDD vdd 0 $vdd
 
 * victim driver: Q rises at the first CLK rising edge (D high), falls at the next (D low)
-VCLK clk 0 PULSE(0 $clk_high $clk_delay $ramp $ramp $clk_width $clk_period)
+VCLK clk 0 PWL($clk_wave)
 VD d_vdrv 0 PWL($d_wave)
 VRST rst_vdrv 0 PWL($rst_wave)
 Xu_vdrv d_victim qn_vdrv clk d_vdrv rst_vdrv vdd 0 sg13g2_dfrbp_1

@@ -22,6 +22,16 @@ class Gate:
     def ok(self, measured, reference):
         return abs(measured - reference) <= self.bound(reference)
 
+    def check_matrix(self, measured, reference, what=""):
+        """Matrices (or stacks of them): max|measured - reference| <= rel * max|reference|."""
+        import numpy as np
+        m, r = np.asarray(measured), np.asarray(reference)
+        err = float(np.abs(m - r).max() / np.abs(r).max())
+        if not err <= self.rel:
+            raise GateError(f"{self.name}{' ' + what if what else ''}: relative error "
+                            f"{err:.3g} > {self.rel:.3g}")
+        return err
+
     def check(self, measured, reference, what=""):
         err = measured - reference
         if not self.ok(measured, reference):
@@ -60,3 +70,9 @@ RCX_COUPLING_C = Gate("OpenRCX coupling C", rel=0.25)
 AC_MATCH = Gate("ngspice AC vs Z(s)", rel=1e-6)
 BASIS_INDEPENDENCE = Gate("basis independence", rel=1e-9)
 MOMENT_MATCH = Gate("moment matching", rel=1e-6)
+# RC: the Pade model from the symmetric Lanczos process equals the projected model
+# (Freund section 5); the bound is the Cholesky factor's rounding on this size of net.
+PADE_AGREEMENT = Gate("Pade equals projection", rel=1e-8)
+# Passivity (Theorem 3): eigenvalues of sym(G_n) and C_n, and Re of poles, relative to
+# the largest magnitude, may fall below zero by rounding only.
+PASSIVITY_TOL = 1e-9

@@ -189,7 +189,10 @@ class Header:
 
     def threshold(self, kind, rising):
         """kind 'input' / 'output' / 'slew_lower' / 'slew_upper' -> fraction of the supply."""
-        return getattr(self, f"{kind}_{'rise' if rising else 'fall'}")
+        if kind not in ("input", "output", "slew_lower", "slew_upper"):
+            raise ValueError(f"threshold kind {kind!r}")
+        name = f"{kind}_threshold" if kind in ("input", "output") else kind
+        return getattr(self, f"{name}_{'rise' if rising else 'fall'}")
 
 
 def _lib(path):

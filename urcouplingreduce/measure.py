@@ -76,13 +76,17 @@ def slew(t, v, lower, upper, rising, after=None, before=None):
     return t_lo - t_hi
 
 
-def glitch(t, v, quiet, after=None, before=None):
+def glitch(t, v, quiet, after=None, before=None, floor=0.0):
     """(peak, width): peak is the largest deviation of v from `quiet` (signed, volts); width
-    is the time |v - quiet| stays above half the peak around it (seconds)."""
+    is the time |v - quiet| stays above half the peak around it (seconds).  A deviation no
+    larger than `floor` is drift, not a glitch: its width is 0 (a killed glitch is a value,
+    not an error)."""
     t, v = _window(t, v, after, before)
     d = v - quiet
     k = int(np.argmax(np.abs(d)))
     peak = float(d[k])
+    if abs(peak) <= floor:
+        return peak, 0.0
     if peak == 0.0:
         raise MeasureError("no deviation from the quiet level")
     s = d / peak                      # 1 at the peak, positive on its side

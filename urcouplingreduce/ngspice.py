@@ -21,14 +21,19 @@ RAW = "out.raw"
 LOG = "ngspice.log"
 
 # Lines in ngspice's output that mean the numbers cannot be trusted.
-_FAILURE = re.compile(r"Error|singular matrix|Timestep too small|no convergence|"
-                      r"simulation\(s\) aborted|Fatal", re.IGNORECASE)
+# 'Error' is matched case-sensitively: ngspice lower-cases node names it lists, so a node
+# called error_1 cannot trip it; the echoed title line ('Circuit: ...') is skipped.
+_FAILURE = re.compile(r"\bError\b|\bERROR\b|(?i:singular matrix|timestep too small|"
+                      r"no convergence|simulation\(s\) aborted)")
 
 
 class RunError(RuntimeError):
     def __init__(self, folder, why):
         super().__init__(f"ngspice run {folder}: {why}")
-        self.folder = Path(folder)
+        self.folder, self.why = Path(folder), why
+
+    def __reduce__(self):      # raised in a pool worker, re-raised in the parent
+        return RunError, (self.folder, self.why)
 
 
 def run(deck_text, folder, kit=None, scale_end=None):
@@ -76,7 +81,7 @@ def run(deck_text, folder, kit=None, scale_end=None):
 
 def _first_failure(log):
     for line in log.splitlines():
-        if _FAILURE.search(line):
+        if _FAILURE.search(line) and not line.startswith("Circuit:"):
             return line.strip()
     return ""
 

@@ -81,3 +81,10 @@ def passivity(red):
     p = red.poles()
     return Passivity(float(eg.min() / np.abs(eg).max()), float(ec.min() / np.abs(ec).max()),
                      float(p.real.max() / np.abs(p).max()) if p.size else 0.0)
+
+
+def prima(mna, s0, q):
+    """Block Arnoldi basis of K_q(A, R) about s0, then congruence (PRIMA)."""
+    from .krylov import block_arnoldi
+    basis = block_arnoldi(mna, s0, q)
+    return congruence(mna, basis.V, basis.q, s0)

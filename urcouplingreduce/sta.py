@@ -13,10 +13,10 @@ from string import Template
 
 from .geometry import SPINE_CELLS
 from .kit import kit
+from .liberty import header as liberty_header
 
 TCL = Path(__file__).resolve().parent.parent / "tcl"
 STA = "sta"
-TIMEOUT_S = 300
 
 TOP = "spine"
 CLOCK = "clk"
@@ -63,18 +63,6 @@ def sdc_values():
             "input_transition": INPUT_TRANSITION, "output_load": OUTPUT_LOAD}
 
 
-def liberty_units(liberty):
-    """Liberty time and capacitance units in seconds and farads, from the file's header."""
-    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
-    head = Path(liberty).read_text().split("cell (", 1)[0]
-    t = re.search(r'time_unit\s*:\s*"?(\d+(?:\.\d*)?)\s*([fpnum]?)s"?\s*;', head)
-    c = re.search(r"capacitive_load_unit\s*\(\s*(\d+(?:\.\d*)?)\s*,\s*([fpnum]?)f\s*\)", head, re.I)
-    if not (t and c):
-        raise StaError(f"{liberty}: no time_unit or capacitive_load_unit in the header")
-    return {"time": float(t.group(1)) * scale[t.group(2)],
-            "capacitance": float(c.group(1)) * scale[c.group(2).lower()]}
-
-
 def spine_connections():
     """{instance: (cell, {pin: net})} of the spine case, coupled nets from SPINE_CELLS."""
     conns = {}
@@ -99,8 +87,9 @@ def spine_verilog():
 
 
 def spine_sdc(liberty):
-    u = liberty_units(liberty)
-    fields = {k: _num(v / u["capacitance" if k == "output_load" else "time"])
+    # SDC numbers are in the first Liberty's units; liberty.header is where they are converted.
+    h = liberty_header(liberty)
+    fields = {k: _num(v / (h.capacitive_load_unit if k == "output_load" else h.time_unit))
               for k, v in sdc_values().items()}
     return _render("spine.sdc", clock=CLOCK, clock_port=CLOCK_PORT,
                    data_inputs=" ".join(DATA_INPUTS), outputs=" ".join(OUTPUTS), **fields)
@@ -125,17 +114,15 @@ def _prepare(spef, workdir, delay_calculator):
     (workdir / "read.tcl").write_text(_render(
         "sta_read.tcl", liberty=liberty, verilog=workdir / "spine.v", top=TOP,
         sdc=workdir / "spine.sdc", delay_calculator=delay_calculator,
-        spef=Path(spef).resolve()))
+        spef=Path(spef).resolve(), clock=CLOCK, clock_port=CLOCK_PORT,
+        data_inputs=" ".join(DATA_INPUTS), outputs=" ".join(OUTPUTS)))
     return workdir
 
 
 def _run(workdir, script):
-    try:
-        p = subprocess.run([STA, "-no_init", "-no_splash", "-exit", script], cwd=workdir,
-                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
-                           timeout=TIMEOUT_S)
-    except subprocess.TimeoutExpired:
-        raise StaError(f"OpenSTA run in {workdir}: no exit after {TIMEOUT_S} s") from None
+    p = subprocess.run([STA, "-no_init", "-no_splash", "-exit", script], cwd=workdir,
+                       stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
+                       stderr=subprocess.STDOUT, text=True)
     log = p.stdout
     (workdir / "sta.log").write_text(log)
     problems = [m.group(0) for m in _PROBLEM.finditer(log)]
@@ -206,7 +193,7 @@ def wire_delays(spef, workdir, calculators=(DEFAULT_CALCULATOR,), from_pin=None,
     return out
 
 
-def parse_wire(log, workdir=""):
+def parse_wire(log, workdir):
     vals = {}
     for kind, rf, mm, v in re.findall(
             r"^(wire_delay|load_slew) (rise|fall) (max|min) (\S+)$", log, re.M):
@@ -217,6 +204,14 @@ def parse_wire(log, workdir=""):
     if bad:
         raise StaError(f"OpenSTA run in {workdir}: no value for {', '.join(bad)} in sta.log")
     return {k: vals[k] for k in want}
+
+
+def sdc_as_read(log):
+    """{name: [values]} of the 'sdc ...' lines sta_read.tcl prints, SI units."""
+    out = {}
+    for name, v in re.findall(r"^sdc (\w+) .* (\S+)$", log, re.M):
+        out.setdefault(name, []).append(float(v))
+    return out
 
 
 def report_edges_ps(log):

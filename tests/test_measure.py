@@ -1,0 +1,78 @@
+"""Measurements on synthetic waveforms whose answers are known in closed form."""
+import numpy as np
+import pytest
+
+from urcouplingreduce import measure
+
+VDD = 1.2
+
+
+def ramp(t0, duration, rising, dt=7e-12, t_end=1e-9):
+    """A full-swing linear ramp from t0 lasting `duration`, sampled off the ramp's corners."""
+    t = np.arange(0.0, t_end, dt) + 0.3e-12
+    x = np.clip((t - t0) / duration, 0.0, 1.0)
+    return t, VDD * (x if rising else 1.0 - x)
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_ramp_20_80_slew_is_60_percent_of_its_duration(rising):
+    t, v = ramp(200e-12, 100e-12, rising)
+    s = measure.slew(t, v, 0.2 * VDD, 0.8 * VDD, rising)
+    assert abs(s - 60e-12) < 1e-18
+
+
+def test_crossing_is_linearly_interpolated_between_samples():
+    t = np.array([0.0, 1e-9, 2e-9])
+    v = np.array([0.0, 1.0, 0.0])
+    assert abs(measure.crossing(t, v, 0.25, True) - 0.25e-9) < 1e-21
+    assert abs(measure.crossing(t, v, 0.25, False) - 1.75e-9) < 1e-21
+
+
+def test_first_and_last_crossing_of_a_wave_that_crosses_back():
+    t = np.arange(6) * 1e-10
+    v = np.array([0.0, 0.8, 0.4, 0.4, 1.0, 1.2])
+    assert abs(measure.crossing(t, v, 0.6, True, which="first") - 0.75e-10) < 1e-21
+    assert abs(measure.crossing(t, v, 0.6, True, which="last") - (3 + 1 / 3) * 1e-10) < 1e-21
+    assert len(measure.crossings(t, v, 0.6, True)) == 2
+
+
+def test_delay_between_two_shifted_ramps():
+    t, a = ramp(100e-12, 60e-12, True)
+    _, b = ramp(340e-12, 60e-12, False)
+    d = measure.delay(t, a, 0.5 * VDD, True, b, 0.5 * VDD, False)
+    assert abs(d - 240e-12) < 1e-18
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_glitch_of_a_triangle(sign):
+    # peak 0.3 V at 1 ns, base 0.4 ns: half-peak width 0.2 ns
+    quiet = 0.0 if sign > 0 else VDD
+    t = np.linspace(0.0, 2e-9, 2001)
+    v = quiet + sign * 0.3 * np.clip(1.0 - np.abs(t - 1e-9) / 0.2e-9, 0.0, None)
+    peak, width = measure.glitch(t, v, quiet)
+    assert abs(peak - sign * 0.3) < 1e-12
+    assert abs(width - 0.2e-9) < 1e-18
+
+
+def test_no_crossing_is_an_error_not_a_number():
+    t, v = ramp(200e-12, 100e-12, True)
+    with pytest.raises(measure.MeasureError, match="no falling crossing"):
+        measure.crossing(t, v, 0.6, False)
+    with pytest.raises(measure.MeasureError, match="no rising crossing"):
+        measure.crossing(t, v, 0.6, True, after=400e-12)
+
+
+def test_glitch_cut_by_the_window_end_is_an_error():
+    t = np.linspace(0.0, 1e-9, 101)
+    v = np.where(t > 0.8e-9, 0.3, 0.0)
+    with pytest.raises(measure.MeasureError, match="still above half its peak"):
+        measure.glitch(t, v, 0.0)
+
+
+@pytest.mark.parametrize("peak,width", [(0.9e-3, 0.0), (1.1e-3, None)])
+def test_a_bump_below_the_floor_is_no_glitch(peak, width):
+    t = np.linspace(0, 1e-9, 1001)
+    v = 0.2 + peak * np.maximum(0, 1 - np.abs(t - 0.5e-9) / 0.1e-9)
+    p, w = measure.glitch(t, v, 0.2, floor=1e-3)
+    assert p == pytest.approx(peak)
+    assert w == width if width is not None else w == pytest.approx(0.1e-9, rel=1e-2)

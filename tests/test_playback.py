@@ -1,0 +1,125 @@
+"""Playback on a test net of three 25-segment RC ladders (10 ohm, 2 fF to ground a segment,
+1 fF coupling a segment between the victim and each aggressor), until the lead's real nets
+exist; plus the runner's and the Liberty header's failure modes."""
+import dataclasses
+
+import pytest
+
+from urcouplingreduce import liberty, ngspice, playback
+from urcouplingreduce.kit import kit
+
+SEGMENTS, R_SEG, CG_SEG, CC_SEG = 25, 10.0, 2e-15, 1e-15
+STEP_CONVERGED = 0.2e-12     # brief: halving the step moves a delay by less than 0.2 ps
+
+
+def write_ladders(path, n=SEGMENTS, r=R_SEG, cg=CG_SEG, cc=CC_SEG):
+    lines = [f".subckt ladders {' '.join(playback.PORTS)}"]
+    node = {net: [f"d_{net}"] + [f"{net}_{k}" for k in range(1, n)] + [f"r_{net}"]
+            for net in ("victim", "agg1", "agg2")}
+    for net, nodes in node.items():
+        for k in range(n):
+            lines.append(f"R_{net}_{k} {nodes[k]} {nodes[k + 1]} {r}")
+            lines.append(f"C_{net}_{k} {nodes[k + 1]} 0 {cg}")
+    for agg in ("agg1", "agg2"):
+        for k in range(n):
+            lines.append(f"CC_{agg}_{k} {node['victim'][k + 1]} {node[agg][k + 1]} {cc}")
+    lines.append(".ends ladders")
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+@pytest.fixture(scope="module")
+def net(tmp_path_factory):
+    return write_ladders(tmp_path_factory.mktemp("net") / "ladders.sp")
+
+
+@pytest.fixture(scope="module")
+def played(net, tmp_path_factory):
+    return playback.play(net, tmp_path_factory.mktemp("play"))
+
+
+@pytest.fixture(scope="module")
+def played_half_step(net, tmp_path_factory):
+    t = playback.Timing()
+    t = dataclasses.replace(t, tstep=t.tstep / 2)
+    return playback.play(net, tmp_path_factory.mktemp("play_half"), timing=t)
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_opposite_aggressors_slow_the_victim(played, edge):
+    assert played[edge]["delta"]["opposite"] > 0.0
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_same_direction_aggressors_speed_the_victim(played, edge):
+    assert played[edge]["delta"]["same"] < 0.0
+
+
+def test_glitch_on_a_low_victim_is_positive(played):
+    assert played["glitch_low"]["peak"] > 0.0
+    assert played["glitch_low"]["width"] > 0.0
+
+
+def test_glitch_on_a_high_victim_is_negative(played):
+    assert played["glitch_high"]["peak"] < 0.0
+    assert played["glitch_high"]["width"] > 0.0
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+@pytest.mark.parametrize("scenario", ["quiet", "same", "opposite"])
+@pytest.mark.parametrize("figure", ["delay", "wire_delay"])
+def test_halving_the_step_moves_delays_less_than_0p2_ps(played, played_half_step, edge,
+                                                         scenario, figure):
+    a = played[edge][scenario][figure]
+    b = played_half_step[edge][scenario][figure]
+    assert abs(a - b) < STEP_CONVERGED
+
+
+def test_bad_include_raises_naming_the_run_folder(net, tmp_path):
+    hdr = liberty.header()
+    deck = playback.render("quiet", net, playback.Timing(), hdr, kit(), agg1="0 0",
+                           agg2="0 1.2")
+    deck = deck.replace(str(net), str(tmp_path / "no_such_net.sp"))
+    folder = tmp_path / "bad_include"
+    with pytest.raises(ngspice.RunError, match=str(folder)) as e:
+        ngspice.run(deck, folder)
+    assert e.value.folder == folder
+
+
+def test_run_cut_short_raises_naming_the_run_folder(tmp_path):
+    deck = "* rc\nV1 a 0 1\nR1 a b 1k\nC1 b 0 1p\n.save v(b)\n.tran 1p 1n\n.end\n"
+    folder = tmp_path / "short"
+    with pytest.raises(ngspice.RunError, match=rf"{folder}.*ends at"):
+        ngspice.run(deck, folder, scale_end=2e-9)
+
+
+def test_net_with_wrong_port_count_is_refused(tmp_path):
+    f = tmp_path / "four.sp"
+    f.write_text(".subckt four a b c d\nR1 a b 1\n.ends\n")
+    with pytest.raises(playback.PlaybackError, match="4 ports"):
+        playback.subckt_name(f)
+
+
+# The Liberty header playback takes its supply, temperature and thresholds from.
+def test_liberty_header_in_si_units():
+    h = liberty.header()
+    assert h.time_unit == 1e-9 and h.capacitive_load_unit == 1e-12 and h.voltage_unit == 1.0
+    assert h.nom_voltage == 1.2 and h.nom_temperature == 25.0
+    assert h.threshold("input", True) == 0.5 and h.threshold("output", False) == 0.5
+    assert (h.threshold("slew_lower", True), h.threshold("slew_upper", False)) == (0.2, 0.8)
+    (oc,) = h.operating_conditions.values()
+    assert (oc.temperature, oc.voltage) == (25.0, 1.2)
+
+
+def test_liberty_pin_capacitance_in_farads():
+    assert abs(liberty.pin_capacitance("sg13g2_dfrbp_1", "CLK") - 2.79631e-15) < 1e-21
+
+
+def test_liberty_errors_name_file_and_line(tmp_path):
+    with pytest.raises(liberty.LibertyError, match=r"sg13g2_stdcell_typ_1p20V_25C\.lib:\d+: "
+                                                   r"cell 'sg13g2_dfrbp_1' has no pin 'Z'"):
+        liberty.pin_capacitance("sg13g2_dfrbp_1", "Z")
+    bad = tmp_path / "bad.lib"
+    bad.write_text("library (x) {\n  time_unit : \"1ns\";\n  nom_voltage 1.2;\n}\n")
+    with pytest.raises(liberty.LibertyError, match=rf"{bad}:3: after 'nom_voltage'"):
+        liberty.header(bad)

@@ -1,0 +1,89 @@
+"""Step 10: the project's limits, SDC and corner equal what the mission says, read from
+the mission's own text (../shared/reference/mission.md), not retyped."""
+import re
+from pathlib import Path
+
+import pytest
+
+from urcouplingreduce import gates, sta
+from urcouplingreduce.kit import KitError, kit as get_kit
+from urcouplingreduce.liberty import header
+
+MISSION = Path(__file__).resolve().parents[2] / "shared" / "reference" / "mission.md"
+
+
+@pytest.fixture(scope="module")
+def mission():
+    assert MISSION.is_file(), f"{MISSION} missing: the spec is read from it"
+    return " ".join(MISSION.read_text().split())
+
+
+def _find(text, pattern):
+    m = re.search(pattern, text)
+    assert m, f"mission.md no longer says {pattern!r}"
+    return m.groups()
+
+
+def test_playback_limits(mission):
+    rel, ps = _find(mission, r"Delay and delta delay must be within (\d+)% or (\d+) ps")
+    assert gates.PLAYBACK_DELAY.rel == float(rel) / 100
+    assert gates.PLAYBACK_DELAY.abs == float(ps) * 1e-12
+    mv, = _find(mission, r"Glitch peak must be within (\d+) mV")
+    assert gates.PLAYBACK_GLITCH.abs == float(mv) * 1e-3 and gates.PLAYBACK_GLITCH.rel == 0
+
+
+def test_transistor_level_and_path_limits(mission):
+    rel, ps = _find(mission, r"worst error, not the median, is at most (\d+)% or (\d+) ps")
+    assert (gates.TRANSISTOR_WORST.rel, gates.TRANSISTOR_WORST.abs) == (float(rel) / 100, float(ps) * 1e-12)
+    path, = _find(mission, r"and (\d+)% over whole timed paths")
+    assert gates.TIMED_PATH.rel == float(path) / 100
+    ext, plain = _find(mission, r"median error at most (\d+)% \(extracted netlists\) or (\d+)% \(plain\)")
+    assert (gates.MEDIAN_EXTRACTED, gates.MEDIAN_PLAIN) == (float(ext) / 100, float(plain) / 100)
+
+
+def test_sta_bound_is_at_most_twice_the_brief(mission):
+    _find(mission, r"one figure for a class of arcs, (twice) this brief's at most")
+    assert gates.STA_WIRE_DELAY.rel <= 2 * gates.TRANSISTOR_WORST.rel
+    assert gates.STA_WIRE_DELAY.abs <= 2 * gates.TRANSISTOR_WORST.abs
+
+
+def test_case_size_and_ci_time(mission):
+    kb, = _find(mission, r"each under (\d+) KB")
+    assert gates.CASE_MAX_BYTES == int(kb) * 1024
+    minutes, = _find(mission, r"ends within (\d+) minutes")
+    assert gates.CI_MAX_MINUTES == int(minutes)
+    ci = (Path(__file__).resolve().parents[1] / ".ci" / "run").read_text()
+    assert f"CI_MAX_MINUTES={minutes}" in ci
+
+
+def test_corner_rc_pair(mission, kit):
+    corner, = _find(mission, r"at the (\w+) corner from cornerMOSlv")
+    assert kit.corner_lib == "cornerMOSlv.lib" and kit.corner == f"mos_{corner}"
+    pdk, = _find(mission, r"PDK=([\w-]+)")
+    assert kit.pdk == pdk
+    # The typical RC stack goes with the typical Liberty: 1.2 V, 25 C.
+    assert kit.itf.name == "sg13g2_typ.itf"
+    h = header(kit.liberty)
+    assert kit.liberty.name == f"sg13g2_stdcell_typ_{str(h.nom_voltage).replace('.', 'p')}0V_{h.nom_temperature:.0f}C.lib"
+    assert (h.nom_voltage, h.nom_temperature) == (1.2, 25.0)
+
+
+def test_decks_run_at_the_liberty_corner():
+    deck = (Path(__file__).resolve().parents[1] / "decks" / "playback.sp").read_text()
+    assert ".lib $corner_lib $corner" in deck and ".temp $temp" in deck
+
+
+def test_sdc_carries_the_project_constraints_and_no_derate(tmp_path):
+    text = sta.spine_sdc(get_kit().liberty)
+    assert not re.search(r"set_timing_derate|set_clock_uncertainty|set_max_|derate", text)
+    h = header()
+    t, c = h.time_unit, h.capacitive_load_unit
+    assert re.search(rf"-period {sta.CLOCK_PERIOD / t:g}\b", text)
+    assert re.search(rf"set_clock_transition {sta.CLOCK_TRANSITION / t:g}\b", text)
+    assert re.search(rf"set_input_transition {sta.INPUT_TRANSITION / t:g}\b", text)
+    assert re.search(rf"set_load {sta.OUTPUT_LOAD / c:g}\b", text)
+
+
+def test_unknown_kit_is_an_error():
+    with pytest.raises(KitError, match="unknown kit 'nokit'"):
+        get_kit("nokit")

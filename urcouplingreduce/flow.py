@@ -1,0 +1,118 @@
+"""One case from wires to crosstalk numbers: the pipe the main job and the tests share.
+
+    geometry -> nets.build ------------------------------> full subckt  (reference)
+    geometry -> nets.build -> SPEF -> read -> MNA -> PRIMA -> reduced subckt (model)
+    both played back in ngspice; OpenSTA reads the SPEF beside them.
+
+The reference never passes through the SPEF writer/reader nor the reduction, so a fault
+planted in either shows as a model figure outside its gate.
+"""
+import dataclasses
+from pathlib import Path
+
+from . import cases, gates, liberty, mna, playback, project, realise, spef, sta
+from .kit import kit as _kit
+
+EDGES = ("rise", "fall")
+SCENARIOS = ("quiet", "same", "opposite")
+TIME_FIGURES = ("delay", "wire_delay", "slew")
+# Faults this pipe can plant (the fault list; SPEF-writer faults are spef.FAULTS).
+FAULTS = {
+    "cc_pf_as_ff": "SPEF writer: coupling caps written as their value in pF under *C_UNIT 1 FF",
+    "cc_to_ground": "reduction: each coupling cap lumped to ground at both its nodes",
+}
+
+
+def timing(kit=None):
+    """Playback timing whose source edges have the SDC's 20-80% slews (CLK and inputs)."""
+    h = liberty.header((kit or _kit()).liberty)
+    assert sta.CLOCK_TRANSITION == sta.INPUT_TRANSITION
+    ramp = sta.CLOCK_TRANSITION / (h.slew_upper_rise - h.slew_lower_rise)
+    return dataclasses.replace(playback.Timing(), ramp=ramp)
+
+
+def ground_couplings(cn):
+    """The 'cc_to_ground' fault: every coupling cap becomes two ground caps."""
+    nets = {}
+    owner = cn.net_of()
+    for name, net in cn.nets.items():
+        extra = [(a, c) for a, b, c in cn.ccap for a in (a, b) if owner[a] == name]
+        nets[name] = dataclasses.replace(net, cap=list(net.cap) + extra)
+    return dataclasses.replace(cn, nets=nets, ccap=[])
+
+
+def model(case, workdir, faults=(), kit=None):
+    """The kit's reduced model of a case, through SPEF, MNA and PRIMA.  Returns
+    (subckt path, Reduced, CoupledNet as read back)."""
+    bad = set(faults) - set(FAULTS)
+    if bad:
+        raise ValueError(f"unknown fault(s) {sorted(bad)}; known: {sorted(FAULTS)}")
+    kit = kit or _kit()
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    if "cc_pf_as_ff" in faults:
+        path = cases.write(case, folder=workdir, kit=kit, faults=("cc_pf_as_ff",))
+    else:
+        path = cases.spef_path(case)
+    cn = spef.read(path).coupled()
+    if "cc_to_ground" in faults:
+        cn = ground_couplings(cn)
+    red = project.prima(mna.stamp(cn), **cases.REDUCE[case])
+    sub = workdir / "reduced.sp"
+    sub.write_text(realise.reduced_subckt(red, cn.ports()))
+    return sub, red, cn
+
+
+def reference(case, workdir, kit=None):
+    """The full net straight from the case's geometry, as an ngspice subckt."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    sub = workdir / "full.sp"
+    sub.write_text(realise.full_subckt(cases.net(case, kit)))
+    return sub
+
+
+def play(subckt, workdir, kit=None):
+    return playback.play(subckt, workdir, timing=timing(kit))
+
+
+def compare(model_figs, ref_figs):
+    """Rows (figure, model, reference, error, bound, ok) of every gated playback figure."""
+    rows = []
+
+    def row(name, gate, m, r):
+        rows.append((name, m, r, m - r, gate.bound(r), gate.ok(m, r), gate))
+
+    for e in EDGES:
+        for s in SCENARIOS:
+            for f in TIME_FIGURES:
+                row(f"{e} {s} {f}", gates.PLAYBACK_DELAY, model_figs[e][s][f], ref_figs[e][s][f])
+        for s in ("same", "opposite"):
+            row(f"{e} {s} delta delay", gates.PLAYBACK_DELAY,
+                model_figs[e]["delta"][s], ref_figs[e]["delta"][s])
+    for g in ("glitch_low", "glitch_high"):
+        row(f"{g} peak", gates.PLAYBACK_GLITCH, model_figs[g]["peak"], ref_figs[g]["peak"])
+        row(f"{g} width", gates.PLAYBACK_DELAY, model_figs[g]["width"], ref_figs[g]["width"])
+    return rows
+
+
+def signs(figs):
+    """Physics: opposite-direction aggressors slow the victim, same-direction speed it up;
+    a quiet-low victim glitches up, a quiet-high one down."""
+    out = {}
+    for e in EDGES:
+        out[f"{e} opposite delta > 0"] = figs[e]["delta"]["opposite"] > 0
+        out[f"{e} same delta < 0"] = figs[e]["delta"]["same"] < 0
+    out["glitch_low peak > 0"] = figs["glitch_low"]["peak"] > 0
+    out["glitch_high peak < 0"] = figs["glitch_high"]["peak"] < 0
+    return out
+
+
+def sta_compare(case, ref_figs, workdir, calculator=sta.DEFAULT_CALCULATOR):
+    """OpenSTA's quiet wire delay u_vdrv/Q -> u_vrcv/CLK against ngspice's on the full net."""
+    d = sta.wire_delays(cases.spef_path(case), workdir, calculators=(calculator,))[calculator]
+    return [(f"{e} quiet wire delay", d[e], ref_figs[e]["quiet"]["wire_delay"],
+             d[e] - ref_figs[e]["quiet"]["wire_delay"],
+             gates.STA_WIRE_DELAY.bound(ref_figs[e]["quiet"]["wire_delay"]),
+             gates.STA_WIRE_DELAY.ok(d[e], ref_figs[e]["quiet"]["wire_delay"]),
+             gates.STA_WIRE_DELAY) for e in EDGES]

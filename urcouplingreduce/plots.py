@@ -1,0 +1,53 @@
+"""Lecture plots: Bode of Z(s) full against reduced, waveform overlays from the raw files."""
+from pathlib import Path
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+from . import mna, ngspice, raw  # noqa: E402
+
+
+def bode(cn, red, path, f=np.logspace(7, 11, 81)):
+    """|Z| of the victim's driver-point and transfer impedances, full against reduced."""
+    m = mna.stamp(cn)
+    Zf = np.array([m.Z(2j * np.pi * fk) for fk in f])
+    Zr = np.array([red.Z(2j * np.pi * fk) for fk in f])
+    fig, ax = plt.subplots(2, 1, figsize=(7, 6), sharex=True)
+    for (i, j), label in (((0, 0), "Z11 victim driver"), ((1, 0), "Z21 victim rcv<-drv"),
+                          ((2, 0), "Z31 agg1 drv<-victim drv")):
+        ax[0].loglog(f, np.abs(Zf[:, i, j]), label=f"{label} full")
+        ax[0].loglog(f, np.abs(Zr[:, i, j]), "--", label=f"{label} n={red.n}")
+        ax[1].semilogx(f, np.abs(Zr[:, i, j] - Zf[:, i, j]) / np.abs(Zf[:, i, j]), label=label)
+    ax[0].set_ylabel("|Z| (ohm)")
+    ax[0].legend(fontsize=7)
+    ax[1].set_yscale("log")
+    ax[1].set_ylabel("relative error")
+    ax[1].set_xlabel("f (Hz)")
+    ax[1].axvline(red.s0 / (2 * np.pi), color="k", lw=0.5)
+    fig.suptitle(f"PRIMA q={red.q}, s0={red.s0:.3g} rad/s")
+    fig.tight_layout()
+    fig.savefig(path, dpi=110)
+    plt.close(fig)
+    return Path(path)
+
+
+def waveforms(work, path, scenarios=("quiet", "same", "opposite", "glitch_low")):
+    """Victim receiver pin and aggressor driver pins, full (solid) against model (dashed)."""
+    work = Path(work)
+    fig, axs = plt.subplots(len(scenarios), 1, figsize=(8, 2.2 * len(scenarios)), sharex=True)
+    for ax, s in zip(axs, scenarios):
+        for tag, style in (("play_full", "-"), ("play_model", "--")):
+            p = raw.read(work / tag / s / ngspice.RAW)[-1]
+            t = np.real(p[p.scale]) * 1e9
+            for node, color in (("v(d_victim)", "C0"), ("v(r_victim)", "C1"), ("v(d_agg1)", "C2")):
+                ax.plot(t, np.real(p[node]), style, color=color, lw=1,
+                        label=f"{node} {tag[5:]}" if s == scenarios[0] else None)
+        ax.set_ylabel(f"{s} (V)")
+    axs[0].legend(fontsize=7, ncol=3)
+    axs[-1].set_xlabel("t (ns)")
+    fig.tight_layout()
+    fig.savefig(path, dpi=110)
+    plt.close(fig)
+    return Path(path)

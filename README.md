@@ -1,0 +1,67 @@
+# urcouplingreduce
+
+A Python kit that teaches how coupled wires become crosstalk numbers in timing.  It writes
+small coupled RC nets as SPEF, stamps their MNA matrices, reduces them by block Krylov
+projection (PRIMA; Freund, "Passive reduced-order models for interconnect simulation and
+their computation via Krylov-subspace algorithms", DAC'99), realises the reduced model as
+an ngspice subcircuit and plays full net and model back between transistor-level IHP
+SG13G2 cells, measuring quiet, same- and opposite-direction delay, slew, delta delay and
+glitch peak and width.  OpenSTA reads every SPEF beside it; OpenRCX extracts the same
+wires from a DEF as an independent check of the kit's own extraction.
+
+## Two commands
+
+Set up and run the main job on the default case (`spine_rc`); it prints the figures and
+writes `reports/spine_rc.md` with a Bode and a waveform plot:
+
+    bash scripts/setup.sh && .venv/bin/python -m urcouplingreduce spine_rc
+
+Run the tests:
+
+    .venv/bin/python -m pytest -q -W error tests
+
+`.ci/run` runs the setup, the test command above (read from this file), prints
+`UNMET.md` (the one list of mission figures not met yet, with their measured values) and
+its wall time.
+
+## What is where
+
+    urcouplingreduce/
+      kit.py        where the process kit's files are (sg13g2; anything else, e.g. nokit, is an error)
+      geometry.py   wires and cells of a case, in microns (one description for SPEF and DEF)
+      stack.py      R and C per unit length: ITF layer stack, Sakurai-Tamaru (1983), LEF vias
+      nets.py       the kit's extraction: pi sections, coupling between facing sections
+      cases.py      the committed cases (tests/cases/*.spef) and their reduction settings (s0, q)
+      spef.py       IEEE 1481 writer and reader (errors name file and line)
+      mna.py        G, C, B, J (Freund eqs. (3)-(8)); Z(s) = B^T (G + sC)^-1 B
+      krylov.py     block Arnoldi with deflation; symmetric band Lanczos (Pade, RC)
+      project.py    congruence projection, moments, passivity, PRIMA
+      realise.py    full net and modal reduced model as ngspice .subckt
+      ac.py         port admittance by ngspice AC, against Z(s)
+      liberty.py    the Liberty header: units, thresholds, operating conditions
+      ngspice.py    runner: one folder and one thread a run, a process pool
+      raw.py        ngspice binary raw reader
+      measure.py    crossings, delay, slew, glitch peak and width (NumPy only)
+      playback.py   scenarios (quiet, same, opposite, glitch) and their figures
+      layout.py, rcx.py   DEF writer; OpenROAD/OpenRCX extraction
+      sta.py        Verilog top, SDC, OpenSTA runs (read with coupling, wire delays)
+      flow.py       one case end to end: reference (full net) against model
+      report.py, plots.py, __main__.py   the main job
+    decks/   ngspice deck templates      tcl/   OpenSTA / OpenROAD templates and SDC
+    tests/cases/   SPEF the kit writes (regenerate: .venv/bin/python -m urcouplingreduce.cases)
+
+## Tools and packages
+
+The EDA tools are the machine's own: ngspice 45, OpenSTA 3.1 (`sta`), OpenROAD 26Q2
+(OpenRCX), with the IHP SG13G2 kit under `$PDK_ROOT`.  Debian serves only ngspice 44.2,
+so `scripts/setup.sh` checks for ngspice 45 on PATH rather than installing it.  Python
+packages (numpy, scipy, matplotlib, pytest, pinned in `requirements.txt`) come from PyPI
+into `.venv`; every package the mission names is served, none is substituted.
+
+## Conventions
+
+SI units inside Python; units are converted only where a file is read or written (SPEF,
+Liberty, SDC).  Every number comes from the kit's own runs; a failed or cut-short run raises
+an error naming its run folder.  No `.measure`: waveforms are read from ngspice's binary raw
+files.  Thresholds (50% delay, 20-80% slew), VDD and temperature come from the shipped
+`sg13g2_stdcell_typ_1p20V_25C.lib` header at run time.
