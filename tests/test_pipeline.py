@@ -16,7 +16,7 @@ def ref(tmp_path_factory):
 def _model(tmp_path_factory, faults=()):
     w = tmp_path_factory.mktemp("model_" + "_".join(faults))
     sub, red, _ = flow.model(CASE, w, faults=faults)
-    return flow.play(sub, w / "play")
+    return flow.play(sub, w / "play", faults=faults)
 
 
 @pytest.fixture(scope="module")
@@ -111,6 +111,22 @@ def test_fault_cc_to_ground_kills_the_glitch(cc_to_ground, ref):
         assert abs(cc_to_ground[g]["peak"]) < gates.PLAYBACK_GLITCH.abs
         with pytest.raises(gates.GateError):
             gates.PLAYBACK_GLITCH.check(cc_to_ground[g]["peak"], ref[g]["peak"])
+
+
+@pytest.fixture(scope="module")
+def aggressor_swapped(tmp_path_factory):
+    return _model(tmp_path_factory, ("aggressor_swapped",))
+
+
+@pytest.mark.parametrize("edge", flow.EDGES)
+def test_fault_aggressor_swapped_fails_on_delta_delay(aggressor_swapped, ref, edge):
+    for s in ("same", "opposite"):
+        with pytest.raises(gates.GateError):
+            gates.PLAYBACK_DELAY.check(aggressor_swapped[edge]["delta"][s],
+                                       ref[edge]["delta"][s])
+    # Quiet and glitch decks do not pass through the fault: they still agree.
+    gates.PLAYBACK_DELAY.check(aggressor_swapped[edge]["quiet"]["delay"],
+                               ref[edge]["quiet"]["delay"])
 
 
 def test_unknown_fault_is_refused(tmp_path):

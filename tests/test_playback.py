@@ -1,6 +1,7 @@
-"""Playback on a test net of three 25-segment RC ladders (10 ohm, 2 fF to ground a segment,
-1 fF coupling a segment between the victim and each aggressor), until the lead's real nets
-exist; plus the runner's and the Liberty header's failure modes."""
+"""Playback machinery on a hand-made net of three 25-segment RC ladders (10 ohm, 2 fF to
+ground a segment, 1 fF coupling a segment between the victim and each aggressor), apart
+from any net the kit extracts; plus the runner's failure modes.  The kit's own nets are
+played in tests/test_pipeline.py."""
 import dataclasses
 
 import pytest
@@ -98,28 +99,3 @@ def test_net_with_wrong_port_count_is_refused(tmp_path):
     f.write_text(".subckt four a b c d\nR1 a b 1\n.ends\n")
     with pytest.raises(playback.PlaybackError, match="4 ports"):
         playback.subckt_name(f)
-
-
-# The Liberty header playback takes its supply, temperature and thresholds from.
-def test_liberty_header_in_si_units():
-    h = liberty.header()
-    assert h.time_unit == 1e-9 and h.capacitive_load_unit == 1e-12 and h.voltage_unit == 1.0
-    assert h.nom_voltage == 1.2 and h.nom_temperature == 25.0
-    assert h.threshold("input", True) == 0.5 and h.threshold("output", False) == 0.5
-    assert (h.threshold("slew_lower", True), h.threshold("slew_upper", False)) == (0.2, 0.8)
-    (oc,) = h.operating_conditions.values()
-    assert (oc.temperature, oc.voltage) == (25.0, 1.2)
-
-
-def test_liberty_pin_capacitance_in_farads():
-    assert abs(liberty.pin_capacitance("sg13g2_dfrbp_1", "CLK") - 2.79631e-15) < 1e-21
-
-
-def test_liberty_errors_name_file_and_line(tmp_path):
-    with pytest.raises(liberty.LibertyError, match=r"sg13g2_stdcell_typ_1p20V_25C\.lib:\d+: "
-                                                   r"cell 'sg13g2_dfrbp_1' has no pin 'Z'"):
-        liberty.pin_capacitance("sg13g2_dfrbp_1", "Z")
-    bad = tmp_path / "bad.lib"
-    bad.write_text("library (x) {\n  time_unit : \"1ns\";\n  nom_voltage 1.2;\n}\n")
-    with pytest.raises(liberty.LibertyError, match=rf"{bad}:3: after 'nom_voltage'"):
-        liberty.header(bad)

@@ -87,3 +87,11 @@ def test_sdc_carries_the_project_constraints_and_no_derate(tmp_path):
 def test_unknown_kit_is_an_error():
     with pytest.raises(KitError, match="unknown kit 'nokit'"):
         get_kit("nokit")
+
+
+def test_main_job_refuses_an_unknown_kit(capsys):
+    from urcouplingreduce.__main__ import main
+    with pytest.raises(SystemExit) as e:
+        main(["--kit", "nokit"])
+    assert e.value.code == 2
+    assert "unknown kit 'nokit'" in capsys.readouterr().err

@@ -28,6 +28,8 @@ def _broken(tmp_path, old, new):
     ("*RES\n1 u_vdrv:Q", "*RES\n1 u_vdrv:Q victim:1", r"broken.spef:\d+: \*RES line needs 4 fields"),
     ("*END", "", r"broken.spef:\d+: \*D_NET agg1 starts before \*END of victim"),
     ("1 victim:1 0.", "1 victim:1 x0.", r"broken.spef:\d+: not a number"),
+    ("*CONN\n*I u_vdrv:Q O *D sg13g2_dfrbp_1\n*I u_vrcv:CLK I *D sg13g2_dfrbp_1\n", "",
+     r"broken.spef:16: D_NET victim has an empty \*CONN"),
 ])
 def test_bad_input_names_file_and_line(tmp_path, old, new, says):
     with pytest.raises(spef.SpefError, match=says):

@@ -20,13 +20,16 @@ TIME_FIGURES = ("delay", "wire_delay", "slew")
 FAULTS = {
     "cc_pf_as_ff": "SPEF writer: coupling caps written as their value in pF under *C_UNIT 1 FF",
     "cc_to_ground": "reduction: each coupling cap lumped to ground at both its nodes",
+    **{k: "playback: " + v for k, v in playback.FAULTS.items()},
 }
 
 
 def timing(kit=None):
     """Playback timing whose source edges have the SDC's 20-80% slews (CLK and inputs)."""
     h = liberty.header((kit or _kit()).liberty)
-    assert sta.CLOCK_TRANSITION == sta.INPUT_TRANSITION
+    if sta.CLOCK_TRANSITION != sta.INPUT_TRANSITION:
+        raise ValueError("playback gives every source one ramp; the SDC's clock and input "
+                         "transitions differ")
     ramp = sta.CLOCK_TRANSITION / (h.slew_upper_rise - h.slew_lower_rise)
     return dataclasses.replace(playback.Timing(), ramp=ramp)
 
@@ -72,8 +75,9 @@ def reference(case, workdir, kit=None):
     return sub
 
 
-def play(subckt, workdir, kit=None):
-    return playback.play(subckt, workdir, timing=timing(kit))
+def play(subckt, workdir, kit=None, faults=()):
+    return playback.play(subckt, workdir, timing=timing(kit),
+                         faults=[f for f in faults if f in playback.FAULTS])
 
 
 def compare(model_figs, ref_figs):

@@ -193,7 +193,12 @@ class _Run:
         return dict(peak=peak, width=width)
 
 
-def play(net_subckt_path, workdir, timing=Timing(), workers=ngspice.MAX_WORKERS):
+# Planted faults playback knows (tests/test_pipeline.py plants them).
+FAULTS = {"aggressor_swapped": "the same-direction deck drives the aggressors the opposite "
+                               "way and the opposite-direction deck the same way"}
+
+
+def play(net_subckt_path, workdir, timing=Timing(), workers=ngspice.MAX_WORKERS, faults=()):
     """Run the six scenarios on the net and return its crosstalk figures (SI units):
 
     result[edge][scenario] = {delay, wire_delay, slew} for edge 'rise'/'fall' and scenario
@@ -201,6 +206,9 @@ def play(net_subckt_path, workdir, timing=Timing(), workers=ngspice.MAX_WORKERS)
     figure minus quiet; result['glitch_low'|'glitch_high'] = {peak, width}; and, to judge the
     alignment, result['aggressor_delay'] and result['alignment'] (aggressor driver-pin
     crossing minus its target)."""
+    bad = set(faults) - set(FAULTS)
+    if bad:
+        raise PlaybackError(f"unknown playback fault(s) {sorted(bad)}; known: {sorted(FAULTS)}")
     kit = _kit()
     hdr = liberty.header(kit.liberty)
     net_file = Path(net_subckt_path).resolve()
@@ -257,9 +265,11 @@ def play(net_subckt_path, workdir, timing=Timing(), workers=ngspice.MAX_WORKERS)
 
     same_out = [(target["rise"], True), (target["fall"], False)]
     opp_out = [(target["rise"], False), (target["fall"], True)]
+    if "aggressor_swapped" in faults:
+        same_out, opp_out = opp_out, same_out
     second = [
-        job("same", **inputs(same_out, low)),
-        job("opposite", **inputs(opp_out, high)),
+        job("same", **inputs(same_out, low if same_out[0][1] else high)),
+        job("opposite", **inputs(opp_out, low if opp_out[0][1] else high)),
         job("glitch_low", victim=False, **inputs([(T.t_glitch, True)], low)),
         job("glitch_high", clk_one_edge=True, d_stays_high=True,
             **inputs([(T.t_glitch, False)], high)),
@@ -273,7 +283,8 @@ def play(net_subckt_path, workdir, timing=Timing(), workers=ngspice.MAX_WORKERS)
         alignment[s] = {}
         for e in edges:
             result[e][s] = r.victim(e, win[e])
-            out_rising = (e == "rise") == (s == "same")
+            # the direction the aggressors were driven (a planted fault may swap it)
+            out_rising = dict(same=same_out, opposite=opp_out)[s][edges.index(e)][1]
             alignment[s][e] = {
                 agg: r.cross(f"d_{agg}", "output", out_rising, win[e]) - target[e]
                 for agg in ("agg1", "agg2")}

@@ -1,5 +1,5 @@
 """A short Markdown report of one case: the figures, full against reduced, and their gates."""
-from . import flow, gates
+from . import flow, gates, sta
 
 
 def _v(name, x):
@@ -37,6 +37,11 @@ def render(case, cn, red, ref, mod, rows, sta_rows, seconds):
                                          for k, v in flow.signs(ref).items()),
         "",
         "## OpenSTA quiet wire delay against ngspice (full net)",
+        f"Delay calculator {sta.DEFAULT_CALCULATOR} (closest to ngspice on resistive "
+        "flop-driven nets); coupling caps grounded at factor 1 (OpenSTA has no crosstalk "
+        f"analysis).  Gate {gates.STA_WIRE_DELAY.rel:.0%} or "
+        f"{gates.STA_WIRE_DELAY.abs * 1e12:g} ps.",
+        "",
         table(sta_rows, ("figure", "OpenSTA", "ngspice", "error", "bound", "ok")),
         "",
         f"Wall time {seconds:.0f} s.",

@@ -38,9 +38,11 @@ Gates: times 5% or 2 ps, glitch peak 15 mV.
 Signs (full net): rise opposite delta > 0: yes, rise same delta < 0: yes, fall opposite delta > 0: yes, fall same delta < 0: yes, glitch_low peak > 0: yes, glitch_high peak < 0: yes
 
 ## OpenSTA quiet wire delay against ngspice (full net)
+Delay calculator dmp_ceff_two_pole (closest to ngspice on resistive flop-driven nets); coupling caps grounded at factor 1 (OpenSTA has no crosstalk analysis).  Gate 10% or 4 ps.
+
 | figure | OpenSTA | ngspice | error | bound | ok |
 |---|---|---|---|---|---|
 | rise quiet wire delay | 18.42 ps | 18.91 ps | -0.50 ps | 4.00 ps | yes |
 | fall quiet wire delay | 18.39 ps | 18.78 ps | -0.39 ps | 4.00 ps | yes |
 
-Wall time 18 s.
+Wall time 19 s.
