@@ -86,8 +86,10 @@ def test_passivity_fails_just_past_its_limit(model):
         assert project.passivity(bad).ok(gates.PASSIVITY_TOL) is ok
 
 
-def test_pade_from_lanczos_equals_projection(spine_mna, model, spine_reduce):
-    pade = krylov.sym_lanczos(spine_mna, spine_reduce["s0"], spine_reduce["q"])
+@pytest.mark.parametrize("full_reorth", [True, False], ids=["full-reorth", "band-recurrence"])
+def test_pade_from_lanczos_equals_projection(spine_mna, model, spine_reduce, full_reorth):
+    pade = krylov.sym_lanczos(spine_mna, spine_reduce["s0"], spine_reduce["q"],
+                              full_reorth=full_reorth)
     assert pade.bandwidth() <= 2 * 6                      # block tridiagonal: Lanczos
     gates.PADE_AGREEMENT.check_matrix(_Z(pade), _Z(model))
 

@@ -42,21 +42,16 @@ def _orth(w, V, passes=2):
     return w
 
 
-def block_arnoldi(mna, s0, q, dtol=1e-10):
-    if not s0 > 0:
-        raise ValueError(f"s0 must be a positive real (G is singular: no DC path), got {s0}")
-    lu = splu((mna.G + s0 * mna.C).tocsc())
-    C = mna.C
-
-    def A(v):
-        return -lu.solve(C @ v)
-
-    cand = list(lu.solve(mna.B).T)
-    V, blocks, deflated = [], [], 0
+def _grow(start, apply, q, dtol, window=None):
+    """Vector-wise block Krylov: columns of `start` are block 1; each accepted vector v
+    puts apply(v) into the next block.  A candidate orthogonalised to below dtol of its own
+    norm is deflated.  window(p): orthogonalise against only the last window(p) vectors
+    (None: all).  Returns (basis matrix, blocks' column indices, deflated count)."""
+    cand, V, blocks, deflated = list(start.T), [], [], 0
     for _ in range(q):
-        block = []
+        block, keep = [], None if window is None else window(len(cand))
         for v in cand:
-            w = _orth(v.copy(), V)
+            w = _orth(v.copy(), V if keep is None else V[-keep:])
             nv = np.linalg.norm(w)
             if nv <= dtol * np.linalg.norm(v):
                 deflated += 1
@@ -66,8 +61,21 @@ def block_arnoldi(mna, s0, q, dtol=1e-10):
         if not block:
             break
         blocks.append(block)
-        cand = [A(V[i]) for i in block]
-    return Basis(np.column_stack(V), blocks, s0, deflated)
+        cand = [apply(V[i]) for i in block]
+    return np.column_stack(V), blocks, deflated
+
+
+def block_arnoldi(mna, s0, q, dtol=1e-10):
+    if not s0 > 0:
+        raise ValueError(f"s0 must be a positive real (G is singular: no DC path), got {s0}")
+    lu = splu((mna.G + s0 * mna.C).tocsc())
+    C = mna.C
+
+    def A(v):
+        return -lu.solve(C @ v)
+
+    V, blocks, deflated = _grow(lu.solve(mna.B), A, q, dtol)
+    return Basis(V, blocks, s0, deflated)
 
 
 @dataclass
@@ -99,24 +107,9 @@ def sym_lanczos(mna, s0, q, dtol=1e-10, full_reorth=True):
     Ap = (Ap + Ap.T) / 2
     Rp = la.solve_triangular(L, mna.B, lower=True)
 
-    cand = list(Rp.T)
-    W, blocks = [], []
-    for _ in range(q):
-        block = []
-        width = len(cand)
-        for v in cand:
-            # Band recurrence: only the last `width` (plus the current block) vectors.
-            w = _orth(v.copy(), W if full_reorth else W[-(2 * width + 1):])
-            nv = np.linalg.norm(w)
-            if nv <= dtol * np.linalg.norm(v):
-                continue
-            W.append(w / nv)
-            block.append(len(W) - 1)
-        if not block:
-            break
-        blocks.append(block)
-        cand = [Ap @ W[i] for i in block]
-    Wm = np.column_stack(W)
+    # Band recurrence: a new vector meets only the last 2p + 1 vectors (p = block width).
+    Wm, blocks, _ = _grow(Rp, lambda v: Ap @ v, q, dtol,
+                          window=None if full_reorth else lambda p: 2 * p + 1)
     T = Wm.T @ Ap @ Wm
     rho = Wm.T @ Rp
     # Pade in sigma = s - s0: K + sigma C = L (I + sigma A') L^T.
