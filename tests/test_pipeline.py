@@ -84,49 +84,45 @@ def test_sta_rise_and_fall_are_not_swapped(ref, tmp_path):
 
 # Step 8: planted faults fail on the arc's value, outside its tolerance.
 @pytest.fixture(scope="module")
-def cc_pf_as_ff(tmp_path_factory):
-    return _model(tmp_path_factory, ("cc_pf_as_ff",))
+def faulted(tmp_path_factory):
+    """Model figures with one planted fault, each fault played once for the module."""
+    runs = {}
 
-
-@pytest.fixture(scope="module")
-def cc_to_ground(tmp_path_factory):
-    return _model(tmp_path_factory, ("cc_to_ground",))
-
-
-@pytest.mark.parametrize("edge", flow.EDGES)
-def test_fault_cc_pf_as_ff_fails_on_delta_delay(cc_pf_as_ff, ref, edge):
-    for s in ("same", "opposite"):
-        with pytest.raises(gates.GateError):
-            gates.PLAYBACK_DELAY.check(cc_pf_as_ff[edge]["delta"][s], ref[edge]["delta"][s])
-
-
-def test_fault_cc_pf_as_ff_fails_on_glitch(cc_pf_as_ff, ref):
-    for g in ("glitch_low", "glitch_high"):
-        with pytest.raises(gates.GateError):
-            gates.PLAYBACK_GLITCH.check(cc_pf_as_ff[g]["peak"], ref[g]["peak"])
-
-
-def test_fault_cc_to_ground_kills_the_glitch(cc_to_ground, ref):
-    for g in ("glitch_low", "glitch_high"):
-        assert abs(cc_to_ground[g]["peak"]) < gates.PLAYBACK_GLITCH.abs
-        with pytest.raises(gates.GateError):
-            gates.PLAYBACK_GLITCH.check(cc_to_ground[g]["peak"], ref[g]["peak"])
-
-
-@pytest.fixture(scope="module")
-def aggressor_swapped(tmp_path_factory):
-    return _model(tmp_path_factory, ("aggressor_swapped",))
+    def get(fault):
+        if fault not in runs:
+            runs[fault] = _model(tmp_path_factory, (fault,))
+        return runs[fault]
+    return get
 
 
 @pytest.mark.parametrize("edge", flow.EDGES)
-def test_fault_aggressor_swapped_fails_on_delta_delay(aggressor_swapped, ref, edge):
+@pytest.mark.parametrize("fault", ["cc_pf_as_ff", "aggressor_swapped"])
+def test_fault_fails_on_delta_delay(faulted, ref, fault, edge):
+    figs = faulted(fault)
     for s in ("same", "opposite"):
         with pytest.raises(gates.GateError):
-            gates.PLAYBACK_DELAY.check(aggressor_swapped[edge]["delta"][s],
-                                       ref[edge]["delta"][s])
-    # Quiet and glitch decks do not pass through the fault: they still agree.
-    gates.PLAYBACK_DELAY.check(aggressor_swapped[edge]["quiet"]["delay"],
+            gates.PLAYBACK_DELAY.check(figs[edge]["delta"][s], ref[edge]["delta"][s])
+
+
+@pytest.mark.parametrize("edge", flow.EDGES)
+def test_fault_aggressor_swapped_leaves_quiet_alone(faulted, ref, edge):
+    """The quiet deck does not pass through the fault: it still agrees."""
+    gates.PLAYBACK_DELAY.check(faulted("aggressor_swapped")[edge]["quiet"]["delay"],
                                ref[edge]["quiet"]["delay"])
+
+
+def test_fault_cc_pf_as_ff_fails_on_glitch(faulted, ref):
+    for g in ("glitch_low", "glitch_high"):
+        with pytest.raises(gates.GateError):
+            gates.PLAYBACK_GLITCH.check(faulted("cc_pf_as_ff")[g]["peak"], ref[g]["peak"])
+
+
+def test_fault_cc_to_ground_kills_the_glitch(faulted, ref):
+    for g in ("glitch_low", "glitch_high"):
+        peak = faulted("cc_to_ground")[g]["peak"]
+        assert abs(peak) < gates.PLAYBACK_GLITCH.abs
+        with pytest.raises(gates.GateError):
+            gates.PLAYBACK_GLITCH.check(peak, ref[g]["peak"])
 
 
 def test_unknown_fault_is_refused(tmp_path):

@@ -43,11 +43,3 @@ def admittance(subckt_path, subckt_name, m, folder):
             Y[:, j, k] = -plot[f"i(v{j})"]
     return f, Y
 
-
-def relative_error(Y, Zfun, f):
-    """max over frequencies of max|Y - Z(s)^-1| / max|Z(s)^-1|."""
-    errs = []
-    for fk, Yk in zip(f, Y):
-        Yref = np.linalg.inv(Zfun(2j * np.pi * fk))
-        errs.append(np.abs(Yk - Yref).max() / np.abs(Yref).max())
-    return float(max(errs))

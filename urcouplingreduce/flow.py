@@ -39,7 +39,7 @@ def ground_couplings(cn):
     nets = {}
     owner = cn.net_of()
     for name, net in cn.nets.items():
-        extra = [(a, c) for a, b, c in cn.ccap for a in (a, b) if owner[a] == name]
+        extra = [(n, c) for x, y, c in cn.ccap for n in (x, y) if owner[n] == name]
         nets[name] = dataclasses.replace(net, cap=list(net.cap) + extra)
     return dataclasses.replace(cn, nets=nets, ccap=[])
 
@@ -81,7 +81,8 @@ def play(subckt, workdir, kit=None, faults=()):
 
 
 def compare(model_figs, ref_figs):
-    """Rows (figure, model, reference, error, bound, ok) of every gated playback figure."""
+    """Rows (figure, model, reference, error, bound, ok, gate) of every gated playback
+    figure."""
     rows = []
 
     def row(name, gate, m, r):

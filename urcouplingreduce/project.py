@@ -58,13 +58,6 @@ def moments(G, C, B, s0, k, solve=None):
     return out
 
 
-def moment_errors(mna, red, k):
-    """Relative error of each of the first k block moments, reduced against full."""
-    full = moments(mna.G, mna.C, mna.B, red.s0, k)
-    mine = moments(red.G, red.C, red.B, red.s0, k)
-    return [float(np.abs(a - b).max() / np.abs(a).max()) for a, b in zip(full, mine)]
-
-
 @dataclass
 class Passivity:
     sym_G_min: float       # smallest eigenvalue of (G_n + G_n^T)/2, relative to its largest

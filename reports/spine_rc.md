@@ -45,4 +45,4 @@ Delay calculator dmp_ceff_two_pole (closest to ngspice on resistive flop-driven 
 | rise quiet wire delay | 18.42 ps | 18.91 ps | -0.50 ps | 4.00 ps | yes |
 | fall quiet wire delay | 18.39 ps | 18.78 ps | -0.39 ps | 4.00 ps | yes |
 
-Wall time 19 s.
+Wall time 20 s.
