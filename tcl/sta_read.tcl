@@ -1,4 +1,4 @@
-# Read the spine case into OpenSTA with every coupling capacitor kept.
+# Read a case into OpenSTA with every coupling capacitor kept.
 # Filled by urcouplingreduce/sta.py; a Warning or Error line in the log fails the run.
 read_liberty {$liberty}
 read_verilog {$verilog}

@@ -8,9 +8,8 @@ import re
 
 import pytest
 
-from urcouplingreduce import rcx, spef
+from urcouplingreduce import cases, rcx, spef
 from urcouplingreduce.gates import RCX_COUPLING_C, RCX_TOTAL_C, RCX_WIRE_R
-from urcouplingreduce.geometry import three_runs
 from urcouplingreduce.kit import kit
 from urcouplingreduce.layout import DBU, def_text
 from urcouplingreduce.nets import build
@@ -24,9 +23,15 @@ def k():
     return kit()
 
 
+def three_runs(k, **change):
+    """The spine's layout, or that of a spine with some fields changed."""
+    case = dataclasses.replace(cases.get("spine_rc"), **change)
+    return cases.layout(case.name, k, case)
+
+
 @pytest.fixture(scope="module")
 def layout(k):
-    return three_runs(k.cells_lef)
+    return three_runs(k)
 
 
 @pytest.fixture(scope="module")
@@ -103,7 +108,7 @@ def test_rcx_coupling_c(theirs, ours, agg):
 
 
 def test_driver_off_pin_raises_rcx_0114(k, tmp_path):
-    bad = _shift_stub(three_runs(k.cells_lef), "victim", "driver", -OFF_PIN_UM)
+    bad = _shift_stub(three_runs(k), "victim", "driver", -OFF_PIN_UM)
     folder = tmp_path / "driver_off_pin"
     with pytest.raises(rcx.RcxError) as e:
         rcx.extract(bad, folder, k)
@@ -113,7 +118,7 @@ def test_driver_off_pin_raises_rcx_0114(k, tmp_path):
 
 def test_receiver_off_pin_raises(k, tmp_path):
     # OpenRCX is silent here (no RCX-0114): the pin just drops out of *CONN.
-    bad = _shift_stub(three_runs(k.cells_lef), "victim", "receiver", OFF_PIN_UM)
+    bad = _shift_stub(three_runs(k), "victim", "receiver", OFF_PIN_UM)
     folder = tmp_path / "receiver_off_pin"
     with pytest.raises(rcx.RcxError) as e:
         rcx.extract(bad, folder, k)
@@ -123,7 +128,7 @@ def test_receiver_off_pin_raises(k, tmp_path):
 
 def test_wire_off_lef_width_raises(k, tmp_path):
     # DEF regular wiring has no width: a 0.3 um Wire would be drawn at 0.2 um unnoticed.
-    bad = three_runs(k.cells_lef, width=0.3)
+    bad = three_runs(k, width=0.3)
     folder = tmp_path / "wide"
     with pytest.raises(rcx.RcxError, match="LEF WIDTH") as e:
         rcx.extract(bad, folder, k)

@@ -27,3 +27,24 @@ def test_liberty_errors_name_file_and_line(tmp_path):
     bad.write_text("library (x) {\n  time_unit : \"1ns\";\n  nom_voltage 1.2;\n}\n")
     with pytest.raises(liberty.LibertyError, match=rf"{bad}:3: after 'nom_voltage'"):
         liberty.header(bad)
+
+
+def test_pin_functions_from_the_cells_groups():
+    """Pin roles come from each cell's ff/latch/test_cell groups and pin attributes."""
+    assert liberty.pin_functions("sg13g2_dfrbp_1") == {
+        "Q": "output", "Q_N": "output", "CLK": "clock", "D": "data", "RESET_B": "reset_n"}
+    assert liberty.pin_functions("sg13g2_dllrq_1") == {
+        "Q": "output", "D": "data", "GATE_N": "gate_n", "RESET_B": "reset_n"}
+    f = liberty.pin_functions("sg13g2_sdfbbp_1")
+    assert (f["SCD"], f["SCE"], f["SET_B"], f["RESET_B"]) == ("scan_in", "scan_enable",
+                                                              "set_n", "reset_n")
+    assert liberty.pin_functions("sg13g2_slgcp_1") == {
+        "GCLK": "output", "CLK": "clock", "GATE": "clock_gate_enable",
+        "SCE": "clock_gate_test"}
+
+
+def test_timing_sense_of_the_aggressor_drivers():
+    assert liberty.timing_sense("sg13g2_buf_8", "X", "A") == "positive_unate"
+    assert liberty.timing_sense("sg13g2_inv_4", "Y", "A") == "negative_unate"
+    with pytest.raises(liberty.LibertyError, match=r"sg13g2_inv_4/Y has 0 timing senses from 'B'"):
+        liberty.timing_sense("sg13g2_inv_4", "Y", "B")

@@ -1,39 +1,50 @@
-"""Step 3: the stamped G, C, B give the port impedance ngspice finds on the full net."""
+"""Step 3: the stamped G, C, B give the port impedance ngspice finds on every full net."""
 import numpy as np
+import pytest
 
-from urcouplingreduce import ac, gates, mna, realise
+from urcouplingreduce import ac, cases, gates, mna, realise
+
+CASE_NAMES = list(cases.CASES)
 
 
-def test_stamp_shapes(spine, spine_mna):
-    n = sum(len(net.nodes()) for net in spine.nets.values())
-    assert spine_mna.G.shape == spine_mna.C.shape == (n, n)
-    assert spine_mna.B.shape == (n, 6)
-    assert spine_mna.rc and np.array_equal(spine_mna.J.toarray(), np.eye(n))
+@pytest.fixture(scope="module")
+def measured(tmp_path_factory, read_back):
+    """ngspice AC of every case's full net, one process pool for all."""
+    root = tmp_path_factory.mktemp("ac_full")
+    items = []
+    for name, cn in read_back.items():
+        sub = root / f"{name}.sp"
+        sub.write_text(realise.full_subckt(cn))
+        items.append((sub, "net_full", len(cn.ports()), root / name))
+    return dict(zip(read_back, ac.admittances(items)))
+
+
+@pytest.mark.parametrize("case", CASE_NAMES)
+def test_stamp_shapes(read_back, stamped, case):
+    cn, m = read_back[case], stamped[case]
+    n = sum(len(net.nodes()) for net in cn.nets.values())
+    assert m.G.shape == m.C.shape == (n, n)
+    assert m.B.shape == (n, 2 * len(cn.nets))
+    assert m.rc and np.array_equal(m.J.toarray(), np.eye(n))
     # No DC path to ground: G is singular, one null vector a net.
-    assert np.linalg.matrix_rank(spine_mna.G.toarray()) == n - 3
+    assert np.linalg.matrix_rank(m.G.toarray()) == n - len(cn.nets)
 
 
-def test_Z_equals_ngspice_ac_of_full_net(tmp_path, spine, spine_mna):
-    sub = tmp_path / "full.sp"
-    sub.write_text(realise.full_subckt(spine))
-    f, Y = ac.admittance(sub, "net_full", 6, tmp_path / "ac")
+@pytest.mark.parametrize("case", CASE_NAMES)
+def test_Z_equals_ngspice_ac_of_full_net(measured, stamped, ok, case):
+    f, Y = ok(measured[case])
     assert len(f) >= 5
-    Yref = [np.linalg.inv(spine_mna.Z(2j * np.pi * fk)) for fk in f]
-    gates.AC_MATCH.check_matrix(Y, Yref, "full net")
+    Yref = [np.linalg.inv(stamped[case].Z(2j * np.pi * fk)) for fk in f]
+    gates.AC_MATCH.check_matrix(Y, Yref, f"{case} full net")
 
 
-def test_ac_check_catches_a_wrong_stamp(tmp_path, spine, spine_mna):
+def test_ac_check_catches_a_wrong_stamp(measured, spine, ok):
     """The same comparison fails when one resistor is stamped 1% off."""
-    sub = tmp_path / "full.sp"
-    sub.write_text(realise.full_subckt(spine))
-    f, Y = ac.admittance(sub, "net_full", 6, tmp_path / "ac")
+    f, Y = ok(measured["spine_rc"])
     bad = mna.stamp(spine)
     G = bad.G.tolil()
     G[0, 0] *= 1.01
     bad.G = G.tocsc()
     Yref = [np.linalg.inv(bad.Z(2j * np.pi * fk)) for fk in f]
-    try:
+    with pytest.raises(gates.GateError):
         gates.AC_MATCH.check_matrix(Y, Yref)
-    except gates.GateError:
-        return
-    raise AssertionError("a 1% stamp error passed the AC gate")

@@ -6,15 +6,19 @@ import dataclasses
 
 import pytest
 
-from urcouplingreduce import liberty, ngspice, playback
+from urcouplingreduce import cases, liberty, ngspice, playback
 from urcouplingreduce.kit import kit
+
+# The spine's cells around the hand-made net.
+ROLES = cases.get("spine_rc").roles()
+PORTS = [f"{e}_{net}" for net, *_ in ROLES for e in "dr"]
 
 SEGMENTS, R_SEG, CG_SEG, CC_SEG = 25, 10.0, 2e-15, 1e-15
 STEP_CONVERGED = 0.2e-12     # brief: halving the step moves a delay by less than 0.2 ps
 
 
 def write_ladders(path, n=SEGMENTS, r=R_SEG, cg=CG_SEG, cc=CC_SEG):
-    lines = [f".subckt ladders {' '.join(playback.PORTS)}"]
+    lines = [f".subckt ladders {' '.join(PORTS)}"]
     node = {net: [f"d_{net}"] + [f"{net}_{k}" for k in range(1, n)] + [f"r_{net}"]
             for net in ("victim", "agg1", "agg2")}
     for net, nodes in node.items():
@@ -36,14 +40,14 @@ def net(tmp_path_factory):
 
 @pytest.fixture(scope="module")
 def played(net, tmp_path_factory):
-    return playback.play(net, tmp_path_factory.mktemp("play"))
+    return playback.play(net, ROLES, tmp_path_factory.mktemp("play"))
 
 
 @pytest.fixture(scope="module")
 def played_half_step(net, tmp_path_factory):
     t = playback.Timing()
     t = dataclasses.replace(t, tstep=t.tstep / 2)
-    return playback.play(net, tmp_path_factory.mktemp("play_half"), timing=t)
+    return playback.play(net, ROLES, tmp_path_factory.mktemp("play_half"), timing=t)
 
 
 @pytest.mark.parametrize("edge", ["rise", "fall"])
@@ -78,8 +82,8 @@ def test_halving_the_step_moves_delays_less_than_0p2_ps(played, played_half_step
 
 def test_bad_include_raises_naming_the_run_folder(net, tmp_path):
     hdr = liberty.header()
-    deck = playback.render("quiet", net, playback.Timing(), hdr, kit(), agg1="0 0",
-                           agg2="0 1.2")
+    deck = playback.render("quiet", net, ROLES, playback.Timing(), hdr, kit(),
+                           agg={"agg1": "0 0", "agg2": "0 1.2"})
     deck = deck.replace(str(net), str(tmp_path / "no_such_net.sp"))
     folder = tmp_path / "bad_include"
     with pytest.raises(ngspice.RunError, match=str(folder)) as e:
@@ -97,5 +101,41 @@ def test_run_cut_short_raises_naming_the_run_folder(tmp_path):
 def test_net_with_wrong_port_count_is_refused(tmp_path):
     f = tmp_path / "four.sp"
     f.write_text(".subckt four a b c d\nR1 a b 1\n.ends\n")
-    with pytest.raises(playback.PlaybackError, match="4 ports"):
-        playback.subckt_name(f)
+    with pytest.raises(playback.PlaybackError, match="4 ports, the case needs 6"):
+        playback.subckt_name(f, 6)
+
+
+def _run_with(level, tmp_path, node="r_victim"):
+    from urcouplingreduce import raw
+    import numpy as np
+    t = np.array([0.0, 1e-9, 2e-9])
+    plot = raw.Plot({"time": t, f"v({node})": np.full(3, level)}, "Transient Analysis",
+                    "real", "", tmp_path / "x.raw")
+    return playback._Run([plot], tmp_path, liberty.header())
+
+
+@pytest.mark.parametrize("high", [True, False], ids=["high", "low"])
+def test_settled_check_edges(tmp_path, high):
+    """A net within SETTLED of its rail has settled; just past it has not."""
+    vdd = liberty.header().nom_voltage
+    rail = vdd if high else 0.0
+    away = -1 if high else 1
+    for factor, ok in ((0.999, True), (1.001, False)):
+        run = _run_with(rail + away * factor * playback.SETTLED * vdd, tmp_path)
+        if ok:
+            run.settled("r_victim", 1e-9, high)
+        else:
+            with pytest.raises(playback.PlaybackError, match="not settled"):
+                run.settled("r_victim", 1e-9, high)
+
+
+def test_a_long_net_does_not_settle_in_a_short_period(tmp_path):
+    """The period is a case's own, checked by the settle test: the 1000 um dfrbp_1-driven
+    case settles in its 4 ns (and fails at 3 ns, on the opposite run), not in 2 ns, where
+    the quiet run fails naming its folder."""
+    from urcouplingreduce import flow
+    case = "q1_clk_m2_1000"
+    sub = flow.reference(case, tmp_path / "full")
+    t = dataclasses.replace(flow.timing(case), period=2e-9)
+    with pytest.raises(playback.PlaybackError, match=rf"{tmp_path}.*not settled"):
+        playback.play(sub, cases.get(case).roles(), tmp_path / "play", timing=t)

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from urcouplingreduce import gates, sta
+from urcouplingreduce import cases, gates, sta
 from urcouplingreduce.kit import KitError, kit as get_kit
 from urcouplingreduce.liberty import header
 
@@ -74,7 +74,7 @@ def test_decks_run_at_the_liberty_corner():
 
 
 def test_sdc_carries_the_project_constraints_and_no_derate(tmp_path):
-    text = sta.spine_sdc(get_kit().liberty)
+    text = sta.sdc(sta.Design(cases.get("spine_rc").roles()), get_kit().liberty)
     assert not re.search(r"set_timing_derate|set_clock_uncertainty|set_max_|derate", text)
     h = header()
     t, c = h.time_unit, h.capacitive_load_unit
@@ -95,3 +95,11 @@ def test_main_job_refuses_an_unknown_kit(capsys):
         main(["--kit", "nokit"])
     assert e.value.code == 2
     assert "unknown kit 'nokit'" in capsys.readouterr().err
+
+
+def test_main_job_refuses_an_unknown_case(capsys):
+    from urcouplingreduce.__main__ import main
+    with pytest.raises(SystemExit) as e:
+        main(["nocase"])
+    assert e.value.code == 2
+    assert "unknown case 'nocase'" in capsys.readouterr().err

@@ -1,13 +1,14 @@
-"""OpenSTA reads the spine case with coupling kept, and reports its quiet wire delay."""
+"""OpenSTA reads every case with coupling kept, and reports its quiet wire delay."""
 import re
 from pathlib import Path
 
 import pytest
 
-from urcouplingreduce import sta
+from urcouplingreduce import cases, sta
 from urcouplingreduce.spef import read as read_spef
 
 CASE = Path(__file__).parent / "cases" / "spine_rc.spef"
+ROLES = cases.get("spine_rc").roles()
 PROBLEM = re.compile(r"^\s*(Warning|Error)\b", re.M)
 # OpenSTA keeps times and capacitances as C floats: a value read back differs from the SI
 # constant by its single-precision rounding, at most half an ulp (2**-24 relative).
@@ -18,13 +19,13 @@ REPORT_EDGES_PS = 0.0005
 
 @pytest.fixture(scope="module")
 def case_log(tmp_path_factory):
-    return sta.read(CASE, tmp_path_factory.mktemp("sta") / "read")
+    return sta.read(CASE, tmp_path_factory.mktemp("sta") / "read", ROLES)
 
 
 @pytest.fixture(scope="module")
 def wire_runs(tmp_path_factory):
     run = tmp_path_factory.mktemp("sta") / "wire"
-    return run, sta.wire_delays(CASE, run, sta.CALCULATORS)
+    return run, sta.wire_delays(CASE, run, ROLES, sta.CALCULATORS)
 
 
 def _faulty(tmp_path, edit):
@@ -39,17 +40,47 @@ def test_spine_case_reads_without_warning_or_error(case_log):
 
 def test_coupled_drivers_annotated(case_log):
     unannotated = sta.unannotated_drivers(case_log)
-    assert sta.coupled_drivers() == {"u_vdrv/Q", "u_agg1/X", "u_agg2/Y"}
-    assert not unannotated & sta.coupled_drivers()
+    design = sta.Design(ROLES)
+    assert design.coupled_drivers() == {"u_vdrv/Q", "u_agg1/X", "u_agg2/Y"}
+    assert not unannotated & design.coupled_drivers()
     # The list was read: the input ports have no SPEF net and are listed.
-    assert set(sta.INPUTS) <= unannotated
+    assert set(design.inputs) <= unannotated
 
 
-def test_verilog_nets_match_spef(case_log):
+@pytest.fixture(scope="module")
+def every_case(tmp_path_factory):
+    """Every case's SPEF read by OpenSTA on its own design, coupling kept."""
+    root = tmp_path_factory.mktemp("sta_cases")
+    out = {}
+    for name, case in cases.CASES.items():
+        try:
+            out[name] = (sta.read(cases.spef_path(name), root / name, case.roles()),
+                         root / name)
+        except sta.StaError as e:
+            out[name] = e
+    return out
+
+
+@pytest.mark.parametrize("case", list(cases.CASES))
+def test_every_case_reads_clean_with_every_driver_annotated(every_case, case):
+    """sta.read raises on any Warning/Error line and on an unannotated coupled driver."""
+    if isinstance(every_case[case], Exception):
+        raise every_case[case]
+    log, folder = every_case[case]
+    assert not PROBLEM.findall(log)
+    design = sta.Design(cases.get(case).roles())
+    assert len(design.coupled_drivers()) == len(cases.get(case).aggressors) + 1
+    assert not sta.unannotated_drivers(log) & design.coupled_drivers()
+    script = (folder / "read.tcl").read_text()
+    assert f"read_spef -keep_capacitive_coupling {{{cases.spef_path(case).resolve()}}}" in script
+
+
+@pytest.mark.parametrize("case", list(cases.CASES))
+def test_verilog_nets_match_spef(case):
     """Every *CONN pin of the case sits on the Verilog net of the same name."""
-    conns = sta.spine_connections()
-    nets = read_spef(CASE).nets
-    assert set(nets) == {"victim", "agg1", "agg2"}
+    conns = sta.Design(cases.get(case).roles()).conns
+    nets = read_spef(cases.spef_path(case)).nets
+    assert set(nets) == {net for net, *_ in cases.get(case).roles()}
     for name, net in nets.items():
         for node, _, cell in net.conn:
             inst, pin = node.split(":")
@@ -71,7 +102,7 @@ def test_missing_divider_fails_naming_run_folder(tmp_path):
     spef = _faulty(tmp_path, lambda t: re.sub(r"^\*DIVIDER .*\n", "", t, flags=re.M))
     run = tmp_path / "run"
     with pytest.raises(sta.StaError, match=re.escape(str(run.resolve()))):
-        sta.read(spef, run)
+        sta.read(spef, run, ROLES)
 
 
 def test_unknown_unit_warning_fails_naming_run_folder(tmp_path):
@@ -79,20 +110,20 @@ def test_unknown_unit_warning_fails_naming_run_folder(tmp_path):
     spef = _faulty(tmp_path, lambda t: re.sub(r"^\*C_UNIT 1 \w+$", "*C_UNIT 1 AF", t, flags=re.M))
     run = tmp_path / "run"
     with pytest.raises(sta.StaError, match=re.escape(str(run.resolve())) + ".*Warning"):
-        sta.read(spef, run)
+        sta.read(spef, run, ROLES)
 
 
 def test_missing_aggressor_net_fails_as_unannotated(tmp_path):
     spef = _faulty(tmp_path, lambda t: re.sub(r"\*D_NET agg2 .*?\*END\n", "", t, flags=re.S))
     run = tmp_path / "run"
     with pytest.raises(sta.StaError, match=re.escape(str(run.resolve())) + ".*u_agg2/Y"):
-        sta.read(spef, run)
+        sta.read(spef, run, ROLES)
 
 
 def test_calculators_that_fall_back_are_refused(tmp_path):
     # prima needs CCS tables and silently runs dmp_ceff_elmore on this Liberty (KIT_FACTS).
     with pytest.raises(ValueError, match="prima"):
-        sta.wire_delays(CASE, tmp_path, ("prima",))
+        sta.wire_delays(CASE, tmp_path, ROLES, ("prima",))
 
 
 @pytest.mark.parametrize("calc", sta.CALCULATORS)

@@ -1,8 +1,13 @@
-"""Main job: one case from wires to crosstalk numbers, printed and written to reports/.
+"""Main job: cases from wires to crosstalk numbers, printed and written to reports/.
 
-    python -m urcouplingreduce [CASE] [--kit KIT] [--work DIR]
+    python -m urcouplingreduce [CASE | --all] [--kit KIT] [--work DIR] [--reports DIR]
+
+One case writes reports/CASE.md with a Bode and a waveform plot; --all plays every case
+(all ngspice runs of a round in one process pool, one thread a run) and also writes
+reports/cases.md and reports/cases.json.  Exit status 1 if any figure misses its gate.
 """
 import argparse
+import json
 import sys
 import time
 from pathlib import Path
@@ -15,32 +20,68 @@ REPO = Path(__file__).resolve().parent.parent
 
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="urcouplingreduce", description=__doc__.splitlines()[0])
-    ap.add_argument("case", nargs="?", default="spine_rc", choices=sorted(cases.CASES))
+    ap.add_argument("case", nargs="?", default="spine_rc")
+    ap.add_argument("--all", action="store_true", help="every case, and the set's summary")
     ap.add_argument("--kit", default="sg13g2")
     ap.add_argument("--work", default=str(REPO / "build" / "main"))
     ap.add_argument("--reports", default=str(REPO / "reports"))
     a = ap.parse_args(argv)
     try:
         kit = get_kit(a.kit)
-    except KitError as e:
+        names = list(cases.CASES) if a.all else [cases.get(a.case).name]
+    except (KitError, cases.CaseError) as e:
         ap.exit(2, f"urcouplingreduce: {e}\n")
     t0 = time.perf_counter()
-    work = Path(a.work) / a.case
-    ref_sub = flow.reference(a.case, work / "full", kit)
-    mod_sub, red, cn = flow.model(a.case, work / "model", kit=kit)
-    ref = flow.play(ref_sub, work / "play_full", kit)
-    mod = flow.play(mod_sub, work / "play_model", kit)
-    rows = flow.compare(mod, ref)
-    sta_rows = flow.sta_compare(a.case, ref, work / "sta")
-    text = report.render(a.case, cn, red, ref, mod, rows, sta_rows, time.perf_counter() - t0)
-    out = Path(a.reports)
+    work, out = Path(a.work), Path(a.reports)
     out.mkdir(parents=True, exist_ok=True)
-    (out / f"{a.case}.md").write_text(text)
-    plots.waveforms(work, out / f"{a.case}_waveforms.png")
-    plots.bode(cn, red, out / f"{a.case}_bode.png")
-    print(text)
-    ok = all(r[5] for r in rows + sta_rows) and all(flow.signs(ref).values())
-    return 0 if ok else 1
+
+    items, models = [], {}
+    for name in names:
+        w = work / name
+        models[name] = flow.model(name, w / "model", kit=kit)
+        items += [(name, flow.reference(name, w / "full", kit), w / "play_full"),
+                  (name, models[name][0], w / "play_model")]
+    done = [0]
+
+    def progress(folder, error):
+        done[0] += 1
+        rel = Path(folder).relative_to(work.resolve()) if work.resolve() in Path(folder).parents \
+            else folder
+        print(f"[{done[0]}] {rel}{' FAILED' if error else ''}", file=sys.stderr, flush=True)
+
+    print(f"urcouplingreduce: {len(names)} case(s), {len(items)} nets, 6 ngspice runs a net",
+          file=sys.stderr, flush=True)
+    played = flow.play_all(items, kit, progress=progress)
+    ok, summaries, all_rows = True, [], {}
+    for k, name in enumerate(names):
+        ref, mod = played[2 * k], played[2 * k + 1]
+        for r in (ref, mod):
+            if isinstance(r, Exception):
+                print(f"urcouplingreduce: {name}: {r}", file=sys.stderr)
+        if isinstance(ref, Exception) or isinstance(mod, Exception):
+            ok = False
+            continue
+        sub, red, cn = models[name]
+        rows = all_rows[name] = flow.compare(mod, ref)
+        sta_rows = flow.sta_compare(name, ref, work / name / "sta")
+        text = report.render(name, cn, red, ref, mod, rows, sta_rows, time.perf_counter() - t0)
+        (out / f"{name}.md").write_text(text)
+        plots.waveforms(work / name, out / f"{name}_waveforms.png")
+        plots.bode(cn, red, out / f"{name}_bode.png")
+        s = report.summary(name, cn, red, ref, mod, rows, sta_rows,
+                           report.victim_run(cases.layout(name, kit)))
+        summaries.append(s)
+        ok &= s["model_ok"] and s["sta_ok"] and s["signs_ok"]
+        print(text if not a.all else
+              f"{name}: model {'ok' if s['model_ok'] else 'MISS'}, OpenSTA "
+              f"{'ok' if s['sta_ok'] else 'MISS'}, signs {'ok' if s['signs_ok'] else 'WRONG'}")
+    if a.all:
+        (out / "cases.md").write_text(report.cases_table(summaries))
+        (out / "cases.json").write_text(json.dumps(summaries, indent=1, sort_keys=True) + "\n")
+        plots.error_histograms(all_rows, out / "cases_errors.png", report.CLASSES)
+        print(f"wrote {out / 'cases.md'} and {out / 'cases.json'} "
+              f"({time.perf_counter() - t0:.0f} s)")
+    return 0 if ok and len(summaries) == len(names) else 1
 
 
 if __name__ == "__main__":

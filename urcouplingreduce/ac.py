@@ -33,7 +33,24 @@ def deck(subckt_path, subckt_name, m, sweep=AC_SWEEP):
 
 def admittance(subckt_path, subckt_name, m, folder):
     """(f, Y) with Y[f_index] the m x m port admittance measured by ngspice."""
-    plots = ngspice.run(deck(subckt_path, subckt_name, m), folder)
+    return _admittance(ngspice.run(deck(subckt_path, subckt_name, m), folder), m, folder)
+
+
+def admittances(items, workers=None):
+    """admittance() of many (subckt_path, subckt_name, m, folder) in one process pool;
+    each result is (f, Y) or the exception of its run."""
+    runs = ngspice.run_many([(deck(p, n, m), folder) for p, n, m, folder in items], workers,
+                            return_exceptions=True)
+    out = []
+    for (_, _, m, folder), plots in zip(items, runs):
+        try:
+            out.append(plots if isinstance(plots, Exception) else _admittance(plots, m, folder))
+        except ngspice.RunError as e:
+            out.append(e)
+    return out
+
+
+def _admittance(plots, m, folder):
     if len(plots) != m:
         raise ngspice.RunError(folder, f"expected {m} AC plots, raw file has {len(plots)}")
     f = np.real(plots[0][plots[0].scale])

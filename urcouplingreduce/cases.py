@@ -1,37 +1,185 @@
-"""The kit's own test inputs: each case a Layout, extracted by nets.build and written as
-SPEF (one net file each) to tests/cases.  `python -m urcouplingreduce.cases` rewrites them;
-tests/test_cases.py checks the committed files equal a fresh write."""
+"""The kit's own test inputs.  A case is data: the victim's driver and receiver, two or three
+aggressors (driver, receiver, side, spacing, span), the run's layer and length, and the
+reduction settings.  geometry.coupled_runs lays it out, nets.build extracts it, spef writes
+it to tests/cases (one net file a case).  `python -m urcouplingreduce.cases` rewrites them;
+tests/test_cases.py checks the committed files equal a fresh write.
+"""
+from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import geometry, nets, spef
+from . import cells, geometry, nets, spef
 from .kit import kit as _kit
 
 CASES_DIR = Path(__file__).resolve().parent.parent / "tests" / "cases"
 
-# name: (layout function, its arguments)
-CASES = {
-    "spine_rc": (geometry.three_runs, dict(run_um=400.0)),
-}
 
-# Expansion point (rad/s) and block count of each case's reduced model.  s0 near the
-# edges' band (1.6 GHz); q the fewest blocks whose playback meets the mission's gates.
-REDUCE = {
-    "spine_rc": dict(s0=1e10, q=2),
-}
+class CaseError(ValueError):
+    pass
 
 
-def layout(name, kit=None):
-    kit = kit or _kit()
+# One reduction setting for every case.  s0 inside the band of the victim's edges at its
+# receiver (20-80% slews of 0.2-0.6 ns: 1/slew = 1.7e9-5e9 rad/s).  At 1e10 the q = 2 models
+# of the 1000 um nets kept fewer charge states than nets (G_n positive definite on 1 to 3
+# nets: a path to ground the net lacks, through about 1e10 ohm); at 3e9 every case keeps one
+# a net.  q = 2, the fewest blocks that pass playback on every case: with q = 1, 11 of 16
+# cases failed (9 did not settle: G_n gains a path to ground).
+S0, Q = 3e9, 2
+
+
+@dataclass(frozen=True)
+class End:
+    """A cell pin at one end of a net."""
+    cell: str
+    pin: str
+
+
+@dataclass(frozen=True)
+class Aggressor:
+    driver: End
+    receiver: End
+    side: int = 1                  # +1 above the victim, -1 below
+    spacing: float = 0.21          # um, edge to edge (0.21 = Metal2/3 minimum)
+    span: tuple = (0.0, 1.0)       # fraction of the victim's run it runs beside
+
+
+@dataclass(frozen=True)
+class Case:
+    name: str
+    driver: End                    # victim driver: a flop's output (CLK -> Q)
+    receiver: End                  # victim receiver pin
+    aggressors: tuple
+    layer: str = "Metal3"
+    run_um: float = 400.0
+    width: float = 0.20
+    sections: int = 25             # pi sections over the longest run
+    s0: float = S0                 # rad/s, expansion point of the reduced model
+    q: int = Q                     # block count of the reduced model
+    # s, the victim's CLK period in playback.  4 ns: every case settles within 2% of VDD
+    # before its next event (the 1000-1233 um ones do not at 2 or 3 ns).
+    period: float = 4e-9
+    note: str = field(default="", compare=False)
+
+    def roles(self):
+        """[(net, (driver inst, cell, pin), (receiver inst, cell, pin))], victim first."""
+        out = [("victim", ("u_vdrv", self.driver.cell, self.driver.pin),
+                ("u_vrcv", self.receiver.cell, self.receiver.pin))]
+        for k, a in enumerate(self.aggressors, 1):
+            out.append((f"agg{k}", (f"u_agg{k}", a.driver.cell, a.driver.pin),
+                        (f"u_a{k}rcv", a.receiver.cell, a.receiver.pin)))
+        return out
+
+
+DFRBP1_Q, DFRBP2_Q = End("sg13g2_dfrbp_1", "Q"), End("sg13g2_dfrbp_2", "Q")
+BUF8_X, INV4_Y = End("sg13g2_buf_8", "X"), End("sg13g2_inv_4", "Y")
+GATE_N = End("sg13g2_dllrq_1", "GATE_N")
+SCD = End("sg13g2_sdfbbp_1", "SCD")
+GATE = End("sg13g2_slgcp_1", "GATE")
+CLK = End("sg13g2_dfrbp_1", "CLK")
+RESET_B = End("sg13g2_dfrbp_1", "RESET_B")
+
+
+def _above(drv, rcv, spacing=0.21):
+    return Aggressor(drv, rcv, +1, spacing)
+
+
+def _below(drv, rcv, spacing=0.21, span=(0.0, 1.0)):
+    return Aggressor(drv, rcv, -1, spacing, span)
+
+
+S1, S2, S3 = 0.21, 0.42, 0.63      # 1x, 2x, 3x the Metal2/Metal3 minimum spacing (um)
+
+CASE_LIST = [
+    # The spine: both neighbours at minimum spacing over 400 um, the extreme case.
+    Case("spine_rc", DFRBP1_Q, CLK, (_above(BUF8_X, GATE_N), _below(INV4_Y, GATE))),
+    # Every victim driver x receiver pin; lengths, layers, spacings and shares spread.
+    Case("q1_gaten_m2_50", DFRBP1_Q, GATE_N,
+         (_above(INV4_Y, CLK, S2), _below(BUF8_X, SCD, S2)), layer="Metal2", run_um=50),
+    Case("q1_scd_m3_1000_3agg", DFRBP1_Q, SCD,
+         (_above(BUF8_X, RESET_B, S2), _below(INV4_Y, GATE, S2, (0.0, 0.5)),
+          _below(BUF8_X, GATE_N, S2, (0.5, 1.0))), run_um=1000),
+    Case("q1_gate_m2_300_low", DFRBP1_Q, GATE,
+         (_below(INV4_Y, GATE_N, S3, (0.0, 0.2)), _below(BUF8_X, CLK, S3, (0.6, 0.8))),
+         layer="Metal2", run_um=300),
+    Case("q1_rstb_m3_250", DFRBP1_Q, RESET_B,
+         (_above(BUF8_X, SCD, S1), _below(INV4_Y, GATE_N, S2)), run_um=250),
+    Case("q1_clk_m2_1000", DFRBP1_Q, CLK,
+         (_above(INV4_Y, GATE, S2), _below(BUF8_X, RESET_B, S2)), layer="Metal2",
+         run_um=1000),
+    Case("q1_gaten_m3_600_3agg", DFRBP1_Q, GATE_N,
+         (_above(INV4_Y, SCD, S2), _below(BUF8_X, CLK, S2, (0.0, 0.4)),
+          _below(INV4_Y, RESET_B, S2, (0.45, 1.0))), run_um=600),
+    Case("q1_scd_m2_150", DFRBP1_Q, SCD,
+         (_above(BUF8_X, GATE, S2), _below(INV4_Y, CLK, S2, (0.2, 0.8))), layer="Metal2",
+         run_um=150),
+    Case("q2_gaten_m3_600_3agg", DFRBP2_Q, GATE_N,
+         (_above(INV4_Y, CLK, S2), _below(BUF8_X, SCD, S1, (0.0, 0.4)),
+          _below(INV4_Y, GATE, S1, (0.45, 1.0))), run_um=600),
+    Case("q2_scd_m2_80", DFRBP2_Q, SCD,
+         (_above(INV4_Y, GATE_N, S1), _below(BUF8_X, RESET_B, S1)), layer="Metal2",
+         run_um=80),
+    Case("q2_gate_m3_1200", DFRBP2_Q, GATE,
+         (_above(BUF8_X, CLK, S2), _below(INV4_Y, SCD, S2)), run_um=1200),
+    Case("q2_clk_m2_300_3agg", DFRBP2_Q, CLK,
+         (_above(BUF8_X, GATE_N, S2), _below(INV4_Y, RESET_B, S2, (0.0, 0.5)),
+          _below(INV4_Y, SCD, S2, (0.55, 1.0))), layer="Metal2", run_um=300),
+    Case("q2_rstb_m3_200_low", DFRBP2_Q, RESET_B,
+         (_below(BUF8_X, GATE, S3, (0.1, 0.3)), _below(INV4_Y, CLK, S3, (0.5, 0.7))),
+         run_um=200),
+    Case("q2_clk_m3_400_3agg", DFRBP2_Q, CLK,
+         (_above(INV4_Y, RESET_B, S1), _below(BUF8_X, GATE_N, S2, (0.0, 0.4)),
+          _below(BUF8_X, SCD, S2, (0.45, 1.0))), run_um=400),
+    Case("q2_rstb_m2_1000", DFRBP2_Q, RESET_B,
+         (_above(INV4_Y, GATE, S2), _below(BUF8_X, GATE_N, S3)), layer="Metal2",
+         run_um=1000),
+    Case("q2_gate_m2_60", DFRBP2_Q, GATE,
+         (_above(BUF8_X, SCD, S1), _below(INV4_Y, CLK, S2)), layer="Metal2", run_um=60),
+]
+CASES = {c.name: c for c in CASE_LIST}
+
+
+def get(name):
     try:
-        make, args = CASES[name]
+        return CASES[name]
     except KeyError:
-        raise KeyError(f"unknown case {name!r}; known: {', '.join(CASES)}") from None
-    return make(kit.cells_lef, name=name, **args)
+        raise CaseError(f"unknown case {name!r}; known: {', '.join(CASES)}") from None
 
 
-def net(name, kit=None):
+def check(case, kit=None):
+    """Every cell and pin of the case exists with the right direction, the victim driver is
+    a flop (clock, data, active-low reset), each aggressor driver has one input, and every
+    other input of every cell has a tie-off rule.  Errors name the case and the pin."""
     kit = kit or _kit()
-    return nets.build(layout(name, kit), kit)
+    where = f"case {case.name}: "
+    if not 2 <= len(case.aggressors) <= 3:
+        raise CaseError(f"{where}{len(case.aggressors)} aggressors; a case has 2 or 3")
+    try:
+        for _, d, r in case.roles():
+            cells.check_pin(kit, d[1], d[2], "output", where)
+            cells.check_pin(kit, r[1], r[2], "input", where)
+        cells.instances(kit, case.roles(), where)
+    except cells.CellError as e:
+        raise CaseError(str(e)) from None
+    return case
+
+
+def layout(name, kit=None, case=None):
+    kit = kit or _kit()
+    case = case or get(name)
+    check(case, kit)
+    (_, vd, vr), *aggs = case.roles()
+    tracks = [geometry.Track(net, d, r, a.side, a.spacing, tuple(a.span))
+              for (net, d, r), a in zip(aggs, case.aggressors)]
+    try:
+        return geometry.coupled_runs(kit.cells_lef, case.name, (vd, vr), tracks,
+                                     run_um=case.run_um, layer=case.layer, width=case.width)
+    except KeyError as e:
+        raise CaseError(f"case {case.name}: {e.args[0]}") from None
+
+
+def net(name, kit=None, case=None):
+    kit = kit or _kit()
+    case = case or get(name)
+    return nets.build(layout(name, kit, case), kit, sections=case.sections)
 
 
 def spef_path(name):

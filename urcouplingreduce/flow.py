@@ -10,7 +10,7 @@ planted in either shows as a model figure outside its gate.
 import dataclasses
 from pathlib import Path
 
-from . import cases, gates, liberty, mna, playback, project, realise, spef, sta
+from . import cases, gates, liberty, mna, ngspice, playback, project, realise, spef, sta
 from .kit import kit as _kit
 
 EDGES = ("rise", "fall")
@@ -24,14 +24,14 @@ FAULTS = {
 }
 
 
-def timing(kit=None):
-    """Playback timing whose source edges have the SDC's 20-80% slews (CLK and inputs)."""
+def timing(case, kit=None):
+    """Playback timing of a case: its period, source edges with the SDC's 20-80% slews."""
     h = liberty.header((kit or _kit()).liberty)
     if sta.CLOCK_TRANSITION != sta.INPUT_TRANSITION:
         raise ValueError("playback gives every source one ramp; the SDC's clock and input "
                          "transitions differ")
     ramp = sta.CLOCK_TRANSITION / (h.slew_upper_rise - h.slew_lower_rise)
-    return dataclasses.replace(playback.Timing(), ramp=ramp)
+    return dataclasses.replace(playback.Timing(), ramp=ramp, period=cases.get(case).period)
 
 
 def ground_couplings(cn):
@@ -60,7 +60,8 @@ def model(case, workdir, faults=(), kit=None):
     cn = spef.read(path).coupled()
     if "cc_to_ground" in faults:
         cn = ground_couplings(cn)
-    red = project.prima(mna.stamp(cn), **cases.REDUCE[case])
+    c = cases.get(case)
+    red = project.prima(mna.stamp(cn), c.s0, c.q)
     sub = workdir / "reduced.sp"
     sub.write_text(realise.reduced_subckt(red, cn.ports()))
     return sub, red, cn
@@ -75,9 +76,24 @@ def reference(case, workdir, kit=None):
     return sub
 
 
-def play(subckt, workdir, kit=None, faults=()):
-    return playback.play(subckt, workdir, timing=timing(kit),
-                         faults=[f for f in faults if f in playback.FAULTS])
+def playing(case, subckt, workdir, kit=None, faults=()):
+    """The playback generator of one net of a case (see playback.scenarios)."""
+    return playback.scenarios(subckt, cases.get(case).roles(), workdir, timing(case, kit),
+                              faults=[f for f in faults if f in playback.FAULTS], kit=kit)
+
+
+def play_all(items, kit=None, workers=None, progress=None):
+    """Play many nets at once, each round of all of them in one process pool.
+    items: (case, subckt, workdir[, faults]).  Returns figures or the exception of each."""
+    return ngspice.run_rounds([playing(i[0], i[1], i[2], kit, i[3] if len(i) > 3 else ())
+                               for i in items], workers, progress)
+
+
+def play(case, subckt, workdir, kit=None, faults=()):
+    (out,) = play_all([(case, subckt, workdir, faults)], kit)
+    if isinstance(out, Exception):
+        raise out
+    return out
 
 
 def compare(model_figs, ref_figs):
@@ -114,8 +130,10 @@ def signs(figs):
 
 
 def sta_compare(case, ref_figs, workdir, calculator=sta.DEFAULT_CALCULATOR):
-    """OpenSTA's quiet wire delay u_vdrv/Q -> u_vrcv/CLK against ngspice's on the full net."""
-    d = sta.wire_delays(cases.spef_path(case), workdir, calculators=(calculator,))[calculator]
+    """OpenSTA's quiet wire delay, victim driver pin -> receiver pin, against ngspice's on
+    the full net."""
+    d = sta.wire_delays(cases.spef_path(case), workdir, cases.get(case).roles(),
+                        calculators=(calculator,))[calculator]
     return [(f"{e} quiet wire delay", d[e], ref_figs[e]["quiet"]["wire_delay"],
              d[e] - ref_figs[e]["quiet"]["wire_delay"],
              gates.STA_WIRE_DELAY.bound(ref_figs[e]["quiet"]["wire_delay"]),

@@ -73,6 +73,11 @@ MOMENT_MATCH = Gate("moment matching", rel=1e-6)
 # RC: the Pade model from the symmetric Lanczos process equals the projected model
 # (Freund section 5); the bound is the Cholesky factor's rounding on this size of net.
 PADE_AGREEMENT = Gate("Pade equals projection", rel=1e-8)
+# A reduced model settles like its net: drivers held, receivers open, each receiver's level
+# within the glitch floor (playback.GLITCH_FLOOR, 1 mV: deviations under it are drift) of the
+# net's.  A low-order model about s0 > 0 can gain a path to ground the net lacks (KIT_FACTS:
+# q = 1 on a 1 kohm / 80 fF net, 28.5 kohm); moments and passivity pass such a model.
+SETTLED_LEVEL = Gate("reduced model settled level", abs=1e-3)
 # Passivity (Theorem 3): eigenvalues of sym(G_n) and C_n, and Re of poles, relative to
 # the largest magnitude, may fall below zero by rounding only.
 PASSIVITY_TOL = 1e-9

@@ -3,15 +3,22 @@
 One description feeds both the kit's own extraction (nets.py -> SPEF) and the layout
 (layout.py -> DEF -> OpenRCX), so the two extractions see the same wires.
 
-The spine case: three parallel Metal3 runs at minimum width and spacing, victim in the
-middle; each pin reaches its run by Via1 on the Metal1 pin shape, a Metal2 riser and Via2.
-Stubs are ordered so that no riser crosses another net's run:
+A case is a victim run on one layer with aggressor runs on the tracks beside it: at most one
+above (it spans the whole victim run) and any number below, end to end on one track, each
+over its own fraction of the victim's run.  Every cell sits in one row at y = 0; each pin
+reaches its run by a via stack on its Metal1 pin shape and a vertical riser on the layer
+beside the run's (Metal2 under a Metal3 run, Metal3 over a Metal2 run).  Cells are ordered
+so that no riser crosses another net's run (the spine case, spine_rc):
 
       agg1 ==========================================  (y0 + pitch)
       |  victim ================================    |  (y0)
-      |  |  agg2 =========================    |     |  (y0 - pitch)
-      |  |  |                            |    |     |
-    [agg1][vdrv][agg2]           [a2rcv][vrcv][a1rcv]   row at y = 0
+      |  |  agg2 ========      agg3 ==========    |     |  (y0 - pitch)
+      |  |  |           |      |             |    |     |
+    [agg1][vdrv][agg2] [a2rcv][agg3]     [a3rcv][vrcv][a1rcv]   row at y = 0
+
+Metal2 runs are horizontal, across Metal2's preferred (vertical) direction: neither the
+kit's closed-form extraction nor OpenRCX's pattern tables depend on direction, and one
+shape for both layers keeps the cases comparable.
 """
 import re
 from dataclasses import dataclass, field
@@ -139,52 +146,101 @@ def pin_access(lef_path, place, pin):
     return snap(place.x + (x0 + x1) / 2), snap(place.y + (y0 + y1) / 2)
 
 
-# The spine case: drivers and receivers of the mission, one name each.
-SPINE_CELLS = {
-    # net: (driver inst, cell, pin), (receiver inst, cell, pin)
-    "victim": (("u_vdrv", "sg13g2_dfrbp_1", "Q"), ("u_vrcv", "sg13g2_dfrbp_1", "CLK")),
-    "agg1": (("u_agg1", "sg13g2_buf_8", "X"), ("u_a1rcv", "sg13g2_dllrq_1", "GATE_N")),
-    "agg2": (("u_agg2", "sg13g2_inv_4", "Y"), ("u_a2rcv", "sg13g2_slgcp_1", "GATE")),
+# Riser layer and via stack (pin to riser, riser to run) for each run layer.
+RISER = {
+    "Metal3": ("Metal2", [("Via1_XX", "Metal1", "Metal2")], ("Via2_XX", "Metal2", "Metal3")),
+    "Metal2": ("Metal3", [("Via1_XX", "Metal1", "Metal2"), ("Via2_XX", "Metal2", "Metal3")],
+               ("Via2_XX", "Metal2", "Metal3")),
 }
 
 
-def three_runs(lef_path, name="spine_rc", run_um=400.0, layer="Metal3", width=0.20,
-               spacing=0.21, riser_layer="Metal2", riser_width=0.20, y_run=12.0, gap_um=4.0):
-    """Victim between two aggressors on `layer`, parallel over about `run_um`."""
-    pitch = width + spacing
-    y_of = {"agg1": y_run + pitch, "victim": y_run, "agg2": y_run - pitch}
-    # Left: agg1, victim, agg2 drivers; right: agg2, victim, agg1 receivers.
-    left = ["agg1", "victim", "agg2"]
-    right = ["agg2", "victim", "agg1"]
+class GeometryError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Track:
+    """An aggressor's run: its net, driver and receiver (inst, cell, pin), the side of the
+    victim it runs on (+1 above, -1 below), its edge-to-edge spacing to the victim (um) and
+    the fraction (f0, f1) of the victim's run it runs beside."""
+    net: str
+    driver: tuple
+    receiver: tuple
+    side: int = 1
+    spacing: float = 0.21
+    span: tuple = (0.0, 1.0)
+
+
+def coupled_runs(lef_path, name, victim, tracks, run_um=400.0, layer="Metal3", width=0.20,
+                 y_run=12.0, gap_um=4.0):
+    """Layout of a victim (driver, receiver as (inst, cell, pin)) and its aggressor Tracks.
+
+    `run_um` is the free row between the left cells (drivers of the victim, of the aggressor
+    above and of a below aggressor starting at f0 = 0) and the right ones (their receivers);
+    below aggressors that start or end inside the run have their cells in that stretch, at
+    their span's fraction of it."""
+    if layer not in RISER:
+        raise GeometryError(f"{name}: run layer {layer!r} not one of {sorted(RISER)}")
+    riser_layer, pin_vias, run_via = RISER[layer]
+    above = [t for t in tracks if t.side > 0]
+    below = sorted((t for t in tracks if t.side < 0), key=lambda t: t.span)
+    for t in tracks:
+        f0, f1 = t.span
+        if t.side not in (1, -1) or not 0.0 <= f0 < f1 <= 1.0 or t.spacing <= 0:
+            raise GeometryError(f"{name}: {t.net}: side {t.side}, span {t.span}, spacing "
+                                f"{t.spacing}: need side +1/-1, 0 <= f0 < f1 <= 1, spacing > 0")
+    if len(above) > 1 or any(t.span != (0.0, 1.0) for t in above):
+        raise GeometryError(f"{name}: at most one aggressor above the victim, spanning the "
+                            f"whole run (its risers must not cross the victim's run)")
+    for a, b in zip(below, below[1:]):
+        if b.span[0] < a.span[1] or a.spacing != b.spacing:
+            raise GeometryError(f"{name}: {a.net} and {b.net} share the track below the "
+                                f"victim: their spans overlap or their spacings differ")
+    vd, vr = victim
+    left = [t.driver for t in above] + [vd] + [t.driver for t in below if t.span[0] == 0.0]
+    right = ([t.receiver for t in below if t.span[1] == 1.0] + [vr]
+             + [t.receiver for t in above[::-1]])
     places, x = {}, 0.0
-    for net in left:
-        inst, cell, _ = SPINE_CELLS[net][0]
+    for inst, cell, _ in left:
         places[inst] = Placement(inst, cell, _site(x), 0.0)
         x += lef_cell_width(lef_path, cell) + gap_um
-    x = x + run_um
-    for net in right:
-        inst, cell, _ = SPINE_CELLS[net][1]
+    x0 = x
+    for t in below:
+        if t.span[0] > 0.0:
+            inst, cell, _ = t.driver
+            places[inst] = Placement(inst, cell, _site(x0 + t.span[0] * run_um), 0.0)
+        if t.span[1] < 1.0:
+            inst, cell, _ = t.receiver
+            w = lef_cell_width(lef_path, cell)
+            places[inst] = Placement(inst, cell,
+                                     _site(x0 + t.span[1] * run_um - gap_um - w), 0.0)
+    x = x0 + run_um
+    for inst, cell, _ in right:
         places[inst] = Placement(inst, cell, _site(x), 0.0)
         x += lef_cell_width(lef_path, cell) + gap_um
+    row = sorted(places.values(), key=lambda p: p.x)
+    for a, b in zip(row, row[1:]):
+        if b.x < a.x + lef_cell_width(lef_path, a.cell):
+            raise GeometryError(f"{name}: cells {a.inst} and {b.inst} overlap in the row "
+                                f"(x {a.x} and {b.x} um); lengthen run_um or move the spans")
     die = (0.0, 0.0, _site(x), snap(y_run + 10.0))
     # Cells sit in one row; a row's N/FS orientation does not matter to the pins used here.
-    v1 = {"Metal1": "Via1_XX"}
+    y_of = {"victim": y_run}
+    for t in tracks:
+        y_of[t.net] = y_run + t.side * (width + t.spacing)
     routes = []
-    for net in ("victim", "agg1", "agg2"):
-        (di, dc, dp), (ri, rc, rp) = SPINE_CELLS[net]
-        d, r = Pin(di, dc, dp), Pin(ri, rc, rp)
-        (xd, yd), (xr, yr) = pin_access(lef_path, places[di], dp), pin_access(lef_path, places[ri], rp)
+    for net, (d, r) in [("victim", victim)] + [(t.net, (t.driver, t.receiver)) for t in tracks]:
+        dp, rp = Pin(*d), Pin(*r)
+        (xd, yd) = pin_access(lef_path, places[dp.inst], dp.pin)
+        (xr, yr) = pin_access(lef_path, places[rp.inst], rp.pin)
         y = snap(y_of[net])
-        path = [
-            Via(v1["Metal1"], "Metal1", riser_layer, xd, yd),
-            Wire(riser_layer, xd, yd, xd, y, riser_width),
-            Via("Via2_XX", riser_layer, layer, xd, y),
-            Wire(layer, xd, y, xr, y, width),
-            Via("Via2_XX", riser_layer, layer, xr, y),
-            Wire(riser_layer, xr, y, xr, yr, riser_width),
-            Via(v1["Metal1"], "Metal1", riser_layer, xr, yr),
-        ]
-        routes.append(Route(net, d, r, path))
+        path = ([Via(v, lo, up, xd, yd) for v, lo, up in pin_vias]
+                + [Wire(riser_layer, xd, yd, xd, y, width), Via(*run_via, xd, y),
+                   Wire(layer, xd, y, xr, y, width), Via(*run_via, xr, y),
+                   Wire(riser_layer, xr, y, xr, yr, width)]
+                + [Via(v, lo, up, xr, yr) for v, lo, up in pin_vias[::-1]])
+        routes.append(Route(net, dp, rp, path))
     lay = Layout(name, list(places.values()), routes, die)
-    lay.notes.update(run_um=run_um, layer=layer, width=width, spacing=spacing)
+    lay.notes.update(run_um=run_um, layer=layer, width=width,
+                     spacing={t.net: t.spacing for t in tracks})
     return lay

@@ -272,21 +272,104 @@ def header(path=None):
     )
 
 
-def pin_capacitance(cell, pin, path=None):
-    """The Liberty `capacitance` of `cell`/`pin` in farads."""
-    path = _lib(path)
+def _cell(cell, path):
     lib = _parse(path)
     cells = lib.find("cell", cell)
     if not cells:
         raise LibertyError(f"{path}:{lib.line}: library has no cell {cell!r}")
     if len(cells) > 1:
         raise LibertyError(f"{path}:{cells[1].line}: cell {cell!r} defined twice")
-    c = cells[0]
+    return cells[0]
+
+
+def _pin(c, cell, pin, path):
     pins = [g for g in c.find("pin") if pin in g.args]
     if not pins:
         raise LibertyError(f"{path}:{c.line}: cell {cell!r} has no pin {pin!r}")
-    p = pins[0]
+    return pins[0]
+
+
+def pin_capacitance(cell, pin, path=None):
+    """The Liberty `capacitance` of `cell`/`pin` in farads."""
+    path = _lib(path)
+    c = _cell(cell, path)
+    p = _pin(c, cell, pin, path)
     if "capacitance" not in p.attrs:
         raise LibertyError(f"{path}:{p.line}: pin {cell}/{pin} has no 'capacitance'")
     value, _ = _number(p, "capacitance", path)
     return value * header(path).capacitive_load_unit
+
+
+def _signal(expr):
+    """'!RESET_B' -> ('RESET_B', True); 'CLK' -> ('CLK', False); anything else None."""
+    m = re.fullmatch(r"\s*(!?)\s*([A-Za-z_]\w*)\s*", expr or "")
+    return (m.group(2), m.group(1) == "!") if m else None
+
+
+# Roles of a sequential group's attributes: (attribute, active-high name, active-low name).
+_SEQ_ROLES = {
+    "ff": (("clocked_on", "clock", "clock_n"), ("clear", "reset", "reset_n"),
+           ("preset", "set", "set_n")),
+    "latch": (("enable", "gate", "gate_n"), ("clear", "reset", "reset_n"),
+              ("preset", "set", "set_n")),
+}
+
+
+def pin_functions(cell, path=None):
+    """{pin: function} of a cell's pins, read from its Liberty group:
+
+    output pins 'output'; inputs by what the cell's ff/latch group does with them
+    ('clock', 'reset_n', 'set_n', 'gate_n', ...), by the test_cell's signal_type
+    ('scan_enable', 'scan_in'), by clock-gating pin attributes ('clock_gate_enable',
+    'clock_gate_test'), by `clock : true` ('clock'); any other input is 'data'."""
+    path = _lib(path)
+    c = _cell(cell, path)
+    out = {}
+    for g in c.find("pin"):
+        direction = g.attrs.get("direction", ("", g.line))[0]
+        for name in g.args:
+            if direction == "output":
+                out[name] = "output"
+            elif direction == "input":
+                out[name] = None
+    for kind, roles in _SEQ_ROLES.items():
+        for g in c.find(kind):
+            for attr, high, low in roles:
+                sig = _signal(g.attrs.get(attr, ("", 0))[0])
+                if sig and out.get(sig[0], "output") is None:
+                    out[sig[0]] = low if sig[1] else high
+    for t in c.find("test_cell"):
+        for g in t.find("pin"):
+            st = g.attrs.get("signal_type", ("", 0))[0]
+            for name in g.args:
+                if st.startswith("test_scan_") and out.get(name, "output") is None:
+                    out[name] = st[len("test_"):]
+    for g in c.find("pin"):
+        for name in g.args:
+            if out.get(name, "output") is not None:
+                continue
+            if g.attrs.get("clock_gate_enable_pin", ("", 0))[0] == "true":
+                out[name] = "clock_gate_enable"
+            elif g.attrs.get("clock_gate_test_pin", ("", 0))[0] == "true":
+                out[name] = "clock_gate_test"
+            elif g.attrs.get("clock", ("", 0))[0] == "true":
+                out[name] = "clock"
+            else:
+                out[name] = "data"
+    return out
+
+
+def timing_sense(cell, pin, related_pin, path=None):
+    """`timing_sense` of the combinational arc related_pin -> pin ('positive_unate',
+    'negative_unate' or 'non_unate')."""
+    path = _lib(path)
+    c = _cell(cell, path)
+    p = _pin(c, cell, pin, path)
+    senses = {g.attrs["timing_sense"][0] for g in p.find("timing")
+              if g.attrs.get("related_pin", ("", 0))[0] == related_pin
+              and g.attrs.get("timing_type", ("combinational", 0))[0] == "combinational"
+              and "timing_sense" in g.attrs}
+    if len(senses) != 1:
+        raise LibertyError(f"{path}:{p.line}: pin {cell}/{pin} has {len(senses)} timing "
+                           f"senses from {related_pin!r}: {sorted(senses)}")
+    return senses.pop()

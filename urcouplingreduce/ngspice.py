@@ -14,7 +14,16 @@ from pathlib import Path
 from . import raw
 from .kit import kit as _kit
 
-MAX_WORKERS = 4          # the machine's 8 cores are shared; at most 4 ngspice at once
+def default_workers():
+    """ngspice processes at once, one thread each: $URCOUPLINGREDUCE_JOBS, else one for each
+    core this process may run on."""
+    n = os.environ.get("URCOUPLINGREDUCE_JOBS", "")
+    if n:
+        if not n.isdigit() or int(n) < 1:
+            raise ValueError(f"URCOUPLINGREDUCE_JOBS={n!r}: a positive count")
+        return int(n)
+    return len(os.sched_getaffinity(0)) or 1
+
 
 DECK = "deck.sp"
 RAW = "out.raw"
@@ -91,17 +100,55 @@ def _job(job):
     return run(deck_text, folder, **kwargs)
 
 
-def run_many(jobs, workers=MAX_WORKERS):
+def run_many(jobs, workers=None, return_exceptions=False, progress=None):
     """Run jobs (deck_text, folder) or (deck_text, folder, run-kwargs) in a process pool.
 
-    Returns the results in job order; the first failed job's RunError is raised after all
-    jobs have finished."""
+    Returns the results in job order.  A failed job's RunError is raised after all jobs have
+    finished, or, with return_exceptions, returned in its place.  progress(folder, error)
+    is called as each job ends."""
     jobs = [(j[0], j[1], j[2] if len(j) > 2 else {}) for j in jobs]
-    workers = max(1, min(workers, MAX_WORKERS, len(jobs)))
-    with ProcessPoolExecutor(max_workers=workers) as pool:
+    if not jobs:
+        return []
+    n = max(1, min(workers or default_workers(), len(jobs)))
+    with ProcessPoolExecutor(max_workers=n) as pool:
         futures = [pool.submit(_job, j) for j in jobs]
+        if progress:
+            for f, j in zip(futures, jobs):
+                f.add_done_callback(lambda f, folder=j[1]: progress(folder, f.exception()))
         errors = [f.exception() for f in futures]
-    for e in errors:
-        if e is not None:
-            raise e
-    return [f.result() for f in futures]
+    if not return_exceptions:
+        for e in errors:
+            if e is not None:
+                raise e
+    return [e if e is not None else f.result() for f, e in zip(futures, errors)]
+
+
+def run_rounds(procedures, workers=None, progress=None):
+    """Step generators that yield lists of jobs and receive their results (a round each), all
+    of one round in one pool; a failed job is thrown into its own generator only.
+
+    Returns each generator's return value, or the exception that ended it."""
+    out, pending = [None] * len(procedures), {}
+
+    def step(i, send):
+        try:
+            pending[i] = send()
+        except StopIteration as stop:
+            out[i] = stop.value
+        except Exception as e:      # the generator's own error ends that net only
+            out[i] = e
+
+    for i, g in enumerate(procedures):
+        step(i, lambda g=g: next(g))
+    while pending:
+        batch, pending = pending, {}
+        flat = [(i, job) for i, jobs in batch.items() for job in jobs]
+        results = run_many([job for _, job in flat], workers, return_exceptions=True,
+                           progress=progress)
+        for i in batch:
+            mine = [r for (k, _), r in zip(flat, results) if k == i]
+            err = next((r for r in mine if isinstance(r, Exception)), None)
+            g = procedures[i]
+            step(i, (lambda g=g, err=err: g.throw(err)) if err is not None
+                 else (lambda g=g, mine=mine: g.send(mine)))
+    return out

@@ -1,35 +1,46 @@
 """Play a coupled net back between transistor-level SG13G2 cells and measure crosstalk.
 
-The net is a `.subckt` file with ports `d_victim r_victim d_agg1 r_agg1 d_agg2 r_agg2` (driver
-and receiver pin of the victim and of two aggressors).  decks/playback.sp puts it between a
-dfrbp_1 victim driver (CLK -> Q), a buf_8 and an inv_4 aggressor driver, and a dfrbp_1,
-dllrq_1 and slgcp_1 as receivers.  One deck a scenario:
+The net is a `.subckt` whose ports are the driver and receiver pin of each net, victim first
+(CoupledNet.ports()).  decks/playback.sp puts it between the case's cells (cells.py: port
+order from the kit's spice netlist, idle inputs tied by pin function).  The victim driver is
+a flop (CLK -> Q); each aggressor driver is a buffer or inverter whose sense is the Liberty's
+`timing_sense`.  One deck a scenario:
 
-  quiet        aggressors still (outputs low); the victim rises at CLK edge 1, falls at edge 2
+  quiet        aggressors still, outputs low (a buffer's input low, an inverter's high);
+               the victim rises at CLK edge 1 and falls at edge 2
   calibrate    victim still; each aggressor output rises then falls, to measure the
                aggressor drivers' own delays (input -> driver pin)
   same         aggressor outputs switch with the victim, their driver-pin crossings placed on
-               the victim driver pin's crossing in `quiet`
+               the victim driver pin's crossing in `quiet` (skew 0, every aggressor)
   opposite     the same alignment, aggressors switching the other way
-  glitch_low   victim held low, both aggressors rise (driver-pin crossings aligned)
-  glitch_high  victim held high, both aggressors fall
+  glitch_low   victim held low, every aggressor rises (driver-pin crossings aligned)
+  glitch_high  victim held high, every aggressor falls
 
-`quiet` and `calibrate` run first (in parallel); the other four need their crossings.
+`quiet` and `calibrate` run first; the other four need their crossings.  `scenarios` is a
+generator that yields each round's jobs, so that ngspice.run_rounds can run the rounds of
+many nets in one process pool.
 """
-import re
 from dataclasses import dataclass
 from pathlib import Path
 from string import Template
 
-from . import liberty, measure, ngspice
+from . import cells, liberty, measure, ngspice
 from .kit import kit as _kit
 
 DECK = Path(__file__).resolve().parent.parent / "decks" / "playback.sp"
-PORTS = ("d_victim", "r_victim", "d_agg1", "r_agg1", "d_agg2", "r_agg2")
 # Deviations up to this are drift (slow charge leakage of a quiet net), not a glitch; well
 # under the mission's 15 mV glitch gate.
 GLITCH_FLOOR = 1e-3
 SETTLED = 0.02          # a net must be within 2% of VDD of its rail before the next event
+QUIET_STATE = "aggressor outputs held low"
+
+
+# The transient runs this many steps past tstop, ending half a step off the step grid:
+# ngspice 45 aborted on the very last point ("Timestep too small; time = 2.1e-08, timestep =
+# 6.25e-24") of runs whose waveform was complete, when the last regular step landed a
+# rounding error short of the stop time (seen at 2 steps past too, never at 2.5).
+# Measurements end at tstop.
+RUN_PAST = 2.5
 
 
 class PlaybackError(RuntimeError):
@@ -60,17 +71,17 @@ class Timing:
         return self.t0 + self.period
 
 
-def subckt_name(path):
-    """Name of the first `.subckt` in `path`; it must have the six playback ports."""
+def subckt_name(path, nports):
+    """Name of the first `.subckt` in `path`; it must have `nports` ports."""
     text = Path(path).read_text()
-    text = re.sub(r"\n\+", " ", text)
-    for n, line in enumerate(text.splitlines(), 1):
+    text = text.replace("\n+", " ")
+    for line in text.splitlines():
         words = line.split()
         if words and words[0].lower() == ".subckt":
             ports = [w for w in words[2:] if "=" not in w]
-            if len(ports) != len(PORTS):
+            if len(ports) != nports:
                 raise PlaybackError(f"{path}: .subckt {words[1]} has {len(ports)} ports, "
-                                    f"playback needs {len(PORTS)}: {' '.join(PORTS)}")
+                                    f"the case needs {nports} (driver and receiver a net)")
             return words[1]
     raise PlaybackError(f"{path}: no .subckt line")
 
@@ -106,10 +117,24 @@ def pwl(v0, edges, ramp, vdd, hdr):
     return " ".join(f"{_num(t)} {_num(u)}" for t, u in points)
 
 
-def render(scenario, net_file, timing, hdr, kit, agg1, agg2, victim=True, clk_one_edge=False,
+def inverting(kit, roles):
+    """{aggressor net: True if its driver inverts}, from the Liberty's timing_sense."""
+    pins = cells.driven_pins(kit, roles)
+    out = {}
+    for net, (inst, cell, pin), _ in roles[1:]:
+        (a,) = [p for p, node in pins[inst].items() if node == f"a_{net}"]
+        sense = liberty.timing_sense(cell, pin, a, kit.liberty)
+        if sense not in ("positive_unate", "negative_unate"):
+            raise PlaybackError(f"aggressor driver {cell} {a}->{pin} is {sense}: playback "
+                                f"needs a unate driver")
+        out[net] = sense == "negative_unate"
+    return out
+
+
+def render(scenario, net_file, roles, timing, hdr, kit, agg, victim=True, clk_one_edge=False,
            d_stays_high=False):
-    """Deck text.  agg1/agg2: PWL point strings for the aggressor inputs; victim False holds
-    the victim driver's CLK at 0 (Q stays low from reset)."""
+    """Deck text.  agg: {aggressor net: PWL point string of its driver's input}; victim
+    False holds the victim driver's CLK at 0 (Q stays low from reset)."""
     vdd = hdr.nom_voltage
     T = timing
     d_edges = [] if d_stays_high else [(T.t0 + T.period / 2, 0.0)]
@@ -119,16 +144,22 @@ def render(scenario, net_file, timing, hdr, kit, agg1, agg2, victim=True, clk_on
         clk_edges = [(T.t0, vdd)]
     else:
         clk_edges = [(T.t0 + k * T.period / 2, vdd if k % 2 == 0 else 0.0) for k in range(4)]
-    fields = dict(
-        scenario=scenario, net_name=subckt_name(net_file), net_file=str(net_file),
-        corner_lib=kit.corner_lib, corner=kit.corner, temp=_num(hdr.nom_temperature),
-        vdd=_num(vdd), clk_wave=pwl(0.0, clk_edges, T.ramp, vdd, hdr),
-        d_wave=pwl(vdd, d_edges, T.ramp, vdd, hdr),
-        rst_wave=pwl(0.0, [(T.t0 / 2, vdd)], T.ramp, vdd, hdr),
-        a1_wave=agg1, a2_wave=agg2,
-        tstep=_num(T.tstep), tstop=_num(T.tstop))
     if any(c.isspace() for c in str(net_file)):
         raise PlaybackError(f"{net_file}: ngspice .include cannot take a path with blanks")
+    nets = [net for net, *_ in roles]
+    sources = [f"VCLK clk 0 PWL({pwl(0.0, clk_edges, T.ramp, vdd, hdr)})",
+               f"VD d_vdrv 0 PWL({pwl(vdd, d_edges, T.ramp, vdd, hdr)})",
+               f"VRST rst_vdrv 0 PWL({pwl(0.0, [(T.t0 / 2, vdd)], T.ramp, vdd, hdr)})"]
+    sources += [f"VA_{net} a_{net} 0 PWL({agg[net]})" for net in nets[1:]]
+    saves = ["v(clk)"] + [f"v({e}_{net})" for net in nets for e in "dr"] \
+        + [f"v(a_{net})" for net in nets[1:]]
+    fields = dict(
+        scenario=scenario, net_name=subckt_name(net_file, 2 * len(roles)),
+        net_file=str(net_file), corner_lib=kit.corner_lib, corner=kit.corner,
+        temp=_num(hdr.nom_temperature), vdd=_num(vdd), sources="\n".join(sources),
+        cells="\n".join(cells.instances(kit, roles)),
+        net_ports=" ".join(f"d_{net} r_{net}" for net in nets), saves=" ".join(saves),
+        tstep=_num(T.tstep), tstop=_num(T.tstop + RUN_PAST * T.tstep))
     return Template(DECK.read_text()).substitute(fields)
 
 
@@ -174,15 +205,20 @@ class _Run:
                                 f"settled at {rail:.4g} V; lengthen Timing.period")
 
     def victim(self, edge, window):
-        """delay CLK -> r_victim, wire delay d_victim -> r_victim, slew at r_victim."""
+        """delay CLK -> r_victim, wire delay d_victim -> r_victim, slew at r_victim (each to
+        the receiver's last crossing), and how often r_victim crossed its input threshold
+        in the edge's direction: more than once when an aggressor pulls it back."""
         rising = edge == "rise"
         t_clk = self.cross("clk", "input", True, window, which="first")
         t_d = self.cross("d_victim", "output", rising, (t_clk, window[1]))
         t_r = self.cross("r_victim", "input", rising, (t_clk, window[1]))
+        n = len(measure.crossings(self.t, self.v("r_victim"),
+                                  self.hdr.threshold("input", rising) * self.vdd, rising,
+                                  t_clk, window[1]))
         for node in ("d_victim", "r_victim"):
             self.settled(node, window[1], rising)
         return dict(delay=t_r - t_clk, wire_delay=t_r - t_d,
-                    slew=self.slew("r_victim", rising, (t_clk, window[1])))
+                    slew=self.slew("r_victim", rising, (t_clk, window[1])), crossings=n)
 
     def glitch(self, start, stop, high):
         quiet = self.level("r_victim", start)
@@ -190,7 +226,10 @@ class _Run:
         self.settled("r_victim", stop, high)
         peak, width = self._do("r_victim glitch", measure.glitch, self.t, self.v("r_victim"),
                                quiet, start, stop, floor=GLITCH_FLOOR)
-        return dict(peak=peak, width=width)
+        # Does the glitch take the receiver pin across its input threshold (Liberty header)?
+        level = self.hdr.threshold("input", not high) * self.vdd
+        crosses = quiet + peak <= level if high else quiet + peak >= level
+        return dict(peak=peak, width=width, threshold=level, crosses=bool(crosses))
 
 
 # Planted faults playback knows (tests/test_pipeline.py plants them).
@@ -198,38 +237,54 @@ FAULTS = {"aggressor_swapped": "the same-direction deck drives the aggressors th
                                "way and the opposite-direction deck the same way"}
 
 
-def play(net_subckt_path, workdir, timing=Timing(), workers=ngspice.MAX_WORKERS, faults=()):
-    """Run the six scenarios on the net and return its crosstalk figures (SI units):
+def scenarios(net_subckt_path, roles, workdir, timing=Timing(), faults=(), kit=None):
+    """Generator of the six scenarios' ngspice jobs, in two rounds; returns the net's
+    crosstalk figures (SI units):
 
     result[edge][scenario] = {delay, wire_delay, slew} for edge 'rise'/'fall' and scenario
     'quiet'/'same'/'opposite'; result[edge]['delta'][s] and ['delta_wire'][s] = the same
-    figure minus quiet; result['glitch_low'|'glitch_high'] = {peak, width}; and, to judge the
-    alignment, result['aggressor_delay'] and result['alignment'] (aggressor driver-pin
-    crossing minus its target)."""
+    figure minus quiet; result['glitch_low'|'glitch_high'] = {peak, width, crosses};
+    and, to judge the alignment, result['aggressor_delay'] and result['alignment']
+    (aggressor driver-pin crossing minus its target)."""
     bad = set(faults) - set(FAULTS)
     if bad:
         raise PlaybackError(f"unknown playback fault(s) {sorted(bad)}; known: {sorted(FAULTS)}")
-    kit = _kit()
+    kit = kit or _kit()
     hdr = liberty.header(kit.liberty)
     net_file = Path(net_subckt_path).resolve()
     workdir = Path(workdir).resolve()
     T = timing
     vdd = hdr.nom_voltage
     low, high = 0.0, vdd
+    inv = inverting(kit, roles)
+    aggs = list(inv)
 
     def job(name, **kw):
-        return (render(name, net_file, T, hdr, kit, **kw), workdir / name,
+        return (render(name, net_file, roles, T, hdr, kit, **kw), workdir / name,
                 dict(kit=kit, scale_end=T.tstop))
 
-    # Round 1.  Quiet aggressors sit with their outputs low: buf_8 input low, inv_4 input high.
+    def waves(out_edges, out_start):
+        """PWL strings for every aggressor input so that their outputs, starting at
+        out_start, cross at the given (time, output rising) list; delays from calibrate."""
+        out = {}
+        for a in aggs:
+            edges_in = []
+            for t_out, out_rising in out_edges:
+                in_rising = out_rising != inv[a]
+                t_in = t_out - agg_delay[f"{a}_{'rise' if out_rising else 'fall'}"]
+                edges_in.append((t_in, high if in_rising else low))
+            out[a] = pwl(out_start if not inv[a] else vdd - out_start, edges_in, T.ramp, vdd,
+                         hdr)
+        return out
+
+    # Round 1.  Quiet aggressors sit with their outputs low.
     t1, t2 = T.t0, T.t0 + T.period
-    first = [
-        job("quiet", agg1=pwl(low, [], T.ramp, vdd, hdr), agg2=pwl(high, [], T.ramp, vdd, hdr)),
-        job("calibrate", victim=False,
-            agg1=pwl(low, [(t1, high), (t2, low)], T.ramp, vdd, hdr),
-            agg2=pwl(high, [(t1, low), (t2, high)], T.ramp, vdd, hdr)),
-    ]
-    quiet_p, cal_p = ngspice.run_many(first, workers)
+    quiet_agg = {a: pwl(high if inv[a] else low, [], T.ramp, vdd, hdr) for a in aggs}
+    cal_agg = {a: pwl(high if inv[a] else low, [(t1, low if inv[a] else high),
+                                                 (t2, high if inv[a] else low)], T.ramp, vdd, hdr)
+               for a in aggs}
+    quiet_p, cal_p = yield [job("quiet", agg=quiet_agg),
+                            job("calibrate", victim=False, agg=cal_agg)]
     quiet = _Run(quiet_p, workdir / "quiet", hdr)
     cal = _Run(cal_p, workdir / "calibrate", hdr)
 
@@ -241,40 +296,25 @@ def play(net_subckt_path, workdir, timing=Timing(), workers=ngspice.MAX_WORKERS,
 
     # aggressor delays, input threshold -> driver-pin output threshold, by output direction
     agg_delay = {}
-    for agg, inverting in (("agg1", False), ("agg2", True)):
+    for a in aggs:
         for e in edges:
             out_rising = e == "rise"
-            in_rising = out_rising != inverting
-            t_in = cal.cross(f"a_{agg}", "input", in_rising, win[e], which="first")
-            t_out = cal.cross(f"d_{agg}", "output", out_rising, (t_in, win[e][1]))
-            agg_delay[f"{agg}_{e}"] = t_out - t_in
-
-    def inputs(out_edges, out_start):
-        """PWL strings for both aggressor inputs so that their outputs, starting at
-        out_start, cross at the given (time, output direction) list."""
-        waves = {}
-        for agg, inverting in (("agg1", False), ("agg2", True)):
-            v_in = out_start if not inverting else vdd - out_start
-            edges_in = []
-            for t_out, out_rising in out_edges:
-                in_rising = out_rising != inverting
-                t_in = t_out - agg_delay[f"{agg}_{'rise' if out_rising else 'fall'}"]
-                edges_in.append((t_in, high if in_rising else low))
-            waves[agg] = pwl(v_in, edges_in, T.ramp, vdd, hdr)
-        return dict(agg1=waves["agg1"], agg2=waves["agg2"])
+            in_rising = out_rising != inv[a]
+            t_in = cal.cross(f"a_{a}", "input", in_rising, win[e], which="first")
+            t_out = cal.cross(f"d_{a}", "output", out_rising, (t_in, win[e][1]))
+            agg_delay[f"{a}_{e}"] = t_out - t_in
 
     same_out = [(target["rise"], True), (target["fall"], False)]
     opp_out = [(target["rise"], False), (target["fall"], True)]
     if "aggressor_swapped" in faults:
         same_out, opp_out = opp_out, same_out
-    second = [
-        job("same", **inputs(same_out, low if same_out[0][1] else high)),
-        job("opposite", **inputs(opp_out, low if opp_out[0][1] else high)),
-        job("glitch_low", victim=False, **inputs([(T.t_glitch, True)], low)),
+    same_p, opp_p, gl_p, gh_p = yield [
+        job("same", agg=waves(same_out, low if same_out[0][1] else high)),
+        job("opposite", agg=waves(opp_out, low if opp_out[0][1] else high)),
+        job("glitch_low", victim=False, agg=waves([(T.t_glitch, True)], low)),
         job("glitch_high", clk_one_edge=True, d_stays_high=True,
-            **inputs([(T.t_glitch, False)], high)),
+            agg=waves([(T.t_glitch, False)], high)),
     ]
-    same_p, opp_p, gl_p, gh_p = ngspice.run_many(second, workers)
     runs = {"same": _Run(same_p, workdir / "same", hdr),
             "opposite": _Run(opp_p, workdir / "opposite", hdr)}
 
@@ -285,9 +325,8 @@ def play(net_subckt_path, workdir, timing=Timing(), workers=ngspice.MAX_WORKERS,
             result[e][s] = r.victim(e, win[e])
             # the direction the aggressors were driven (a planted fault may swap it)
             out_rising = dict(same=same_out, opposite=opp_out)[s][edges.index(e)][1]
-            alignment[s][e] = {
-                agg: r.cross(f"d_{agg}", "output", out_rising, win[e]) - target[e]
-                for agg in ("agg1", "agg2")}
+            alignment[s][e] = {a: r.cross(f"d_{a}", "output", out_rising, win[e]) - target[e]
+                               for a in aggs}
     for e in edges:
         q = result[e]["quiet"]
         result[e]["delta"] = {s: result[e][s]["delay"] - q["delay"] for s in runs}
@@ -295,14 +334,22 @@ def play(net_subckt_path, workdir, timing=Timing(), workers=ngspice.MAX_WORKERS,
                                    for s in runs}
 
     # A quarter period before the aggressors: the victim's own edge (a period before) has
-    # settled to within 0.05 mV there, so a missing glitch reads as drift below GLITCH_FLOOR.
+    # settled there, so a missing glitch reads as drift below GLITCH_FLOOR.
     g_start, g_stop = T.t_glitch - T.period / 4, T.tstop
-    result["glitch_low"] = _Run(gl_p, workdir / "glitch_low", hdr).glitch(g_start, g_stop,
-                                                                          False)
-    result["glitch_high"] = _Run(gh_p, workdir / "glitch_high", hdr).glitch(g_start, g_stop,
-                                                                            True)
+    for name, p, high_side in (("glitch_low", gl_p, False), ("glitch_high", gh_p, True)):
+        result[name] = _Run(p, workdir / name, hdr).glitch(g_start, g_stop, high_side)
     result["aggressor_delay"] = agg_delay
     result["alignment"] = alignment
     result["vdd"] = vdd
     result["tstep"] = T.tstep
+    result["quiet_state"] = QUIET_STATE
     return result
+
+
+def play(net_subckt_path, roles, workdir, timing=Timing(), workers=None, faults=()):
+    """The six scenarios of one net (see `scenarios`)."""
+    (out,) = ngspice.run_rounds([scenarios(net_subckt_path, roles, workdir, timing, faults)],
+                                workers)
+    if isinstance(out, Exception):
+        raise out
+    return out

@@ -51,3 +51,26 @@ def waveforms(work, path, scenarios=("quiet", "same", "opposite", "glitch_low"))
     fig.savefig(path, dpi=110)
     plt.close(fig)
     return Path(path)
+
+
+def error_histograms(rows_by_case, path, classes):
+    """Model against full net over every case and scenario: one histogram a figure class
+    of |error| / bound (the gate is at 1), on a log scale."""
+    fig, axs = plt.subplots(2, 3, figsize=(10, 5.5), sharey=True)
+    bins = np.logspace(-6, 1, 29)
+    for ax, (cls, takes) in zip(axs.flat, classes.items()):
+        ratios = [max(abs(r[3]) / r[4], bins[0]) for rows in rows_by_case.values()
+                  for r in rows if takes(r[0])]
+        ax.hist(ratios, bins=bins, color="C0")
+        ax.axvline(1.0, color="C3", lw=1)
+        ax.set_xscale("log")
+        ax.set_title(f"{cls} ({len(ratios)} figures)", fontsize=9)
+        ax.set_xlabel("|model - full| / gate bound", fontsize=8)
+    axs[0, 0].set_ylabel("count")
+    axs[1, 0].set_ylabel("count")
+    fig.suptitle(f"Reduced model against full net: {len(rows_by_case)} cases, "
+                 "every scenario and edge")
+    fig.tight_layout()
+    fig.savefig(path, dpi=110)
+    plt.close(fig)
+    return Path(path)

@@ -81,3 +81,25 @@ def prima(mna, s0, q):
     from .krylov import block_arnoldi
     basis = block_arnoldi(mna, s0, q)
     return congruence(mna, basis.V, basis.q, s0)
+
+
+def dc_gain(G, B, drivers):
+    """Settled port voltages with each driver port held at 1 V in turn and every other port
+    open: H[k, j] = voltage at non-driver port k with driver j at 1 V, the rest at 0 V.
+
+    The nets have no DC path to ground, so the full net gives H = the net incidence (a
+    receiver settles at its own driver's level, 0 elsewhere).  A reduced model whose G_n
+    gained a path to ground (a low-order model about s0 > 0 can) settles short of it: this
+    is the check that moments and passivity do not make.  Solves the saddle-point system
+    [[G, -B_D], [B_D^T, 0]] [x; i_D] = [0; v_D]; G dense or sparse."""
+    import scipy.sparse as sp
+    from scipy.sparse.linalg import splu
+    B = np.asarray(B, dtype=float)
+    others = [k for k in range(B.shape[1]) if k not in drivers]
+    BD, BO = B[:, drivers], B[:, others]
+    n, d = G.shape[0], len(drivers)
+    K = sp.bmat([[sp.csc_matrix(G), sp.csc_matrix(-BD)],
+                 [sp.csc_matrix(BD.T), None]], format="csc")
+    rhs = np.vstack([np.zeros((n, d)), np.eye(d)])
+    X = splu(K).solve(rhs)[:n]
+    return BO.T @ X

@@ -1,9 +1,10 @@
 """OpenSTA beside the kit: read a case's SPEF with coupling kept and report its quiet wire delay.
 
-The design is the spine case (geometry.SPINE_CELLS) written as a Verilog top, constrained by
-tcl/spine.sdc and driven by the Tcl templates tcl/sta_read.tcl and tcl/sta_wire.tcl.  Each run
-has its own folder; a run that fails, warns or leaves a coupled net's driver unannotated raises
-StaError naming that folder.  Values are SI (seconds, farads) here, Liberty units in the SDC.
+The design is a case's cells (its roles: driver and receiver of each net, victim first)
+written as a Verilog top, constrained by tcl/case.sdc and driven by the Tcl templates
+tcl/sta_read.tcl and tcl/sta_wire.tcl.  Each run has its own folder; a run that fails, warns
+or leaves a coupled net's driver unannotated raises StaError naming that folder.  Values are
+SI (seconds, farads) here, Liberty units in the SDC.
 """
 import math
 import re
@@ -11,14 +12,13 @@ import subprocess
 from pathlib import Path
 from string import Template
 
-from .geometry import SPINE_CELLS
 from .kit import kit
-from .liberty import header as liberty_header
+from .liberty import header as liberty_header, pin_functions
 
 TCL = Path(__file__).resolve().parent.parent / "tcl"
 STA = "sta"
 
-TOP = "spine"
+TOP = "coupled"
 CLOCK = "clk"
 CLOCK_PORT = "clk"
 
@@ -35,64 +35,71 @@ CALCULATORS = ("dmp_ceff_elmore", "dmp_ceff_two_pole", "arnoldi")
 # dmp_ceff_two_pole came closest to ngspice on resistive dfrbp_1-driven nets (KIT_FACTS).
 DEFAULT_CALCULATOR = "dmp_ceff_two_pole"
 
-# Pins other than the coupled nets' driver and receiver, each tied to a top port so every
-# input has a transition and every used output a load.  The clock gate runs on the same
-# clock as the victim's driver.  Q_N stays unconnected.
-SIDE_PINS = {
-    "u_vdrv": {"CLK": CLOCK_PORT, "D": "d", "RESET_B": "rst_n"},
-    "u_vrcv": {"D": "vrcv_d", "RESET_B": "rst_n", "Q": "vrcv_q"},
-    "u_agg1": {"A": "a1_in"},
-    "u_a1rcv": {"D": "lat_d", "RESET_B": "rst_n", "Q": "lat_q"},
-    "u_agg2": {"A": "a2_in"},
-    "u_a2rcv": {"CLK": CLOCK_PORT, "SCE": "sce", "GCLK": "gclk"},
-}
-INPUTS = (CLOCK_PORT, "d", "rst_n", "a1_in", "a2_in", "vrcv_d", "lat_d", "sce")
-OUTPUTS = ("vrcv_q", "lat_q", "gclk")
-DATA_INPUTS = tuple(p for p in INPUTS if p != CLOCK_PORT)
 
-_PROBLEM = re.compile(r"^\s*(Warning|Error)\b.*$", re.M)
+class Design:
+    """The Verilog top of a case: each coupled net a wire; every other input pin on a top
+    input port (clock pins on the one clock port, which the victim driver's CLK shares),
+    every other receiver output on a top output port; drivers' spare outputs (Q_N) open, as
+    in the playback deck."""
 
+    def __init__(self, roles, kit_=None):
+        k = kit_ or kit()
+        self.roles = roles
+        self.conns, inputs, outputs = {}, [CLOCK_PORT], []
+        for net, d, r in roles:
+            for end, (inst, cell, pin) in enumerate((d, r)):
+                self.conns.setdefault(inst, (cell, {}))[1][pin] = net
+        for net, d, r in roles:
+            for end, (inst, cell, _) in enumerate((d, r)):
+                pins = self.conns[inst][1]
+                for p, f in pin_functions(cell, k.liberty).items():
+                    if p in pins:
+                        continue
+                    port = f"{inst}_{p}".lower()
+                    if f == "output":
+                        if end == 1:
+                            pins[p] = port
+                            outputs.append(port)
+                    elif f == "clock":
+                        pins[p] = CLOCK_PORT
+                    else:
+                        pins[p] = port
+                        inputs.append(port)
+        self.inputs, self.outputs = tuple(inputs), tuple(outputs)
+        self.data_inputs = tuple(p for p in inputs if p != CLOCK_PORT)
 
-class StaError(RuntimeError):
-    """An OpenSTA run that failed, warned or did not annotate what it must."""
+    def verilog(self):
+        lines = [f"module {TOP} ({', '.join(self.inputs + self.outputs)});",
+                 f"  input {', '.join(self.inputs)};",
+                 f"  output {', '.join(self.outputs)};",
+                 f"  wire {', '.join(net for net, *_ in self.roles)};"]
+        for inst, (cell, pins) in self.conns.items():
+            lines.append(f"  {cell} {inst} ({', '.join(f'.{p}({n})' for p, n in pins.items())});")
+        lines.append("endmodule")
+        return "\n".join(lines) + "\n"
+
+    def coupled_drivers(self):
+        return {f"{inst}/{pin}" for _, (inst, _, pin), _ in self.roles}
+
+    def victim_pins(self):
+        _, (di, _, dp), (ri, _, rp) = self.roles[0]
+        return f"{di}/{dp}", f"{ri}/{rp}"
 
 
 def sdc_values():
-    """The SDC's constraints, SI units, keyed as in tcl/spine.sdc."""
+    """The SDC's constraints, SI units, keyed as in tcl/case.sdc."""
     return {"clock_period": CLOCK_PERIOD, "clock_transition": CLOCK_TRANSITION,
             "input_transition": INPUT_TRANSITION, "output_load": OUTPUT_LOAD}
 
 
-def spine_connections():
-    """{instance: (cell, {pin: net})} of the spine case, coupled nets from SPINE_CELLS."""
-    conns = {}
-    for net, ends in SPINE_CELLS.items():
-        for inst, cell, pin in ends:
-            conns.setdefault(inst, (cell, {}))[1][pin] = net
-    for inst, pins in SIDE_PINS.items():
-        conns[inst][1].update(pins)
-    return conns
-
-
-def spine_verilog():
-    ports = INPUTS + OUTPUTS
-    lines = [f"module {TOP} ({', '.join(ports)});",
-             f"  input {', '.join(INPUTS)};",
-             f"  output {', '.join(OUTPUTS)};",
-             f"  wire {', '.join(SPINE_CELLS)};"]
-    for inst, (cell, pins) in spine_connections().items():
-        lines.append(f"  {cell} {inst} ({', '.join(f'.{p}({n})' for p, n in pins.items())});")
-    lines.append("endmodule")
-    return "\n".join(lines) + "\n"
-
-
-def spine_sdc(liberty):
+def sdc(design, liberty):
     # SDC numbers are in the first Liberty's units; liberty.header is where they are converted.
     h = liberty_header(liberty)
     fields = {k: _num(v / (h.capacitive_load_unit if k == "output_load" else h.time_unit))
               for k, v in sdc_values().items()}
-    return _render("spine.sdc", clock=CLOCK, clock_port=CLOCK_PORT,
-                   data_inputs=" ".join(DATA_INPUTS), outputs=" ".join(OUTPUTS), **fields)
+    return _render("case.sdc", clock=CLOCK, clock_port=CLOCK_PORT,
+                   data_inputs=" ".join(design.data_inputs),
+                   outputs=" ".join(design.outputs), **fields)
 
 
 def _num(v):
@@ -103,23 +110,30 @@ def _render(name, **fields):
     return Template((TCL / name).read_text()).substitute(fields)
 
 
-def _prepare(spef, workdir, delay_calculator):
+def _prepare(spef, workdir, design, delay_calculator):
     if delay_calculator not in CALCULATORS:
         raise ValueError(f"delay calculator {delay_calculator!r} not one of {CALCULATORS}")
     workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     liberty = kit().liberty
-    (workdir / "spine.v").write_text(spine_verilog())
-    (workdir / "spine.sdc").write_text(spine_sdc(liberty))
+    (workdir / "top.v").write_text(design.verilog())
+    (workdir / "top.sdc").write_text(sdc(design, liberty))
     (workdir / "read.tcl").write_text(_render(
-        "sta_read.tcl", liberty=liberty, verilog=workdir / "spine.v", top=TOP,
-        sdc=workdir / "spine.sdc", delay_calculator=delay_calculator,
+        "sta_read.tcl", liberty=liberty, verilog=workdir / "top.v", top=TOP,
+        sdc=workdir / "top.sdc", delay_calculator=delay_calculator,
         spef=Path(spef).resolve(), clock=CLOCK, clock_port=CLOCK_PORT,
-        data_inputs=" ".join(DATA_INPUTS), outputs=" ".join(OUTPUTS)))
+        data_inputs=" ".join(design.data_inputs), outputs=" ".join(design.outputs)))
     return workdir
 
 
-def _run(workdir, script):
+_PROBLEM = re.compile(r"^\s*(Warning|Error)\b.*$", re.M)
+
+
+class StaError(RuntimeError):
+    """An OpenSTA run that failed, warned or did not annotate what it must."""
+
+
+def _run(workdir, script, design):
     p = subprocess.run([STA, "-no_init", "-no_splash", "-exit", script], cwd=workdir,
                        stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
                        stderr=subprocess.STDOUT, text=True)
@@ -129,7 +143,7 @@ def _run(workdir, script):
     if p.returncode != 0 or problems:
         raise StaError(f"OpenSTA run in {workdir} (exit {p.returncode}): "
                        + ("; ".join(problems[:5]) if problems else "see sta.log"))
-    _check_annotated(log, workdir)
+    _check_annotated(log, workdir, design)
     return log
 
 
@@ -148,13 +162,9 @@ def unannotated_drivers(log):
     return found
 
 
-def coupled_drivers():
-    return {f"{inst}/{pin}" for (inst, _, pin), _ in SPINE_CELLS.values()}
-
-
-def _check_annotated(log, workdir):
+def _check_annotated(log, workdir, design):
     try:
-        missing = unannotated_drivers(log) & coupled_drivers()
+        missing = unannotated_drivers(log) & design.coupled_drivers()
     except ValueError as e:
         raise StaError(f"OpenSTA run in {workdir}: {e}") from None
     if missing:
@@ -162,18 +172,15 @@ def _check_annotated(log, workdir):
                        f"{', '.join(sorted(missing))}")
 
 
-def read(spef, workdir, delay_calculator=DEFAULT_CALCULATOR):
-    """Read `spef` on the spine design in run folder `workdir`; return OpenSTA's log."""
-    workdir = _prepare(spef, workdir, delay_calculator)
-    return _run(workdir, "read.tcl")
+def read(spef, workdir, roles, delay_calculator=DEFAULT_CALCULATOR):
+    """Read `spef` on the case's design in run folder `workdir`; return OpenSTA's log."""
+    design = Design(roles)
+    workdir = _prepare(spef, workdir, design, delay_calculator)
+    return _run(workdir, "read.tcl", design)
 
 
-def victim_pins():
-    (di, _, dp), (ri, _, rp) = SPINE_CELLS["victim"]
-    return f"{di}/{dp}", f"{ri}/{rp}"
-
-
-def wire_delays(spef, workdir, calculators=(DEFAULT_CALCULATOR,), from_pin=None, to_pin=None):
+def wire_delays(spef, workdir, roles, calculators=(DEFAULT_CALCULATOR,), from_pin=None,
+                to_pin=None):
     """Quiet wire delay and load slew, max analysis, per delay calculator, in seconds.
 
     Returns {calculator: {"rise", "fall", "slew_rise", "slew_fall"}}, edges named at the
@@ -182,14 +189,15 @@ def wire_delays(spef, workdir, calculators=(DEFAULT_CALCULATOR,), from_pin=None,
     """
     if isinstance(calculators, str):
         calculators = (calculators,)
-    d_pin, r_pin = victim_pins()
+    design = Design(roles)
+    d_pin, r_pin = design.victim_pins()
     from_pin, to_pin = from_pin or d_pin, to_pin or r_pin
     out = {}
     for calc in calculators:
-        run = _prepare(spef, Path(workdir) / calc, calc)
+        run = _prepare(spef, Path(workdir) / calc, design, calc)
         (run / "wire.tcl").write_text(_render(
             "sta_wire.tcl", read_script=run / "read.tcl", from_pin=from_pin, to_pin=to_pin))
-        out[calc] = parse_wire(_run(run, "wire.tcl"), run)
+        out[calc] = parse_wire(_run(run, "wire.tcl", design), run)
     return out
 
 

@@ -1,4 +1,4 @@
-# Constraints of the spine case.  Filled by urcouplingreduce/sta.py from its named constants
+# Constraints of a case.  Filled by urcouplingreduce/sta.py from its named constants
 # (sdc_values); numbers are in the Liberty's units (OpenSTA reads SDC in the first Liberty's
 # time and capacitance units), converted from SI in sta.py only.
 create_clock -name $clock -period $clock_period [get_ports $clock_port]

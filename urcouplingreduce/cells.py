@@ -1,0 +1,155 @@
+"""The cells of a case as ngspice instances: port order from the kit's spice netlist, pin
+functions from its Liberty, supply pins from its LEF, and one tie-off rule a pin function.
+
+Every input pin that no simulated net or source drives is tied by TIES, keyed by the pin's
+function as liberty.pin_functions reads it; a function with no rule is an error naming the
+case and the pin, never a default.  Unused outputs are left open, each on a node of its own.
+"""
+import functools
+import re
+from pathlib import Path
+
+from . import liberty
+
+# Level an input is tied to when nothing else drives it, and why that state is sensible.
+TIES = {
+    "clock": ("low", "no clock edge but the victim driver's: a receiving flop holds, a "
+                     "receiving clock gate's latch is transparent (CLK low), so its GATE is live"),
+    "data": ("low", "a known level; data pins do not clock anything"),
+    "reset_n": ("high", "active-low reset inactive"),
+    "set_n": ("high", "active-low set inactive"),
+    "gate_n": ("high", "active-low latch gate closed: the latch holds"),
+    "scan_enable": ("high", "scan mode: the scan input (SCD) is the flop's live data input"),
+    "scan_in": ("low", "a known level"),
+    "clock_gate_enable": ("low", "clock gate disabled"),
+    "clock_gate_test": ("low", "functional mode: the clock gate's GATE decides"),
+}
+SUPPLY = {"POWER": "vdd", "GROUND": "0"}
+
+
+class CellError(ValueError):
+    pass
+
+
+@functools.lru_cache(maxsize=None)
+def subckt_ports(spice_path):
+    """{cell: [ports in .subckt order]} of a spice netlist (continuation lines joined)."""
+    text = re.sub(r"\n\+", " ", Path(spice_path).read_text())
+    out = {}
+    for line in text.splitlines():
+        w = line.split()
+        if w and w[0].lower() == ".subckt":
+            out[w[1]] = [p for p in w[2:] if "=" not in p]
+    return out
+
+
+@functools.lru_cache(maxsize=None)
+def lef_pin_use(lef_path, cell):
+    """{pin: (DIRECTION, USE)} of a MACRO in a cell LEF."""
+    text = Path(lef_path).read_text()
+    m = re.search(rf"^MACRO {re.escape(cell)}\s*$(.*?)^END {re.escape(cell)}\s*$", text,
+                  re.M | re.S)
+    if not m:
+        return {}
+    out = {}
+    for pin, body in re.findall(r"^\s*PIN (\S+)\s*$(.*?)^\s*END \1\s*$", m.group(1), re.M | re.S):
+        d = re.search(r"DIRECTION\s+(\w+)", body)
+        u = re.search(r"USE\s+(\w+)", body)
+        out[pin] = (d.group(1) if d else "", u.group(1) if u else "SIGNAL")
+    return out
+
+
+def ports(kit, cell, where=""):
+    p = subckt_ports(str(kit.cells_spice)).get(cell)
+    if p is None:
+        raise CellError(f"{where}cell {cell!r} is not in {kit.cells_spice}")
+    return p
+
+
+def check_pin(kit, cell, pin, direction, where=""):
+    """The pin exists on the cell with the given Liberty direction ('input'/'output')."""
+    order = ports(kit, cell, where)
+    funcs = _functions(kit, cell, where)
+    if pin not in order or pin not in funcs:
+        raise CellError(f"{where}cell {cell} has no pin {pin!r} "
+                        f"(pins: {' '.join(order)})")
+    if (funcs[pin] == "output") != (direction == "output"):
+        raise CellError(f"{where}pin {cell}/{pin} is not an {direction}")
+    return funcs[pin]
+
+
+def _functions(kit, cell, where):
+    try:
+        return liberty.pin_functions(cell, kit.liberty)
+    except liberty.LibertyError as e:
+        raise CellError(f"{where}{e}") from None
+
+
+def pin_of(kit, cell, function, where=""):
+    """The one input pin of `cell` with a given function (e.g. the flop's 'clock')."""
+    pins = [p for p, f in _functions(kit, cell, where).items() if f == function]
+    if len(pins) != 1:
+        raise CellError(f"{where}cell {cell} has {len(pins)} '{function}' pins, needs one")
+    return pins[0]
+
+
+def tie(kit, cell, pin, where=""):
+    """'vdd' or '0' for an input nothing drives, by its function."""
+    f = _functions(kit, cell, where).get(pin)
+    if f not in TIES:
+        raise CellError(f"{where}pin {cell}/{pin} (function {f!r}) has no tie-off rule; "
+                        f"rules exist for {', '.join(sorted(TIES))}")
+    return "vdd" if TIES[f][0] == "high" else "0"
+
+
+def instance(kit, inst, cell, nodes, where=""):
+    """`X<inst> ... <cell>` with `nodes` {pin: node} on the pins that are driven or
+    observed; supplies from the LEF's USE; other inputs tied; other outputs open."""
+    order = ports(kit, cell, where)
+    use = lef_pin_use(str(kit.cells_lef), cell)
+    funcs = _functions(kit, cell, where)
+    unknown = set(nodes) - set(order)
+    if unknown:
+        raise CellError(f"{where}cell {cell} has no pin {', '.join(sorted(unknown))} "
+                        f"(pins: {' '.join(order)})")
+    conn = []
+    for pin in order:
+        if pin in nodes:
+            conn.append(nodes[pin])
+        elif use.get(pin, ("", ""))[1] in SUPPLY:
+            conn.append(SUPPLY[use[pin][1]])
+        elif funcs.get(pin) == "output":
+            conn.append(f"{inst}_{pin}".lower())
+        else:
+            conn.append(tie(kit, cell, pin, where))
+    return f"X{inst} {' '.join(conn)} {cell}"
+
+
+def driven_pins(kit, roles, where=""):
+    """{inst: {pin: node}} of the pins the playback deck drives or observes: each net's
+    driver pin d_<net> and receiver pin r_<net>; the victim driver's clock, data and
+    active-low reset from the sources clk, d_vdrv, rst_vdrv; each aggressor driver's one
+    input from a_<net>."""
+    out = {}
+    for k, (net, (di, dc, dp), (ri, rc, rp)) in enumerate(roles):
+        out.setdefault(di, {})[dp] = f"d_{net}"
+        out.setdefault(ri, {})[rp] = f"r_{net}"
+        if k == 0:
+            for fn, node in (("clock", "clk"), ("data", "d_vdrv"), ("reset_n", "rst_vdrv")):
+                out[di][pin_of(kit, dc, fn, where)] = node
+        else:
+            inputs = [p for p, f in _functions(kit, dc, where).items() if f != "output"]
+            if len(inputs) != 1:
+                raise CellError(f"{where}aggressor driver {dc} has inputs {inputs}; needs one")
+            out[di][inputs[0]] = f"a_{net}"
+    return out
+
+
+def instances(kit, roles, where=""):
+    """Instance lines of every cell of a case, in role order (driver, receiver a net)."""
+    pins = driven_pins(kit, roles, where)
+    lines = []
+    for _, d, r in roles:
+        for inst, cell, _ in (d, r):
+            lines.append(instance(kit, inst, cell, pins[inst], where))
+    return lines

@@ -24,29 +24,46 @@ Run the tests:
 `UNMET.md` (the one list of mission figures not met yet, with their measured values) and
 its wall time.
 
+Any case runs by name (`python -m urcouplingreduce q2_gate_m3_1200`); `--all` plays the
+whole set, showing each ngspice run as it ends, and writes `reports/cases.md` (one row a
+case), `reports/cases.json` (the same figures in SI units) and `reports/cases_errors.png`
+(model against full net over every case and scenario).  ngspice runs one thread a run, one
+run a core (`URCOUPLINGREDUCE_JOBS=N` sets the count).
+
+## The cases
+
+16 coupled RC nets in `tests/cases/`, written by the kit: every victim driver
+(sg13g2_dfrbp_1 Q, sg13g2_dfrbp_2 Q) into every victim receiver pin (sg13g2_dllrq_1
+GATE_N, sg13g2_sdfbbp_1 SCD, sg13g2_slgcp_1 GATE, sg13g2_dfrbp_1 CLK and RESET_B); buf_8
+and inv_4 aggressors, two or three a net; Metal2 and Metal3 runs of 87 to 1233 um at 1x,
+2x and 3x minimum spacing; coupling from 8% to 76% of the victim's capacitance.  A case is
+data (`cases.py`); the deck template renders any case, each cell's ports in its `.subckt`
+order and every idle input tied by its Liberty pin function (`cells.py`).
+
 ## What is where
 
     urcouplingreduce/
       kit.py        where the process kit's files are (sg13g2; anything else, e.g. nokit, is an error)
+      cases.py      the cases as data: roles, geometry, reduction settings; writes tests/cases
+      cells.py      cells as ngspice instances: .subckt port order, tie-offs by pin function
       geometry.py   wires and cells of a case, in microns (one description for SPEF and DEF)
       stack.py      R and C per unit length: ITF layer stack, Sakurai-Tamaru (1983), LEF vias
       nets.py       the kit's extraction: pi sections, coupling between facing sections
-      cases.py      the committed cases (tests/cases/*.spef) and their reduction settings (s0, q)
       spef.py       IEEE 1481 writer and reader (errors name file and line)
       mna.py        G, C, B, J (Freund eqs. (3)-(8)); Z(s) = B^T (G + sC)^-1 B
       krylov.py     block Arnoldi with deflation; symmetric band Lanczos (Pade, RC)
       project.py    congruence projection, moments, passivity, PRIMA
       realise.py    full net and modal reduced model as ngspice .subckt
       ac.py         port admittance by ngspice AC, against Z(s)
-      liberty.py    the Liberty header: units, thresholds, operating conditions
-      ngspice.py    runner: one folder and one thread a run, a process pool
+      liberty.py    the Liberty header: units, thresholds, operating conditions; pin functions
+      ngspice.py    runner: one folder and one thread a run, a process pool, rounds of many nets
       raw.py        ngspice binary raw reader
       measure.py    crossings, delay, slew, glitch peak and width (NumPy only)
       playback.py   scenarios (quiet, same, opposite, glitch) and their figures
       layout.py, rcx.py   DEF writer; OpenROAD/OpenRCX extraction
-      sta.py        Verilog top, SDC, OpenSTA runs (read with coupling, wire delays)
+      sta.py        a case's Verilog top, SDC, OpenSTA runs (read with coupling, wire delays)
       flow.py       one case end to end: reference (full net) against model
-      report.py, plots.py, __main__.py   the main job
+      report.py, plots.py, __main__.py   the main job (one case or --all)
     decks/   ngspice deck templates      tcl/   OpenSTA / OpenROAD templates and SDC
     tests/cases/   SPEF the kit writes (regenerate: .venv/bin/python -m urcouplingreduce.cases)
 

@@ -1,0 +1,51 @@
+# q1_gate_m2_300_low: crosstalk, full net against reduced model
+
+Victim: u_vdrv:Q (sg13g2_dfrbp_1) -> u_vrcv:GATE; wire R 266.4 ohm, total C 27.4 fF of which coupling 2.6 fF (10%).
+Aggressors: agg1 sg13g2_inv_4/Y -> sg13g2_dllrq_1/GATE_N (5%), agg2 sg13g2_buf_8/X -> sg13g2_dfrbp_1/CLK (4%).
+Reduced model: PRIMA, q = 2 blocks, n = 12 states, s0 = 3e+09 rad/s.
+
+## Playback (ngspice 45, tt, transistor-level cells), model against full net
+Gates: times 5% or 2 ps, glitch peak 15 mV.
+
+| figure | model | reference | error | bound | ok |
+|---|---|---|---|---|---|
+| rise quiet delay | 300.16 ps | 300.16 ps | 0.00 ps | 15.01 ps | yes |
+| rise quiet wire_delay | 4.26 ps | 4.26 ps | 0.00 ps | 2.00 ps | yes |
+| rise quiet slew | 132.47 ps | 132.47 ps | 0.00 ps | 6.62 ps | yes |
+| rise same delay | 293.40 ps | 293.40 ps | -0.00 ps | 14.67 ps | yes |
+| rise same wire_delay | 3.00 ps | 3.00 ps | -0.00 ps | 2.00 ps | yes |
+| rise same slew | 115.08 ps | 115.08 ps | -0.00 ps | 5.75 ps | yes |
+| rise opposite delay | 314.85 ps | 314.85 ps | -0.00 ps | 15.74 ps | yes |
+| rise opposite wire_delay | 5.45 ps | 5.45 ps | -0.00 ps | 2.00 ps | yes |
+| rise opposite slew | 148.64 ps | 148.64 ps | -0.00 ps | 7.43 ps | yes |
+| rise same delta delay | -6.76 ps | -6.76 ps | -0.00 ps | 2.00 ps | yes |
+| rise opposite delta delay | 14.70 ps | 14.70 ps | -0.00 ps | 2.00 ps | yes |
+| fall quiet delay | 264.87 ps | 264.87 ps | 0.00 ps | 13.24 ps | yes |
+| fall quiet wire_delay | 4.18 ps | 4.18 ps | 0.00 ps | 2.00 ps | yes |
+| fall quiet slew | 97.41 ps | 97.41 ps | 0.00 ps | 4.87 ps | yes |
+| fall same delay | 259.23 ps | 259.23 ps | -0.00 ps | 12.96 ps | yes |
+| fall same wire_delay | 3.13 ps | 3.13 ps | 0.00 ps | 2.00 ps | yes |
+| fall same slew | 84.52 ps | 84.52 ps | 0.00 ps | 4.23 ps | yes |
+| fall opposite delay | 274.77 ps | 274.77 ps | -0.00 ps | 13.74 ps | yes |
+| fall opposite wire_delay | 5.52 ps | 5.52 ps | -0.00 ps | 2.00 ps | yes |
+| fall opposite slew | 109.77 ps | 109.77 ps | 0.00 ps | 5.49 ps | yes |
+| fall same delta delay | -5.64 ps | -5.64 ps | -0.00 ps | 2.00 ps | yes |
+| fall opposite delta delay | 9.90 ps | 9.90 ps | -0.00 ps | 2.00 ps | yes |
+| glitch_low peak | 52.48 mV | 52.48 mV | -0.00 mV | 15.00 mV | yes |
+| glitch_low width | 55.81 ps | 55.81 ps | 0.00 ps | 2.79 ps | yes |
+| glitch_high peak | -68.34 mV | -68.34 mV | 0.00 mV | 15.00 mV | yes |
+| glitch_high width | 68.85 ps | 68.85 ps | -0.00 ps | 3.44 ps | yes |
+
+Signs (full net): rise opposite delta > 0: yes, rise same delta < 0: yes, fall opposite delta > 0: yes, fall same delta < 0: yes, glitch_low peak > 0: yes, glitch_high peak < 0: yes
+
+Quiet state: aggressor outputs held low.  Aggressors aligned at skew 0: each aggressor's driver-pin crossing on the quiet victim driver pin's.  Glitch against the receiver pin's input threshold (Liberty header): glitch_low +52.5 mV stays below 600 mV, glitch_high -68.3 mV stays below 600 mV.  Receiver pin crossing its threshold more than once (delay to the last): none.
+
+## OpenSTA quiet wire delay against ngspice (full net)
+Delay calculator dmp_ceff_two_pole (closest to ngspice on resistive flop-driven nets); coupling caps grounded at factor 1 (OpenSTA has no crosstalk analysis).  Gate 10% or 4 ps.
+
+| figure | OpenSTA | ngspice | error | bound | ok |
+|---|---|---|---|---|---|
+| rise quiet wire delay | 4.27 ps | 4.26 ps | 0.00 ps | 4.00 ps | yes |
+| fall quiet wire delay | 4.25 ps | 4.18 ps | 0.07 ps | 4.00 ps | yes |
+
+Wall time 119 s.

@@ -1,0 +1,51 @@
+# q1_gaten_m2_50: crosstalk, full net against reduced model
+
+Victim: u_vdrv:Q (sg13g2_dfrbp_1) -> u_vrcv:GATE_N; wire R 167.2 ohm, total C 14.5 fF of which coupling 6.6 fF (45%).
+Aggressors: agg1 sg13g2_inv_4/Y -> sg13g2_dfrbp_1/CLK (28%), agg2 sg13g2_buf_8/X -> sg13g2_sdfbbp_1/SCD (18%).
+Reduced model: PRIMA, q = 2 blocks, n = 12 states, s0 = 3e+09 rad/s.
+
+## Playback (ngspice 45, tt, transistor-level cells), model against full net
+Gates: times 5% or 2 ps, glitch peak 15 mV.
+
+| figure | model | reference | error | bound | ok |
+|---|---|---|---|---|---|
+| rise quiet delay | 263.47 ps | 263.47 ps | -0.00 ps | 13.17 ps | yes |
+| rise quiet wire_delay | 1.66 ps | 1.66 ps | -0.00 ps | 2.00 ps | yes |
+| rise quiet slew | 81.56 ps | 81.56 ps | -0.00 ps | 4.08 ps | yes |
+| rise same delay | 251.78 ps | 251.78 ps | 0.00 ps | 12.59 ps | yes |
+| rise same wire_delay | 0.94 ps | 0.94 ps | 0.00 ps | 2.00 ps | yes |
+| rise same slew | 44.60 ps | 44.60 ps | -0.00 ps | 2.23 ps | yes |
+| rise opposite delay | 300.77 ps | 300.77 ps | -0.00 ps | 15.04 ps | yes |
+| rise opposite wire_delay | 1.76 ps | 1.76 ps | -0.00 ps | 2.00 ps | yes |
+| rise opposite slew | 118.62 ps | 118.62 ps | -0.00 ps | 5.93 ps | yes |
+| rise same delta delay | -11.69 ps | -11.69 ps | 0.00 ps | 2.00 ps | yes |
+| rise opposite delta delay | 37.30 ps | 37.30 ps | -0.00 ps | 2.00 ps | yes |
+| fall quiet delay | 235.60 ps | 235.60 ps | -0.00 ps | 11.78 ps | yes |
+| fall quiet wire_delay | 1.62 ps | 1.62 ps | 0.00 ps | 2.00 ps | yes |
+| fall quiet slew | 60.87 ps | 60.87 ps | -0.00 ps | 3.04 ps | yes |
+| fall same delay | 225.42 ps | 225.42 ps | -0.00 ps | 11.27 ps | yes |
+| fall same wire_delay | 0.97 ps | 0.97 ps | -0.00 ps | 2.00 ps | yes |
+| fall same slew | 36.12 ps | 36.12 ps | -0.00 ps | 2.00 ps | yes |
+| fall opposite delay | 262.87 ps | 262.87 ps | -0.00 ps | 13.14 ps | yes |
+| fall opposite wire_delay | 2.05 ps | 2.05 ps | -0.00 ps | 2.00 ps | yes |
+| fall opposite slew | 88.23 ps | 88.23 ps | -0.00 ps | 4.41 ps | yes |
+| fall same delta delay | -10.18 ps | -10.18 ps | -0.00 ps | 2.00 ps | yes |
+| fall opposite delta delay | 27.26 ps | 27.26 ps | -0.00 ps | 2.00 ps | yes |
+| glitch_low peak | 160.09 mV | 160.09 mV | -0.00 mV | 15.00 mV | yes |
+| glitch_low width | 49.18 ps | 49.18 ps | 0.00 ps | 2.46 ps | yes |
+| glitch_high peak | -229.51 mV | -229.51 mV | 0.00 mV | 15.00 mV | yes |
+| glitch_high width | 57.41 ps | 57.41 ps | 0.00 ps | 2.87 ps | yes |
+
+Signs (full net): rise opposite delta > 0: yes, rise same delta < 0: yes, fall opposite delta > 0: yes, fall same delta < 0: yes, glitch_low peak > 0: yes, glitch_high peak < 0: yes
+
+Quiet state: aggressor outputs held low.  Aggressors aligned at skew 0: each aggressor's driver-pin crossing on the quiet victim driver pin's.  Glitch against the receiver pin's input threshold (Liberty header): glitch_low +160.1 mV stays below 600 mV, glitch_high -229.5 mV stays below 600 mV.  Receiver pin crossing its threshold more than once (delay to the last): none.
+
+## OpenSTA quiet wire delay against ngspice (full net)
+Delay calculator dmp_ceff_two_pole (closest to ngspice on resistive flop-driven nets); coupling caps grounded at factor 1 (OpenSTA has no crosstalk analysis).  Gate 10% or 4 ps.
+
+| figure | OpenSTA | ngspice | error | bound | ok |
+|---|---|---|---|---|---|
+| rise quiet wire delay | 1.67 ps | 1.66 ps | 0.01 ps | 4.00 ps | yes |
+| fall quiet wire delay | 1.66 ps | 1.62 ps | 0.04 ps | 4.00 ps | yes |
+
+Wall time 116 s.

@@ -1,0 +1,51 @@
+# q2_clk_m2_300_3agg: crosstalk, full net against reduced model
+
+Victim: u_vdrv:Q (sg13g2_dfrbp_2) -> u_vrcv:CLK; wire R 278.4 ohm, total C 55.0 fF of which coupling 28.2 fF (51%).
+Aggressors: agg1 sg13g2_buf_8/X -> sg13g2_dllrq_1/GATE_N (28%), agg2 sg13g2_inv_4/Y -> sg13g2_dfrbp_1/RESET_B (12%), agg3 sg13g2_inv_4/Y -> sg13g2_sdfbbp_1/SCD (11%).
+Reduced model: PRIMA, q = 2 blocks, n = 16 states, s0 = 3e+09 rad/s.
+
+## Playback (ngspice 45, tt, transistor-level cells), model against full net
+Gates: times 5% or 2 ps, glitch peak 15 mV.
+
+| figure | model | reference | error | bound | ok |
+|---|---|---|---|---|---|
+| rise quiet delay | 345.28 ps | 345.28 ps | 0.00 ps | 17.26 ps | yes |
+| rise quiet wire_delay | 8.61 ps | 8.61 ps | -0.00 ps | 2.00 ps | yes |
+| rise quiet slew | 132.89 ps | 132.89 ps | 0.00 ps | 6.64 ps | yes |
+| rise same delay | 323.05 ps | 323.05 ps | -0.00 ps | 16.15 ps | yes |
+| rise same wire_delay | 3.62 ps | 3.62 ps | 0.00 ps | 2.00 ps | yes |
+| rise same slew | 58.51 ps | 58.51 ps | -0.00 ps | 2.93 ps | yes |
+| rise opposite delay | 424.22 ps | 424.22 ps | -0.00 ps | 21.21 ps | yes |
+| rise opposite wire_delay | 8.69 ps | 8.69 ps | -0.00 ps | 2.00 ps | yes |
+| rise opposite slew | 213.75 ps | 213.75 ps | -0.00 ps | 10.69 ps | yes |
+| rise same delta delay | -22.23 ps | -22.23 ps | -0.00 ps | 2.00 ps | yes |
+| rise opposite delta delay | 78.94 ps | 78.94 ps | -0.00 ps | 3.95 ps | yes |
+| fall quiet delay | 298.44 ps | 298.44 ps | 0.00 ps | 14.92 ps | yes |
+| fall quiet wire_delay | 8.53 ps | 8.53 ps | 0.00 ps | 2.00 ps | yes |
+| fall quiet slew | 101.00 ps | 101.00 ps | 0.00 ps | 5.05 ps | yes |
+| fall same delay | 278.51 ps | 278.51 ps | -0.00 ps | 13.93 ps | yes |
+| fall same wire_delay | 3.81 ps | 3.81 ps | 0.00 ps | 2.00 ps | yes |
+| fall same slew | 47.30 ps | 47.30 ps | 0.00 ps | 2.37 ps | yes |
+| fall opposite delay | 360.20 ps | 360.20 ps | 0.00 ps | 18.01 ps | yes |
+| fall opposite wire_delay | 9.25 ps | 9.25 ps | 0.00 ps | 2.00 ps | yes |
+| fall opposite slew | 163.57 ps | 163.57 ps | 0.00 ps | 8.18 ps | yes |
+| fall same delta delay | -19.93 ps | -19.93 ps | -0.00 ps | 2.00 ps | yes |
+| fall opposite delta delay | 61.76 ps | 61.76 ps | 0.00 ps | 3.09 ps | yes |
+| glitch_low peak | 266.10 mV | 266.10 mV | -0.00 mV | 15.00 mV | yes |
+| glitch_low width | 79.67 ps | 79.67 ps | -0.00 ps | 3.98 ps | yes |
+| glitch_high peak | -355.15 mV | -355.15 mV | -0.00 mV | 15.00 mV | yes |
+| glitch_high width | 91.17 ps | 91.17 ps | -0.00 ps | 4.56 ps | yes |
+
+Signs (full net): rise opposite delta > 0: yes, rise same delta < 0: yes, fall opposite delta > 0: yes, fall same delta < 0: yes, glitch_low peak > 0: yes, glitch_high peak < 0: yes
+
+Quiet state: aggressor outputs held low.  Aggressors aligned at skew 0: each aggressor's driver-pin crossing on the quiet victim driver pin's.  Glitch against the receiver pin's input threshold (Liberty header): glitch_low +266.1 mV stays below 600 mV, glitch_high -355.2 mV stays below 600 mV.  Receiver pin crossing its threshold more than once (delay to the last): none.
+
+## OpenSTA quiet wire delay against ngspice (full net)
+Delay calculator dmp_ceff_two_pole (closest to ngspice on resistive flop-driven nets); coupling caps grounded at factor 1 (OpenSTA has no crosstalk analysis).  Gate 10% or 4 ps.
+
+| figure | OpenSTA | ngspice | error | bound | ok |
+|---|---|---|---|---|---|
+| rise quiet wire delay | 8.48 ps | 8.61 ps | -0.12 ps | 4.00 ps | yes |
+| fall quiet wire delay | 8.46 ps | 8.53 ps | -0.07 ps | 4.00 ps | yes |
+
+Wall time 130 s.

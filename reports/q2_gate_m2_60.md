@@ -1,0 +1,51 @@
+# q2_gate_m2_60: crosstalk, full net against reduced model
+
+Victim: u_vdrv:Q (sg13g2_dfrbp_2) -> u_vrcv:GATE; wire R 168.9 ohm, total C 22.0 fF of which coupling 13.9 fF (63%).
+Aggressors: agg1 sg13g2_buf_8/X -> sg13g2_sdfbbp_1/SCD (48%), agg2 sg13g2_inv_4/Y -> sg13g2_dfrbp_1/CLK (15%).
+Reduced model: PRIMA, q = 2 blocks, n = 12 states, s0 = 3e+09 rad/s.
+
+## Playback (ngspice 45, tt, transistor-level cells), model against full net
+Gates: times 5% or 2 ps, glitch peak 15 mV.
+
+| figure | model | reference | error | bound | ok |
+|---|---|---|---|---|---|
+| rise quiet delay | 295.99 ps | 295.99 ps | 0.00 ps | 14.80 ps | yes |
+| rise quiet wire_delay | 2.24 ps | 2.24 ps | 0.00 ps | 2.00 ps | yes |
+| rise quiet slew | 61.84 ps | 61.84 ps | -0.00 ps | 3.09 ps | yes |
+| rise same delay | 283.62 ps | 283.62 ps | -0.00 ps | 14.18 ps | yes |
+| rise same wire_delay | 1.01 ps | 1.01 ps | -0.00 ps | 2.00 ps | yes |
+| rise same slew | 30.02 ps | 30.02 ps | -0.00 ps | 2.00 ps | yes |
+| rise opposite delay | 334.87 ps | 334.87 ps | -0.00 ps | 16.74 ps | yes |
+| rise opposite wire_delay | 2.37 ps | 2.37 ps | -0.00 ps | 2.00 ps | yes |
+| rise opposite slew | 100.74 ps | 100.74 ps | -0.00 ps | 5.04 ps | yes |
+| rise same delta delay | -12.37 ps | -12.37 ps | -0.00 ps | 2.00 ps | yes |
+| rise opposite delta delay | 38.88 ps | 38.88 ps | -0.00 ps | 2.00 ps | yes |
+| fall quiet delay | 257.94 ps | 257.94 ps | -0.00 ps | 12.90 ps | yes |
+| fall quiet wire_delay | 2.22 ps | 2.22 ps | -0.00 ps | 2.00 ps | yes |
+| fall quiet slew | 49.31 ps | 49.31 ps | 0.00 ps | 2.47 ps | yes |
+| fall same delay | 246.37 ps | 246.37 ps | -0.00 ps | 12.32 ps | yes |
+| fall same wire_delay | 1.00 ps | 1.00 ps | -0.00 ps | 2.00 ps | yes |
+| fall same slew | 26.36 ps | 26.36 ps | -0.00 ps | 2.00 ps | yes |
+| fall opposite delay | 288.35 ps | 288.35 ps | -0.00 ps | 14.42 ps | yes |
+| fall opposite wire_delay | 2.68 ps | 2.68 ps | 0.00 ps | 2.00 ps | yes |
+| fall opposite slew | 78.88 ps | 78.88 ps | -0.00 ps | 3.94 ps | yes |
+| fall same delta delay | -11.57 ps | -11.57 ps | -0.00 ps | 2.00 ps | yes |
+| fall opposite delta delay | 30.40 ps | 30.40 ps | -0.00 ps | 2.00 ps | yes |
+| glitch_low peak | 219.43 mV | 219.44 mV | -0.01 mV | 15.00 mV | yes |
+| glitch_low width | 43.99 ps | 43.99 ps | 0.00 ps | 2.20 ps | yes |
+| glitch_high peak | -314.04 mV | -314.04 mV | 0.00 mV | 15.00 mV | yes |
+| glitch_high width | 49.87 ps | 49.87 ps | 0.00 ps | 2.49 ps | yes |
+
+Signs (full net): rise opposite delta > 0: yes, rise same delta < 0: yes, fall opposite delta > 0: yes, fall same delta < 0: yes, glitch_low peak > 0: yes, glitch_high peak < 0: yes
+
+Quiet state: aggressor outputs held low.  Aggressors aligned at skew 0: each aggressor's driver-pin crossing on the quiet victim driver pin's.  Glitch against the receiver pin's input threshold (Liberty header): glitch_low +219.4 mV stays below 600 mV, glitch_high -314.0 mV stays below 600 mV.  Receiver pin crossing its threshold more than once (delay to the last): none.
+
+## OpenSTA quiet wire delay against ngspice (full net)
+Delay calculator dmp_ceff_two_pole (closest to ngspice on resistive flop-driven nets); coupling caps grounded at factor 1 (OpenSTA has no crosstalk analysis).  Gate 10% or 4 ps.
+
+| figure | OpenSTA | ngspice | error | bound | ok |
+|---|---|---|---|---|---|
+| rise quiet wire delay | 2.28 ps | 2.24 ps | 0.04 ps | 4.00 ps | yes |
+| fall quiet wire delay | 2.27 ps | 2.22 ps | 0.05 ps | 4.00 ps | yes |
+
+Wall time 136 s.

@@ -1,0 +1,51 @@
+# q2_rstb_m2_1000: crosstalk, full net against reduced model
+
+Victim: u_vdrv:Q (sg13g2_dfrbp_2) -> u_vrcv:RESET_B; wire R 581.9 ohm, total C 152.8 fF of which coupling 74.3 fF (49%).
+Aggressors: agg1 sg13g2_inv_4/Y -> sg13g2_slgcp_1/GATE (31%), agg2 sg13g2_buf_8/X -> sg13g2_dllrq_1/GATE_N (18%).
+Reduced model: PRIMA, q = 2 blocks, n = 12 states, s0 = 3e+09 rad/s.
+
+## Playback (ngspice 45, tt, transistor-level cells), model against full net
+Gates: times 5% or 2 ps, glitch peak 15 mV.
+
+| figure | model | reference | error | bound | ok |
+|---|---|---|---|---|---|
+| rise quiet delay | 493.27 ps | 493.27 ps | 0.00 ps | 24.66 ps | yes |
+| rise quiet wire_delay | 48.79 ps | 48.79 ps | 0.00 ps | 2.44 ps | yes |
+| rise quiet slew | 351.29 ps | 351.29 ps | -0.00 ps | 17.56 ps | yes |
+| rise same delay | 431.01 ps | 431.00 ps | 0.01 ps | 21.55 ps | yes |
+| rise same wire_delay | 20.73 ps | 20.72 ps | 0.01 ps | 2.00 ps | yes |
+| rise same slew | 146.77 ps | 146.77 ps | -0.00 ps | 7.34 ps | yes |
+| rise opposite delay | 704.49 ps | 704.49 ps | -0.00 ps | 35.22 ps | yes |
+| rise opposite wire_delay | 52.30 ps | 52.31 ps | -0.00 ps | 2.62 ps | yes |
+| rise opposite slew | 568.43 ps | 568.43 ps | -0.00 ps | 28.42 ps | yes |
+| rise same delta delay | -62.26 ps | -62.27 ps | 0.01 ps | 3.11 ps | yes |
+| rise opposite delta delay | 211.21 ps | 211.21 ps | -0.00 ps | 10.56 ps | yes |
+| fall quiet delay | 417.31 ps | 417.31 ps | 0.00 ps | 20.87 ps | yes |
+| fall quiet wire_delay | 47.85 ps | 47.85 ps | 0.00 ps | 2.39 ps | yes |
+| fall quiet slew | 261.77 ps | 261.77 ps | 0.00 ps | 13.09 ps | yes |
+| fall same delay | 363.76 ps | 363.75 ps | 0.01 ps | 18.19 ps | yes |
+| fall same wire_delay | 21.13 ps | 21.12 ps | 0.01 ps | 2.00 ps | yes |
+| fall same slew | 111.87 ps | 111.87 ps | -0.00 ps | 5.59 ps | yes |
+| fall opposite delay | 573.76 ps | 573.76 ps | 0.00 ps | 28.69 ps | yes |
+| fall opposite wire_delay | 60.22 ps | 60.22 ps | -0.00 ps | 3.01 ps | yes |
+| fall opposite slew | 428.70 ps | 428.70 ps | -0.00 ps | 21.43 ps | yes |
+| fall same delta delay | -53.55 ps | -53.56 ps | 0.01 ps | 2.68 ps | yes |
+| fall opposite delta delay | 156.45 ps | 156.45 ps | 0.00 ps | 7.82 ps | yes |
+| glitch_low peak | 269.28 mV | 269.27 mV | 0.01 mV | 15.00 mV | yes |
+| glitch_low width | 243.66 ps | 243.67 ps | -0.02 ps | 12.18 ps | yes |
+| glitch_high peak | -349.45 mV | -349.44 mV | -0.01 mV | 15.00 mV | yes |
+| glitch_high width | 275.23 ps | 275.24 ps | -0.01 ps | 13.76 ps | yes |
+
+Signs (full net): rise opposite delta > 0: yes, rise same delta < 0: yes, fall opposite delta > 0: yes, fall same delta < 0: yes, glitch_low peak > 0: yes, glitch_high peak < 0: yes
+
+Quiet state: aggressor outputs held low.  Aggressors aligned at skew 0: each aggressor's driver-pin crossing on the quiet victim driver pin's.  Glitch against the receiver pin's input threshold (Liberty header): glitch_low +269.3 mV stays below 600 mV, glitch_high -349.4 mV stays below 600 mV.  Receiver pin crossing its threshold more than once (delay to the last): none.
+
+## OpenSTA quiet wire delay against ngspice (full net)
+Delay calculator dmp_ceff_two_pole (closest to ngspice on resistive flop-driven nets); coupling caps grounded at factor 1 (OpenSTA has no crosstalk analysis).  Gate 10% or 4 ps.
+
+| figure | OpenSTA | ngspice | error | bound | ok |
+|---|---|---|---|---|---|
+| rise quiet wire delay | 48.20 ps | 48.79 ps | -0.59 ps | 4.88 ps | yes |
+| fall quiet wire delay | 47.47 ps | 47.85 ps | -0.38 ps | 4.79 ps | yes |
+
+Wall time 134 s.

@@ -1,0 +1,51 @@
+# q2_rstb_m3_200_low: crosstalk, full net against reduced model
+
+Victim: u_vdrv:Q (sg13g2_dfrbp_2) -> u_vrcv:RESET_B; wire R 180.5 ohm, total C 17.1 fF of which coupling 1.3 fF (8%).
+Aggressors: agg1 sg13g2_buf_8/X -> sg13g2_slgcp_1/GATE (4%), agg2 sg13g2_inv_4/Y -> sg13g2_dfrbp_1/CLK (4%).
+Reduced model: PRIMA, q = 2 blocks, n = 12 states, s0 = 3e+09 rad/s.
+
+## Playback (ngspice 45, tt, transistor-level cells), model against full net
+Gates: times 5% or 2 ps, glitch peak 15 mV.
+
+| figure | model | reference | error | bound | ok |
+|---|---|---|---|---|---|
+| rise quiet delay | 292.07 ps | 292.07 ps | 0.00 ps | 14.60 ps | yes |
+| rise quiet wire_delay | 2.27 ps | 2.27 ps | 0.00 ps | 2.00 ps | yes |
+| rise quiet slew | 55.27 ps | 55.27 ps | -0.00 ps | 2.76 ps | yes |
+| rise same delay | 289.94 ps | 289.94 ps | -0.00 ps | 14.50 ps | yes |
+| rise same wire_delay | 2.01 ps | 2.01 ps | 0.00 ps | 2.00 ps | yes |
+| rise same slew | 51.24 ps | 51.24 ps | 0.00 ps | 2.56 ps | yes |
+| rise opposite delay | 294.74 ps | 294.74 ps | 0.00 ps | 14.74 ps | yes |
+| rise opposite wire_delay | 2.62 ps | 2.62 ps | -0.00 ps | 2.00 ps | yes |
+| rise opposite slew | 59.12 ps | 59.12 ps | -0.00 ps | 2.96 ps | yes |
+| rise same delta delay | -2.12 ps | -2.12 ps | -0.00 ps | 2.00 ps | yes |
+| rise opposite delta delay | 2.67 ps | 2.67 ps | -0.00 ps | 2.00 ps | yes |
+| fall quiet delay | 255.22 ps | 255.22 ps | -0.00 ps | 12.76 ps | yes |
+| fall quiet wire_delay | 2.26 ps | 2.26 ps | 0.00 ps | 2.00 ps | yes |
+| fall quiet slew | 44.68 ps | 44.68 ps | -0.00 ps | 2.23 ps | yes |
+| fall same delay | 253.38 ps | 253.38 ps | 0.00 ps | 12.67 ps | yes |
+| fall same wire_delay | 2.05 ps | 2.05 ps | -0.00 ps | 2.00 ps | yes |
+| fall same slew | 41.50 ps | 41.50 ps | 0.00 ps | 2.07 ps | yes |
+| fall opposite delay | 257.32 ps | 257.32 ps | 0.00 ps | 12.87 ps | yes |
+| fall opposite wire_delay | 2.51 ps | 2.51 ps | -0.00 ps | 2.00 ps | yes |
+| fall opposite slew | 47.48 ps | 47.48 ps | -0.00 ps | 2.37 ps | yes |
+| fall same delta delay | -1.84 ps | -1.84 ps | 0.00 ps | 2.00 ps | yes |
+| fall opposite delta delay | 2.10 ps | 2.10 ps | 0.00 ps | 2.00 ps | yes |
+| glitch_low peak | 22.21 mV | 22.22 mV | -0.00 mV | 15.00 mV | yes |
+| glitch_low width | 35.54 ps | 35.54 ps | 0.00 ps | 2.00 ps | yes |
+| glitch_high peak | -32.50 mV | -32.50 mV | 0.00 mV | 15.00 mV | yes |
+| glitch_high width | 39.28 ps | 39.28 ps | 0.00 ps | 2.00 ps | yes |
+
+Signs (full net): rise opposite delta > 0: yes, rise same delta < 0: yes, fall opposite delta > 0: yes, fall same delta < 0: yes, glitch_low peak > 0: yes, glitch_high peak < 0: yes
+
+Quiet state: aggressor outputs held low.  Aggressors aligned at skew 0: each aggressor's driver-pin crossing on the quiet victim driver pin's.  Glitch against the receiver pin's input threshold (Liberty header): glitch_low +22.2 mV stays below 600 mV, glitch_high -32.5 mV stays below 600 mV.  Receiver pin crossing its threshold more than once (delay to the last): none.
+
+## OpenSTA quiet wire delay against ngspice (full net)
+Delay calculator dmp_ceff_two_pole (closest to ngspice on resistive flop-driven nets); coupling caps grounded at factor 1 (OpenSTA has no crosstalk analysis).  Gate 10% or 4 ps.
+
+| figure | OpenSTA | ngspice | error | bound | ok |
+|---|---|---|---|---|---|
+| rise quiet wire delay | 2.69 ps | 2.27 ps | 0.43 ps | 4.00 ps | yes |
+| fall quiet wire delay | 2.48 ps | 2.26 ps | 0.22 ps | 4.00 ps | yes |
+
+Wall time 132 s.
