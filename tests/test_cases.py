@@ -4,7 +4,7 @@ import dataclasses
 
 import pytest
 
-from urcouplingreduce import cases, cells, gates, geometry
+from urcouplingreduce import cases, cells, gates, geometry, report
 from urcouplingreduce.cases import (BUF8_X, CLK, DFRBP1_Q, DFRBP2_Q, GATE, GATE_N, INV4_Y,
                                     RESET_B, SCD, Aggressor, CaseError, End)
 
@@ -52,13 +52,6 @@ def _share(cn, agg=None):
     return sum(cn.coupling_cap("victim", a) for a in aggs) / cn.total_cap("victim")
 
 
-def victim_run_um(name):
-    lay = cases.layout(name)
-    (run,) = [w for w in lay.route("victim").path
-              if isinstance(w, geometry.Wire) and w.horizontal]
-    return run.length
-
-
 def test_case_set_covers_the_mission(read_back, kit):
     assert len(CASE_NAMES) >= MIN_CASES
     cs = cases.CASES.values()
@@ -71,7 +64,7 @@ def test_case_set_covers_the_mission(read_back, kit):
              and all(_share(read_back[c.name], a) >= MIN_AGGRESSOR_SHARE
                      for a in read_back[c.name].nets if a != "victim")]
     assert len(three) >= MIN_THREE_AGGRESSOR_NETS, three
-    runs = [victim_run_um(n) for n in CASE_NAMES]
+    runs = [report.victim_run(cases.layout(n)) * 1e6 for n in CASE_NAMES]
     assert min(runs) < SHORT_UM and max(runs) >= LONG_UM
     assert {c.layer for c in cs} == {"Metal2", "Metal3"}
     smin = {c.layer: cells_smin(kit, c.layer) for c in cs}

@@ -66,8 +66,14 @@ def test_coupling_matters_on_the_spine(figs):
 # Step 7: OpenSTA's quiet wire delay against ngspice's, full net, on every case.
 @pytest.fixture(scope="module")
 def sta_rows(figs, tmp_path_factory):
-    root = tmp_path_factory.mktemp("sta")
-    return lambda case: flow.sta_compare(case, figs(case, "full"), root / case)
+    """sta_rows(case): OpenSTA against ngspice, one OpenSTA run a case for the module."""
+    root, done = tmp_path_factory.mktemp("sta"), {}
+
+    def get(case):
+        if case not in done:
+            done[case] = flow.sta_compare(case, figs(case, "full"), root / case)
+        return done[case]
+    return get
 
 
 def unmet_sta_rows(text):

@@ -4,7 +4,7 @@ reduction settings.  geometry.coupled_runs lays it out, nets.build extracts it, 
 it to tests/cases (one net file a case).  `python -m urcouplingreduce.cases` rewrites them;
 tests/test_cases.py checks the committed files equal a fresh write.
 """
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 from . import cells, geometry, nets, spef
@@ -57,7 +57,6 @@ class Case:
     # s, the victim's CLK period in playback.  4 ns: every case settles within 2% of VDD
     # before its next event (the 1000-1233 um ones do not at 2 or 3 ns).
     period: float = 4e-9
-    note: str = field(default="", compare=False)
 
     def roles(self):
         """[(net, (driver inst, cell, pin), (receiver inst, cell, pin))], victim first."""

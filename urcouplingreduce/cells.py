@@ -6,10 +6,10 @@ function as liberty.pin_functions reads it; a function with no rule is an error 
 case and the pin, never a default.  Unused outputs are left open, each on a node of its own.
 """
 import functools
-import re
 from pathlib import Path
 
 from . import liberty
+from .geometry import lef_pin_use
 
 # Level an input is tied to when nothing else drives it, and why that state is sensible.
 TIES = {
@@ -31,12 +31,10 @@ class CellError(ValueError):
     pass
 
 
-@functools.lru_cache(maxsize=None)
-def subckt_ports(spice_path):
-    """{cell: [ports in .subckt order]} of a spice netlist (continuation lines joined)."""
-    text = re.sub(r"\n\+", " ", Path(spice_path).read_text())
+def subckts(text):
+    """{name: [ports in .subckt order]} of spice text, in file order (continuations joined)."""
     out = {}
-    for line in text.splitlines():
+    for line in text.replace("\n+", " ").splitlines():
         w = line.split()
         if w and w[0].lower() == ".subckt":
             out[w[1]] = [p for p in w[2:] if "=" not in p]
@@ -44,19 +42,9 @@ def subckt_ports(spice_path):
 
 
 @functools.lru_cache(maxsize=None)
-def lef_pin_use(lef_path, cell):
-    """{pin: (DIRECTION, USE)} of a MACRO in a cell LEF."""
-    text = Path(lef_path).read_text()
-    m = re.search(rf"^MACRO {re.escape(cell)}\s*$(.*?)^END {re.escape(cell)}\s*$", text,
-                  re.M | re.S)
-    if not m:
-        return {}
-    out = {}
-    for pin, body in re.findall(r"^\s*PIN (\S+)\s*$(.*?)^\s*END \1\s*$", m.group(1), re.M | re.S):
-        d = re.search(r"DIRECTION\s+(\w+)", body)
-        u = re.search(r"USE\s+(\w+)", body)
-        out[pin] = (d.group(1) if d else "", u.group(1) if u else "SIGNAL")
-    return out
+def subckt_ports(spice_path):
+    """subckts() of the kit's cell netlist, read once."""
+    return subckts(Path(spice_path).read_text())
 
 
 def ports(kit, cell, where=""):
@@ -106,7 +94,10 @@ def instance(kit, inst, cell, nodes, where=""):
     """`X<inst> ... <cell>` with `nodes` {pin: node} on the pins that are driven or
     observed; supplies from the LEF's USE; other inputs tied; other outputs open."""
     order = ports(kit, cell, where)
-    use = lef_pin_use(str(kit.cells_lef), cell)
+    try:
+        use = lef_pin_use(str(kit.cells_lef), cell)
+    except KeyError as e:
+        raise CellError(f"{where}{e.args[0]}") from None
     funcs = _functions(kit, cell, where)
     unknown = set(nodes) - set(order)
     if unknown:
@@ -116,13 +107,21 @@ def instance(kit, inst, cell, nodes, where=""):
     for pin in order:
         if pin in nodes:
             conn.append(nodes[pin])
-        elif use.get(pin, ("", ""))[1] in SUPPLY:
-            conn.append(SUPPLY[use[pin][1]])
+        elif use.get(pin) in SUPPLY:
+            conn.append(SUPPLY[use[pin]])
         elif funcs.get(pin) == "output":
             conn.append(f"{inst}_{pin}".lower())
         else:
             conn.append(tie(kit, cell, pin, where))
     return f"X{inst} {' '.join(conn)} {cell}"
+
+
+def aggressor_input(kit, cell, where=""):
+    """The one input of an aggressor driver (a buffer or inverter)."""
+    inputs = [p for p, f in _functions(kit, cell, where).items() if f != "output"]
+    if len(inputs) != 1:
+        raise CellError(f"{where}aggressor driver {cell} has inputs {inputs}; needs one")
+    return inputs[0]
 
 
 def driven_pins(kit, roles, where=""):
@@ -138,10 +137,7 @@ def driven_pins(kit, roles, where=""):
             for fn, node in (("clock", "clk"), ("data", "d_vdrv"), ("reset_n", "rst_vdrv")):
                 out[di][pin_of(kit, dc, fn, where)] = node
         else:
-            inputs = [p for p, f in _functions(kit, dc, where).items() if f != "output"]
-            if len(inputs) != 1:
-                raise CellError(f"{where}aggressor driver {dc} has inputs {inputs}; needs one")
-            out[di][inputs[0]] = f"a_{net}"
+            out[di][aggressor_input(kit, dc, where)] = f"a_{net}"
     return out
 
 

@@ -89,13 +89,6 @@ def play_all(items, kit=None, workers=None, progress=None):
                                for i in items], workers, progress)
 
 
-def play(case, subckt, workdir, kit=None, faults=()):
-    (out,) = play_all([(case, subckt, workdir, faults)], kit)
-    if isinstance(out, Exception):
-        raise out
-    return out
-
-
 def compare(model_figs, ref_figs):
     """Rows (figure, model, reference, error, bound, ok, gate) of every gated playback
     figure."""

@@ -110,17 +110,29 @@ def _lef_text(path):
         return f.read()
 
 
-def lef_pin_rects(lef_path, cell, pin, layer="Metal1"):
-    """Rectangles of one pin on one layer, in the cell's own frame (LEF units: um)."""
+@lru_cache(maxsize=None)
+def lef_pins(lef_path, cell):
+    """{pin: body of its PIN ... END statement} of one MACRO in a cell LEF."""
     text = _lef_text(str(lef_path))
     m = re.search(rf"^MACRO {re.escape(cell)}\s*$(.*?)^END {re.escape(cell)}\s*$", text, re.M | re.S)
     if not m:
         raise KeyError(f"{lef_path}: no MACRO {cell}")
-    p = re.search(rf"^\s*PIN {re.escape(pin)}\s*$(.*?)^\s*END {re.escape(pin)}\s*$", m.group(1), re.M | re.S)
-    if not p:
+    return dict(re.findall(r"^\s*PIN (\S+)\s*$(.*?)^\s*END \1\s*$", m.group(1), re.M | re.S))
+
+
+def lef_pin_use(lef_path, cell):
+    """{pin: USE} of one MACRO (SIGNAL where the LEF says nothing)."""
+    return {pin: (re.findall(r"\bUSE\s+(\w+)", body) or ["SIGNAL"])[0]
+            for pin, body in lef_pins(lef_path, cell).items()}
+
+
+def lef_pin_rects(lef_path, cell, pin, layer="Metal1"):
+    """Rectangles of one pin on one layer, in the cell's own frame (LEF units: um)."""
+    body = lef_pins(str(lef_path), cell).get(pin)
+    if body is None:
         raise KeyError(f"{lef_path}: MACRO {cell} has no PIN {pin}")
     rects, on = [], False
-    for line in p.group(1).splitlines():
+    for line in body.splitlines():
         t = line.split()
         if t[:1] == ["LAYER"]:
             on = t[1] == layer

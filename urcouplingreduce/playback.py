@@ -73,17 +73,14 @@ class Timing:
 
 def subckt_name(path, nports):
     """Name of the first `.subckt` in `path`; it must have `nports` ports."""
-    text = Path(path).read_text()
-    text = text.replace("\n+", " ")
-    for line in text.splitlines():
-        words = line.split()
-        if words and words[0].lower() == ".subckt":
-            ports = [w for w in words[2:] if "=" not in w]
-            if len(ports) != nports:
-                raise PlaybackError(f"{path}: .subckt {words[1]} has {len(ports)} ports, "
-                                    f"the case needs {nports} (driver and receiver a net)")
-            return words[1]
-    raise PlaybackError(f"{path}: no .subckt line")
+    found = cells.subckts(Path(path).read_text())
+    if not found:
+        raise PlaybackError(f"{path}: no .subckt line")
+    name, ports = next(iter(found.items()))
+    if len(ports) != nports:
+        raise PlaybackError(f"{path}: .subckt {name} has {len(ports)} ports, "
+                            f"the case needs {nports} (driver and receiver a net)")
+    return name
 
 
 def _num(x):
@@ -119,10 +116,9 @@ def pwl(v0, edges, ramp, vdd, hdr):
 
 def inverting(kit, roles):
     """{aggressor net: True if its driver inverts}, from the Liberty's timing_sense."""
-    pins = cells.driven_pins(kit, roles)
     out = {}
     for net, (inst, cell, pin), _ in roles[1:]:
-        (a,) = [p for p, node in pins[inst].items() if node == f"a_{net}"]
+        a = cells.aggressor_input(kit, cell)
         sense = liberty.timing_sense(cell, pin, a, kit.liberty)
         if sense not in ("positive_unate", "negative_unate"):
             raise PlaybackError(f"aggressor driver {cell} {a}->{pin} is {sense}: playback "
@@ -263,20 +259,6 @@ def scenarios(net_subckt_path, roles, workdir, timing=Timing(), faults=(), kit=N
         return (render(name, net_file, roles, T, hdr, kit, **kw), workdir / name,
                 dict(kit=kit, scale_end=T.tstop))
 
-    def waves(out_edges, out_start):
-        """PWL strings for every aggressor input so that their outputs, starting at
-        out_start, cross at the given (time, output rising) list; delays from calibrate."""
-        out = {}
-        for a in aggs:
-            edges_in = []
-            for t_out, out_rising in out_edges:
-                in_rising = out_rising != inv[a]
-                t_in = t_out - agg_delay[f"{a}_{'rise' if out_rising else 'fall'}"]
-                edges_in.append((t_in, high if in_rising else low))
-            out[a] = pwl(out_start if not inv[a] else vdd - out_start, edges_in, T.ramp, vdd,
-                         hdr)
-        return out
-
     # Round 1.  Quiet aggressors sit with their outputs low.
     t1, t2 = T.t0, T.t0 + T.period
     quiet_agg = {a: pwl(high if inv[a] else low, [], T.ramp, vdd, hdr) for a in aggs}
@@ -303,6 +285,20 @@ def scenarios(net_subckt_path, roles, workdir, timing=Timing(), faults=(), kit=N
             t_in = cal.cross(f"a_{a}", "input", in_rising, win[e], which="first")
             t_out = cal.cross(f"d_{a}", "output", out_rising, (t_in, win[e][1]))
             agg_delay[f"{a}_{e}"] = t_out - t_in
+
+    def waves(out_edges, out_start):
+        """PWL strings for every aggressor input so that their outputs, starting at
+        out_start, cross at the given (time, output rising) list; delays from calibrate."""
+        out = {}
+        for a in aggs:
+            edges_in = []
+            for t_out, out_rising in out_edges:
+                in_rising = out_rising != inv[a]
+                t_in = t_out - agg_delay[f"{a}_{'rise' if out_rising else 'fall'}"]
+                edges_in.append((t_in, high if in_rising else low))
+            out[a] = pwl(out_start if not inv[a] else vdd - out_start, edges_in, T.ramp, vdd,
+                         hdr)
+        return out
 
     same_out = [(target["rise"], True), (target["fall"], False)]
     opp_out = [(target["rise"], False), (target["fall"], True)]

@@ -7,6 +7,7 @@ Theorem 1: Z_n depends only on span(V).  Theorem 2: it matches q block moments a
 from dataclasses import dataclass
 
 import numpy as np
+import scipy.sparse as sp
 from scipy.linalg import lu_factor, lu_solve
 from scipy.sparse.linalg import splu
 
@@ -92,8 +93,6 @@ def dc_gain(G, B, drivers):
     gained a path to ground (a low-order model about s0 > 0 can) settles short of it: this
     is the check that moments and passivity do not make.  Solves the saddle-point system
     [[G, -B_D], [B_D^T, 0]] [x; i_D] = [0; v_D]; G dense or sparse."""
-    import scipy.sparse as sp
-    from scipy.sparse.linalg import splu
     B = np.asarray(B, dtype=float)
     others = [k for k in range(B.shape[1]) if k not in drivers]
     BD, BO = B[:, drivers], B[:, others]

@@ -47,7 +47,7 @@ class Design:
         self.roles = roles
         self.conns, inputs, outputs = {}, [CLOCK_PORT], []
         for net, d, r in roles:
-            for end, (inst, cell, pin) in enumerate((d, r)):
+            for inst, cell, pin in (d, r):
                 self.conns.setdefault(inst, (cell, {}))[1][pin] = net
         for net, d, r in roles:
             for end, (inst, cell, _) in enumerate((d, r)):
