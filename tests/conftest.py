@@ -1,11 +1,15 @@
 import pytest
 
-from urcouplingreduce import cases, flow, mna, project, spef
+from urcouplingreduce import alignment, cases, flow, mna, project, spef
 from urcouplingreduce.kit import kit as _kit
 
 CASE_NAMES = list(cases.CASES)
 # Faults planted on the spine's model (one at a time), played with every case.
 SPINE_FAULTS = ("cc_pf_as_ff", "cc_to_ground", "aggressor_swapped")
+# Cases whose worst-case alignment is searched in CI (full net and model): 2- and
+# 3-aggressor nets, and every victim receiver pin kind (CLK, GATE_N, SCD, GATE, RESET_B).
+SEARCHED = ("spine_rc", "q1_gaten_m3_600_3agg", "q2_scd_m2_80", "q2_gate_m2_60",
+            "q2_rstb_m3_200_low")
 
 
 @pytest.fixture(scope="session")
@@ -56,17 +60,31 @@ def played(tmp_path_factory):
     items, keys = [], []
     for name in CASE_NAMES:
         w = root / name
-        items.append((name, flow.reference(name, w / "full"), w / "play_full"))
+        search = alignment.Search() if name in SEARCHED else None
+        items.append((name, flow.reference(name, w / "full"), w / "play_full", (), search))
         keys.append((name, "full"))
         sub, _, _ = flow.model(name, w / "model")
-        items.append((name, sub, w / "play_model"))
+        items.append((name, sub, w / "play_model", (), search))
         keys.append((name, "model"))
     for fault in SPINE_FAULTS:
         w = root / f"spine_rc_{fault}"
         sub, _, _ = flow.model("spine_rc", w / "model", faults=(fault,))
         items.append(("spine_rc", sub, w / "play", (fault,)))
         keys.append(("spine_rc", fault))
-    return dict(zip(keys, flow.play_all(items)))
+    out = dict(zip(keys, flow.play_all(items)))
+    # the full net at the model's worst skews
+    redo = []
+    for name in SEARCHED:
+        full, model = out[(name, "full")], out[(name, "model")]
+        bad = next((r for r in (full, model) if isinstance(r, Exception)), None)
+        if bad is not None:
+            out[(name, "full at model skews")] = bad
+        else:
+            redo.append((name, items[keys.index((name, "full"))][1],
+                         root / name / "replay_full", full, model))
+    for item, r in zip(redo, flow.replay_all(redo)):
+        out[(item[0], "full at model skews")] = r
+    return out
 
 
 def _ok(out):
@@ -86,3 +104,9 @@ def ok():
 def figs(played):
     """figs(case, variant): one net's figures."""
     return lambda name, variant: _ok(played[(name, variant)])
+
+
+@pytest.fixture(scope="session")
+def at_model(played):
+    """at_model(case): the full net of a searched case played at the model's worst skews."""
+    return lambda name: _ok(played[(name, "full at model skews")])

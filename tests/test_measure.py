@@ -76,3 +76,22 @@ def test_a_bump_below_the_floor_is_no_glitch(peak, width):
     p, w = measure.glitch(t, v, 0.2, floor=1e-3)
     assert p == pytest.approx(peak)
     assert w == width if width is not None else w == pytest.approx(0.1e-9, rel=1e-2)
+
+
+def test_glitch_span_first_and_last_above_a_fraction():
+    t = np.linspace(0, 10e-9, 1001)
+    v = 0.3 * np.exp(-((t - 3e-9) / 0.5e-9) ** 2)
+    a, b = measure.glitch_span(t, v, 0.0, 0.1)
+    half = 0.5e-9 * np.sqrt(np.log(10))            # where the Gaussian is 10% of its peak
+    assert abs(a - (3e-9 - half)) < 20e-12 and abs(b - (3e-9 + half)) < 20e-12
+
+
+@pytest.mark.parametrize("frac", [0.0, 1.0])
+def test_glitch_span_fraction_out_of_range(frac):
+    with pytest.raises(measure.MeasureError, match="frac"):
+        measure.glitch_span([0, 1, 2], [0, 1, 0], 0.0, frac)
+
+
+def test_glitch_span_not_decayed_at_the_window_end():
+    with pytest.raises(measure.MeasureError, match="window end"):
+        measure.glitch_span([0, 1, 2], [0, 0.5, 1], 0.0, 0.1)

@@ -6,7 +6,7 @@ import dataclasses
 
 import pytest
 
-from urcouplingreduce import cases, liberty, ngspice, playback
+from urcouplingreduce import alignment, cases, liberty, ngspice, playback
 from urcouplingreduce.kit import kit
 
 # The spine's cells around the hand-made net.
@@ -139,3 +139,14 @@ def test_a_long_net_does_not_settle_in_a_short_period(tmp_path):
     t = dataclasses.replace(flow.timing(case), period=2e-9)
     with pytest.raises(playback.PlaybackError, match=rf"{tmp_path}.*not settled"):
         playback.play(sub, cases.get(case).roles(), tmp_path / "play", timing=t)
+
+
+def test_aggressor_that_never_switches_cannot_be_placed(tmp_path):
+    """An aggressor driver pin held at ground (1 ohm) never crosses: its delay, and so any
+    skew, cannot be placed; the error names the calibrate run's folder."""
+    net = write_ladders(tmp_path / "held.sp")
+    text = net.read_text().replace(".ends ladders", "R_hold d_agg1 0 1\n.ends ladders")
+    net.write_text(text)
+    with pytest.raises(playback.PlaybackError,
+                       match=rf"{tmp_path / 'play' / 'calibrate'}: d_agg1 crossing"):
+        playback.play(net, ROLES, tmp_path / "play", search=alignment.Search())

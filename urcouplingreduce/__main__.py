@@ -1,10 +1,13 @@
 """Main job: cases from wires to crosstalk numbers, printed and written to reports/.
 
-    python -m urcouplingreduce [CASE | --all] [--kit KIT] [--work DIR] [--reports DIR]
+    python -m urcouplingreduce [CASE | --all] [--kit KIT] [--work DIR] [--reports DIR] [--reuse]
 
-One case writes reports/CASE.md with a Bode and a waveform plot; --all plays every case
-(all ngspice runs of a round in one process pool, one thread a run) and also writes
-reports/cases.md and reports/cases.json.  Exit status 1 if any figure misses its gate.
+Each case is played at skew 0 and then searched for its worst-case aggressor alignment
+(alignment.py), full net and reduced model alike; the full net is then played at the
+model's worst skews.  One case writes reports/CASE.md with a Bode and a waveform plot;
+--all plays every case (all ngspice runs of a round in one process pool, one thread a run)
+and also writes reports/cases.md and reports/cases.json.  Exit status 1 if any figure
+misses its gate.
 """
 import argparse
 import json
@@ -12,7 +15,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import cases, flow, plots, report
+from . import alignment, cases, flow, plots, report
 from .kit import KitError, kit as get_kit
 
 REPO = Path(__file__).resolve().parent.parent
@@ -25,6 +28,8 @@ def main(argv=None):
     ap.add_argument("--kit", default="sg13g2")
     ap.add_argument("--work", default=str(REPO / "build" / "main"))
     ap.add_argument("--reports", default=str(REPO / "reports"))
+    ap.add_argument("--reuse", action="store_true",
+                    help="keep a finished run whose deck and .spiceinit are unchanged")
     a = ap.parse_args(argv)
     try:
         kit = get_kit(a.kit)
@@ -39,8 +44,9 @@ def main(argv=None):
     for name in names:
         w = work / name
         models[name] = flow.model(name, w / "model", kit=kit)
-        items += [(name, flow.reference(name, w / "full", kit), w / "play_full"),
-                  (name, models[name][0], w / "play_model")]
+        items += [(name, flow.reference(name, w / "full", kit), w / "play_full", (),
+                   alignment.Search()),
+                  (name, models[name][0], w / "play_model", (), alignment.Search())]
     done = [0]
 
     def progress(folder, error):
@@ -49,10 +55,12 @@ def main(argv=None):
             else folder
         print(f"[{done[0]}] {rel}{' FAILED' if error else ''}", file=sys.stderr, flush=True)
 
-    print(f"urcouplingreduce: {len(names)} case(s), {len(items)} nets, 6 ngspice runs a net",
+    print(f"urcouplingreduce: {len(names)} case(s), {len(items)} nets, 6 ngspice runs a net "
+          f"at skew 0, then at most {alignment.Search().budget} a search",
           file=sys.stderr, flush=True)
-    played = flow.play_all(items, kit, progress=progress)
+    played = flow.play_all(items, kit, progress=progress, reuse=a.reuse)
     ok, summaries, all_rows = True, [], {}
+    both = {}
     for k, name in enumerate(names):
         ref, mod = played[2 * k], played[2 * k + 1]
         for r in (ref, mod):
@@ -61,23 +69,41 @@ def main(argv=None):
         if isinstance(ref, Exception) or isinstance(mod, Exception):
             ok = False
             continue
+        both[name] = ref, mod
+    # the full net at the model's worst skews
+    replayed = dict(zip(both, flow.replay_all(
+        [(name, items[2 * names.index(name)][1], work / name / "replay_full", ref, mod)
+         for name, (ref, mod) in both.items()], kit, progress=progress, reuse=a.reuse)))
+    for name, (ref, mod) in both.items():
         sub, red, cn = models[name]
         rows = all_rows[name] = flow.compare(mod, ref)
         sta_rows = flow.sta_compare(name, ref, work / name / "sta")
-        text = report.render(name, cn, red, ref, mod, rows, sta_rows, time.perf_counter() - t0)
+        try:
+            if isinstance(replayed[name], Exception):
+                raise replayed[name]
+            worst_rows = flow.worst_compare(mod, ref, replayed[name])
+        except Exception as e:
+            print(f"urcouplingreduce: {name}: worst case, model against net: {e}",
+                  file=sys.stderr)
+            ok = False
+            continue
+        text = report.render(name, cn, red, ref, mod, rows, sta_rows, time.perf_counter() - t0,
+                             worst_rows)
         (out / f"{name}.md").write_text(text)
         plots.waveforms(work / name, out / f"{name}_waveforms.png")
         plots.bode(cn, red, out / f"{name}_bode.png")
         s = report.summary(name, cn, red, ref, mod, rows, sta_rows,
-                           report.victim_run(cases.layout(name, kit)))
+                           report.victim_run(cases.layout(name, kit)), worst_rows, kit)
         summaries.append(s)
-        ok &= s["model_ok"] and s["sta_ok"] and s["signs_ok"]
+        ok &= s["model_ok"] and s["sta_ok"] and s["signs_ok"] and s["worst_ok"]
         print(text if not a.all else
               f"{name}: model {'ok' if s['model_ok'] else 'MISS'}, OpenSTA "
-              f"{'ok' if s['sta_ok'] else 'MISS'}, signs {'ok' if s['signs_ok'] else 'WRONG'}")
+              f"{'ok' if s['sta_ok'] else 'MISS'}, signs {'ok' if s['signs_ok'] else 'WRONG'}, "
+              f"worst case {'ok' if s['worst_ok'] else 'MISS'}")
     if a.all:
         (out / "cases.md").write_text(report.cases_table(summaries))
-        (out / "cases.json").write_text(json.dumps(summaries, indent=1, sort_keys=True) + "\n")
+        (out / "cases.json").write_text(json.dumps(summaries, indent=1, sort_keys=True,
+                                                   allow_nan=False) + "\n")
         plots.error_histograms(all_rows, out / "cases_errors.png", report.CLASSES)
         print(f"wrote {out / 'cases.md'} and {out / 'cases.json'} "
               f"({time.perf_counter() - t0:.0f} s)")

@@ -25,6 +25,25 @@ TIES = {
     "clock_gate_test": ("low", "functional mode: the clock gate's GATE decides"),
 }
 SUPPLY = {"POWER": "vdd", "GROUND": "0"}
+# What a glitch across its input threshold does at a receiver pin, by the pin's function:
+# (on a quiet-low pin, pulled up; on a quiet-high pin, pulled down).
+GLITCH_EFFECT = {
+    "clock": ("a false rising clock edge: the flop captures D",
+              "a falling then rising clock edge: the flop captures D on the return"),
+    "gate_n": ("the latch gate closes and reopens: the latch may hold a wrong value",
+               "the latch gate opens: the latch passes D while the glitch lasts"),
+    "reset_n": ("the asynchronous reset releases briefly",
+                "an asynchronous reset: the state is cleared"),
+    "set_n": ("the asynchronous set releases briefly", "an asynchronous set: the state is set"),
+    "scan_in": ("a scan data glitch: captured if it lies in the next clock edge's setup/hold "
+                "window", "a scan data glitch: captured if it lies in the next clock edge's "
+                "setup/hold window"),
+    "data": ("a data glitch: captured if it lies in the next clock edge's setup/hold window",
+             "a data glitch: captured if it lies in the next clock edge's setup/hold window"),
+    "clock_gate_enable": ("the clock gate enables briefly (its latch is open while CLK is "
+                          "low): a clock pulse may pass",
+                          "the clock gate disables briefly: a clock pulse may be blocked"),
+}
 
 
 class CellError(ValueError):
@@ -149,3 +168,11 @@ def instances(kit, roles, where=""):
         for inst, cell, _ in (d, r):
             lines.append(instance(kit, inst, cell, pins[inst], where))
     return lines
+
+
+def glitch_effect(kit, cell, pin, quiet_high, where=""):
+    """What a glitch across the threshold does at a receiver pin (GLITCH_EFFECT)."""
+    f = _functions(kit, cell, where).get(pin)
+    if f not in GLITCH_EFFECT:
+        raise CellError(f"{where}{cell} {pin}: pin function {f!r} has no glitch effect named")
+    return f, GLITCH_EFFECT[f][1 if quiet_high else 0]

@@ -8,6 +8,7 @@ The reference never passes through the SPEF writer/reader nor the reduction, so 
 planted in either shows as a model figure outside its gate.
 """
 import dataclasses
+import math
 from pathlib import Path
 
 from . import cases, gates, liberty, mna, ngspice, playback, project, realise, spef, sta
@@ -76,17 +77,87 @@ def reference(case, workdir, kit=None):
     return sub
 
 
-def playing(case, subckt, workdir, kit=None, faults=()):
+def playing(case, subckt, workdir, kit=None, faults=(), search=None):
     """The playback generator of one net of a case (see playback.scenarios)."""
     return playback.scenarios(subckt, cases.get(case).roles(), workdir, timing(case, kit),
-                              faults=[f for f in faults if f in playback.FAULTS], kit=kit)
+                              faults=[f for f in faults if f in playback.FAULTS], kit=kit,
+                              search=search)
 
 
-def play_all(items, kit=None, workers=None, progress=None):
+def play_all(items, kit=None, workers=None, progress=None, reuse=False):
     """Play many nets at once, each round of all of them in one process pool.
-    items: (case, subckt, workdir[, faults]).  Returns figures or the exception of each."""
-    return ngspice.run_rounds([playing(i[0], i[1], i[2], kit, i[3] if len(i) > 3 else ())
-                               for i in items], workers, progress)
+    items: (case, subckt, workdir[, faults[, search]]).  Returns figures or the exception of
+    each.  reuse: see ngspice.run."""
+    return ngspice.run_rounds([playing(i[0], i[1], i[2], kit, i[3] if len(i) > 3 else (),
+                                       i[4] if len(i) > 4 else None)
+                               for i in items], workers, progress, reuse)
+
+
+def worst_skews(figs):
+    """The skews of a searched net's worst points: ({direction: {edge: skews}},
+    {glitch kind: skews})."""
+    w = figs["worst"]
+    return ({d: {e: w[e][d]["skews"] for e in EDGES} for d in playback.DIRECTIONS},
+            {g: w[g]["skews"] for g in playback.GLITCHES})
+
+
+def replay_all(items, kit=None, workers=None, progress=None, reuse=False):
+    """Play nets at given skews.  items: (case, subckt, workdir, searched figures of the same
+    net (for its placement), figures whose worst skews to play).  Returns, for each, what
+    playback.replay returns, or the exception."""
+    gens = []
+    for case, subckt, workdir, own, other in items:
+        d, g = worst_skews(other)
+        gens.append(playback.replay(subckt, cases.get(case).roles(), workdir,
+                                    own["placement"], d, g, timing(case, kit), kit))
+    return ngspice.run_rounds(gens, workers, progress, reuse)
+
+
+def worst_compare(model_figs, ref_figs, ref_at_model):
+    """Rows (figure, model, reference, error, bound, ok, gate) of the worst-case alignment:
+    the model's worst points against the full net played at the model's skews
+    ('at model skews'), and the model's worst against the full net's own worst ('worst'),
+    figures and skews (largest aggressor difference, gated at the search's resolution).
+    Where the full net fails at the model's skews the row's reference is NaN and it misses."""
+    rows = []
+
+    def row(name, gate, m, r):
+        rows.append((name, m, r, m - r, gate.bound(r), gate.ok(m, r), gate))
+
+    mw, rw = model_figs["worst"], ref_figs["worst"]
+    for e in EDGES:
+        q_m, q_r = model_figs[e]["quiet"]["delay"], ref_figs[e]["quiet"]["delay"]
+        for d in playback.DIRECTIONS:
+            m, at = mw[e][d], ref_at_model[d][e]
+            if at["failure"] is not None:
+                # no figure where the net fails (a cliff the model puts past the net's):
+                # the model's delay stands against nothing, a miss
+                rows.append((f"worst {e} {d} delay at model skews: the full net fails "
+                             f"({at['failure']})", m["delay"], math.nan, math.nan,
+                             gates.PLAYBACK_DELAY.bound(m["delay"]), False,
+                             gates.PLAYBACK_DELAY))
+            else:
+                for f in TIME_FIGURES:
+                    row(f"worst {e} {d} {f} at model skews", gates.PLAYBACK_DELAY, m[f],
+                        at[f])
+                row(f"worst {e} {d} delta delay at model skews", gates.PLAYBACK_DELAY,
+                    m["delay"] - q_m, at["delay"] - q_r)
+            row(f"worst {e} {d} delta delay", gates.PLAYBACK_DELAY, m["delta"],
+                rw[e][d]["delta"])
+            row(f"worst {e} {d} skew", gates.WORST_SKEW, *_furthest(m["skews"],
+                                                                    rw[e][d]["skews"]))
+    for g in playback.GLITCHES:
+        m, at = mw[g], ref_at_model[g]
+        row(f"worst {g} peak at model skews", gates.PLAYBACK_GLITCH, m["peak"], at["peak"])
+        row(f"worst {g} width at model skews", gates.PLAYBACK_DELAY, m["width"], at["width"])
+        row(f"worst {g} peak", gates.PLAYBACK_GLITCH, m["peak"], rw[g]["peak"])
+        row(f"worst {g} skew", gates.WORST_SKEW, *_furthest(m["skews"], rw[g]["skews"]))
+    return rows
+
+
+def _furthest(a, b):
+    """The (model, net) skew pair of the aggressor whose worst skews differ most."""
+    return max(zip(a, b), key=lambda p: abs(p[0] - p[1]))
 
 
 def compare(model_figs, ref_figs):

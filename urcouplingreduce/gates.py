@@ -78,6 +78,12 @@ PADE_AGREEMENT = Gate("Pade equals projection", rel=1e-8)
 # net's.  A low-order model about s0 > 0 can gain a path to ground the net lacks (KIT_FACTS:
 # q = 1 on a 1 kohm / 80 fF net, 28.5 kohm); moments and passivity pass such a model.
 SETTLED_LEVEL = Gate("reduced model settled level", abs=1e-3)
+# Worst-case alignment (issue 6).  The model's worst skews against the net's own: within
+# the search's resolution (alignment.Search.resolution, the gap a cliff is bisected to).
+WORST_SKEW = Gate("worst skew, model against net", abs=2e-12)
+# The search against a coarse common-skew grid of the same net: the search's worst may be
+# worse than the grid's best point by at most this (one-sided: better is fine).
+SEARCH_VS_GRID = Gate("alignment search against a skew grid", abs=1e-12)
 # Passivity (Theorem 3): eigenvalues of sym(G_n) and C_n, and Re of poles, relative to
 # the largest magnitude, may fall below zero by rounding only.
 PASSIVITY_TOL = 1e-9

@@ -109,3 +109,19 @@ def level_at(t, v, when):
     if not t[0] <= when <= t[-1]:
         raise MeasureError(f"time {when} outside the waveform [{t[0]}, {t[-1]}]")
     return float(np.interp(when, t, v))
+
+
+def glitch_span(t, v, quiet, frac, after=None, before=None):
+    """(first, last) time |v - quiet| is at least `frac` of its largest value: how long a
+    disturbance lasts, from its start to its decay."""
+    if not 0 < frac < 1:
+        raise MeasureError(f"glitch_span needs 0 < frac < 1, got {frac}")
+    t, v = _window(t, v, after, before)
+    d = np.abs(v - quiet)
+    peak = float(d.max())
+    if peak == 0.0:
+        raise MeasureError("no deviation from the quiet level")
+    above = np.nonzero(d >= frac * peak)[0]
+    if above[-1] == len(t) - 1:
+        raise MeasureError(f"still above {frac:.0%} of its peak at the window end")
+    return float(t[above[0]]), float(t[above[-1]])

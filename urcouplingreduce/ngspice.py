@@ -45,19 +45,26 @@ class RunError(RuntimeError):
         return RunError, (self.folder, self.why)
 
 
-def run(deck_text, folder, kit=None, scale_end=None):
+def run(deck_text, folder, kit=None, scale_end=None, reuse=False):
     """Write `deck_text` to `folder`/deck.sp, run `ngspice -b -r out.raw deck.sp` there and
     return the plots of out.raw (see `raw.read`).
 
     `scale_end`: if given, the last plot's scale (time) must reach it, else the run was cut
-    short.  Raises RunError naming the folder on any failure."""
+    short.  `reuse`: a folder holding this very deck and .spiceinit, whose log shows no
+    failure and whose raw file reads complete, is not run again (a long benchmark resumes).
+    Raises RunError naming the folder on any failure."""
     kit = kit or _kit()
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
+    spiceinit = kit.spiceinit.read_text().rstrip("\n") + "\nset num_threads=1\n"
+    if reuse and _same(folder, deck_text, spiceinit):
+        try:
+            return _plots(folder, scale_end)
+        except RunError:
+            pass                                # run it again
     for stale in (RAW, LOG):
         (folder / stale).unlink(missing_ok=True)
-    spiceinit = kit.spiceinit.read_text()
-    (folder / ".spiceinit").write_text(spiceinit.rstrip("\n") + "\nset num_threads=1\n")
+    (folder / ".spiceinit").write_text(spiceinit)
     (folder / DECK).write_text(deck_text)
     env = dict(os.environ, PDK=kit.pdk, PDK_ROOT=str(kit.root.parent), OMP_NUM_THREADS="1")
     ngspice = shutil.which("ngspice")
@@ -74,6 +81,10 @@ def run(deck_text, folder, kit=None, scale_end=None):
     bad = _first_failure(log)
     if bad:
         raise RunError(folder, f"log says {bad!r}; see {folder / LOG}")
+    return _plots(folder, scale_end)
+
+
+def _plots(folder, scale_end):
     if not (folder / RAW).is_file():
         raise RunError(folder, f"no {RAW} written; see {folder / LOG}")
     try:
@@ -88,6 +99,18 @@ def run(deck_text, folder, kit=None, scale_end=None):
     return plots
 
 
+def _same(folder, deck_text, spiceinit):
+    """The folder holds a finished run of this deck: same deck and .spiceinit, a log with
+    no failure line."""
+    try:
+        return ((folder / DECK).read_text() == deck_text
+                and (folder / ".spiceinit").read_text() == spiceinit
+                and not _first_failure((folder / LOG).read_text())
+                and "Total elapsed time" in (folder / LOG).read_text())
+    except OSError:
+        return False
+
+
 def _first_failure(log):
     for line in log.splitlines():
         if _FAILURE.search(line) and not line.startswith("Circuit:"):
@@ -100,13 +123,13 @@ def _job(job):
     return run(deck_text, folder, **kwargs)
 
 
-def run_many(jobs, workers=None, return_exceptions=False, progress=None):
+def run_many(jobs, workers=None, return_exceptions=False, progress=None, reuse=False):
     """Run jobs (deck_text, folder) or (deck_text, folder, run-kwargs) in a process pool.
 
     Returns the results in job order.  A failed job's RunError is raised after all jobs have
     finished, or, with return_exceptions, returned in its place.  progress(folder, error)
-    is called as each job ends."""
-    jobs = [(j[0], j[1], j[2] if len(j) > 2 else {}) for j in jobs]
+    is called as each job ends.  reuse: see `run`."""
+    jobs = [(j[0], j[1], dict(j[2] if len(j) > 2 else {}, reuse=reuse)) for j in jobs]
     if not jobs:
         return []
     n = max(1, min(workers or default_workers(), len(jobs)))
@@ -123,7 +146,7 @@ def run_many(jobs, workers=None, return_exceptions=False, progress=None):
     return [e if e is not None else f.result() for f, e in zip(futures, errors)]
 
 
-def run_rounds(procedures, workers=None, progress=None):
+def run_rounds(procedures, workers=None, progress=None, reuse=False):
     """Step generators that yield lists of jobs and receive their results (a round each), all
     of one round in one pool; a failed job is thrown into its own generator only.
 
@@ -144,7 +167,7 @@ def run_rounds(procedures, workers=None, progress=None):
         batch, pending = pending, {}
         flat = [(i, job) for i, jobs in batch.items() for job in jobs]
         results = run_many([job for _, job in flat], workers, return_exceptions=True,
-                           progress=progress)
+                           progress=progress, reuse=reuse)
         for i in batch:
             mine = [r for (k, _), r in zip(flat, results) if k == i]
             err = next((r for r in mine if isinstance(r, Exception)), None)

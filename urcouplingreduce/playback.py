@@ -19,12 +19,19 @@ a flop (CLK -> Q); each aggressor driver is a buffer or inverter whose sense is 
 `quiet` and `calibrate` run first; the other four need their crossings.  `scenarios` is a
 generator that yields each round's jobs, so that ngspice.run_rounds can run the rounds of
 many nets in one process pool.
+
+With a search (alignment.Search), the worst-case alignment follows, in more rounds: each
+aggressor gets a skew of its own (its driver-pin crossing minus the quiet victim driver
+pin's), same and opposite stage delays are searched per edge (a run carries one rise and one
+fall point), and the glitch peaks over the aggressors' relative skews.  A point where the
+receiver pin crosses its threshold more than once, or before the victim driver pin has left
+its rail (the aggressors alone drove it across), is a functional failure, never a delay.
 """
 from dataclasses import dataclass
 from pathlib import Path
 from string import Template
 
-from . import cells, liberty, measure, ngspice
+from . import alignment, cells, liberty, measure, ngspice
 from .kit import kit as _kit
 
 DECK = Path(__file__).resolve().parent.parent / "decks" / "playback.sp"
@@ -200,21 +207,57 @@ class _Run:
             raise PlaybackError(f"run {self.folder}: {node} is {v:.4g} V at {when:.4g} s, not "
                                 f"settled at {rail:.4g} V; lengthen Timing.period")
 
-    def victim(self, edge, window):
+    def victim(self, edge, window, onset=None):
         """delay CLK -> r_victim, wire delay d_victim -> r_victim, slew at r_victim (each to
-        the receiver's last crossing), and how often r_victim crossed its input threshold
-        in the edge's direction: more than once when an aggressor pulls it back."""
+        the receiver's last crossing), how often r_victim crossed its input threshold in
+        the edge's direction over the edge's window (more than once when an aggressor pulls
+        it back), and `failure`: why this is a functional failure, not a delay, or None.
+
+        A failure: the receiver pin crosses its threshold more than once, or (given the
+        victim's `onset`, the time its driver pin leaves its rail in the quiet run) crosses
+        before the victim has begun: the aggressors alone drove it across."""
         rising = edge == "rise"
+        level = self.hdr.threshold("input", rising) * self.vdd
+        n = len(measure.crossings(self.t, self.v("r_victim"), level, rising, *window))
+        back = len(measure.crossings(self.t, self.v("r_victim"), level, not rising, *window))
         t_clk = self.cross("clk", "input", True, window, which="first")
-        t_d = self.cross("d_victim", "output", rising, (t_clk, window[1]))
-        t_r = self.cross("r_victim", "input", rising, (t_clk, window[1]))
-        n = len(measure.crossings(self.t, self.v("r_victim"),
-                                  self.hdr.threshold("input", rising) * self.vdd, rising,
-                                  t_clk, window[1]))
+        out = dict(crossings=n)
+        failure = None
+        if n != 1 or back:
+            failure = (f"receiver pin crosses its {level:.2f} V threshold {n + back} times "
+                       f"({n} {'up' if rising else 'down'})")
+        elif onset is not None:
+            t_r = self.cross("r_victim", "input", rising, window)
+            if t_r < onset:
+                failure = (f"aggressors alone drive the receiver pin across {level:.2f} V, "
+                           f"{(onset - t_r) * 1e12:.1f} ps before the victim driver pin "
+                           f"leaves its rail")
+        out["failure"] = failure
+        if failure is not None and onset is not None:
+            return out
+        # over the whole window: an early aggressor may move the receiver pin before CLK
+        t_d = self.cross("d_victim", "output", rising, window)
+        t_r = self.cross("r_victim", "input", rising, window)
         for node in ("d_victim", "r_victim"):
             self.settled(node, window[1], rising)
-        return dict(delay=t_r - t_clk, wire_delay=t_r - t_d,
-                    slew=self.slew("r_victim", rising, (t_clk, window[1])), crossings=n)
+        out.update(delay=t_r - t_clk, wire_delay=t_r - t_d,
+                   slew=self.slew("r_victim", rising, window))
+        return out
+
+    def departs(self, node, rising, window):
+        """Where `node` leaves its rail for an edge: its first crossing SETTLED * VDD off it."""
+        level = (SETTLED if rising else 1 - SETTLED) * self.vdd
+        return self._do(f"{node} departure", measure.crossing, self.t, self.v(node), level,
+                        rising, *window, which="first")
+
+    def edge_begins(self, node, rising, window):
+        """Where `node` begins an edge: its first crossing of the near slew threshold."""
+        return self.cross(node, "slew_lower" if rising else "slew_upper", rising, window,
+                          which="first")
+
+    def edge_ends(self, node, rising, window):
+        """Where `node` ends an edge: its last crossing of the far slew threshold."""
+        return self.cross(node, "slew_upper" if rising else "slew_lower", rising, window)
 
     def glitch(self, start, stop, high):
         quiet = self.level("r_victim", start)
@@ -227,125 +270,352 @@ class _Run:
         crosses = quiet + peak <= level if high else quiet + peak >= level
         return dict(peak=peak, width=width, threshold=level, crosses=bool(crosses))
 
+    def tail(self, start, stop, frac):
+        """Last time after the glitch peak that |r_victim - quiet| is at least frac * |peak|."""
+        quiet = self.level("r_victim", start)
+        return self._do("r_victim glitch tail", measure.glitch_span, self.t,
+                        self.v("r_victim"), quiet, frac, start, stop)[1]
+
 
 # Planted faults playback knows (tests/test_pipeline.py plants them).
 FAULTS = {"aggressor_swapped": "the same-direction deck drives the aggressors the opposite "
                                "way and the opposite-direction deck the same way"}
+EDGES = ("rise", "fall")
+DIRECTIONS = ("same", "opposite")
+GLITCHES = ("glitch_low", "glitch_high")
+# The search window's early end: an aggressor whose coupled disturbance at the receiver pin
+# has decayed to this fraction of its peak before the victim begins its edge no longer moves
+# the receiver's crossing.
+TAIL = 0.1
 
 
-def scenarios(net_subckt_path, roles, workdir, timing=Timing(), faults=(), kit=None):
-    """Generator of the six scenarios' ngspice jobs, in two rounds; returns the net's
-    crosstalk figures (SI units):
+class _Bench:
+    """Renders and measures the runs of one net: its decks, its aggressors' placement."""
 
-    result[edge][scenario] = {delay, wire_delay, slew} for edge 'rise'/'fall' and scenario
-    'quiet'/'same'/'opposite'; result[edge]['delta'][s] and ['delta_wire'][s] = the same
-    figure minus quiet; result['glitch_low'|'glitch_high'] = {peak, width, crosses};
-    and, to judge the alignment, result['aggressor_delay'] and result['alignment']
-    (aggressor driver-pin crossing minus its target)."""
+    def __init__(self, net_file, roles, workdir, timing, kit, faults):
+        self.kit = kit
+        self.hdr = liberty.header(kit.liberty)
+        self.net_file, self.roles, self.workdir = net_file, roles, workdir
+        self.T = timing
+        self.vdd = self.hdr.nom_voltage
+        self.inv = inverting(kit, roles)
+        self.aggs = list(self.inv)
+        self.faults = faults
+        self.win = {e: timing.window(e) for e in EDGES}
+        self.place = None    # set from the quiet and calibrate runs
+
+    def job(self, name, **kw):
+        return (render(name, self.net_file, self.roles, self.T, self.hdr, self.kit, **kw),
+                self.workdir / name, dict(kit=self.kit, scale_end=self.T.tstop))
+
+    def run(self, plots, name):
+        return _Run(plots, self.workdir / name, self.hdr)
+
+    def waves(self, out_edges, out_start):
+        """PWL strings for every aggressor input so that its output, starting at out_start,
+        crosses at each (per-aggressor times, output rising) in turn; delays from
+        calibrate."""
+        low, high = 0.0, self.vdd
+        out = {}
+        for k, a in enumerate(self.aggs):
+            edges_in = []
+            for times, out_rising in out_edges:
+                in_rising = out_rising != self.inv[a]
+                d = self.place["aggressor_delay"][f"{a}_{'rise' if out_rising else 'fall'}"]
+                edges_in.append((times[k] - d, high if in_rising else low))
+            out[a] = pwl(out_start if not self.inv[a] else self.vdd - out_start, edges_in,
+                         self.T.ramp, self.vdd, self.hdr)
+        return out
+
+    def directions(self, direction):
+        """Aggressor output directions (rise edge, fall edge) of a deck; a planted
+        'aggressor_swapped' fault swaps same and opposite."""
+        if "aggressor_swapped" in self.faults:
+            direction = "same" if direction == "opposite" else "opposite"
+        return (True, False) if direction == "same" else (False, True)
+
+    def delay_job(self, name, direction, skews):
+        """Victim rises then falls; aggressors switch at target + skew on each edge.
+        skews: {edge: tuple, one skew an aggressor}."""
+        dirs = self.directions(direction)
+        tgt = self.place["target"]
+        out = [([tgt[e] + s for s in skews[e]], r) for e, r in zip(EDGES, dirs)]
+        return self.job(name, agg=self.waves(out, 0.0 if dirs[0] else self.vdd))
+
+    def glitch_job(self, name, kind, skews):
+        """Victim still (low, or high after one edge); aggressors switch towards the other
+        rail at t_glitch + skew."""
+        times = [self.T.t_glitch + s for s in skews]
+        if kind == "glitch_low":
+            return self.job(name, victim=False, agg=self.waves([(times, True)], 0.0))
+        return self.job(name, clk_one_edge=True, d_stays_high=True,
+                        agg=self.waves([(times, False)], self.vdd))
+
+    def delay_points(self, plots, name, direction, skews, onset=True):
+        """{edge: figures} of a delay run, each with its skews and the aggressors' achieved
+        placement error (driver-pin crossing minus its aim)."""
+        r = self.run(plots, name)
+        dirs = self.directions(direction)
+        out = {}
+        for e, rising in zip(EDGES, dirs):
+            f = r.victim(e, self.win[e], self.place["onset"][e] if onset else None)
+            f["skews"] = tuple(skews[e])
+            f["placement_error"] = max(
+                abs(r.cross(f"d_{a}", "output", rising, self.win[e])
+                    - (self.place["target"][e] + s)) for a, s in zip(self.aggs, skews[e]))
+            out[e] = f
+        return out
+
+    def glitch_point(self, plots, name, kind, skews):
+        T = self.T
+        g = self.run(plots, name).glitch(T.t_glitch - T.period / 4, T.tstop,
+                                          kind == "glitch_high")
+        g["skews"] = tuple(skews)
+        return g
+
+
+def scenarios(net_subckt_path, roles, workdir, timing=Timing(), faults=(), kit=None,
+              search=None):
+    """Generator of the playback's ngspice jobs, in rounds; returns the net's crosstalk
+    figures (SI units):
+
+    result[edge][scenario] = {delay, wire_delay, slew, crossings, failure} for edge
+    'rise'/'fall' and scenario 'quiet'/'same'/'opposite' (aggressors at skew 0);
+    result[edge]['delta'][s] and ['delta_wire'][s] = the same figure minus quiet;
+    result['glitch_low'|'glitch_high'] = {peak, width, threshold, crosses}; and, to judge
+    the alignment, result['aggressor_delay'] and result['alignment'] (aggressor driver-pin
+    crossing minus its target).
+
+    With `search` (an alignment.Search), the worst-case alignment follows: result['worst']
+    (see `_search`)."""
     bad = set(faults) - set(FAULTS)
     if bad:
         raise PlaybackError(f"unknown playback fault(s) {sorted(bad)}; known: {sorted(FAULTS)}")
     kit = kit or _kit()
-    hdr = liberty.header(kit.liberty)
-    net_file = Path(net_subckt_path).resolve()
-    workdir = Path(workdir).resolve()
-    T = timing
-    vdd = hdr.nom_voltage
-    low, high = 0.0, vdd
-    inv = inverting(kit, roles)
-    aggs = list(inv)
-
-    def job(name, **kw):
-        return (render(name, net_file, roles, T, hdr, kit, **kw), workdir / name,
-                dict(kit=kit, scale_end=T.tstop))
+    B = _Bench(Path(net_subckt_path).resolve(), roles, Path(workdir).resolve(), timing, kit,
+               tuple(faults))
+    T, vdd, inv, aggs = timing, B.vdd, B.inv, B.aggs
 
     # Round 1.  Quiet aggressors sit with their outputs low.
     t1, t2 = T.t0, T.t0 + T.period
-    quiet_agg = {a: pwl(high if inv[a] else low, [], T.ramp, vdd, hdr) for a in aggs}
+    low, high = 0.0, vdd
+    quiet_agg = {a: pwl(high if inv[a] else low, [], T.ramp, vdd, B.hdr) for a in aggs}
     cal_agg = {a: pwl(high if inv[a] else low, [(t1, low if inv[a] else high),
-                                                 (t2, high if inv[a] else low)], T.ramp, vdd, hdr)
+                                                 (t2, high if inv[a] else low)], T.ramp, vdd,
+                      B.hdr)
                for a in aggs}
-    quiet_p, cal_p = yield [job("quiet", agg=quiet_agg),
-                            job("calibrate", victim=False, agg=cal_agg)]
-    quiet = _Run(quiet_p, workdir / "quiet", hdr)
-    cal = _Run(cal_p, workdir / "calibrate", hdr)
+    quiet_p, cal_p = yield [B.job("quiet", agg=quiet_agg),
+                            B.job("calibrate", victim=False, agg=cal_agg)]
+    quiet, cal = B.run(quiet_p, "quiet"), B.run(cal_p, "calibrate")
 
-    edges = ("rise", "fall")
-    win = {e: T.window(e) for e in edges}
-    result = {e: {"quiet": quiet.victim(e, win[e])} for e in edges}
-    # where the victim driver pin crosses, the target for the aggressor driver pins
-    target = {e: quiet.cross("d_victim", "output", e == "rise", win[e]) for e in edges}
-
-    # aggressor delays, input threshold -> driver-pin output threshold, by output direction
-    agg_delay = {}
+    win = B.win
+    result = {e: {"quiet": quiet.victim(e, win[e])} for e in EDGES}
+    # aggressor delays, input threshold -> driver-pin output threshold, by output direction,
+    # and how long each driver pin's edge runs before its 50% crossing
+    agg_delay, agg_lead = {}, {}
     for a in aggs:
-        for e in edges:
+        for e in EDGES:
             out_rising = e == "rise"
             in_rising = out_rising != inv[a]
             t_in = cal.cross(f"a_{a}", "input", in_rising, win[e], which="first")
             t_out = cal.cross(f"d_{a}", "output", out_rising, (t_in, win[e][1]))
             agg_delay[f"{a}_{e}"] = t_out - t_in
+            agg_lead[f"{a}_{e}"] = t_out - cal.edge_begins(f"d_{a}", out_rising,
+                                                            (t_in, win[e][1]))
+    B.place = dict(
+        # where the quiet victim driver pin crosses: skew 0 of every aggressor
+        target={e: quiet.cross("d_victim", "output", e == "rise", win[e]) for e in EDGES},
+        # where the quiet victim driver pin leaves its rail (by SETTLED, the bound a settled
+        # net keeps): a receiver crossing before it is the aggressors' alone
+        onset={e: quiet.departs("d_victim", e == "rise", win[e]) for e in EDGES},
+        aggressor_delay=agg_delay)
 
-    def waves(out_edges, out_start):
-        """PWL strings for every aggressor input so that their outputs, starting at
-        out_start, cross at the given (time, output rising) list; delays from calibrate."""
-        out = {}
-        for a in aggs:
-            edges_in = []
-            for t_out, out_rising in out_edges:
-                in_rising = out_rising != inv[a]
-                t_in = t_out - agg_delay[f"{a}_{'rise' if out_rising else 'fall'}"]
-                edges_in.append((t_in, high if in_rising else low))
-            out[a] = pwl(out_start if not inv[a] else vdd - out_start, edges_in, T.ramp, vdd,
-                         hdr)
-        return out
-
-    same_out = [(target["rise"], True), (target["fall"], False)]
-    opp_out = [(target["rise"], False), (target["fall"], True)]
-    if "aggressor_swapped" in faults:
-        same_out, opp_out = opp_out, same_out
-    same_p, opp_p, gl_p, gh_p = yield [
-        job("same", agg=waves(same_out, low if same_out[0][1] else high)),
-        job("opposite", agg=waves(opp_out, low if opp_out[0][1] else high)),
-        job("glitch_low", victim=False, agg=waves([(T.t_glitch, True)], low)),
-        job("glitch_high", clk_one_edge=True, d_stays_high=True,
-            agg=waves([(T.t_glitch, False)], high)),
-    ]
-    runs = {"same": _Run(same_p, workdir / "same", hdr),
-            "opposite": _Run(opp_p, workdir / "opposite", hdr)}
-
-    alignment = {}
-    for s, r in runs.items():
-        alignment[s] = {}
-        for e in edges:
-            result[e][s] = r.victim(e, win[e])
-            # the direction the aggressors were driven (a planted fault may swap it)
-            out_rising = dict(same=same_out, opposite=opp_out)[s][edges.index(e)][1]
-            alignment[s][e] = {a: r.cross(f"d_{a}", "output", out_rising, win[e]) - target[e]
-                               for a in aggs}
-    for e in edges:
+    zero = tuple(0.0 for _ in aggs)
+    zeros = {e: zero for e in EDGES}
+    runs = yield [B.delay_job(d, d, zeros) for d in DIRECTIONS] \
+        + [B.glitch_job(g, g, zero) for g in GLITCHES]
+    # skew 0: the figures to the receiver's last crossing (as reported), and as the search
+    # judges them (a functional failure has no delay)
+    shown = {d: B.delay_points(p, d, d, zeros, onset=False) for d, p in zip(DIRECTIONS, runs)}
+    points = {d: B.delay_points(p, d, d, zeros) for d, p in zip(DIRECTIONS, runs)}
+    aligned = {}
+    for d in DIRECTIONS:
+        aligned[d] = {}
+        r = B.run(runs[DIRECTIONS.index(d)], d)
+        for e, rising in zip(EDGES, B.directions(d)):
+            result[e][d] = {k: shown[d][e][k] for k in
+                            ("delay", "wire_delay", "slew", "crossings", "failure")}
+            aligned[d][e] = {a: r.cross(f"d_{a}", "output", rising, win[e])
+                               - B.place["target"][e] for a in aggs}
+    for e in EDGES:
         q = result[e]["quiet"]
-        result[e]["delta"] = {s: result[e][s]["delay"] - q["delay"] for s in runs}
+        result[e]["delta"] = {s: result[e][s]["delay"] - q["delay"] for s in DIRECTIONS}
         result[e]["delta_wire"] = {s: result[e][s]["wire_delay"] - q["wire_delay"]
-                                   for s in runs}
-
-    # A quarter period before the aggressors: the victim's own edge (a period before) has
-    # settled there, so a missing glitch reads as drift below GLITCH_FLOOR.
-    g_start, g_stop = T.t_glitch - T.period / 4, T.tstop
-    for name, p, high_side in (("glitch_low", gl_p, False), ("glitch_high", gh_p, True)):
-        result[name] = _Run(p, workdir / name, hdr).glitch(g_start, g_stop, high_side)
+                                   for s in DIRECTIONS}
+    for g, p in zip(GLITCHES, runs[2:]):
+        result[g] = B.glitch_point(p, g, g, zero)
     result["aggressor_delay"] = agg_delay
-    result["alignment"] = alignment
+    result["alignment"] = aligned
     result["vdd"] = vdd
     result["tstep"] = T.tstep
     result["quiet_state"] = QUIET_STATE
+    result["placement"] = B.place
+    if search is None:
+        return result
+
+    # the skew window of each edge, and the relative-skew half width of the glitches
+    g_start = T.t_glitch - T.period / 4
+    tails = {g: B.run(p, g).tail(g_start, T.tstop, TAIL) - T.t_glitch
+             if abs(result[g]["peak"]) > GLITCH_FLOOR else 0.0
+             for g, p in zip(GLITCHES, runs[2:])}
+    windows, why = {}, {}
+    for e in EDGES:
+        rising = e == "rise"
+        tgt = B.place["target"][e]
+        begins = B.place["onset"][e] - tgt
+        ends = quiet.edge_ends("r_victim", rising, win[e]) - tgt
+        tail = max(tails["glitch_low" if rising else "glitch_high"],
+                   max(agg_lead.values()))
+        lead = max(agg_lead.values())
+        lo, hi = begins - tail, ends + lead
+        # keep every aggressor input edge inside the victim edge's window
+        floor = win[e][0] - tgt + max(agg_delay.values()) + T.ramp
+        clipped = lo < floor
+        lo = max(lo, floor)
+        if not lo < 0 < hi:
+            raise PlaybackError(f"run {B.workdir / 'quiet'}: {e} skew window "
+                                f"[{lo * 1e12:.1f}, {hi * 1e12:.1f}] ps does not hold skew 0")
+        windows[e] = (lo, hi)
+        why[e] = (f"from the victim driver pin's departure from its rail "
+                  f"({begins * 1e12:+.0f} ps) less the aggressor glitch's decay to "
+                  f"{TAIL:.0%} of its peak ({tail * 1e12:.0f} ps)"
+                  + (f", clipped at {lo * 1e12:+.0f} ps to keep the aggressor inputs in the "
+                     f"edge's window" if clipped else "")
+                  + f", to the receiver pin's end of edge ({ends * 1e12:+.0f} ps) plus the "
+                  f"aggressor driver pin's lead ({lead * 1e12:.0f} ps)")
+    # Relative skews of the glitch search: the aggressors' disturbances add where their peaks
+    # lie within the glitch's half-peak width of each other.
+    half = min(max(result[g]["width"] for g in GLITCHES), T.period / 4 - T.ramp)
+    if not half > 0:
+        raise PlaybackError(f"run {B.workdir / 'glitch_low'}: no glitch above "
+                            f"{GLITCH_FLOOR * 1e3:g} mV at skew 0; nothing to align")
+    result["worst"] = yield from _search(B, search, result, points, windows, half)
+    result["search"] = dict(window=windows, window_reason=why, glitch_half_width=half,
+                            settings=search if isinstance(search, alignment.Search) else None)
     return result
 
 
-def play(net_subckt_path, roles, workdir, timing=Timing(), workers=None, faults=()):
-    """The six scenarios of one net (see `scenarios`)."""
-    (out,) = ngspice.run_rounds([scenarios(net_subckt_path, roles, workdir, timing, faults)],
-                                workers)
+def _objective(direction, fig):
+    """The searched value of a delay point: the largest delay (opposite) or the smallest
+    (same) where the receiver crosses once; None on a functional failure."""
+    if fig["failure"] is not None:
+        return None
+    return fig["delay"] if direction == "opposite" else -fig["delay"]
+
+
+def _search(B, settings, result, zero_points, windows, half_width):
+    """Search every (edge, direction) and glitch kind side by side (`settings`: an
+    alignment.Search, or a plan as alignment.plan makes); rise and fall points of
+    a direction share runs (a run has one victim rise and one fall).  Returns
+    worst[edge][direction] and worst[glitch kind]: the figures at the worst point, its
+    skews, every point measured and the runs used."""
+    zero = tuple(0.0 for _ in B.aggs)
+    starts = {(d, e): _objective(d, zero_points[d][e]) for d in DIRECTIONS for e in EDGES}
+    starts.update({(g,): abs(result[g]["peak"]) for g in GLITCHES})
+    plan = settings if callable(settings) else alignment.plan(settings)
+    searches = plan(len(B.aggs), windows, starts, half_width)
+    figures = {key: {zero: (dict(zero_points[key[0]][key[1]]) if len(key) == 2
+                            else dict(result[key[0]]))} for key in searches}
+    runs = {d: 1 for d in DIRECTIONS + GLITCHES}
+    steps = alignment.lockstep(searches)
+    try:
+        asked = next(steps)
+        while True:
+            jobs, back = [], []
+            for d in DIRECTIONS:
+                rise, fall = asked.get((d, "rise"), []), asked.get((d, "fall"), [])
+                for i in range(max(len(rise), len(fall))):
+                    sk = {"rise": rise[i] if i < len(rise) else zero,
+                          "fall": fall[i] if i < len(fall) else zero}
+                    name = f"search/{d}_{runs[d]:02d}"
+                    runs[d] += 1
+                    jobs.append(B.delay_job(name, d, sk))
+                    back.append(("delay", d, name, sk, i < len(rise), i < len(fall)))
+            for g in GLITCHES:
+                for sk in asked.get((g,), []):
+                    name = f"search/{g}_{runs[g]:02d}"
+                    runs[g] += 1
+                    jobs.append(B.glitch_job(name, g, sk))
+                    back.append(("glitch", g, name, sk))
+            plots = yield jobs
+            vals = {k: [] for k in asked}
+            for b, p in zip(back, plots):
+                if b[0] == "delay":
+                    _, d, name, sk, has_rise, has_fall = b
+                    pts = B.delay_points(p, name, d, sk)
+                    for e, has in (("rise", has_rise), ("fall", has_fall)):
+                        if has:
+                            figures[(d, e)][sk[e]] = dict(pts[e], run=name)
+                            vals[(d, e)].append(_objective(d, pts[e]))
+                else:
+                    _, g, name, sk = b
+                    f = B.glitch_point(p, name, g, sk)
+                    figures[(g,)][sk] = dict(f, run=name)
+                    vals[(g,)].append(abs(f["peak"]))
+            asked = steps.send(vals)
+    except StopIteration as stop:
+        found = stop.value
+
+    worst = {e: {} for e in EDGES}
+    for key, fd in found.items():
+        best, _ = fd.best
+        pts = [dict(figures[key][x], skews=x) for x, _ in fd.points]
+        if len(key) == 2:
+            d, e = key
+            if best is None:
+                raise PlaybackError(f"run {B.workdir / 'search'}: every {e} {d} point is a "
+                                    f"functional failure")
+            w = dict(figures[key][best])
+            w["delta"] = w["delay"] - result[e]["quiet"]["delay"]
+            w.update(skews=best, points=pts, evaluated=fd.runs, runs=runs[d],
+                     failures=[dict(first=a, last=b, valid_before=c, valid_after=dd)
+                               for a, b, c, dd in alignment.failure_ranges(fd.common())],
+                     failure_kinds=sorted({p["failure"].split(",")[0].split(" (")[0]
+                                           for p in pts if p["failure"]}))
+            worst[e][d] = w
+        else:
+            (g,) = key
+            w = dict(figures[key][best])
+            w.update(skews=best, points=pts, evaluated=fd.runs, runs=runs[g])
+            worst[g] = w
+    return worst
+
+
+def replay(net_subckt_path, roles, workdir, placement, delay_skews, glitch_skews,
+           timing=Timing(), kit=None):
+    """Generator: one net played at given skews, placed by `placement` (another playback's
+    result['placement'] of the same net: its quiet target, onset and aggressor delays).
+    delay_skews: {direction: {edge: skews}}; glitch_skews: {kind: skews}.  Returns
+    {direction: {edge: figures}, kind: figures}."""
+    kit = kit or _kit()
+    B = _Bench(Path(net_subckt_path).resolve(), roles, Path(workdir).resolve(), timing, kit,
+               ())
+    B.place = placement
+    keys = list(delay_skews) + list(glitch_skews)
+    plots = yield [B.delay_job(d, d, delay_skews[d]) for d in delay_skews] \
+        + [B.glitch_job(g, g, glitch_skews[g]) for g in glitch_skews]
+    out = {}
+    for k, p in zip(keys, plots):
+        out[k] = (B.delay_points(p, k, k, delay_skews[k]) if k in delay_skews
+                  else B.glitch_point(p, k, k, glitch_skews[k]))
+    return out
+
+
+def play(net_subckt_path, roles, workdir, timing=Timing(), workers=None, faults=(),
+         search=None):
+    """The scenarios of one net (see `scenarios`)."""
+    (out,) = ngspice.run_rounds([scenarios(net_subckt_path, roles, workdir, timing, faults,
+                                           search=search)], workers)
     if isinstance(out, Exception):
         raise out
     return out

@@ -1,6 +1,10 @@
 """Short Markdown reports: one case's figures, full against reduced, with their gates; and
 the case set's summary, one row a case (cases.md), with the same figures in SI (cases.json)."""
-from . import cases, flow, gates, playback, sta
+import math
+
+from . import alignment as playback_alignment
+from . import cases, cells, flow, gates, playback, sta
+from .kit import kit as _kit
 
 # Figure classes of the summary: the compare() rows each class takes.
 CLASSES = {
@@ -14,7 +18,10 @@ CLASSES = {
 
 
 def _v(name, x):
-    """Glitch peaks in mV, everything else (times) in ps."""
+    """Glitch peaks in mV, everything else (times) in ps; NaN (no figure: a failed point)
+    as a dash."""
+    if math.isnan(x):
+        return "-"
     return f"{x * 1e3:.2f} mV" if "peak" in name else f"{x * 1e12:.2f} ps"
 
 
@@ -30,7 +37,7 @@ def _coupling(cn):
     return sum(cn.coupling_cap("victim", a) for a in cn.nets if a != "victim")
 
 
-def render(case, cn, red, ref, mod, rows, sta_rows, seconds):
+def render(case, cn, red, ref, mod, rows, sta_rows, seconds, worst_rows=None):
     ccv = _coupling(cn)
     aggs = ", ".join(f"{a} {n.driver.cell}/{n.driver.pin} -> {n.receiver.cell}/"
                      f"{n.receiver.pin} ({100 * cn.coupling_cap('victim', a) / cn.total_cap('victim'):.0f}%)"
@@ -76,7 +83,38 @@ def render(case, cn, red, ref, mod, rows, sta_rows, seconds):
         f"Wall time {seconds:.0f} s.",
         "",
     ]
+    if "worst" in ref:
+        lines[-2:-2] = _worst_section(case, ref, worst_rows)
     return "\n".join(lines)
+
+
+def _worst_section(case, ref, worst_rows):
+    a = alignment(case, ref)
+    out = ["## Worst-case aggressor alignment (full net)", "",
+           f"Quiet state: {ref['quiet_state']}.  Skew: each aggressor's driver-pin 50% "
+           "crossing minus the quiet victim driver pin's.  A point where the receiver pin "
+           "crosses its threshold more than once, or before the victim driver pin leaves its "
+           "rail, is a functional failure, not a delay.", ""]
+    for e in flow.EDGES:
+        out.append(f"- {e} window [{a['window'][e][0] * 1e12:+.0f}, "
+                   f"{a['window'][e][1] * 1e12:+.0f}] ps: {a['window_reason'][e]}.")
+        for d in playback.DIRECTIONS:
+            x = a["delay"][e][d]
+            out.append(f"  - {d}: delay {x['delay'] * 1e12:.1f} ps, delta "
+                       f"{x['delta'] * 1e12:+.1f} ps (skew 0: {x['skew0_delta'] * 1e12:+.1f}) "
+                       f"at {skews_text(x['skews'])}, {x['points']} runs ({x['runs']} for "
+                       f"both edges); functional failures: {x['failures_text']}.")
+    for g in playback.GLITCHES:
+        x = a["glitch"][g]
+        out.append(f"- {g}: peak {x['peak'] * 1e3:+.1f} mV (skew 0: "
+                   f"{x['skew0_peak'] * 1e3:+.1f}), width {x['width'] * 1e12:.0f} ps at "
+                   f"relative skews {skews_text(x['skews'])}, {x['points']} runs; "
+                   + (f"**functional glitch** across {x['threshold'] * 1e3:.0f} mV at "
+                      f"{x['pin_function']}: {x['effect']}." if x["functional"] else
+                      f"below the {x['threshold'] * 1e3:.0f} mV threshold."))
+    if worst_rows:
+        out += ["", "Model against net at the worst points:", "", table(worst_rows)]
+    return out + [""]
 
 
 def victim_run(layout):
@@ -86,8 +124,73 @@ def victim_run(layout):
     return run.length * 1e-6
 
 
-def summary(case, cn, red, ref, mod, rows, sta_rows, run_m):
-    """One case's figures, SI units, keys named for the figures."""
+def _ps(x):
+    return f"{x * 1e12:+.0f}"
+
+
+def skews_text(skews):
+    return "(" + ", ".join(f"{s * 1e12:+.1f}" for s in skews) + ") ps"
+
+
+def failures_text(w):
+    """The common-skew ranges where a search met functional failures, and their kinds."""
+    if not w["failures"]:
+        return "none"
+    parts = []
+    for f in w["failures"]:
+        a, b = f["first"], f["last"]
+        span = f"{_ps(a)} ps" if a == b else f"{_ps(a)}..{_ps(b)} ps"
+        parts.append(span)
+    return ", ".join(parts) + " (" + "; ".join(w["failure_kinds"]) + ")"
+
+
+def _finite(x):
+    """JSON has no NaN: a figure the net could not give (a failed point) is null."""
+    return None if math.isnan(x) else x
+
+
+def alignment(case, ref, worst_rows=None, kit=None):
+    """The worst-case alignment of a searched case (full net), SI units."""
+    kit = kit or _kit()
+    c = cases.get(case)
+    s = ref["search"]
+    out = {"window": {e: list(s["window"][e]) for e in flow.EDGES},
+           "window_reason": dict(s["window_reason"]),
+           "glitch_half_width": s["glitch_half_width"], "delay": {}, "glitch": {}}
+    for e in flow.EDGES:
+        out["delay"][e] = {}
+        for d in playback.DIRECTIONS:
+            w = ref["worst"][e][d]
+            out["delay"][e][d] = dict(
+                skew0_delay=ref[e][d]["delay"], skew0_delta=ref[e]["delta"][d],
+                delay=w["delay"], delta=w["delta"], wire_delay=w["wire_delay"],
+                slew=w["slew"], skews=list(w["skews"]), points=w["evaluated"],
+                runs=w["runs"], failures=w["failures"], failure_kinds=w["failure_kinds"],
+                failures_text=failures_text(w))
+    for g in playback.GLITCHES:
+        w = ref["worst"][g]
+        high = g == "glitch_high"
+        function, effect = cells.glitch_effect(kit, c.receiver.cell, c.receiver.pin, high)
+        out["glitch"][g] = dict(
+            skew0_peak=ref[g]["peak"], peak=w["peak"], width=w["width"],
+            skews=list(w["skews"]), points=w["evaluated"], runs=w["runs"],
+            threshold=w["threshold"], functional=bool(w["crosses"]),
+            pin_function=function, effect=effect if w["crosses"] else None)
+    if worst_rows is not None:
+        out["model_vs_net"] = {
+            "ok": all(r[5] for r in worst_rows),
+            "error_over_bound": max(abs(r[3]) / r[4] for r in worst_rows
+                                    if not math.isnan(r[3])),
+            "rows": [{"figure": r[0], "model": r[1], "net": _finite(r[2]),
+                      "error": _finite(r[3]), "bound": r[4], "ok": r[5]}
+                     for r in worst_rows]}
+    return out
+
+
+def summary(case, cn, red, ref, mod, rows, sta_rows, run_m, worst_rows=None, kit=None):
+    """One case's figures, SI units, keys named for the figures.  With the alignment search
+    (ref['worst']), the headline delta delay and glitch are the worst-case ones, skew 0 kept
+    beside them."""
     c = cases.get(case)
     worst = {}
     for cls, takes in CLASSES.items():
@@ -114,9 +217,15 @@ def summary(case, cn, red, ref, mod, rows, sta_rows, run_m):
         "quiet_delay": {e: ref[e]["quiet"]["delay"] for e in flow.EDGES},
         "quiet_wire_delay": {e: ref[e]["quiet"]["wire_delay"] for e in flow.EDGES},
         "quiet_slew": {e: ref[e]["quiet"]["slew"] for e in flow.EDGES},
-        "delta_delay": {e: dict(ref[e]["delta"]) for e in flow.EDGES},
-        "glitch": {g: {k: ref[g][k] for k in ("peak", "width", "threshold", "crosses")}
-                   for g in ("glitch_low", "glitch_high")},
+        "delta_delay_skew0": {e: dict(ref[e]["delta"]) for e in flow.EDGES},
+        "glitch_skew0": {g: {k: ref[g][k] for k in ("peak", "width", "threshold", "crosses")}
+                         for g in ("glitch_low", "glitch_high")},
+        "delta_delay": ({e: {d: ref["worst"][e][d]["delta"] for d in playback.DIRECTIONS}
+                         for e in flow.EDGES} if "worst" in ref else None),
+        "glitch": ({g: {k: ref["worst"][g][k] for k in ("peak", "width", "threshold",
+                                                         "crosses")}
+                    for g in playback.GLITCHES} if "worst" in ref else None),
+        "alignment": alignment(case, ref, worst_rows, kit) if "worst" in ref else None,
         # Edges where the receiver pin crossed its threshold more than once (full net): the
         # delay is to the last crossing; an aggressor pulled the pin back across it.
         "crosses_more_than_once": [f"{e} {s}" for e in flow.EDGES for s in flow.SCENARIOS
@@ -127,36 +236,41 @@ def summary(case, cn, red, ref, mod, rows, sta_rows, run_m):
         "sta_ok": all(r[5] for r in sta_rows),
         "model_ok": all(r[5] for r in rows),
         "signs_ok": all(flow.signs(ref).values()) and all(flow.signs(mod).values()),
+        "worst_ok": None if worst_rows is None else all(r[5] for r in worst_rows),
     }
 
 
 def cases_table(summaries):
-    """reports/cases.md: one row a case."""
+    """reports/cases.md: one row a case, then the worst-case alignment of each searched
+    case and edge."""
     head = ("case", "victim driver -> receiver", "aggressor drivers", "layer, run",
-            "coupling", "q, n", "quiet delay rise/fall", "worst model error: delay, wire, "
-            "slew, delta (ps), glitch peak (mV), width (ps)", "OpenSTA wire delay error "
-            "rise/fall", "glitch low/high vs input threshold",
-            "receiver crosses 50% more than once")
+            "coupling", "q, n", "quiet delay rise/fall", "worst model error at skew 0: delay, "
+            "wire, slew, delta (ps), glitch peak (mV), width (ps)", "OpenSTA wire delay error "
+            "rise/fall", "worst glitch low/high vs input threshold (skew 0)",
+            "receiver crosses 50% more than once at skew 0")
     out = ["# The case set: full net against reduced model, OpenSTA against ngspice", "",
-           f"ngspice 45, tt, transistor-level cells; {playback.QUIET_STATE} when quiet; "
-           "aggressors at skew 0.  Model gates: "
+           f"ngspice 45, tt, transistor-level cells; {playback.QUIET_STATE} when quiet.  "
+           "Model gates: "
            f"times {gates.PLAYBACK_DELAY.rel:.0%} or {gates.PLAYBACK_DELAY.abs * 1e12:g} ps, "
            f"glitch peak {gates.PLAYBACK_GLITCH.abs * 1e3:g} mV.  OpenSTA "
            f"({sta.DEFAULT_CALCULATOR}, coupling grounded): {gates.STA_WIRE_DELAY.rel:.0%} "
-           f"or {gates.STA_WIRE_DELAY.abs * 1e12:g} ps.  Figures in SI: cases.json.  Where "
-           "the receiver pin crosses its 50% threshold more than once (an opposite-direction "
-           "aggressor pulls it back), delay and slew are taken to its last crossing; issue 6's "
-           "alignment search is to treat those as functional failures.  Error histograms over "
-           "every case and scenario: cases_errors.png.", "",
+           f"or {gates.STA_WIRE_DELAY.abs * 1e12:g} ps.  Figures in SI: cases.json.  At skew "
+           "0 every aggressor's driver-pin 50% crossing is on the quiet victim driver pin's; "
+           "where the receiver pin crosses its 50% threshold more than once there, delay and "
+           "slew are taken to its last crossing (the search below counts such points as "
+           "functional failures).  Error histograms over every case and scenario: "
+           "cases_errors.png.", "",
            "| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
     for s in summaries:
         w = s["model_error"]
         aggs = ", ".join(a["driver"].split("_", 1)[1].replace("/", " ")
                          for a in s["aggressors"])
         sta_txt = " / ".join(f"{100 * s['sta_error'][e]:+.1f}%" for e in flow.EDGES)
-        glitch = " / ".join(f"{s['glitch'][g]['peak'] * 1e3:+.0f} mV "
-                            f"{'**crosses**' if s['glitch'][g]['crosses'] else 'below'}"
-                            for g in ("glitch_low", "glitch_high"))
+        g_worst = s["glitch"] or s["glitch_skew0"]
+        glitch = " / ".join(f"{g_worst[g]['peak'] * 1e3:+.0f} mV "
+                            f"{'**crosses**' if g_worst[g]['crosses'] else 'below'} "
+                            f"({s['glitch_skew0'][g]['peak'] * 1e3:+.0f})"
+                            for g in playback.GLITCHES)
         errs = ", ".join(f"{w[k]['error'] * 1e12:.2f}" for k in
                          ("delay", "wire_delay", "slew", "delta_delay")) \
             + f", {w['glitch_peak']['error'] * 1e3:.2f}, {w['glitch_width']['error'] * 1e12:.2f}"
@@ -169,4 +283,57 @@ def cases_table(summaries):
             f"{'' if s['model_ok'] else ' **MISS**'} | {sta_txt}"
             f"{'' if s['sta_ok'] else ' **MISS**'} | {glitch} | "
             f"{', '.join(s['crosses_more_than_once']) or '-'} |")
+    searched = [s for s in summaries if s["alignment"]]
+    if searched:
+        out += ["", alignment_table(searched)]
     return "\n".join(out) + "\n"
+
+
+def alignment_table(summaries):
+    """The worst-case alignment, a row per case and edge, and the worst glitches."""
+    settings = (f"{playback_alignment.Search().budget} runs a (case, edge, direction) and a "
+                "glitch kind")
+    out = ["## Worst-case aggressor alignment (full net)", "",
+           "Skew: an aggressor's driver-pin 50% crossing minus the quiet victim driver pin's, "
+           "one an aggressor.  The search (alignment.py, at most " + settings + ") takes the "
+           "largest opposite-direction and the smallest same-direction stage delay (victim "
+           "CLK 50% to receiver pin 50%) where the receiver pin crosses its threshold once; a "
+           "point where it crosses more than once, or before the victim driver pin leaves its "
+           "rail (the aggressors alone drove it across), is a functional failure, listed by "
+           "its common-skew range, never a delay.  Window: from the victim driver pin leaving "
+           "its rail less the aggressor glitch's decay to 10% of its peak, to the receiver "
+           "pin's end "
+           "of edge plus the aggressor driver pin's lead (each case's in cases.json).  "
+           "Model against net: the reduced model's worst points against the full net played "
+           "at the model's skews, and against the full net's own worst.", "",
+           "| case | edge | quiet delay | same: skew 0 / worst delta, skews, runs | "
+           "opposite: skew 0 / worst delta, skews, runs | functional failures (same; "
+           "opposite) | model vs net |",
+           "|---|---|---|---|---|---|---|"]
+    for s in summaries:
+        a = s["alignment"]
+        mvn = a.get("model_vs_net")
+        for e in flow.EDGES:
+            cells_ = []
+            for d in playback.DIRECTIONS:
+                x = a["delay"][e][d]
+                cells_.append(f"{x['skew0_delta'] * 1e12:+.1f} / **{x['delta'] * 1e12:+.1f}** "
+                              f"ps at {skews_text(x['skews'])}, {x['points']} runs "
+                              f"({x['runs']} for both edges)")
+            fails = "; ".join(a["delay"][e][d]["failures_text"] for d in playback.DIRECTIONS)
+            ok = "-" if mvn is None else (f"ok ({mvn['error_over_bound']:.2f} of bound)"
+                                          if mvn["ok"] else "**MISS**")
+            out.append(f"| {s['case']} | {e} | {s['quiet_delay'][e] * 1e12:.1f} ps | "
+                       f"{cells_[0]} | {cells_[1]} | {fails} | {ok} |")
+    out += ["", "| case | glitch | skew 0 peak | worst peak, width, relative skews, runs | "
+            "vs input threshold | what the receiver pin does |", "|---|---|---|---|---|---|"]
+    for s in summaries:
+        for g in playback.GLITCHES:
+            x = s["alignment"]["glitch"][g]
+            out.append(f"| {s['case']} | {g} | {x['skew0_peak'] * 1e3:+.1f} mV | "
+                       f"**{x['peak'] * 1e3:+.1f} mV**, {x['width'] * 1e12:.0f} ps, "
+                       f"{skews_text(x['skews'])}, {x['points']} | "
+                       f"{'**functional glitch**, crosses' if x['functional'] else 'below'} "
+                       f"{x['threshold'] * 1e3:.0f} mV | {x['pin_function']}"
+                       f"{': ' + x['effect'] if x['effect'] else ''} |")
+    return "\n".join(out)

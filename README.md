@@ -28,7 +28,27 @@ Any case runs by name (`python -m urcouplingreduce q2_gate_m3_1200`); `--all` pl
 whole set, showing each ngspice run as it ends, and writes `reports/cases.md` (one row a
 case), `reports/cases.json` (the same figures in SI units) and `reports/cases_errors.png`
 (model against full net over every case and scenario).  ngspice runs one thread a run, one
-run a core (`URCOUPLINGREDUCE_JOBS=N` sets the count).
+run a core (`URCOUPLINGREDUCE_JOBS=N` sets the count); `--reuse` keeps a finished run whose
+deck and `.spiceinit` are unchanged (rewriting the reports after a change to them alone).
+
+## Worst-case aggressor alignment
+
+Every case is played at skew 0 (each aggressor's driver-pin 50% crossing on the quiet
+victim driver pin's) and then searched for its worst alignment (`alignment.py`): each
+aggressor its own skew, the largest opposite-direction and the smallest same-direction stage
+delay (victim CLK 50% to receiver pin 50%) on each edge, and the largest glitch over the
+aggressors' relative skews, on the full net and on the reduced model alike; the full net is
+then played at the model's worst skews.  At most 16 transient runs a (case, edge, direction)
+and a glitch kind.  A point where the receiver pin crosses its threshold more than once, or
+before the victim driver pin has left its rail (the aggressors alone drove it across), is a
+functional failure: reported as a skew range, never as a delay.  A glitch across the
+receiver pin's input threshold is a functional glitch, named by what the pin does.  The
+headline delta delays and glitches in `reports/cases.md` are the worst-case ones, skew 0
+beside them.  CI searches five cases (2 and 3 aggressors, every receiver pin kind) and
+sweeps one on a 20 ps grid.  The benchmark against dense sweeps (a few thousand runs; not a
+test) writes `reports/alignment_sweep.md`:
+
+    .venv/bin/python scripts/alignment_sweep.py
 
 ## The cases
 
@@ -60,6 +80,7 @@ order and every idle input tied by its Liberty pin function (`cells.py`).
       raw.py        ngspice binary raw reader
       measure.py    crossings, delay, slew, glitch peak and width (NumPy only)
       playback.py   scenarios (quiet, same, opposite, glitch) and their figures
+      alignment.py  the worst-case skew search (by count of runs), grids for sweeps
       layout.py, rcx.py   DEF writer; OpenROAD/OpenRCX extraction
       sta.py        a case's Verilog top, SDC, OpenSTA runs (read with coupling, wire delays)
       flow.py       one case end to end: reference (full net) against model

@@ -48,4 +48,54 @@ Delay calculator dmp_ceff_two_pole (closest to ngspice on resistive flop-driven 
 | rise quiet wire delay | 2.69 ps | 2.27 ps | 0.43 ps | 4.00 ps | yes |
 | fall quiet wire delay | 2.48 ps | 2.26 ps | 0.22 ps | 4.00 ps | yes |
 
-Wall time 132 s.
+## Worst-case aggressor alignment (full net)
+
+Quiet state: aggressor outputs held low.  Skew: each aggressor's driver-pin 50% crossing minus the quiet victim driver pin's.  A point where the receiver pin crosses its threshold more than once, or before the victim driver pin leaves its rail, is a functional failure, not a delay.
+
+- rise window [-97, +49] ps: from the victim driver pin's departure from its rail (-47 ps) less the aggressor glitch's decay to 10% of its peak (51 ps), to the receiver pin's end of edge (+33 ps) plus the aggressor driver pin's lead (16 ps).
+  - same: delay 288.5 ps, delta -3.5 ps (skew 0: -2.1) at (-25.4, -25.4) ps, 16 runs (17 for both edges); functional failures: none.
+  - opposite: delay 295.8 ps, delta +3.7 ps (skew 0: +2.7) at (-15.2, -15.2) ps, 15 runs (17 for both edges); functional failures: none.
+- fall window [-112, +42] ps: from the victim driver pin's departure from its rail (-40 ps) less the aggressor glitch's decay to 10% of its peak (71 ps), to the receiver pin's end of edge (+25 ps) plus the aggressor driver pin's lead (16 ps).
+  - same: delay 252.1 ps, delta -3.1 ps (skew 0: -1.8) at (-19.6, -19.6) ps, 16 runs (17 for both edges); functional failures: none.
+  - opposite: delay 258.1 ps, delta +2.9 ps (skew 0: +2.1) at (-19.6, -19.6) ps, 16 runs (17 for both edges); functional failures: none.
+- glitch_low: peak +22.5 mV (skew 0: +22.2), width 35 ps at relative skews (+0.0, -3.4) ps, 8 runs; below the 600 mV threshold.
+- glitch_high: peak -32.8 mV (skew 0: -32.5), width 38 ps at relative skews (+0.0, -3.0) ps, 8 runs; below the 600 mV threshold.
+
+Model against net at the worst points:
+
+| figure | model | reference | error | bound | ok |
+|---|---|---|---|---|---|
+| worst rise same delay at model skews | 288.52 ps | 288.52 ps | 0.00 ps | 14.43 ps | yes |
+| worst rise same wire_delay at model skews | 2.18 ps | 2.18 ps | -0.00 ps | 2.00 ps | yes |
+| worst rise same slew at model skews | 54.10 ps | 54.10 ps | -0.00 ps | 2.71 ps | yes |
+| worst rise same delta delay at model skews | -3.54 ps | -3.54 ps | 0.00 ps | 2.00 ps | yes |
+| worst rise same delta delay | -3.54 ps | -3.54 ps | -0.00 ps | 2.00 ps | yes |
+| worst rise same skew | -25.36 ps | -25.35 ps | -0.01 ps | 2.00 ps | yes |
+| worst rise opposite delay at model skews | 295.76 ps | 295.76 ps | 0.00 ps | 14.79 ps | yes |
+| worst rise opposite wire_delay at model skews | 2.32 ps | 2.32 ps | -0.00 ps | 2.00 ps | yes |
+| worst rise opposite slew at model skews | 57.37 ps | 57.37 ps | -0.00 ps | 2.87 ps | yes |
+| worst rise opposite delta delay at model skews | 3.70 ps | 3.70 ps | 0.00 ps | 2.00 ps | yes |
+| worst rise opposite delta delay | 3.70 ps | 3.70 ps | 0.00 ps | 2.00 ps | yes |
+| worst rise opposite skew | -15.17 ps | -15.17 ps | 0.00 ps | 2.00 ps | yes |
+| worst fall same delay at model skews | 252.12 ps | 252.12 ps | -0.00 ps | 12.61 ps | yes |
+| worst fall same wire_delay at model skews | 2.19 ps | 2.19 ps | -0.00 ps | 2.00 ps | yes |
+| worst fall same slew at model skews | 43.50 ps | 43.50 ps | 0.00 ps | 2.18 ps | yes |
+| worst fall same delta delay at model skews | -3.10 ps | -3.10 ps | -0.00 ps | 2.00 ps | yes |
+| worst fall same delta delay | -3.10 ps | -3.10 ps | -0.00 ps | 2.00 ps | yes |
+| worst fall same skew | -19.58 ps | -19.58 ps | -0.00 ps | 2.00 ps | yes |
+| worst fall opposite delay at model skews | 258.12 ps | 258.12 ps | -0.00 ps | 12.91 ps | yes |
+| worst fall opposite wire_delay at model skews | 2.32 ps | 2.32 ps | 0.00 ps | 2.00 ps | yes |
+| worst fall opposite slew at model skews | 45.27 ps | 45.27 ps | 0.00 ps | 2.26 ps | yes |
+| worst fall opposite delta delay at model skews | 2.90 ps | 2.90 ps | -0.00 ps | 2.00 ps | yes |
+| worst fall opposite delta delay | 2.90 ps | 2.90 ps | -0.00 ps | 2.00 ps | yes |
+| worst fall opposite skew | -19.58 ps | -19.58 ps | -0.00 ps | 2.00 ps | yes |
+| worst glitch_low peak at model skews | 22.49 mV | 22.49 mV | -0.00 mV | 15.00 mV | yes |
+| worst glitch_low width at model skews | 34.54 ps | 34.54 ps | 0.00 ps | 2.00 ps | yes |
+| worst glitch_low peak | 22.49 mV | 22.49 mV | -0.00 mV | 15.00 mV | yes |
+| worst glitch_low skew | -3.40 ps | -3.40 ps | -0.00 ps | 2.00 ps | yes |
+| worst glitch_high peak at model skews | -32.77 mV | -32.77 mV | 0.00 mV | 15.00 mV | yes |
+| worst glitch_high width at model skews | 38.40 ps | 38.40 ps | -0.00 ps | 2.00 ps | yes |
+| worst glitch_high peak | -32.77 mV | -32.77 mV | 0.00 mV | 15.00 mV | yes |
+| worst glitch_high skew | -2.97 ps | -2.98 ps | 0.00 ps | 2.00 ps | yes |
+
+Wall time 675 s.

@@ -1,0 +1,30 @@
+# Alignment search against dense sweeps (full nets)
+
+Written by scripts/alignment_sweep.py.  Skews: each aggressor's driver-pin 50% crossing minus the quiet victim driver pin's (glitch: minus the first aggressor's).  Same direction: the smallest delay; opposite: the largest; points where the receiver pin crosses its threshold more than once, or before the victim driver pin leaves its rail, are functional failures and not delays.  'worse by' is how much worse the sweep's worst is than the search's (goal: at most +1 ps).  A search point is one victim edge; a run carries one rise and one fall point.
+
+spine_rc: window rise [-909, +369] ps, fall [-1068, +277] ps.
+q1_gaten_m3_600_3agg: window rise [-690, +305] ps, fall [-814, +233] ps.
+
+| case | figure | search | sweep | worse by |
+|---|---|---|---|---|
+| spine_rc | rise same | 212.02 ps at (-361.5, -361.5) ps, 16 points / 16 runs | 211.61 ps at (-362.0, -362.0) ps, 639 points / 674 runs | +0.41 ps |
+| spine_rc | rise opposite | 1101.18 ps at (+58.7, +58.7) ps, 16 points / 17 runs | 1101.51 ps at (+60.0, +60.0) ps, 639 points / 674 runs | +0.33 ps |
+| spine_rc | fall same | 191.04 ps at (-286.0, -286.0) ps, 16 points / 16 runs | 191.04 ps at (-286.0, -286.0) ps, 673 points / 674 runs | -0.01 ps |
+| spine_rc | fall opposite | 900.11 ps at (+64.0, +64.0) ps, 16 points / 17 runs | 900.12 ps at (+64.0, +64.0) ps, 673 points / 674 runs | +0.01 ps |
+| spine_rc | glitch_low | +651.77 mV at (+0.0, +0.0) ps, 13 points / 13 runs | +651.77 mV at (+0.0, +0.0) ps, 69 points / 70 runs | +0.00 mV |
+| spine_rc | glitch_high | -738.45 mV at (+0.0, +0.0) ps, 13 points / 13 runs | -738.45 mV at (+0.0, +0.0) ps, 69 points / 70 runs | +0.00 mV |
+| q1_gaten_m3_600_3agg | rise same | 244.02 ps at (-314.8, -304.8, -294.8) ps, 16 points / 16 runs | 244.99 ps at (-304.0, -304.0, -304.0) ps, 498 points / 525 runs | -0.97 ps |
+| q1_gaten_m3_600_3agg | rise opposite | 816.06 ps at (+68.1, +68.1, +68.1) ps, 16 points / 16 runs | 816.02 ps at (+68.0, +68.0, +68.0) ps, 498 points / 525 runs | -0.03 ps |
+| q1_gaten_m3_600_3agg | fall same | 210.80 ps at (-263.4, -253.4, -243.4) ps, 16 points / 16 runs | 212.37 ps at (-254.0, -254.0, -254.0) ps, 524 points / 525 runs | -1.57 ps |
+| q1_gaten_m3_600_3agg | fall opposite | 672.30 ps at (+71.0, +71.0, +71.0) ps, 16 points / 16 runs | 672.45 ps at (+72.0, +72.0, +72.0) ps, 524 points / 525 runs | +0.15 ps |
+
+Per-aggressor grid (spine_rc, every 10 ps over +-100 ps about the dense sweep's worst, each aggressor):
+
+| case | figure | search | grid | worse by |
+|---|---|---|---|---|
+| spine_rc | rise same | 212.02 ps at (-361.5, -361.5) ps, 16 points / 16 runs | 211.42 ps at (-412.0, -332.0) ps, 441 points / 442 runs | +0.60 ps |
+| spine_rc | rise opposite | 1101.18 ps at (+58.7, +58.7) ps, 16 points / 17 runs | 1112.85 ps at (+160.0, +60.0) ps, 441 points / 442 runs | +11.67 ps **over 1 ps** |
+| spine_rc | fall same | 191.04 ps at (-286.0, -286.0) ps, 16 points / 16 runs | 190.42 ps at (-316.0, -256.0) ps, 441 points / 442 runs | +0.62 ps |
+| spine_rc | fall opposite | 900.11 ps at (+64.0, +64.0) ps, 16 points / 17 runs | 909.60 ps at (+164.0, +64.0) ps, 441 points / 442 runs | +9.49 ps **over 1 ps** |
+
+Against the common-skew sweeps the search is at most +0.41 ps short (spine_rc rise same); against the per-aggressor grid, +11.67 ps (spine_rc rise opposite).  The search moves one aggressor at a time only with what the common skew leaves of its budget; where a staggered alignment is worse than any common one by more than the goal, UNMET.md lists it.
