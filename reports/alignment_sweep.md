@@ -11,11 +11,11 @@ q1_gaten_m3_600_3agg: window rise [-690, +305] ps, fall [-814, +233] ps.
 | spine_rc | rise opposite | 1101.18 ps at (+58.7, +58.7) ps, 16 points / 17 runs | 1101.51 ps at (+60.0, +60.0) ps, 639 points / 674 runs | +0.33 ps |
 | spine_rc | fall same | 191.04 ps at (-286.0, -286.0) ps, 16 points / 16 runs | 191.04 ps at (-286.0, -286.0) ps, 673 points / 674 runs | -0.01 ps |
 | spine_rc | fall opposite | 900.11 ps at (+64.0, +64.0) ps, 16 points / 17 runs | 900.12 ps at (+64.0, +64.0) ps, 673 points / 674 runs | +0.01 ps |
-| spine_rc | glitch_low | +651.77 mV at (+0.0, +0.0) ps, 13 points / 13 runs | +651.77 mV at (+0.0, +0.0) ps, 69 points / 70 runs | +0.00 mV |
-| spine_rc | glitch_high | -738.45 mV at (+0.0, +0.0) ps, 13 points / 13 runs | -738.45 mV at (+0.0, +0.0) ps, 69 points / 70 runs | +0.00 mV |
-| q1_gaten_m3_600_3agg | rise same | 244.02 ps at (-314.8, -304.8, -294.8) ps, 16 points / 16 runs | 244.99 ps at (-304.0, -304.0, -304.0) ps, 498 points / 525 runs | -0.97 ps |
+| spine_rc | glitch_low | +651.77 mV at (+0.0, +0.0) ps, 10 points / 10 runs | +651.77 mV at (+0.0, +0.0) ps, 69 points / 70 runs | +0.00 mV |
+| spine_rc | glitch_high | -738.57 mV at (+0.0, +1.4) ps, 12 points / 12 runs | -738.45 mV at (+0.0, +0.0) ps, 69 points / 70 runs | -0.12 mV |
+| q1_gaten_m3_600_3agg | rise same | 243.58 ps at (-313.5, -293.5, -293.5) ps, 16 points / 16 runs | 244.99 ps at (-304.0, -304.0, -304.0) ps, 498 points / 525 runs | -1.41 ps |
 | q1_gaten_m3_600_3agg | rise opposite | 816.06 ps at (+68.1, +68.1, +68.1) ps, 16 points / 16 runs | 816.02 ps at (+68.0, +68.0, +68.0) ps, 498 points / 525 runs | -0.03 ps |
-| q1_gaten_m3_600_3agg | fall same | 210.80 ps at (-263.4, -253.4, -243.4) ps, 16 points / 16 runs | 212.37 ps at (-254.0, -254.0, -254.0) ps, 524 points / 525 runs | -1.57 ps |
+| q1_gaten_m3_600_3agg | fall same | 210.06 ps at (-263.7, -243.7, -243.7) ps, 16 points / 16 runs | 212.37 ps at (-254.0, -254.0, -254.0) ps, 524 points / 525 runs | -2.31 ps |
 | q1_gaten_m3_600_3agg | fall opposite | 672.30 ps at (+71.0, +71.0, +71.0) ps, 16 points / 16 runs | 672.45 ps at (+72.0, +72.0, +72.0) ps, 524 points / 525 runs | +0.15 ps |
 
 Per-aggressor grid (spine_rc, every 10 ps over +-100 ps about the dense sweep's worst, each aggressor):
