@@ -44,9 +44,11 @@ before the victim driver pin has left its rail (the aggressors alone drove it ac
 functional failure: reported as a skew range, never as a delay.  A glitch across the
 receiver pin's input threshold is a functional glitch, named by what the pin does.  The
 headline delta delays and glitches in `reports/cases.md` are the worst-case ones, skew 0
-beside them.  CI searches five cases (2 and 3 aggressors, every receiver pin kind) and
-sweeps one on a 20 ps grid.  The benchmark against dense sweeps (a few thousand runs; not a
-test) writes `reports/alignment_sweep.md`:
+beside them.  CI searches five cases (2 and 3 aggressors, every receiver pin kind:
+spine_rc, q1_gaten_m3_600_3agg, q2_scd_m2_80, q2_gate_m2_60, q2_rstb_m3_200_low; the full
+net and the model, the net replayed at the model's skews) and sweeps q2_gate_m2_60 on a
+20 ps grid; the whole of `.ci/run` took 28 min on two cores (1233 tests).  The benchmark
+against dense sweeps (a few thousand runs; not a test) writes `reports/alignment_sweep.md`:
 
     .venv/bin/python scripts/alignment_sweep.py
 
