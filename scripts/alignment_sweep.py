@@ -10,8 +10,10 @@ URCOUPLINGREDUCE_JOBS sets the count) and writes reports/alignment_sweep.md, the
 worst against each sweep's worst, in ps, with the run count of each:
 
   dense       common skew every 2 ps over the search's own window, both cases
-  box         one skew an aggressor, every 10 ps over +-100 ps about the dense sweep's worst
-              (the 2-aggressor case; a whole-window grid would be some 10^4 runs)
+  box         one skew an aggressor, every 10 ps about the dense sweep's worst: same
+              direction over -100..+100 ps, opposite over -100..+400 ps (an aggressor
+              alone goes on past the common cliff) (the 2-aggressor case; a whole-window
+              grid would be some 10^4 runs)
   glitch      relative skew of the second aggressor every 10 ps over the search's glitch
               window (the 2-aggressor case)
 
@@ -28,7 +30,9 @@ sys.path.insert(0, str(REPO))
 from urcouplingreduce import alignment, cases, flow, ngspice, playback  # noqa: E402
 
 TWO, THREE = "spine_rc", "q1_gaten_m3_600_3agg"
-DENSE, BOX, BOX_HALF, GLITCH = 2e-12, 10e-12, 100e-12, 10e-12
+DENSE, BOX, GLITCH = 2e-12, 10e-12, 10e-12
+# the box about the dense worst, each aggressor, by direction: (below, above)
+BOX_SPAN = {"same": (100e-12, 100e-12), "opposite": (100e-12, 400e-12)}
 GOAL = 1e-12
 
 
@@ -38,11 +42,16 @@ dense_plan = alignment.grid_plan(DENSE, GLITCH)
 
 def box_plan(centres):
     def make(n, windows, starts, half):
-        k = round(BOX_HALF / BOX)
-        return {key: alignment.grid_search([(c + i * BOX, c + j * BOX)
-                                            for i in range(-k, k + 1)
-                                            for j in range(-k, k + 1)])
-                for key, c in centres.items()}
+        out = {}
+        for key, c in centres.items():
+            below, above = BOX_SPAN[key[0]]
+            ks = range(-round(below / BOX), round(above / BOX) + 1)
+            lo, hi = windows[key[1]]          # as the search: every skew in the window
+            out[key] = alignment.grid_search([(c + i * BOX, c + j * BOX)
+                                              for i in ks for j in ks
+                                              if lo <= c + i * BOX <= hi
+                                              and lo <= c + j * BOX <= hi])
+        return out
     return make
 
 
@@ -158,8 +167,10 @@ def render(data):
     lines += ["", "| case | figure | search | sweep | worse by |", "|---|---|---|---|---|"]
     for c in (TWO, THREE):
         lines += table(c, data[f"{c} search"], data[f"{c} dense"])
-    lines += ["", f"Per-aggressor grid ({TWO}, every {BOX * 1e12:.0f} ps over "
-              f"+-{BOX_HALF * 1e12:.0f} ps about the dense sweep's worst, each aggressor):", "",
+    span = "; ".join(f"{d} -{b * 1e12:.0f}..+{a * 1e12:.0f} ps"
+                     for d, (b, a) in BOX_SPAN.items())
+    lines += ["", f"Per-aggressor grid ({TWO}, every {BOX * 1e12:.0f} ps about the dense "
+              f"sweep's worst, each aggressor: {span}):", "",
               "| case | figure | search | grid | worse by |", "|---|---|---|---|---|"]
     lines += table(TWO, data[f"{TWO} search"], data[f"{TWO} box"])
     worst = {tag: max((worse_by(k, data[f"{c} search"][k], data[f"{c} {tag}"][k]), c, k)
@@ -169,10 +180,10 @@ def render(data):
     lines += ["", "Against the common-skew sweeps the search is at most "
               f"{worst['dense'][0] * 1e12:+.2f} ps short ({worst['dense'][1]} "
               f"{worst['dense'][2]}); against the per-aggressor grid, "
-              f"{worst['box'][0] * 1e12:+.2f} ps ({worst['box'][1]} {worst['box'][2]}).  The "
-              "search moves one aggressor at a time only with what the common skew leaves of "
-              "its budget; where a staggered alignment is worse than any common one by more "
-              "than the goal, UNMET.md lists it."]
+              f"{worst['box'][0] * 1e12:+.2f} ps ({worst['box'][1]} {worst['box'][2]}).  "
+              "A negative figure: the search found worse than the sweep (an aggressor "
+              "alone past the common cliff, or a point between the grid's).  Where the "
+              "search falls short of a sweep by more than the goal, UNMET.md lists it."]
     return "\n".join(lines) + "\n"
 
 

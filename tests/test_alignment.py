@@ -57,8 +57,8 @@ def test_budget_is_a_count(budget):
 
 
 def test_budget_too_small_for_the_grid_is_refused():
-    """Skew 0 and the grid must fit: one fewer is refused."""
-    least = 1 + Search().grid
+    """Skew 0, the grid and one probe an aggressor must fit: one fewer is refused."""
+    least = 1 + Search().grid + 2
     with pytest.raises(AlignmentError, match="budget"):
         drive(alignment.delay_search(2, WINDOW, 0.0, Search(budget=least - 1)), smooth)
     found, _ = drive(alignment.delay_search(2, WINDOW, smooth((0, 0)), Search(budget=least)),
@@ -67,6 +67,7 @@ def test_budget_too_small_for_the_grid_is_refused():
 
 
 @pytest.mark.parametrize("bad", [dict(budget=0), dict(grid=1), dict(step=0.0),
+                                 dict(coarse=1e-12),
                                  dict(resolution=-1e-12)])
 def test_search_settings_out_of_range(bad):
     with pytest.raises(AlignmentError):
@@ -161,8 +162,8 @@ def test_search_is_deterministic():
 def test_per_aggressor_phase_moves_one_aggressor():
     """After the common skew, each later aggressor alone: points differ from the common best
     in that aggressor's skew only."""
-    def f(p):                        # the second aggressor is best 30 ps later
-        return 500 * PS - (p[0] - 50 * PS) ** 2 / (100 * PS) - (p[1] - 80 * PS) ** 2 / (
+    def f(p):                        # the second aggressor is best 60 ps later
+        return 500 * PS - (p[0] - 50 * PS) ** 2 / (100 * PS) - (p[1] - 110 * PS) ** 2 / (
             100 * PS)
     found, _ = drive(alignment.delay_search(2, WINDOW, f((0, 0)), Search()), f)
     x, v = found.best
@@ -273,3 +274,53 @@ def test_apex_of_a_v_is_found_in_one_step():
     x = alignment._next({x: f(x) for x in xs}, -690 * PS, 305 * PS, Search().resolution,
                         Search().delay_tol)
     assert abs(x + 304 * PS) < 1e-3 * PS
+
+
+def staggered(p, slope=0.1):
+    """The second aggressor sets a cliff at +66 ps, adding `slope` ps a ps up to it; the
+    first, weaker, adds 0.15 ps a ps up to its own cliff at +300 ps (spine_rc's
+    opposite-direction rise, in shape)."""
+    if p[1] > 66 * PS or p[0] > 300 * PS:
+        return None
+    return 500 * PS + slope * p[1] + 0.15 * p[0]
+
+
+def test_weaker_aggressor_goes_past_the_common_cliff():
+    """The first aggressor's probe gains more than the common cliff's chord promises, so
+    it is pursued alone past the common cliff: well beyond every common skew, short of the
+    staggered worst by what the budget leaves (the benchmark measures it on spine_rc); the
+    second's probe fails at once."""
+    found, _ = drive(alignment.delay_search(2, (-900 * PS, 400 * PS), staggered((0, 0)),
+                                            Search()), staggered)
+    x, v = found.best
+    assert v - staggered((66 * PS, 66 * PS)) > 20 * PS, (x, v)
+    assert staggered((300 * PS, 66 * PS)) - v < 10 * PS, (x, v)
+    assert found.runs <= Search().budget
+    assert "aggressor 1" in found.phase and x[0] > 200 * PS
+
+
+def test_steep_common_cliff_is_refined_before_an_aggressor_alone():
+    """Where the chord to the common cliff promises more than an aggressor's probe gained
+    (common slope 2.15 ps a ps, the probe 6 ps), the rest of the budget goes to the
+    common cliff."""
+    def f(p):
+        return staggered(p, slope=2.0)
+    found, _ = drive(alignment.delay_search(2, (-900 * PS, 400 * PS), f((0, 0)), Search()),
+                     f)
+    x, v = found.best
+    assert x[0] == x[1] and 66 * PS - x[0] <= Search().resolution
+
+
+def test_every_skew_stays_in_the_window():
+    lo, hi = -900 * PS, 150 * PS
+    found, _ = drive(alignment.delay_search(2, (lo, hi), staggered((0, 0)), Search()),
+                     staggered)
+    assert all(lo <= s <= hi for x, _ in found.points for s in x)
+
+
+def test_no_probe_gains_the_common_skew_gets_the_rest():
+    """Where every aggressor alone fails past the common cliff, the rest of the budget
+    bisects the common cliff to the resolution."""
+    found, _ = drive(alignment.delay_search(2, WINDOW, cliff((0, 0)), Search()), cliff)
+    x, v = found.best
+    assert x[0] == x[1] and 66 * PS - x[0] <= Search().resolution

@@ -10,15 +10,24 @@ functional failure (no delay there).  They maximise; a caller that wants the sma
 hands in -delay.  No randomness: the same values give the same points.
 
   1. common skew: skew 0 (measured already), a grid over the window, then refinement about
-     the best valid point: beside a failure, bisection towards it (a cliff: the worst delay
-     sits at the edge of the failing range); between two valid points, the vertex of the
-     parabola through the three (where it cannot be trusted, the apex of a V through them,
-     a cusp, or a golden-section step), until
-     its predicted gain is below `tol` on a bracket of TRUST_BRACKET resolutions;
-  2. each aggressor alone, from the best so far: +-`step`, then the same refinement, with
-     geometric steps outwards while the best is the outermost point, sharing what the
-     common skew left of the budget.
+     the best valid point to `coarse`: beside a failure, bisection towards it (a cliff: the
+     worst delay sits at the edge of the failing range); between two valid points, the
+     vertex of the parabola through the three (where it cannot be trusted, the apex of a V
+     through them, or a golden-section step), until its predicted gain is below `tol` on a
+     bracket of TRUST_BRACKET resolutions;
+  2. one probe an aggressor, `step` from the best common skew, towards the failing side
+     where there is one: an aggressor alone pushes less than all at once and may go on
+     past the common cliff (on spine_rc the weaker one, 240 ps past it, adds 30 ps);
+  3. the aggressors whose probe gained more than refining the common skew still may (at
+     a cliff, the chord slope carried on to the failing point), the largest gain first,
+     each alone along its own
+     skew with what is left of the budget: geometric steps outwards while the best is the
+     outermost point, then the same refinement to `resolution`;
+  4. where no probe gained, the rest of the budget refines the common skew to
+     `resolution`.
+Every skew stays in the window.
 """
+import math
 from dataclasses import dataclass, field
 
 from . import gates
@@ -32,13 +41,15 @@ class AlignmentError(ValueError):
 class Search:
     budget: int = 16          # transient runs a (case, edge, direction) and a glitch kind
     grid: int = 6             # common-skew grid points besides skew 0
-    step: float = 10e-12      # per-aggressor probe
+    step: float = 40e-12      # an aggressor's probe from the best common skew
+    coarse: float = 16e-12    # the common skew's resolution before the probes
     resolution: float = gates.WORST_SKEW.abs   # a cliff is bisected down to this gap
     delay_tol: float = 0.05e-12   # parabolic refinement stops below this predicted gain
     glitch_tol: float = 0.05e-3
 
     def __post_init__(self):
-        if self.budget < 1 or self.grid < 2 or self.step <= 0 or self.resolution <= 0:
+        if self.budget < 1 or self.grid < 2 or self.step <= 0 or self.resolution <= 0 \
+                or self.coarse < self.resolution:
             raise AlignmentError(f"search settings out of range: {self}")
 
 
@@ -200,37 +211,80 @@ def _moved(base, k, offset):
 
 
 def delay_search(n_aggs, window, start, settings, tol=None):
-    """Generator over skew tuples: common skew on `window` (lo, hi), then each aggressor
-    after the first alone.  `start`: the value at skew 0, measured already (it counts
-    against the budget).  Returns a Found."""
+    """Generator over skew tuples: the common skew on `window` (lo, hi) to `coarse`, one
+    probe an aggressor, the aggressors whose probe gained pursued (the largest gain first),
+    and what is left of the budget on the common skew to `resolution` where none gained.
+    `start`: the value at skew 0, measured already (it counts against the budget).  Returns
+    a Found."""
     s = settings
     tol = s.delay_tol if tol is None else tol
     lo, hi = window
     if not lo < 0 < hi:
         raise AlignmentError(f"skew window [{lo:.4g}, {hi:.4g}] s does not hold skew 0")
     found = Found([((0.0,) * n_aggs, start)], ["common"], tol)
-    # the common skew first, as far as it needs (the worst of a common-skew sweep is what
-    # it must meet); what it leaves goes to the aggressors one at a time
-    common_budget = s.budget - 1
+    common_budget = s.budget - 1 - n_aggs
     if common_budget < s.grid:
         raise AlignmentError(f"budget {s.budget} leaves {common_budget} common points for a "
-                             f"grid of {s.grid}")
+                             f"grid of {s.grid} and {n_aggs} aggressor probes")
 
-    yield from _along(found, line(lo, hi, spaced(lo, hi, s.grid), common_budget,
-                                  s.resolution, tol, [(0.0, start)]),
-                      lambda x: (x,) * n_aggs, "common")
-    left = s.budget - found.runs
-    reach = (hi - lo) / 2
+    def common(x):
+        return (x,) * n_aggs
+
+    def left():
+        return s.budget - found.runs
+
+    seen = yield from _along(found, line(lo, hi, spaced(lo, hi, s.grid), common_budget,
+                                         s.coarse, tol, [(0.0, start)]), common, "common")
+    base, vb = found.best
+    if base is None:
+        return found
+    sign, potential = _cliff(seen, base[0])
+    probe = sign * s.step
+    probes = []
     for k in range(n_aggs):
-        share = left // (n_aggs - k)
-        left -= share
-        base, v0 = found.best
-        if base is None:
+        if not lo < base[k] + probe < hi:       # every skew stays in the window
+            continue
+        got = yield from _along(found, line(lo - base[k], hi - base[k], [probe], 1,
+                                            s.resolution, tol, [(0.0, vb)]),
+                                lambda o, k=k: _moved(base, k, o), f"aggressor {k + 1}")
+        v = got.get(probe)
+        if v is not None and v > vb + max(tol, potential):
+            probes.append((-(v - vb), k, got))
+    for n, (_, k, got) in enumerate(sorted(probes)):
+        if left() <= 0:
             break
-        yield from _along(found, line(-reach, reach, [-s.step, s.step], share,
-                                      s.resolution, tol, [(0.0, v0)]),
-                          lambda o, base=base, k=k: _moved(base, k, o), f"aggressor {k + 1}")
+        if n == 0:          # from the common best, its probe known
+            origin, known, grid = base, list(got.items()), []
+        else:               # from where the last one left the best: probe again
+            origin, vo = found.best
+            known, grid = [(0.0, vo)], [probe] if lo < origin[k] + probe < hi else []
+        yield from _along(found, line(lo - origin[k], hi - origin[k], grid, left(),
+                                      s.resolution, tol, known),
+                          lambda o, k=k, origin=origin: _moved(origin, k, o),
+                          f"aggressor {k + 1}")
+    if not probes and left() > 0:
+        yield from _along(found, line(lo, hi, [], left(), s.resolution, tol,
+                                      list(seen.items())), common, "common")
     return found
+
+
+def _cliff(seen, b):
+    """About the best common skew b: the side to probe (towards a failing neighbour, else
+    later) and what refining the common skew may still gain there (the chord from the
+    valid neighbour carried on to the failing one; 0 with no failing neighbour, infinite
+    with no valid one)."""
+    xs = sorted(seen)
+    i = xs.index(b)
+    nbs = [xs[j] for j in (i - 1, i + 1) if 0 <= j < len(xs)]
+    fail = [x for x in nbs if seen[x] is None]
+    valid = [x for x in nbs if seen[x] is not None]
+    if not fail:
+        return 1.0, 0.0
+    sign = 1.0 if fail[-1] > b else -1.0
+    if not valid:
+        return sign, math.inf
+    slope = (seen[b] - seen[valid[0]]) / abs(b - valid[0])
+    return sign, max(0.0, slope) * abs(fail[-1] - b)
 
 
 def glitch_search(n_aggs, half_width, start, settings):
@@ -290,7 +344,6 @@ def plan(settings):
 
 def steps(lo, hi, h):
     """Multiples of h within [lo, hi] (skew 0 among them when the window holds it)."""
-    import math
     return [k * h for k in range(math.ceil(lo / h - 1e-9), math.floor(hi / h + 1e-9) + 1)]
 
 

@@ -39,7 +39,11 @@ aggressor its own skew, the largest opposite-direction and the smallest same-dir
 delay (victim CLK 50% to receiver pin 50%) on each edge, and the largest glitch over the
 aggressors' relative skews, on the full net and on the reduced model alike; the full net is
 then played at the model's worst skews.  At most 16 transient runs a (case, edge, direction)
-and a glitch kind.  A point where the receiver pin crosses its threshold more than once, or
+and a glitch kind: the common skew first, then one probe an aggressor past the best common
+skew; an aggressor alone pushes less than all at once, so at a cliff (the receiver pin
+pulled back across its threshold) the weaker one may go on well past it (spine_rc: 240 ps,
++30 ps of delay), and is pursued where its probe gains more than the common cliff still
+may.  A point where the receiver pin crosses its threshold more than once, or
 before the victim driver pin has left its rail (the aggressors alone drove it across), is a
 functional failure: reported as a skew range, never as a delay.  A glitch across the
 receiver pin's input threshold is a functional glitch, named by what the pin does.  The

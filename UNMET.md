@@ -15,4 +15,3 @@ that misses the OpenSTA wire-delay gate must have one, with its measured error).
 | 6 | Whole timed paths within 10% | not built |
 | 7 | CI faults on characterised arcs: rise/fall swapped, unit off by 1000, wrong timing sense, one transistor's length doubled | not built: no characterised arcs yet |
 | 8 | Next release: inductively coupled RLC bundles where Pade loses passivity; multiple expansion points; glitch propagation through the latch to Q; a sky130_fd_sc_hd twin | not built |
-| 9 | Worst-case alignment, model against net at the model's worst skews: every figure within 5% or 2 ps | not met on 1 of 16 cases (reports/cases.md): q1_scd_m3_1000_3agg fall opposite, a cliff: the model's worst (983.06 ps at common skew +82.28 ps) lies where the full net already crosses its threshold 3 times (the net's last valid point +81.02 ps, 982.86 ps), so the net has no delay there; the worst skews are 1.26 ps apart (resolution 2 ps) and the worst delta delays agree (410.73 vs 410.52 ps) |

@@ -27,38 +27,38 @@ Skew: an aggressor's driver-pin 50% crossing minus the quiet victim driver pin's
 
 | case | edge | quiet delay | same: skew 0 / worst delta, skews, runs | opposite: skew 0 / worst delta, skews, runs | functional failures (same; opposite) | model vs net |
 |---|---|---|---|---|---|---|
-| spine_rc | rise | 574.3 ps | -56.0 / **-362.3** ps at (-361.5, -361.5) ps, 16 runs (16 for both edges) | +513.1 / **+526.8** ps at (+58.7, +58.7) ps, 16 runs (17 for both edges) | -909..-363 ps (aggressors alone drive the receiver pin across 0.60 V; receiver pin crosses its 0.60 V threshold 3 times); +60..+369 ps (receiver pin crosses its 0.60 V threshold 3 times) | ok (0.01 of bound) |
-| spine_rc | fall | 481.4 ps | -52.7 / **-290.4** ps at (-286.0, -286.0) ps, 16 runs (16 for both edges) | +408.0 / **+418.7** ps at (+64.0, +64.0) ps, 16 runs (17 for both edges) | -1068..-287 ps (aggressors alone drive the receiver pin across 0.60 V; receiver pin crosses its 0.60 V threshold 3 times); +65..+277 ps (receiver pin crosses its 0.60 V threshold 3 times) | ok (0.01 of bound) |
-| q1_gaten_m2_50 | rise | 263.5 ps | -11.7 / **-31.6** ps at (-58.3, -58.3) ps, 16 runs (16 for both edges) | +37.3 / **+38.7** ps at (+1.6, +21.6) ps, 16 runs (18 for both edges) | none; none | ok (0.00 of bound) |
-| q1_gaten_m2_50 | fall | 235.6 ps | -10.2 / **-27.1** ps at (-52.7, -42.7) ps, 16 runs (16 for both edges) | +27.3 / **+28.0** ps at (-10.6, -0.6) ps, 16 runs (18 for both edges) | none; none | ok (0.00 of bound) |
-| q1_scd_m3_1000_3agg | rise | 685.9 ps | -65.9 / **-443.5** ps at (-494.0, -484.0, -474.0) ps, 16 runs (16 for both edges) | +501.8 / **+518.0** ps at (+77.3, +77.3, +77.3) ps, 16 runs (16 for both edges) | none; +79..+481 ps (receiver pin crosses its 0.60 V threshold 3 times) | **MISS** |
-| q1_scd_m3_1000_3agg | fall | 572.3 ps | -62.5 / **-365.6** ps at (-407.4, -397.4, -387.4) ps, 16 runs (16 for both edges) | +398.5 / **+410.5** ps at (+81.0, +81.0, +81.0) ps, 16 runs (16 for both edges) | none; +82..+364 ps (receiver pin crosses its 0.60 V threshold 3 times) | **MISS** |
-| q1_gate_m2_300_low | rise | 300.2 ps | -6.8 / **-14.3** ps at (-46.6, -36.6) ps, 16 runs (16 for both edges) | +14.7 / **+15.2** ps at (-8.1, +1.9) ps, 16 runs (18 for both edges) | none; none | ok (0.00 of bound) |
-| q1_gate_m2_300_low | fall | 264.9 ps | -5.6 / **-11.5** ps at (-37.7, -27.7) ps, 16 runs (16 for both edges) | +9.9 / **+11.3** ps at (-38.0, -28.0) ps, 16 runs (18 for both edges) | none; none | ok (0.00 of bound) |
-| q1_rstb_m3_250 | rise | 403.0 ps | -30.6 / **-193.1** ps at (-205.9, -215.9) ps, 16 runs (18 for both edges) | +234.4 / **+242.7** ps at (+37.1, +37.1) ps, 16 runs (17 for both edges) | -218..-207 ps (aggressors alone drive the receiver pin across 0.60 V); +38..+198 ps (receiver pin crosses its 0.60 V threshold 3 times) | ok (0.00 of bound) |
-| q1_rstb_m3_250 | fall | 346.8 ps | -29.0 / **-156.9** ps at (-167.3, -167.3) ps, 16 runs (18 for both edges) | +186.2 / **+192.1** ps at (+38.1, +38.1) ps, 16 runs (17 for both edges) | -198..-168 ps (aggressors alone drive the receiver pin across 0.60 V); +39..+150 ps (receiver pin crosses its 0.60 V threshold 3 times) | ok (0.00 of bound) |
-| q1_clk_m2_1000 | rise | 717.8 ps | -79.5 / **-437.3** ps at (-522.6, -508.5) ps, 16 runs (18 for both edges) | +522.8 / **+544.9** ps at (+103.1, +103.1) ps, 16 runs (16 for both edges) | none; +105..+541 ps (receiver pin crosses its 0.60 V threshold 3 times) | ok (0.02 of bound) |
-| q1_clk_m2_1000 | fall | 597.0 ps | -71.9 / **-360.9** ps at (-429.3, -429.3) ps, 16 runs (18 for both edges) | +413.0 / **+429.1** ps at (+111.7, +111.7) ps, 16 runs (16 for both edges) | none; +113..+206 ps (receiver pin crosses its 0.60 V threshold 3 times) | ok (0.02 of bound) |
-| q1_gaten_m3_600_3agg | rise | 502.5 ps | -51.7 / **-258.9** ps at (-313.5, -293.5, -293.5) ps, 16 runs (16 for both edges) | +299.3 / **+313.6** ps at (+68.1, +68.1, +68.1) ps, 16 runs (16 for both edges) | none; +70..+305 ps (receiver pin crosses its 0.60 V threshold 3 times) | ok (0.01 of bound) |
-| q1_gaten_m3_600_3agg | fall | 425.9 ps | -45.6 / **-215.8** ps at (-263.7, -243.7, -243.7) ps, 16 runs (16 for both edges) | +236.7 / **+246.4** ps at (+71.0, +71.0, +71.0) ps, 16 runs (16 for both edges) | none; +72..+103 ps (receiver pin crosses its 0.60 V threshold 3 times) | ok (0.01 of bound) |
-| q1_scd_m2_150 | rise | 287.3 ps | -14.7 / **-54.0** ps at (-83.0, -83.0) ps, 16 runs (16 for both edges) | +60.1 / **+64.9** ps at (+24.8, +24.8) ps, 16 runs (16 for both edges) | none; +26..+34 ps (receiver pin crosses its 0.60 V threshold 3 times) | ok (0.03 of bound) |
-| q1_scd_m2_150 | fall | 254.5 ps | -13.2 / **-45.0** ps at (-70.6, -70.6) ps, 16 runs (16 for both edges) | +46.9 / **+47.6** ps at (+13.0, +13.0) ps, 16 runs (16 for both edges) | none; none | ok (0.03 of bound) |
-| q2_gaten_m3_600_3agg | rise | 461.1 ps | -57.5 / **-213.3** ps at (-228.1, -228.1, -228.1) ps, 16 runs (16 for both edges) | +250.2 / **+266.7** ps at (+67.7, +67.7, +67.7) ps, 16 runs (16 for both edges) | -231..-229 ps (aggressors alone drive the receiver pin across 0.60 V); +69..+241 ps (receiver pin crosses its 0.60 V threshold 3 times) | ok (0.00 of bound) |
-| q2_gaten_m3_600_3agg | fall | 390.8 ps | -51.9 / **-175.0** ps at (-171.5, -171.5, -171.5) ps, 16 runs (16 for both edges) | +197.5 / **+208.4** ps at (+67.7, +67.7, +67.7) ps, 16 runs (16 for both edges) | -198..-173 ps (aggressors alone drive the receiver pin across 0.60 V); +69..+189 ps (receiver pin crosses its 0.60 V threshold 3 times) | ok (0.00 of bound) |
-| q2_scd_m2_80 | rise | 310.7 ps | -19.5 / **-60.2** ps at (-80.6, -80.6) ps, 16 runs (17 for both edges) | +64.2 / **+70.2** ps at (+24.2, +24.2) ps, 16 runs (17 for both edges) | none; +26..+30 ps (receiver pin crosses its 0.60 V threshold 3 times) | ok (0.01 of bound) |
-| q2_scd_m2_80 | fall | 270.1 ps | -17.7 / **-56.4** ps at (-76.3, -76.3) ps, 16 runs (17 for both edges) | +49.4 / **+51.5** ps at (+5.9, +25.9) ps, 16 runs (17 for both edges) | -75..-74 ps (aggressors alone drive the receiver pin across 0.60 V); none | ok (0.01 of bound) |
-| q2_gate_m3_1200 | rise | 555.9 ps | -80.4 / **-240.9** ps at (-292.4, -292.4) ps, 16 runs (16 for both edges) | +310.3 / **+335.5** ps at (+104.3, +104.3) ps, 16 runs (16 for both edges) | none; +105..+383 ps (receiver pin crosses its 0.60 V threshold 3 times) | ok (0.01 of bound) |
-| q2_gate_m3_1200 | fall | 466.8 ps | -71.9 / **-202.7** ps at (-244.5, -254.5) ps, 16 runs (16 for both edges) | +240.6 / **+250.8** ps at (+107.3, +107.3) ps, 16 runs (16 for both edges) | none; +109..+154 ps (receiver pin crosses its 0.60 V threshold 3 times) | ok (0.01 of bound) |
-| q2_clk_m2_300_3agg | rise | 345.3 ps | -22.2 / **-69.8** ps at (-101.2, -101.2, -101.2) ps, 16 runs (16 for both edges) | +78.9 / **+86.1** ps at (+34.5, +34.5, +34.5) ps, 16 runs (17 for both edges) | none; +36..+42 ps (receiver pin crosses its 0.60 V threshold 3 times) | ok (0.00 of bound) |
-| q2_clk_m2_300_3agg | fall | 298.4 ps | -19.9 / **-60.3** ps at (-87.9, -87.9, -77.9) ps, 16 runs (16 for both edges) | +61.8 / **+63.1** ps at (+22.4, +22.4, +22.4) ps, 16 runs (17 for both edges) | none; none | ok (0.00 of bound) |
-| q2_rstb_m3_200_low | rise | 292.1 ps | -2.1 / **-3.5** ps at (-25.4, -25.4) ps, 16 runs (17 for both edges) | +2.7 / **+3.7** ps at (-15.2, -15.2) ps, 15 runs (17 for both edges) | none; none | ok (0.00 of bound) |
-| q2_rstb_m3_200_low | fall | 255.2 ps | -1.8 / **-3.1** ps at (-19.6, -19.6) ps, 16 runs (17 for both edges) | +2.1 / **+2.9** ps at (-19.6, -19.6) ps, 16 runs (17 for both edges) | none; none | ok (0.00 of bound) |
-| q2_clk_m3_400_3agg | rise | 402.8 ps | -46.8 / **-144.8** ps at (-181.4, -161.4, -161.4) ps, 16 runs (18 for both edges) | +185.5 / **+196.8** ps at (+44.9, +44.9, +44.9) ps, 16 runs (16 for both edges) | none; +46..+184 ps (receiver pin crosses its 0.60 V threshold 3 times) | ok (0.01 of bound) |
-| q2_clk_m3_400_3agg | fall | 343.5 ps | -40.3 / **-127.9** ps at (-145.7, -145.7, -145.7) ps, 16 runs (18 for both edges) | +140.4 / **+142.0** ps at (+34.7, +34.7, +34.7) ps, 16 runs (16 for both edges) | -151..-147 ps (aggressors alone drive the receiver pin across 0.60 V); +43..+69 ps (receiver pin crosses its 0.60 V threshold 3 times) | ok (0.01 of bound) |
-| q2_rstb_m2_1000 | rise | 493.3 ps | -62.3 / **-164.3** ps at (-226.7, -226.7) ps, 16 runs (16 for both edges) | +211.2 / **+227.3** ps at (+86.2, +86.2) ps, 16 runs (18 for both edges) | none; +88..+110 ps (receiver pin crosses its 0.60 V threshold 3 times) | ok (0.00 of bound) |
-| q2_rstb_m2_1000 | fall | 417.3 ps | -53.6 / **-137.9** ps at (-203.3, -183.3) ps, 16 runs (16 for both edges) | +156.5 / **+158.2** ps at (-10.0, +30.0) ps, 16 runs (18 for both edges) | none; none | ok (0.00 of bound) |
-| q2_gate_m2_60 | rise | 296.0 ps | -12.4 / **-38.8** ps at (-58.9, -58.9) ps, 16 runs (16 for both edges) | +38.9 / **+42.2** ps at (+19.0, +19.0) ps, 16 runs (18 for both edges) | none; +20..+22 ps (receiver pin crosses its 0.60 V threshold 3 times) | ok (0.00 of bound) |
-| q2_gate_m2_60 | fall | 257.9 ps | -11.6 / **-34.8** ps at (-53.1, -53.1) ps, 16 runs (16 for both edges) | +30.4 / **+30.5** ps at (+3.7, +0.0) ps, 14 runs (18 for both edges) | none; none | ok (0.00 of bound) |
+| spine_rc | rise | 574.3 ps | -56.0 / **-362.3** ps at (-361.5, -361.5) ps, 16 runs (17 for both edges) | +513.1 / **+557.4** ps at (+296.9, +56.9) ps, 16 runs (17 for both edges) | -909..-363 ps (aggressors alone drive the receiver pin across 0.60 V; receiver pin crosses its 0.60 V threshold 3 times); +71..+369 ps (receiver pin crosses its 0.60 V threshold 3 times) | ok (0.01 of bound) |
+| spine_rc | fall | 481.4 ps | -52.7 / **-290.4** ps at (-286.0, -286.0) ps, 16 runs (17 for both edges) | +408.0 / **+434.9** ps at (+229.0, +60.7) ps, 16 runs (17 for both edges) | -1068..-287 ps (aggressors alone drive the receiver pin across 0.60 V; receiver pin crosses its 0.60 V threshold 3 times); +69..+277 ps (receiver pin crosses its 0.60 V threshold 3 times) | ok (0.01 of bound) |
+| q1_gaten_m2_50 | rise | 263.5 ps | -11.7 / **-31.6** ps at (-59.4, -59.4) ps, 10 runs (11 for both edges) | +37.3 / **+38.1** ps at (+11.6, +11.6) ps, 13 runs (13 for both edges) | none; none | ok (0.00 of bound) |
+| q1_gaten_m2_50 | fall | 235.6 ps | -10.2 / **-27.1** ps at (-50.4, -50.4) ps, 11 runs (11 for both edges) | +27.3 / **+27.7** ps at (-10.5, -10.5) ps, 10 runs (13 for both edges) | none; none | ok (0.00 of bound) |
+| q1_scd_m3_1000_3agg | rise | 685.9 ps | -65.9 / **-442.8** ps at (-484.0, -484.0, -459.0) ps, 16 runs (16 for both edges) | +501.8 / **+528.8** ps at (+191.0, +71.0, +71.0) ps, 16 runs (16 for both edges) | none; +81..+481 ps (receiver pin crosses its 0.60 V threshold 3 times) | ok (0.01 of bound) |
+| q1_scd_m3_1000_3agg | fall | 572.3 ps | -62.5 / **-366.2** ps at (-397.4, -397.4, -362.1) ps, 16 runs (16 for both edges) | +398.5 / **+419.4** ps at (+201.0, +81.0, +81.0) ps, 16 runs (16 for both edges) | none; +91..+364 ps (receiver pin crosses its 0.60 V threshold 3 times) | ok (0.01 of bound) |
+| q1_gate_m2_300_low | rise | 300.2 ps | -6.8 / **-14.2** ps at (-65.2, -43.3) ps, 14 runs (15 for both edges) | +14.7 / **+15.2** ps at (-8.1, -8.1) ps, 12 runs (13 for both edges) | none; none | ok (0.01 of bound) |
+| q1_gate_m2_300_low | fall | 264.9 ps | -5.6 / **-11.5** ps at (-37.7, -37.7) ps, 14 runs (15 for both edges) | +9.9 / **+11.4** ps at (-47.1, -7.1) ps, 12 runs (13 for both edges) | none; none | ok (0.01 of bound) |
+| q1_rstb_m3_250 | rise | 403.0 ps | -30.6 / **-192.3** ps at (-205.9, -205.9) ps, 14 runs (16 for both edges) | +234.4 / **+254.3** ps at (+103.0, +33.0) ps, 16 runs (16 for both edges) | -218..-207 ps (aggressors alone drive the receiver pin across 0.60 V); +41..+198 ps (receiver pin crosses its 0.60 V threshold 3 times) | ok (0.00 of bound) |
+| q1_rstb_m3_250 | fall | 346.8 ps | -29.0 / **-156.9** ps at (-167.3, -167.3) ps, 15 runs (16 for both edges) | +186.2 / **+192.0** ps at (+37.5, +37.5) ps, 15 runs (16 for both edges) | -198..-168 ps (aggressors alone drive the receiver pin across 0.60 V); +39..+150 ps (receiver pin crosses its 0.60 V threshold 3 times) | ok (0.00 of bound) |
+| q1_clk_m2_1000 | rise | 717.8 ps | -79.5 / **-437.1** ps at (-512.9, -512.9) ps, 13 runs (16 for both edges) | +522.8 / **+566.0** ps at (+93.0, +293.0) ps, 16 runs (16 for both edges) | none; +105..+541 ps (receiver pin crosses its 0.60 V threshold 3 times) | ok (0.02 of bound) |
+| q1_clk_m2_1000 | fall | 597.0 ps | -71.9 / **-360.9** ps at (-429.3, -429.3) ps, 16 runs (16 for both edges) | +413.0 / **+440.3** ps at (+109.7, +229.7) ps, 16 runs (16 for both edges) | none; +118..+206 ps (receiver pin crosses its 0.60 V threshold 3 times) | ok (0.02 of bound) |
+| q1_gaten_m3_600_3agg | rise | 502.5 ps | -51.7 / **-257.5** ps at (-305.6, -305.6, -305.6) ps, 14 runs (14 for both edges) | +299.3 / **+315.0** ps at (+66.5, +106.5, +66.5) ps, 16 runs (16 for both edges) | none; +70..+305 ps (receiver pin crosses its 0.60 V threshold 3 times) | ok (0.00 of bound) |
+| q1_gaten_m3_600_3agg | fall | 425.9 ps | -45.6 / **-213.5** ps at (-253.7, -253.7, -253.7) ps, 14 runs (14 for both edges) | +236.7 / **+250.2** ps at (+63.5, +183.5, +63.5) ps, 16 runs (16 for both edges) | none; +73..+103 ps (receiver pin crosses its 0.60 V threshold 3 times) | ok (0.00 of bound) |
+| q1_scd_m2_150 | rise | 287.3 ps | -14.7 / **-54.0** ps at (-81.5, -81.5) ps, 13 runs (13 for both edges) | +60.1 / **+64.9** ps at (+24.8, +24.8) ps, 14 runs (14 for both edges) | none; +26..+34 ps (receiver pin crosses its 0.60 V threshold 3 times) | ok (0.00 of bound) |
+| q1_scd_m2_150 | fall | 254.5 ps | -13.2 / **-45.0** ps at (-68.4, -68.4) ps, 12 runs (13 for both edges) | +46.9 / **+47.6** ps at (+13.2, +13.2) ps, 13 runs (14 for both edges) | none; +26 ps (receiver pin crosses its 0.60 V threshold 3 times) | ok (0.00 of bound) |
+| q2_gaten_m3_600_3agg | rise | 461.1 ps | -57.5 / **-213.3** ps at (-228.4, -228.4, -228.4) ps, 16 runs (16 for both edges) | +250.2 / **+282.1** ps at (+66.3, +240.7, +66.3) ps, 15 runs (16 for both edges) | -232..-230 ps (aggressors alone drive the receiver pin across 0.60 V); +77..+241 ps (receiver pin crosses its 0.60 V threshold 3 times) | ok (0.00 of bound) |
+| q2_gaten_m3_600_3agg | fall | 390.8 ps | -51.9 / **-175.0** ps at (-171.5, -171.5, -171.5) ps, 16 runs (16 for both edges) | +197.5 / **+217.4** ps at (+60.2, +189.0, +60.2) ps, 16 runs (16 for both edges) | -198..-174 ps (aggressors alone drive the receiver pin across 0.60 V); +70..+189 ps (receiver pin crosses its 0.60 V threshold 3 times) | ok (0.00 of bound) |
+| q2_scd_m2_80 | rise | 310.7 ps | -19.5 / **-60.2** ps at (-80.7, -80.7) ps, 14 runs (14 for both edges) | +64.2 / **+70.2** ps at (+24.2, +24.2) ps, 13 runs (15 for both edges) | none; +26..+30 ps (receiver pin crosses its 0.60 V threshold 3 times) | ok (0.00 of bound) |
+| q2_scd_m2_80 | fall | 270.1 ps | -17.7 / **-56.5** ps at (-74.1, -74.1) ps, 11 runs (14 for both edges) | +49.4 / **+50.1** ps at (+12.1, +12.1) ps, 14 runs (15 for both edges) | none; +24 ps (receiver pin crosses its 0.60 V threshold 3 times) | ok (0.00 of bound) |
+| q2_gate_m3_1200 | rise | 555.9 ps | -80.4 / **-240.9** ps at (-292.4, -292.4) ps, 14 runs (16 for both edges) | +310.3 / **+351.7** ps at (+217.6, +97.6) ps, 16 runs (16 for both edges) | none; +106..+383 ps (receiver pin crosses its 0.60 V threshold 3 times) | ok (0.01 of bound) |
+| q2_gate_m3_1200 | fall | 466.8 ps | -71.9 / **-202.6** ps at (-254.5, -254.5) ps, 16 runs (16 for both edges) | +240.6 / **+250.8** ps at (+107.3, +107.3) ps, 16 runs (16 for both edges) | none; +113..+154 ps (receiver pin crosses its 0.60 V threshold 3 times) | ok (0.01 of bound) |
+| q2_clk_m2_300_3agg | rise | 345.3 ps | -22.2 / **-69.8** ps at (-99.2, -99.2, -99.2) ps, 13 runs (14 for both edges) | +78.9 / **+86.1** ps at (+34.5, +34.5, +34.5) ps, 15 runs (16 for both edges) | none; +36..+42 ps (receiver pin crosses its 0.60 V threshold 3 times) | ok (0.00 of bound) |
+| q2_clk_m2_300_3agg | fall | 298.4 ps | -19.9 / **-60.2** ps at (-87.9, -87.9, -87.9) ps, 14 runs (14 for both edges) | +61.8 / **+63.1** ps at (+22.4, +22.4, +22.4) ps, 16 runs (16 for both edges) | none; none | ok (0.00 of bound) |
+| q2_rstb_m3_200_low | rise | 292.1 ps | -2.1 / **-3.5** ps at (-23.9, -23.9) ps, 12 runs (12 for both edges) | +2.7 / **+3.7** ps at (-18.2, -18.2) ps, 13 runs (13 for both edges) | none; none | ok (0.00 of bound) |
+| q2_rstb_m3_200_low | fall | 255.2 ps | -1.8 / **-3.1** ps at (-19.6, -19.6) ps, 12 runs (12 for both edges) | +2.1 / **+2.9** ps at (-19.6, -19.6) ps, 12 runs (13 for both edges) | none; none | ok (0.00 of bound) |
+| q2_clk_m3_400_3agg | rise | 402.8 ps | -46.8 / **-142.4** ps at (-171.4, -171.4, -171.4) ps, 16 runs (16 for both edges) | +185.5 / **+197.5** ps at (+40.9, +40.9, +80.9) ps, 16 runs (16 for both edges) | none; +46..+184 ps (receiver pin crosses its 0.60 V threshold 3 times) | ok (0.01 of bound) |
+| q2_clk_m3_400_3agg | fall | 343.5 ps | -40.3 / **-127.9** ps at (-145.7, -145.7, -145.7) ps, 16 runs (16 for both edges) | +140.4 / **+151.8** ps at (+34.7, +74.7, +144.2) ps, 16 runs (16 for both edges) | -151..-147 ps (aggressors alone drive the receiver pin across 0.60 V); +46..+69 ps (receiver pin crosses its 0.60 V threshold 3 times) | ok (0.01 of bound) |
+| q2_rstb_m2_1000 | rise | 493.3 ps | -62.3 / **-164.3** ps at (-226.7, -226.7) ps, 13 runs (13 for both edges) | +211.2 / **+235.9** ps at (+82.8, +172.8) ps, 16 runs (16 for both edges) | none; +97..+110 ps (receiver pin crosses its 0.60 V threshold 3 times) | ok (0.00 of bound) |
+| q2_rstb_m2_1000 | fall | 417.3 ps | -53.6 / **-137.6** ps at (-193.3, -193.3) ps, 13 runs (13 for both edges) | +156.5 / **+159.1** ps at (+0.0, +75.2) ps, 16 runs (16 for both edges) | none; none | ok (0.00 of bound) |
+| q2_gate_m2_60 | rise | 296.0 ps | -12.4 / **-38.7** ps at (-58.0, -58.0) ps, 11 runs (11 for both edges) | +38.9 / **+42.2** ps at (+19.0, +19.0) ps, 12 runs (14 for both edges) | none; +20..+22 ps (receiver pin crosses its 0.60 V threshold 3 times) | ok (0.00 of bound) |
+| q2_gate_m2_60 | fall | 257.9 ps | -11.6 / **-34.8** ps at (-53.3, -53.3) ps, 11 runs (11 for both edges) | +30.4 / **+30.4** ps at (+0.0, +0.0) ps, 14 runs (14 for both edges) | none; none | ok (0.00 of bound) |
 
 | case | glitch | skew 0 peak | worst peak, width, relative skews, runs | vs input threshold | what the receiver pin does |
 |---|---|---|---|---|---|

@@ -53,11 +53,11 @@ Delay calculator dmp_ceff_two_pole (closest to ngspice on resistive flop-driven 
 Quiet state: aggressor outputs held low.  Skew: each aggressor's driver-pin 50% crossing minus the quiet victim driver pin's.  A point where the receiver pin crosses its threshold more than once, or before the victim driver pin leaves its rail, is a functional failure, not a delay.
 
 - rise window [-1234, +541] ps: from the victim driver pin's departure from its rail (-455 ps) less the aggressor glitch's decay to 10% of its peak (780 ps), to the receiver pin's end of edge (+495 ps) plus the aggressor driver pin's lead (46 ps).
-  - same: delay 280.5 ps, delta -437.3 ps (skew 0: -79.5) at (-522.6, -508.5) ps, 16 runs (18 for both edges); functional failures: none.
-  - opposite: delay 1262.7 ps, delta +544.9 ps (skew 0: +522.8) at (+103.1, +103.1) ps, 16 runs (16 for both edges); functional failures: +105..+541 ps (receiver pin crosses its 0.60 V threshold 3 times).
+  - same: delay 280.7 ps, delta -437.1 ps (skew 0: -79.5) at (-512.9, -512.9) ps, 13 runs (16 for both edges); functional failures: none.
+  - opposite: delay 1283.8 ps, delta +566.0 ps (skew 0: +522.8) at (+93.0, +293.0) ps, 16 runs (16 for both edges); functional failures: +105..+541 ps (receiver pin crosses its 0.60 V threshold 3 times).
 - fall window [-1268, +414] ps: from the victim driver pin's departure from its rail (-355 ps) less the aggressor glitch's decay to 10% of its peak (1078 ps), clipped at -1268 ps to keep the aggressor inputs in the edge's window, to the receiver pin's end of edge (+368 ps) plus the aggressor driver pin's lead (46 ps).
-  - same: delay 236.1 ps, delta -360.9 ps (skew 0: -71.9) at (-429.3, -429.3) ps, 16 runs (18 for both edges); functional failures: none.
-  - opposite: delay 1026.1 ps, delta +429.1 ps (skew 0: +413.0) at (+111.7, +111.7) ps, 16 runs (16 for both edges); functional failures: +113..+206 ps (receiver pin crosses its 0.60 V threshold 3 times).
+  - same: delay 236.1 ps, delta -360.9 ps (skew 0: -71.9) at (-429.3, -429.3) ps, 16 runs (16 for both edges); functional failures: none.
+  - opposite: delay 1037.3 ps, delta +440.3 ps (skew 0: +413.0) at (+109.7, +229.7) ps, 16 runs (16 for both edges); functional failures: +118..+206 ps (receiver pin crosses its 0.60 V threshold 3 times).
 - glitch_low: peak +411.9 mV (skew 0: +411.3), width 379 ps at relative skews (+0.0, +12.5) ps, 10 runs; below the 600 mV threshold.
 - glitch_high: peak -488.0 mV (skew 0: -486.7), width 461 ps at relative skews (+0.0, +22.1) ps, 12 runs; below the 600 mV threshold.
 
@@ -65,30 +65,30 @@ Model against net at the worst points:
 
 | figure | model | reference | error | bound | ok |
 |---|---|---|---|---|---|
-| worst rise same delay at model skews | 280.52 ps | 280.53 ps | -0.00 ps | 14.03 ps | yes |
-| worst rise same wire_delay at model skews | 22.63 ps | 22.63 ps | -0.00 ps | 2.00 ps | yes |
-| worst rise same slew at model skews | 490.20 ps | 490.23 ps | -0.03 ps | 24.51 ps | yes |
-| worst rise same delta delay at model skews | -437.31 ps | -437.30 ps | -0.01 ps | 21.87 ps | yes |
-| worst rise same delta delay | -437.31 ps | -437.30 ps | -0.01 ps | 21.87 ps | yes |
-| worst rise same skew | -508.49 ps | -508.49 ps | 0.00 ps | 2.00 ps | yes |
-| worst rise opposite delay at model skews | 1262.74 ps | 1262.74 ps | -0.00 ps | 63.14 ps | yes |
-| worst rise opposite wire_delay at model skews | 54.21 ps | 54.21 ps | -0.00 ps | 2.71 ps | yes |
-| worst rise opposite slew at model skews | 769.81 ps | 769.82 ps | -0.01 ps | 38.49 ps | yes |
-| worst rise opposite delta delay at model skews | 544.90 ps | 544.90 ps | -0.00 ps | 27.25 ps | yes |
-| worst rise opposite delta delay | 544.90 ps | 544.90 ps | -0.00 ps | 27.25 ps | yes |
-| worst rise opposite skew | 103.12 ps | 103.12 ps | -0.00 ps | 2.00 ps | yes |
+| worst rise same delay at model skews | 280.72 ps | 280.73 ps | -0.00 ps | 14.04 ps | yes |
+| worst rise same wire_delay at model skews | 22.57 ps | 22.57 ps | 0.00 ps | 2.00 ps | yes |
+| worst rise same slew at model skews | 487.34 ps | 487.35 ps | -0.00 ps | 24.37 ps | yes |
+| worst rise same delta delay at model skews | -437.11 ps | -437.11 ps | -0.00 ps | 21.86 ps | yes |
+| worst rise same delta delay | -437.11 ps | -437.11 ps | -0.00 ps | 21.86 ps | yes |
+| worst rise same skew | -512.85 ps | -512.85 ps | 0.00 ps | 2.00 ps | yes |
+| worst rise opposite delay at model skews | 1283.80 ps | 1283.81 ps | -0.00 ps | 64.19 ps | yes |
+| worst rise opposite wire_delay at model skews | 54.07 ps | 54.07 ps | -0.00 ps | 2.70 ps | yes |
+| worst rise opposite slew at model skews | 1323.00 ps | 1323.01 ps | -0.00 ps | 66.15 ps | yes |
+| worst rise opposite delta delay at model skews | 565.97 ps | 565.97 ps | -0.00 ps | 28.30 ps | yes |
+| worst rise opposite delta delay | 565.97 ps | 565.97 ps | -0.00 ps | 28.30 ps | yes |
+| worst rise opposite skew | 92.95 ps | 92.95 ps | -0.00 ps | 2.00 ps | yes |
 | worst fall same delay at model skews | 236.10 ps | 236.11 ps | -0.01 ps | 11.81 ps | yes |
 | worst fall same wire_delay at model skews | 23.03 ps | 23.03 ps | 0.00 ps | 2.00 ps | yes |
 | worst fall same slew at model skews | 390.49 ps | 390.49 ps | -0.00 ps | 19.52 ps | yes |
 | worst fall same delta delay at model skews | -360.86 ps | -360.85 ps | -0.01 ps | 18.04 ps | yes |
 | worst fall same delta delay | -360.86 ps | -360.85 ps | -0.01 ps | 18.04 ps | yes |
 | worst fall same skew | -429.29 ps | -429.29 ps | 0.00 ps | 2.00 ps | yes |
-| worst fall opposite delay at model skews | 1026.08 ps | 1026.08 ps | 0.00 ps | 51.30 ps | yes |
-| worst fall opposite wire_delay at model skews | 55.98 ps | 55.98 ps | -0.00 ps | 2.80 ps | yes |
-| worst fall opposite slew at model skews | 992.97 ps | 992.97 ps | -0.00 ps | 49.65 ps | yes |
-| worst fall opposite delta delay at model skews | 429.12 ps | 429.12 ps | -0.00 ps | 21.46 ps | yes |
-| worst fall opposite delta delay | 429.12 ps | 429.12 ps | -0.00 ps | 21.46 ps | yes |
-| worst fall opposite skew | 111.69 ps | 111.70 ps | -0.00 ps | 2.00 ps | yes |
+| worst fall opposite delay at model skews | 1037.31 ps | 1037.31 ps | 0.00 ps | 51.87 ps | yes |
+| worst fall opposite wire_delay at model skews | 57.32 ps | 57.32 ps | -0.00 ps | 2.87 ps | yes |
+| worst fall opposite slew at model skews | 1003.81 ps | 1003.81 ps | -0.00 ps | 50.19 ps | yes |
+| worst fall opposite delta delay at model skews | 440.35 ps | 440.35 ps | 0.00 ps | 22.02 ps | yes |
+| worst fall opposite delta delay | 440.35 ps | 440.35 ps | 0.00 ps | 22.02 ps | yes |
+| worst fall opposite skew | 109.69 ps | 109.69 ps | -0.00 ps | 2.00 ps | yes |
 | worst glitch_low peak at model skews | 411.91 mV | 411.90 mV | 0.01 mV | 15.00 mV | yes |
 | worst glitch_low width at model skews | 379.02 ps | 379.03 ps | -0.01 ps | 18.95 ps | yes |
 | worst glitch_low peak | 411.91 mV | 411.90 mV | 0.01 mV | 15.00 mV | yes |
@@ -98,4 +98,4 @@ Model against net at the worst points:
 | worst glitch_high peak | -487.99 mV | -487.98 mV | -0.01 mV | 15.00 mV | yes |
 | worst glitch_high skew | 22.18 ps | 22.15 ps | 0.03 ps | 2.00 ps | yes |
 
-Wall time 665 s.
+Wall time 314 s.

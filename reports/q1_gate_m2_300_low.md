@@ -53,11 +53,11 @@ Delay calculator dmp_ceff_two_pole (closest to ngspice on resistive flop-driven 
 Quiet state: aggressor outputs held low.  Skew: each aggressor's driver-pin 50% crossing minus the quiet victim driver pin's.  A point where the receiver pin crosses its threshold more than once, or before the victim driver pin leaves its rail, is a functional failure, not a delay.
 
 - rise window [-191, +99] ps: from the victim driver pin's departure from its rail (-89 ps) less the aggressor glitch's decay to 10% of its peak (102 ps), to the receiver pin's end of edge (+82 ps) plus the aggressor driver pin's lead (18 ps).
-  - same: delay 285.9 ps, delta -14.3 ps (skew 0: -6.8) at (-46.6, -36.6) ps, 16 runs (16 for both edges); functional failures: none.
-  - opposite: delay 315.4 ps, delta +15.2 ps (skew 0: +14.7) at (-8.1, +1.9) ps, 16 runs (18 for both edges); functional failures: none.
+  - same: delay 285.9 ps, delta -14.2 ps (skew 0: -6.8) at (-65.2, -43.3) ps, 14 runs (15 for both edges); functional failures: none.
+  - opposite: delay 315.3 ps, delta +15.2 ps (skew 0: +14.7) at (-8.1, -8.1) ps, 12 runs (13 for both edges); functional failures: none.
 - fall window [-231, +75] ps: from the victim driver pin's departure from its rail (-73 ps) less the aggressor glitch's decay to 10% of its peak (158 ps), to the receiver pin's end of edge (+58 ps) plus the aggressor driver pin's lead (18 ps).
-  - same: delay 253.3 ps, delta -11.5 ps (skew 0: -5.6) at (-37.7, -27.7) ps, 16 runs (16 for both edges); functional failures: none.
-  - opposite: delay 276.2 ps, delta +11.3 ps (skew 0: +9.9) at (-38.0, -28.0) ps, 16 runs (18 for both edges); functional failures: none.
+  - same: delay 253.4 ps, delta -11.5 ps (skew 0: -5.6) at (-37.7, -37.7) ps, 14 runs (15 for both edges); functional failures: none.
+  - opposite: delay 276.2 ps, delta +11.4 ps (skew 0: +9.9) at (-47.1, -7.1) ps, 12 runs (13 for both edges); functional failures: none.
 - glitch_low: peak +53.8 mV (skew 0: +52.5), width 53 ps at relative skews (+0.0, +6.3) ps, 10 runs; below the 600 mV threshold.
 - glitch_high: peak -69.6 mV (skew 0: -68.3), width 67 ps at relative skews (+0.0, +4.2) ps, 9 runs; below the 600 mV threshold.
 
@@ -65,30 +65,30 @@ Model against net at the worst points:
 
 | figure | model | reference | error | bound | ok |
 |---|---|---|---|---|---|
-| worst rise same delay at model skews | 285.87 ps | 285.87 ps | 0.00 ps | 14.29 ps | yes |
-| worst rise same wire_delay at model skews | 4.12 ps | 4.12 ps | -0.00 ps | 2.00 ps | yes |
-| worst rise same slew at model skews | 120.61 ps | 120.61 ps | -0.00 ps | 6.03 ps | yes |
-| worst rise same delta delay at model skews | -14.29 ps | -14.29 ps | 0.00 ps | 2.00 ps | yes |
-| worst rise same delta delay | -14.29 ps | -14.29 ps | 0.00 ps | 2.00 ps | yes |
-| worst rise same skew | -46.62 ps | -46.62 ps | -0.00 ps | 2.00 ps | yes |
-| worst rise opposite delay at model skews | 315.37 ps | 315.37 ps | 0.00 ps | 15.77 ps | yes |
-| worst rise opposite wire_delay at model skews | 5.07 ps | 5.07 ps | 0.00 ps | 2.00 ps | yes |
-| worst rise opposite slew at model skews | 148.40 ps | 148.40 ps | -0.00 ps | 7.42 ps | yes |
-| worst rise opposite delta delay at model skews | 15.21 ps | 15.21 ps | -0.00 ps | 2.00 ps | yes |
-| worst rise opposite delta delay | 15.21 ps | 15.21 ps | -0.00 ps | 2.00 ps | yes |
+| worst rise same delay at model skews | 285.91 ps | 285.91 ps | 0.00 ps | 14.30 ps | yes |
+| worst rise same wire_delay at model skews | 4.19 ps | 4.19 ps | -0.00 ps | 2.00 ps | yes |
+| worst rise same slew at model skews | 123.79 ps | 123.79 ps | 0.00 ps | 6.19 ps | yes |
+| worst rise same delta delay at model skews | -14.25 ps | -14.25 ps | -0.00 ps | 2.00 ps | yes |
+| worst rise same delta delay | -14.25 ps | -14.25 ps | -0.00 ps | 2.00 ps | yes |
+| worst rise same skew | -43.35 ps | -43.34 ps | -0.01 ps | 2.00 ps | yes |
+| worst rise opposite delay at model skews | 315.32 ps | 315.32 ps | -0.00 ps | 15.77 ps | yes |
+| worst rise opposite wire_delay at model skews | 4.44 ps | 4.44 ps | 0.00 ps | 2.00 ps | yes |
+| worst rise opposite slew at model skews | 148.22 ps | 148.22 ps | -0.00 ps | 7.41 ps | yes |
+| worst rise opposite delta delay at model skews | 15.16 ps | 15.16 ps | -0.00 ps | 2.00 ps | yes |
+| worst rise opposite delta delay | 15.16 ps | 15.16 ps | -0.00 ps | 2.00 ps | yes |
 | worst rise opposite skew | -8.15 ps | -8.14 ps | -0.00 ps | 2.00 ps | yes |
-| worst fall same delay at model skews | 253.33 ps | 253.33 ps | 0.00 ps | 12.67 ps | yes |
-| worst fall same wire_delay at model skews | 3.97 ps | 3.97 ps | -0.00 ps | 2.00 ps | yes |
-| worst fall same slew at model skews | 88.49 ps | 88.49 ps | -0.00 ps | 4.42 ps | yes |
-| worst fall same delta delay at model skews | -11.54 ps | -11.54 ps | 0.00 ps | 2.00 ps | yes |
-| worst fall same delta delay | -11.54 ps | -11.54 ps | 0.00 ps | 2.00 ps | yes |
+| worst fall same delay at model skews | 253.39 ps | 253.39 ps | 0.00 ps | 12.67 ps | yes |
+| worst fall same wire_delay at model skews | 4.12 ps | 4.12 ps | -0.00 ps | 2.00 ps | yes |
+| worst fall same slew at model skews | 89.65 ps | 89.65 ps | -0.00 ps | 4.48 ps | yes |
+| worst fall same delta delay at model skews | -11.48 ps | -11.48 ps | 0.00 ps | 2.00 ps | yes |
+| worst fall same delta delay | -11.48 ps | -11.48 ps | 0.00 ps | 2.00 ps | yes |
 | worst fall same skew | -37.65 ps | -37.65 ps | -0.00 ps | 2.00 ps | yes |
-| worst fall opposite delay at model skews | 276.19 ps | 276.19 ps | -0.00 ps | 13.81 ps | yes |
-| worst fall opposite wire_delay at model skews | 4.21 ps | 4.21 ps | -0.00 ps | 2.00 ps | yes |
-| worst fall opposite slew at model skews | 104.39 ps | 104.39 ps | 0.00 ps | 5.22 ps | yes |
-| worst fall opposite delta delay at model skews | 11.32 ps | 11.32 ps | -0.00 ps | 2.00 ps | yes |
-| worst fall opposite delta delay | 11.32 ps | 11.32 ps | -0.00 ps | 2.00 ps | yes |
-| worst fall opposite skew | -38.01 ps | -38.00 ps | -0.01 ps | 2.00 ps | yes |
+| worst fall opposite delay at model skews | 276.24 ps | 276.24 ps | -0.00 ps | 13.81 ps | yes |
+| worst fall opposite wire_delay at model skews | 4.34 ps | 4.34 ps | 0.00 ps | 2.00 ps | yes |
+| worst fall opposite slew at model skews | 104.72 ps | 104.72 ps | 0.00 ps | 5.24 ps | yes |
+| worst fall opposite delta delay at model skews | 11.37 ps | 11.37 ps | -0.00 ps | 2.00 ps | yes |
+| worst fall opposite delta delay | 11.37 ps | 11.37 ps | -0.00 ps | 2.00 ps | yes |
+| worst fall opposite skew | -47.12 ps | -47.12 ps | 0.00 ps | 2.00 ps | yes |
 | worst glitch_low peak at model skews | 53.78 mV | 53.78 mV | -0.00 mV | 15.00 mV | yes |
 | worst glitch_low width at model skews | 53.33 ps | 53.33 ps | 0.00 ps | 2.67 ps | yes |
 | worst glitch_low peak | 53.78 mV | 53.78 mV | -0.00 mV | 15.00 mV | yes |
@@ -98,4 +98,4 @@ Model against net at the worst points:
 | worst glitch_high peak | -69.59 mV | -69.59 mV | 0.00 mV | 15.00 mV | yes |
 | worst glitch_high skew | 4.23 ps | 4.23 ps | -0.00 ps | 2.00 ps | yes |
 
-Wall time 662 s.
+Wall time 312 s.

@@ -53,11 +53,11 @@ Delay calculator dmp_ceff_two_pole (closest to ngspice on resistive flop-driven 
 Quiet state: aggressor outputs held low.  Skew: each aggressor's driver-pin 50% crossing minus the quiet victim driver pin's.  A point where the receiver pin crosses its threshold more than once, or before the victim driver pin leaves its rail, is a functional failure, not a delay.
 
 - rise window [-133, +71] ps: from the victim driver pin's departure from its rail (-57 ps) less the aggressor glitch's decay to 10% of its peak (76 ps), to the receiver pin's end of edge (+50 ps) plus the aggressor driver pin's lead (21 ps).
-  - same: delay 231.8 ps, delta -31.6 ps (skew 0: -11.7) at (-58.3, -58.3) ps, 16 runs (16 for both edges); functional failures: none.
-  - opposite: delay 302.1 ps, delta +38.7 ps (skew 0: +37.3) at (+1.6, +21.6) ps, 16 runs (18 for both edges); functional failures: none.
+  - same: delay 231.8 ps, delta -31.6 ps (skew 0: -11.7) at (-59.4, -59.4) ps, 10 runs (11 for both edges); functional failures: none.
+  - opposite: delay 301.5 ps, delta +38.1 ps (skew 0: +37.3) at (+11.6, +11.6) ps, 13 runs (13 for both edges); functional failures: none.
 - fall window [-156, +56] ps: from the victim driver pin's departure from its rail (-47 ps) less the aggressor glitch's decay to 10% of its peak (109 ps), to the receiver pin's end of edge (+35 ps) plus the aggressor driver pin's lead (21 ps).
-  - same: delay 208.5 ps, delta -27.1 ps (skew 0: -10.2) at (-52.7, -42.7) ps, 16 runs (16 for both edges); functional failures: none.
-  - opposite: delay 263.6 ps, delta +28.0 ps (skew 0: +27.3) at (-10.6, -0.6) ps, 16 runs (18 for both edges); functional failures: none.
+  - same: delay 208.5 ps, delta -27.1 ps (skew 0: -10.2) at (-50.4, -50.4) ps, 11 runs (11 for both edges); functional failures: none.
+  - opposite: delay 263.3 ps, delta +27.7 ps (skew 0: +27.3) at (-10.5, -10.5) ps, 10 runs (13 for both edges); functional failures: none.
 - glitch_low: peak +163.0 mV (skew 0: +160.1), width 47 ps at relative skews (+0.0, +5.8) ps, 9 runs; below the 600 mV threshold.
 - glitch_high: peak -234.1 mV (skew 0: -229.5), width 55 ps at relative skews (+0.0, +6.0) ps, 9 runs; below the 600 mV threshold.
 
@@ -65,30 +65,30 @@ Model against net at the worst points:
 
 | figure | model | reference | error | bound | ok |
 |---|---|---|---|---|---|
-| worst rise same delay at model skews | 231.82 ps | 231.82 ps | 0.00 ps | 11.59 ps | yes |
-| worst rise same wire_delay at model skews | 1.35 ps | 1.35 ps | 0.00 ps | 2.00 ps | yes |
-| worst rise same slew at model skews | 71.62 ps | 71.62 ps | -0.00 ps | 3.58 ps | yes |
-| worst rise same delta delay at model skews | -31.65 ps | -31.65 ps | 0.00 ps | 2.00 ps | yes |
-| worst rise same delta delay | -31.65 ps | -31.65 ps | 0.00 ps | 2.00 ps | yes |
-| worst rise same skew | -58.32 ps | -58.32 ps | 0.00 ps | 2.00 ps | yes |
-| worst rise opposite delay at model skews | 302.12 ps | 302.12 ps | -0.00 ps | 15.11 ps | yes |
-| worst rise opposite wire_delay at model skews | 2.07 ps | 2.07 ps | 0.00 ps | 2.00 ps | yes |
-| worst rise opposite slew at model skews | 120.29 ps | 120.29 ps | -0.00 ps | 6.01 ps | yes |
-| worst rise opposite delta delay at model skews | 38.65 ps | 38.65 ps | -0.00 ps | 2.00 ps | yes |
-| worst rise opposite delta delay | 38.65 ps | 38.65 ps | -0.00 ps | 2.00 ps | yes |
-| worst rise opposite skew | 1.57 ps | 1.57 ps | -0.00 ps | 2.00 ps | yes |
-| worst fall same delay at model skews | 208.46 ps | 208.46 ps | 0.00 ps | 10.42 ps | yes |
-| worst fall same wire_delay at model skews | 1.33 ps | 1.33 ps | -0.00 ps | 2.00 ps | yes |
-| worst fall same slew at model skews | 52.86 ps | 52.86 ps | -0.00 ps | 2.64 ps | yes |
-| worst fall same delta delay at model skews | -27.14 ps | -27.14 ps | 0.00 ps | 2.00 ps | yes |
-| worst fall same delta delay | -27.14 ps | -27.14 ps | 0.00 ps | 2.00 ps | yes |
-| worst fall same skew | -52.67 ps | -52.67 ps | 0.00 ps | 2.00 ps | yes |
-| worst fall opposite delay at model skews | 263.64 ps | 263.64 ps | -0.00 ps | 13.18 ps | yes |
-| worst fall opposite wire_delay at model skews | 1.81 ps | 1.81 ps | 0.00 ps | 2.00 ps | yes |
-| worst fall opposite slew at model skews | 84.58 ps | 84.58 ps | -0.00 ps | 4.23 ps | yes |
-| worst fall opposite delta delay at model skews | 28.04 ps | 28.04 ps | -0.00 ps | 2.00 ps | yes |
-| worst fall opposite delta delay | 28.04 ps | 28.04 ps | -0.00 ps | 2.00 ps | yes |
-| worst fall opposite skew | -10.55 ps | -10.55 ps | -0.00 ps | 2.00 ps | yes |
+| worst rise same delay at model skews | 231.84 ps | 231.84 ps | 0.00 ps | 11.59 ps | yes |
+| worst rise same wire_delay at model skews | 1.35 ps | 1.35 ps | -0.00 ps | 2.00 ps | yes |
+| worst rise same slew at model skews | 72.44 ps | 72.44 ps | 0.00 ps | 3.62 ps | yes |
+| worst rise same delta delay at model skews | -31.63 ps | -31.63 ps | 0.00 ps | 2.00 ps | yes |
+| worst rise same delta delay | -31.63 ps | -31.63 ps | 0.00 ps | 2.00 ps | yes |
+| worst rise same skew | -59.36 ps | -59.36 ps | 0.00 ps | 2.00 ps | yes |
+| worst rise opposite delay at model skews | 301.53 ps | 301.53 ps | -0.00 ps | 15.08 ps | yes |
+| worst rise opposite wire_delay at model skews | 2.13 ps | 2.13 ps | -0.00 ps | 2.00 ps | yes |
+| worst rise opposite slew at model skews | 121.73 ps | 121.73 ps | -0.00 ps | 6.09 ps | yes |
+| worst rise opposite delta delay at model skews | 38.06 ps | 38.06 ps | -0.00 ps | 2.00 ps | yes |
+| worst rise opposite delta delay | 38.06 ps | 38.06 ps | -0.00 ps | 2.00 ps | yes |
+| worst rise opposite skew | 11.57 ps | 11.57 ps | -0.00 ps | 2.00 ps | yes |
+| worst fall same delay at model skews | 208.49 ps | 208.49 ps | 0.00 ps | 10.42 ps | yes |
+| worst fall same wire_delay at model skews | 1.31 ps | 1.31 ps | 0.00 ps | 2.00 ps | yes |
+| worst fall same slew at model skews | 55.00 ps | 55.00 ps | 0.00 ps | 2.75 ps | yes |
+| worst fall same delta delay at model skews | -27.11 ps | -27.11 ps | 0.00 ps | 2.00 ps | yes |
+| worst fall same delta delay | -27.11 ps | -27.11 ps | 0.00 ps | 2.00 ps | yes |
+| worst fall same skew | -50.45 ps | -50.45 ps | 0.00 ps | 2.00 ps | yes |
+| worst fall opposite delay at model skews | 263.33 ps | 263.33 ps | -0.00 ps | 13.17 ps | yes |
+| worst fall opposite wire_delay at model skews | 1.79 ps | 1.79 ps | 0.00 ps | 2.00 ps | yes |
+| worst fall opposite slew at model skews | 79.73 ps | 79.73 ps | 0.00 ps | 3.99 ps | yes |
+| worst fall opposite delta delay at model skews | 27.73 ps | 27.73 ps | -0.00 ps | 2.00 ps | yes |
+| worst fall opposite delta delay | 27.73 ps | 27.73 ps | -0.00 ps | 2.00 ps | yes |
+| worst fall opposite skew | -10.48 ps | -10.48 ps | -0.00 ps | 2.00 ps | yes |
 | worst glitch_low peak at model skews | 163.02 mV | 163.02 mV | -0.00 mV | 15.00 mV | yes |
 | worst glitch_low width at model skews | 47.11 ps | 47.11 ps | 0.00 ps | 2.36 ps | yes |
 | worst glitch_low peak | 163.02 mV | 163.02 mV | -0.00 mV | 15.00 mV | yes |
@@ -98,4 +98,4 @@ Model against net at the worst points:
 | worst glitch_high peak | -234.06 mV | -234.06 mV | 0.00 mV | 15.00 mV | yes |
 | worst glitch_high skew | 6.00 ps | 6.00 ps | 0.00 ps | 2.00 ps | yes |
 
-Wall time 659 s.
+Wall time 310 s.

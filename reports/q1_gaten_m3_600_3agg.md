@@ -53,11 +53,11 @@ Delay calculator dmp_ceff_two_pole (closest to ngspice on resistive flop-driven 
 Quiet state: aggressor outputs held low.  Skew: each aggressor's driver-pin 50% crossing minus the quiet victim driver pin's.  A point where the receiver pin crosses its threshold more than once, or before the victim driver pin leaves its rail, is a functional failure, not a delay.
 
 - rise window [-690, +305] ps: from the victim driver pin's departure from its rail (-273 ps) less the aggressor glitch's decay to 10% of its peak (417 ps), to the receiver pin's end of edge (+272 ps) plus the aggressor driver pin's lead (33 ps).
-  - same: delay 243.6 ps, delta -258.9 ps (skew 0: -51.7) at (-313.5, -293.5, -293.5) ps, 16 runs (16 for both edges); functional failures: none.
-  - opposite: delay 816.1 ps, delta +313.6 ps (skew 0: +299.3) at (+68.1, +68.1, +68.1) ps, 16 runs (16 for both edges); functional failures: +70..+305 ps (receiver pin crosses its 0.60 V threshold 3 times).
+  - same: delay 245.0 ps, delta -257.5 ps (skew 0: -51.7) at (-305.6, -305.6, -305.6) ps, 14 runs (14 for both edges); functional failures: none.
+  - opposite: delay 817.5 ps, delta +315.0 ps (skew 0: +299.3) at (+66.5, +106.5, +66.5) ps, 16 runs (16 for both edges); functional failures: +70..+305 ps (receiver pin crosses its 0.60 V threshold 3 times).
 - fall window [-814, +233] ps: from the victim driver pin's departure from its rail (-217 ps) less the aggressor glitch's decay to 10% of its peak (597 ps), to the receiver pin's end of edge (+200 ps) plus the aggressor driver pin's lead (33 ps).
-  - same: delay 210.1 ps, delta -215.8 ps (skew 0: -45.6) at (-263.7, -243.7, -243.7) ps, 16 runs (16 for both edges); functional failures: none.
-  - opposite: delay 672.3 ps, delta +246.4 ps (skew 0: +236.7) at (+71.0, +71.0, +71.0) ps, 16 runs (16 for both edges); functional failures: +72..+103 ps (receiver pin crosses its 0.60 V threshold 3 times).
+  - same: delay 212.4 ps, delta -213.5 ps (skew 0: -45.6) at (-253.7, -253.7, -253.7) ps, 14 runs (14 for both edges); functional failures: none.
+  - opposite: delay 676.1 ps, delta +250.2 ps (skew 0: +236.7) at (+63.5, +183.5, +63.5) ps, 16 runs (16 for both edges); functional failures: +73..+103 ps (receiver pin crosses its 0.60 V threshold 3 times).
 - glitch_low: peak +409.2 mV (skew 0: +406.1), width 206 ps at relative skews (+0.0, +7.8, +0.0) ps, 16 runs; below the 600 mV threshold.
 - glitch_high: peak -488.2 mV (skew 0: -485.9), width 257 ps at relative skews (+0.0, +0.0, +13.8) ps, 16 runs; below the 600 mV threshold.
 
@@ -65,30 +65,30 @@ Model against net at the worst points:
 
 | figure | model | reference | error | bound | ok |
 |---|---|---|---|---|---|
-| worst rise same delay at model skews | 243.58 ps | 243.58 ps | 0.00 ps | 12.18 ps | yes |
-| worst rise same wire_delay at model skews | 8.41 ps | 8.41 ps | 0.00 ps | 2.00 ps | yes |
-| worst rise same slew at model skews | 283.39 ps | 283.39 ps | 0.00 ps | 14.17 ps | yes |
-| worst rise same delta delay at model skews | -258.90 ps | -258.90 ps | 0.00 ps | 12.94 ps | yes |
-| worst rise same delta delay | -258.90 ps | -258.90 ps | 0.00 ps | 12.94 ps | yes |
-| worst rise same skew | -313.53 ps | -313.52 ps | -0.01 ps | 2.00 ps | yes |
-| worst rise opposite delay at model skews | 816.06 ps | 816.06 ps | 0.00 ps | 40.80 ps | yes |
+| worst rise same delay at model skews | 244.97 ps | 244.97 ps | -0.00 ps | 12.25 ps | yes |
+| worst rise same wire_delay at model skews | 9.05 ps | 9.05 ps | -0.00 ps | 2.00 ps | yes |
+| worst rise same slew at model skews | 288.89 ps | 288.89 ps | -0.00 ps | 14.44 ps | yes |
+| worst rise same delta delay at model skews | -257.50 ps | -257.50 ps | -0.00 ps | 12.88 ps | yes |
+| worst rise same delta delay | -257.50 ps | -257.50 ps | -0.00 ps | 12.88 ps | yes |
+| worst rise same skew | -305.56 ps | -305.56 ps | -0.00 ps | 2.00 ps | yes |
+| worst rise opposite delay at model skews | 817.46 ps | 817.46 ps | -0.00 ps | 40.87 ps | yes |
 | worst rise opposite wire_delay at model skews | 19.74 ps | 19.74 ps | 0.00 ps | 2.00 ps | yes |
-| worst rise opposite slew at model skews | 446.16 ps | 446.15 ps | 0.01 ps | 22.31 ps | yes |
-| worst rise opposite delta delay at model skews | 313.58 ps | 313.58 ps | 0.00 ps | 15.68 ps | yes |
-| worst rise opposite delta delay | 313.58 ps | 313.58 ps | 0.00 ps | 15.68 ps | yes |
-| worst rise opposite skew | 68.13 ps | 68.13 ps | -0.00 ps | 2.00 ps | yes |
-| worst fall same delay at model skews | 210.06 ps | 210.06 ps | 0.00 ps | 10.50 ps | yes |
-| worst fall same wire_delay at model skews | 8.22 ps | 8.22 ps | 0.00 ps | 2.00 ps | yes |
-| worst fall same slew at model skews | 224.11 ps | 224.11 ps | 0.00 ps | 11.21 ps | yes |
-| worst fall same delta delay at model skews | -215.82 ps | -215.82 ps | 0.00 ps | 10.79 ps | yes |
-| worst fall same delta delay | -215.82 ps | -215.82 ps | 0.00 ps | 10.79 ps | yes |
-| worst fall same skew | -263.72 ps | -263.72 ps | -0.00 ps | 2.00 ps | yes |
-| worst fall opposite delay at model skews | 672.30 ps | 672.30 ps | 0.01 ps | 33.61 ps | yes |
-| worst fall opposite wire_delay at model skews | 20.41 ps | 20.40 ps | 0.01 ps | 2.00 ps | yes |
-| worst fall opposite slew at model skews | 571.20 ps | 571.20 ps | 0.00 ps | 28.56 ps | yes |
-| worst fall opposite delta delay at model skews | 246.42 ps | 246.41 ps | 0.01 ps | 12.32 ps | yes |
-| worst fall opposite delta delay | 246.42 ps | 246.41 ps | 0.00 ps | 12.32 ps | yes |
-| worst fall opposite skew | 70.97 ps | 70.97 ps | -0.00 ps | 2.00 ps | yes |
+| worst rise opposite slew at model skews | 444.89 ps | 444.90 ps | -0.01 ps | 22.25 ps | yes |
+| worst rise opposite delta delay at model skews | 314.98 ps | 314.98 ps | -0.00 ps | 15.75 ps | yes |
+| worst rise opposite delta delay | 314.98 ps | 314.98 ps | -0.00 ps | 15.75 ps | yes |
+| worst rise opposite skew | 66.47 ps | 66.47 ps | -0.00 ps | 2.00 ps | yes |
+| worst fall same delay at model skews | 212.38 ps | 212.38 ps | -0.00 ps | 10.62 ps | yes |
+| worst fall same wire_delay at model skews | 8.98 ps | 8.98 ps | 0.00 ps | 2.00 ps | yes |
+| worst fall same slew at model skews | 225.93 ps | 225.93 ps | 0.00 ps | 11.30 ps | yes |
+| worst fall same delta delay at model skews | -213.51 ps | -213.51 ps | -0.00 ps | 10.68 ps | yes |
+| worst fall same delta delay | -213.51 ps | -213.51 ps | -0.00 ps | 10.68 ps | yes |
+| worst fall same skew | -253.72 ps | -253.72 ps | -0.00 ps | 2.00 ps | yes |
+| worst fall opposite delay at model skews | 676.07 ps | 676.07 ps | -0.00 ps | 33.80 ps | yes |
+| worst fall opposite wire_delay at model skews | 19.61 ps | 19.61 ps | -0.00 ps | 2.00 ps | yes |
+| worst fall opposite slew at model skews | 573.85 ps | 573.85 ps | 0.00 ps | 28.69 ps | yes |
+| worst fall opposite delta delay at model skews | 250.19 ps | 250.19 ps | -0.00 ps | 12.51 ps | yes |
+| worst fall opposite delta delay | 250.19 ps | 250.19 ps | -0.01 ps | 12.51 ps | yes |
+| worst fall opposite skew | 63.47 ps | 63.47 ps | -0.00 ps | 2.00 ps | yes |
 | worst glitch_low peak at model skews | 409.24 mV | 409.24 mV | -0.01 mV | 15.00 mV | yes |
 | worst glitch_low width at model skews | 205.75 ps | 205.75 ps | -0.00 ps | 10.29 ps | yes |
 | worst glitch_low peak | 409.24 mV | 409.24 mV | -0.01 mV | 15.00 mV | yes |
@@ -98,4 +98,4 @@ Model against net at the worst points:
 | worst glitch_high peak | -488.25 mV | -488.25 mV | -0.00 mV | 15.00 mV | yes |
 | worst glitch_high skew | 13.81 ps | 13.82 ps | -0.01 ps | 2.00 ps | yes |
 
-Wall time 666 s.
+Wall time 315 s.

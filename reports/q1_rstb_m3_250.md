@@ -53,11 +53,11 @@ Delay calculator dmp_ceff_two_pole (closest to ngspice on resistive flop-driven 
 Quiet state: aggressor outputs held low.  Skew: each aggressor's driver-pin 50% crossing minus the quiet victim driver pin's.  A point where the receiver pin crosses its threshold more than once, or before the victim driver pin leaves its rail, is a functional failure, not a delay.
 
 - rise window [-463, +198] ps: from the victim driver pin's departure from its rail (-185 ps) less the aggressor glitch's decay to 10% of its peak (278 ps), to the receiver pin's end of edge (+172 ps) plus the aggressor driver pin's lead (26 ps).
-  - same: delay 210.0 ps, delta -193.1 ps (skew 0: -30.6) at (-205.9, -215.9) ps, 16 runs (18 for both edges); functional failures: -218..-207 ps (aggressors alone drive the receiver pin across 0.60 V).
-  - opposite: delay 645.8 ps, delta +242.7 ps (skew 0: +234.4) at (+37.1, +37.1) ps, 16 runs (17 for both edges); functional failures: +38..+198 ps (receiver pin crosses its 0.60 V threshold 3 times).
+  - same: delay 210.8 ps, delta -192.3 ps (skew 0: -30.6) at (-205.9, -205.9) ps, 14 runs (16 for both edges); functional failures: -218..-207 ps (aggressors alone drive the receiver pin across 0.60 V).
+  - opposite: delay 657.4 ps, delta +254.3 ps (skew 0: +234.4) at (+103.0, +33.0) ps, 16 runs (16 for both edges); functional failures: +41..+198 ps (receiver pin crosses its 0.60 V threshold 3 times).
 - fall window [-551, +150] ps: from the victim driver pin's departure from its rail (-149 ps) less the aggressor glitch's decay to 10% of its peak (402 ps), to the receiver pin's end of edge (+124 ps) plus the aggressor driver pin's lead (26 ps).
-  - same: delay 189.9 ps, delta -156.9 ps (skew 0: -29.0) at (-167.3, -167.3) ps, 16 runs (18 for both edges); functional failures: -198..-168 ps (aggressors alone drive the receiver pin across 0.60 V).
-  - opposite: delay 538.9 ps, delta +192.1 ps (skew 0: +186.2) at (+38.1, +38.1) ps, 16 runs (17 for both edges); functional failures: +39..+150 ps (receiver pin crosses its 0.60 V threshold 3 times).
+  - same: delay 189.9 ps, delta -156.9 ps (skew 0: -29.0) at (-167.3, -167.3) ps, 15 runs (16 for both edges); functional failures: -198..-168 ps (aggressors alone drive the receiver pin across 0.60 V).
+  - opposite: delay 538.8 ps, delta +192.0 ps (skew 0: +186.2) at (+37.5, +37.5) ps, 15 runs (16 for both edges); functional failures: +39..+150 ps (receiver pin crosses its 0.60 V threshold 3 times).
 - glitch_low: peak +514.4 mV (skew 0: +513.7), width 141 ps at relative skews (+0.0, +4.3) ps, 11 runs; below the 600 mV threshold.
 - glitch_high: peak -596.7 mV (skew 0: -595.5), width 176 ps at relative skews (+0.0, +4.5) ps, 11 runs; below the 600 mV threshold.
 
@@ -65,30 +65,30 @@ Model against net at the worst points:
 
 | figure | model | reference | error | bound | ok |
 |---|---|---|---|---|---|
-| worst rise same delay at model skews | 209.97 ps | 209.97 ps | 0.00 ps | 10.50 ps | yes |
+| worst rise same delay at model skews | 210.77 ps | 210.77 ps | 0.00 ps | 10.54 ps | yes |
 | worst rise same wire_delay at model skews | 0.94 ps | 0.94 ps | -0.00 ps | 2.00 ps | yes |
-| worst rise same slew at model skews | 144.94 ps | 144.94 ps | -0.00 ps | 7.25 ps | yes |
-| worst rise same delta delay at model skews | -193.06 ps | -193.07 ps | 0.00 ps | 9.65 ps | yes |
-| worst rise same delta delay | -193.06 ps | -193.07 ps | 0.00 ps | 9.65 ps | yes |
+| worst rise same slew at model skews | 140.34 ps | 140.34 ps | -0.00 ps | 7.02 ps | yes |
+| worst rise same delta delay at model skews | -192.26 ps | -192.26 ps | 0.00 ps | 9.61 ps | yes |
+| worst rise same delta delay | -192.26 ps | -192.26 ps | 0.00 ps | 9.61 ps | yes |
 | worst rise same skew | -205.95 ps | -205.95 ps | -0.00 ps | 2.00 ps | yes |
-| worst rise opposite delay at model skews | 645.78 ps | 645.78 ps | -0.00 ps | 32.29 ps | yes |
-| worst rise opposite wire_delay at model skews | 7.66 ps | 7.66 ps | -0.00 ps | 2.00 ps | yes |
-| worst rise opposite slew at model skews | 284.75 ps | 284.75 ps | 0.00 ps | 14.24 ps | yes |
-| worst rise opposite delta delay at model skews | 242.74 ps | 242.74 ps | -0.00 ps | 12.14 ps | yes |
-| worst rise opposite delta delay | 242.74 ps | 242.74 ps | -0.00 ps | 12.14 ps | yes |
-| worst rise opposite skew | 37.13 ps | 37.13 ps | 0.00 ps | 2.00 ps | yes |
+| worst rise opposite delay at model skews | 657.37 ps | 657.37 ps | -0.00 ps | 32.87 ps | yes |
+| worst rise opposite wire_delay at model skews | 7.64 ps | 7.64 ps | 0.00 ps | 2.00 ps | yes |
+| worst rise opposite slew at model skews | 541.00 ps | 541.00 ps | -0.00 ps | 27.05 ps | yes |
+| worst rise opposite delta delay at model skews | 254.34 ps | 254.34 ps | -0.00 ps | 12.72 ps | yes |
+| worst rise opposite delta delay | 254.34 ps | 254.34 ps | -0.00 ps | 12.72 ps | yes |
+| worst rise opposite skew | 103.00 ps | 103.00 ps | 0.00 ps | 2.00 ps | yes |
 | worst fall same delay at model skews | 189.89 ps | 189.89 ps | -0.00 ps | 9.49 ps | yes |
 | worst fall same wire_delay at model skews | 0.84 ps | 0.84 ps | -0.00 ps | 2.00 ps | yes |
 | worst fall same slew at model skews | 105.75 ps | 105.75 ps | 0.00 ps | 5.29 ps | yes |
 | worst fall same delta delay at model skews | -156.88 ps | -156.88 ps | -0.00 ps | 7.84 ps | yes |
 | worst fall same delta delay | -156.88 ps | -156.88 ps | -0.00 ps | 7.84 ps | yes |
 | worst fall same skew | -167.28 ps | -167.28 ps | 0.00 ps | 2.00 ps | yes |
-| worst fall opposite delay at model skews | 538.87 ps | 538.87 ps | -0.00 ps | 26.94 ps | yes |
-| worst fall opposite wire_delay at model skews | 7.63 ps | 7.63 ps | -0.00 ps | 2.00 ps | yes |
-| worst fall opposite slew at model skews | 216.15 ps | 216.15 ps | -0.00 ps | 10.81 ps | yes |
-| worst fall opposite delta delay at model skews | 192.10 ps | 192.10 ps | -0.00 ps | 9.61 ps | yes |
-| worst fall opposite delta delay | 192.10 ps | 192.10 ps | -0.00 ps | 9.61 ps | yes |
-| worst fall opposite skew | 38.14 ps | 38.14 ps | 0.00 ps | 2.00 ps | yes |
+| worst fall opposite delay at model skews | 538.75 ps | 538.75 ps | -0.00 ps | 26.94 ps | yes |
+| worst fall opposite wire_delay at model skews | 7.63 ps | 7.63 ps | 0.00 ps | 2.00 ps | yes |
+| worst fall opposite slew at model skews | 216.03 ps | 216.03 ps | -0.00 ps | 10.80 ps | yes |
+| worst fall opposite delta delay at model skews | 191.98 ps | 191.98 ps | -0.00 ps | 9.60 ps | yes |
+| worst fall opposite delta delay | 191.98 ps | 191.98 ps | -0.00 ps | 9.60 ps | yes |
+| worst fall opposite skew | 37.47 ps | 37.47 ps | 0.00 ps | 2.00 ps | yes |
 | worst glitch_low peak at model skews | 514.44 mV | 514.44 mV | 0.00 mV | 15.00 mV | yes |
 | worst glitch_low width at model skews | 140.72 ps | 140.72 ps | -0.00 ps | 7.04 ps | yes |
 | worst glitch_low peak | 514.44 mV | 514.44 mV | 0.00 mV | 15.00 mV | yes |
@@ -98,4 +98,4 @@ Model against net at the worst points:
 | worst glitch_high peak | -596.66 mV | -596.66 mV | -0.00 mV | 15.00 mV | yes |
 | worst glitch_high skew | 4.54 ps | 4.53 ps | 0.00 ps | 2.00 ps | yes |
 
-Wall time 663 s.
+Wall time 313 s.

@@ -53,11 +53,11 @@ Delay calculator dmp_ceff_two_pole (closest to ngspice on resistive flop-driven 
 Quiet state: aggressor outputs held low.  Skew: each aggressor's driver-pin 50% crossing minus the quiet victim driver pin's.  A point where the receiver pin crosses its threshold more than once, or before the victim driver pin leaves its rail, is a functional failure, not a delay.
 
 - rise window [-179, +88] ps: from the victim driver pin's departure from its rail (-78 ps) less the aggressor glitch's decay to 10% of its peak (101 ps), to the receiver pin's end of edge (+68 ps) plus the aggressor driver pin's lead (20 ps).
-  - same: delay 233.3 ps, delta -54.0 ps (skew 0: -14.7) at (-83.0, -83.0) ps, 16 runs (16 for both edges); functional failures: none.
-  - opposite: delay 352.2 ps, delta +64.9 ps (skew 0: +60.1) at (+24.8, +24.8) ps, 16 runs (16 for both edges); functional failures: +26..+34 ps (receiver pin crosses its 0.60 V threshold 3 times).
+  - same: delay 233.3 ps, delta -54.0 ps (skew 0: -14.7) at (-81.5, -81.5) ps, 13 runs (13 for both edges); functional failures: none.
+  - opposite: delay 352.2 ps, delta +64.9 ps (skew 0: +60.1) at (+24.8, +24.8) ps, 14 runs (14 for both edges); functional failures: +26..+34 ps (receiver pin crosses its 0.60 V threshold 3 times).
 - fall window [-212, +69] ps: from the victim driver pin's departure from its rail (-64 ps) less the aggressor glitch's decay to 10% of its peak (148 ps), to the receiver pin's end of edge (+50 ps) plus the aggressor driver pin's lead (20 ps).
-  - same: delay 209.4 ps, delta -45.0 ps (skew 0: -13.2) at (-70.6, -70.6) ps, 16 runs (16 for both edges); functional failures: none.
-  - opposite: delay 302.1 ps, delta +47.6 ps (skew 0: +46.9) at (+13.0, +13.0) ps, 16 runs (16 for both edges); functional failures: none.
+  - same: delay 209.5 ps, delta -45.0 ps (skew 0: -13.2) at (-68.4, -68.4) ps, 12 runs (13 for both edges); functional failures: none.
+  - opposite: delay 302.1 ps, delta +47.6 ps (skew 0: +46.9) at (+13.2, +13.2) ps, 13 runs (14 for both edges); functional failures: +26 ps (receiver pin crosses its 0.60 V threshold 3 times).
 - glitch_low: peak +233.6 mV (skew 0: +232.6), width 60 ps at relative skews (+0.0, -3.7) ps, 10 runs; below the 600 mV threshold.
 - glitch_high: peak -309.2 mV (skew 0: -308.9), width 72 ps at relative skews (+0.0, -1.3) ps, 9 runs; below the 600 mV threshold.
 
@@ -65,30 +65,30 @@ Model against net at the worst points:
 
 | figure | model | reference | error | bound | ok |
 |---|---|---|---|---|---|
-| worst rise same delay at model skews | 233.28 ps | 233.28 ps | 0.00 ps | 11.66 ps | yes |
-| worst rise same wire_delay at model skews | 2.03 ps | 2.03 ps | 0.00 ps | 2.00 ps | yes |
-| worst rise same slew at model skews | 92.85 ps | 92.85 ps | 0.00 ps | 4.64 ps | yes |
-| worst rise same delta delay at model skews | -54.02 ps | -54.02 ps | 0.00 ps | 2.70 ps | yes |
-| worst rise same delta delay | -54.02 ps | -54.02 ps | 0.00 ps | 2.70 ps | yes |
-| worst rise same skew | -83.02 ps | -83.02 ps | -0.00 ps | 2.00 ps | yes |
+| worst rise same delay at model skews | 233.34 ps | 233.34 ps | 0.00 ps | 11.67 ps | yes |
+| worst rise same wire_delay at model skews | 1.95 ps | 1.95 ps | 0.00 ps | 2.00 ps | yes |
+| worst rise same slew at model skews | 91.33 ps | 91.33 ps | -0.00 ps | 4.57 ps | yes |
+| worst rise same delta delay at model skews | -53.96 ps | -53.96 ps | 0.00 ps | 2.70 ps | yes |
+| worst rise same delta delay | -53.96 ps | -53.96 ps | 0.00 ps | 2.70 ps | yes |
+| worst rise same skew | -81.47 ps | -81.47 ps | -0.00 ps | 2.00 ps | yes |
 | worst rise opposite delay at model skews | 352.24 ps | 352.24 ps | -0.00 ps | 17.61 ps | yes |
 | worst rise opposite wire_delay at model skews | 2.86 ps | 2.86 ps | 0.00 ps | 2.00 ps | yes |
 | worst rise opposite slew at model skews | 179.06 ps | 179.06 ps | -0.00 ps | 8.95 ps | yes |
 | worst rise opposite delta delay at model skews | 64.94 ps | 64.94 ps | -0.00 ps | 3.25 ps | yes |
 | worst rise opposite delta delay | 64.94 ps | 64.94 ps | -0.00 ps | 3.25 ps | yes |
 | worst rise opposite skew | 24.79 ps | 24.79 ps | -0.00 ps | 2.00 ps | yes |
-| worst fall same delay at model skews | 209.44 ps | 209.44 ps | 0.00 ps | 10.47 ps | yes |
-| worst fall same wire_delay at model skews | 2.12 ps | 2.12 ps | 0.00 ps | 2.00 ps | yes |
-| worst fall same slew at model skews | 72.84 ps | 72.83 ps | 0.02 ps | 3.64 ps | yes |
-| worst fall same delta delay at model skews | -45.05 ps | -45.05 ps | 0.00 ps | 2.25 ps | yes |
-| worst fall same delta delay | -45.05 ps | -45.05 ps | -0.00 ps | 2.25 ps | yes |
-| worst fall same skew | -70.51 ps | -70.56 ps | 0.05 ps | 2.00 ps | yes |
+| worst fall same delay at model skews | 209.48 ps | 209.48 ps | 0.00 ps | 10.47 ps | yes |
+| worst fall same wire_delay at model skews | 2.05 ps | 2.05 ps | 0.00 ps | 2.00 ps | yes |
+| worst fall same slew at model skews | 70.92 ps | 70.92 ps | 0.00 ps | 3.55 ps | yes |
+| worst fall same delta delay at model skews | -45.01 ps | -45.01 ps | 0.00 ps | 2.25 ps | yes |
+| worst fall same delta delay | -45.01 ps | -45.01 ps | 0.00 ps | 2.25 ps | yes |
+| worst fall same skew | -68.42 ps | -68.42 ps | 0.00 ps | 2.00 ps | yes |
 | worst fall opposite delay at model skews | 302.11 ps | 302.11 ps | -0.00 ps | 15.11 ps | yes |
-| worst fall opposite wire_delay at model skews | 3.30 ps | 3.30 ps | 0.00 ps | 2.00 ps | yes |
-| worst fall opposite slew at model skews | 135.34 ps | 135.34 ps | -0.00 ps | 6.77 ps | yes |
+| worst fall opposite wire_delay at model skews | 3.32 ps | 3.32 ps | 0.00 ps | 2.00 ps | yes |
+| worst fall opposite slew at model skews | 135.38 ps | 135.38 ps | -0.00 ps | 6.77 ps | yes |
 | worst fall opposite delta delay at model skews | 47.63 ps | 47.63 ps | -0.00 ps | 2.38 ps | yes |
 | worst fall opposite delta delay | 47.63 ps | 47.63 ps | -0.00 ps | 2.38 ps | yes |
-| worst fall opposite skew | 13.02 ps | 13.02 ps | -0.00 ps | 2.00 ps | yes |
+| worst fall opposite skew | 13.25 ps | 13.25 ps | -0.00 ps | 2.00 ps | yes |
 | worst glitch_low peak at model skews | 233.63 mV | 233.63 mV | -0.00 mV | 15.00 mV | yes |
 | worst glitch_low width at model skews | 59.59 ps | 59.59 ps | -0.00 ps | 2.98 ps | yes |
 | worst glitch_low peak | 233.63 mV | 233.63 mV | -0.00 mV | 15.00 mV | yes |
@@ -98,4 +98,4 @@ Model against net at the worst points:
 | worst glitch_high peak | -309.22 mV | -309.22 mV | 0.00 mV | 15.00 mV | yes |
 | worst glitch_high skew | -1.34 ps | -1.34 ps | -0.00 ps | 2.00 ps | yes |
 
-Wall time 668 s.
+Wall time 316 s.

@@ -53,11 +53,11 @@ Delay calculator dmp_ceff_two_pole (closest to ngspice on resistive flop-driven 
 Quiet state: aggressor outputs held low.  Skew: each aggressor's driver-pin 50% crossing minus the quiet victim driver pin's.  A point where the receiver pin crosses its threshold more than once, or before the victim driver pin leaves its rail, is a functional failure, not a delay.
 
 - rise window [-1112, +481] ps: from the victim driver pin's departure from its rail (-430 ps) less the aggressor glitch's decay to 10% of its peak (682 ps), to the receiver pin's end of edge (+450 ps) plus the aggressor driver pin's lead (31 ps).
-  - same: delay 242.4 ps, delta -443.5 ps (skew 0: -65.9) at (-494.0, -484.0, -474.0) ps, 16 runs (16 for both edges); functional failures: none.
-  - opposite: delay 1203.9 ps, delta +518.0 ps (skew 0: +501.8) at (+77.3, +77.3, +77.3) ps, 16 runs (16 for both edges); functional failures: +79..+481 ps (receiver pin crosses its 0.60 V threshold 3 times).
+  - same: delay 243.1 ps, delta -442.8 ps (skew 0: -65.9) at (-484.0, -484.0, -459.0) ps, 16 runs (16 for both edges); functional failures: none.
+  - opposite: delay 1214.7 ps, delta +528.8 ps (skew 0: +501.8) at (+191.0, +71.0, +71.0) ps, 16 runs (16 for both edges); functional failures: +81..+481 ps (receiver pin crosses its 0.60 V threshold 3 times).
 - fall window [-1252, +364] ps: from the victim driver pin's departure from its rail (-338 ps) less the aggressor glitch's decay to 10% of its peak (973 ps), clipped at -1252 ps to keep the aggressor inputs in the edge's window, to the receiver pin's end of edge (+333 ps) plus the aggressor driver pin's lead (31 ps).
-  - same: delay 206.7 ps, delta -365.6 ps (skew 0: -62.5) at (-407.4, -397.4, -387.4) ps, 16 runs (16 for both edges); functional failures: none.
-  - opposite: delay 982.9 ps, delta +410.5 ps (skew 0: +398.5) at (+81.0, +81.0, +81.0) ps, 16 runs (16 for both edges); functional failures: +82..+364 ps (receiver pin crosses its 0.60 V threshold 3 times).
+  - same: delay 206.1 ps, delta -366.2 ps (skew 0: -62.5) at (-397.4, -397.4, -362.1) ps, 16 runs (16 for both edges); functional failures: none.
+  - opposite: delay 991.8 ps, delta +419.4 ps (skew 0: +398.5) at (+201.0, +81.0, +81.0) ps, 16 runs (16 for both edges); functional failures: +91..+364 ps (receiver pin crosses its 0.60 V threshold 3 times).
 - glitch_low: peak +493.1 mV (skew 0: +484.3), width 311 ps at relative skews (+0.0, +0.0, +38.6) ps, 16 runs; below the 600 mV threshold.
 - glitch_high: peak -555.5 mV (skew 0: -542.1), width 392 ps at relative skews (+0.0, +0.0, +45.2) ps, 16 runs; below the 600 mV threshold.
 
@@ -65,27 +65,30 @@ Model against net at the worst points:
 
 | figure | model | reference | error | bound | ok |
 |---|---|---|---|---|---|
-| worst rise same delay at model skews | 242.41 ps | 242.41 ps | -0.00 ps | 12.12 ps | yes |
-| worst rise same wire_delay at model skews | 14.81 ps | 14.81 ps | 0.00 ps | 2.00 ps | yes |
-| worst rise same slew at model skews | 444.55 ps | 444.54 ps | 0.00 ps | 22.23 ps | yes |
-| worst rise same delta delay at model skews | -443.51 ps | -443.50 ps | -0.00 ps | 22.18 ps | yes |
-| worst rise same delta delay | -443.51 ps | -443.50 ps | -0.00 ps | 22.18 ps | yes |
-| worst rise same skew | -493.97 ps | -493.99 ps | 0.01 ps | 2.00 ps | yes |
-| worst rise opposite delay at model skews | 1203.90 ps | 1203.90 ps | -0.00 ps | 60.19 ps | yes |
-| worst rise opposite wire_delay at model skews | 45.74 ps | 45.74 ps | 0.00 ps | 2.29 ps | yes |
-| worst rise opposite slew at model skews | 696.43 ps | 696.43 ps | -0.00 ps | 34.82 ps | yes |
-| worst rise opposite delta delay at model skews | 517.98 ps | 517.99 ps | -0.00 ps | 25.90 ps | yes |
-| worst rise opposite delta delay | 517.98 ps | 517.99 ps | -0.00 ps | 25.90 ps | yes |
-| worst rise opposite skew | 77.34 ps | 77.34 ps | 0.00 ps | 2.00 ps | yes |
-| worst fall same delay at model skews | 206.72 ps | 206.73 ps | -0.01 ps | 10.34 ps | yes |
-| worst fall same wire_delay at model skews | 11.47 ps | 11.47 ps | -0.01 ps | 2.00 ps | yes |
-| worst fall same slew at model skews | 343.32 ps | 343.32 ps | -0.00 ps | 17.17 ps | yes |
-| worst fall same delta delay at model skews | -365.62 ps | -365.60 ps | -0.01 ps | 18.28 ps | yes |
-| worst fall same delta delay | -365.62 ps | -365.60 ps | -0.01 ps | 18.28 ps | yes |
-| worst fall same skew | -407.44 ps | -407.44 ps | -0.00 ps | 2.00 ps | yes |
-| worst fall opposite delay at model skews: the full net fails (receiver pin crosses its 0.60 V threshold 3 times (2 down)) | 983.06 ps | - | - | 49.15 ps | **NO** |
-| worst fall opposite delta delay | 410.73 ps | 410.52 ps | 0.21 ps | 20.53 ps | yes |
-| worst fall opposite skew | 82.28 ps | 81.02 ps | 1.26 ps | 2.00 ps | yes |
+| worst rise same delay at model skews | 243.14 ps | 243.14 ps | -0.00 ps | 12.16 ps | yes |
+| worst rise same wire_delay at model skews | 11.94 ps | 11.94 ps | 0.00 ps | 2.00 ps | yes |
+| worst rise same slew at model skews | 426.85 ps | 426.85 ps | -0.00 ps | 21.34 ps | yes |
+| worst rise same delta delay at model skews | -442.78 ps | -442.77 ps | -0.00 ps | 22.14 ps | yes |
+| worst rise same delta delay | -442.78 ps | -442.77 ps | -0.00 ps | 22.14 ps | yes |
+| worst rise same skew | -459.03 ps | -459.04 ps | 0.01 ps | 2.00 ps | yes |
+| worst rise opposite delay at model skews | 1214.66 ps | 1214.66 ps | -0.00 ps | 60.73 ps | yes |
+| worst rise opposite wire_delay at model skews | 45.77 ps | 45.77 ps | 0.00 ps | 2.29 ps | yes |
+| worst rise opposite slew at model skews | 1226.06 ps | 1226.06 ps | -0.00 ps | 61.30 ps | yes |
+| worst rise opposite delta delay at model skews | 528.75 ps | 528.75 ps | -0.00 ps | 26.44 ps | yes |
+| worst rise opposite delta delay | 528.75 ps | 528.75 ps | -0.00 ps | 26.44 ps | yes |
+| worst rise opposite skew | 191.00 ps | 191.00 ps | 0.00 ps | 2.00 ps | yes |
+| worst fall same delay at model skews | 206.08 ps | 206.10 ps | -0.01 ps | 10.30 ps | yes |
+| worst fall same wire_delay at model skews | 5.02 ps | 5.02 ps | -0.01 ps | 2.00 ps | yes |
+| worst fall same slew at model skews | 324.27 ps | 324.27 ps | -0.01 ps | 16.21 ps | yes |
+| worst fall same delta delay at model skews | -366.26 ps | -366.24 ps | -0.01 ps | 18.31 ps | yes |
+| worst fall same delta delay | -366.26 ps | -366.24 ps | -0.01 ps | 18.31 ps | yes |
+| worst fall same skew | -362.15 ps | -362.14 ps | -0.00 ps | 2.00 ps | yes |
+| worst fall opposite delay at model skews | 991.79 ps | 991.79 ps | -0.00 ps | 49.59 ps | yes |
+| worst fall opposite wire_delay at model skews | 47.52 ps | 47.52 ps | -0.00 ps | 2.38 ps | yes |
+| worst fall opposite slew at model skews | 937.63 ps | 937.63 ps | 0.00 ps | 46.88 ps | yes |
+| worst fall opposite delta delay at model skews | 419.45 ps | 419.45 ps | -0.00 ps | 20.97 ps | yes |
+| worst fall opposite delta delay | 419.45 ps | 419.45 ps | 0.00 ps | 20.97 ps | yes |
+| worst fall opposite skew | 201.02 ps | 201.02 ps | -0.00 ps | 2.00 ps | yes |
 | worst glitch_low peak at model skews | 493.08 mV | 493.08 mV | 0.01 mV | 15.00 mV | yes |
 | worst glitch_low width at model skews | 311.25 ps | 311.25 ps | -0.01 ps | 15.56 ps | yes |
 | worst glitch_low peak | 493.08 mV | 493.08 mV | 0.01 mV | 15.00 mV | yes |
@@ -95,4 +98,4 @@ Model against net at the worst points:
 | worst glitch_high peak | -555.51 mV | -555.50 mV | -0.01 mV | 15.00 mV | yes |
 | worst glitch_high skew | 45.17 ps | 45.17 ps | 0.00 ps | 2.00 ps | yes |
 
-Wall time 661 s.
+Wall time 311 s.

@@ -53,11 +53,11 @@ Delay calculator dmp_ceff_two_pole (closest to ngspice on resistive flop-driven 
 Quiet state: aggressor outputs held low.  Skew: each aggressor's driver-pin 50% crossing minus the quiet victim driver pin's.  A point where the receiver pin crosses its threshold more than once, or before the victim driver pin leaves its rail, is a functional failure, not a delay.
 
 - rise window [-225, +109] ps: from the victim driver pin's departure from its rail (-90 ps) less the aggressor glitch's decay to 10% of its peak (134 ps), to the receiver pin's end of edge (+87 ps) plus the aggressor driver pin's lead (23 ps).
-  - same: delay 275.5 ps, delta -69.8 ps (skew 0: -22.2) at (-101.2, -101.2, -101.2) ps, 16 runs (16 for both edges); functional failures: none.
-  - opposite: delay 431.4 ps, delta +86.1 ps (skew 0: +78.9) at (+34.5, +34.5, +34.5) ps, 16 runs (17 for both edges); functional failures: +36..+42 ps (receiver pin crosses its 0.60 V threshold 3 times).
+  - same: delay 275.5 ps, delta -69.8 ps (skew 0: -22.2) at (-99.2, -99.2, -99.2) ps, 13 runs (14 for both edges); functional failures: none.
+  - opposite: delay 431.4 ps, delta +86.1 ps (skew 0: +78.9) at (+34.5, +34.5, +34.5) ps, 15 runs (16 for both edges); functional failures: +36..+42 ps (receiver pin crosses its 0.60 V threshold 3 times).
 - fall window [-262, +87] ps: from the victim driver pin's departure from its rail (-75 ps) less the aggressor glitch's decay to 10% of its peak (187 ps), to the receiver pin's end of edge (+64 ps) plus the aggressor driver pin's lead (23 ps).
-  - same: delay 238.1 ps, delta -60.3 ps (skew 0: -19.9) at (-87.9, -87.9, -77.9) ps, 16 runs (16 for both edges); functional failures: none.
-  - opposite: delay 361.5 ps, delta +63.1 ps (skew 0: +61.8) at (+22.4, +22.4, +22.4) ps, 16 runs (17 for both edges); functional failures: none.
+  - same: delay 238.3 ps, delta -60.2 ps (skew 0: -19.9) at (-87.9, -87.9, -87.9) ps, 14 runs (14 for both edges); functional failures: none.
+  - opposite: delay 361.5 ps, delta +63.1 ps (skew 0: +61.8) at (+22.4, +22.4, +22.4) ps, 16 runs (16 for both edges); functional failures: none.
 - glitch_low: peak +266.1 mV (skew 0: +266.1), width 80 ps at relative skews (+0.0, +0.0, +0.0) ps, 16 runs; below the 600 mV threshold.
 - glitch_high: peak -355.2 mV (skew 0: -355.2), width 91 ps at relative skews (+0.0, +0.0, +0.0) ps, 16 runs; below the 600 mV threshold.
 
@@ -65,23 +65,23 @@ Model against net at the worst points:
 
 | figure | model | reference | error | bound | ok |
 |---|---|---|---|---|---|
-| worst rise same delay at model skews | 275.45 ps | 275.45 ps | -0.00 ps | 13.77 ps | yes |
-| worst rise same wire_delay at model skews | 5.12 ps | 5.12 ps | -0.00 ps | 2.00 ps | yes |
-| worst rise same slew at model skews | 112.52 ps | 112.52 ps | -0.00 ps | 5.63 ps | yes |
-| worst rise same delta delay at model skews | -69.83 ps | -69.82 ps | -0.00 ps | 3.49 ps | yes |
-| worst rise same delta delay | -69.83 ps | -69.82 ps | -0.00 ps | 3.49 ps | yes |
-| worst rise same skew | -101.15 ps | -101.15 ps | 0.00 ps | 2.00 ps | yes |
+| worst rise same delay at model skews | 275.52 ps | 275.52 ps | 0.00 ps | 13.78 ps | yes |
+| worst rise same wire_delay at model skews | 4.93 ps | 4.93 ps | -0.00 ps | 2.00 ps | yes |
+| worst rise same slew at model skews | 110.24 ps | 110.24 ps | -0.00 ps | 5.51 ps | yes |
+| worst rise same delta delay at model skews | -69.76 ps | -69.76 ps | -0.00 ps | 3.49 ps | yes |
+| worst rise same delta delay | -69.76 ps | -69.76 ps | -0.00 ps | 3.49 ps | yes |
+| worst rise same skew | -99.19 ps | -99.19 ps | -0.00 ps | 2.00 ps | yes |
 | worst rise opposite delay at model skews | 431.35 ps | 431.35 ps | -0.00 ps | 21.57 ps | yes |
 | worst rise opposite wire_delay at model skews | 9.24 ps | 9.24 ps | -0.00 ps | 2.00 ps | yes |
 | worst rise opposite slew at model skews | 220.87 ps | 220.87 ps | -0.00 ps | 11.04 ps | yes |
 | worst rise opposite delta delay at model skews | 86.07 ps | 86.07 ps | -0.00 ps | 4.30 ps | yes |
 | worst rise opposite delta delay | 86.07 ps | 86.07 ps | -0.00 ps | 4.30 ps | yes |
 | worst rise opposite skew | 34.50 ps | 34.50 ps | 0.00 ps | 2.00 ps | yes |
-| worst fall same delay at model skews | 238.11 ps | 238.11 ps | 0.00 ps | 11.91 ps | yes |
-| worst fall same wire_delay at model skews | 4.73 ps | 4.73 ps | -0.00 ps | 2.00 ps | yes |
-| worst fall same slew at model skews | 89.74 ps | 89.74 ps | 0.00 ps | 4.49 ps | yes |
-| worst fall same delta delay at model skews | -60.33 ps | -60.33 ps | 0.00 ps | 3.02 ps | yes |
-| worst fall same delta delay | -60.33 ps | -60.33 ps | 0.00 ps | 3.02 ps | yes |
+| worst fall same delay at model skews | 238.25 ps | 238.25 ps | 0.00 ps | 11.91 ps | yes |
+| worst fall same wire_delay at model skews | 5.28 ps | 5.28 ps | 0.00 ps | 2.00 ps | yes |
+| worst fall same slew at model skews | 92.09 ps | 92.09 ps | 0.00 ps | 4.60 ps | yes |
+| worst fall same delta delay at model skews | -60.19 ps | -60.19 ps | 0.00 ps | 3.01 ps | yes |
+| worst fall same delta delay | -60.19 ps | -60.19 ps | 0.00 ps | 3.01 ps | yes |
 | worst fall same skew | -87.94 ps | -87.94 ps | -0.00 ps | 2.00 ps | yes |
 | worst fall opposite delay at model skews | 361.52 ps | 361.52 ps | 0.00 ps | 18.08 ps | yes |
 | worst fall opposite wire_delay at model skews | 12.02 ps | 12.02 ps | -0.00 ps | 2.00 ps | yes |
@@ -98,4 +98,4 @@ Model against net at the worst points:
 | worst glitch_high peak | -355.15 mV | -355.15 mV | -0.00 mV | 15.00 mV | yes |
 | worst glitch_high skew | 0.00 ps | 0.00 ps | 0.00 ps | 2.00 ps | yes |
 
-Wall time 674 s.
+Wall time 320 s.

@@ -53,11 +53,11 @@ Delay calculator dmp_ceff_two_pole (closest to ngspice on resistive flop-driven 
 Quiet state: aggressor outputs held low.  Skew: each aggressor's driver-pin 50% crossing minus the quiet victim driver pin's.  A point where the receiver pin crosses its threshold more than once, or before the victim driver pin leaves its rail, is a functional failure, not a delay.
 
 - rise window [-408, +184] ps: from the victim driver pin's departure from its rail (-140 ps) less the aggressor glitch's decay to 10% of its peak (268 ps), to the receiver pin's end of edge (+152 ps) plus the aggressor driver pin's lead (32 ps).
-  - same: delay 258.0 ps, delta -144.8 ps (skew 0: -46.8) at (-181.4, -161.4, -161.4) ps, 16 runs (18 for both edges); functional failures: none.
-  - opposite: delay 599.6 ps, delta +196.8 ps (skew 0: +185.5) at (+44.9, +44.9, +44.9) ps, 16 runs (16 for both edges); functional failures: +46..+184 ps (receiver pin crosses its 0.60 V threshold 3 times).
+  - same: delay 260.4 ps, delta -142.4 ps (skew 0: -46.8) at (-171.4, -171.4, -171.4) ps, 16 runs (16 for both edges); functional failures: none.
+  - opposite: delay 600.2 ps, delta +197.5 ps (skew 0: +185.5) at (+40.9, +40.9, +80.9) ps, 16 runs (16 for both edges); functional failures: +46..+184 ps (receiver pin crosses its 0.60 V threshold 3 times).
 - fall window [-461, +144] ps: from the victim driver pin's departure from its rail (-113 ps) less the aggressor glitch's decay to 10% of its peak (348 ps), to the receiver pin's end of edge (+112 ps) plus the aggressor driver pin's lead (32 ps).
-  - same: delay 215.6 ps, delta -127.9 ps (skew 0: -40.3) at (-145.7, -145.7, -145.7) ps, 16 runs (18 for both edges); functional failures: -151..-147 ps (aggressors alone drive the receiver pin across 0.60 V).
-  - opposite: delay 485.5 ps, delta +142.0 ps (skew 0: +140.4) at (+34.7, +34.7, +34.7) ps, 16 runs (16 for both edges); functional failures: +43..+69 ps (receiver pin crosses its 0.60 V threshold 3 times).
+  - same: delay 215.6 ps, delta -127.9 ps (skew 0: -40.3) at (-145.7, -145.7, -145.7) ps, 16 runs (16 for both edges); functional failures: -151..-147 ps (aggressors alone drive the receiver pin across 0.60 V).
+  - opposite: delay 495.3 ps, delta +151.8 ps (skew 0: +140.4) at (+34.7, +74.7, +144.2) ps, 16 runs (16 for both edges); functional failures: +46..+69 ps (receiver pin crosses its 0.60 V threshold 3 times).
 - glitch_low: peak +387.3 mV (skew 0: +384.7), width 134 ps at relative skews (+0.0, +0.0, +12.2) ps, 16 runs; below the 600 mV threshold.
 - glitch_high: peak -522.5 mV (skew 0: -502.5), width 154 ps at relative skews (+0.0, +21.1, +21.9) ps, 16 runs; below the 600 mV threshold.
 
@@ -65,30 +65,30 @@ Model against net at the worst points:
 
 | figure | model | reference | error | bound | ok |
 |---|---|---|---|---|---|
-| worst rise same delay at model skews | 258.00 ps | 258.00 ps | -0.00 ps | 12.90 ps | yes |
-| worst rise same wire_delay at model skews | 3.06 ps | 3.06 ps | -0.00 ps | 2.00 ps | yes |
-| worst rise same slew at model skews | 149.29 ps | 149.29 ps | -0.00 ps | 7.46 ps | yes |
-| worst rise same delta delay at model skews | -144.79 ps | -144.79 ps | -0.00 ps | 7.24 ps | yes |
-| worst rise same delta delay | -144.79 ps | -144.79 ps | -0.00 ps | 7.24 ps | yes |
-| worst rise same skew | -181.43 ps | -181.43 ps | -0.00 ps | 2.00 ps | yes |
-| worst rise opposite delay at model skews | 599.56 ps | 599.56 ps | 0.00 ps | 29.98 ps | yes |
-| worst rise opposite wire_delay at model skews | 15.90 ps | 15.90 ps | 0.00 ps | 2.00 ps | yes |
-| worst rise opposite slew at model skews | 430.73 ps | 430.72 ps | 0.00 ps | 21.54 ps | yes |
-| worst rise opposite delta delay at model skews | 196.78 ps | 196.78 ps | 0.00 ps | 9.84 ps | yes |
-| worst rise opposite delta delay | 196.78 ps | 196.78 ps | 0.00 ps | 9.84 ps | yes |
-| worst rise opposite skew | 44.95 ps | 44.95 ps | -0.00 ps | 2.00 ps | yes |
+| worst rise same delay at model skews | 260.43 ps | 260.43 ps | 0.00 ps | 13.02 ps | yes |
+| worst rise same wire_delay at model skews | 3.67 ps | 3.67 ps | 0.00 ps | 2.00 ps | yes |
+| worst rise same slew at model skews | 147.59 ps | 147.59 ps | 0.00 ps | 7.38 ps | yes |
+| worst rise same delta delay at model skews | -142.36 ps | -142.36 ps | -0.00 ps | 7.12 ps | yes |
+| worst rise same delta delay | -142.36 ps | -142.36 ps | -0.00 ps | 7.12 ps | yes |
+| worst rise same skew | -171.43 ps | -171.43 ps | -0.00 ps | 2.00 ps | yes |
+| worst rise opposite delay at model skews | 600.24 ps | 600.24 ps | 0.00 ps | 30.01 ps | yes |
+| worst rise opposite wire_delay at model skews | 15.79 ps | 15.79 ps | 0.00 ps | 2.00 ps | yes |
+| worst rise opposite slew at model skews | 431.45 ps | 431.45 ps | 0.00 ps | 21.57 ps | yes |
+| worst rise opposite delta delay at model skews | 197.45 ps | 197.45 ps | 0.00 ps | 9.87 ps | yes |
+| worst rise opposite delta delay | 197.45 ps | 197.45 ps | 0.00 ps | 9.87 ps | yes |
+| worst rise opposite skew | 40.86 ps | 40.86 ps | -0.00 ps | 2.00 ps | yes |
 | worst fall same delay at model skews | 215.62 ps | 215.62 ps | -0.00 ps | 10.78 ps | yes |
 | worst fall same wire_delay at model skews | 0.95 ps | 0.95 ps | -0.00 ps | 2.00 ps | yes |
 | worst fall same slew at model skews | 123.61 ps | 123.62 ps | -0.01 ps | 6.18 ps | yes |
 | worst fall same delta delay at model skews | -127.88 ps | -127.87 ps | -0.00 ps | 6.39 ps | yes |
 | worst fall same delta delay | -127.88 ps | -127.87 ps | -0.01 ps | 6.39 ps | yes |
 | worst fall same skew | -145.75 ps | -145.73 ps | -0.01 ps | 2.00 ps | yes |
-| worst fall opposite delay at model skews | 485.47 ps | 485.47 ps | 0.00 ps | 24.27 ps | yes |
-| worst fall opposite wire_delay at model skews | 20.90 ps | 20.91 ps | -0.00 ps | 2.00 ps | yes |
-| worst fall opposite slew at model skews | 328.32 ps | 328.32 ps | 0.00 ps | 16.42 ps | yes |
-| worst fall opposite delta delay at model skews | 141.97 ps | 141.97 ps | 0.00 ps | 7.10 ps | yes |
-| worst fall opposite delta delay | 141.97 ps | 141.97 ps | 0.00 ps | 7.10 ps | yes |
-| worst fall opposite skew | 34.72 ps | 34.72 ps | -0.00 ps | 2.00 ps | yes |
+| worst fall opposite delay at model skews | 495.31 ps | 495.31 ps | -0.00 ps | 24.77 ps | yes |
+| worst fall opposite wire_delay at model skews | 72.35 ps | 72.34 ps | 0.01 ps | 3.62 ps | yes |
+| worst fall opposite slew at model skews | 333.85 ps | 333.85 ps | 0.00 ps | 16.69 ps | yes |
+| worst fall opposite delta delay at model skews | 151.82 ps | 151.82 ps | -0.00 ps | 7.59 ps | yes |
+| worst fall opposite delta delay | 151.82 ps | 151.81 ps | 0.00 ps | 7.59 ps | yes |
+| worst fall opposite skew | 144.15 ps | 144.15 ps | -0.00 ps | 2.00 ps | yes |
 | worst glitch_low peak at model skews | 387.34 mV | 387.34 mV | -0.00 mV | 15.00 mV | yes |
 | worst glitch_low width at model skews | 134.09 ps | 134.09 ps | -0.00 ps | 6.70 ps | yes |
 | worst glitch_low peak | 387.34 mV | 387.34 mV | -0.00 mV | 15.00 mV | yes |
@@ -98,4 +98,4 @@ Model against net at the worst points:
 | worst glitch_high peak | -522.51 mV | -522.51 mV | -0.00 mV | 15.00 mV | yes |
 | worst glitch_high skew | 21.93 ps | 21.93 ps | 0.00 ps | 2.00 ps | yes |
 
-Wall time 676 s.
+Wall time 321 s.

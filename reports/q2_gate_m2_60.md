@@ -53,11 +53,11 @@ Delay calculator dmp_ceff_two_pole (closest to ngspice on resistive flop-driven 
 Quiet state: aggressor outputs held low.  Skew: each aggressor's driver-pin 50% crossing minus the quiet victim driver pin's.  A point where the receiver pin crosses its threshold more than once, or before the victim driver pin leaves its rail, is a functional failure, not a delay.
 
 - rise window [-117, +56] ps: from the victim driver pin's departure from its rail (-51 ps) less the aggressor glitch's decay to 10% of its peak (67 ps), to the receiver pin's end of edge (+37 ps) plus the aggressor driver pin's lead (19 ps).
-  - same: delay 257.2 ps, delta -38.8 ps (skew 0: -12.4) at (-58.9, -58.9) ps, 16 runs (16 for both edges); functional failures: none.
-  - opposite: delay 338.2 ps, delta +42.2 ps (skew 0: +38.9) at (+19.0, +19.0) ps, 16 runs (18 for both edges); functional failures: +20..+22 ps (receiver pin crosses its 0.60 V threshold 3 times).
+  - same: delay 257.3 ps, delta -38.7 ps (skew 0: -12.4) at (-58.0, -58.0) ps, 11 runs (11 for both edges); functional failures: none.
+  - opposite: delay 338.2 ps, delta +42.2 ps (skew 0: +38.9) at (+19.0, +19.0) ps, 12 runs (14 for both edges); functional failures: +20..+22 ps (receiver pin crosses its 0.60 V threshold 3 times).
 - fall window [-132, +47] ps: from the victim driver pin's departure from its rail (-43 ps) less the aggressor glitch's decay to 10% of its peak (89 ps), to the receiver pin's end of edge (+28 ps) plus the aggressor driver pin's lead (19 ps).
-  - same: delay 223.2 ps, delta -34.8 ps (skew 0: -11.6) at (-53.1, -53.1) ps, 16 runs (16 for both edges); functional failures: none.
-  - opposite: delay 288.4 ps, delta +30.5 ps (skew 0: +30.4) at (+3.7, +0.0) ps, 14 runs (18 for both edges); functional failures: none.
+  - same: delay 223.2 ps, delta -34.8 ps (skew 0: -11.6) at (-53.3, -53.3) ps, 11 runs (11 for both edges); functional failures: none.
+  - opposite: delay 288.3 ps, delta +30.4 ps (skew 0: +30.4) at (+0.0, +0.0) ps, 14 runs (14 for both edges); functional failures: none.
 - glitch_low: peak +219.8 mV (skew 0: +219.4), width 44 ps at relative skews (+0.0, -1.9) ps, 9 runs; below the 600 mV threshold.
 - glitch_high: peak -314.3 mV (skew 0: -314.0), width 50 ps at relative skews (+0.0, -1.6) ps, 9 runs; below the 600 mV threshold.
 
@@ -65,30 +65,30 @@ Model against net at the worst points:
 
 | figure | model | reference | error | bound | ok |
 |---|---|---|---|---|---|
-| worst rise same delay at model skews | 257.21 ps | 257.21 ps | 0.00 ps | 12.86 ps | yes |
-| worst rise same wire_delay at model skews | 1.02 ps | 1.02 ps | 0.00 ps | 2.00 ps | yes |
-| worst rise same slew at model skews | 63.63 ps | 63.63 ps | 0.00 ps | 3.18 ps | yes |
-| worst rise same delta delay at model skews | -38.78 ps | -38.78 ps | -0.00 ps | 2.00 ps | yes |
-| worst rise same delta delay | -38.78 ps | -38.78 ps | -0.00 ps | 2.00 ps | yes |
-| worst rise same skew | -58.92 ps | -58.92 ps | 0.00 ps | 2.00 ps | yes |
+| worst rise same delay at model skews | 257.25 ps | 257.25 ps | 0.00 ps | 12.86 ps | yes |
+| worst rise same wire_delay at model skews | 0.98 ps | 0.98 ps | 0.00 ps | 2.00 ps | yes |
+| worst rise same slew at model skews | 62.66 ps | 62.66 ps | 0.00 ps | 3.13 ps | yes |
+| worst rise same delta delay at model skews | -38.74 ps | -38.74 ps | 0.00 ps | 2.00 ps | yes |
+| worst rise same delta delay | -38.74 ps | -38.74 ps | 0.00 ps | 2.00 ps | yes |
+| worst rise same skew | -58.04 ps | -58.04 ps | 0.00 ps | 2.00 ps | yes |
 | worst rise opposite delay at model skews | 338.22 ps | 338.22 ps | -0.00 ps | 16.91 ps | yes |
 | worst rise opposite wire_delay at model skews | 3.71 ps | 3.71 ps | -0.00 ps | 2.00 ps | yes |
 | worst rise opposite slew at model skews | 106.74 ps | 106.74 ps | -0.00 ps | 5.34 ps | yes |
 | worst rise opposite delta delay at model skews | 42.23 ps | 42.23 ps | -0.00 ps | 2.11 ps | yes |
 | worst rise opposite delta delay | 42.23 ps | 42.23 ps | -0.00 ps | 2.11 ps | yes |
 | worst rise opposite skew | 19.01 ps | 19.01 ps | -0.00 ps | 2.00 ps | yes |
-| worst fall same delay at model skews | 223.17 ps | 223.17 ps | 0.00 ps | 11.16 ps | yes |
-| worst fall same wire_delay at model skews | 0.97 ps | 0.97 ps | 0.00 ps | 2.00 ps | yes |
-| worst fall same slew at model skews | 54.11 ps | 54.11 ps | 0.00 ps | 2.71 ps | yes |
-| worst fall same delta delay at model skews | -34.77 ps | -34.77 ps | 0.00 ps | 2.00 ps | yes |
-| worst fall same delta delay | -34.77 ps | -34.77 ps | -0.00 ps | 2.00 ps | yes |
-| worst fall same skew | -53.12 ps | -53.11 ps | -0.00 ps | 2.00 ps | yes |
-| worst fall opposite delay at model skews | 288.44 ps | 288.44 ps | -0.00 ps | 14.42 ps | yes |
-| worst fall opposite wire_delay at model skews | 2.84 ps | 2.84 ps | 0.00 ps | 2.00 ps | yes |
-| worst fall opposite slew at model skews | 80.12 ps | 80.12 ps | -0.00 ps | 4.01 ps | yes |
-| worst fall opposite delta delay at model skews | 30.49 ps | 30.49 ps | -0.00 ps | 2.00 ps | yes |
-| worst fall opposite delta delay | 30.49 ps | 30.49 ps | -0.00 ps | 2.00 ps | yes |
-| worst fall opposite skew | 3.73 ps | 3.73 ps | -0.00 ps | 2.00 ps | yes |
+| worst fall same delay at model skews | 223.19 ps | 223.19 ps | -0.00 ps | 11.16 ps | yes |
+| worst fall same wire_delay at model skews | 1.01 ps | 1.01 ps | 0.00 ps | 2.00 ps | yes |
+| worst fall same slew at model skews | 54.32 ps | 54.32 ps | 0.00 ps | 2.72 ps | yes |
+| worst fall same delta delay at model skews | -34.76 ps | -34.76 ps | 0.00 ps | 2.00 ps | yes |
+| worst fall same delta delay | -34.76 ps | -34.76 ps | 0.00 ps | 2.00 ps | yes |
+| worst fall same skew | -53.32 ps | -53.32 ps | -0.00 ps | 2.00 ps | yes |
+| worst fall opposite delay at model skews | 288.35 ps | 288.35 ps | -0.00 ps | 14.42 ps | yes |
+| worst fall opposite wire_delay at model skews | 2.68 ps | 2.68 ps | 0.00 ps | 2.00 ps | yes |
+| worst fall opposite slew at model skews | 78.88 ps | 78.88 ps | -0.00 ps | 3.94 ps | yes |
+| worst fall opposite delta delay at model skews | 30.40 ps | 30.40 ps | -0.00 ps | 2.00 ps | yes |
+| worst fall opposite delta delay | 30.40 ps | 30.40 ps | -0.00 ps | 2.00 ps | yes |
+| worst fall opposite skew | 0.00 ps | 0.00 ps | 0.00 ps | 2.00 ps | yes |
 | worst glitch_low peak at model skews | 219.79 mV | 219.79 mV | -0.01 mV | 15.00 mV | yes |
 | worst glitch_low width at model skews | 43.80 ps | 43.80 ps | 0.00 ps | 2.19 ps | yes |
 | worst glitch_low peak | 219.79 mV | 219.79 mV | -0.01 mV | 15.00 mV | yes |
@@ -98,4 +98,4 @@ Model against net at the worst points:
 | worst glitch_high peak | -314.26 mV | -314.26 mV | -0.00 mV | 15.00 mV | yes |
 | worst glitch_high skew | -1.60 ps | -1.60 ps | -0.00 ps | 2.00 ps | yes |
 
-Wall time 679 s.
+Wall time 323 s.

@@ -53,11 +53,11 @@ Delay calculator dmp_ceff_two_pole (closest to ngspice on resistive flop-driven 
 Quiet state: aggressor outputs held low.  Skew: each aggressor's driver-pin 50% crossing minus the quiet victim driver pin's.  A point where the receiver pin crosses its threshold more than once, or before the victim driver pin leaves its rail, is a functional failure, not a delay.
 
 - rise window [-821, +383] ps: from the victim driver pin's departure from its rail (-243 ps) less the aggressor glitch's decay to 10% of its peak (578 ps), to the receiver pin's end of edge (+335 ps) plus the aggressor driver pin's lead (48 ps).
-  - same: delay 315.0 ps, delta -240.9 ps (skew 0: -80.4) at (-292.4, -292.4) ps, 16 runs (16 for both edges); functional failures: none.
-  - opposite: delay 891.4 ps, delta +335.5 ps (skew 0: +310.3) at (+104.3, +104.3) ps, 16 runs (16 for both edges); functional failures: +105..+383 ps (receiver pin crosses its 0.60 V threshold 3 times).
+  - same: delay 315.0 ps, delta -240.9 ps (skew 0: -80.4) at (-292.4, -292.4) ps, 14 runs (16 for both edges); functional failures: none.
+  - opposite: delay 907.6 ps, delta +351.7 ps (skew 0: +310.3) at (+217.6, +97.6) ps, 16 runs (16 for both edges); functional failures: +106..+383 ps (receiver pin crosses its 0.60 V threshold 3 times).
 - fall window [-923, +306] ps: from the victim driver pin's departure from its rail (-188 ps) less the aggressor glitch's decay to 10% of its peak (735 ps), to the receiver pin's end of edge (+258 ps) plus the aggressor driver pin's lead (48 ps).
-  - same: delay 264.1 ps, delta -202.7 ps (skew 0: -71.9) at (-244.5, -254.5) ps, 16 runs (16 for both edges); functional failures: none.
-  - opposite: delay 717.6 ps, delta +250.8 ps (skew 0: +240.6) at (+107.3, +107.3) ps, 16 runs (16 for both edges); functional failures: +109..+154 ps (receiver pin crosses its 0.60 V threshold 3 times).
+  - same: delay 264.2 ps, delta -202.6 ps (skew 0: -71.9) at (-254.5, -254.5) ps, 16 runs (16 for both edges); functional failures: none.
+  - opposite: delay 717.6 ps, delta +250.8 ps (skew 0: +240.6) at (+107.3, +107.3) ps, 16 runs (16 for both edges); functional failures: +113..+154 ps (receiver pin crosses its 0.60 V threshold 3 times).
 - glitch_low: peak +354.7 mV (skew 0: +354.6), width 292 ps at relative skews (+0.0, -5.7) ps, 9 runs; below the 600 mV threshold.
 - glitch_high: peak -446.2 mV (skew 0: -445.7), width 333 ps at relative skews (+0.0, -12.9) ps, 10 runs; below the 600 mV threshold.
 
@@ -71,18 +71,18 @@ Model against net at the worst points:
 | worst rise same delta delay at model skews | -240.91 ps | -240.90 ps | -0.01 ps | 12.04 ps | yes |
 | worst rise same delta delay | -240.91 ps | -240.90 ps | -0.01 ps | 12.04 ps | yes |
 | worst rise same skew | -292.44 ps | -292.45 ps | 0.00 ps | 2.00 ps | yes |
-| worst rise opposite delay at model skews | 891.38 ps | 891.38 ps | -0.00 ps | 44.57 ps | yes |
-| worst rise opposite wire_delay at model skews | 70.61 ps | 70.61 ps | -0.00 ps | 3.53 ps | yes |
-| worst rise opposite slew at model skews | 789.67 ps | 789.67 ps | -0.00 ps | 39.48 ps | yes |
-| worst rise opposite delta delay at model skews | 335.49 ps | 335.49 ps | -0.00 ps | 16.77 ps | yes |
-| worst rise opposite delta delay | 335.49 ps | 335.49 ps | -0.00 ps | 16.77 ps | yes |
-| worst rise opposite skew | 104.28 ps | 104.28 ps | 0.00 ps | 2.00 ps | yes |
-| worst fall same delay at model skews | 264.08 ps | 264.10 ps | -0.02 ps | 13.20 ps | yes |
-| worst fall same wire_delay at model skews | 23.26 ps | 23.26 ps | -0.00 ps | 2.00 ps | yes |
-| worst fall same slew at model skews | 255.20 ps | 255.21 ps | -0.01 ps | 12.76 ps | yes |
-| worst fall same delta delay at model skews | -202.74 ps | -202.72 ps | -0.02 ps | 10.14 ps | yes |
-| worst fall same delta delay | -202.74 ps | -202.72 ps | -0.02 ps | 10.14 ps | yes |
-| worst fall same skew | -244.57 ps | -244.54 ps | -0.03 ps | 2.00 ps | yes |
+| worst rise opposite delay at model skews | 907.59 ps | 907.59 ps | 0.00 ps | 45.38 ps | yes |
+| worst rise opposite wire_delay at model skews | 82.25 ps | 82.26 ps | -0.01 ps | 4.11 ps | yes |
+| worst rise opposite slew at model skews | 807.30 ps | 807.30 ps | -0.00 ps | 40.37 ps | yes |
+| worst rise opposite delta delay at model skews | 351.71 ps | 351.71 ps | -0.00 ps | 17.59 ps | yes |
+| worst rise opposite delta delay | 351.71 ps | 351.71 ps | -0.00 ps | 17.59 ps | yes |
+| worst rise opposite skew | 217.62 ps | 217.62 ps | 0.00 ps | 2.00 ps | yes |
+| worst fall same delay at model skews | 264.21 ps | 264.22 ps | -0.02 ps | 13.21 ps | yes |
+| worst fall same wire_delay at model skews | 24.18 ps | 24.18 ps | -0.00 ps | 2.00 ps | yes |
+| worst fall same slew at model skews | 264.64 ps | 264.65 ps | -0.01 ps | 13.23 ps | yes |
+| worst fall same delta delay at model skews | -202.61 ps | -202.60 ps | -0.02 ps | 10.13 ps | yes |
+| worst fall same delta delay | -202.61 ps | -202.60 ps | -0.02 ps | 10.13 ps | yes |
+| worst fall same skew | -254.57 ps | -254.54 ps | -0.03 ps | 2.00 ps | yes |
 | worst fall opposite delay at model skews | 717.60 ps | 717.60 ps | 0.00 ps | 35.88 ps | yes |
 | worst fall opposite wire_delay at model skews | 318.50 ps | 318.50 ps | -0.00 ps | 15.93 ps | yes |
 | worst fall opposite slew at model skews | 603.56 ps | 603.56 ps | -0.00 ps | 30.18 ps | yes |
@@ -98,4 +98,4 @@ Model against net at the worst points:
 | worst glitch_high peak | -446.23 mV | -446.20 mV | -0.03 mV | 15.00 mV | yes |
 | worst glitch_high skew | -12.90 ps | -12.89 ps | -0.01 ps | 2.00 ps | yes |
 
-Wall time 672 s.
+Wall time 319 s.

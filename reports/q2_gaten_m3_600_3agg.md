@@ -53,11 +53,11 @@ Delay calculator dmp_ceff_two_pole (closest to ngspice on resistive flop-driven 
 Quiet state: aggressor outputs held low.  Skew: each aggressor's driver-pin 50% crossing minus the quiet victim driver pin's.  A point where the receiver pin crosses its threshold more than once, or before the victim driver pin leaves its rail, is a functional failure, not a delay.
 
 - rise window [-520, +241] ps: from the victim driver pin's departure from its rail (-186 ps) less the aggressor glitch's decay to 10% of its peak (334 ps), to the receiver pin's end of edge (+208 ps) plus the aggressor driver pin's lead (33 ps).
-  - same: delay 247.8 ps, delta -213.3 ps (skew 0: -57.5) at (-228.1, -228.1, -228.1) ps, 16 runs (16 for both edges); functional failures: -231..-229 ps (aggressors alone drive the receiver pin across 0.60 V).
-  - opposite: delay 727.7 ps, delta +266.7 ps (skew 0: +250.2) at (+67.7, +67.7, +67.7) ps, 16 runs (16 for both edges); functional failures: +69..+241 ps (receiver pin crosses its 0.60 V threshold 3 times).
+  - same: delay 247.8 ps, delta -213.3 ps (skew 0: -57.5) at (-228.4, -228.4, -228.4) ps, 16 runs (16 for both edges); functional failures: -232..-230 ps (aggressors alone drive the receiver pin across 0.60 V).
+  - opposite: delay 743.2 ps, delta +282.1 ps (skew 0: +250.2) at (+66.3, +240.7, +66.3) ps, 15 runs (16 for both edges); functional failures: +77..+241 ps (receiver pin crosses its 0.60 V threshold 3 times).
 - fall window [-604, +189] ps: from the victim driver pin's departure from its rail (-149 ps) less the aggressor glitch's decay to 10% of its peak (454 ps), to the receiver pin's end of edge (+156 ps) plus the aggressor driver pin's lead (33 ps).
-  - same: delay 215.8 ps, delta -175.0 ps (skew 0: -51.9) at (-171.5, -171.5, -171.5) ps, 16 runs (16 for both edges); functional failures: -198..-173 ps (aggressors alone drive the receiver pin across 0.60 V).
-  - opposite: delay 599.2 ps, delta +208.4 ps (skew 0: +197.5) at (+67.7, +67.7, +67.7) ps, 16 runs (16 for both edges); functional failures: +69..+189 ps (receiver pin crosses its 0.60 V threshold 3 times).
+  - same: delay 215.8 ps, delta -175.0 ps (skew 0: -51.9) at (-171.5, -171.5, -171.5) ps, 16 runs (16 for both edges); functional failures: -198..-174 ps (aggressors alone drive the receiver pin across 0.60 V).
+  - opposite: delay 608.2 ps, delta +217.4 ps (skew 0: +197.5) at (+60.2, +189.0, +60.2) ps, 16 runs (16 for both edges); functional failures: +70..+189 ps (receiver pin crosses its 0.60 V threshold 3 times).
 - glitch_low: peak +483.1 mV (skew 0: +480.8), width 167 ps at relative skews (+0.0, +10.5, +0.0) ps, 16 runs; below the 600 mV threshold.
 - glitch_high: peak -588.5 mV (skew 0: -587.5), width 202 ps at relative skews (+0.0, +2.2, +0.0) ps, 16 runs; below the 600 mV threshold.
 
@@ -65,30 +65,30 @@ Model against net at the worst points:
 
 | figure | model | reference | error | bound | ok |
 |---|---|---|---|---|---|
-| worst rise same delay at model skews | 247.81 ps | 247.81 ps | -0.00 ps | 12.39 ps | yes |
-| worst rise same wire_delay at model skews | 0.45 ps | 0.45 ps | -0.00 ps | 2.00 ps | yes |
-| worst rise same slew at model skews | 199.34 ps | 199.34 ps | -0.00 ps | 9.97 ps | yes |
-| worst rise same delta delay at model skews | -213.26 ps | -213.25 ps | -0.00 ps | 10.66 ps | yes |
-| worst rise same delta delay | -213.26 ps | -213.25 ps | -0.00 ps | 10.66 ps | yes |
-| worst rise same skew | -228.06 ps | -228.06 ps | -0.00 ps | 2.00 ps | yes |
-| worst rise opposite delay at model skews | 727.72 ps | 727.72 ps | 0.00 ps | 36.39 ps | yes |
-| worst rise opposite wire_delay at model skews | 27.00 ps | 27.00 ps | 0.00 ps | 2.00 ps | yes |
-| worst rise opposite slew at model skews | 311.29 ps | 311.29 ps | -0.00 ps | 15.56 ps | yes |
-| worst rise opposite delta delay at model skews | 266.65 ps | 266.65 ps | 0.00 ps | 13.33 ps | yes |
-| worst rise opposite delta delay | 266.65 ps | 266.66 ps | -0.01 ps | 13.33 ps | yes |
-| worst rise opposite skew | 67.73 ps | 67.73 ps | -0.00 ps | 2.00 ps | yes |
+| worst rise same delay at model skews | 247.76 ps | 247.76 ps | -0.00 ps | 12.39 ps | yes |
+| worst rise same wire_delay at model skews | 0.41 ps | 0.42 ps | -0.00 ps | 2.00 ps | yes |
+| worst rise same slew at model skews | 200.02 ps | 200.02 ps | 0.00 ps | 10.00 ps | yes |
+| worst rise same delta delay at model skews | -213.30 ps | -213.30 ps | -0.00 ps | 10.67 ps | yes |
+| worst rise same delta delay | -213.30 ps | -213.30 ps | 0.00 ps | 10.67 ps | yes |
+| worst rise same skew | -228.39 ps | -228.39 ps | -0.00 ps | 2.00 ps | yes |
+| worst rise opposite delay at model skews | 743.18 ps | 743.18 ps | 0.00 ps | 37.16 ps | yes |
+| worst rise opposite wire_delay at model skews | 22.84 ps | 22.84 ps | 0.00 ps | 2.00 ps | yes |
+| worst rise opposite slew at model skews | 591.35 ps | 591.35 ps | 0.00 ps | 29.57 ps | yes |
+| worst rise opposite delta delay at model skews | 282.12 ps | 282.12 ps | 0.00 ps | 14.11 ps | yes |
+| worst rise opposite delta delay | 282.12 ps | 282.12 ps | 0.00 ps | 14.11 ps | yes |
+| worst rise opposite skew | 240.67 ps | 240.67 ps | -0.00 ps | 2.00 ps | yes |
 | worst fall same delay at model skews | 215.77 ps | 215.77 ps | -0.00 ps | 10.79 ps | yes |
 | worst fall same wire_delay at model skews | 1.17 ps | 1.17 ps | -0.00 ps | 2.00 ps | yes |
 | worst fall same slew at model skews | 131.74 ps | 131.74 ps | 0.00 ps | 6.59 ps | yes |
 | worst fall same delta delay at model skews | -175.03 ps | -175.03 ps | -0.00 ps | 8.75 ps | yes |
 | worst fall same delta delay | -175.03 ps | -175.03 ps | -0.00 ps | 8.75 ps | yes |
 | worst fall same skew | -171.52 ps | -171.52 ps | -0.00 ps | 2.00 ps | yes |
-| worst fall opposite delay at model skews | 599.18 ps | 599.18 ps | 0.00 ps | 29.96 ps | yes |
-| worst fall opposite wire_delay at model skews | 28.91 ps | 28.91 ps | -0.00 ps | 2.00 ps | yes |
-| worst fall opposite slew at model skews | 442.84 ps | 442.84 ps | -0.00 ps | 22.14 ps | yes |
-| worst fall opposite delta delay at model skews | 208.38 ps | 208.38 ps | 0.00 ps | 10.42 ps | yes |
-| worst fall opposite delta delay | 208.38 ps | 208.38 ps | 0.00 ps | 10.42 ps | yes |
-| worst fall opposite skew | 67.65 ps | 67.66 ps | -0.00 ps | 2.00 ps | yes |
+| worst fall opposite delay at model skews | 608.23 ps | 608.23 ps | -0.00 ps | 30.41 ps | yes |
+| worst fall opposite wire_delay at model skews | 28.88 ps | 28.88 ps | 0.00 ps | 2.00 ps | yes |
+| worst fall opposite slew at model skews | 449.94 ps | 449.94 ps | 0.00 ps | 22.50 ps | yes |
+| worst fall opposite delta delay at model skews | 217.43 ps | 217.43 ps | -0.00 ps | 10.87 ps | yes |
+| worst fall opposite delta delay | 217.43 ps | 217.43 ps | 0.00 ps | 10.87 ps | yes |
+| worst fall opposite skew | 189.02 ps | 189.02 ps | -0.00 ps | 2.00 ps | yes |
 | worst glitch_low peak at model skews | 483.09 mV | 483.09 mV | -0.00 mV | 15.00 mV | yes |
 | worst glitch_low width at model skews | 166.65 ps | 166.66 ps | -0.00 ps | 8.33 ps | yes |
 | worst glitch_low peak | 483.09 mV | 483.09 mV | -0.00 mV | 15.00 mV | yes |
@@ -98,4 +98,4 @@ Model against net at the worst points:
 | worst glitch_high peak | -588.49 mV | -588.48 mV | -0.01 mV | 15.00 mV | yes |
 | worst glitch_high skew | 2.20 ps | 2.20 ps | 0.00 ps | 2.00 ps | yes |
 
-Wall time 669 s.
+Wall time 317 s.

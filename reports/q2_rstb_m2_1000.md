@@ -53,11 +53,11 @@ Delay calculator dmp_ceff_two_pole (closest to ngspice on resistive flop-driven 
 Quiet state: aggressor outputs held low.  Skew: each aggressor's driver-pin 50% crossing minus the quiet victim driver pin's.  A point where the receiver pin crosses its threshold more than once, or before the victim driver pin leaves its rail, is a functional failure, not a delay.
 
 - rise window [-665, +304] ps: from the victim driver pin's departure from its rail (-198 ps) less the aggressor glitch's decay to 10% of its peak (466 ps), to the receiver pin's end of edge (+257 ps) plus the aggressor driver pin's lead (48 ps).
-  - same: delay 329.0 ps, delta -164.3 ps (skew 0: -62.3) at (-226.7, -226.7) ps, 16 runs (16 for both edges); functional failures: none.
-  - opposite: delay 720.5 ps, delta +227.3 ps (skew 0: +211.2) at (+86.2, +86.2) ps, 16 runs (18 for both edges); functional failures: +88..+110 ps (receiver pin crosses its 0.60 V threshold 3 times).
+  - same: delay 329.0 ps, delta -164.3 ps (skew 0: -62.3) at (-226.7, -226.7) ps, 13 runs (13 for both edges); functional failures: none.
+  - opposite: delay 729.2 ps, delta +235.9 ps (skew 0: +211.2) at (+82.8, +172.8) ps, 16 runs (16 for both edges); functional failures: +97..+110 ps (receiver pin crosses its 0.60 V threshold 3 times).
 - fall window [-738, +244] ps: from the victim driver pin's departure from its rail (-156 ps) less the aggressor glitch's decay to 10% of its peak (582 ps), to the receiver pin's end of edge (+197 ps) plus the aggressor driver pin's lead (48 ps).
-  - same: delay 279.4 ps, delta -137.9 ps (skew 0: -53.6) at (-203.3, -183.3) ps, 16 runs (16 for both edges); functional failures: none.
-  - opposite: delay 575.5 ps, delta +158.2 ps (skew 0: +156.5) at (-10.0, +30.0) ps, 16 runs (18 for both edges); functional failures: none.
+  - same: delay 279.7 ps, delta -137.6 ps (skew 0: -53.6) at (-193.3, -193.3) ps, 13 runs (13 for both edges); functional failures: none.
+  - opposite: delay 576.4 ps, delta +159.1 ps (skew 0: +156.5) at (+0.0, +75.2) ps, 16 runs (16 for both edges); functional failures: none.
 - glitch_low: peak +270.1 mV (skew 0: +269.3), width 240 ps at relative skews (+0.0, +14.7) ps, 12 runs; below the 600 mV threshold.
 - glitch_high: peak -352.0 mV (skew 0: -349.4), width 269 ps at relative skews (+0.0, +23.0) ps, 11 runs; below the 600 mV threshold.
 
@@ -71,24 +71,24 @@ Model against net at the worst points:
 | worst rise same delta delay at model skews | -164.27 ps | -164.27 ps | -0.00 ps | 8.21 ps | yes |
 | worst rise same delta delay | -164.27 ps | -164.27 ps | -0.00 ps | 8.21 ps | yes |
 | worst rise same skew | -226.71 ps | -226.71 ps | -0.00 ps | 2.00 ps | yes |
-| worst rise opposite delay at model skews | 720.55 ps | 720.55 ps | 0.00 ps | 36.03 ps | yes |
-| worst rise opposite wire_delay at model skews | 64.24 ps | 64.25 ps | -0.00 ps | 3.21 ps | yes |
-| worst rise opposite slew at model skews | 587.93 ps | 587.93 ps | -0.00 ps | 29.40 ps | yes |
-| worst rise opposite delta delay at model skews | 227.27 ps | 227.27 ps | 0.00 ps | 11.36 ps | yes |
-| worst rise opposite delta delay | 227.27 ps | 227.27 ps | 0.00 ps | 11.36 ps | yes |
-| worst rise opposite skew | 86.20 ps | 86.20 ps | -0.00 ps | 2.00 ps | yes |
-| worst fall same delay at model skews | 279.41 ps | 279.41 ps | -0.00 ps | 13.97 ps | yes |
-| worst fall same wire_delay at model skews | 26.35 ps | 26.35 ps | 0.00 ps | 2.00 ps | yes |
-| worst fall same slew at model skews | 209.64 ps | 209.64 ps | -0.01 ps | 10.48 ps | yes |
-| worst fall same delta delay at model skews | -137.90 ps | -137.89 ps | -0.00 ps | 6.89 ps | yes |
-| worst fall same delta delay | -137.90 ps | -137.89 ps | -0.00 ps | 6.89 ps | yes |
-| worst fall same skew | -203.29 ps | -203.29 ps | 0.00 ps | 2.00 ps | yes |
-| worst fall opposite delay at model skews | 575.54 ps | 575.54 ps | 0.00 ps | 28.78 ps | yes |
-| worst fall opposite wire_delay at model skews | 61.20 ps | 61.20 ps | -0.00 ps | 3.06 ps | yes |
-| worst fall opposite slew at model skews | 425.13 ps | 425.13 ps | -0.00 ps | 21.26 ps | yes |
-| worst fall opposite delta delay at model skews | 158.24 ps | 158.24 ps | 0.00 ps | 7.91 ps | yes |
-| worst fall opposite delta delay | 158.24 ps | 158.24 ps | 0.00 ps | 7.91 ps | yes |
-| worst fall opposite skew | -10.00 ps | -10.00 ps | 0.00 ps | 2.00 ps | yes |
+| worst rise opposite delay at model skews | 729.21 ps | 729.20 ps | 0.00 ps | 36.46 ps | yes |
+| worst rise opposite wire_delay at model skews | 289.70 ps | 289.69 ps | 0.00 ps | 14.48 ps | yes |
+| worst rise opposite slew at model skews | 597.59 ps | 597.58 ps | 0.00 ps | 29.88 ps | yes |
+| worst rise opposite delta delay at model skews | 235.94 ps | 235.93 ps | 0.00 ps | 11.80 ps | yes |
+| worst rise opposite delta delay | 235.94 ps | 235.93 ps | 0.00 ps | 11.80 ps | yes |
+| worst rise opposite skew | 82.75 ps | 82.75 ps | -0.00 ps | 2.00 ps | yes |
+| worst fall same delay at model skews | 279.75 ps | 279.75 ps | -0.00 ps | 13.99 ps | yes |
+| worst fall same wire_delay at model skews | 26.49 ps | 26.49 ps | 0.00 ps | 2.00 ps | yes |
+| worst fall same slew at model skews | 210.39 ps | 210.40 ps | -0.01 ps | 10.52 ps | yes |
+| worst fall same delta delay at model skews | -137.56 ps | -137.56 ps | -0.00 ps | 6.88 ps | yes |
+| worst fall same delta delay | -137.56 ps | -137.56 ps | -0.00 ps | 6.88 ps | yes |
+| worst fall same skew | -193.29 ps | -193.29 ps | 0.00 ps | 2.00 ps | yes |
+| worst fall opposite delay at model skews | 576.43 ps | 576.43 ps | 0.00 ps | 28.82 ps | yes |
+| worst fall opposite wire_delay at model skews | 77.89 ps | 77.90 ps | -0.00 ps | 3.89 ps | yes |
+| worst fall opposite slew at model skews | 433.18 ps | 433.18 ps | -0.00 ps | 21.66 ps | yes |
+| worst fall opposite delta delay at model skews | 159.12 ps | 159.12 ps | 0.00 ps | 7.96 ps | yes |
+| worst fall opposite delta delay | 159.12 ps | 159.12 ps | 0.00 ps | 7.96 ps | yes |
+| worst fall opposite skew | 75.19 ps | 75.18 ps | 0.00 ps | 2.00 ps | yes |
 | worst glitch_low peak at model skews | 270.12 mV | 270.11 mV | 0.01 mV | 15.00 mV | yes |
 | worst glitch_low width at model skews | 239.99 ps | 240.01 ps | -0.02 ps | 12.00 ps | yes |
 | worst glitch_low peak | 270.12 mV | 270.11 mV | 0.01 mV | 15.00 mV | yes |
@@ -98,4 +98,4 @@ Model against net at the worst points:
 | worst glitch_high peak | -352.04 mV | -352.03 mV | -0.01 mV | 15.00 mV | yes |
 | worst glitch_high skew | 22.99 ps | 22.98 ps | 0.00 ps | 2.00 ps | yes |
 
-Wall time 678 s.
+Wall time 322 s.

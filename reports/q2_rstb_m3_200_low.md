@@ -53,11 +53,11 @@ Delay calculator dmp_ceff_two_pole (closest to ngspice on resistive flop-driven 
 Quiet state: aggressor outputs held low.  Skew: each aggressor's driver-pin 50% crossing minus the quiet victim driver pin's.  A point where the receiver pin crosses its threshold more than once, or before the victim driver pin leaves its rail, is a functional failure, not a delay.
 
 - rise window [-97, +49] ps: from the victim driver pin's departure from its rail (-47 ps) less the aggressor glitch's decay to 10% of its peak (51 ps), to the receiver pin's end of edge (+33 ps) plus the aggressor driver pin's lead (16 ps).
-  - same: delay 288.5 ps, delta -3.5 ps (skew 0: -2.1) at (-25.4, -25.4) ps, 16 runs (17 for both edges); functional failures: none.
-  - opposite: delay 295.8 ps, delta +3.7 ps (skew 0: +2.7) at (-15.2, -15.2) ps, 15 runs (17 for both edges); functional failures: none.
+  - same: delay 288.5 ps, delta -3.5 ps (skew 0: -2.1) at (-23.9, -23.9) ps, 12 runs (12 for both edges); functional failures: none.
+  - opposite: delay 295.7 ps, delta +3.7 ps (skew 0: +2.7) at (-18.2, -18.2) ps, 13 runs (13 for both edges); functional failures: none.
 - fall window [-112, +42] ps: from the victim driver pin's departure from its rail (-40 ps) less the aggressor glitch's decay to 10% of its peak (71 ps), to the receiver pin's end of edge (+25 ps) plus the aggressor driver pin's lead (16 ps).
-  - same: delay 252.1 ps, delta -3.1 ps (skew 0: -1.8) at (-19.6, -19.6) ps, 16 runs (17 for both edges); functional failures: none.
-  - opposite: delay 258.1 ps, delta +2.9 ps (skew 0: +2.1) at (-19.6, -19.6) ps, 16 runs (17 for both edges); functional failures: none.
+  - same: delay 252.1 ps, delta -3.1 ps (skew 0: -1.8) at (-19.6, -19.6) ps, 12 runs (12 for both edges); functional failures: none.
+  - opposite: delay 258.1 ps, delta +2.9 ps (skew 0: +2.1) at (-19.6, -19.6) ps, 12 runs (13 for both edges); functional failures: none.
 - glitch_low: peak +22.5 mV (skew 0: +22.2), width 35 ps at relative skews (+0.0, -3.4) ps, 8 runs; below the 600 mV threshold.
 - glitch_high: peak -32.8 mV (skew 0: -32.5), width 38 ps at relative skews (+0.0, -3.0) ps, 8 runs; below the 600 mV threshold.
 
@@ -65,18 +65,18 @@ Model against net at the worst points:
 
 | figure | model | reference | error | bound | ok |
 |---|---|---|---|---|---|
-| worst rise same delay at model skews | 288.52 ps | 288.52 ps | 0.00 ps | 14.43 ps | yes |
+| worst rise same delay at model skews | 288.53 ps | 288.53 ps | 0.00 ps | 14.43 ps | yes |
 | worst rise same wire_delay at model skews | 2.18 ps | 2.18 ps | -0.00 ps | 2.00 ps | yes |
-| worst rise same slew at model skews | 54.10 ps | 54.10 ps | -0.00 ps | 2.71 ps | yes |
+| worst rise same slew at model skews | 53.92 ps | 53.92 ps | -0.00 ps | 2.70 ps | yes |
 | worst rise same delta delay at model skews | -3.54 ps | -3.54 ps | 0.00 ps | 2.00 ps | yes |
-| worst rise same delta delay | -3.54 ps | -3.54 ps | -0.00 ps | 2.00 ps | yes |
-| worst rise same skew | -25.36 ps | -25.35 ps | -0.01 ps | 2.00 ps | yes |
-| worst rise opposite delay at model skews | 295.76 ps | 295.76 ps | 0.00 ps | 14.79 ps | yes |
+| worst rise same delta delay | -3.54 ps | -3.54 ps | 0.00 ps | 2.00 ps | yes |
+| worst rise same skew | -23.89 ps | -23.89 ps | 0.00 ps | 2.00 ps | yes |
+| worst rise opposite delay at model skews | 295.74 ps | 295.74 ps | 0.00 ps | 14.79 ps | yes |
 | worst rise opposite wire_delay at model skews | 2.32 ps | 2.32 ps | -0.00 ps | 2.00 ps | yes |
-| worst rise opposite slew at model skews | 57.37 ps | 57.37 ps | -0.00 ps | 2.87 ps | yes |
-| worst rise opposite delta delay at model skews | 3.70 ps | 3.70 ps | 0.00 ps | 2.00 ps | yes |
-| worst rise opposite delta delay | 3.70 ps | 3.70 ps | 0.00 ps | 2.00 ps | yes |
-| worst rise opposite skew | -15.17 ps | -15.17 ps | 0.00 ps | 2.00 ps | yes |
+| worst rise opposite slew at model skews | 56.89 ps | 56.89 ps | -0.00 ps | 2.84 ps | yes |
+| worst rise opposite delta delay at model skews | 3.67 ps | 3.67 ps | 0.00 ps | 2.00 ps | yes |
+| worst rise opposite delta delay | 3.67 ps | 3.67 ps | 0.00 ps | 2.00 ps | yes |
+| worst rise opposite skew | -18.22 ps | -18.22 ps | 0.00 ps | 2.00 ps | yes |
 | worst fall same delay at model skews | 252.12 ps | 252.12 ps | -0.00 ps | 12.61 ps | yes |
 | worst fall same wire_delay at model skews | 2.19 ps | 2.19 ps | -0.00 ps | 2.00 ps | yes |
 | worst fall same slew at model skews | 43.50 ps | 43.50 ps | 0.00 ps | 2.18 ps | yes |
@@ -98,4 +98,4 @@ Model against net at the worst points:
 | worst glitch_high peak | -32.77 mV | -32.77 mV | 0.00 mV | 15.00 mV | yes |
 | worst glitch_high skew | -2.97 ps | -2.98 ps | 0.00 ps | 2.00 ps | yes |
 
-Wall time 675 s.
+Wall time 321 s.

@@ -53,11 +53,11 @@ Delay calculator dmp_ceff_two_pole (closest to ngspice on resistive flop-driven 
 Quiet state: aggressor outputs held low.  Skew: each aggressor's driver-pin 50% crossing minus the quiet victim driver pin's.  A point where the receiver pin crosses its threshold more than once, or before the victim driver pin leaves its rail, is a functional failure, not a delay.
 
 - rise window [-155, +76] ps: from the victim driver pin's departure from its rail (-63 ps) less the aggressor glitch's decay to 10% of its peak (92 ps), to the receiver pin's end of edge (+51 ps) plus the aggressor driver pin's lead (25 ps).
-  - same: delay 250.4 ps, delta -60.2 ps (skew 0: -19.5) at (-80.6, -80.6) ps, 16 runs (17 for both edges); functional failures: none.
-  - opposite: delay 380.9 ps, delta +70.2 ps (skew 0: +64.2) at (+24.2, +24.2) ps, 16 runs (17 for both edges); functional failures: +26..+30 ps (receiver pin crosses its 0.60 V threshold 3 times).
+  - same: delay 250.4 ps, delta -60.2 ps (skew 0: -19.5) at (-80.7, -80.7) ps, 14 runs (14 for both edges); functional failures: none.
+  - opposite: delay 380.9 ps, delta +70.2 ps (skew 0: +64.2) at (+24.2, +24.2) ps, 13 runs (15 for both edges); functional failures: +26..+30 ps (receiver pin crosses its 0.60 V threshold 3 times).
 - fall window [-174, +63] ps: from the victim driver pin's departure from its rail (-53 ps) less the aggressor glitch's decay to 10% of its peak (121 ps), to the receiver pin's end of edge (+39 ps) plus the aggressor driver pin's lead (25 ps).
-  - same: delay 213.7 ps, delta -56.4 ps (skew 0: -17.7) at (-76.3, -76.3) ps, 16 runs (17 for both edges); functional failures: -75..-74 ps (aggressors alone drive the receiver pin across 0.60 V).
-  - opposite: delay 321.7 ps, delta +51.5 ps (skew 0: +49.4) at (+5.9, +25.9) ps, 16 runs (17 for both edges); functional failures: none.
+  - same: delay 213.7 ps, delta -56.5 ps (skew 0: -17.7) at (-74.1, -74.1) ps, 11 runs (14 for both edges); functional failures: none.
+  - opposite: delay 320.3 ps, delta +50.1 ps (skew 0: +49.4) at (+12.1, +12.1) ps, 14 runs (15 for both edges); functional failures: +24 ps (receiver pin crosses its 0.60 V threshold 3 times).
 - glitch_low: peak +288.2 mV (skew 0: +284.8), width 55 ps at relative skews (+0.0, +6.8) ps, 10 runs; below the 600 mV threshold.
 - glitch_high: peak -414.6 mV (skew 0: -409.9), width 64 ps at relative skews (+0.0, +4.8) ps, 11 runs; below the 600 mV threshold.
 
@@ -65,30 +65,30 @@ Model against net at the worst points:
 
 | figure | model | reference | error | bound | ok |
 |---|---|---|---|---|---|
-| worst rise same delay at model skews | 250.44 ps | 250.44 ps | -0.00 ps | 12.52 ps | yes |
+| worst rise same delay at model skews | 250.45 ps | 250.45 ps | -0.00 ps | 12.52 ps | yes |
 | worst rise same wire_delay at model skews | 0.73 ps | 0.73 ps | -0.00 ps | 2.00 ps | yes |
-| worst rise same slew at model skews | 79.54 ps | 79.55 ps | -0.00 ps | 3.98 ps | yes |
-| worst rise same delta delay at model skews | -60.24 ps | -60.24 ps | -0.00 ps | 3.01 ps | yes |
-| worst rise same delta delay | -60.24 ps | -60.23 ps | -0.01 ps | 3.01 ps | yes |
-| worst rise same skew | -80.63 ps | -80.62 ps | -0.02 ps | 2.00 ps | yes |
+| worst rise same slew at model skews | 79.65 ps | 79.65 ps | -0.00 ps | 3.98 ps | yes |
+| worst rise same delta delay at model skews | -60.23 ps | -60.23 ps | -0.00 ps | 3.01 ps | yes |
+| worst rise same delta delay | -60.23 ps | -60.23 ps | -0.00 ps | 3.01 ps | yes |
+| worst rise same skew | -80.70 ps | -80.70 ps | 0.00 ps | 2.00 ps | yes |
 | worst rise opposite delay at model skews | 380.86 ps | 380.86 ps | -0.00 ps | 19.04 ps | yes |
 | worst rise opposite wire_delay at model skews | 3.66 ps | 3.66 ps | 0.00 ps | 2.00 ps | yes |
 | worst rise opposite slew at model skews | 155.97 ps | 155.97 ps | -0.00 ps | 7.80 ps | yes |
 | worst rise opposite delta delay at model skews | 70.19 ps | 70.19 ps | -0.00 ps | 3.51 ps | yes |
 | worst rise opposite delta delay | 70.19 ps | 70.19 ps | -0.00 ps | 3.51 ps | yes |
 | worst rise opposite skew | 24.22 ps | 24.22 ps | -0.00 ps | 2.00 ps | yes |
-| worst fall same delay at model skews | 213.72 ps | 213.72 ps | -0.00 ps | 10.69 ps | yes |
-| worst fall same wire_delay at model skews | 0.45 ps | 0.45 ps | -0.00 ps | 2.00 ps | yes |
-| worst fall same slew at model skews | 75.00 ps | 75.00 ps | 0.00 ps | 3.75 ps | yes |
-| worst fall same delta delay at model skews | -56.40 ps | -56.40 ps | 0.00 ps | 2.82 ps | yes |
-| worst fall same delta delay | -56.40 ps | -56.40 ps | 0.00 ps | 2.82 ps | yes |
-| worst fall same skew | -76.33 ps | -76.33 ps | 0.00 ps | 2.00 ps | yes |
-| worst fall opposite delay at model skews | 321.67 ps | 321.67 ps | -0.00 ps | 16.08 ps | yes |
-| worst fall opposite wire_delay at model skews | 4.51 ps | 4.51 ps | 0.00 ps | 2.00 ps | yes |
-| worst fall opposite slew at model skews | 116.82 ps | 116.82 ps | 0.00 ps | 5.84 ps | yes |
-| worst fall opposite delta delay at model skews | 51.55 ps | 51.55 ps | 0.00 ps | 2.58 ps | yes |
-| worst fall opposite delta delay | 51.55 ps | 51.55 ps | -0.00 ps | 2.58 ps | yes |
-| worst fall opposite skew | 5.94 ps | 5.94 ps | -0.00 ps | 2.00 ps | yes |
+| worst fall same delay at model skews | 213.67 ps | 213.67 ps | 0.00 ps | 10.68 ps | yes |
+| worst fall same wire_delay at model skews | 0.37 ps | 0.37 ps | 0.00 ps | 2.00 ps | yes |
+| worst fall same slew at model skews | 72.20 ps | 72.20 ps | 0.00 ps | 3.61 ps | yes |
+| worst fall same delta delay at model skews | -56.45 ps | -56.45 ps | 0.00 ps | 2.82 ps | yes |
+| worst fall same delta delay | -56.45 ps | -56.45 ps | 0.00 ps | 2.82 ps | yes |
+| worst fall same skew | -74.14 ps | -74.14 ps | -0.00 ps | 2.00 ps | yes |
+| worst fall opposite delay at model skews | 320.26 ps | 320.26 ps | -0.00 ps | 16.01 ps | yes |
+| worst fall opposite wire_delay at model skews | 4.35 ps | 4.35 ps | 0.00 ps | 2.00 ps | yes |
+| worst fall opposite slew at model skews | 118.22 ps | 118.22 ps | -0.00 ps | 5.91 ps | yes |
+| worst fall opposite delta delay at model skews | 50.13 ps | 50.13 ps | -0.00 ps | 2.51 ps | yes |
+| worst fall opposite delta delay | 50.13 ps | 50.13 ps | -0.00 ps | 2.51 ps | yes |
+| worst fall opposite skew | 12.10 ps | 12.10 ps | -0.00 ps | 2.00 ps | yes |
 | worst glitch_low peak at model skews | 288.22 mV | 288.22 mV | -0.00 mV | 15.00 mV | yes |
 | worst glitch_low width at model skews | 55.35 ps | 55.35 ps | 0.00 ps | 2.77 ps | yes |
 | worst glitch_low peak | 288.22 mV | 288.22 mV | -0.00 mV | 15.00 mV | yes |
@@ -98,4 +98,4 @@ Model against net at the worst points:
 | worst glitch_high peak | -414.60 mV | -414.60 mV | 0.00 mV | 15.00 mV | yes |
 | worst glitch_high skew | 4.80 ps | 4.80 ps | 0.00 ps | 2.00 ps | yes |
 
-Wall time 671 s.
+Wall time 318 s.

@@ -53,11 +53,11 @@ Delay calculator dmp_ceff_two_pole (closest to ngspice on resistive flop-driven 
 Quiet state: aggressor outputs held low.  Skew: each aggressor's driver-pin 50% crossing minus the quiet victim driver pin's.  A point where the receiver pin crosses its threshold more than once, or before the victim driver pin leaves its rail, is a functional failure, not a delay.
 
 - rise window [-909, +369] ps: from the victim driver pin's departure from its rail (-344 ps) less the aggressor glitch's decay to 10% of its peak (564 ps), to the receiver pin's end of edge (+340 ps) plus the aggressor driver pin's lead (30 ps).
-  - same: delay 212.0 ps, delta -362.3 ps (skew 0: -56.0) at (-361.5, -361.5) ps, 16 runs (16 for both edges); functional failures: -909..-363 ps (aggressors alone drive the receiver pin across 0.60 V; receiver pin crosses its 0.60 V threshold 3 times).
-  - opposite: delay 1101.2 ps, delta +526.8 ps (skew 0: +513.1) at (+58.7, +58.7) ps, 16 runs (17 for both edges); functional failures: +60..+369 ps (receiver pin crosses its 0.60 V threshold 3 times).
+  - same: delay 212.0 ps, delta -362.3 ps (skew 0: -56.0) at (-361.5, -361.5) ps, 16 runs (17 for both edges); functional failures: -909..-363 ps (aggressors alone drive the receiver pin across 0.60 V; receiver pin crosses its 0.60 V threshold 3 times).
+  - opposite: delay 1131.8 ps, delta +557.4 ps (skew 0: +513.1) at (+296.9, +56.9) ps, 16 runs (17 for both edges); functional failures: +71..+369 ps (receiver pin crosses its 0.60 V threshold 3 times).
 - fall window [-1068, +277] ps: from the victim driver pin's departure from its rail (-272 ps) less the aggressor glitch's decay to 10% of its peak (796 ps), to the receiver pin's end of edge (+247 ps) plus the aggressor driver pin's lead (30 ps).
-  - same: delay 191.0 ps, delta -290.4 ps (skew 0: -52.7) at (-286.0, -286.0) ps, 16 runs (16 for both edges); functional failures: -1068..-287 ps (aggressors alone drive the receiver pin across 0.60 V; receiver pin crosses its 0.60 V threshold 3 times).
-  - opposite: delay 900.1 ps, delta +418.7 ps (skew 0: +408.0) at (+64.0, +64.0) ps, 16 runs (17 for both edges); functional failures: +65..+277 ps (receiver pin crosses its 0.60 V threshold 3 times).
+  - same: delay 191.0 ps, delta -290.4 ps (skew 0: -52.7) at (-286.0, -286.0) ps, 16 runs (17 for both edges); functional failures: -1068..-287 ps (aggressors alone drive the receiver pin across 0.60 V; receiver pin crosses its 0.60 V threshold 3 times).
+  - opposite: delay 916.3 ps, delta +434.9 ps (skew 0: +408.0) at (+229.0, +60.7) ps, 16 runs (17 for both edges); functional failures: +69..+277 ps (receiver pin crosses its 0.60 V threshold 3 times).
 - glitch_low: peak +651.8 mV (skew 0: +651.8), width 277 ps at relative skews (+0.0, +0.0) ps, 10 runs; **functional glitch** across 600 mV at clock: a false rising clock edge: the flop captures D.
 - glitch_high: peak -738.6 mV (skew 0: -738.5), width 344 ps at relative skews (+0.0, +1.4) ps, 12 runs; **functional glitch** across 600 mV at clock: a falling then rising clock edge: the flop captures D on the return.
 
@@ -71,24 +71,24 @@ Model against net at the worst points:
 | worst rise same delta delay at model skews | -362.32 ps | -362.32 ps | -0.00 ps | 18.12 ps | yes |
 | worst rise same delta delay | -362.32 ps | -362.32 ps | -0.00 ps | 18.12 ps | yes |
 | worst rise same skew | -361.50 ps | -361.50 ps | -0.00 ps | 2.00 ps | yes |
-| worst rise opposite delay at model skews | 1101.19 ps | 1101.18 ps | 0.00 ps | 55.06 ps | yes |
+| worst rise opposite delay at model skews | 1131.78 ps | 1131.78 ps | 0.00 ps | 56.59 ps | yes |
 | worst rise opposite wire_delay at model skews | 18.91 ps | 18.91 ps | 0.00 ps | 2.00 ps | yes |
-| worst rise opposite slew at model skews | 550.60 ps | 550.60 ps | 0.00 ps | 27.53 ps | yes |
-| worst rise opposite delta delay at model skews | 526.85 ps | 526.85 ps | 0.00 ps | 26.34 ps | yes |
-| worst rise opposite delta delay | 526.85 ps | 526.85 ps | 0.00 ps | 26.34 ps | yes |
-| worst rise opposite skew | 58.70 ps | 58.70 ps | -0.00 ps | 2.00 ps | yes |
+| worst rise opposite slew at model skews | 1112.23 ps | 1112.23 ps | 0.00 ps | 55.61 ps | yes |
+| worst rise opposite delta delay at model skews | 557.44 ps | 557.44 ps | 0.00 ps | 27.87 ps | yes |
+| worst rise opposite delta delay | 557.44 ps | 557.44 ps | 0.00 ps | 27.87 ps | yes |
+| worst rise opposite skew | 296.92 ps | 296.92 ps | -0.00 ps | 2.00 ps | yes |
 | worst fall same delay at model skews | 191.04 ps | 191.04 ps | 0.00 ps | 9.55 ps | yes |
 | worst fall same wire_delay at model skews | 0.88 ps | 0.88 ps | 0.00 ps | 2.00 ps | yes |
 | worst fall same slew at model skews | 96.76 ps | 96.76 ps | -0.00 ps | 4.84 ps | yes |
 | worst fall same delta delay at model skews | -290.36 ps | -290.36 ps | -0.00 ps | 14.52 ps | yes |
 | worst fall same delta delay | -290.36 ps | -290.36 ps | -0.00 ps | 14.52 ps | yes |
 | worst fall same skew | -286.04 ps | -286.04 ps | -0.00 ps | 2.00 ps | yes |
-| worst fall opposite delay at model skews | 900.12 ps | 900.11 ps | 0.00 ps | 45.01 ps | yes |
-| worst fall opposite wire_delay at model skews | 18.86 ps | 18.86 ps | 0.00 ps | 2.00 ps | yes |
-| worst fall opposite slew at model skews | 412.53 ps | 412.53 ps | 0.00 ps | 20.63 ps | yes |
-| worst fall opposite delta delay at model skews | 418.72 ps | 418.72 ps | 0.00 ps | 20.94 ps | yes |
-| worst fall opposite delta delay | 418.72 ps | 418.72 ps | 0.00 ps | 20.94 ps | yes |
-| worst fall opposite skew | 63.97 ps | 63.97 ps | -0.00 ps | 2.00 ps | yes |
+| worst fall opposite delay at model skews | 916.27 ps | 916.27 ps | 0.00 ps | 45.81 ps | yes |
+| worst fall opposite wire_delay at model skews | 18.74 ps | 18.74 ps | 0.00 ps | 2.00 ps | yes |
+| worst fall opposite slew at model skews | 846.19 ps | 846.19 ps | 0.00 ps | 42.31 ps | yes |
+| worst fall opposite delta delay at model skews | 434.87 ps | 434.87 ps | 0.00 ps | 21.74 ps | yes |
+| worst fall opposite delta delay | 434.87 ps | 434.87 ps | 0.00 ps | 21.74 ps | yes |
+| worst fall opposite skew | 229.01 ps | 229.01 ps | -0.00 ps | 2.00 ps | yes |
 | worst glitch_low peak at model skews | 651.77 mV | 651.77 mV | 0.00 mV | 15.00 mV | yes |
 | worst glitch_low width at model skews | 276.93 ps | 276.93 ps | 0.00 ps | 13.85 ps | yes |
 | worst glitch_low peak | 651.77 mV | 651.77 mV | 0.00 mV | 15.00 mV | yes |
@@ -98,4 +98,4 @@ Model against net at the worst points:
 | worst glitch_high peak | -738.57 mV | -738.57 mV | -0.00 mV | 15.00 mV | yes |
 | worst glitch_high skew | 1.34 ps | 1.36 ps | -0.01 ps | 2.00 ps | yes |
 
-Wall time 658 s.
+Wall time 308 s.
