@@ -10,7 +10,7 @@ that misses the OpenSTA wire-delay gate must have one, with its measured error).
 | 1 | RLC nets (inductance in SPEF `*INDUC`): moment matching of at least q moments | not built: no RLC case in tests/cases |
 | 2 | Passivity of the J-form projected RLC model (PSD sym(G_n), PSD C_n, no pole with Re s > 0) on an RLC net; the Pade model's passivity reported | not built: checked on the 16 RC cases only (sym(G_n) and C_n PSD, poles Re <= 0) |
 | 3 | Order chosen on some nets and slews, tested on others | not met: one setting (s0 = 3e9 rad/s, q = 2) chosen and tested on the same 16 nets at one input slew (100 ps); worst model error 0.05 ps |
-| 4 | Worst-case aggressor alignment: the search (16 runs a case, edge and direction) within 1 ps of a dense sweep | met against a common-skew sweep every 2 ps (spine_rc and q1_gaten_m3_600_3agg: the search at most 0.41 ps short); **not met** against a per-aggressor grid (spine_rc, every 10 ps over +-100 ps about the common worst): with the aggressors staggered (buf_8 100 ps after inv_4) the opposite-direction delay is 11.7 ps (rise) and 9.5 ps (fall) beyond the search's, and still growing at the grid's edge (reports/alignment_sweep.md) |
+| 4 | Worst-case aggressor alignment: the search (16 runs a case, edge and direction) within 1 ps of a dense sweep | met against a common-skew sweep every 2 ps (spine_rc and q1_gaten_m3_600_3agg: the search at most 0.41 ps short, and 1.4 to 30 ps beyond it where an aggressor alone goes past the common cliff); **not met** against the per-aggressor grid (spine_rc, every 10 ps, each aggressor over -100..+400 ps about the common worst) on the opposite direction: the grid's worst, with buf_8 250 ps past the common cliff (inv_4 at it), is 2.73 ps (rise: 1134.51 against 1131.78 ps) and 3.53 ps (fall: 919.80 against 916.27 ps) beyond the search's; same direction within 0.62 ps (reports/alignment_sweep.md) |
 | 5 | Liberty / SDF written by the kit, read by OpenSTA and mapped by Yosys; median error against the kit's shipped tables at most 10% (extracted) / 25% (plain) | not built: the kit writes no Liberty or SDF yet |
 | 6 | Whole timed paths within 10% | not built |
 | 7 | CI faults on characterised arcs: rise/fall swapped, unit off by 1000, wrong timing sense, one transistor's length doubled | not built: no characterised arcs yet |

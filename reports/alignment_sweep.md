@@ -18,13 +18,13 @@ q1_gaten_m3_600_3agg: window rise [-690, +305] ps, fall [-814, +233] ps.
 | q1_gaten_m3_600_3agg | fall same | 212.38 ps at (-253.7, -253.7, -253.7) ps, 14 points / 14 runs | 212.37 ps at (-254.0, -254.0, -254.0) ps, 524 points / 525 runs | +0.01 ps |
 | q1_gaten_m3_600_3agg | fall opposite | 676.08 ps at (+63.5, +183.5, +63.5) ps, 16 points / 16 runs | 672.45 ps at (+72.0, +72.0, +72.0) ps, 524 points / 525 runs | -3.63 ps |
 
-Per-aggressor grid (spine_rc, every 10 ps over +-100 ps about the dense sweep's worst, each aggressor):
+Per-aggressor grid (spine_rc, every 10 ps about the dense sweep's worst, each aggressor: same -100..+100 ps; opposite -100..+400 ps):
 
 | case | figure | search | grid | worse by |
 |---|---|---|---|---|
 | spine_rc | rise same | 212.02 ps at (-361.5, -361.5) ps, 16 points / 17 runs | 211.42 ps at (-412.0, -332.0) ps, 441 points / 442 runs | +0.60 ps |
-| spine_rc | rise opposite | 1131.78 ps at (+296.9, +56.9) ps, 16 points / 17 runs | 1112.85 ps at (+160.0, +60.0) ps, 441 points / 442 runs | -18.93 ps |
+| spine_rc | rise opposite | 1131.78 ps at (+296.9, +56.9) ps, 16 points / 17 runs | 1134.51 ps at (+310.0, +60.0) ps, 1681 points / 1682 runs | +2.73 ps **over 1 ps** |
 | spine_rc | fall same | 191.04 ps at (-286.0, -286.0) ps, 16 points / 17 runs | 190.42 ps at (-316.0, -256.0) ps, 441 points / 442 runs | +0.62 ps |
-| spine_rc | fall opposite | 916.27 ps at (+229.0, +60.7) ps, 16 points / 17 runs | 909.60 ps at (+164.0, +64.0) ps, 441 points / 442 runs | -6.67 ps |
+| spine_rc | fall opposite | 916.27 ps at (+229.0, +60.7) ps, 16 points / 17 runs | 919.80 ps at (+254.0, +64.0) ps, 1024 points / 1682 runs | +3.53 ps **over 1 ps** |
 
-Against the common-skew sweeps the search is at most +0.41 ps short (spine_rc rise same); against the per-aggressor grid, +0.62 ps (spine_rc fall same).  The search moves one aggressor at a time only with what the common skew leaves of its budget; where a staggered alignment is worse than any common one by more than the goal, UNMET.md lists it.
+Against the common-skew sweeps the search is at most +0.41 ps short (spine_rc rise same); against the per-aggressor grid, +3.53 ps (spine_rc fall opposite).  A negative figure: the search found worse than the sweep (an aggressor alone past the common cliff, or a point between the grid's).  Where the search falls short of a sweep by more than the goal, UNMET.md lists it.
