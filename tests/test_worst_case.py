@@ -8,7 +8,7 @@ import math
 import pytest
 
 from conftest import SEARCHED
-from urcouplingreduce import alignment, cases, flow, gates, ngspice, playback, report
+from urcouplingreduce import alignment, cases, flow, ngspice, playback, report
 
 BUDGET = alignment.Search().budget
 KEYS = [(e, d) for e in flow.EDGES for d in playback.DIRECTIONS]
@@ -79,14 +79,17 @@ def test_worst_signs(figs, case):
 def test_spine_failures_are_named(figs):
     """The spine's aggressors pull the flop's CLK pin back across 50% when they switch late
     against it, and alone drive it across when they switch early with it: both are listed
-    as failing ranges, next to the worst point."""
+    as failing ranges, next to the worst point.  Opposite: inv_4 stays at the last valid
+    common skew before the failing range (a cliff, found to the search's coarse
+    resolution), buf_8 alone goes on past it."""
     w = figs("spine_rc", "full")["worst"]
     for e in flow.EDGES:
         opp, same = w[e]["opposite"], w[e]["same"]
         assert any("more than once" in k or "times" in k for k in opp["failure_kinds"])
-        # the worst common skew is the last valid one before the failing range: a cliff
-        assert opp["failures"][0]["valid_before"] == opp["skews"][0]
-        assert opp["failures"][0]["first"] - opp["skews"][0] <= 2 * gates.WORST_SKEW.abs
+        f = opp["failures"][0]
+        assert f["first"] - f["valid_before"] <= alignment.Search().coarse
+        buf_8, inv_4 = opp["skews"]
+        assert inv_4 == f["valid_before"] and buf_8 > f["first"] + 100e-12
         assert same["failures"] and any("alone" in k for k in same["failure_kinds"])
 
 
