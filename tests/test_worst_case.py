@@ -94,11 +94,11 @@ def test_spine_failures_are_named(figs):
 
 
 def test_functional_glitches_named(figs):
-    s = report.alignment("spine_rc", figs("spine_rc", "full"))
+    s = report.worst_alignment("spine_rc", figs("spine_rc", "full"))
     for g in playback.GLITCHES:
         x = s["glitch"][g]
         assert x["functional"] and x["pin_function"] == "clock" and "clock edge" in x["effect"]
-    quiet = report.alignment("q2_gate_m2_60", figs("q2_gate_m2_60", "full"))
+    quiet = report.worst_alignment("q2_gate_m2_60", figs("q2_gate_m2_60", "full"))
     for g in playback.GLITCHES:
         assert not quiet["glitch"][g]["functional"] and quiet["glitch"][g]["effect"] is None
 

@@ -210,14 +210,14 @@ def _moved(base, k, offset):
     return tuple(x + (offset if j == k else 0.0) for j, x in enumerate(base))
 
 
-def delay_search(n_aggs, window, start, settings, tol=None):
+def delay_search(n_aggs, window, start, settings):
     """Generator over skew tuples: the common skew on `window` (lo, hi) to `coarse`, one
     probe an aggressor, the aggressors whose probe gained pursued (the largest gain first),
     and what is left of the budget on the common skew to `resolution` where none gained.
     `start`: the value at skew 0, measured already (it counts against the budget).  Returns
     a Found."""
     s = settings
-    tol = s.delay_tol if tol is None else tol
+    tol = s.delay_tol
     lo, hi = window
     if not lo < 0 < hi:
         raise AlignmentError(f"skew window [{lo:.4g}, {hi:.4g}] s does not hold skew 0")

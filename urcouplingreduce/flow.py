@@ -14,7 +14,7 @@ from pathlib import Path
 from . import cases, gates, liberty, mna, ngspice, playback, project, realise, spef, sta
 from .kit import kit as _kit
 
-EDGES = ("rise", "fall")
+EDGES = playback.EDGES
 SCENARIOS = ("quiet", "same", "opposite")
 TIME_FIGURES = ("delay", "wire_delay", "slew")
 # Faults this pipe can plant (the fault list; SPEF-writer faults are spef.FAULTS).

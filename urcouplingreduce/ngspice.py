@@ -103,12 +103,13 @@ def _same(folder, deck_text, spiceinit):
     """The folder holds a finished run of this deck: same deck and .spiceinit, a log with
     no failure line."""
     try:
-        return ((folder / DECK).read_text() == deck_text
-                and (folder / ".spiceinit").read_text() == spiceinit
-                and not _first_failure((folder / LOG).read_text())
-                and "Total elapsed time" in (folder / LOG).read_text())
+        if (folder / DECK).read_text() != deck_text \
+                or (folder / ".spiceinit").read_text() != spiceinit:
+            return False
+        log = (folder / LOG).read_text()
     except OSError:
         return False
+    return not _first_failure(log) and "Total elapsed time" in log
 
 
 def _first_failure(log):

@@ -211,7 +211,8 @@ class _Run:
         """delay CLK -> r_victim, wire delay d_victim -> r_victim, slew at r_victim (each to
         the receiver's last crossing), how often r_victim crossed its input threshold in
         the edge's direction over the edge's window (more than once when an aggressor pulls
-        it back), and `failure`: why this is a functional failure, not a delay, or None.
+        it back), and `failure`: why this is a functional failure, not a delay, or None
+        (`failure_kind`: the same without this run's counts and times).
 
         A failure: the receiver pin crosses its threshold more than once, or (given the
         victim's `onset`, the time its driver pin leaves its rail in the quiet run) crosses
@@ -222,17 +223,17 @@ class _Run:
         back = len(measure.crossings(self.t, self.v("r_victim"), level, not rising, *window))
         t_clk = self.cross("clk", "input", True, window, which="first")
         out = dict(crossings=n)
-        failure = None
+        failure = kind = None
         if n != 1 or back:
-            failure = (f"receiver pin crosses its {level:.2f} V threshold {n + back} times "
-                       f"({n} {'up' if rising else 'down'})")
+            kind = f"receiver pin crosses its {level:.2f} V threshold {n + back} times"
+            failure = f"{kind} ({n} {'up' if rising else 'down'})"
         elif onset is not None:
             t_r = self.cross("r_victim", "input", rising, window)
             if t_r < onset:
-                failure = (f"aggressors alone drive the receiver pin across {level:.2f} V, "
-                           f"{(onset - t_r) * 1e12:.1f} ps before the victim driver pin "
-                           f"leaves its rail")
-        out["failure"] = failure
+                kind = f"aggressors alone drive the receiver pin across {level:.2f} V"
+                failure = (f"{kind}, {(onset - t_r) * 1e12:.1f} ps before the victim driver "
+                           f"pin leaves its rail")
+        out.update(failure=failure, failure_kind=kind)
         if failure is not None and onset is not None:
             return out
         # over the whole window: an early aggressor may move the receiver pin before CLK
@@ -360,9 +361,9 @@ class _Bench:
         for e, rising in zip(EDGES, dirs):
             f = r.victim(e, self.win[e], self.place["onset"][e] if onset else None)
             f["skews"] = tuple(skews[e])
-            f["placement_error"] = max(
-                abs(r.cross(f"d_{a}", "output", rising, self.win[e])
-                    - (self.place["target"][e] + s)) for a, s in zip(self.aggs, skews[e]))
+            f["aligned"] = {a: r.cross(f"d_{a}", "output", rising, self.win[e])
+                            - (self.place["target"][e] + s) for a, s in zip(self.aggs, skews[e])}
+            f["placement_error"] = max(abs(x) for x in f["aligned"].values())
             out[e] = f
         return out
 
@@ -438,15 +439,10 @@ def scenarios(net_subckt_path, roles, workdir, timing=Timing(), faults=(), kit=N
     # judges them (a functional failure has no delay)
     shown = {d: B.delay_points(p, d, d, zeros, onset=False) for d, p in zip(DIRECTIONS, runs)}
     points = {d: B.delay_points(p, d, d, zeros) for d, p in zip(DIRECTIONS, runs)}
-    aligned = {}
     for d in DIRECTIONS:
-        aligned[d] = {}
-        r = B.run(runs[DIRECTIONS.index(d)], d)
-        for e, rising in zip(EDGES, B.directions(d)):
+        for e in EDGES:
             result[e][d] = {k: shown[d][e][k] for k in
                             ("delay", "wire_delay", "slew", "crossings", "failure")}
-            aligned[d][e] = {a: r.cross(f"d_{a}", "output", rising, win[e])
-                               - B.place["target"][e] for a in aggs}
     for e in EDGES:
         q = result[e]["quiet"]
         result[e]["delta"] = {s: result[e][s]["delay"] - q["delay"] for s in DIRECTIONS}
@@ -455,7 +451,7 @@ def scenarios(net_subckt_path, roles, workdir, timing=Timing(), faults=(), kit=N
     for g, p in zip(GLITCHES, runs[2:]):
         result[g] = B.glitch_point(p, g, g, zero)
     result["aggressor_delay"] = agg_delay
-    result["alignment"] = aligned
+    result["alignment"] = {d: {e: shown[d][e]["aligned"] for e in EDGES} for d in DIRECTIONS}
     result["vdd"] = vdd
     result["tstep"] = T.tstep
     result["quiet_state"] = QUIET_STATE
@@ -474,9 +470,8 @@ def scenarios(net_subckt_path, roles, workdir, timing=Timing(), faults=(), kit=N
         tgt = B.place["target"][e]
         begins = B.place["onset"][e] - tgt
         ends = quiet.edge_ends("r_victim", rising, win[e]) - tgt
-        tail = max(tails["glitch_low" if rising else "glitch_high"],
-                   max(agg_lead.values()))
         lead = max(agg_lead.values())
+        tail = max(tails["glitch_low" if rising else "glitch_high"], lead)
         lo, hi = begins - tail, ends + lead
         # keep every aggressor input edge inside the victim edge's window
         floor = win[e][0] - tgt + max(agg_delay.values()) + T.ramp
@@ -580,8 +575,7 @@ def _search(B, settings, result, zero_points, windows, half_width):
             w.update(skews=best, points=pts, evaluated=fd.runs, runs=runs[d],
                      failures=[dict(first=a, last=b, valid_before=c, valid_after=dd)
                                for a, b, c, dd in alignment.failure_ranges(fd.common())],
-                     failure_kinds=sorted({p["failure"].split(",")[0].split(" (")[0]
-                                           for p in pts if p["failure"]}))
+                     failure_kinds=sorted({p["failure_kind"] for p in pts if p["failure"]}))
             worst[e][d] = w
         else:
             (g,) = key

@@ -2,8 +2,7 @@
 the case set's summary, one row a case (cases.md), with the same figures in SI (cases.json)."""
 import math
 
-from . import alignment as playback_alignment
-from . import cases, cells, flow, gates, playback, sta
+from . import alignment, cases, cells, flow, gates, playback, sta
 from .kit import kit as _kit
 
 # Figure classes of the summary: the compare() rows each class takes.
@@ -89,7 +88,7 @@ def render(case, cn, red, ref, mod, rows, sta_rows, seconds, worst_rows=None):
 
 
 def _worst_section(case, ref, worst_rows):
-    a = alignment(case, ref)
+    a = worst_alignment(case, ref)
     out = ["## Worst-case aggressor alignment (full net)", "",
            f"Quiet state: {ref['quiet_state']}.  Skew: each aggressor's driver-pin 50% "
            "crossing minus the quiet victim driver pin's.  A point where the receiver pin "
@@ -149,7 +148,7 @@ def _finite(x):
     return None if math.isnan(x) else x
 
 
-def alignment(case, ref, worst_rows=None, kit=None):
+def worst_alignment(case, ref, worst_rows=None, kit=None):
     """The worst-case alignment of a searched case (full net), SI units."""
     kit = kit or _kit()
     c = cases.get(case)
@@ -225,7 +224,7 @@ def summary(case, cn, red, ref, mod, rows, sta_rows, run_m, worst_rows=None, kit
         "glitch": ({g: {k: ref["worst"][g][k] for k in ("peak", "width", "threshold",
                                                          "crosses")}
                     for g in playback.GLITCHES} if "worst" in ref else None),
-        "alignment": alignment(case, ref, worst_rows, kit) if "worst" in ref else None,
+        "alignment": worst_alignment(case, ref, worst_rows, kit) if "worst" in ref else None,
         # Edges where the receiver pin crossed its threshold more than once (full net): the
         # delay is to the last crossing; an aggressor pulled the pin back across it.
         "crosses_more_than_once": [f"{e} {s}" for e in flow.EDGES for s in flow.SCENARIOS
@@ -291,7 +290,7 @@ def cases_table(summaries):
 
 def alignment_table(summaries):
     """The worst-case alignment, a row per case and edge, and the worst glitches."""
-    settings = (f"{playback_alignment.Search().budget} runs a (case, edge, direction) and a "
+    settings = (f"{alignment.Search().budget} runs a (case, edge, direction) and a "
                 "glitch kind")
     out = ["## Worst-case aggressor alignment (full net)", "",
            "Skew: an aggressor's driver-pin 50% crossing minus the quiet victim driver pin's, "
