@@ -1,9 +1,10 @@
 * playback $scenario: coupled net $net_name between IHP SG13G2 cells (transistor level)
 * Rendered by urcouplingreduce/playback.py; fields are string.Template $$names, values SI.
-* The cells come from sg13g2_stdcell.spice on the .spiceinit sourcepath (copied beside the deck).
+* The cells come from sg13g2_stdcell.spice on the .spiceinit sourcepath (copied beside the deck),
+* or from a copy with one planted fault (playback.FAULTS 'cell_l_doubled').
 
 .lib $corner_lib $corner
-.include sg13g2_stdcell.spice
+.include $cells_netlist
 .include $net_file
 .temp $temp
 

@@ -4,8 +4,14 @@ from urcouplingreduce import alignment, cases, flow, mna, project, spef
 from urcouplingreduce.kit import kit as _kit
 
 CASE_NAMES = list(cases.CASES)
-# Faults planted on the spine's model (one at a time), played with every case.
-SPINE_FAULTS = ("cc_pf_as_ff", "cc_to_ground", "aggressor_swapped")
+# Faults planted (one at a time) on a case's model, played with every case: on the spine,
+# but for the victim driver's doubled transistor length, planted on a short net: on the
+# spine the slowed driver, pulled back by opposite-direction aggressors, is still 0.1 V off
+# its rail at the end of its window (an error, not a value).
+FAULT_CASES = {**{f: "spine_rc" for f in ("cc_pf_as_ff", "cc_to_ground", "aggressor_swapped",
+                                          "r_kohm_as_ohm", "rise_fall_swapped",
+                                          "timing_sense_flipped")},
+               "cell_l_doubled": "q2_gate_m2_60"}
 # Cases whose worst-case alignment is searched in CI (full net and model): 2- and
 # 3-aggressor nets, and every victim receiver pin kind (CLK, GATE_N, SCD, GATE, RESET_B).
 SEARCHED = ("spine_rc", "q1_gaten_m3_600_3agg", "q2_scd_m2_80", "q2_gate_m2_60",
@@ -53,8 +59,8 @@ def spine_reduce():
 
 @pytest.fixture(scope="session")
 def played(tmp_path_factory):
-    """Full net and reduced model of every case, and the spine's model with each planted
-    fault, played back together: two rounds of one process pool for all of them.
+    """Full net and reduced model of every case, and a case's model with each planted
+    fault (FAULT_CASES), played back together: rounds of one process pool for all of them.
     {(case, 'full' | 'model' | fault): figures, or the exception that stopped that net}."""
     root = tmp_path_factory.mktemp("played")
     items, keys = [], []
@@ -66,11 +72,11 @@ def played(tmp_path_factory):
         sub, _, _ = flow.model(name, w / "model")
         items.append((name, sub, w / "play_model", (), search))
         keys.append((name, "model"))
-    for fault in SPINE_FAULTS:
-        w = root / f"spine_rc_{fault}"
-        sub, _, _ = flow.model("spine_rc", w / "model", faults=(fault,))
-        items.append(("spine_rc", sub, w / "play", (fault,)))
-        keys.append(("spine_rc", fault))
+    for fault, name in FAULT_CASES.items():
+        w = root / f"{name}_{fault}"
+        sub, _, _ = flow.model(name, w / "model", faults=(fault,))
+        items.append((name, sub, w / "play", (fault,)))
+        keys.append((name, fault))
     out = dict(zip(keys, flow.play_all(items)))
     # the full net at the model's worst skews
     redo = []
@@ -110,3 +116,37 @@ def figs(played):
 def at_model(played):
     """at_model(case): the full net of a searched case played at the model's worst skews."""
     return lambda name: _ok(played[(name, "full at model skews")])
+
+
+@pytest.fixture(scope="session")
+def independent(request, tmp_path_factory):
+    """independent(case, worst=False): the independent simulation path's figures of a case
+    (urcouplingreduce.independent.play's layout; aggressors placed from its own calibration
+    run, as the kit places them) at skew 0; worst=True adds r['worst'], played at the kit's
+    worst skews (searched cases only; asks for `figs`, the kit's own runs).  The SEARCHED
+    sample is played together on first use, any other case alone."""
+    from urcouplingreduce import independent as ind
+    root = tmp_path_factory.mktemp("independent")
+    zero, at_worst = {}, {}
+
+    def get(name, worst=False):
+        if name not in zero:
+            names = [n for n in SEARCHED if n not in zero] if name in SEARCHED else [name]
+            out = ind.play_many([dict(case_name=n, workdir=root / n, corrections=0)
+                                 for n in names])
+            zero.update(zip(names, out))
+        if not worst:
+            return zero[name]
+        if name not in SEARCHED:
+            raise KeyError(f"{name}: no worst skews (not in conftest.SEARCHED)")
+        if name not in at_worst:
+            kit_figs = request.getfixturevalue("figs")
+            for n in SEARCHED:
+                get(n)
+            out = ind.play_many([dict(case_name=n, workdir=root / f"{n}_worst", base=zero[n],
+                                      skews=ind.worst_skews(kit_figs(n, "full")),
+                                      corrections=0) for n in SEARCHED])
+            at_worst.update(zip(SEARCHED, out))
+        return at_worst[name]
+
+    return get

@@ -7,16 +7,30 @@ Each case is played at skew 0 and then searched for its worst-case aggressor ali
 model's worst skews.  One case writes reports/CASE.md with a Bode and a waveform plot;
 --all plays every case (all ngspice runs of a round in one process pool, one thread a run)
 and also writes reports/cases.md and reports/cases.json.  Exit status 1 if any figure
-misses its gate.
+misses its gate or any run fails; 2 on bad input (an unknown case or kit, a folder that
+cannot be written, a case file that does not read), found before any ngspice run starts.
+A failing run deletes nothing already in --reports: each report is written whole once its
+case has finished, and the set's summary only when every case has.
 """
 import argparse
 import json
+import os
 import sys
+import tempfile
 import time
 from pathlib import Path
 
-from . import alignment, cases, flow, plots, report
+from . import alignment, cases, flow, gates, ngspice, plots, report, tables
+from .cells import CellError
+from .geometry import GeometryError
 from .kit import KitError, kit as get_kit
+from .liberty import LibertyError
+from .spef import SpefError
+from .stack import StackError
+
+# Errors in the kit's inputs (a case's files, the process kit's): exit 2 before any run.
+INPUT_ERRORS = (KitError, cases.CaseError, SpefError, LibertyError, CellError,
+                GeometryError, StackError)
 
 REPO = Path(__file__).resolve().parent.parent
 
@@ -34,19 +48,26 @@ def main(argv=None):
     try:
         kit = get_kit(a.kit)
         names = list(cases.CASES) if a.all else [cases.get(a.case).name]
-    except (KitError, cases.CaseError) as e:
+        ngspice.default_workers()
+    except (KitError, cases.CaseError, ValueError) as e:
         ap.exit(2, f"urcouplingreduce: {e}\n")
     t0 = time.perf_counter()
     work, out = Path(a.work), Path(a.reports)
-    out.mkdir(parents=True, exist_ok=True)
+    for flag, folder in (("--work", work), ("--reports", out)):
+        why = _unwritable(folder)
+        if why:
+            ap.exit(2, f"urcouplingreduce: {flag} {folder}: cannot write there ({why})\n")
 
     items, models = [], {}
-    for name in names:
-        w = work / name
-        models[name] = flow.model(name, w / "model", kit=kit)
-        items += [(name, flow.reference(name, w / "full", kit), w / "play_full", (),
-                   alignment.Search()),
-                  (name, models[name][0], w / "play_model", (), alignment.Search())]
+    try:
+        for name in names:
+            w = work / name
+            models[name] = flow.model(name, w / "model", kit=kit)
+            items += [(name, flow.reference(name, w / "full", kit), w / "play_full", (),
+                       alignment.Search()),
+                      (name, models[name][0], w / "play_model", (), alignment.Search())]
+    except INPUT_ERRORS as e:
+        ap.exit(2, f"urcouplingreduce: {e}\n")
     done = [0]
 
     def progress(folder, error):
@@ -59,7 +80,7 @@ def main(argv=None):
           f"at skew 0, then at most {alignment.Search().budget} a search",
           file=sys.stderr, flush=True)
     played = flow.play_all(items, kit, progress=progress, reuse=a.reuse)
-    ok, summaries, all_rows = True, [], {}
+    ok, summaries, all_rows, all_tables = True, [], {}, {}
     both = {}
     for k, name in enumerate(names):
         ref, mod = played[2 * k], played[2 * k + 1]
@@ -87,9 +108,10 @@ def main(argv=None):
                   file=sys.stderr)
             ok = False
             continue
+        table_rows = all_tables[name] = tables.rows(name, ref, kit)
         text = report.render(name, cn, red, ref, mod, rows, sta_rows, time.perf_counter() - t0,
-                             worst_rows)
-        (out / f"{name}.md").write_text(text)
+                             worst_rows, table_rows)
+        _write(out / f"{name}.md", text)
         plots.waveforms(work / name, out / f"{name}_waveforms.png")
         plots.bode(cn, red, out / f"{name}_bode.png")
         s = report.summary(name, cn, red, ref, mod, rows, sta_rows,
@@ -100,14 +122,42 @@ def main(argv=None):
               f"{name}: model {'ok' if s['model_ok'] else 'MISS'}, OpenSTA "
               f"{'ok' if s['sta_ok'] else 'MISS'}, signs {'ok' if s['signs_ok'] else 'WRONG'}, "
               f"worst case {'ok' if s['worst_ok'] else 'MISS'}")
-    if a.all:
-        (out / "cases.md").write_text(report.cases_table(summaries))
-        (out / "cases.json").write_text(json.dumps(summaries, indent=1, sort_keys=True,
-                                                   allow_nan=False) + "\n")
+    if a.all and len(summaries) < len(names):
+        print(f"urcouplingreduce: {len(names) - len(summaries)} case(s) did not finish; "
+              f"{out / 'cases.md'} and {out / 'cases.json'} are left as they were",
+              file=sys.stderr)
+    elif a.all:
+        try:
+            tables.check([r for name in names for r in all_tables[name]])
+        except gates.GateError as e:
+            print(f"urcouplingreduce: the kit's tables against ngspice: {e}", file=sys.stderr)
+            ok = False
+        _write(out / "cases.md", report.cases_table(
+            summaries, [r for name in names for r in all_tables[name]]))
+        _write(out / "cases.json", json.dumps(summaries, indent=1, sort_keys=True,
+                                              allow_nan=False) + "\n")
         plots.error_histograms(all_rows, out / "cases_errors.png", report.CLASSES)
         print(f"wrote {out / 'cases.md'} and {out / 'cases.json'} "
               f"({time.perf_counter() - t0:.0f} s)")
     return 0 if ok and len(summaries) == len(names) else 1
+
+
+def _unwritable(folder):
+    """Why a file cannot be written in `folder` (made if missing), or '' if it can."""
+    try:
+        folder.mkdir(parents=True, exist_ok=True)
+        with tempfile.TemporaryFile(dir=folder):
+            pass
+    except OSError as e:
+        return e.strerror or str(e)
+    return ""
+
+
+def _write(path, text):
+    """Write a report whole or not at all: a failure mid-write leaves the old one."""
+    tmp = path.with_name(path.name + ".part")
+    tmp.write_text(text)
+    os.replace(tmp, path)
 
 
 if __name__ == "__main__":

@@ -33,13 +33,15 @@ def deck(subckt_path, subckt_name, m, sweep=AC_SWEEP):
 
 def admittance(subckt_path, subckt_name, m, folder):
     """(f, Y) with Y[f_index] the m x m port admittance measured by ngspice."""
-    return _admittance(ngspice.run(deck(subckt_path, subckt_name, m), folder), m, folder)
+    return _admittance(ngspice.run(deck(subckt_path, subckt_name, m), folder,
+                                   expect="frequency"), m, folder)
 
 
 def admittances(items, workers=None):
     """admittance() of many (subckt_path, subckt_name, m, folder) in one process pool;
     each result is (f, Y) or the exception of its run."""
-    runs = ngspice.run_many([(deck(p, n, m), folder) for p, n, m, folder in items], workers,
+    runs = ngspice.run_many([(deck(p, n, m), folder, dict(expect="frequency"))
+                             for p, n, m, folder in items], workers,
                             return_exceptions=True)
     out = []
     for (_, _, m, folder), plots in zip(items, runs):

@@ -19,9 +19,25 @@ SCENARIOS = ("quiet", "same", "opposite")
 TIME_FIGURES = ("delay", "wire_delay", "slew")
 # Faults this pipe can plant (the fault list; SPEF-writer faults are spef.FAULTS).
 FAULTS = {
-    "cc_pf_as_ff": "SPEF writer: coupling caps written as their value in pF under *C_UNIT 1 FF",
+    **{k: "SPEF writer: " + v for k, v in spef.FAULTS.items()},
     "cc_to_ground": "reduction: each coupling cap lumped to ground at both its nodes",
     **{k: "playback: " + v for k, v in playback.FAULTS.items()},
+}
+# Where each fault is caught: the arc's value outside its tolerance, against a reference
+# that does not pass through the faulted step (tests/test_pipeline.py, tests/test_faults.py).
+FAULT_CHECKS = {
+    "cc_pf_as_ff": "spine_rc: model's delta delays and glitch peaks against the full net "
+                   "(built from the geometry, not read from SPEF)",
+    "r_kohm_as_ohm": "spine_rc: model's quiet wire delay against the full net (built from the "
+                     "geometry, not read from SPEF)",
+    "cc_to_ground": "spine_rc: model's glitch peak against the full net (the glitch dies)",
+    "aggressor_swapped": "spine_rc: delta delays against the full net's unfaulted playback",
+    "rise_fall_swapped": "spine_rc: quiet stage delay of each edge against the independent "
+                         "simulation (urcouplingreduce/independent.py)",
+    "timing_sense_flipped": "spine_rc: same- and opposite-direction delta delays against the "
+                            "independent simulation (sense from the Liberty's function)",
+    "cell_l_doubled": "q2_gate_m2_60: victim CLK->Q rise at the driver pin against the "
+                      "independent simulation (the kit's shipped cell netlist)",
 }
 
 
@@ -54,8 +70,9 @@ def model(case, workdir, faults=(), kit=None):
     kit = kit or _kit()
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    if "cc_pf_as_ff" in faults:
-        path = cases.write(case, folder=workdir, kit=kit, faults=("cc_pf_as_ff",))
+    written = [f for f in faults if f in spef.FAULTS]
+    if written:
+        path = cases.write(case, folder=workdir, kit=kit, faults=written)
     else:
         path = cases.spef_path(case)
     cn = spef.read(path).coupled()

@@ -87,3 +87,21 @@ SEARCH_VS_GRID = Gate("alignment search against a skew grid", abs=1e-12)
 # Passivity (Theorem 3): eigenvalues of sym(G_n) and C_n, and Re of poles, relative to
 # the largest magnitude, may fall below zero by rounding only.
 PASSIVITY_TOL = 1e-9
+# The *D_NET total against the sum of its *CAP lines (ground and coupling), relative to the
+# total.  Writers round each value to 6 significant digits (the kit, OpenRCX): at most 5e-6
+# of the total from the values and 5e-6 from the total itself, so 1e-3 is 100x that rounding
+# and still catches the smallest cap line of spine_rc's victim lost (0.15% of its net).
+DNET_TOTAL = Gate("SPEF *D_NET total against its *CAP lines", rel=1e-3)
+# Project's own.  The independent simulation path (independent.py: its own SPEF reader, deck,
+# ASCII raw reader and measurements, a 2 ps step) against the kit's playback of the full net,
+# at the same physical alignment (both place the aggressors from a calibration run), on
+# conftest.SEARCHED at skew 0 and at the kit's worst skews (302 figures).  Measured
+# (December 2026): time figures within 0.42 ps (glitch width; slews 0.32 ps) and 0.03% where
+# over 250 ps; wire delays within 0.24 ps; glitch peaks within 2.47 mV / 0.60%.  Most of it is
+# the kit's 5 ps step: at 5 ps the independent path gives the kit's q2_scd_m2_80 glitch peak
+# to 0.03 mV, 2.8 mV under its 1 ps value.  Tight enough for a factor 2 on every figure (the
+# smallest wire delay is 0.34 ps, the smallest glitch 22 mV), a rise/fall or same/opposite
+# swap and a wrong aggressor sense wherever the two figures differ by more than the bound.
+INDEPENDENT_TIME = Gate("independent simulation, time figures", rel=0.002, abs=0.5e-12)
+INDEPENDENT_WIRE = Gate("independent simulation, wire delay", abs=0.3e-12)
+INDEPENDENT_GLITCH = Gate("independent simulation, glitch peak", rel=0.01, abs=1e-3)

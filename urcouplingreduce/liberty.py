@@ -359,9 +359,14 @@ def pin_functions(cell, path=None):
     return out
 
 
-def timing_sense(cell, pin, related_pin, path=None):
+# The planted fault 'timing_sense_flipped' reads these the other way round.
+FLIPPED_SENSE = {"positive_unate": "negative_unate", "negative_unate": "positive_unate"}
+
+
+def timing_sense(cell, pin, related_pin, path=None, flipped=False):
     """`timing_sense` of the combinational arc related_pin -> pin ('positive_unate',
-    'negative_unate' or 'non_unate')."""
+    'negative_unate' or 'non_unate').  flipped: the planted fault, a unate sense read as
+    its opposite."""
     path = _lib(path)
     c = _cell(cell, path)
     p = _pin(c, cell, pin, path)
@@ -372,4 +377,159 @@ def timing_sense(cell, pin, related_pin, path=None):
     if len(senses) != 1:
         raise LibertyError(f"{path}:{p.line}: pin {cell}/{pin} has {len(senses)} timing "
                            f"senses from {related_pin!r}: {sorted(senses)}")
-    return senses.pop()
+    sense = senses.pop()
+    return FLIPPED_SENSE.get(sense, sense) if flipped else sense
+
+
+# --- NLDM timing tables -------------------------------------------------------------------
+# Liberty table variables and the unit their index values are written in.
+_VARIABLE_UNIT = {
+    "input_net_transition": "time",
+    "related_pin_transition": "time",
+    "constrained_pin_transition": "time",
+    "input_transition_time": "time",
+    "total_output_net_capacitance": "capacitance",
+}
+# Tables whose values are times (delays, transitions, constraints).
+TIME_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
+               "rise_constraint", "fall_constraint")
+
+
+@dataclass(frozen=True)
+class Table:
+    """One lookup table in SI: values[i][j] at (index[0][i], index[1][j]); `variables` names
+    each axis as its lu_table_template does (variable_1, variable_2)."""
+    path: Path
+    line: int
+    name: str                # 'cell_rise', ...
+    template: str
+    variables: tuple         # ('input_net_transition', 'total_output_net_capacitance')
+    index: tuple             # one tuple of SI values an axis
+    values: tuple            # nested tuples, SI
+
+
+@dataclass(frozen=True)
+class Arc:
+    """One timing group of a pin: related_pin -> pin, its type, sense and tables."""
+    path: Path
+    line: int
+    cell: str
+    pin: str
+    related_pin: str
+    timing_type: str
+    timing_sense: str
+    tables: dict             # table name -> Table
+
+
+def _floats(text, path, line, what):
+    try:
+        return tuple(float(x) for x in text.replace(",", " ").split())
+    except ValueError:
+        raise LibertyError(f"{path}:{line}: {what} {text!r} is not a list of numbers") from None
+
+
+def _template(lib, name, path, line):
+    found = [g for g in lib.groups
+             if g.kind == "lu_table_template" and g.args and g.args[0] == name]
+    if not found:
+        raise LibertyError(f"{path}:{line}: lu_table_template {name!r} is not defined")
+    return found[0]
+
+
+def _table(lib, group, path):
+    """A table group (cell_rise (TEMPLATE) { index_1 ...; values ...; }) in SI."""
+    h = header(path)
+    unit = {"time": h.time_unit, "capacitance": h.capacitive_load_unit}
+    if group.kind not in TIME_TABLES:
+        raise LibertyError(f"{path}:{group.line}: {group.kind} is not a timing table")
+    if len(group.args) != 1:
+        raise LibertyError(f"{path}:{group.line}: {group.kind} needs one template name")
+    tname = group.args[0]
+    if tname == "scalar":
+        variables = ()
+    else:
+        tpl = _template(lib, tname, path, group.line)
+        variables = []
+        for k in (1, 2, 3):
+            if f"variable_{k}" in tpl.attrs:
+                v, vline = tpl.attrs[f"variable_{k}"]
+                if v not in _VARIABLE_UNIT:
+                    raise LibertyError(f"{path}:{vline}: table variable {v!r} is not one of "
+                                       f"{sorted(_VARIABLE_UNIT)}")
+                variables.append(v)
+        variables = tuple(variables)
+    index = []
+    for k, v in enumerate(variables, 1):
+        # the table's own index overrides its template's (buf_8 and inv_4 do so)
+        src = group if f"index_{k}" in group.complex else _template(lib, tname, path,
+                                                                     group.line)
+        if f"index_{k}" not in src.complex:
+            raise LibertyError(f"{path}:{group.line}: {group.kind} ({tname}) has no index_{k}")
+        (args, line), *again = src.complex[f"index_{k}"]
+        if again:
+            raise LibertyError(f"{path}:{again[0][1]}: index_{k} given twice")
+        axis = _floats(" ".join(args), path, line, f"index_{k}")
+        if not axis or any(b <= a for a, b in zip(axis, axis[1:])):
+            raise LibertyError(f"{path}:{line}: index_{k} {axis} is not strictly increasing")
+        index.append(tuple(x * unit[_VARIABLE_UNIT[v]] for x in axis))
+    if "values" not in group.complex:
+        raise LibertyError(f"{path}:{group.line}: {group.kind} has no values")
+    (rows, vline), *again = group.complex["values"]
+    if again:
+        raise LibertyError(f"{path}:{again[0][1]}: {group.kind} values given twice")
+    rows = [_floats(r, path, vline, "values row") for r in rows]
+    shape = tuple(len(a) for a in index)
+    if len(shape) == 0:
+        ok = len(rows) == 1 and len(rows[0]) == 1
+        values = rows[0][0] * h.time_unit if ok else None
+    elif len(shape) == 1:
+        flat = [x for r in rows for x in r]
+        ok = len(flat) == shape[0]
+        values = tuple(x * h.time_unit for x in flat)
+    elif len(shape) == 2:
+        ok = len(rows) == shape[0] and all(len(r) == shape[1] for r in rows)
+        values = tuple(tuple(x * h.time_unit for x in r) for r in rows)
+    else:
+        raise LibertyError(f"{path}:{group.line}: {len(shape)}-D tables are not read")
+    if not ok:
+        raise LibertyError(f"{path}:{vline}: {group.kind} values are "
+                           f"{[len(r) for r in rows]} rows x columns, index is {shape}")
+    return Table(path, group.line, group.kind, tname, variables, tuple(index), values)
+
+
+def timing_arc(cell, pin, related_pin, timing_type="combinational", path=None):
+    """The timing group of `cell`/`pin` from `related_pin` of `timing_type` (a group with no
+    timing_type is combinational), with its timing_sense and every timing table in SI."""
+    path = _lib(path)
+    lib = _parse(path)
+    c = _cell(cell, path)
+    p = _pin(c, cell, pin, path)
+    found = [g for g in p.find("timing")
+             if related_pin in g.attrs.get("related_pin", ("", 0))[0].split()
+             and g.attrs.get("timing_type", ("combinational", 0))[0] == timing_type]
+    if not found:
+        have = sorted({(g.attrs.get("related_pin", ("?", 0))[0],
+                        g.attrs.get("timing_type", ("combinational", 0))[0])
+                       for g in p.find("timing")})
+        raise LibertyError(f"{path}:{p.line}: pin {cell}/{pin} has no {timing_type} arc from "
+                           f"{related_pin!r}; it has {have}")
+    if len(found) > 1:
+        raise LibertyError(f"{path}:{found[1].line}: pin {cell}/{pin} has {len(found)} "
+                           f"{timing_type} arcs from {related_pin!r} (lines "
+                           f"{[g.line for g in found]}); conditional arcs are not told apart")
+    g = found[0]
+    if "timing_sense" not in g.attrs:
+        raise LibertyError(f"{path}:{g.line}: timing arc {related_pin}->{cell}/{pin} has no "
+                           f"timing_sense")
+    tables = {t.kind: _table(lib, t, path) for t in g.groups if t.kind in TIME_TABLES}
+    return Arc(path, g.line, cell, pin, related_pin, timing_type, g.attrs["timing_sense"][0],
+               tables)
+
+
+def timing_table(cell, pin, related_pin, table, timing_type="combinational", path=None):
+    """One table ('cell_rise', 'cell_fall', ...) of a timing arc, in SI."""
+    arc = timing_arc(cell, pin, related_pin, timing_type, path)
+    if table not in arc.tables:
+        raise LibertyError(f"{arc.path}:{arc.line}: timing arc {related_pin}->{cell}/{pin} "
+                           f"({timing_type}) has no {table}; it has {sorted(arc.tables)}")
+    return arc.tables[table]

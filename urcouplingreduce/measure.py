@@ -12,12 +12,40 @@ class MeasureError(ValueError):
     pass
 
 
-def _window(t, v, after, before):
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
+def _samples(t, v=None):
+    """t (and v) as float arrays: 1-D, one length >= 2, finite, t strictly increasing.
+    A NaN would make every comparison false and read as 'no crossing'; a time axis that
+    steps back would put a crossing where there is none."""
+    try:
+        t = np.asarray(t, dtype=float)
+        v = t if v is None else np.asarray(v, dtype=float)
+    except (TypeError, ValueError) as e:
+        raise MeasureError(f"samples are not numbers: {e}") from None
     if t.ndim != 1 or t.shape != v.shape or len(t) < 2:
         raise MeasureError(f"t and v must be 1-D arrays of one length >= 2, got {t.shape}, "
                            f"{v.shape}")
+    for name, x in (("time", t), ("voltage", v)):
+        bad = np.nonzero(~np.isfinite(x))[0]
+        if len(bad):
+            raise MeasureError(f"{name} sample {bad[0]} of {len(x)} is {x[bad[0]]} "
+                               f"({len(bad)} non-finite samples)")
+    back = np.nonzero(np.diff(t) <= 0)[0]
+    if len(back):
+        k = back[0]
+        raise MeasureError(f"time axis not strictly increasing: sample {k + 1} is "
+                           f"{t[k + 1]:.6g} s after {t[k]:.6g} s ({len(back)} such steps)")
+    return t, v
+
+
+def _finite(**numbers):
+    for name, x in numbers.items():
+        if x is not None and not np.isfinite(x):
+            raise MeasureError(f"{name} is {x}")
+
+
+def _window(t, v, after, before):
+    t, v = _samples(t, v)
+    _finite(after=after, before=before)
     keep = np.ones(len(t), dtype=bool)
     if after is not None:
         keep &= t >= after
@@ -30,6 +58,7 @@ def _window(t, v, after, before):
 
 def crossings(t, v, level, rising, after=None, before=None):
     """All times v crosses `level` going up (rising=True) or down, linearly interpolated."""
+    _finite(level=level)
     t, v = _window(t, v, after, before)
     d = v - level
     if rising:
@@ -43,15 +72,15 @@ def crossing(t, v, level, rising, after=None, before=None, which="last"):
     """One crossing time: the 'first' or the 'last' in the window.
 
     'last' is the one a receiver waits for when coupling noise makes a slow edge cross back."""
+    if which not in ("first", "last"):
+        raise MeasureError(f"which must be 'first' or 'last', not {which!r}")
     times = crossings(t, v, level, rising, after, before)
     if len(times) == 0:
         raise MeasureError(f"no {'rising' if rising else 'falling'} crossing of {level:.6g} V "
                            f"within [{after}, {before}]")
     if which == "first":
         return float(times[0])
-    if which == "last":
-        return float(times[-1])
-    raise ValueError(f"which must be 'first' or 'last', not {which!r}")
+    return float(times[-1])
 
 
 def delay(t, v_from, level_from, rising_from, v_to, level_to, rising_to,
@@ -65,6 +94,7 @@ def delay(t, v_from, level_from, rising_from, v_to, level_to, rising_to,
 def slew(t, v, lower, upper, rising, after=None, before=None):
     """Transition time between the `lower` and `upper` levels (volts, lower < upper): for a
     rise from the last lower crossing to the last upper crossing, for a fall the reverse."""
+    _finite(lower=lower, upper=upper)
     if not lower < upper:
         raise MeasureError(f"slew needs lower < upper, got {lower}, {upper}")
     if rising:
@@ -81,6 +111,7 @@ def glitch(t, v, quiet, after=None, before=None, floor=0.0):
     is the time |v - quiet| stays above half the peak around it (seconds).  A deviation no
     larger than `floor` is drift, not a glitch: its width is 0 (a killed glitch is a value,
     not an error)."""
+    _finite(quiet=quiet, floor=floor)
     t, v = _window(t, v, after, before)
     d = v - quiet
     k = int(np.argmax(np.abs(d)))
@@ -105,7 +136,8 @@ def glitch(t, v, quiet, after=None, before=None, floor=0.0):
 
 def level_at(t, v, when):
     """v at time `when`, linearly interpolated (the quiet level before a glitch)."""
-    t = np.asarray(t, dtype=float)
+    t, v = _samples(t, v)
+    _finite(when=when)
     if not t[0] <= when <= t[-1]:
         raise MeasureError(f"time {when} outside the waveform [{t[0]}, {t[-1]}]")
     return float(np.interp(when, t, v))
@@ -116,6 +148,7 @@ def glitch_span(t, v, quiet, frac, after=None, before=None):
     disturbance lasts, from its start to its decay."""
     if not 0 < frac < 1:
         raise MeasureError(f"glitch_span needs 0 < frac < 1, got {frac}")
+    _finite(quiet=quiet)
     t, v = _window(t, v, after, before)
     d = np.abs(v - quiet)
     peak = float(d.max())

@@ -32,8 +32,100 @@ LOG = "ngspice.log"
 # Lines in ngspice's output that mean the numbers cannot be trusted.
 # 'Error' is matched case-sensitively: ngspice lower-cases node names it lists, so a node
 # called error_1 cannot trip it; the echoed title line ('Circuit: ...') is skipped.
-_FAILURE = re.compile(r"\bError\b|\bERROR\b|(?i:singular matrix|timestep too small|"
-                      r"no convergence|simulation\(s\) aborted)")
+# A warning means ngspice changed the circuit it was given; ngspice 45 prints (on stderr)
+#   Warning: 'r2 y' is not a valid resistor instance line, ignored!     (too few nodes)
+#   warning, can't find model '1q' from line                           (C1 b 0 1q)
+# and a clean playback or AC run of the kit's decks prints no warning at all.
+_FAILURE = re.compile(r"\bError\b|\bERROR\b|\bWarning\b|\bWARNING\b|^\s*warning\b|"
+                      r"(?i:singular matrix|timestep too small|no convergence|"
+                      r"simulation\(s\) aborted)")
+
+# Time points a transient may have: tstop / min(tstep, TMAX), from the deck's .tran line,
+# before it runs (a limit by count, never by seconds).  The kit's own decks: playback and
+# the alignment search 9 ns at 5 ps (1.8 k points), the step check at 2.5 ps (3.6 k), the raw
+# reader's RC deck 2.5 k; 10 k is 2.8x the largest and refuses a stop time typed 1 for 1n
+# (2e11 points at 5 ps) or a step of 5f for 5p (1.8 M).
+MAX_POINTS = 10_000
+# SPICE scale suffixes as ngspice 45 reads them (case-insensitive; M is milli).  ngspice
+# ignores any other letters after a number without a word: '5q', '5x', '5e' read as 5.
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3, "u": 1e-6,
+         "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
+_NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[tgkmunpfa])?", re.I)
+_NUMERIC = re.compile(r"[+-]?\.?\d")
+# Analyses whose every argument is a number or a keyword; elsewhere only values after '='
+# (parameters) and the values of R, C, L, K, V and I lines are checked: node names may
+# start with a digit.
+_ANALYSES = {"tran", "ac", "dc", "op", "noise", "temp", "four", "pz", "sens", "tf"}
+
+
+def spice_number(tok):
+    """The value of a SPICE number with an optional scale suffix ('5n', '1meg', '2.5e-12'),
+    or None if ngspice would not read the whole token as that number."""
+    m = _NUMBER.fullmatch(tok)
+    if not m:
+        return None
+    return float(m.group(1)) * SCALE.get((m.group(2) or "").lower(), 1.0)
+
+
+def deck_problem(deck_text):
+    """(line number, why) of the first thing ngspice would misread or could not finish in
+    time in the deck itself (not in the files it includes), or None.
+
+    A number followed by letters that are no scale suffix ('5q': ngspice reads 5); a
+    transient of more than MAX_POINTS points; a .tran without a positive step and stop."""
+    logical = []
+    for ln, line in enumerate(deck_text.split("\n"), 1):
+        s = line.strip()
+        if ln == 1 or not s or s[0] == "*":
+            continue                                   # the title, comments
+        if s[0] == "+" and logical:
+            logical[-1][1] += " " + s[1:]
+            continue
+        logical.append([ln, s])
+    control = False
+    for ln, s in logical:
+        s = re.split(r"(?:^|\s)[$;]", s)[0]             # inline comments
+        s = re.sub(r"\{[^}]*\}|'[^']*'", " ", s)        # expressions: ngspice evaluates them
+        toks = [x for x in re.split(r"[\s(),=]+", s) if x]
+        if not toks:
+            continue
+        word = toks[0].lower()
+        if word in (".control", ".endc"):
+            control = word == ".control"
+            continue
+        command = word[1:] if word.startswith(".") and not control else word
+        if command in _ANALYSES and (control or word.startswith(".")):
+            values = toks[1:]
+        elif word[0] in "rclkvi" and not word.startswith(".") and not control:
+            values = toks[3:]
+        else:
+            values = re.findall(r"=\s*([^\s(),=]+)", s)
+        for tok in values:
+            if _NUMERIC.match(tok) and spice_number(tok) is None:
+                m = re.match(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?", tok, re.I)
+                return ln, (f"{tok!r} is not a SPICE number: ngspice reads it as "
+                            f"{float(m.group()):g} without a word (after a number it takes "
+                            f"only the scale suffixes {' '.join(SCALE)})")
+        if command == "tran" and (control or word.startswith(".")):
+            why = _tran_problem([spice_number(x) for x in toks[1:] if _NUMERIC.match(x)])
+            if why:
+                return ln, why
+    return None
+
+
+def _tran_problem(nums):
+    if len(nums) < 2 or not all(x > 0 for x in nums[:2]):
+        return "a .tran needs a positive step and stop time"
+    tstep, tstop = nums[:2]
+    tstart = nums[2] if len(nums) > 2 else 0.0
+    if not 0 <= tstart < tstop:
+        return f".tran start {tstart:g} is not within [0, stop {tstop:g})"
+    tmax = nums[3] if len(nums) > 3 and nums[3] > 0 else (tstop - tstart) / 50
+    points = tstop / min(tstep, tmax)
+    if points > MAX_POINTS * (1 + 1e-9):              # rounding of tstop / step only
+        return (f".tran step {tstep:g} s, stop {tstop:g} s: {points:.6g} time points, more "
+                f"than the kit's limit of {MAX_POINTS} (a stop time of 1 typed for 1n?)")
+    return None
 
 
 class RunError(RuntimeError):
@@ -45,27 +137,37 @@ class RunError(RuntimeError):
         return RunError, (self.folder, self.why)
 
 
-def run(deck_text, folder, kit=None, scale_end=None, reuse=False):
+def run(deck_text, folder, kit=None, scale_end=None, reuse=False, expect=None):
     """Write `deck_text` to `folder`/deck.sp, run `ngspice -b -r out.raw deck.sp` there and
     return the plots of out.raw (see `raw.read`).
 
     `scale_end`: if given, the last plot's scale (time) must reach it, else the run was cut
-    short.  `reuse`: a folder holding this very deck and .spiceinit, whose log shows no
-    failure and whose raw file reads complete, is not run again (a long benchmark resumes).
-    Raises RunError naming the folder on any failure."""
+    short.  `expect`: 'time' or 'frequency', what every plot must be (see `raw.read`).
+    `reuse`: a folder holding this very deck and .spiceinit, whose log shows no failure and
+    whose raw file reads complete, is not run again (a long benchmark resumes).
+    A deck ngspice would misread or that has more than MAX_POINTS time points is not run
+    (see `deck_problem`).  Raises RunError naming the folder on any failure; the deck and
+    ngspice's log stay in the folder."""
     kit = kit or _kit()
     folder = Path(folder).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
     spiceinit = kit.spiceinit.read_text().rstrip("\n") + "\nset num_threads=1\n"
-    if reuse and _same(folder, deck_text, spiceinit):
-        try:
-            return _plots(folder, scale_end)
-        except RunError:
-            pass                                # run it again
-    for stale in (RAW, LOG):
-        (folder / stale).unlink(missing_ok=True)
-    (folder / ".spiceinit").write_text(spiceinit)
-    (folder / DECK).write_text(deck_text)
+    problem = deck_problem(deck_text)
+    try:
+        folder.mkdir(parents=True, exist_ok=True)
+        if reuse and not problem and _same(folder, deck_text, spiceinit):
+            try:
+                return _plots(folder, scale_end, expect)
+            except RunError:
+                pass                                # run it again
+        for stale in (RAW, LOG):
+            (folder / stale).unlink(missing_ok=True)
+        (folder / ".spiceinit").write_text(spiceinit)
+        (folder / DECK).write_text(deck_text)
+    except OSError as e:
+        raise RunError(folder, f"cannot write the run folder: {e.strerror or e}") from None
+    if problem:
+        ln, why = problem
+        raise RunError(folder, f"not run: {folder / DECK}:{ln}: {why}")
     env = dict(os.environ, PDK=kit.pdk, PDK_ROOT=str(kit.root.parent), OMP_NUM_THREADS="1")
     ngspice = shutil.which("ngspice")
     if ngspice is None:
@@ -74,21 +176,24 @@ def run(deck_text, folder, kit=None, scale_end=None, reuse=False):
                           stdin=subprocess.DEVNULL, capture_output=True, text=True,
                           errors="replace")
     log = proc.stdout + ("\n--- stderr ---\n" + proc.stderr if proc.stderr else "")
-    (folder / LOG).write_text(log)
+    try:
+        (folder / LOG).write_text(log)
+    except OSError as e:
+        raise RunError(folder, f"cannot write {LOG}: {e.strerror or e}") from None
     if proc.returncode != 0:
         raise RunError(folder, f"exit code {proc.returncode}; see {folder / LOG}: "
                                f"{_first_failure(log)}")
     bad = _first_failure(log)
     if bad:
         raise RunError(folder, f"log says {bad!r}; see {folder / LOG}")
-    return _plots(folder, scale_end)
+    return _plots(folder, scale_end, expect)
 
 
-def _plots(folder, scale_end):
+def _plots(folder, scale_end, expect=None):
     if not (folder / RAW).is_file():
         raise RunError(folder, f"no {RAW} written; see {folder / LOG}")
     try:
-        plots = raw.read(folder / RAW)
+        plots = raw.read(folder / RAW, expect)
     except raw.RawError as e:
         raise RunError(folder, str(e)) from None
     if scale_end is not None:
@@ -113,9 +218,13 @@ def _same(folder, deck_text, spiceinit):
 
 
 def _first_failure(log):
-    for line in log.splitlines():
+    """The first failure line of a log, with the line after it where ngspice names the
+    deck line there ('... from line', '... or its substitute:')."""
+    lines = log.splitlines()
+    for k, line in enumerate(lines):
         if _FAILURE.search(line) and not line.startswith("Circuit:"):
-            return line.strip()
+            more = k + 1 < len(lines) and re.search(r"(from line|substitute:)\s*$", line)
+            return line.strip() + (" " + lines[k + 1].strip() if more else "")
     return ""
 
 

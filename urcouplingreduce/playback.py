@@ -27,6 +27,7 @@ fall point), and the glitch peaks over the aggressors' relative skews.  A point 
 receiver pin crosses its threshold more than once, or before the victim driver pin has left
 its rail (the aggressors alone drove it across), is a functional failure, never a delay.
 """
+import re
 from dataclasses import dataclass
 from pathlib import Path
 from string import Template
@@ -121,12 +122,13 @@ def pwl(v0, edges, ramp, vdd, hdr):
     return " ".join(f"{_num(t)} {_num(u)}" for t, u in points)
 
 
-def inverting(kit, roles):
-    """{aggressor net: True if its driver inverts}, from the Liberty's timing_sense."""
+def inverting(kit, roles, flipped=()):
+    """{aggressor net: True if its driver inverts}, from the Liberty's timing_sense.
+    flipped: cells whose sense is read flipped (the planted fault)."""
     out = {}
     for net, (inst, cell, pin), _ in roles[1:]:
         a = cells.aggressor_input(kit, cell)
-        sense = liberty.timing_sense(cell, pin, a, kit.liberty)
+        sense = liberty.timing_sense(cell, pin, a, kit.liberty, flipped=cell in flipped)
         if sense not in ("positive_unate", "negative_unate"):
             raise PlaybackError(f"aggressor driver {cell} {a}->{pin} is {sense}: playback "
                                 f"needs a unate driver")
@@ -134,8 +136,33 @@ def inverting(kit, roles):
     return out
 
 
+def lengthened(kit, cell, pin, folder):
+    """The planted fault 'cell_l_doubled': a copy of the kit's cell netlist in `folder` in
+    which the pull-up transistor driving `cell`'s output `pin` (the first pmos whose drain is
+    the pin) has twice its length.  Returns (path, instance, old l, new l)."""
+    text = kit.cells_spice.read_text()
+    lines = text.splitlines(keepends=True)
+    inside = False
+    for k, line in enumerate(lines):
+        w = line.split()
+        if w and w[0].lower() == ".subckt":
+            inside = w[1] == cell
+        elif inside and len(w) > 5 and "pmos" in w[5] and w[1] == pin:
+            m = re.search(r"\bl=([0-9.]+)n\b", line)
+            if m is None:
+                raise PlaybackError(f"{kit.cells_spice}:{k + 1}: {w[0]} has no l=...n")
+            new = f"l={2 * float(m.group(1)):.2f}n"
+            lines[k] = line[:m.start()] + new + line[m.end():]
+            folder = Path(folder)
+            folder.mkdir(parents=True, exist_ok=True)
+            path = folder / "cells_l_doubled.spice"
+            path.write_text("".join(lines))
+            return path, w[0], m.group(0), new
+    raise PlaybackError(f"{kit.cells_spice}: no pmos drives {cell} {pin}")
+
+
 def render(scenario, net_file, roles, timing, hdr, kit, agg, victim=True, clk_one_edge=False,
-           d_stays_high=False):
+           d_stays_high=False, cells_netlist="sg13g2_stdcell.spice"):
     """Deck text.  agg: {aggressor net: PWL point string of its driver's input}; victim
     False holds the victim driver's CLK at 0 (Q stays low from reset)."""
     vdd = hdr.nom_voltage
@@ -158,7 +185,7 @@ def render(scenario, net_file, roles, timing, hdr, kit, agg, victim=True, clk_on
         + [f"v(a_{net})" for net in nets[1:]]
     fields = dict(
         scenario=scenario, net_name=subckt_name(net_file, 2 * len(roles)),
-        net_file=str(net_file), corner_lib=kit.corner_lib, corner=kit.corner,
+        net_file=str(net_file), cells_netlist=str(cells_netlist), corner_lib=kit.corner_lib, corner=kit.corner,
         temp=_num(hdr.nom_temperature), vdd=_num(vdd), sources="\n".join(sources),
         cells="\n".join(cells.instances(kit, roles)),
         net_ports=" ".join(f"d_{net} r_{net}" for net in nets), saves=" ".join(saves),
@@ -245,6 +272,19 @@ class _Run:
                    slew=self.slew("r_victim", rising, window))
         return out
 
+    def switch(self, node, window):
+        """(time, rising) of `node`'s last crossing of its output threshold within the
+        window, in either direction: where an aggressor driver pin switched."""
+        found = sorted(
+            (float(x), rising) for rising in (True, False)
+            for x in self._do(f"{node} switch", measure.crossings, self.t, self.v(node),
+                              self.hdr.threshold("output", rising) * self.vdd, rising, *window))
+        if not found:
+            raise PlaybackError(f"run {self.folder}: {node} crossing: none of its output "
+                                f"threshold, either way, within [{window[0]:.4g}, "
+                                f"{window[1]:.4g}] s")
+        return found[-1]
+
     def departs(self, node, rising, window):
         """Where `node` leaves its rail for an edge: its first crossing SETTLED * VDD off it."""
         level = (SETTLED if rising else 1 - SETTLED) * self.vdd
@@ -278,9 +318,20 @@ class _Run:
                         self.v("r_victim"), quiet, frac, start, stop)[1]
 
 
-# Planted faults playback knows (tests/test_pipeline.py plants them).
-FAULTS = {"aggressor_swapped": "the same-direction deck drives the aggressors the opposite "
-                               "way and the opposite-direction deck the same way"}
+# Planted faults playback knows (tests/test_pipeline.py and tests/test_faults.py plant
+# them, one at a time).
+FAULTS = {
+    "aggressor_swapped": "the same-direction deck drives the aggressors the opposite way and "
+                         "the opposite-direction deck the same way",
+    "rise_fall_swapped": "the victim's rise figures reported as its fall figures and the "
+                         "fall as the rise",
+    "timing_sense_flipped": "sg13g2_inv_4's timing_sense read flipped from the Liberty: the "
+                            "inverting aggressor rests high and switches the wrong way",
+    "cell_l_doubled": "in a copy of the kit's cell netlist, the victim driver's Q pull-up "
+                      "transistor at twice its length",
+}
+# The aggressor cell whose timing_sense the 'timing_sense_flipped' fault reads flipped.
+SENSE_FAULT_CELL = "sg13g2_inv_4"
 EDGES = ("rise", "fall")
 DIRECTIONS = ("same", "opposite")
 GLITCHES = ("glitch_low", "glitch_high")
@@ -299,15 +350,21 @@ class _Bench:
         self.net_file, self.roles, self.workdir = net_file, roles, workdir
         self.T = timing
         self.vdd = self.hdr.nom_voltage
-        self.inv = inverting(kit, roles)
+        self.inv = inverting(kit, roles, flipped={SENSE_FAULT_CELL}
+                             if "timing_sense_flipped" in faults else ())
         self.aggs = list(self.inv)
         self.faults = faults
+        self.cells_netlist = "sg13g2_stdcell.spice"
+        if "cell_l_doubled" in faults:
+            self.cells_netlist = lengthened(kit, roles[0][1][1], roles[0][1][2], workdir)[0]
         self.win = {e: timing.window(e) for e in EDGES}
         self.place = None    # set from the quiet and calibrate runs
 
     def job(self, name, **kw):
-        return (render(name, self.net_file, self.roles, self.T, self.hdr, self.kit, **kw),
-                self.workdir / name, dict(kit=self.kit, scale_end=self.T.tstop))
+        return (render(name, self.net_file, self.roles, self.T, self.hdr, self.kit,
+                       cells_netlist=self.cells_netlist, **kw),
+                self.workdir / name, dict(kit=self.kit, scale_end=self.T.tstop,
+                                                 expect="time"))
 
     def run(self, plots, name):
         return _Run(plots, self.workdir / name, self.hdr)
@@ -361,7 +418,7 @@ class _Bench:
         for e, rising in zip(EDGES, dirs):
             f = r.victim(e, self.win[e], self.place["onset"][e] if onset else None)
             f["skews"] = tuple(skews[e])
-            f["aligned"] = {a: r.cross(f"d_{a}", "output", rising, self.win[e])
+            f["aligned"] = {a: r.switch(f"d_{a}", self.win[e])[0]
                             - (self.place["target"][e] + s) for a, s in zip(self.aggs, skews[e])}
             f["placement_error"] = max(abs(x) for x in f["aligned"].values())
             out[e] = f
@@ -419,9 +476,11 @@ def scenarios(net_subckt_path, roles, workdir, timing=Timing(), faults=(), kit=N
             out_rising = e == "rise"
             in_rising = out_rising != inv[a]
             t_in = cal.cross(f"a_{a}", "input", in_rising, win[e], which="first")
-            t_out = cal.cross(f"d_{a}", "output", out_rising, (t_in, win[e][1]))
+            # the driver pin's switch whichever way it went: the deck's direction follows the
+            # Liberty's timing_sense, and a wrong sense must show in the figures, not here
+            t_out, went_up = cal.switch(f"d_{a}", (t_in, win[e][1]))
             agg_delay[f"{a}_{e}"] = t_out - t_in
-            agg_lead[f"{a}_{e}"] = t_out - cal.edge_begins(f"d_{a}", out_rising,
+            agg_lead[f"{a}_{e}"] = t_out - cal.edge_begins(f"d_{a}", went_up,
                                                             (t_in, win[e][1]))
     B.place = dict(
         # where the quiet victim driver pin crosses: skew 0 of every aggressor
@@ -456,6 +515,8 @@ def scenarios(net_subckt_path, roles, workdir, timing=Timing(), faults=(), kit=N
     result["tstep"] = T.tstep
     result["quiet_state"] = QUIET_STATE
     result["placement"] = B.place
+    if "rise_fall_swapped" in B.faults:
+        result["rise"], result["fall"] = result["fall"], result["rise"]
     if search is None:
         return result
 

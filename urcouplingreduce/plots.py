@@ -39,7 +39,7 @@ def waveforms(work, path, scenarios=("quiet", "same", "opposite", "glitch_low"))
     fig, axs = plt.subplots(len(scenarios), 1, figsize=(8, 2.2 * len(scenarios)), sharex=True)
     for ax, s in zip(axs, scenarios):
         for tag, style in (("play_full", "-"), ("play_model", "--")):
-            p = raw.read(work / tag / s / ngspice.RAW)[-1]
+            p = raw.read(work / tag / s / ngspice.RAW, expect="time")[-1]
             t = np.real(p[p.scale]) * 1e9
             for node, color in (("v(d_victim)", "C0"), ("v(r_victim)", "C1"), ("v(d_agg1)", "C2")):
                 ax.plot(t, np.real(p[node]), style, color=color, lw=1,

@@ -2,7 +2,7 @@
 the case set's summary, one row a case (cases.md), with the same figures in SI (cases.json)."""
 import math
 
-from . import alignment, cases, cells, flow, gates, playback, sta
+from . import alignment, cases, cells, flow, gates, playback, sta, tables
 from .kit import kit as _kit
 
 # Figure classes of the summary: the compare() rows each class takes.
@@ -36,7 +36,8 @@ def _coupling(cn):
     return sum(cn.coupling_cap("victim", a) for a in cn.nets if a != "victim")
 
 
-def render(case, cn, red, ref, mod, rows, sta_rows, seconds, worst_rows=None):
+def render(case, cn, red, ref, mod, rows, sta_rows, seconds, worst_rows=None,
+           table_rows=None):
     ccv = _coupling(cn)
     aggs = ", ".join(f"{a} {n.driver.cell}/{n.driver.pin} -> {n.receiver.cell}/"
                      f"{n.receiver.pin} ({100 * cn.coupling_cap('victim', a) / cn.total_cap('victim'):.0f}%)"
@@ -79,12 +80,34 @@ def render(case, cn, red, ref, mod, rows, sta_rows, seconds, worst_rows=None):
         "",
         table(sta_rows, ("figure", "OpenSTA", "ngspice", "error", "bound", "ok")),
         "",
+        *(_worst_section(case, ref, worst_rows) if "worst" in ref else []),
+        *(tables_section(table_rows) if table_rows else []),
+        *fault_list(),
         f"Wall time {seconds:.0f} s.",
         "",
     ]
-    if "worst" in ref:
-        lines[-2:-2] = _worst_section(case, ref, worst_rows)
     return "\n".join(lines)
+
+
+def tables_section(table_rows):
+    """The kit's shipped NLDM tables against ngspice (full net, quiet): victim CLK->Q at its
+    driver pin and each aggressor driver's delay, per arc."""
+    return ["## The kit's shipped timing tables against ngspice (full net)", "",
+            "Liberty NLDM cell_rise/cell_fall of each arc (timing sense from the Liberty), "
+            "bilinear in the stimulus slew (SDC, 20-80%) and the net's total capacitance "
+            "(ground + coupling grounded + receiver pin); ngspice: the victim's quiet CLK->Q "
+            "at its driver pin, each aggressor's input -> driver pin with the victim still.  "
+            "Error = (ngspice - table) / table; the cells' spice netlists have no layout "
+            "parasitics (plain: median gate 25%).", "", tables.render(table_rows)]
+
+
+def fault_list():
+    """The planted faults CI runs, one at a time, and the value that catches each."""
+    return ["## Planted faults (CI, one at a time)", "",
+            "Each is caught by a value outside its tolerance on that arc, never by a "
+            "simulator error, against a reference that does not pass through the faulted "
+            "step.", ""] + [f"- `{f}` ({what}): {flow.FAULT_CHECKS[f]}."
+                            for f, what in flow.FAULTS.items()] + [""]
 
 
 def _worst_section(case, ref, worst_rows):
@@ -239,9 +262,10 @@ def summary(case, cn, red, ref, mod, rows, sta_rows, run_m, worst_rows=None, kit
     }
 
 
-def cases_table(summaries):
+def cases_table(summaries, table_rows=None):
     """reports/cases.md: one row a case, then the worst-case alignment of each searched
-    case and edge."""
+    case and edge, the kit's tables against ngspice (every arc of every case) and the
+    planted faults."""
     head = ("case", "victim driver -> receiver", "aggressor drivers", "layer, run",
             "coupling", "q, n", "quiet delay rise/fall", "worst model error at skew 0: delay, "
             "wire, slew, delta (ps), glitch peak (mV), width (ps)", "OpenSTA wire delay error "
@@ -285,7 +309,8 @@ def cases_table(summaries):
     searched = [s for s in summaries if s["alignment"]]
     if searched:
         out += ["", alignment_table(searched)]
-    return "\n".join(out) + "\n"
+    out += [""] + (tables_section(table_rows) if table_rows else []) + fault_list()
+    return "\n".join(out).rstrip("\n") + "\n"
 
 
 def alignment_table(summaries):

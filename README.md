@@ -75,14 +75,18 @@ order and every idle input tied by its Liberty pin function (`cells.py`).
       geometry.py   wires and cells of a case, in microns (one description for SPEF and DEF)
       stack.py      R and C per unit length: ITF layer stack, Sakurai-Tamaru (1983), LEF vias
       nets.py       the kit's extraction: pi sections, coupling between facing sections
-      spef.py       IEEE 1481 writer and reader (errors name file and line)
+      spef.py       IEEE 1481 writer and reader (errors name file and line; values, units,
+                    *NAME_MAP, *CONN, connectivity and *D_NET totals checked)
       mna.py        G, C, B, J (Freund eqs. (3)-(8)); Z(s) = B^T (G + sC)^-1 B
       krylov.py     block Arnoldi with deflation; symmetric band Lanczos (Pade, RC)
       project.py    congruence projection, moments, passivity, PRIMA
       realise.py    full net and modal reduced model as ngspice .subckt
       ac.py         port admittance by ngspice AC, against Z(s)
-      liberty.py    the Liberty header: units, thresholds, operating conditions; pin functions
-      ngspice.py    runner: one folder and one thread a run, a process pool, rounds of many nets
+      liberty.py    the Liberty header: units, thresholds, operating conditions; pin functions,
+                    timing arcs and their NLDM tables
+      tables.py     the kit's shipped NLDM tables against ngspice: lookup, per-arc errors
+      ngspice.py    runner: one folder and one thread a run, a process pool, rounds of many
+                    nets; refuses decks over a point count, and runs whose log warns
       raw.py        ngspice binary raw reader
       measure.py    crossings, delay, slew, glitch peak and width (NumPy only)
       playback.py   scenarios (quiet, same, opposite, glitch) and their figures
@@ -91,8 +95,44 @@ order and every idle input tied by its Liberty pin function (`cells.py`).
       sta.py        a case's Verilog top, SDC, OpenSTA runs (read with coupling, wire delays)
       flow.py       one case end to end: reference (full net) against model
       report.py, plots.py, __main__.py   the main job (one case or --all)
-    decks/   ngspice deck templates      tcl/   OpenSTA / OpenROAD templates and SDC
+      independent.py  a second simulation path written apart from playback, measure, raw
+                    and the deck templates: its own SPEF reader, deck, ASCII raw reader
+    decks/   ngspice deck templates (independent.sp is the second path's own)
+    tcl/     OpenSTA / OpenROAD templates and SDC
+    scripts/ setup.sh; alignment_sweep.py and independent_check.py (benchmarks, not tests)
     tests/cases/   SPEF the kit writes (regenerate: .venv/bin/python -m urcouplingreduce.cases)
+
+## Trust: a second simulation path, the kit's tables, planted faults, bad input
+
+- **An independent simulation path** (`independent.py`, `decks/independent.sp`) imports
+  none of playback, measure, raw, ngspice or the deck templates: it reads each case's SPEF
+  with its own reader, takes each aggressor's sense from the Liberty's `function`, writes
+  PWL stimulus with its own alignment arithmetic, runs ngspice at a 2 ps step into an ASCII
+  raw file and measures crossings, slews and glitches its own way.  On the searched sample
+  (every receiver pin kind, both victim drivers, both aggressor cells) every figure class
+  the kit reports, at skew 0 and at the kit's worst skews, is gated against it
+  (`tests/test_independent.py`): time figures within 0.2% or 0.5 ps, wire delays 0.3 ps,
+  glitch peaks 1% or 1 mV (measured: 0.42 ps, 0.24 ps and 2.5 mV, the last the kit's 5 ps
+  step on 60 ps wide glitches).  The bounds catch a factor of 2 on every figure, every
+  rise/fall and same/opposite swap where the two differ by more than the bound, and a
+  wrong aggressor sense.  `scripts/independent_check.py` writes `reports/independent.md`.
+- **The kit's shipped timing tables** (`tables.py`): the victim's quiet CLK->Q at its
+  driver pin and each aggressor driver's delay, against the Liberty's cell_rise/cell_fall
+  of the arc (timing sense from the Liberty) at the SDC slew and the net's total
+  capacitance; median |error| 12.4% over 106 arcs (gate 25%, plain netlists); per-arc rows
+  in each case's report and in `reports/cases.md`.
+- **The fault list**, planted one at a time in CI, each caught by a value outside its
+  tolerance on its arc, against a reference that does not pass through the faulted step
+  (`tests/test_pipeline.py`, `tests/test_faults.py`; listed in every report): coupling caps
+  in pF written as fF, resistances in kOhm under `*R_UNIT 1 OHM`, coupling lumped to
+  ground, aggressor direction swapped, rise and fall swapped, sg13g2_inv_4's
+  `timing_sense` read flipped, and the victim driver's Q pull-up at twice its length.
+- **Bad input** (`tests/test_bad_input.py`, 99 broken inputs: SPEF 43, ngspice 20, raw 17,
+  measure 11, CLI 8): each ends in the kit's own error naming the file and line, the run
+  folder or the real cause; nothing already written is lost.  ngspice decks over 10,000
+  transient points are refused before they run (a stop time typed 1 instead of 1n), and a
+  run whose log warns (a line ngspice dropped) or whose deck holds a value ngspice would
+  misread (`5q` reads as 5) is a failed run.
 
 ## Tools and packages
 
