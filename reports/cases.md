@@ -94,3 +94,142 @@ Skew: an aggressor's driver-pin 50% crossing minus the quiet victim driver pin's
 | q2_rstb_m2_1000 | glitch_high | -349.4 mV | **-352.0 mV**, 269 ps, (+0.0, +23.0) ps, 11 | below 600 mV | reset_n |
 | q2_gate_m2_60 | glitch_low | +219.4 mV | **+219.8 mV**, 44 ps, (+0.0, -1.9) ps, 9 | below 600 mV | clock_gate_enable |
 | q2_gate_m2_60 | glitch_high | -314.0 mV | **-314.3 mV**, 50 ps, (+0.0, -1.6) ps, 9 | below 600 mV | clock_gate_enable |
+
+## The kit's shipped timing tables against ngspice (full net)
+
+Liberty NLDM cell_rise/cell_fall of each arc (timing sense from the Liberty), bilinear in the stimulus slew (SDC, 20-80%) and the net's total capacitance (ground + coupling grounded + receiver pin); ngspice: the victim's quiet CLK->Q at its driver pin, each aggressor's input -> driver pin with the victim still.  Error = (ngspice - table) / table; the cells' spice netlists have no layout parasitics (plain: median gate 25%).
+
+| case | net | arc | cell | sense | slew ps | load fF | table ps | ngspice ps | error % |
+|---|---|---|---|---|---:|---:|---:|---:|---:|
+| spine_rc | victim | CLK rise -> Q rise (cell_rise, line 8729) | sg13g2_dfrbp_1 | rising_edge non_unate | 100.0 | 129.68 | 581.79 | 555.42 | -4.53 |
+| spine_rc | victim | CLK rise -> Q fall (cell_fall, line 8755) | sg13g2_dfrbp_1 | rising_edge non_unate | 100.0 | 129.68 | 497.61 | 462.62 | -7.03 |
+| spine_rc | agg1 | A rise -> X rise (cell_rise, line 8558) | sg13g2_buf_8 | positive_unate | 100.0 | 84.70 | 128.07 | 97.58 | -23.81 |
+| spine_rc | agg1 | A fall -> X fall (cell_fall, line 8584) | sg13g2_buf_8 | positive_unate | 100.0 | 84.70 | 131.33 | 103.03 | -21.55 |
+| spine_rc | agg2 | A fall -> Y rise (cell_rise, line 16756) | sg13g2_inv_4 | negative_unate | 100.0 | 77.72 | 111.68 | 84.84 | -24.03 |
+| spine_rc | agg2 | A rise -> Y fall (cell_fall, line 16782) | sg13g2_inv_4 | negative_unate | 100.0 | 77.72 | 104.28 | 80.12 | -23.17 |
+| q1_gaten_m2_50 | victim | CLK rise -> Q rise (cell_rise, line 8729) | sg13g2_dfrbp_1 | rising_edge non_unate | 100.0 | 16.64 | 270.03 | 261.81 | -3.04 |
+| q1_gaten_m2_50 | victim | CLK rise -> Q fall (cell_fall, line 8755) | sg13g2_dfrbp_1 | rising_edge non_unate | 100.0 | 16.64 | 247.14 | 233.98 | -5.33 |
+| q1_gaten_m2_50 | agg1 | A fall -> Y rise (cell_rise, line 16756) | sg13g2_inv_4 | negative_unate | 100.0 | 17.43 | 48.57 | 54.41 | +12.04 |
+| q1_gaten_m2_50 | agg1 | A rise -> Y fall (cell_fall, line 16782) | sg13g2_inv_4 | negative_unate | 100.0 | 17.43 | 47.74 | 51.81 | +8.54 |
+| q1_gaten_m2_50 | agg2 | A rise -> X rise (cell_rise, line 8558) | sg13g2_buf_8 | positive_unate | 100.0 | 10.03 | 98.35 | 84.10 | -14.49 |
+| q1_gaten_m2_50 | agg2 | A fall -> X fall (cell_fall, line 8584) | sg13g2_buf_8 | positive_unate | 100.0 | 10.03 | 104.52 | 90.64 | -13.29 |
+| q1_scd_m3_1000_3agg | victim | CLK rise -> Q rise (cell_rise, line 8729) | sg13g2_dfrbp_1 | rising_edge non_unate | 100.0 | 164.81 | 679.32 | 639.75 | -5.82 |
+| q1_scd_m3_1000_3agg | victim | CLK rise -> Q fall (cell_fall, line 8755) | sg13g2_dfrbp_1 | rising_edge non_unate | 100.0 | 164.81 | 575.23 | 526.56 | -8.46 |
+| q1_scd_m3_1000_3agg | agg1 | A rise -> X rise (cell_rise, line 8558) | sg13g2_buf_8 | positive_unate | 100.0 | 126.03 | 144.52 | 103.25 | -28.56 |
+| q1_scd_m3_1000_3agg | agg1 | A fall -> X fall (cell_fall, line 8584) | sg13g2_buf_8 | positive_unate | 100.0 | 126.03 | 146.17 | 108.05 | -26.08 |
+| q1_scd_m3_1000_3agg | agg2 | A fall -> Y rise (cell_rise, line 16756) | sg13g2_inv_4 | negative_unate | 100.0 | 59.51 | 92.61 | 83.42 | -9.92 |
+| q1_scd_m3_1000_3agg | agg2 | A rise -> Y fall (cell_fall, line 16782) | sg13g2_inv_4 | negative_unate | 100.0 | 59.51 | 87.20 | 77.41 | -11.22 |
+| q1_scd_m3_1000_3agg | agg3 | A rise -> X rise (cell_rise, line 8558) | sg13g2_buf_8 | positive_unate | 100.0 | 60.05 | 118.26 | 97.65 | -17.43 |
+| q1_scd_m3_1000_3agg | agg3 | A fall -> X fall (cell_fall, line 8584) | sg13g2_buf_8 | positive_unate | 100.0 | 60.05 | 122.49 | 103.50 | -15.50 |
+| q1_gate_m2_300_low | victim | CLK rise -> Q rise (cell_rise, line 8729) | sg13g2_dfrbp_1 | rising_edge non_unate | 100.0 | 29.34 | 304.21 | 295.89 | -2.73 |
+| q1_gate_m2_300_low | victim | CLK rise -> Q fall (cell_fall, line 8755) | sg13g2_dfrbp_1 | rising_edge non_unate | 100.0 | 29.34 | 275.85 | 260.69 | -5.50 |
+| q1_gate_m2_300_low | agg1 | A fall -> Y rise (cell_rise, line 16756) | sg13g2_inv_4 | negative_unate | 100.0 | 8.98 | 39.72 | 44.01 | +10.79 |
+| q1_gate_m2_300_low | agg1 | A rise -> Y fall (cell_fall, line 16782) | sg13g2_inv_4 | negative_unate | 100.0 | 8.98 | 39.81 | 42.89 | +7.73 |
+| q1_gate_m2_300_low | agg2 | A rise -> X rise (cell_rise, line 8558) | sg13g2_buf_8 | positive_unate | 100.0 | 8.51 | 97.75 | 83.60 | -14.47 |
+| q1_gate_m2_300_low | agg2 | A fall -> X fall (cell_fall, line 8584) | sg13g2_buf_8 | positive_unate | 100.0 | 8.51 | 103.98 | 90.06 | -13.39 |
+| q1_rstb_m3_250 | victim | CLK rise -> Q rise (cell_rise, line 8729) | sg13g2_dfrbp_1 | rising_edge non_unate | 100.0 | 68.74 | 413.18 | 395.20 | -4.35 |
+| q1_rstb_m3_250 | victim | CLK rise -> Q fall (cell_fall, line 8755) | sg13g2_dfrbp_1 | rising_edge non_unate | 100.0 | 68.74 | 363.01 | 339.16 | -6.57 |
+| q1_rstb_m3_250 | agg1 | A rise -> X rise (cell_rise, line 8558) | sg13g2_buf_8 | positive_unate | 100.0 | 56.40 | 116.81 | 94.86 | -18.79 |
+| q1_rstb_m3_250 | agg1 | A fall -> X fall (cell_fall, line 8584) | sg13g2_buf_8 | positive_unate | 100.0 | 56.40 | 121.18 | 101.47 | -16.26 |
+| q1_rstb_m3_250 | agg2 | A fall -> Y rise (cell_rise, line 16756) | sg13g2_inv_4 | negative_unate | 100.0 | 32.72 | 64.58 | 68.21 | +5.63 |
+| q1_rstb_m3_250 | agg2 | A rise -> Y fall (cell_fall, line 16782) | sg13g2_inv_4 | negative_unate | 100.0 | 32.72 | 62.08 | 64.14 | +3.31 |
+| q1_clk_m2_1000 | victim | CLK rise -> Q rise (cell_rise, line 8729) | sg13g2_dfrbp_1 | rising_edge non_unate | 100.0 | 176.31 | 711.27 | 663.75 | -6.68 |
+| q1_clk_m2_1000 | victim | CLK rise -> Q fall (cell_fall, line 8755) | sg13g2_dfrbp_1 | rising_edge non_unate | 100.0 | 176.31 | 600.66 | 543.24 | -9.56 |
+| q1_clk_m2_1000 | agg1 | A fall -> Y rise (cell_rise, line 16756) | sg13g2_inv_4 | negative_unate | 100.0 | 131.43 | 155.77 | 106.77 | -31.46 |
+| q1_clk_m2_1000 | agg1 | A rise -> Y fall (cell_fall, line 16782) | sg13g2_inv_4 | negative_unate | 100.0 | 131.43 | 142.32 | 93.16 | -34.54 |
+| q1_clk_m2_1000 | agg2 | A rise -> X rise (cell_rise, line 8558) | sg13g2_buf_8 | positive_unate | 100.0 | 128.32 | 145.43 | 104.41 | -28.21 |
+| q1_clk_m2_1000 | agg2 | A fall -> X fall (cell_fall, line 8584) | sg13g2_buf_8 | positive_unate | 100.0 | 128.32 | 146.99 | 108.69 | -26.06 |
+| q1_gaten_m3_600_3agg | victim | CLK rise -> Q rise (cell_rise, line 8729) | sg13g2_dfrbp_1 | rising_edge non_unate | 100.0 | 101.37 | 503.29 | 482.76 | -4.08 |
+| q1_gaten_m3_600_3agg | victim | CLK rise -> Q fall (cell_fall, line 8755) | sg13g2_dfrbp_1 | rising_edge non_unate | 100.0 | 101.37 | 435.07 | 406.35 | -6.60 |
+| q1_gaten_m3_600_3agg | agg1 | A fall -> Y rise (cell_rise, line 16756) | sg13g2_inv_4 | negative_unate | 100.0 | 77.72 | 111.67 | 86.94 | -22.15 |
+| q1_gaten_m3_600_3agg | agg1 | A rise -> Y fall (cell_fall, line 16782) | sg13g2_inv_4 | negative_unate | 100.0 | 77.72 | 104.28 | 80.08 | -23.20 |
+| q1_gaten_m3_600_3agg | agg2 | A rise -> X rise (cell_rise, line 8558) | sg13g2_buf_8 | positive_unate | 100.0 | 30.81 | 106.62 | 91.24 | -14.43 |
+| q1_gaten_m3_600_3agg | agg2 | A fall -> X fall (cell_fall, line 8584) | sg13g2_buf_8 | positive_unate | 100.0 | 30.81 | 111.99 | 97.53 | -12.91 |
+| q1_gaten_m3_600_3agg | agg3 | A fall -> Y rise (cell_rise, line 16756) | sg13g2_inv_4 | negative_unate | 100.0 | 44.10 | 76.48 | 73.35 | -4.09 |
+| q1_gaten_m3_600_3agg | agg3 | A rise -> Y fall (cell_fall, line 16782) | sg13g2_inv_4 | negative_unate | 100.0 | 44.10 | 72.75 | 68.56 | -5.75 |
+| q1_scd_m2_150 | victim | CLK rise -> Q rise (cell_rise, line 8729) | sg13g2_dfrbp_1 | rising_edge non_unate | 100.0 | 25.66 | 294.02 | 284.57 | -3.21 |
+| q1_scd_m2_150 | victim | CLK rise -> Q fall (cell_fall, line 8755) | sg13g2_dfrbp_1 | rising_edge non_unate | 100.0 | 25.66 | 267.68 | 251.78 | -5.94 |
+| q1_scd_m2_150 | agg1 | A rise -> X rise (cell_rise, line 8558) | sg13g2_buf_8 | positive_unate | 100.0 | 25.14 | 104.37 | 89.90 | -13.86 |
+| q1_scd_m2_150 | agg1 | A fall -> X fall (cell_fall, line 8584) | sg13g2_buf_8 | positive_unate | 100.0 | 25.14 | 109.95 | 96.50 | -12.23 |
+| q1_scd_m2_150 | agg2 | A fall -> Y rise (cell_rise, line 16756) | sg13g2_inv_4 | negative_unate | 100.0 | 13.36 | 44.30 | 49.65 | +12.06 |
+| q1_scd_m2_150 | agg2 | A rise -> Y fall (cell_fall, line 16782) | sg13g2_inv_4 | negative_unate | 100.0 | 13.36 | 43.92 | 47.66 | +8.52 |
+| q2_gaten_m3_600_3agg | victim | CLK rise -> Q rise (cell_rise, line 9449) | sg13g2_dfrbp_2 | rising_edge non_unate | 100.0 | 138.78 | 462.92 | 434.14 | -6.22 |
+| q2_gaten_m3_600_3agg | victim | CLK rise -> Q fall (cell_fall, line 9475) | sg13g2_dfrbp_2 | rising_edge non_unate | 100.0 | 138.78 | 402.58 | 364.14 | -9.55 |
+| q2_gaten_m3_600_3agg | agg1 | A fall -> Y rise (cell_rise, line 16756) | sg13g2_inv_4 | negative_unate | 100.0 | 78.35 | 112.33 | 86.58 | -22.92 |
+| q2_gaten_m3_600_3agg | agg1 | A rise -> Y fall (cell_fall, line 16782) | sg13g2_inv_4 | negative_unate | 100.0 | 78.35 | 104.86 | 80.07 | -23.65 |
+| q2_gaten_m3_600_3agg | agg2 | A rise -> X rise (cell_rise, line 8558) | sg13g2_buf_8 | positive_unate | 100.0 | 44.60 | 112.11 | 93.13 | -16.93 |
+| q2_gaten_m3_600_3agg | agg2 | A fall -> X fall (cell_fall, line 8584) | sg13g2_buf_8 | positive_unate | 100.0 | 44.60 | 116.94 | 99.21 | -15.16 |
+| q2_gaten_m3_600_3agg | agg3 | A fall -> Y rise (cell_rise, line 16756) | sg13g2_inv_4 | negative_unate | 100.0 | 63.65 | 96.95 | 80.32 | -17.16 |
+| q2_gaten_m3_600_3agg | agg3 | A rise -> Y fall (cell_fall, line 16782) | sg13g2_inv_4 | negative_unate | 100.0 | 63.65 | 91.09 | 74.85 | -17.83 |
+| q2_scd_m2_80 | victim | CLK rise -> Q rise (cell_rise, line 9449) | sg13g2_dfrbp_2 | rising_edge non_unate | 100.0 | 35.34 | 323.11 | 307.34 | -4.88 |
+| q2_scd_m2_80 | victim | CLK rise -> Q fall (cell_fall, line 9475) | sg13g2_dfrbp_2 | rising_edge non_unate | 100.0 | 35.34 | 287.47 | 266.83 | -7.18 |
+| q2_scd_m2_80 | agg1 | A fall -> Y rise (cell_rise, line 16756) | sg13g2_inv_4 | negative_unate | 100.0 | 28.38 | 60.03 | 63.91 | +6.46 |
+| q2_scd_m2_80 | agg1 | A rise -> Y fall (cell_fall, line 16782) | sg13g2_inv_4 | negative_unate | 100.0 | 28.38 | 58.01 | 60.22 | +3.81 |
+| q2_scd_m2_80 | agg2 | A rise -> X rise (cell_rise, line 8558) | sg13g2_buf_8 | positive_unate | 100.0 | 23.19 | 103.59 | 88.19 | -14.87 |
+| q2_scd_m2_80 | agg2 | A fall -> X fall (cell_fall, line 8584) | sg13g2_buf_8 | positive_unate | 100.0 | 23.19 | 109.25 | 95.16 | -12.90 |
+| q2_gate_m3_1200 | victim | CLK rise -> Q rise (cell_rise, line 9449) | sg13g2_dfrbp_2 | rising_edge non_unate | 100.0 | 198.44 | 545.96 | 489.82 | -10.28 |
+| q2_gate_m3_1200 | victim | CLK rise -> Q fall (cell_fall, line 9475) | sg13g2_dfrbp_2 | rising_edge non_unate | 100.0 | 198.44 | 468.77 | 401.78 | -14.29 |
+| q2_gate_m3_1200 | agg1 | A rise -> X rise (cell_rise, line 8558) | sg13g2_buf_8 | positive_unate | 100.0 | 147.23 | 152.96 | 105.88 | -30.78 |
+| q2_gate_m3_1200 | agg1 | A fall -> X fall (cell_fall, line 8584) | sg13g2_buf_8 | positive_unate | 100.0 | 147.23 | 153.78 | 109.84 | -28.58 |
+| q2_gate_m3_1200 | agg2 | A fall -> Y rise (cell_rise, line 16756) | sg13g2_inv_4 | negative_unate | 100.0 | 140.55 | 162.40 | 110.56 | -31.92 |
+| q2_gate_m3_1200 | agg2 | A rise -> Y fall (cell_fall, line 16782) | sg13g2_inv_4 | negative_unate | 100.0 | 140.55 | 147.90 | 95.84 | -35.20 |
+| q2_clk_m2_300_3agg | victim | CLK rise -> Q rise (cell_rise, line 9449) | sg13g2_dfrbp_2 | rising_edge non_unate | 100.0 | 57.79 | 351.52 | 336.67 | -4.22 |
+| q2_clk_m2_300_3agg | victim | CLK rise -> Q fall (cell_fall, line 9475) | sg13g2_dfrbp_2 | rising_edge non_unate | 100.0 | 57.79 | 312.63 | 289.91 | -7.27 |
+| q2_clk_m2_300_3agg | agg1 | A rise -> X rise (cell_rise, line 8558) | sg13g2_buf_8 | positive_unate | 100.0 | 47.02 | 113.07 | 95.39 | -15.64 |
+| q2_clk_m2_300_3agg | agg1 | A fall -> X fall (cell_fall, line 8584) | sg13g2_buf_8 | positive_unate | 100.0 | 47.02 | 117.80 | 101.95 | -13.46 |
+| q2_clk_m2_300_3agg | agg2 | A fall -> Y rise (cell_rise, line 16756) | sg13g2_inv_4 | negative_unate | 100.0 | 23.30 | 54.71 | 58.64 | +7.18 |
+| q2_clk_m2_300_3agg | agg2 | A rise -> Y fall (cell_fall, line 16782) | sg13g2_inv_4 | negative_unate | 100.0 | 23.30 | 53.24 | 55.86 | +4.92 |
+| q2_clk_m2_300_3agg | agg3 | A fall -> Y rise (cell_rise, line 16756) | sg13g2_inv_4 | negative_unate | 100.0 | 19.40 | 50.63 | 55.82 | +10.26 |
+| q2_clk_m2_300_3agg | agg3 | A rise -> Y fall (cell_fall, line 16782) | sg13g2_inv_4 | negative_unate | 100.0 | 19.40 | 49.59 | 53.10 | +7.09 |
+| q2_rstb_m3_200_low | victim | CLK rise -> Q rise (cell_rise, line 9449) | sg13g2_dfrbp_2 | rising_edge non_unate | 100.0 | 22.23 | 307.63 | 289.80 | -5.79 |
+| q2_rstb_m3_200_low | victim | CLK rise -> Q fall (cell_fall, line 9475) | sg13g2_dfrbp_2 | rising_edge non_unate | 100.0 | 22.23 | 272.62 | 252.96 | -7.21 |
+| q2_rstb_m3_200_low | agg1 | A rise -> X rise (cell_rise, line 8558) | sg13g2_buf_8 | positive_unate | 100.0 | 5.59 | 96.59 | 82.13 | -14.97 |
+| q2_rstb_m3_200_low | agg1 | A fall -> X fall (cell_fall, line 8584) | sg13g2_buf_8 | positive_unate | 100.0 | 5.59 | 102.93 | 88.59 | -13.94 |
+| q2_rstb_m3_200_low | agg2 | A fall -> Y rise (cell_rise, line 16756) | sg13g2_inv_4 | negative_unate | 100.0 | 6.72 | 37.36 | 40.13 | +7.42 |
+| q2_rstb_m3_200_low | agg2 | A rise -> Y fall (cell_fall, line 16782) | sg13g2_inv_4 | negative_unate | 100.0 | 6.72 | 37.69 | 39.35 | +4.38 |
+| q2_clk_m3_400_3agg | victim | CLK rise -> Q rise (cell_rise, line 9449) | sg13g2_dfrbp_2 | rising_edge non_unate | 100.0 | 102.15 | 412.22 | 387.33 | -6.04 |
+| q2_clk_m3_400_3agg | victim | CLK rise -> Q fall (cell_fall, line 9475) | sg13g2_dfrbp_2 | rising_edge non_unate | 100.0 | 102.15 | 361.86 | 328.27 | -9.28 |
+| q2_clk_m3_400_3agg | agg1 | A fall -> Y rise (cell_rise, line 16756) | sg13g2_inv_4 | negative_unate | 100.0 | 89.97 | 124.49 | 88.47 | -28.94 |
+| q2_clk_m3_400_3agg | agg1 | A rise -> Y fall (cell_fall, line 16782) | sg13g2_inv_4 | negative_unate | 100.0 | 89.97 | 115.76 | 83.05 | -28.25 |
+| q2_clk_m3_400_3agg | agg2 | A rise -> X rise (cell_rise, line 8558) | sg13g2_buf_8 | positive_unate | 100.0 | 21.18 | 102.79 | 88.43 | -13.97 |
+| q2_clk_m3_400_3agg | agg2 | A fall -> X fall (cell_fall, line 8584) | sg13g2_buf_8 | positive_unate | 100.0 | 21.18 | 108.53 | 94.88 | -12.57 |
+| q2_clk_m3_400_3agg | agg3 | A rise -> X rise (cell_rise, line 8558) | sg13g2_buf_8 | positive_unate | 100.0 | 27.93 | 105.48 | 90.18 | -14.51 |
+| q2_clk_m3_400_3agg | agg3 | A fall -> X fall (cell_fall, line 8584) | sg13g2_buf_8 | positive_unate | 100.0 | 27.93 | 110.95 | 96.54 | -12.99 |
+| q2_rstb_m2_1000 | victim | CLK rise -> Q rise (cell_rise, line 9449) | sg13g2_dfrbp_2 | rising_edge non_unate | 100.0 | 157.95 | 489.61 | 444.48 | -9.22 |
+| q2_rstb_m2_1000 | victim | CLK rise -> Q fall (cell_fall, line 9475) | sg13g2_dfrbp_2 | rising_edge non_unate | 100.0 | 157.95 | 423.85 | 369.45 | -12.83 |
+| q2_rstb_m2_1000 | agg1 | A fall -> Y rise (cell_rise, line 16756) | sg13g2_inv_4 | negative_unate | 100.0 | 130.52 | 155.11 | 108.30 | -30.18 |
+| q2_rstb_m2_1000 | agg1 | A rise -> Y fall (cell_fall, line 16782) | sg13g2_inv_4 | negative_unate | 100.0 | 130.52 | 141.76 | 93.56 | -34.01 |
+| q2_rstb_m2_1000 | agg2 | A rise -> X rise (cell_rise, line 8558) | sg13g2_buf_8 | positive_unate | 100.0 | 105.77 | 136.46 | 103.16 | -24.40 |
+| q2_rstb_m2_1000 | agg2 | A fall -> X fall (cell_fall, line 8584) | sg13g2_buf_8 | positive_unate | 100.0 | 105.77 | 138.90 | 107.88 | -22.33 |
+| q2_gate_m2_60 | victim | CLK rise -> Q rise (cell_rise, line 9449) | sg13g2_dfrbp_2 | rising_edge non_unate | 100.0 | 23.98 | 309.69 | 293.75 | -5.15 |
+| q2_gate_m2_60 | victim | CLK rise -> Q fall (cell_fall, line 9475) | sg13g2_dfrbp_2 | rising_edge non_unate | 100.0 | 23.98 | 274.59 | 255.73 | -6.87 |
+| q2_gate_m2_60 | agg1 | A rise -> X rise (cell_rise, line 8558) | sg13g2_buf_8 | positive_unate | 100.0 | 23.05 | 103.53 | 88.75 | -14.28 |
+| q2_gate_m2_60 | agg1 | A fall -> X fall (cell_fall, line 8584) | sg13g2_buf_8 | positive_unate | 100.0 | 23.05 | 109.20 | 95.37 | -12.67 |
+| q2_gate_m2_60 | agg2 | A fall -> Y rise (cell_rise, line 16756) | sg13g2_inv_4 | negative_unate | 100.0 | 12.78 | 43.70 | 49.02 | +12.20 |
+| q2_gate_m2_60 | agg2 | A rise -> Y fall (cell_fall, line 16782) | sg13g2_inv_4 | negative_unate | 100.0 | 12.78 | 43.37 | 47.10 | +8.60 |
+
+| arc kind | arcs | median error % | median abs % | worst % | worst case |
+|---|---:|---:|---:|---:|---|
+| sg13g2_buf_8 A->X fall | 18 | -13.70 | 13.70 | -28.58 | q2_gate_m3_1200 |
+| sg13g2_buf_8 A->X rise | 18 | -15.30 | 15.30 | -30.78 | q2_gate_m3_1200 |
+| sg13g2_dfrbp_1 CLK->Q fall | 8 | -6.58 | 6.58 | -9.56 | q1_clk_m2_1000 |
+| sg13g2_dfrbp_1 CLK->Q rise | 8 | -4.21 | 4.21 | -6.68 | q1_clk_m2_1000 |
+| sg13g2_dfrbp_2 CLK->Q fall | 8 | -8.27 | 8.27 | -14.29 | q2_gate_m3_1200 |
+| sg13g2_dfrbp_2 CLK->Q rise | 8 | -5.92 | 5.92 | -10.28 | q2_gate_m3_1200 |
+| sg13g2_inv_4 A->Y fall | 19 | -5.75 | 8.60 | -35.20 | q2_gate_m3_1200 |
+| sg13g2_inv_4 A->Y rise | 19 | -4.09 | 12.06 | -31.92 | q2_gate_m3_1200 |
+| all | 106 | -12.40 | 12.40 | -35.20 | q2_gate_m3_1200 |
+
+Median |error| over 106 arcs: 12.40% (gate: at most 25%, plain netlists; met).
+
+## Planted faults (CI, one at a time)
+
+Each is caught by a value outside its tolerance on that arc, never by a simulator error, against a reference that does not pass through the faulted step.
+
+- `cc_pf_as_ff` (SPEF writer: coupling caps written as their value in pF under *C_UNIT 1 FF): spine_rc: model's delta delays and glitch peaks against the full net (built from the geometry, not read from SPEF).
+- `r_kohm_as_ohm` (SPEF writer: resistances written as their value in kOhm under *R_UNIT 1 OHM (a unit off by 1000)): spine_rc: model's quiet wire delay against the full net (built from the geometry, not read from SPEF).
+- `cc_to_ground` (reduction: each coupling cap lumped to ground at both its nodes): spine_rc: model's glitch peak against the full net (the glitch dies).
+- `aggressor_swapped` (playback: the same-direction deck drives the aggressors the opposite way and the opposite-direction deck the same way): spine_rc: delta delays against the full net's unfaulted playback.
+- `rise_fall_swapped` (playback: the victim's rise figures reported as its fall figures and the fall as the rise): spine_rc: quiet stage delay of each edge against the independent simulation (urcouplingreduce/independent.py).
+- `timing_sense_flipped` (playback: sg13g2_inv_4's timing_sense read flipped from the Liberty: the inverting aggressor rests high and switches the wrong way): spine_rc: same- and opposite-direction delta delays against the independent simulation (sense from the Liberty's function).
+- `cell_l_doubled` (playback: in a copy of the kit's cell netlist, the victim driver's Q pull-up transistor at twice its length): q2_gate_m2_60: victim CLK->Q rise at the driver pin against the independent simulation (the kit's shipped cell netlist).

@@ -98,4 +98,41 @@ Model against net at the worst points:
 | worst glitch_high peak | -234.06 mV | -234.06 mV | 0.00 mV | 15.00 mV | yes |
 | worst glitch_high skew | 6.00 ps | 6.00 ps | 0.00 ps | 2.00 ps | yes |
 
-Wall time 310 s.
+## The kit's shipped timing tables against ngspice (full net)
+
+Liberty NLDM cell_rise/cell_fall of each arc (timing sense from the Liberty), bilinear in the stimulus slew (SDC, 20-80%) and the net's total capacitance (ground + coupling grounded + receiver pin); ngspice: the victim's quiet CLK->Q at its driver pin, each aggressor's input -> driver pin with the victim still.  Error = (ngspice - table) / table; the cells' spice netlists have no layout parasitics (plain: median gate 25%).
+
+| case | net | arc | cell | sense | slew ps | load fF | table ps | ngspice ps | error % |
+|---|---|---|---|---|---:|---:|---:|---:|---:|
+| q1_gaten_m2_50 | victim | CLK rise -> Q rise (cell_rise, line 8729) | sg13g2_dfrbp_1 | rising_edge non_unate | 100.0 | 16.64 | 270.03 | 261.81 | -3.04 |
+| q1_gaten_m2_50 | victim | CLK rise -> Q fall (cell_fall, line 8755) | sg13g2_dfrbp_1 | rising_edge non_unate | 100.0 | 16.64 | 247.14 | 233.98 | -5.33 |
+| q1_gaten_m2_50 | agg1 | A fall -> Y rise (cell_rise, line 16756) | sg13g2_inv_4 | negative_unate | 100.0 | 17.43 | 48.57 | 54.41 | +12.04 |
+| q1_gaten_m2_50 | agg1 | A rise -> Y fall (cell_fall, line 16782) | sg13g2_inv_4 | negative_unate | 100.0 | 17.43 | 47.74 | 51.81 | +8.54 |
+| q1_gaten_m2_50 | agg2 | A rise -> X rise (cell_rise, line 8558) | sg13g2_buf_8 | positive_unate | 100.0 | 10.03 | 98.35 | 84.10 | -14.49 |
+| q1_gaten_m2_50 | agg2 | A fall -> X fall (cell_fall, line 8584) | sg13g2_buf_8 | positive_unate | 100.0 | 10.03 | 104.52 | 90.64 | -13.29 |
+
+| arc kind | arcs | median error % | median abs % | worst % | worst case |
+|---|---:|---:|---:|---:|---|
+| sg13g2_buf_8 A->X fall | 1 | -13.29 | 13.29 | -13.29 | q1_gaten_m2_50 |
+| sg13g2_buf_8 A->X rise | 1 | -14.49 | 14.49 | -14.49 | q1_gaten_m2_50 |
+| sg13g2_dfrbp_1 CLK->Q fall | 1 | -5.33 | 5.33 | -5.33 | q1_gaten_m2_50 |
+| sg13g2_dfrbp_1 CLK->Q rise | 1 | -3.04 | 3.04 | -3.04 | q1_gaten_m2_50 |
+| sg13g2_inv_4 A->Y fall | 1 | +8.54 | 8.54 | +8.54 | q1_gaten_m2_50 |
+| sg13g2_inv_4 A->Y rise | 1 | +12.04 | 12.04 | +12.04 | q1_gaten_m2_50 |
+| all | 6 | -4.18 | 10.29 | -14.49 | q1_gaten_m2_50 |
+
+Median |error| over 6 arcs: 10.29% (gate: at most 25%, plain netlists; met).
+
+## Planted faults (CI, one at a time)
+
+Each is caught by a value outside its tolerance on that arc, never by a simulator error, against a reference that does not pass through the faulted step.
+
+- `cc_pf_as_ff` (SPEF writer: coupling caps written as their value in pF under *C_UNIT 1 FF): spine_rc: model's delta delays and glitch peaks against the full net (built from the geometry, not read from SPEF).
+- `r_kohm_as_ohm` (SPEF writer: resistances written as their value in kOhm under *R_UNIT 1 OHM (a unit off by 1000)): spine_rc: model's quiet wire delay against the full net (built from the geometry, not read from SPEF).
+- `cc_to_ground` (reduction: each coupling cap lumped to ground at both its nodes): spine_rc: model's glitch peak against the full net (the glitch dies).
+- `aggressor_swapped` (playback: the same-direction deck drives the aggressors the opposite way and the opposite-direction deck the same way): spine_rc: delta delays against the full net's unfaulted playback.
+- `rise_fall_swapped` (playback: the victim's rise figures reported as its fall figures and the fall as the rise): spine_rc: quiet stage delay of each edge against the independent simulation (urcouplingreduce/independent.py).
+- `timing_sense_flipped` (playback: sg13g2_inv_4's timing_sense read flipped from the Liberty: the inverting aggressor rests high and switches the wrong way): spine_rc: same- and opposite-direction delta delays against the independent simulation (sense from the Liberty's function).
+- `cell_l_doubled` (playback: in a copy of the kit's cell netlist, the victim driver's Q pull-up transistor at twice its length): q2_gate_m2_60: victim CLK->Q rise at the driver pin against the independent simulation (the kit's shipped cell netlist).
+
+Wall time 2423 s.

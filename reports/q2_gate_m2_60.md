@@ -26,11 +26,11 @@ Gates: times 5% or 2 ps, glitch peak 15 mV.
 | fall same delay | 246.37 ps | 246.37 ps | -0.00 ps | 12.32 ps | yes |
 | fall same wire_delay | 1.00 ps | 1.00 ps | -0.00 ps | 2.00 ps | yes |
 | fall same slew | 26.36 ps | 26.36 ps | -0.00 ps | 2.00 ps | yes |
-| fall opposite delay | 288.35 ps | 288.35 ps | -0.00 ps | 14.42 ps | yes |
+| fall opposite delay | 288.35 ps | 288.35 ps | 0.00 ps | 14.42 ps | yes |
 | fall opposite wire_delay | 2.68 ps | 2.68 ps | 0.00 ps | 2.00 ps | yes |
 | fall opposite slew | 78.88 ps | 78.88 ps | -0.00 ps | 3.94 ps | yes |
 | fall same delta delay | -11.57 ps | -11.57 ps | -0.00 ps | 2.00 ps | yes |
-| fall opposite delta delay | 30.40 ps | 30.40 ps | -0.00 ps | 2.00 ps | yes |
+| fall opposite delta delay | 30.40 ps | 30.40 ps | 0.00 ps | 2.00 ps | yes |
 | glitch_low peak | 219.43 mV | 219.44 mV | -0.01 mV | 15.00 mV | yes |
 | glitch_low width | 43.99 ps | 43.99 ps | 0.00 ps | 2.20 ps | yes |
 | glitch_high peak | -314.04 mV | -314.04 mV | 0.00 mV | 15.00 mV | yes |
@@ -83,11 +83,11 @@ Model against net at the worst points:
 | worst fall same delta delay at model skews | -34.76 ps | -34.76 ps | 0.00 ps | 2.00 ps | yes |
 | worst fall same delta delay | -34.76 ps | -34.76 ps | 0.00 ps | 2.00 ps | yes |
 | worst fall same skew | -53.32 ps | -53.32 ps | -0.00 ps | 2.00 ps | yes |
-| worst fall opposite delay at model skews | 288.35 ps | 288.35 ps | -0.00 ps | 14.42 ps | yes |
+| worst fall opposite delay at model skews | 288.35 ps | 288.35 ps | 0.00 ps | 14.42 ps | yes |
 | worst fall opposite wire_delay at model skews | 2.68 ps | 2.68 ps | 0.00 ps | 2.00 ps | yes |
 | worst fall opposite slew at model skews | 78.88 ps | 78.88 ps | -0.00 ps | 3.94 ps | yes |
-| worst fall opposite delta delay at model skews | 30.40 ps | 30.40 ps | -0.00 ps | 2.00 ps | yes |
-| worst fall opposite delta delay | 30.40 ps | 30.40 ps | -0.00 ps | 2.00 ps | yes |
+| worst fall opposite delta delay at model skews | 30.40 ps | 30.40 ps | 0.00 ps | 2.00 ps | yes |
+| worst fall opposite delta delay | 30.40 ps | 30.40 ps | 0.00 ps | 2.00 ps | yes |
 | worst fall opposite skew | 0.00 ps | 0.00 ps | 0.00 ps | 2.00 ps | yes |
 | worst glitch_low peak at model skews | 219.79 mV | 219.79 mV | -0.01 mV | 15.00 mV | yes |
 | worst glitch_low width at model skews | 43.80 ps | 43.80 ps | 0.00 ps | 2.19 ps | yes |
@@ -98,4 +98,41 @@ Model against net at the worst points:
 | worst glitch_high peak | -314.26 mV | -314.26 mV | -0.00 mV | 15.00 mV | yes |
 | worst glitch_high skew | -1.60 ps | -1.60 ps | -0.00 ps | 2.00 ps | yes |
 
-Wall time 323 s.
+## The kit's shipped timing tables against ngspice (full net)
+
+Liberty NLDM cell_rise/cell_fall of each arc (timing sense from the Liberty), bilinear in the stimulus slew (SDC, 20-80%) and the net's total capacitance (ground + coupling grounded + receiver pin); ngspice: the victim's quiet CLK->Q at its driver pin, each aggressor's input -> driver pin with the victim still.  Error = (ngspice - table) / table; the cells' spice netlists have no layout parasitics (plain: median gate 25%).
+
+| case | net | arc | cell | sense | slew ps | load fF | table ps | ngspice ps | error % |
+|---|---|---|---|---|---:|---:|---:|---:|---:|
+| q2_gate_m2_60 | victim | CLK rise -> Q rise (cell_rise, line 9449) | sg13g2_dfrbp_2 | rising_edge non_unate | 100.0 | 23.98 | 309.69 | 293.75 | -5.15 |
+| q2_gate_m2_60 | victim | CLK rise -> Q fall (cell_fall, line 9475) | sg13g2_dfrbp_2 | rising_edge non_unate | 100.0 | 23.98 | 274.59 | 255.73 | -6.87 |
+| q2_gate_m2_60 | agg1 | A rise -> X rise (cell_rise, line 8558) | sg13g2_buf_8 | positive_unate | 100.0 | 23.05 | 103.53 | 88.75 | -14.28 |
+| q2_gate_m2_60 | agg1 | A fall -> X fall (cell_fall, line 8584) | sg13g2_buf_8 | positive_unate | 100.0 | 23.05 | 109.20 | 95.37 | -12.67 |
+| q2_gate_m2_60 | agg2 | A fall -> Y rise (cell_rise, line 16756) | sg13g2_inv_4 | negative_unate | 100.0 | 12.78 | 43.70 | 49.02 | +12.20 |
+| q2_gate_m2_60 | agg2 | A rise -> Y fall (cell_fall, line 16782) | sg13g2_inv_4 | negative_unate | 100.0 | 12.78 | 43.37 | 47.10 | +8.60 |
+
+| arc kind | arcs | median error % | median abs % | worst % | worst case |
+|---|---:|---:|---:|---:|---|
+| sg13g2_buf_8 A->X fall | 1 | -12.67 | 12.67 | -12.67 | q2_gate_m2_60 |
+| sg13g2_buf_8 A->X rise | 1 | -14.28 | 14.28 | -14.28 | q2_gate_m2_60 |
+| sg13g2_dfrbp_2 CLK->Q fall | 1 | -6.87 | 6.87 | -6.87 | q2_gate_m2_60 |
+| sg13g2_dfrbp_2 CLK->Q rise | 1 | -5.15 | 5.15 | -5.15 | q2_gate_m2_60 |
+| sg13g2_inv_4 A->Y fall | 1 | +8.60 | 8.60 | +8.60 | q2_gate_m2_60 |
+| sg13g2_inv_4 A->Y rise | 1 | +12.20 | 12.20 | +12.20 | q2_gate_m2_60 |
+| all | 6 | -6.01 | 10.40 | -14.28 | q2_gate_m2_60 |
+
+Median |error| over 6 arcs: 10.40% (gate: at most 25%, plain netlists; met).
+
+## Planted faults (CI, one at a time)
+
+Each is caught by a value outside its tolerance on that arc, never by a simulator error, against a reference that does not pass through the faulted step.
+
+- `cc_pf_as_ff` (SPEF writer: coupling caps written as their value in pF under *C_UNIT 1 FF): spine_rc: model's delta delays and glitch peaks against the full net (built from the geometry, not read from SPEF).
+- `r_kohm_as_ohm` (SPEF writer: resistances written as their value in kOhm under *R_UNIT 1 OHM (a unit off by 1000)): spine_rc: model's quiet wire delay against the full net (built from the geometry, not read from SPEF).
+- `cc_to_ground` (reduction: each coupling cap lumped to ground at both its nodes): spine_rc: model's glitch peak against the full net (the glitch dies).
+- `aggressor_swapped` (playback: the same-direction deck drives the aggressors the opposite way and the opposite-direction deck the same way): spine_rc: delta delays against the full net's unfaulted playback.
+- `rise_fall_swapped` (playback: the victim's rise figures reported as its fall figures and the fall as the rise): spine_rc: quiet stage delay of each edge against the independent simulation (urcouplingreduce/independent.py).
+- `timing_sense_flipped` (playback: sg13g2_inv_4's timing_sense read flipped from the Liberty: the inverting aggressor rests high and switches the wrong way): spine_rc: same- and opposite-direction delta delays against the independent simulation (sense from the Liberty's function).
+- `cell_l_doubled` (playback: in a copy of the kit's cell netlist, the victim driver's Q pull-up transistor at twice its length): q2_gate_m2_60: victim CLK->Q rise at the driver pin against the independent simulation (the kit's shipped cell netlist).
+
+Wall time 2453 s.

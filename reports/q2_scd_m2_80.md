@@ -89,13 +89,50 @@ Model against net at the worst points:
 | worst fall opposite delta delay at model skews | 50.13 ps | 50.13 ps | -0.00 ps | 2.51 ps | yes |
 | worst fall opposite delta delay | 50.13 ps | 50.13 ps | -0.00 ps | 2.51 ps | yes |
 | worst fall opposite skew | 12.10 ps | 12.10 ps | -0.00 ps | 2.00 ps | yes |
-| worst glitch_low peak at model skews | 288.22 mV | 288.22 mV | -0.00 mV | 15.00 mV | yes |
-| worst glitch_low width at model skews | 55.35 ps | 55.35 ps | 0.00 ps | 2.77 ps | yes |
-| worst glitch_low peak | 288.22 mV | 288.22 mV | -0.00 mV | 15.00 mV | yes |
+| worst glitch_low peak at model skews | 288.21 mV | 288.22 mV | -0.01 mV | 15.00 mV | yes |
+| worst glitch_low width at model skews | 55.36 ps | 55.35 ps | 0.00 ps | 2.77 ps | yes |
+| worst glitch_low peak | 288.21 mV | 288.22 mV | -0.01 mV | 15.00 mV | yes |
 | worst glitch_low skew | 6.79 ps | 6.79 ps | -0.00 ps | 2.00 ps | yes |
 | worst glitch_high peak at model skews | -414.60 mV | -414.60 mV | 0.00 mV | 15.00 mV | yes |
 | worst glitch_high width at model skews | 64.36 ps | 64.36 ps | -0.00 ps | 3.22 ps | yes |
 | worst glitch_high peak | -414.60 mV | -414.60 mV | 0.00 mV | 15.00 mV | yes |
 | worst glitch_high skew | 4.80 ps | 4.80 ps | 0.00 ps | 2.00 ps | yes |
 
-Wall time 318 s.
+## The kit's shipped timing tables against ngspice (full net)
+
+Liberty NLDM cell_rise/cell_fall of each arc (timing sense from the Liberty), bilinear in the stimulus slew (SDC, 20-80%) and the net's total capacitance (ground + coupling grounded + receiver pin); ngspice: the victim's quiet CLK->Q at its driver pin, each aggressor's input -> driver pin with the victim still.  Error = (ngspice - table) / table; the cells' spice netlists have no layout parasitics (plain: median gate 25%).
+
+| case | net | arc | cell | sense | slew ps | load fF | table ps | ngspice ps | error % |
+|---|---|---|---|---|---:|---:|---:|---:|---:|
+| q2_scd_m2_80 | victim | CLK rise -> Q rise (cell_rise, line 9449) | sg13g2_dfrbp_2 | rising_edge non_unate | 100.0 | 35.34 | 323.11 | 307.34 | -4.88 |
+| q2_scd_m2_80 | victim | CLK rise -> Q fall (cell_fall, line 9475) | sg13g2_dfrbp_2 | rising_edge non_unate | 100.0 | 35.34 | 287.47 | 266.83 | -7.18 |
+| q2_scd_m2_80 | agg1 | A fall -> Y rise (cell_rise, line 16756) | sg13g2_inv_4 | negative_unate | 100.0 | 28.38 | 60.03 | 63.91 | +6.46 |
+| q2_scd_m2_80 | agg1 | A rise -> Y fall (cell_fall, line 16782) | sg13g2_inv_4 | negative_unate | 100.0 | 28.38 | 58.01 | 60.22 | +3.81 |
+| q2_scd_m2_80 | agg2 | A rise -> X rise (cell_rise, line 8558) | sg13g2_buf_8 | positive_unate | 100.0 | 23.19 | 103.59 | 88.19 | -14.87 |
+| q2_scd_m2_80 | agg2 | A fall -> X fall (cell_fall, line 8584) | sg13g2_buf_8 | positive_unate | 100.0 | 23.19 | 109.25 | 95.16 | -12.90 |
+
+| arc kind | arcs | median error % | median abs % | worst % | worst case |
+|---|---:|---:|---:|---:|---|
+| sg13g2_buf_8 A->X fall | 1 | -12.90 | 12.90 | -12.90 | q2_scd_m2_80 |
+| sg13g2_buf_8 A->X rise | 1 | -14.87 | 14.87 | -14.87 | q2_scd_m2_80 |
+| sg13g2_dfrbp_2 CLK->Q fall | 1 | -7.18 | 7.18 | -7.18 | q2_scd_m2_80 |
+| sg13g2_dfrbp_2 CLK->Q rise | 1 | -4.88 | 4.88 | -4.88 | q2_scd_m2_80 |
+| sg13g2_inv_4 A->Y fall | 1 | +3.81 | 3.81 | +3.81 | q2_scd_m2_80 |
+| sg13g2_inv_4 A->Y rise | 1 | +6.46 | 6.46 | +6.46 | q2_scd_m2_80 |
+| all | 6 | -6.03 | 6.82 | -14.87 | q2_scd_m2_80 |
+
+Median |error| over 6 arcs: 6.82% (gate: at most 25%, plain netlists; met).
+
+## Planted faults (CI, one at a time)
+
+Each is caught by a value outside its tolerance on that arc, never by a simulator error, against a reference that does not pass through the faulted step.
+
+- `cc_pf_as_ff` (SPEF writer: coupling caps written as their value in pF under *C_UNIT 1 FF): spine_rc: model's delta delays and glitch peaks against the full net (built from the geometry, not read from SPEF).
+- `r_kohm_as_ohm` (SPEF writer: resistances written as their value in kOhm under *R_UNIT 1 OHM (a unit off by 1000)): spine_rc: model's quiet wire delay against the full net (built from the geometry, not read from SPEF).
+- `cc_to_ground` (reduction: each coupling cap lumped to ground at both its nodes): spine_rc: model's glitch peak against the full net (the glitch dies).
+- `aggressor_swapped` (playback: the same-direction deck drives the aggressors the opposite way and the opposite-direction deck the same way): spine_rc: delta delays against the full net's unfaulted playback.
+- `rise_fall_swapped` (playback: the victim's rise figures reported as its fall figures and the fall as the rise): spine_rc: quiet stage delay of each edge against the independent simulation (urcouplingreduce/independent.py).
+- `timing_sense_flipped` (playback: sg13g2_inv_4's timing_sense read flipped from the Liberty: the inverting aggressor rests high and switches the wrong way): spine_rc: same- and opposite-direction delta delays against the independent simulation (sense from the Liberty's function).
+- `cell_l_doubled` (playback: in a copy of the kit's cell netlist, the victim driver's Q pull-up transistor at twice its length): q2_gate_m2_60: victim CLK->Q rise at the driver pin against the independent simulation (the kit's shipped cell netlist).
+
+Wall time 2440 s.
