@@ -51,7 +51,9 @@ headline delta delays and glitches in `reports/cases.md` are the worst-case ones
 beside them.  CI searches five cases (2 and 3 aggressors, every receiver pin kind:
 spine_rc, q1_gaten_m3_600_3agg, q2_scd_m2_80, q2_gate_m2_60, q2_rstb_m3_200_low; the full
 net and the model, the net replayed at the model's skews) and sweeps q2_gate_m2_60 on a
-20 ps grid; the whole of `.ci/run` took 25 min on two cores (1238 tests).  The benchmark
+20 ps grid.  The whole of `.ci/run` (2606 tests) took 15.5 min on eight cores, and 52 min
+on two (`taskset -c 0,1`) while another job kept the other six busy; nearly all of it is
+ngspice, so it scales as one over the cores.  The benchmark
 against dense sweeps (a few thousand runs; not a test) writes `reports/alignment_sweep.md`:
 
     .venv/bin/python scripts/alignment_sweep.py
