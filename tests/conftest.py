@@ -4,14 +4,9 @@ from urcouplingreduce import alignment, cases, flow, mna, project, spef
 from urcouplingreduce.kit import kit as _kit
 
 CASE_NAMES = list(cases.CASES)
-# Faults planted (one at a time) on a case's model, played with every case: on the spine,
-# but for the victim driver's doubled transistor length, planted on a short net: on the
-# spine the slowed driver, pulled back by opposite-direction aggressors, is still 0.1 V off
-# its rail at the end of its window (an error, not a value).
-FAULT_CASES = {**{f: "spine_rc" for f in ("cc_pf_as_ff", "cc_to_ground", "aggressor_swapped",
-                                          "r_kohm_as_ohm", "rise_fall_swapped",
-                                          "timing_sense_flipped")},
-               "cell_l_doubled": "q2_gate_m2_60"}
+# Faults planted (one at a time) on a case's model, played with every case (flow.FAULT_CHECKS
+# says on which case each, and what catches it).
+FAULT_CASES = {fault: case for fault, (case, _) in flow.FAULT_CHECKS.items()}
 # Cases whose worst-case alignment is searched in CI (full net and model): 2- and
 # 3-aggressor nets, and every victim receiver pin kind (CLK, GATE_N, SCD, GATE, RESET_B).
 SEARCHED = ("spine_rc", "q1_gaten_m3_600_3agg", "q2_scd_m2_80", "q2_gate_m2_60",

@@ -23,21 +23,28 @@ FAULTS = {
     "cc_to_ground": "reduction: each coupling cap lumped to ground at both its nodes",
     **{k: "playback: " + v for k, v in playback.FAULTS.items()},
 }
-# Where each fault is caught: the arc's value outside its tolerance, against a reference
-# that does not pass through the faulted step (tests/test_pipeline.py, tests/test_faults.py).
+# Where each fault is planted (CI plants it there, one at a time: tests/conftest.py) and
+# what catches it: the arc's value outside its tolerance, against a reference that does not
+# pass through the faulted step (tests/test_pipeline.py, tests/test_faults.py).  The
+# doubled length goes on a short net: on the spine the slowed driver, pulled back by
+# opposite-direction aggressors, is still 0.1 V off its rail at the end of its window (an
+# error, not a value).
 FAULT_CHECKS = {
-    "cc_pf_as_ff": "spine_rc: model's delta delays and glitch peaks against the full net "
-                   "(built from the geometry, not read from SPEF)",
-    "r_kohm_as_ohm": "spine_rc: model's quiet wire delay against the full net (built from the "
-                     "geometry, not read from SPEF)",
-    "cc_to_ground": "spine_rc: model's glitch peak against the full net (the glitch dies)",
-    "aggressor_swapped": "spine_rc: delta delays against the full net's unfaulted playback",
-    "rise_fall_swapped": "spine_rc: quiet stage delay of each edge against the independent "
-                         "simulation (urcouplingreduce/independent.py)",
-    "timing_sense_flipped": "spine_rc: same- and opposite-direction delta delays against the "
-                            "independent simulation (sense from the Liberty's function)",
-    "cell_l_doubled": "q2_gate_m2_60: victim CLK->Q rise at the driver pin against the "
-                      "independent simulation (the kit's shipped cell netlist)",
+    "cc_pf_as_ff": ("spine_rc", "model's delta delays and glitch peaks against the full net "
+                                "(built from the geometry, not read from SPEF)"),
+    "r_kohm_as_ohm": ("spine_rc", "model's quiet wire delay against the full net (built from "
+                                  "the geometry, not read from SPEF)"),
+    "cc_to_ground": ("spine_rc", "model's glitch peak against the full net (the glitch dies)"),
+    "aggressor_swapped": ("spine_rc", "delta delays against the full net's unfaulted "
+                                      "playback"),
+    "rise_fall_swapped": ("spine_rc", "quiet stage delay of each edge against the independent "
+                                      "simulation (urcouplingreduce/independent.py)"),
+    "timing_sense_flipped": ("spine_rc", "same- and opposite-direction delta delays against "
+                                         "the independent simulation (sense from the "
+                                         "Liberty's function)"),
+    "cell_l_doubled": ("q2_gate_m2_60", "victim CLK->Q rise at the driver pin against the "
+                                        "independent simulation (the kit's shipped cell "
+                                        "netlist)"),
 }
 
 

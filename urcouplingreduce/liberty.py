@@ -461,8 +461,7 @@ def _table(lib, group, path):
     index = []
     for k, v in enumerate(variables, 1):
         # the table's own index overrides its template's (buf_8 and inv_4 do so)
-        src = group if f"index_{k}" in group.complex else _template(lib, tname, path,
-                                                                     group.line)
+        src = group if f"index_{k}" in group.complex else tpl
         if f"index_{k}" not in src.complex:
             raise LibertyError(f"{path}:{group.line}: {group.kind} ({tname}) has no index_{k}")
         (args, line), *again = src.complex[f"index_{k}"]

@@ -60,9 +60,13 @@ class CoupledNet:
         owner = self.net_of()
         return sum(c for x, y, c in self.ccap if {owner[x], owner[y]} == {a, b})
 
-    def total_cap(self, net):
+    def coupling_total(self, net):
+        """Every coupling cap of `net`, to any other net."""
         owner = self.net_of()
-        return self.ground_cap(net) + sum(c for x, y, c in self.ccap if net in (owner[x], owner[y]))
+        return sum(c for x, y, c in self.ccap if net in (owner[x], owner[y]))
+
+    def total_cap(self, net):
+        return self.ground_cap(net) + self.coupling_total(net)
 
 
 def path_resistance(res, src, dst):

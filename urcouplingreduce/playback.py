@@ -139,7 +139,7 @@ def inverting(kit, roles, flipped=()):
 def lengthened(kit, cell, pin, folder):
     """The planted fault 'cell_l_doubled': a copy of the kit's cell netlist in `folder` in
     which the pull-up transistor driving `cell`'s output `pin` (the first pmos whose drain is
-    the pin) has twice its length.  Returns (path, instance, old l, new l)."""
+    the pin) has twice its length.  Returns the copy's path."""
     text = kit.cells_spice.read_text()
     lines = text.splitlines(keepends=True)
     inside = False
@@ -157,7 +157,7 @@ def lengthened(kit, cell, pin, folder):
             folder.mkdir(parents=True, exist_ok=True)
             path = folder / "cells_l_doubled.spice"
             path.write_text("".join(lines))
-            return path, w[0], m.group(0), new
+            return path
     raise PlaybackError(f"{kit.cells_spice}: no pmos drives {cell} {pin}")
 
 
@@ -185,7 +185,8 @@ def render(scenario, net_file, roles, timing, hdr, kit, agg, victim=True, clk_on
         + [f"v(a_{net})" for net in nets[1:]]
     fields = dict(
         scenario=scenario, net_name=subckt_name(net_file, 2 * len(roles)),
-        net_file=str(net_file), cells_netlist=str(cells_netlist), corner_lib=kit.corner_lib, corner=kit.corner,
+        net_file=str(net_file), cells_netlist=str(cells_netlist),
+        corner_lib=kit.corner_lib, corner=kit.corner,
         temp=_num(hdr.nom_temperature), vdd=_num(vdd), sources="\n".join(sources),
         cells="\n".join(cells.instances(kit, roles)),
         net_ports=" ".join(f"d_{net} r_{net}" for net in nets), saves=" ".join(saves),
@@ -356,7 +357,7 @@ class _Bench:
         self.faults = faults
         self.cells_netlist = "sg13g2_stdcell.spice"
         if "cell_l_doubled" in faults:
-            self.cells_netlist = lengthened(kit, roles[0][1][1], roles[0][1][2], workdir)[0]
+            self.cells_netlist = lengthened(kit, roles[0][1][1], roles[0][1][2], workdir)
         self.win = {e: timing.window(e) for e in EDGES}
         self.place = None    # set from the quiet and calibrate runs
 

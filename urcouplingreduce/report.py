@@ -106,7 +106,7 @@ def fault_list():
     return ["## Planted faults (CI, one at a time)", "",
             "Each is caught by a value outside its tolerance on that arc, never by a "
             "simulator error, against a reference that does not pass through the faulted "
-            "step.", ""] + [f"- `{f}` ({what}): {flow.FAULT_CHECKS[f]}."
+            "step.", ""] + [f"- `{f}` ({what}): {': '.join(flow.FAULT_CHECKS[f])}."
                             for f, what in flow.FAULTS.items()] + [""]
 
 

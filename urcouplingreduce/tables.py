@@ -113,11 +113,8 @@ def net_load(cn, net, path=None):
     total_output_net_capacitance excludes it."""
     if net not in cn.nets:
         raise TablesError(f"{cn.name}: no net {net!r}; nets {list(cn.nets)}")
-    owner = cn.net_of()
-    n = cn.nets[net]
-    rcv = n.receiver
-    return Load(ground=sum(c for _, c in n.cap),
-                coupling=sum(c for a, b, c in cn.ccap if net in (owner[a], owner[b])),
+    rcv = cn.nets[net].receiver
+    return Load(ground=cn.ground_cap(net), coupling=cn.coupling_total(net),
                 pin=liberty.pin_capacitance(rcv.cell, rcv.pin, path))
 
 
