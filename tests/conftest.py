@@ -1,16 +1,45 @@
+import os
+
 import pytest
 
-from urcouplingreduce import alignment, cases, flow, mna, project, spef
+import cpu_budget
+from urcouplingreduce import alignment, cases, flow, mna, ngspice, project, spef
 from urcouplingreduce.kit import kit as _kit
 
 CASE_NAMES = list(cases.CASES)
 # Faults planted (one at a time) on a case's model, played with every case (flow.FAULT_CHECKS
 # says on which case each, and what catches it).
 FAULT_CASES = {fault: case for fault, (case, _) in flow.FAULT_CHECKS.items()}
-# Cases whose worst-case alignment is searched in CI (full net and model): 2- and
-# 3-aggressor nets, and every victim receiver pin kind (CLK, GATE_N, SCD, GATE, RESET_B).
-SEARCHED = ("spine_rc", "q1_gaten_m3_600_3agg", "q2_scd_m2_80", "q2_gate_m2_60",
+# Cases whose worst-case alignment is searched in CI (full net and model): both victim
+# drivers (dfrbp_1: spine_rc; dfrbp_2: the rest), 2- and 3-aggressor nets, every victim
+# receiver pin kind (CLK, GATE_N, SCD, GATE, RESET_B).  A searched case plays about 100
+# runs, so each is the one with the shortest transient (cases.PLAYBACK_TIMING) of what it
+# stands for: spine_rc (the default case, the most coupled) for CLK and dfrbp_1,
+# q2_gaten_m3_600_3agg for GATE_N and three aggressors, the others for their pin.  `--all`
+# searches every case.
+SEARCHED = ("spine_rc", "q2_gaten_m3_600_3agg", "q2_scd_m2_80", "q2_gate_m2_60",
             "q2_rstb_m3_200_low")
+
+
+def pytest_configure(config):
+    """$URCOUPLINGREDUCE_BUDGET: record each test's and fixture's CPU and ngspice runs there
+    (scripts/ci_budget.py reads it)."""
+    out = os.environ.get("URCOUPLINGREDUCE_BUDGET")
+    if out and not config.pluginmanager.has_plugin("cpu_budget"):
+        config.pluginmanager.register(cpu_budget.Recorder(out), "cpu_budget")
+
+
+@pytest.fixture(scope="session", autouse=True)
+def shared_runs(tmp_path_factory):
+    """One session, each deck simulated once: a run of a deck already run takes its results
+    (ngspice.SHARED)."""
+    old = os.environ.get(ngspice.SHARED)
+    os.environ[ngspice.SHARED] = str(tmp_path_factory.mktemp("shared_runs"))
+    yield
+    if old is None:
+        os.environ.pop(ngspice.SHARED)
+    else:
+        os.environ[ngspice.SHARED] = old
 
 
 @pytest.fixture(scope="session")

@@ -4,14 +4,16 @@ KIT_FACTS (ngspice 45 + IHP SG13G2): `.spiceinit` is read from the working direc
 each run folder gets a copy (plus `set num_threads=1`); `$PDK` must be `ihp-sg13g2` or the OSDI
 models and `cornerMOSlv.lib` are not found.
 """
+import hashlib
 import os
 import re
 import shutil
 import subprocess
 from concurrent.futures import ProcessPoolExecutor
+from functools import lru_cache
 from pathlib import Path
 
-from . import raw
+from . import raw, runlog
 from .kit import kit as _kit
 
 def default_workers():
@@ -28,6 +30,12 @@ def default_workers():
 DECK = "deck.sp"
 RAW = "out.raw"
 LOG = "ngspice.log"
+# Where $URCOUPLINGREDUCE_SHARED names a folder, each finished run's raw file and log are
+# kept there under its deck_key, and a later run of the same deck (the same quiet run asked
+# for by two tests, a planted fault that changes no deck) takes them instead of simulating
+# again; its folder gets the deck and a SHARED file naming the run it took them from.
+# tests/conftest.py sets it for a test session.
+SHARED = "URCOUPLINGREDUCE_SHARED"
 
 # Lines in ngspice's output that mean the numbers cannot be trusted.
 # 'Error' is matched case-sensitively: ngspice lower-cases node names it lists, so a node
@@ -150,7 +158,7 @@ def run(deck_text, folder, kit=None, scale_end=None, reuse=False, expect=None):
     ngspice's log stay in the folder."""
     kit = kit or _kit()
     folder = Path(folder).resolve()
-    spiceinit = kit.spiceinit.read_text().rstrip("\n") + "\nset num_threads=1\n"
+    spiceinit = _spiceinit(kit)
     problem = deck_problem(deck_text)
     try:
         folder.mkdir(parents=True, exist_ok=True)
@@ -168,13 +176,19 @@ def run(deck_text, folder, kit=None, scale_end=None, reuse=False, expect=None):
     if problem:
         ln, why = problem
         raise RunError(folder, f"not run: {folder / DECK}:{ln}: {why}")
+    key = deck_key(deck_text, spiceinit)
+    if _take_shared(key, folder):
+        runlog.record("kit", folder, key, 0.0, shared=True)
+        return _plots(folder, scale_end, expect)
     env = dict(os.environ, PDK=kit.pdk, PDK_ROOT=str(kit.root.parent), OMP_NUM_THREADS="1")
     ngspice = shutil.which("ngspice")
     if ngspice is None:
         raise RunError(folder, "ngspice not on PATH")
+    before = runlog.children_cpu()
     proc = subprocess.run([ngspice, "-b", "-r", RAW, DECK], cwd=folder, env=env,
                           stdin=subprocess.DEVNULL, capture_output=True, text=True,
                           errors="replace")
+    runlog.record("kit", folder, key, runlog.children_cpu() - before)
     log = proc.stdout + ("\n--- stderr ---\n" + proc.stderr if proc.stderr else "")
     try:
         (folder / LOG).write_text(log)
@@ -186,7 +200,99 @@ def run(deck_text, folder, kit=None, scale_end=None, reuse=False, expect=None):
     bad = _first_failure(log)
     if bad:
         raise RunError(folder, f"log says {bad!r}; see {folder / LOG}")
-    return _plots(folder, scale_end, expect)
+    plots = _plots(folder, scale_end, expect)
+    _keep_shared(key, folder)
+    return plots
+
+
+def _shared(key):
+    root = os.environ.get(SHARED)
+    return Path(root) / key if root else None
+
+
+def _take_shared(key, folder):
+    """Link a finished run of the same deck into `folder`; False where there is none."""
+    src = _shared(key)
+    if src is None or not (src / "origin").is_file():
+        return False
+    try:
+        for name in (RAW, LOG):
+            _link(src / name, folder / name)
+        (folder / "SHARED").write_text((src / "origin").read_text())
+    except OSError:
+        return False
+    return True
+
+
+def _keep_shared(key, folder):
+    dst = _shared(key)
+    if dst is None or dst.exists():
+        return
+    tmp = dst.with_name(f"{key}.{os.getpid()}.part")
+    try:
+        tmp.mkdir(parents=True)
+        for name in (RAW, LOG):
+            _link(folder / name, tmp / name)
+        (tmp / "origin").write_text(f"{folder}\n")
+        os.rename(tmp, dst)
+    except OSError:
+        shutil.rmtree(tmp, ignore_errors=True)     # another worker kept it first
+
+
+def _link(src, dst):
+    dst.unlink(missing_ok=True)
+    try:
+        os.link(src, dst)
+    except OSError:
+        shutil.copyfile(src, dst)
+
+
+def initial_solution(folder):
+    """{node: volts} of a finished transient's initial solution (its DC operating point), as
+    ngspice prints it in the run's log ('Initial Transient Solution'); {} where the log has
+    none.  Branch currents are left out."""
+    try:
+        lines = (Path(folder) / LOG).read_text().splitlines()
+    except OSError:
+        return {}
+    out = {}
+    try:
+        k = lines.index("Initial Transient Solution")
+    except ValueError:
+        return out
+    for line in lines[k + 1:]:
+        w = line.split()
+        if out and not w:
+            break
+        if len(w) == 2 and "#" not in w[0] and w[0] != "Node":
+            v = spice_number(w[1])
+            if v is not None:
+                out[w[0]] = v
+    return out
+
+
+_INCLUDE = re.compile(r"^(\s*\.(?:include|inc|lib)\s+)(\S+)", re.I | re.M)
+
+
+def deck_key(deck_text, spiceinit=""):
+    """What a run computes, apart from where it runs: the deck's text and .spiceinit, each
+    file the deck includes by absolute path (a net, a faulted cell netlist) named by its
+    content.  Two runs with one key are the same simulation."""
+    text = _INCLUDE.sub(lambda m: m.group(1) + _content(m.group(2)), deck_text)
+    return hashlib.sha1((spiceinit + "\0" + text).encode()).hexdigest()[:16]
+
+
+def _content(path):
+    p = Path(path)
+    if not p.is_absolute() or not p.is_file():
+        return path                      # found on the .spiceinit sourcepath: the kit's own
+    st = p.stat()
+    return _file_hash(str(p), st.st_mtime_ns, st.st_size)
+
+
+@lru_cache(maxsize=4096)
+def _file_hash(path, mtime_ns, size):
+    return "sha1:" + hashlib.sha1(Path(path).read_bytes()).hexdigest()
 
 
 def _plots(folder, scale_end, expect=None):
@@ -242,18 +348,37 @@ def run_many(jobs, workers=None, return_exceptions=False, progress=None, reuse=F
     jobs = [(j[0], j[1], dict(j[2] if len(j) > 2 else {}, reuse=reuse)) for j in jobs]
     if not jobs:
         return []
-    n = max(1, min(workers or default_workers(), len(jobs)))
+    # with a shared folder, a deck given twice runs once: the repeats follow from it
+    first, repeats, seen = [], [], set()
+    for k, j in enumerate(jobs):
+        key = deck_key(j[0], _spiceinit(j[2].get("kit"))) if os.environ.get(SHARED) else k
+        (repeats if key in seen else first).append(k)
+        seen.add(key)
+    results = [None] * len(jobs)
+    n = max(1, min(workers or default_workers(), len(first)))
     with ProcessPoolExecutor(max_workers=n) as pool:
-        futures = [pool.submit(_job, j) for j in jobs]
+        futures = {k: pool.submit(_job, jobs[k]) for k in first}
         if progress:
-            for f, j in zip(futures, jobs):
-                f.add_done_callback(lambda f, folder=j[1]: progress(folder, f.exception()))
-        errors = [f.exception() for f in futures]
+            for k, f in futures.items():
+                f.add_done_callback(lambda f, folder=jobs[k][1]: progress(folder, f.exception()))
+        for k, f in futures.items():
+            results[k] = f.exception() or f.result()
+    for k in repeats:
+        try:
+            results[k] = _job(jobs[k])
+        except Exception as e:          # as the pool returns it
+            results[k] = e
+        if progress:
+            progress(jobs[k][1], results[k] if isinstance(results[k], Exception) else None)
     if not return_exceptions:
-        for e in errors:
-            if e is not None:
-                raise e
-    return [e if e is not None else f.result() for f, e in zip(futures, errors)]
+        for r in results:
+            if isinstance(r, Exception):
+                raise r
+    return results
+
+
+def _spiceinit(kit):
+    return (kit or _kit()).spiceinit.read_text().rstrip("\n") + "\nset num_threads=1\n"
 
 
 def run_rounds(procedures, workers=None, progress=None, reuse=False):
