@@ -21,6 +21,11 @@ $cells
 * the coupled net: driver pin then receiver pin of each net, victim first (SPEF *CONN)
 Xnet $net_ports $net_name
 
+* the DC operating point of an earlier run of this net that starts from the same source
+* levels, as a starting guess (none in the first such run): the same solution, without
+* ngspice's gmin stepping
+$nodeset
+
 .save $saves
 .tran $tstep $tstop 0 $tstep
 .end

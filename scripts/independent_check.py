@@ -22,12 +22,12 @@ sys.path.insert(0, str(REPO))
 from urcouplingreduce import alignment, flow, gates  # noqa: E402
 from urcouplingreduce import independent as ind  # noqa: E402
 
-SAMPLE = ("spine_rc", "q1_gaten_m3_600_3agg", "q2_scd_m2_80", "q2_gate_m2_60",
+SAMPLE = ("spine_rc", "q2_gaten_m3_600_3agg", "q2_scd_m2_80", "q2_gate_m2_60",
           "q2_rstb_m3_200_low")      # tests/conftest.py SEARCHED
 GATE = {"time": gates.INDEPENDENT_TIME, "wire": gates.INDEPENDENT_WIRE,
         "glitch": gates.INDEPENDENT_GLITCH}
 UNIT = {"time": (1e12, "ps"), "wire": (1e12, "ps"), "glitch": (1e3, "mV")}
-NOTE = 0.5          # ps or mV: a disagreement the brief asks to investigate
+NOTE = 0.5          # ps or mV: a disagreement worth investigating
 
 
 def exact_of(r):

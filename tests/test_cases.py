@@ -1,4 +1,4 @@
-"""The committed cases are what the kit writes, small, and cover what the mission asks; a
+"""The committed cases are what the kit writes, small, and cover what the specification asks; a
 case naming a cell or pin the kit lacks, or a pin with no tie-off rule, is a clear error."""
 import dataclasses
 
@@ -52,7 +52,7 @@ def _share(cn, agg=None):
     return sum(cn.coupling_cap("victim", a) for a in aggs) / cn.total_cap("victim")
 
 
-def test_case_set_covers_the_mission(read_back, kit):
+def test_case_set_covers_the_specification(read_back, kit):
     assert len(CASE_NAMES) >= MIN_CASES
     cs = cases.CASES.values()
     pairs = {(c.driver, c.receiver) for c in cs}
@@ -72,6 +72,16 @@ def test_case_set_covers_the_mission(read_back, kit):
     assert {1.0, 2.0} <= spacings
     shares = [_share(cn) for cn in read_back.values()]
     assert min(shares) <= LOW_SHARE and max(shares) >= HIGH_SHARE
+
+
+def test_ci_sample_covers_every_pin_both_drivers_and_aggressor_counts():
+    """The cases CI searches and checks against the independent path (conftest.SEARCHED)."""
+    from conftest import SEARCHED
+    cs = [cases.get(n) for n in SEARCHED]
+    assert {c.receiver for c in cs} == {GATE_N, SCD, GATE, CLK, RESET_B}
+    assert {c.driver for c in cs} == {DFRBP1_Q, DFRBP2_Q}
+    assert {len(c.aggressors) for c in cs} == {2, 3}
+    assert {a.driver for c in cs for a in c.aggressors} == {BUF8_X, INV4_Y}
 
 
 def cells_smin(kit, layer):

@@ -1,4 +1,4 @@
-"""The CI fault list of the mission, each planted one at a time (conftest.FAULT_CASES) and
+"""The CI fault list of the specification, each planted one at a time (conftest.FAULT_CASES) and
 caught by a value outside its tolerance on that arc, never by a simulator error (the
 faulted net plays to the end and `figs` returns its figures), against a reference that does
 not pass through the faulted step.  The unfaulted kit passes the same check on the same arc,

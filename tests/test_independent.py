@@ -16,7 +16,7 @@ from urcouplingreduce.kit import kit as _kit
 
 GATE = {"time": gates.INDEPENDENT_TIME, "wire": gates.INDEPENDENT_WIRE,
         "glitch": gates.INDEPENDENT_GLITCH}
-SENSE_CASE = "spine_rc"     # one buf_8 and one inv_4 aggressor
+SENSE_CASE = "q2_scd_m2_80"     # one inv_4 and one buf_8 aggressor, the shortest run
 
 
 def _names(case):
@@ -147,6 +147,50 @@ def test_every_catch_bites(pair, flipped, case):
                        for n, f in SENSE if n == net), f"{case}: {net}'s wrong sense uncaught"
 
 
+# ---------------------------------------------------------------- its own step
+STEP_CASE = "q2_scd_m2_80"     # its narrow glitches move most with the step
+STEP_SHARE = 0.5               # of a figure's gate bound that halving the step may move it
+
+
+@pytest.fixture(scope="module")
+def halved(tmp_path_factory):
+    """STEP_CASE at skew 0 by the independent path at half its step (its own calibration)."""
+    (out,) = ind.play_many([dict(case_name=STEP_CASE, tstep=ind.TSTEP / 2, corrections=0,
+                                 workdir=tmp_path_factory.mktemp("independent_half_step"))])
+    return ind.figures(out, worst=False)
+
+
+STEP_FIGURES = [f for f in _names(STEP_CASE) if not f.startswith("worst")]
+
+
+@pytest.mark.parametrize("figure", STEP_FIGURES)
+def test_step_is_converged(independent, halved, figure):
+    """The independent path's step (independent.TSTEP) is its own convergence test's:
+    halving it moves none of its figures by more than half the bound the figure is gated
+    with against the kit (1.5 times the step moves a glitch peak past it)."""
+    mine = ind.figures(independent(STEP_CASE), worst=False)[figure]
+    assert _converged(GATE[ind.kind(figure)], mine, halved[figure]), figure
+
+
+def _converged(gate, at_step, at_half):
+    return abs(at_step - at_half) <= STEP_SHARE * gate.bound(at_half)
+
+
+STEP_EDGES = [(k, kind, side) for k, g in GATE.items()
+              for kind in (("relative", "absolute") if g.rel else ("absolute",))
+              for side in (+1, -1)]
+
+
+@pytest.mark.parametrize("kind_of_figure,kind,side", STEP_EDGES,
+                         ids=[f"{a}-{b}-{'over' if c > 0 else 'under'}" for a, b, c in STEP_EDGES])
+def test_step_convergence_edges(kind_of_figure, kind, side):
+    gate = GATE[kind_of_figure]
+    ref = 100 * gate.abs / gate.rel if kind == "relative" else 0.0
+    b = STEP_SHARE * gate.bound(ref)
+    assert _converged(gate, ref + side * b * (1 - 1e-3), ref)
+    assert not _converged(gate, ref + side * b * (1 + 1e-3), ref)
+
+
 # ---------------------------------------------------------------- the path's own parts
 def test_spef_reader_units_name_map_and_coupling_once(tmp_path):
     p = tmp_path / "t.spef"
@@ -225,9 +269,10 @@ def test_truncated_raw_file(tmp_path):
 
 def test_measurements_on_known_waves():
     b = ind.Bench("spine_rc")
-    t = np.linspace(0, b.tstop, 9001)
+    t = np.linspace(0, b.tstop, round(b.tstop / 1e-12) + 1)      # 1 ps: the peak a sample
     ramp = np.clip((t - 1.5e-9) / 1e-9, 0, 1) * b.vdd           # 0 -> VDD over 1 ns
-    tri = 0.3 * np.clip(1 - np.abs(t - 6e-9) / 100e-12, 0, None)   # 0.3 V, 100 ps half base
+    tri = 0.3 * np.clip(1 - np.abs(t - b.t_glitch - 0.5e-9) / 100e-12, 0, None)  # 0.3 V,
+    # 100 ps half base, inside the glitch window
     w = dict(time=t, folder="synthetic", clk=ramp, d_victim=ramp, r_victim=tri)
     assert b.cross(w, "clk", 0.5, True, 0, 5e-9) == pytest.approx(2e-9, abs=1e-15)
     assert not len(ind.crossings(t, ramp, 0.6, False, 0, 5e-9))

@@ -95,3 +95,28 @@ def test_glitch_span_fraction_out_of_range(frac):
 def test_glitch_span_not_decayed_at_the_window_end():
     with pytest.raises(measure.MeasureError, match="window end"):
         measure.glitch_span([0, 1, 2], [0, 0.5, 1], 0.0, 0.1)
+
+
+@pytest.mark.parametrize("side", (+1, -1), ids=("above", "below"))
+def test_settle_time_is_the_last_sample_off_rest_by_more_than_tol(side):
+    """An exponential tail towards 1.2 V (from above or below): the last sample more than
+    tol away; a tol just past that sample's distance moves it one sample earlier."""
+    t = np.linspace(0, 4e-9, 4001)
+    v = 1.2 + side * 0.6 * np.exp(-t / 0.3e-9)
+    s = measure.settle_time(t, v, 1e-3)
+    k = int(round(s / 1e-12))
+    off = abs(v[k] - v[-1])
+    assert off > 1e-3 >= abs(v[k + 1] - v[-1])
+    assert s == pytest.approx(0.3e-9 * np.log(0.6 / 1e-3), abs=2e-12)
+    assert measure.settle_time(t, v, off * (1 - 1e-9)) == t[k]
+    assert measure.settle_time(t, v, off * (1 + 1e-9)) == t[k - 1]
+
+
+def test_settle_time_of_a_node_at_rest_is_the_window_start():
+    t = np.linspace(0, 1e-9, 101)
+    assert measure.settle_time(t, np.full(101, 0.6), 1e-3, after=0.2e-9) == pytest.approx(0.2e-9)
+
+
+def test_settle_time_needs_a_positive_tol():
+    with pytest.raises(measure.MeasureError, match="tol"):
+        measure.settle_time([0, 1], [0, 1], 0.0)

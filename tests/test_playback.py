@@ -14,7 +14,12 @@ ROLES = cases.get("spine_rc").roles()
 PORTS = [f"{e}_{net}" for net, *_ in ROLES for e in "dr"]
 
 SEGMENTS, R_SEG, CG_SEG, CC_SEG = 25, 10.0, 2e-15, 1e-15
-STEP_CONVERGED = 0.2e-12     # brief: halving the step moves a delay by less than 0.2 ps
+# The ladders' own transient, measured as scripts/settle.py measures a case (with the
+# search, at lead 1 ns and settle 3 ns): every pin within 1 mV of rest 2.19 ns after an
+# edge, a lead of 0.60 ns clips no window; chosen with the script's margins.
+LADDER_TIMING = dataclasses.replace(playback.Timing(), lead=0.7e-9, settle=2.4e-9,
+                                    final=2.4e-9)
+STEP_CONVERGED = 0.2e-12     # halving the step moves a delay by less than 0.2 ps
 
 
 def write_ladders(path, n=SEGMENTS, r=R_SEG, cg=CG_SEG, cc=CC_SEG):
@@ -39,14 +44,18 @@ def net(tmp_path_factory):
 
 
 @pytest.fixture(scope="module")
-def played(net, tmp_path_factory):
-    return playback.play(net, ROLES, tmp_path_factory.mktemp("play"))
+def play_dir(tmp_path_factory):
+    return tmp_path_factory.mktemp("play")
+
+
+@pytest.fixture(scope="module")
+def played(net, play_dir):
+    return playback.play(net, ROLES, play_dir, timing=LADDER_TIMING)
 
 
 @pytest.fixture(scope="module")
 def played_half_step(net, tmp_path_factory):
-    t = playback.Timing()
-    t = dataclasses.replace(t, tstep=t.tstep / 2)
+    t = dataclasses.replace(LADDER_TIMING, tstep=LADDER_TIMING.tstep / 2)
     return playback.play(net, ROLES, tmp_path_factory.mktemp("play_half"), timing=t)
 
 
@@ -129,14 +138,15 @@ def test_settled_check_edges(tmp_path, high):
                 run.settled("r_victim", 1e-9, high)
 
 
-def test_a_long_net_does_not_settle_in_a_short_period(tmp_path):
-    """The period is a case's own, checked by the settle test: the 1000 um dfrbp_1-driven
-    case settles in its 4 ns (and fails at 3 ns, on the opposite run), not in 2 ns, where
-    the quiet run fails naming its folder."""
+@pytest.mark.parametrize("window", ["settle", "final"])
+def test_a_long_net_does_not_settle_in_a_short_settle(tmp_path, window):
+    """The settle and final are a case's own, checked in every run: the 1000 um
+    dfrbp_1-driven case rests within 2% of VDD some 2.5 ns after its edge, so with 1 ns
+    after its rise (settle) or its fall (final) its quiet run fails naming its folder."""
     from urcouplingreduce import flow
     case = "q1_clk_m2_1000"
     sub = flow.reference(case, tmp_path / "full")
-    t = dataclasses.replace(flow.timing(case), period=2e-9)
+    t = dataclasses.replace(flow.timing(case), **{window: 1e-9})
     with pytest.raises(playback.PlaybackError, match=rf"{tmp_path}.*not settled"):
         playback.play(sub, cases.get(case).roles(), tmp_path / "play", timing=t)
 
@@ -149,4 +159,31 @@ def test_aggressor_that_never_switches_cannot_be_placed(tmp_path):
     net.write_text(text)
     with pytest.raises(playback.PlaybackError,
                        match=rf"{tmp_path / 'play' / 'calibrate'}: d_agg1 crossing"):
-        playback.play(net, ROLES, tmp_path / "play", search=alignment.Search())
+        playback.play(net, ROLES, tmp_path / "play", timing=LADDER_TIMING,
+                      search=alignment.Search())
+
+
+def test_later_runs_start_from_the_operating_point_of_the_first(played, play_dir):
+    """Runs that start from the same source levels (playback.initial_state) share their DC
+    operating point: the first of them finds it with ngspice's gmin stepping, the later
+    ones are given it (.nodeset) and land on the same solution without stepping."""
+    runs = {name: play_dir / name for name in ("quiet", "calibrate", "same", "opposite",
+                                               "glitch_low", "glitch_high")}
+    decks = {n: (f / ngspice.DECK).read_text() for n, f in runs.items()}
+    logs = {n: (f / ngspice.LOG).read_text() for n, f in runs.items()}
+    states = {n: playback.initial_state(d) for n, d in decks.items()}
+    assert states["quiet"] == states["calibrate"] == states["same"] == states["glitch_low"]
+    assert states["opposite"] == states["glitch_high"] != states["quiet"]
+    for n in runs:
+        first = n in ("quiet", "calibrate", "opposite", "glitch_high")
+        assert (".nodeset" in decks[n]) != first, n
+        assert ("gmin stepping" in logs[n]) == first, n
+    for later, first in (("same", "quiet"), ("glitch_low", "quiet"),
+                         ("glitch_high", "opposite")):
+        a, b = (ngspice.initial_solution(runs[x]) for x in (later, first))
+        assert a.keys() == b.keys() and len(a) > 100
+        for k in a:
+            if k.startswith(("d_", "r_", "xnet.")):      # the nets: as printed, 6 digits
+                assert a[k] == pytest.approx(b[k], rel=1e-5, abs=1e-9), (later, k)
+            else:       # inside the cells: within twice ngspice's DC tolerance (reltol, vntol)
+                assert abs(a[k] - b[k]) <= 2 * (1e-3 * abs(b[k]) + 1e-6), (later, k)

@@ -1,6 +1,9 @@
-"""Step 10: the project's limits, SDC and corner equal what the mission says, read from
-the mission's own text (../shared/reference/mission.md), not retyped."""
+"""Step 10: the project's limits, SDC and corner equal what the specification says, read
+from the specification's own text (shared/reference/specification.md beside the checkout),
+not retyped."""
+import os
 import re
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -9,57 +12,76 @@ from urcouplingreduce import cases, gates, sta
 from urcouplingreduce.kit import KitError, kit as get_kit
 from urcouplingreduce.liberty import header
 
-MISSION = Path(__file__).resolve().parents[2] / "shared" / "reference" / "mission.md"
+TOP = Path(__file__).resolve().parents[1]
+SPEC = Path("shared") / "reference" / "specification.md"
+
+
+def specification_path():
+    """The specification: $URCOUPLINGREDUCE_SPECIFICATION, else shared/reference/ beside
+    this checkout, else beside the checkout it was cloned from (a clone in a scratch
+    folder)."""
+    if os.environ.get("URCOUPLINGREDUCE_SPECIFICATION"):
+        return Path(os.environ["URCOUPLINGREDUCE_SPECIFICATION"])
+    places = [TOP.parent]
+    origin = subprocess.run(["git", "-C", str(TOP), "config", "--get", "remote.origin.url"],
+                            capture_output=True, text=True).stdout.strip()
+    if origin and Path(origin).is_dir():
+        places.append(Path(origin).resolve().parent)
+    for p in places:
+        if (p / SPEC).is_file():
+            return p / SPEC
+    return places[0] / SPEC
 
 
 @pytest.fixture(scope="module")
-def mission():
-    assert MISSION.is_file(), f"{MISSION} missing: the spec is read from it"
-    return " ".join(MISSION.read_text().split())
+def spec():
+    path = specification_path()
+    assert path.is_file(), f"{path} missing: the limits are read from the specification"
+    return " ".join(path.read_text().split())
 
 
 def _find(text, pattern):
     m = re.search(pattern, text)
-    assert m, f"mission.md no longer says {pattern!r}"
+    assert m, f"the specification no longer says {pattern!r}"
     return m.groups()
 
 
-def test_playback_limits(mission):
-    rel, ps = _find(mission, r"Delay and delta delay must be within (\d+)% or (\d+) ps")
+def test_playback_limits(spec):
+    rel, ps = _find(spec, r"Delay and delta delay must be within (\d+)% or (\d+) ps")
     assert gates.PLAYBACK_DELAY.rel == float(rel) / 100
     assert gates.PLAYBACK_DELAY.abs == float(ps) * 1e-12
-    mv, = _find(mission, r"Glitch peak must be within (\d+) mV")
+    mv, = _find(spec, r"Glitch peak must be within (\d+) mV")
     assert gates.PLAYBACK_GLITCH.abs == float(mv) * 1e-3 and gates.PLAYBACK_GLITCH.rel == 0
 
 
-def test_transistor_level_and_path_limits(mission):
-    rel, ps = _find(mission, r"worst error, not the median, is at most (\d+)% or (\d+) ps")
+def test_transistor_level_and_path_limits(spec):
+    rel, ps = _find(spec, r"worst error, not the median, is at most (\d+)% or (\d+) ps")
     assert (gates.TRANSISTOR_WORST.rel, gates.TRANSISTOR_WORST.abs) == (float(rel) / 100, float(ps) * 1e-12)
-    path, = _find(mission, r"and (\d+)% over whole timed paths")
+    path, = _find(spec, r"and (\d+)% over whole timed paths")
     assert gates.TIMED_PATH.rel == float(path) / 100
-    ext, plain = _find(mission, r"median error at most (\d+)% \(extracted netlists\) or (\d+)% \(plain\)")
+    ext, plain = _find(spec, r"median error at most (\d+)% \(extracted netlists\) or (\d+)% \(plain\)")
     assert (gates.MEDIAN_EXTRACTED, gates.MEDIAN_PLAIN) == (float(ext) / 100, float(plain) / 100)
 
 
-def test_sta_bound_is_at_most_twice_the_brief(mission):
-    _find(mission, r"one figure for a class of arcs, (twice) this brief's at most")
+def test_sta_bound_is_at_most_twice_the_specifications(spec):
+    _find(spec, r"one figure for a class of arcs, (twice) this \w+'s at most")
     assert gates.STA_WIRE_DELAY.rel <= 2 * gates.TRANSISTOR_WORST.rel
     assert gates.STA_WIRE_DELAY.abs <= 2 * gates.TRANSISTOR_WORST.abs
 
 
-def test_case_size_and_ci_time(mission):
-    kb, = _find(mission, r"each under (\d+) KB")
+def test_case_size_and_ci_time(spec):
+    kb, = _find(spec, r"each under (\d+) KB")
     assert gates.CASE_MAX_BYTES == int(kb) * 1024
-    minutes, = _find(mission, r"ends within (\d+) minutes")
+    minutes, = _find(spec, r"ends within (\d+) minutes")
     assert gates.CI_MAX_MINUTES == int(minutes)
     ci = (Path(__file__).resolve().parents[1] / ".ci" / "run").read_text()
     assert f"CI_MAX_MINUTES={minutes}" in ci
 
 
-def test_corner_rc_pair(mission, kit):
-    corner, = _find(mission, r"at the (\w+) corner from cornerMOSlv")
+def test_corner_rc_pair(spec, kit):
+    corner, = _find(spec, r"at the (\w+) corner from cornerMOSlv")
     assert kit.corner_lib == "cornerMOSlv.lib" and kit.corner == f"mos_{corner}"
-    pdk, = _find(mission, r"PDK=([\w-]+)")
+    pdk, = _find(spec, r"PDK=([\w-]+)")
     assert kit.pdk == pdk
     # The typical RC stack goes with the typical Liberty: 1.2 V, 25 C.
     assert kit.itf.name == "sg13g2_typ.itf"

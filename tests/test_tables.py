@@ -1,5 +1,5 @@
 """The kit's shipped timing tables as a second reference: NLDM lookup, arc and table choice,
-units, and the mission's median gate (plain netlists) on every case's ngspice figures."""
+units, and the specification's median gate (plain netlists) on every case's ngspice figures."""
 import dataclasses
 import re
 
@@ -254,7 +254,7 @@ def test_net_load_is_the_spef_total_plus_the_receiver_pin(kit, name):
         assert ld.total == ld.ground + ld.coupling + ld.pin
 
 
-# --- the mission's gate ----------------------------------------------------------------------
+# --- the specification's gate ------------------------------------------------------------
 
 LIMIT = gates.MEDIAN_PLAIN
 
@@ -274,7 +274,7 @@ def test_median_gate_edges(sign, errors):
 
 
 def test_median_gate_on_every_case_against_the_liberty_tables(figs, kit):
-    """The mission: median error at most 25% against the kit's shipped timing tables for
+    """The specification: median error at most 25% against the kit's shipped timing tables for
     plain netlists (the cells' spice has no layout parasitics)."""
     rows = [r for name in CASE_NAMES for r in tables.rows(name, figs(name, "full"), kit)]
     print("\n" + tables.render(rows))

@@ -4,7 +4,7 @@ reduction settings.  geometry.coupled_runs lays it out, nets.build extracts it, 
 it to tests/cases (one net file a case).  `python -m urcouplingreduce.cases` rewrites them;
 tests/test_cases.py checks the committed files equal a fresh write.
 """
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 from . import cells, geometry, nets, spef
@@ -54,9 +54,19 @@ class Case:
     sections: int = 25             # pi sections over the longest run
     s0: float = S0                 # rad/s, expansion point of the reduced model
     q: int = Q                     # block count of the reduced model
-    # s, the victim's CLK period in playback.  4 ns: every case settles within 2% of VDD
-    # before its next event (the 1000-1233 um ones do not at 2 or 3 ns).
-    period: float = 4e-9
+    # s, playback's window about each victim CLK edge (playback.Timing): `lead` before it
+    # holds the earliest aggressor the search places; after it, the case's own, how long its
+    # nets take to come to rest after the edge and the latest aggressor: `settle` where
+    # another edge follows, `final` where the run ends (scripts/settle.py measures both;
+    # tests/test_settle.py shows the figures do not move).
+    lead: float = 1e-9
+    settle: float = 3e-9
+    final: float = 3e-9
+
+    @property
+    def period(self):
+        """The victim's CLK period in playback."""
+        return self.lead + self.settle
 
     def roles(self):
         """[(net, (driver inst, cell, pin), (receiver inst, cell, pin))], victim first."""
@@ -133,6 +143,31 @@ CASE_LIST = [
     Case("q2_gate_m2_60", DFRBP2_Q, GATE,
          (_above(BUF8_X, SCD, S1), _below(INV4_Y, CLK, S2)), layer="Metal2", run_um=60),
 ]
+# Each case's playback (lead, settle, final) in seconds, measured by scripts/settle.py at the
+# long timing (1, 3, 3 ns) and chosen with their margins (reports/settle.md;
+# tests/test_settle.py checks the two agree and that the figures at these are those at the
+# long timing).  Where the search needs a longer lead than 1 ns (q1_scd_m3_1000_3agg,
+# q1_clk_m2_1000) its window is clipped, as it was at the long timing.
+PLAYBACK_TIMING = {
+    "spine_rc": (1.0e-9, 3.0e-9, 2.3e-9),
+    "q1_gaten_m2_50": (0.3e-9, 0.7e-9, 0.5e-9),
+    "q1_scd_m3_1000_3agg": (1.0e-9, 3.0e-9, 2.8e-9),
+    "q1_gate_m2_300_low": (0.3e-9, 0.9e-9, 0.7e-9),
+    "q1_rstb_m3_250": (0.6e-9, 1.8e-9, 1.3e-9),
+    "q1_clk_m2_1000": (1.0e-9, 3.0e-9, 3.0e-9),
+    "q1_gaten_m3_600_3agg": (0.8e-9, 2.5e-9, 1.8e-9),
+    "q1_scd_m2_150": (0.3e-9, 0.9e-9, 0.7e-9),
+    "q2_gaten_m3_600_3agg": (0.6e-9, 2.0e-9, 1.5e-9),
+    "q2_scd_m2_80": (0.3e-9, 0.8e-9, 0.6e-9),
+    "q2_gate_m3_1200": (0.9e-9, 2.9e-9, 2.2e-9),
+    "q2_clk_m2_300_3agg": (0.4e-9, 1.0e-9, 0.8e-9),
+    "q2_rstb_m3_200_low": (0.3e-9, 0.6e-9, 0.5e-9),
+    "q2_clk_m3_400_3agg": (0.5e-9, 1.6e-9, 1.3e-9),
+    "q2_rstb_m2_1000": (0.7e-9, 2.3e-9, 1.8e-9),
+    "q2_gate_m2_60": (0.3e-9, 0.7e-9, 0.7e-9),
+}
+CASE_LIST = [replace(c, **dict(zip(("lead", "settle", "final"), PLAYBACK_TIMING[c.name])))
+             for c in CASE_LIST]
 CASES = {c.name: c for c in CASE_LIST}
 
 

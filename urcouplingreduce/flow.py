@@ -49,13 +49,15 @@ FAULT_CHECKS = {
 
 
 def timing(case, kit=None):
-    """Playback timing of a case: its period, source edges with the SDC's 20-80% slews."""
+    """Playback timing of a case: its windows, source edges with the SDC's 20-80% slews."""
     h = liberty.header((kit or _kit()).liberty)
     if sta.CLOCK_TRANSITION != sta.INPUT_TRANSITION:
         raise ValueError("playback gives every source one ramp; the SDC's clock and input "
                          "transitions differ")
     ramp = sta.CLOCK_TRANSITION / (h.slew_upper_rise - h.slew_lower_rise)
-    return dataclasses.replace(playback.Timing(), ramp=ramp, period=cases.get(case).period)
+    c = cases.get(case)
+    return dataclasses.replace(playback.Timing(), ramp=ramp, lead=c.lead, settle=c.settle,
+                               final=c.final)
 
 
 def ground_couplings(cn):
@@ -133,7 +135,8 @@ def replay_all(items, kit=None, workers=None, progress=None, reuse=False):
     for case, subckt, workdir, own, other in items:
         d, g = worst_skews(other)
         gens.append(playback.replay(subckt, cases.get(case).roles(), workdir,
-                                    own["placement"], d, g, timing(case, kit), kit))
+                                    own["placement"], d, g, timing(case, kit), kit,
+                                    own.get("operating_points")))
     return ngspice.run_rounds(gens, workers, progress, reuse)
 
 

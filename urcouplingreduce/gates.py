@@ -1,7 +1,7 @@
 """The project's limits and the one comparison every gate uses.
 
-Figures marked 'mission' are the user's, and tests/test_spec.py reads them back from
-../shared/reference/mission.md; the others are this project's own, each with its reason.
+Figures marked 'specification' are the user's, and tests/test_spec.py reads them back from
+the specification's own text; the others are this project's own, each with its reason.
 """
 from dataclasses import dataclass
 
@@ -41,22 +41,22 @@ class Gate:
         return err
 
 
-# mission: "Delay and delta delay must be within 5% or 2 ps"; "Glitch peak must be within 15 mV"
+# specification: "Delay and delta delay must be within 5% or 2 ps"; "Glitch peak must be within 15 mV"
 PLAYBACK_DELAY = Gate("playback delay", rel=0.05, abs=2e-12)
 PLAYBACK_GLITCH = Gate("playback glitch peak", abs=0.015)
-# mission: transistor-level worst error "at most 5% or 2 ps, whichever is larger"
+# specification: transistor-level worst error "at most 5% or 2 ps, whichever is larger"
 TRANSISTOR_WORST = Gate("transistor-level worst error", rel=0.05, abs=2e-12)
-# mission: "10% over whole timed paths"
+# specification: "10% over whole timed paths"
 TIMED_PATH = Gate("timed path", rel=0.10)
-# mission: median error against the kit's tables: 10% extracted netlists, 25% plain
+# specification: median error against the kit's tables: 10% extracted netlists, 25% plain
 MEDIAN_EXTRACTED = 0.10
 MEDIAN_PLAIN = 0.25
-# mission: each net a file "under 50 KB"; CI "ends within 60 minutes"
+# specification: each net a file "under 50 KB"; CI "ends within 60 minutes"
 CASE_MAX_BYTES = 50 * 1024
 CI_MAX_MINUTES = 60
 
 # Project's own.  OpenSTA against ngspice on the quiet wire delay driver pin -> receiver pin.
-# Bound: twice the brief's 5% / 2 ps, the most the mission allows for a class of arcs.
+# Bound: twice the specification's 5% / 2 ps, the most it allows for a class of arcs.
 # Measured reason: the Liberty's CLK->Q (and hence the driver waveform OpenSTA's delay
 # calculator assumes) is 3-7% off the schematic cells, and a reduced-order driver model
 # (Ceff with a ramp) cannot match a transistor waveform on a resistive net better than a
@@ -96,12 +96,24 @@ DNET_TOTAL = Gate("SPEF *D_NET total against its *CAP lines", rel=1e-3)
 # ASCII raw reader and measurements, a 2 ps step) against the kit's playback of the full net,
 # at the same physical alignment (both place the aggressors from a calibration run), on
 # conftest.SEARCHED at skew 0 and at the kit's worst skews (302 figures).  Measured
-# (December 2026): time figures within 0.42 ps (glitch width; slews 0.32 ps) and 0.03% where
-# over 250 ps; wire delays within 0.24 ps; glitch peaks within 2.47 mV / 0.60%.  Most of it is
-# the kit's 5 ps step: at 5 ps the independent path gives the kit's q2_scd_m2_80 glitch peak
-# to 0.03 mV, 2.8 mV under its 1 ps value.  Tight enough for a factor 2 on every figure (the
-# smallest wire delay is 0.34 ps, the smallest glitch 22 mV), a rise/fall or same/opposite
-# swap and a wrong aggressor sense wherever the two figures differ by more than the bound.
+# (December 2026, each case's own playback timing): time figures within 0.42 ps (glitch
+# width; slews 0.33 ps) and 0.045% where over 250 ps; wire delays within 0.24 ps; glitch
+# peaks within 2.47 mV / 0.66%.  Most of it is the kit's 5 ps step: at 5 ps the independent
+# path gives the kit's q2_scd_m2_80 glitch peak to 0.03 mV, 2.8 mV under its 1 ps value.
+# Tight enough for a factor 2 on every figure (the smallest wire delay is 0.34 ps, the
+# smallest glitch 22 mV), a rise/fall or same/opposite swap and a wrong aggressor sense
+# wherever the two figures differ by more than the bound.
 INDEPENDENT_TIME = Gate("independent simulation, time figures", rel=0.002, abs=0.5e-12)
 INDEPENDENT_WIRE = Gate("independent simulation, wire delay", abs=0.3e-12)
 INDEPENDENT_GLITCH = Gate("independent simulation, glitch peak", rel=0.01, abs=1e-3)
+# Project's own.  A case's own playback timing (cases.PLAYBACK_TIMING: a transient only as
+# long as the case needs: its lead, settle and final; the first window opened early;
+# glitch_low in the first window) against the long timing every case used before (lead 1 ns,
+# settle and final 3 ns, the first CLK edge at 1 ns), the full net's figures at skew 0 and
+# at its worst points (tests/test_settle.py).  Measured (December 2026) on the CI sample:
+# time figures within 0.065 ps at skew 0, where each timing places the aggressors from its
+# own calibration run, and 0.051 ps at the worst points, placed alike; glitch peaks within
+# 0.051 mV.  Bound: 1.5x and 2x that, 20x under the playback gate's 2 ps and 150x under its
+# 15 mV.
+SETTLE_TIME = Gate("own timing against the long timing, time figures", abs=0.1e-12)
+SETTLE_GLITCH = Gate("own timing against the long timing, glitch peak", abs=0.1e-3)

@@ -4,10 +4,12 @@ Written apart from playback.py, measure.py, raw.py, ngspice.py, cells.py and the
 reads the case's SPEF itself, writes its own deck (decks/independent.sp) with the whole
 coupled net as R and C elements between the kit's transistor-level cells, runs ngspice for an
 ASCII raw file, reads that and measures with its own NumPy code.  Shared with the kit: the
-case data (cases.py), the kit's file paths (kit.py) and the SDC's slews (sta.py).
+case data (cases.py), the kit's file paths (kit.py), the SDC's slews (sta.py) and the CPU
+accounting of runs (runlog.py).
 
 Conditions (the kit's definitions, so that figures compare): t0 = 1 ns, P = the case
-period, every source a linear ramp whose 20-80% time is the SDC transition, placed to cross
+period (its lead + settle), each victim edge measured from lead before its CLK edge to
+settle after it, every source a linear ramp whose 20-80% time is the SDC transition, placed to cross
 the Liberty input threshold at its named time; quiet aggressor outputs held low; skew of an
 aggressor = its driver-pin 50% crossing minus the quiet victim driver pin's.  Aggressor
 inputs are placed from a calibration run (victim still, each output rising at t0, falling
@@ -16,6 +18,7 @@ at t0 + P): that round's figures compare with the kit's, which places them the s
 skew's definition) and give r['exact'].
 """
 import copy
+import hashlib
 import os
 import re
 import resource
@@ -27,15 +30,21 @@ from string import Template
 
 import numpy as np
 
-from . import cases
+from . import cases, runlog
 from .kit import kit as _kit
 from .sta import CLOCK_TRANSITION, INPUT_TRANSITION
 
 DECK = Path(__file__).resolve().parent.parent / "decks" / "independent.sp"
-T0 = 1e-9
-# .tran step and TMAX.  On spine_rc (skew 0, every figure) 2 ps is within 0.034 ps and
-# 0.017 mV of 0.5 ps, 5 ps (the kit's) 0.21 ps off; on q2_scd_m2_80's 60 ps wide glitch
-# 2 ps is 0.32 mV and 5 ps 2.8 mV from 1 ps.  A step of its own: no step artefact shared.
+# The first CLK edge: the case's lead after a START, and no sooner than T0_MIN (RESET_B
+# rises halfway to it, 0.25 ns ahead: about twice the dfrbp recovery time).  Each run ends
+# the case's `final` after its last edge.
+START, T0_MIN = 0.1e-9, 0.5e-9
+# .tran step and TMAX, by convergence (tests/test_independent.py: halving it moves no
+# figure by more than half its gate's bound).  On q2_scd_m2_80 (skew 0; its 60 ps wide
+# glitches move most) against 1 ps: 1.5 ps 0.14 mV, 2 ps 0.34 mV, 3 ps 1.03 mV, 4 ps
+# 1.19 mV on a glitch peak gated at 1 mV; time figures 0.06 ps at 2 ps, 0.19 at 3 and 0.25
+# at 4 (gate 0.5 ps).  On spine_rc 2 ps is within 0.034 ps and 0.017 mV of 0.5 ps.  A step
+# of its own, not the kit's 5 ps: no step artefact shared.
 TSTEP = 2e-12
 RUN_PAST = 40e-12       # the run goes this far past tstop; measurements end at tstop
 MAX_POINTS = 20000      # tstop / tstep of a deck; more is refused
@@ -197,17 +206,18 @@ class Bench:
     def __init__(self, name, kit=None):
         self.kit = kit or _kit()
         self.name, case = name, cases.get(name)
-        self.roles, self.P = case.roles(), case.period
+        self.roles, self.P = case.roles(), case.lead + case.settle
+        self.t0 = T0 = max(case.lead + START, T0_MIN)
         self.hdr = h = liberty_header(self.kit.liberty)
-        self.vdd, self.tstop = h["nom_voltage"], T0 + 2 * self.P
+        self.vdd, self.tstop = h["nom_voltage"], T0 + self.P + case.final
         self.ramp = {src: {r: tr / (h[f"slew_upper_threshold_pct_{e}"]
                                    - h[f"slew_lower_threshold_pct_{e}"])
                            for r, e in ((True, "rise"), (False, "fall"))}
                      for src, tr in (("clock", CLOCK_TRANSITION), ("input", INPUT_TRANSITION))}
-        self.windows = {"rise": (T0 - self.P / 4, T0 + 3 * self.P / 4),
-                        "fall": (T0 + 3 * self.P / 4, T0 + 7 * self.P / 4)}
+        self.windows = {"rise": (T0 - case.lead, T0 + case.settle),
+                        "fall": (T0 + self.P - case.lead, self.tstop)}
         self.t_glitch = T0 + self.P
-        self.glitch_window = (self.t_glitch - self.P / 4, self.tstop)
+        self.glitch_window = self.windows["fall"]
         spef = cases.spef_path(name)
         nets, cc = read_spef(spef)
         self.aggs = [net for net, *_ in self.roles[1:]]
@@ -255,7 +265,7 @@ class Bench:
     def deck(self, title, victim, aggs, tstep=TSTEP):
         """victim: 'toggle' (Q rises at CLK edge 1, falls at edge 3), 'still' (CLK low) or
         'once' (one CLK edge, D stays high).  aggs: {net: (input level at 0, [(t, level)])}."""
-        P, h, vdd, ramp = self.P, self.hdr, self.vdd, self.ramp["input"]
+        P, h, vdd, ramp, T0 = self.P, self.hdr, self.vdd, self.ramp["input"], self.t0
         clk = {"toggle": [(T0 + k * P / 2, (k + 1) % 2) for k in range(4)], "still": [],
                "once": [(T0, 1)]}[victim]
         d = [] if victim == "once" else [(T0 + P / 2, 0)]
@@ -355,6 +365,8 @@ def simulate(deck, folder, saves, tstop, kit=None):
                         "deck.sp"], cwd=folder, env=env, capture_output=True, text=True,
                        stdin=subprocess.DEVNULL)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    runlog.record("independent", folder, hashlib.sha1(deck.encode()).hexdigest()[:16],
+                  after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime)
     log = p.stdout + p.stderr
     (folder / "ngspice.log").write_text(log)
     bad = re.search(r"^.*\b(error|timestep too small|singular matrix)\b.*$", log, re.M | re.I)
@@ -429,7 +441,7 @@ def playing(name, workdir, skews=None, base=None, tstep=TSTEP, flip=(),
 
     if base is None:
         rest = {a: (int(inv[a]), []) for a in aggs}                    # outputs low
-        cal = {a: (int(inv[a]), [(T0, 1 - inv[a]), (T0 + B.P, int(inv[a]))]) for a in aggs}
+        cal = {a: (int(inv[a]), [(B.t0, 1 - inv[a]), (B.t0 + B.P, int(inv[a]))]) for a in aggs}
         quiet_w, cal_w = yield from run([dict(title="quiet", victim="toggle", inputs=rest),
                                          dict(title="calibrate", victim="still", inputs=cal)],
                                         "")

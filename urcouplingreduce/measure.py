@@ -158,3 +158,14 @@ def glitch_span(t, v, quiet, frac, after=None, before=None):
     if above[-1] == len(t) - 1:
         raise MeasureError(f"still above {frac:.0%} of its peak at the window end")
     return float(t[above[0]]), float(t[above[-1]])
+
+
+def settle_time(t, v, tol, after=None, before=None):
+    """The last sample time at which v is more than `tol` from its value at the window's end
+    (where it comes to rest), or the window's start if it never is: how long a node takes
+    to settle."""
+    if not tol > 0:
+        raise MeasureError(f"settle_time needs tol > 0, got {tol}")
+    t, v = _window(t, v, after, before)
+    off = np.nonzero(np.abs(v - v[-1]) > tol)[0]
+    return float(t[off[-1]]) if len(off) else float(t[0])

@@ -37,7 +37,7 @@ from .kit import kit as _kit
 
 DECK = Path(__file__).resolve().parent.parent / "decks" / "playback.sp"
 # Deviations up to this are drift (slow charge leakage of a quiet net), not a glitch; well
-# under the mission's 15 mV glitch gate.
+# under the specification's 15 mV glitch gate.
 GLITCH_FLOOR = 1e-3
 SETTLED = 0.02          # a net must be within 2% of VDD of its rail before the next event
 QUIET_STATE = "aggressor outputs held low"
@@ -49,6 +49,9 @@ QUIET_STATE = "aggressor outputs held low"
 # rounding error short of the stop time (seen at 2 steps past too, never at 2.5).
 # Measurements end at tstop.
 RUN_PAST = 2.5
+# RESET_B rises at least this long before the first CLK edge: twice the Liberty's largest
+# recovery_rising of sg13g2_dfrbp_1 at slews up to ours (0.12 ns at 19 ps; 0.05 ns at 516 ps)
+RECOVERY = 0.25e-9
 
 
 class PlaybackError(RuntimeError):
@@ -57,26 +60,67 @@ class PlaybackError(RuntimeError):
 
 @dataclass(frozen=True)
 class Timing:
-    """When things happen (seconds).  Edges are given by their threshold crossing times."""
-    t0: float = 1e-9          # victim CLK edge 1 (rise of Q); edge 2 (fall of Q) at t0 + period
-    period: float = 4e-9      # CLK period; D falls at t0 + period/2, CLK falls there too
+    """When things happen (seconds).  Edges are given by their threshold crossing times.
+
+    Each victim edge has a window from `lead` before its CLK edge to `settle` after it, or
+    to `final` after it where the run ends with it; the next window follows at once, so the
+    CLK period is lead + settle.  `lead` holds the aggressors that switch early (the
+    search's skews reach back to it); `settle` and `final` are the case's own: how long its
+    nets take to come to rest after an edge and the aggressors the search places, before the
+    next edge (settle) and before the run ends (final; the edge and aggressors differ, so
+    does the time) (cases.py, measured by scripts/settle.py).  The first window opens
+    `start` after the run begins; RESET_B rises halfway to the first CLK edge, at least
+    RECOVERY before it.  A glitch_low run (the victim still and low from reset) has the
+    first window alone; a glitch_high run needs the victim high, so its aggressors switch
+    in the second window."""
+    lead: float = 1e-9        # window before each CLK edge
+    settle: float = 3e-9      # window after a CLK edge that another follows
+    final: float = 3e-9       # window after a run's last CLK edge (a glitch run's aim)
     ramp: float = 100e-12     # 0-100% time of every source edge (CLK, D, RESET_B, aggressor A)
     tstep: float = 5e-12      # .tran step and TMAX; 10 ps moved a fall delay 0.17 ps from 5 ps
                               # (0.25 ps from 1 ps); tests/test_playback.py checks 5 vs 2.5 ps
+    # room before the first window for a glitch search's earliest aggressor input edge
+    # (relative skews reach lead - ramp before the aim; an input edge runs its driver's
+    # delay, about 100 ps, before its output crossing, less half a ramp)
+    start: float = 0.1e-9
+    glitch_low_first: bool = True
+
+    @property
+    def t0(self):
+        """The first CLK edge (rise of Q); the second (fall of Q) one period on."""
+        return max(self.start + self.lead, 2 * RECOVERY)
+
+    @property
+    def period(self):
+        """CLK period; D falls at t0 + period/2, CLK falls there too."""
+        return self.lead + self.settle
 
     @property
     def tstop(self):
-        return self.t0 + 2 * self.period
+        return self.t0 + self.period + self.final
 
     def window(self, edge):
-        """(after, before) of the victim's rise or fall: from a quarter period before its
-        CLK edge to a quarter period before the next one."""
-        start = self.t0 + (0 if edge == "rise" else self.period) - self.period / 4
-        return start, start + self.period
+        """(after, before) of the victim's rise or fall: from `lead` before its CLK edge to
+        `settle` (rise) or `final` (fall, the run's last) after it."""
+        if edge == "rise":
+            return self.t0 - self.lead, self.t0 + self.settle
+        clk = self.t0 + self.period
+        return clk - self.lead, clk + self.final
 
-    @property
-    def t_glitch(self):
-        return self.t0 + self.period
+    def t_glitch(self, kind):
+        """The aim of a glitch run's aggressors (their relative skews are about it)."""
+        return self.glitch_window(kind)[0] + self.lead
+
+    def glitch_window(self, kind):
+        """(after, before) of a glitch run, the victim still: its last window."""
+        if kind == "glitch_low" and self.glitch_low_first:
+            return self.t0 - self.lead, self.t0 + self.final
+        return self.window("fall")
+
+    def stop(self, kind=None):
+        """Where a run of this kind ends its measurements (a glitch run at its window's
+        end, every other at tstop)."""
+        return self.glitch_window(kind)[1] if kind in GLITCHES else self.tstop
 
 
 def subckt_name(path, nports):
@@ -162,9 +206,11 @@ def lengthened(kit, cell, pin, folder):
 
 
 def render(scenario, net_file, roles, timing, hdr, kit, agg, victim=True, clk_one_edge=False,
-           d_stays_high=False, cells_netlist="sg13g2_stdcell.spice"):
+           d_stays_high=False, cells_netlist="sg13g2_stdcell.spice", nodeset=None, stop=None):
     """Deck text.  agg: {aggressor net: PWL point string of its driver's input}; victim
-    False holds the victim driver's CLK at 0 (Q stays low from reset)."""
+    False holds the victim driver's CLK at 0 (Q stays low from reset).  nodeset: {node:
+    volts}, the starting guess of the DC operating point (see `initial_state`).  stop: the
+    measurements' end (timing.tstop unless given)."""
     vdd = hdr.nom_voltage
     T = timing
     d_edges = [] if d_stays_high else [(T.t0 + T.period / 2, 0.0)]
@@ -190,8 +236,26 @@ def render(scenario, net_file, roles, timing, hdr, kit, agg, victim=True, clk_on
         temp=_num(hdr.nom_temperature), vdd=_num(vdd), sources="\n".join(sources),
         cells="\n".join(cells.instances(kit, roles)),
         net_ports=" ".join(f"d_{net} r_{net}" for net in nets), saves=" ".join(saves),
-        tstep=_num(T.tstep), tstop=_num(T.tstop + RUN_PAST * T.tstep))
+        tstep=_num(T.tstep), tstop=_num((stop or T.tstop) + RUN_PAST * T.tstep),
+        nodeset=_nodeset(nodeset))
     return Template(DECK.read_text()).substitute(fields)
+
+
+def _nodeset(solution, per_line=4):
+    if not solution:
+        return "* (no operating point known yet)"
+    items = [f"v({n})={_num(v)}" for n, v in solution.items()]
+    return "\n".join(("+ " if k else ".nodeset ") + " ".join(items[k:k + per_line])
+                     for k in range(0, len(items), per_line))
+
+
+_SOURCE_START = re.compile(r"^V\w+ \S+ 0 PWL\(0 (\S+?)[ )]", re.M)
+
+
+def initial_state(deck_text):
+    """Every source's level at t = 0: decks that share it share their DC operating point
+    (the cells' latches settle the same way), whatever their sources do later."""
+    return tuple(_SOURCE_START.findall(deck_text))
 
 
 class _Run:
@@ -233,7 +297,8 @@ class _Run:
         rail = self.vdd if high else 0.0
         if abs(v - rail) > SETTLED * self.vdd:
             raise PlaybackError(f"run {self.folder}: {node} is {v:.4g} V at {when:.4g} s, not "
-                                f"settled at {rail:.4g} V; lengthen Timing.period")
+                                f"settled at {rail:.4g} V; lengthen the case's settle (final, "
+                                f"in a run's last window)")
 
     def victim(self, edge, window, onset=None):
         """delay CLK -> r_victim, wire delay d_victim -> r_victim, slew at r_victim (each to
@@ -360,14 +425,27 @@ class _Bench:
             self.cells_netlist = lengthened(kit, roles[0][1][1], roles[0][1][2], workdir)
         self.win = {e: timing.window(e) for e in EDGES}
         self.place = None    # set from the quiet and calibrate runs
+        # DC operating points by initial_state, learnt from the first run of each: the
+        # later runs start from it (ngspice's gmin stepping is a fifth of a short run)
+        self.op, self.state = {}, {}
 
-    def job(self, name, **kw):
-        return (render(name, self.net_file, self.roles, self.T, self.hdr, self.kit,
-                       cells_netlist=self.cells_netlist, **kw),
-                self.workdir / name, dict(kit=self.kit, scale_end=self.T.tstop,
-                                                 expect="time"))
+    def job(self, name, kind=None, **kw):
+        """(deck, folder, run options) of one run; kind: a glitch kind ends at its window."""
+        stop = self.T.stop(kind)
+        deck = render(name, self.net_file, self.roles, self.T, self.hdr, self.kit,
+                      cells_netlist=self.cells_netlist, stop=stop, **kw)
+        state = initial_state(deck)
+        if self.op.get(state):
+            deck = render(name, self.net_file, self.roles, self.T, self.hdr, self.kit,
+                          cells_netlist=self.cells_netlist, nodeset=self.op[state],
+                          stop=stop, **kw)
+        self.state[name] = state
+        return (deck, self.workdir / name, dict(kit=self.kit, scale_end=stop, expect="time"))
 
     def run(self, plots, name):
+        state = self.state.get(name)
+        if state is not None and state not in self.op:
+            self.op[state] = ngspice.initial_solution(self.workdir / name) or None
         return _Run(plots, self.workdir / name, self.hdr)
 
     def waves(self, out_edges, out_start):
@@ -404,10 +482,10 @@ class _Bench:
     def glitch_job(self, name, kind, skews):
         """Victim still (low, or high after one edge); aggressors switch towards the other
         rail at t_glitch + skew."""
-        times = [self.T.t_glitch + s for s in skews]
+        times = [self.T.t_glitch(kind) + s for s in skews]
         if kind == "glitch_low":
-            return self.job(name, victim=False, agg=self.waves([(times, True)], 0.0))
-        return self.job(name, clk_one_edge=True, d_stays_high=True,
+            return self.job(name, kind, victim=False, agg=self.waves([(times, True)], 0.0))
+        return self.job(name, kind, clk_one_edge=True, d_stays_high=True,
                         agg=self.waves([(times, False)], self.vdd))
 
     def delay_points(self, plots, name, direction, skews, onset=True):
@@ -427,8 +505,7 @@ class _Bench:
 
     def glitch_point(self, plots, name, kind, skews):
         T = self.T
-        g = self.run(plots, name).glitch(T.t_glitch - T.period / 4, T.tstop,
-                                          kind == "glitch_high")
+        g = self.run(plots, name).glitch(*T.glitch_window(kind), kind == "glitch_high")
         g["skews"] = tuple(skews)
         return g
 
@@ -516,17 +593,20 @@ def scenarios(net_subckt_path, roles, workdir, timing=Timing(), faults=(), kit=N
     result["tstep"] = T.tstep
     result["quiet_state"] = QUIET_STATE
     result["placement"] = B.place
+    result["operating_points"] = B.op
     if "rise_fall_swapped" in B.faults:
         result["rise"], result["fall"] = result["fall"], result["rise"]
     if search is None:
         return result
 
     # the skew window of each edge, and the relative-skew half width of the glitches
-    g_start = T.t_glitch - T.period / 4
-    tails = {g: B.run(p, g).tail(g_start, T.tstop, TAIL) - T.t_glitch
+    tails = {g: B.run(p, g).tail(*T.glitch_window(g), TAIL) - T.t_glitch(g)
              if abs(result[g]["peak"]) > GLITCH_FLOOR else 0.0
              for g, p in zip(GLITCHES, runs[2:])}
     windows, why = {}, {}
+    # the shortest Timing.lead that clips neither window nor glitch half width (the
+    # case's lead is chosen from it: scripts/settle.py)
+    lead_needed = max(result[g]["width"] for g in GLITCHES) + T.ramp
     for e in EDGES:
         rising = e == "rise"
         tgt = B.place["target"][e]
@@ -537,6 +617,7 @@ def scenarios(net_subckt_path, roles, workdir, timing=Timing(), faults=(), kit=N
         lo, hi = begins - tail, ends + lead
         # keep every aggressor input edge inside the victim edge's window
         floor = win[e][0] - tgt + max(agg_delay.values()) + T.ramp
+        lead_needed = max(lead_needed, T.lead + floor - lo)
         clipped = lo < floor
         lo = max(lo, floor)
         if not lo < 0 < hi:
@@ -552,12 +633,13 @@ def scenarios(net_subckt_path, roles, workdir, timing=Timing(), faults=(), kit=N
                   f"aggressor driver pin's lead ({lead * 1e12:.0f} ps)")
     # Relative skews of the glitch search: the aggressors' disturbances add where their peaks
     # lie within the glitch's half-peak width of each other.
-    half = min(max(result[g]["width"] for g in GLITCHES), T.period / 4 - T.ramp)
+    half = min(max(result[g]["width"] for g in GLITCHES), T.lead - T.ramp)
     if not half > 0:
         raise PlaybackError(f"run {B.workdir / 'glitch_low'}: no glitch above "
                             f"{GLITCH_FLOOR * 1e3:g} mV at skew 0; nothing to align")
     result["worst"] = yield from _search(B, search, result, points, windows, half)
     result["search"] = dict(window=windows, window_reason=why, glitch_half_width=half,
+                            lead_needed=lead_needed, clipped=lead_needed > T.lead,
                             settings=search if isinstance(search, alignment.Search) else None)
     return result
 
@@ -648,21 +730,24 @@ def _search(B, settings, result, zero_points, windows, half_width):
 
 
 def replay(net_subckt_path, roles, workdir, placement, delay_skews, glitch_skews,
-           timing=Timing(), kit=None):
+           timing=Timing(), kit=None, operating_points=None, onset=True):
     """Generator: one net played at given skews, placed by `placement` (another playback's
-    result['placement'] of the same net: its quiet target, onset and aggressor delays).
+    result['placement'] of the same net: its quiet target, onset and aggressor delays;
+    operating_points: its result['operating_points']).
     delay_skews: {direction: {edge: skews}}; glitch_skews: {kind: skews}.  Returns
-    {direction: {edge: figures}, kind: figures}."""
+    {direction: {edge: figures}, kind: figures}.  onset False: a receiver crossing before
+    the victim driver pin leaves its rail is measured, not judged a functional failure."""
     kit = kit or _kit()
     B = _Bench(Path(net_subckt_path).resolve(), roles, Path(workdir).resolve(), timing, kit,
                ())
     B.place = placement
+    B.op = dict(operating_points or {})
     keys = list(delay_skews) + list(glitch_skews)
     plots = yield [B.delay_job(d, d, delay_skews[d]) for d in delay_skews] \
         + [B.glitch_job(g, g, glitch_skews[g]) for g in glitch_skews]
     out = {}
     for k, p in zip(keys, plots):
-        out[k] = (B.delay_points(p, k, k, delay_skews[k]) if k in delay_skews
+        out[k] = (B.delay_points(p, k, k, delay_skews[k], onset) if k in delay_skews
                   else B.glitch_point(p, k, k, glitch_skews[k]))
     return out
 

@@ -7,7 +7,7 @@ and cell_fall for a falling one.  The lookup point is the stimulus's slew (the S
 transition) and the net's total capacitance as OpenSTA sees it with
 -keep_capacitive_coupling: ground caps, coupling caps grounded at factor 1, and the receiver
 pin's Liberty `capacitance`.  The cells' spice netlists are schematic (no layout parasitics),
-so the mission's bound for plain netlists applies: median |error| at most
+so the specification's bound for plain netlists applies: median |error| at most
 gates.MEDIAN_PLAIN.  SI units throughout; Liberty units are converted in liberty.py.
 """
 import statistics
@@ -195,7 +195,7 @@ def median_abs(errors):
 
 
 def gate(errors, limit=gates.MEDIAN_PLAIN, what="tables"):
-    """The mission's gate: median |error| against the kit's tables at most `limit`
+    """The specification's gate: median |error| against the kit's tables at most `limit`
     (gates.MEDIAN_PLAIN for plain netlists).  Returns the median; raises GateError."""
     errors = list(errors)
     if not errors:

@@ -13,13 +13,13 @@ Gates: times 5% or 2 ps, glitch peak 15 mV.
 | rise quiet wire_delay | 54.08 ps | 54.08 ps | 0.00 ps | 2.70 ps | yes |
 | rise quiet slew | 754.31 ps | 754.31 ps | -0.00 ps | 37.72 ps | yes |
 | rise same delay | 638.36 ps | 638.36 ps | 0.00 ps | 31.92 ps | yes |
-| rise same wire_delay | 18.84 ps | 18.82 ps | 0.02 ps | 2.00 ps | yes |
+| rise same wire_delay | 18.84 ps | 18.83 ps | 0.02 ps | 2.00 ps | yes |
 | rise same slew | 297.65 ps | 297.65 ps | -0.00 ps | 14.88 ps | yes |
-| rise opposite delay | 1240.63 ps | 1240.63 ps | -0.00 ps | 62.03 ps | yes |
+| rise opposite delay | 1240.62 ps | 1240.63 ps | -0.00 ps | 62.03 ps | yes |
 | rise opposite wire_delay | 54.12 ps | 54.12 ps | -0.00 ps | 2.71 ps | yes |
 | rise opposite slew | 757.27 ps | 757.27 ps | -0.00 ps | 37.86 ps | yes |
 | rise same delta delay | -79.47 ps | -79.47 ps | 0.00 ps | 3.97 ps | yes |
-| rise opposite delta delay | 522.79 ps | 522.80 ps | -0.00 ps | 26.14 ps | yes |
+| rise opposite delta delay | 522.80 ps | 522.80 ps | -0.00 ps | 26.14 ps | yes |
 | fall quiet delay | 596.96 ps | 596.96 ps | 0.00 ps | 29.85 ps | yes |
 | fall quiet wire_delay | 53.72 ps | 53.72 ps | 0.00 ps | 2.69 ps | yes |
 | fall quiet slew | 560.40 ps | 560.40 ps | -0.00 ps | 28.02 ps | yes |
@@ -32,7 +32,7 @@ Gates: times 5% or 2 ps, glitch peak 15 mV.
 | fall same delta delay | -71.88 ps | -71.88 ps | 0.01 ps | 3.59 ps | yes |
 | fall opposite delta delay | 413.04 ps | 413.04 ps | 0.00 ps | 20.65 ps | yes |
 | glitch_low peak | 411.32 mV | 411.31 mV | 0.01 mV | 15.00 mV | yes |
-| glitch_low width | 382.17 ps | 382.18 ps | -0.01 ps | 19.11 ps | yes |
+| glitch_low width | 382.16 ps | 382.18 ps | -0.01 ps | 19.11 ps | yes |
 | glitch_high peak | -486.70 mV | -486.69 mV | -0.01 mV | 15.00 mV | yes |
 | glitch_high width | 466.21 ps | 466.22 ps | -0.02 ps | 23.31 ps | yes |
 
@@ -65,15 +65,15 @@ Model against net at the worst points:
 
 | figure | model | reference | error | bound | ok |
 |---|---|---|---|---|---|
-| worst rise same delay at model skews | 280.72 ps | 280.73 ps | -0.00 ps | 14.04 ps | yes |
+| worst rise same delay at model skews | 280.72 ps | 280.72 ps | -0.00 ps | 14.04 ps | yes |
 | worst rise same wire_delay at model skews | 22.57 ps | 22.57 ps | 0.00 ps | 2.00 ps | yes |
-| worst rise same slew at model skews | 487.34 ps | 487.35 ps | -0.00 ps | 24.37 ps | yes |
-| worst rise same delta delay at model skews | -437.11 ps | -437.11 ps | -0.00 ps | 21.86 ps | yes |
-| worst rise same delta delay | -437.11 ps | -437.11 ps | -0.00 ps | 21.86 ps | yes |
+| worst rise same slew at model skews | 487.34 ps | 487.34 ps | -0.00 ps | 24.37 ps | yes |
+| worst rise same delta delay at model skews | -437.11 ps | -437.10 ps | -0.00 ps | 21.86 ps | yes |
+| worst rise same delta delay | -437.11 ps | -437.10 ps | -0.00 ps | 21.86 ps | yes |
 | worst rise same skew | -512.85 ps | -512.85 ps | 0.00 ps | 2.00 ps | yes |
-| worst rise opposite delay at model skews | 1283.80 ps | 1283.81 ps | -0.00 ps | 64.19 ps | yes |
+| worst rise opposite delay at model skews | 1283.80 ps | 1283.80 ps | -0.00 ps | 64.19 ps | yes |
 | worst rise opposite wire_delay at model skews | 54.07 ps | 54.07 ps | -0.00 ps | 2.70 ps | yes |
-| worst rise opposite slew at model skews | 1323.00 ps | 1323.01 ps | -0.00 ps | 66.15 ps | yes |
+| worst rise opposite slew at model skews | 1323.01 ps | 1323.01 ps | -0.00 ps | 66.15 ps | yes |
 | worst rise opposite delta delay at model skews | 565.97 ps | 565.97 ps | -0.00 ps | 28.30 ps | yes |
 | worst rise opposite delta delay | 565.97 ps | 565.97 ps | -0.00 ps | 28.30 ps | yes |
 | worst rise opposite skew | 92.95 ps | 92.95 ps | -0.00 ps | 2.00 ps | yes |
@@ -104,7 +104,7 @@ Liberty NLDM cell_rise/cell_fall of each arc (timing sense from the Liberty), bi
 
 | case | net | arc | cell | sense | slew ps | load fF | table ps | ngspice ps | error % |
 |---|---|---|---|---|---:|---:|---:|---:|---:|
-| q1_clk_m2_1000 | victim | CLK rise -> Q rise (cell_rise, line 8729) | sg13g2_dfrbp_1 | rising_edge non_unate | 100.0 | 176.31 | 711.27 | 663.75 | -6.68 |
+| q1_clk_m2_1000 | victim | CLK rise -> Q rise (cell_rise, line 8729) | sg13g2_dfrbp_1 | rising_edge non_unate | 100.0 | 176.31 | 711.27 | 663.74 | -6.68 |
 | q1_clk_m2_1000 | victim | CLK rise -> Q fall (cell_fall, line 8755) | sg13g2_dfrbp_1 | rising_edge non_unate | 100.0 | 176.31 | 600.66 | 543.24 | -9.56 |
 | q1_clk_m2_1000 | agg1 | A fall -> Y rise (cell_rise, line 16756) | sg13g2_inv_4 | negative_unate | 100.0 | 131.43 | 155.77 | 106.77 | -31.46 |
 | q1_clk_m2_1000 | agg1 | A rise -> Y fall (cell_fall, line 16782) | sg13g2_inv_4 | negative_unate | 100.0 | 131.43 | 142.32 | 93.16 | -34.54 |
@@ -135,4 +135,4 @@ Each is caught by a value outside its tolerance on that arc, never by a simulato
 - `timing_sense_flipped` (playback: sg13g2_inv_4's timing_sense read flipped from the Liberty: the inverting aggressor rests high and switches the wrong way): spine_rc: same- and opposite-direction delta delays against the independent simulation (sense from the Liberty's function).
 - `cell_l_doubled` (playback: in a copy of the kit's cell netlist, the victim driver's Q pull-up transistor at twice its length): q2_gate_m2_60: victim CLK->Q rise at the driver pin against the independent simulation (the kit's shipped cell netlist).
 
-Wall time 2432 s.
+Wall time 1222 s.

@@ -9,32 +9,32 @@ Gates: times 5% or 2 ps, glitch peak 15 mV.
 
 | figure | model | reference | error | bound | ok |
 |---|---|---|---|---|---|
-| rise quiet delay | 263.47 ps | 263.47 ps | -0.00 ps | 13.17 ps | yes |
+| rise quiet delay | 263.48 ps | 263.48 ps | -0.00 ps | 13.17 ps | yes |
 | rise quiet wire_delay | 1.66 ps | 1.66 ps | -0.00 ps | 2.00 ps | yes |
 | rise quiet slew | 81.56 ps | 81.56 ps | -0.00 ps | 4.08 ps | yes |
-| rise same delay | 251.78 ps | 251.78 ps | 0.00 ps | 12.59 ps | yes |
+| rise same delay | 251.81 ps | 251.81 ps | 0.00 ps | 12.59 ps | yes |
 | rise same wire_delay | 0.94 ps | 0.94 ps | 0.00 ps | 2.00 ps | yes |
-| rise same slew | 44.60 ps | 44.60 ps | -0.00 ps | 2.23 ps | yes |
-| rise opposite delay | 300.77 ps | 300.77 ps | -0.00 ps | 15.04 ps | yes |
+| rise same slew | 44.62 ps | 44.62 ps | -0.00 ps | 2.23 ps | yes |
+| rise opposite delay | 300.79 ps | 300.79 ps | -0.00 ps | 15.04 ps | yes |
 | rise opposite wire_delay | 1.76 ps | 1.76 ps | -0.00 ps | 2.00 ps | yes |
 | rise opposite slew | 118.62 ps | 118.62 ps | -0.00 ps | 5.93 ps | yes |
-| rise same delta delay | -11.69 ps | -11.69 ps | 0.00 ps | 2.00 ps | yes |
+| rise same delta delay | -11.68 ps | -11.68 ps | 0.00 ps | 2.00 ps | yes |
 | rise opposite delta delay | 37.30 ps | 37.30 ps | -0.00 ps | 2.00 ps | yes |
-| fall quiet delay | 235.60 ps | 235.60 ps | -0.00 ps | 11.78 ps | yes |
+| fall quiet delay | 235.65 ps | 235.65 ps | -0.00 ps | 11.78 ps | yes |
 | fall quiet wire_delay | 1.62 ps | 1.62 ps | 0.00 ps | 2.00 ps | yes |
-| fall quiet slew | 60.87 ps | 60.87 ps | -0.00 ps | 3.04 ps | yes |
-| fall same delay | 225.42 ps | 225.42 ps | -0.00 ps | 11.27 ps | yes |
+| fall quiet slew | 60.88 ps | 60.88 ps | -0.00 ps | 3.04 ps | yes |
+| fall same delay | 225.47 ps | 225.47 ps | -0.00 ps | 11.27 ps | yes |
 | fall same wire_delay | 0.97 ps | 0.97 ps | -0.00 ps | 2.00 ps | yes |
 | fall same slew | 36.12 ps | 36.12 ps | -0.00 ps | 2.00 ps | yes |
-| fall opposite delay | 262.87 ps | 262.87 ps | -0.00 ps | 13.14 ps | yes |
+| fall opposite delay | 262.92 ps | 262.92 ps | -0.00 ps | 13.15 ps | yes |
 | fall opposite wire_delay | 2.05 ps | 2.05 ps | -0.00 ps | 2.00 ps | yes |
-| fall opposite slew | 88.23 ps | 88.23 ps | -0.00 ps | 4.41 ps | yes |
+| fall opposite slew | 88.24 ps | 88.24 ps | -0.00 ps | 4.41 ps | yes |
 | fall same delta delay | -10.18 ps | -10.18 ps | -0.00 ps | 2.00 ps | yes |
-| fall opposite delta delay | 27.26 ps | 27.26 ps | -0.00 ps | 2.00 ps | yes |
+| fall opposite delta delay | 27.27 ps | 27.27 ps | -0.00 ps | 2.00 ps | yes |
 | glitch_low peak | 160.09 mV | 160.09 mV | -0.00 mV | 15.00 mV | yes |
 | glitch_low width | 49.18 ps | 49.18 ps | 0.00 ps | 2.46 ps | yes |
 | glitch_high peak | -229.51 mV | -229.51 mV | 0.00 mV | 15.00 mV | yes |
-| glitch_high width | 57.41 ps | 57.41 ps | 0.00 ps | 2.87 ps | yes |
+| glitch_high width | 57.40 ps | 57.40 ps | 0.00 ps | 2.87 ps | yes |
 
 Signs (full net): rise opposite delta > 0: yes, rise same delta < 0: yes, fall opposite delta > 0: yes, fall same delta < 0: yes, glitch_low peak > 0: yes, glitch_high peak < 0: yes
 
@@ -53,11 +53,11 @@ Delay calculator dmp_ceff_two_pole (closest to ngspice on resistive flop-driven 
 Quiet state: aggressor outputs held low.  Skew: each aggressor's driver-pin 50% crossing minus the quiet victim driver pin's.  A point where the receiver pin crosses its threshold more than once, or before the victim driver pin leaves its rail, is a functional failure, not a delay.
 
 - rise window [-133, +71] ps: from the victim driver pin's departure from its rail (-57 ps) less the aggressor glitch's decay to 10% of its peak (76 ps), to the receiver pin's end of edge (+50 ps) plus the aggressor driver pin's lead (21 ps).
-  - same: delay 231.8 ps, delta -31.6 ps (skew 0: -11.7) at (-59.4, -59.4) ps, 10 runs (11 for both edges); functional failures: none.
+  - same: delay 231.9 ps, delta -31.6 ps (skew 0: -11.7) at (-59.4, -59.4) ps, 10 runs (11 for both edges); functional failures: none.
   - opposite: delay 301.5 ps, delta +38.1 ps (skew 0: +37.3) at (+11.6, +11.6) ps, 13 runs (13 for both edges); functional failures: none.
 - fall window [-156, +56] ps: from the victim driver pin's departure from its rail (-47 ps) less the aggressor glitch's decay to 10% of its peak (109 ps), to the receiver pin's end of edge (+35 ps) plus the aggressor driver pin's lead (21 ps).
   - same: delay 208.5 ps, delta -27.1 ps (skew 0: -10.2) at (-50.4, -50.4) ps, 11 runs (11 for both edges); functional failures: none.
-  - opposite: delay 263.3 ps, delta +27.7 ps (skew 0: +27.3) at (-10.5, -10.5) ps, 10 runs (13 for both edges); functional failures: none.
+  - opposite: delay 263.4 ps, delta +27.7 ps (skew 0: +27.3) at (-10.4, -10.4) ps, 10 runs (13 for both edges); functional failures: none.
 - glitch_low: peak +163.0 mV (skew 0: +160.1), width 47 ps at relative skews (+0.0, +5.8) ps, 9 runs; below the 600 mV threshold.
 - glitch_high: peak -234.1 mV (skew 0: -229.5), width 55 ps at relative skews (+0.0, +6.0) ps, 9 runs; below the 600 mV threshold.
 
@@ -65,36 +65,36 @@ Model against net at the worst points:
 
 | figure | model | reference | error | bound | ok |
 |---|---|---|---|---|---|
-| worst rise same delay at model skews | 231.84 ps | 231.84 ps | 0.00 ps | 11.59 ps | yes |
+| worst rise same delay at model skews | 231.85 ps | 231.85 ps | 0.00 ps | 11.59 ps | yes |
 | worst rise same wire_delay at model skews | 1.35 ps | 1.35 ps | -0.00 ps | 2.00 ps | yes |
-| worst rise same slew at model skews | 72.44 ps | 72.44 ps | 0.00 ps | 3.62 ps | yes |
+| worst rise same slew at model skews | 72.46 ps | 72.46 ps | -0.00 ps | 3.62 ps | yes |
 | worst rise same delta delay at model skews | -31.63 ps | -31.63 ps | 0.00 ps | 2.00 ps | yes |
 | worst rise same delta delay | -31.63 ps | -31.63 ps | 0.00 ps | 2.00 ps | yes |
-| worst rise same skew | -59.36 ps | -59.36 ps | 0.00 ps | 2.00 ps | yes |
-| worst rise opposite delay at model skews | 301.53 ps | 301.53 ps | -0.00 ps | 15.08 ps | yes |
+| worst rise same skew | -59.37 ps | -59.37 ps | 0.00 ps | 2.00 ps | yes |
+| worst rise opposite delay at model skews | 301.55 ps | 301.55 ps | -0.00 ps | 15.08 ps | yes |
 | worst rise opposite wire_delay at model skews | 2.13 ps | 2.13 ps | -0.00 ps | 2.00 ps | yes |
-| worst rise opposite slew at model skews | 121.73 ps | 121.73 ps | -0.00 ps | 6.09 ps | yes |
+| worst rise opposite slew at model skews | 121.74 ps | 121.74 ps | -0.00 ps | 6.09 ps | yes |
 | worst rise opposite delta delay at model skews | 38.06 ps | 38.06 ps | -0.00 ps | 2.00 ps | yes |
 | worst rise opposite delta delay | 38.06 ps | 38.06 ps | -0.00 ps | 2.00 ps | yes |
 | worst rise opposite skew | 11.57 ps | 11.57 ps | -0.00 ps | 2.00 ps | yes |
-| worst fall same delay at model skews | 208.49 ps | 208.49 ps | 0.00 ps | 10.42 ps | yes |
+| worst fall same delay at model skews | 208.54 ps | 208.54 ps | 0.00 ps | 10.43 ps | yes |
 | worst fall same wire_delay at model skews | 1.31 ps | 1.31 ps | 0.00 ps | 2.00 ps | yes |
-| worst fall same slew at model skews | 55.00 ps | 55.00 ps | 0.00 ps | 2.75 ps | yes |
+| worst fall same slew at model skews | 54.96 ps | 54.96 ps | 0.00 ps | 2.75 ps | yes |
 | worst fall same delta delay at model skews | -27.11 ps | -27.11 ps | 0.00 ps | 2.00 ps | yes |
 | worst fall same delta delay | -27.11 ps | -27.11 ps | 0.00 ps | 2.00 ps | yes |
-| worst fall same skew | -50.45 ps | -50.45 ps | 0.00 ps | 2.00 ps | yes |
-| worst fall opposite delay at model skews | 263.33 ps | 263.33 ps | -0.00 ps | 13.17 ps | yes |
+| worst fall same skew | -50.39 ps | -50.39 ps | 0.00 ps | 2.00 ps | yes |
+| worst fall opposite delay at model skews | 263.38 ps | 263.38 ps | 0.00 ps | 13.17 ps | yes |
 | worst fall opposite wire_delay at model skews | 1.79 ps | 1.79 ps | 0.00 ps | 2.00 ps | yes |
-| worst fall opposite slew at model skews | 79.73 ps | 79.73 ps | 0.00 ps | 3.99 ps | yes |
-| worst fall opposite delta delay at model skews | 27.73 ps | 27.73 ps | -0.00 ps | 2.00 ps | yes |
-| worst fall opposite delta delay | 27.73 ps | 27.73 ps | -0.00 ps | 2.00 ps | yes |
-| worst fall opposite skew | -10.48 ps | -10.48 ps | -0.00 ps | 2.00 ps | yes |
+| worst fall opposite slew at model skews | 79.96 ps | 79.96 ps | -0.00 ps | 4.00 ps | yes |
+| worst fall opposite delta delay at model skews | 27.73 ps | 27.73 ps | 0.00 ps | 2.00 ps | yes |
+| worst fall opposite delta delay | 27.73 ps | 27.73 ps | 0.00 ps | 2.00 ps | yes |
+| worst fall opposite skew | -10.43 ps | -10.43 ps | -0.00 ps | 2.00 ps | yes |
 | worst glitch_low peak at model skews | 163.02 mV | 163.02 mV | -0.00 mV | 15.00 mV | yes |
 | worst glitch_low width at model skews | 47.11 ps | 47.11 ps | 0.00 ps | 2.36 ps | yes |
 | worst glitch_low peak | 163.02 mV | 163.02 mV | -0.00 mV | 15.00 mV | yes |
 | worst glitch_low skew | 5.83 ps | 5.83 ps | -0.00 ps | 2.00 ps | yes |
 | worst glitch_high peak at model skews | -234.06 mV | -234.06 mV | 0.00 mV | 15.00 mV | yes |
-| worst glitch_high width at model skews | 55.11 ps | 55.11 ps | 0.00 ps | 2.76 ps | yes |
+| worst glitch_high width at model skews | 55.10 ps | 55.10 ps | 0.00 ps | 2.76 ps | yes |
 | worst glitch_high peak | -234.06 mV | -234.06 mV | 0.00 mV | 15.00 mV | yes |
 | worst glitch_high skew | 6.00 ps | 6.00 ps | 0.00 ps | 2.00 ps | yes |
 
@@ -104,8 +104,8 @@ Liberty NLDM cell_rise/cell_fall of each arc (timing sense from the Liberty), bi
 
 | case | net | arc | cell | sense | slew ps | load fF | table ps | ngspice ps | error % |
 |---|---|---|---|---|---:|---:|---:|---:|---:|
-| q1_gaten_m2_50 | victim | CLK rise -> Q rise (cell_rise, line 8729) | sg13g2_dfrbp_1 | rising_edge non_unate | 100.0 | 16.64 | 270.03 | 261.81 | -3.04 |
-| q1_gaten_m2_50 | victim | CLK rise -> Q fall (cell_fall, line 8755) | sg13g2_dfrbp_1 | rising_edge non_unate | 100.0 | 16.64 | 247.14 | 233.98 | -5.33 |
+| q1_gaten_m2_50 | victim | CLK rise -> Q rise (cell_rise, line 8729) | sg13g2_dfrbp_1 | rising_edge non_unate | 100.0 | 16.64 | 270.03 | 261.83 | -3.04 |
+| q1_gaten_m2_50 | victim | CLK rise -> Q fall (cell_fall, line 8755) | sg13g2_dfrbp_1 | rising_edge non_unate | 100.0 | 16.64 | 247.14 | 234.03 | -5.31 |
 | q1_gaten_m2_50 | agg1 | A fall -> Y rise (cell_rise, line 16756) | sg13g2_inv_4 | negative_unate | 100.0 | 17.43 | 48.57 | 54.41 | +12.04 |
 | q1_gaten_m2_50 | agg1 | A rise -> Y fall (cell_fall, line 16782) | sg13g2_inv_4 | negative_unate | 100.0 | 17.43 | 47.74 | 51.81 | +8.54 |
 | q1_gaten_m2_50 | agg2 | A rise -> X rise (cell_rise, line 8558) | sg13g2_buf_8 | positive_unate | 100.0 | 10.03 | 98.35 | 84.10 | -14.49 |
@@ -115,11 +115,11 @@ Liberty NLDM cell_rise/cell_fall of each arc (timing sense from the Liberty), bi
 |---|---:|---:|---:|---:|---|
 | sg13g2_buf_8 A->X fall | 1 | -13.29 | 13.29 | -13.29 | q1_gaten_m2_50 |
 | sg13g2_buf_8 A->X rise | 1 | -14.49 | 14.49 | -14.49 | q1_gaten_m2_50 |
-| sg13g2_dfrbp_1 CLK->Q fall | 1 | -5.33 | 5.33 | -5.33 | q1_gaten_m2_50 |
+| sg13g2_dfrbp_1 CLK->Q fall | 1 | -5.31 | 5.31 | -5.31 | q1_gaten_m2_50 |
 | sg13g2_dfrbp_1 CLK->Q rise | 1 | -3.04 | 3.04 | -3.04 | q1_gaten_m2_50 |
 | sg13g2_inv_4 A->Y fall | 1 | +8.54 | 8.54 | +8.54 | q1_gaten_m2_50 |
 | sg13g2_inv_4 A->Y rise | 1 | +12.04 | 12.04 | +12.04 | q1_gaten_m2_50 |
-| all | 6 | -4.18 | 10.29 | -14.49 | q1_gaten_m2_50 |
+| all | 6 | -4.17 | 10.29 | -14.49 | q1_gaten_m2_50 |
 
 Median |error| over 6 arcs: 10.29% (gate: at most 25%, plain netlists; met).
 
@@ -135,4 +135,4 @@ Each is caught by a value outside its tolerance on that arc, never by a simulato
 - `timing_sense_flipped` (playback: sg13g2_inv_4's timing_sense read flipped from the Liberty: the inverting aggressor rests high and switches the wrong way): spine_rc: same- and opposite-direction delta delays against the independent simulation (sense from the Liberty's function).
 - `cell_l_doubled` (playback: in a copy of the kit's cell netlist, the victim driver's Q pull-up transistor at twice its length): q2_gate_m2_60: victim CLK->Q rise at the driver pin against the independent simulation (the kit's shipped cell netlist).
 
-Wall time 2423 s.
+Wall time 1215 s.

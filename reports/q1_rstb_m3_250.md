@@ -20,20 +20,20 @@ Gates: times 5% or 2 ps, glitch peak 15 mV.
 | rise opposite slew | 285.16 ps | 285.16 ps | 0.00 ps | 14.26 ps | yes |
 | rise same delta delay | -30.56 ps | -30.56 ps | 0.00 ps | 2.00 ps | yes |
 | rise opposite delta delay | 234.41 ps | 234.41 ps | -0.00 ps | 11.72 ps | yes |
-| fall quiet delay | 346.77 ps | 346.77 ps | 0.00 ps | 17.34 ps | yes |
+| fall quiet delay | 346.79 ps | 346.79 ps | 0.00 ps | 17.34 ps | yes |
 | fall quiet wire_delay | 7.61 ps | 7.61 ps | 0.00 ps | 2.00 ps | yes |
 | fall quiet slew | 212.25 ps | 212.25 ps | 0.00 ps | 10.61 ps | yes |
-| fall same delay | 317.81 ps | 317.81 ps | 0.00 ps | 15.89 ps | yes |
-| fall same wire_delay | 2.48 ps | 2.48 ps | 0.00 ps | 2.00 ps | yes |
-| fall same slew | 89.10 ps | 89.10 ps | -0.00 ps | 4.46 ps | yes |
-| fall opposite delay | 532.92 ps | 532.92 ps | -0.00 ps | 26.65 ps | yes |
+| fall same delay | 317.82 ps | 317.82 ps | -0.00 ps | 15.89 ps | yes |
+| fall same wire_delay | 2.48 ps | 2.48 ps | -0.00 ps | 2.00 ps | yes |
+| fall same slew | 89.08 ps | 89.09 ps | -0.00 ps | 4.45 ps | yes |
+| fall opposite delay | 532.95 ps | 532.95 ps | -0.00 ps | 26.65 ps | yes |
 | fall opposite wire_delay | 7.63 ps | 7.63 ps | 0.00 ps | 2.00 ps | yes |
-| fall opposite slew | 213.28 ps | 213.28 ps | 0.00 ps | 10.66 ps | yes |
-| fall same delta delay | -28.96 ps | -28.96 ps | -0.00 ps | 2.00 ps | yes |
+| fall opposite slew | 213.29 ps | 213.28 ps | 0.00 ps | 10.66 ps | yes |
+| fall same delta delay | -28.97 ps | -28.97 ps | -0.00 ps | 2.00 ps | yes |
 | fall opposite delta delay | 186.16 ps | 186.16 ps | -0.00 ps | 9.31 ps | yes |
 | glitch_low peak | 513.68 mV | 513.68 mV | -0.00 mV | 15.00 mV | yes |
 | glitch_low width | 140.39 ps | 140.39 ps | -0.00 ps | 7.02 ps | yes |
-| glitch_high peak | -595.50 mV | -595.50 mV | -0.00 mV | 15.00 mV | yes |
+| glitch_high peak | -595.48 mV | -595.47 mV | -0.00 mV | 15.00 mV | yes |
 | glitch_high width | 175.72 ps | 175.72 ps | -0.00 ps | 8.79 ps | yes |
 
 Signs (full net): rise opposite delta > 0: yes, rise same delta < 0: yes, fall opposite delta > 0: yes, fall same delta < 0: yes, glitch_low peak > 0: yes, glitch_high peak < 0: yes
@@ -59,7 +59,7 @@ Quiet state: aggressor outputs held low.  Skew: each aggressor's driver-pin 50% 
   - same: delay 189.9 ps, delta -156.9 ps (skew 0: -29.0) at (-167.3, -167.3) ps, 15 runs (16 for both edges); functional failures: -198..-168 ps (aggressors alone drive the receiver pin across 0.60 V).
   - opposite: delay 538.8 ps, delta +192.0 ps (skew 0: +186.2) at (+37.5, +37.5) ps, 15 runs (16 for both edges); functional failures: +39..+150 ps (receiver pin crosses its 0.60 V threshold 3 times).
 - glitch_low: peak +514.4 mV (skew 0: +513.7), width 141 ps at relative skews (+0.0, +4.3) ps, 11 runs; below the 600 mV threshold.
-- glitch_high: peak -596.7 mV (skew 0: -595.5), width 176 ps at relative skews (+0.0, +4.5) ps, 11 runs; below the 600 mV threshold.
+- glitch_high: peak -596.6 mV (skew 0: -595.5), width 176 ps at relative skews (+0.0, +4.5) ps, 11 runs; below the 600 mV threshold.
 
 Model against net at the worst points:
 
@@ -77,25 +77,25 @@ Model against net at the worst points:
 | worst rise opposite delta delay at model skews | 254.34 ps | 254.34 ps | -0.00 ps | 12.72 ps | yes |
 | worst rise opposite delta delay | 254.34 ps | 254.34 ps | -0.00 ps | 12.72 ps | yes |
 | worst rise opposite skew | 103.00 ps | 103.00 ps | 0.00 ps | 2.00 ps | yes |
-| worst fall same delay at model skews | 189.89 ps | 189.89 ps | -0.00 ps | 9.49 ps | yes |
+| worst fall same delay at model skews | 189.93 ps | 189.93 ps | -0.00 ps | 9.50 ps | yes |
 | worst fall same wire_delay at model skews | 0.84 ps | 0.84 ps | -0.00 ps | 2.00 ps | yes |
-| worst fall same slew at model skews | 105.75 ps | 105.75 ps | 0.00 ps | 5.29 ps | yes |
-| worst fall same delta delay at model skews | -156.88 ps | -156.88 ps | -0.00 ps | 7.84 ps | yes |
-| worst fall same delta delay | -156.88 ps | -156.88 ps | -0.00 ps | 7.84 ps | yes |
-| worst fall same skew | -167.28 ps | -167.28 ps | 0.00 ps | 2.00 ps | yes |
-| worst fall opposite delay at model skews | 538.75 ps | 538.75 ps | -0.00 ps | 26.94 ps | yes |
+| worst fall same slew at model skews | 105.70 ps | 105.70 ps | 0.00 ps | 5.29 ps | yes |
+| worst fall same delta delay at model skews | -156.86 ps | -156.86 ps | -0.00 ps | 7.84 ps | yes |
+| worst fall same delta delay | -156.86 ps | -156.86 ps | -0.00 ps | 7.84 ps | yes |
+| worst fall same skew | -167.27 ps | -167.27 ps | 0.00 ps | 2.00 ps | yes |
+| worst fall opposite delay at model skews | 538.77 ps | 538.77 ps | -0.00 ps | 26.94 ps | yes |
 | worst fall opposite wire_delay at model skews | 7.63 ps | 7.63 ps | 0.00 ps | 2.00 ps | yes |
 | worst fall opposite slew at model skews | 216.03 ps | 216.03 ps | -0.00 ps | 10.80 ps | yes |
 | worst fall opposite delta delay at model skews | 191.98 ps | 191.98 ps | -0.00 ps | 9.60 ps | yes |
 | worst fall opposite delta delay | 191.98 ps | 191.98 ps | -0.00 ps | 9.60 ps | yes |
 | worst fall opposite skew | 37.47 ps | 37.47 ps | 0.00 ps | 2.00 ps | yes |
 | worst glitch_low peak at model skews | 514.44 mV | 514.44 mV | 0.00 mV | 15.00 mV | yes |
-| worst glitch_low width at model skews | 140.72 ps | 140.72 ps | -0.00 ps | 7.04 ps | yes |
+| worst glitch_low width at model skews | 140.73 ps | 140.73 ps | -0.00 ps | 7.04 ps | yes |
 | worst glitch_low peak | 514.44 mV | 514.44 mV | 0.00 mV | 15.00 mV | yes |
-| worst glitch_low skew | 4.32 ps | 4.32 ps | -0.00 ps | 2.00 ps | yes |
-| worst glitch_high peak at model skews | -596.66 mV | -596.66 mV | -0.00 mV | 15.00 mV | yes |
-| worst glitch_high width at model skews | 175.69 ps | 175.69 ps | -0.00 ps | 8.78 ps | yes |
-| worst glitch_high peak | -596.66 mV | -596.66 mV | -0.00 mV | 15.00 mV | yes |
+| worst glitch_low skew | 4.33 ps | 4.33 ps | -0.00 ps | 2.00 ps | yes |
+| worst glitch_high peak at model skews | -596.64 mV | -596.64 mV | -0.00 mV | 15.00 mV | yes |
+| worst glitch_high width at model skews | 175.68 ps | 175.68 ps | -0.00 ps | 8.78 ps | yes |
+| worst glitch_high peak | -596.64 mV | -596.64 mV | -0.00 mV | 15.00 mV | yes |
 | worst glitch_high skew | 4.54 ps | 4.53 ps | 0.00 ps | 2.00 ps | yes |
 
 ## The kit's shipped timing tables against ngspice (full net)
@@ -105,7 +105,7 @@ Liberty NLDM cell_rise/cell_fall of each arc (timing sense from the Liberty), bi
 | case | net | arc | cell | sense | slew ps | load fF | table ps | ngspice ps | error % |
 |---|---|---|---|---|---:|---:|---:|---:|---:|
 | q1_rstb_m3_250 | victim | CLK rise -> Q rise (cell_rise, line 8729) | sg13g2_dfrbp_1 | rising_edge non_unate | 100.0 | 68.74 | 413.18 | 395.20 | -4.35 |
-| q1_rstb_m3_250 | victim | CLK rise -> Q fall (cell_fall, line 8755) | sg13g2_dfrbp_1 | rising_edge non_unate | 100.0 | 68.74 | 363.01 | 339.16 | -6.57 |
+| q1_rstb_m3_250 | victim | CLK rise -> Q fall (cell_fall, line 8755) | sg13g2_dfrbp_1 | rising_edge non_unate | 100.0 | 68.74 | 363.01 | 339.18 | -6.56 |
 | q1_rstb_m3_250 | agg1 | A rise -> X rise (cell_rise, line 8558) | sg13g2_buf_8 | positive_unate | 100.0 | 56.40 | 116.81 | 94.86 | -18.79 |
 | q1_rstb_m3_250 | agg1 | A fall -> X fall (cell_fall, line 8584) | sg13g2_buf_8 | positive_unate | 100.0 | 56.40 | 121.18 | 101.47 | -16.26 |
 | q1_rstb_m3_250 | agg2 | A fall -> Y rise (cell_rise, line 16756) | sg13g2_inv_4 | negative_unate | 100.0 | 32.72 | 64.58 | 68.21 | +5.63 |
@@ -115,7 +115,7 @@ Liberty NLDM cell_rise/cell_fall of each arc (timing sense from the Liberty), bi
 |---|---:|---:|---:|---:|---|
 | sg13g2_buf_8 A->X fall | 1 | -16.26 | 16.26 | -16.26 | q1_rstb_m3_250 |
 | sg13g2_buf_8 A->X rise | 1 | -18.79 | 18.79 | -18.79 | q1_rstb_m3_250 |
-| sg13g2_dfrbp_1 CLK->Q fall | 1 | -6.57 | 6.57 | -6.57 | q1_rstb_m3_250 |
+| sg13g2_dfrbp_1 CLK->Q fall | 1 | -6.56 | 6.56 | -6.56 | q1_rstb_m3_250 |
 | sg13g2_dfrbp_1 CLK->Q rise | 1 | -4.35 | 4.35 | -4.35 | q1_rstb_m3_250 |
 | sg13g2_inv_4 A->Y fall | 1 | +3.31 | 3.31 | +3.31 | q1_rstb_m3_250 |
 | sg13g2_inv_4 A->Y rise | 1 | +5.63 | 5.63 | +5.63 | q1_rstb_m3_250 |
@@ -135,4 +135,4 @@ Each is caught by a value outside its tolerance on that arc, never by a simulato
 - `timing_sense_flipped` (playback: sg13g2_inv_4's timing_sense read flipped from the Liberty: the inverting aggressor rests high and switches the wrong way): spine_rc: same- and opposite-direction delta delays against the independent simulation (sense from the Liberty's function).
 - `cell_l_doubled` (playback: in a copy of the kit's cell netlist, the victim driver's Q pull-up transistor at twice its length): q2_gate_m2_60: victim CLK->Q rise at the driver pin against the independent simulation (the kit's shipped cell netlist).
 
-Wall time 2430 s.
+Wall time 1220 s.

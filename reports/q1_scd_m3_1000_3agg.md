@@ -66,11 +66,11 @@ Model against net at the worst points:
 | figure | model | reference | error | bound | ok |
 |---|---|---|---|---|---|
 | worst rise same delay at model skews | 243.14 ps | 243.14 ps | -0.00 ps | 12.16 ps | yes |
-| worst rise same wire_delay at model skews | 11.94 ps | 11.94 ps | 0.00 ps | 2.00 ps | yes |
-| worst rise same slew at model skews | 426.85 ps | 426.85 ps | -0.00 ps | 21.34 ps | yes |
+| worst rise same wire_delay at model skews | 11.94 ps | 11.93 ps | 0.00 ps | 2.00 ps | yes |
+| worst rise same slew at model skews | 426.84 ps | 426.84 ps | -0.00 ps | 21.34 ps | yes |
 | worst rise same delta delay at model skews | -442.78 ps | -442.77 ps | -0.00 ps | 22.14 ps | yes |
 | worst rise same delta delay | -442.78 ps | -442.77 ps | -0.00 ps | 22.14 ps | yes |
-| worst rise same skew | -459.03 ps | -459.04 ps | 0.01 ps | 2.00 ps | yes |
+| worst rise same skew | -483.98 ps | -483.97 ps | -0.01 ps | 2.00 ps | yes |
 | worst rise opposite delay at model skews | 1214.66 ps | 1214.66 ps | -0.00 ps | 60.73 ps | yes |
 | worst rise opposite wire_delay at model skews | 45.77 ps | 45.77 ps | 0.00 ps | 2.29 ps | yes |
 | worst rise opposite slew at model skews | 1226.06 ps | 1226.06 ps | -0.00 ps | 61.30 ps | yes |
@@ -137,4 +137,4 @@ Each is caught by a value outside its tolerance on that arc, never by a simulato
 - `timing_sense_flipped` (playback: sg13g2_inv_4's timing_sense read flipped from the Liberty: the inverting aggressor rests high and switches the wrong way): spine_rc: same- and opposite-direction delta delays against the independent simulation (sense from the Liberty's function).
 - `cell_l_doubled` (playback: in a copy of the kit's cell netlist, the victim driver's Q pull-up transistor at twice its length): q2_gate_m2_60: victim CLK->Q rise at the driver pin against the independent simulation (the kit's shipped cell netlist).
 
-Wall time 2425 s.
+Wall time 1217 s.

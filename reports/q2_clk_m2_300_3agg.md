@@ -9,36 +9,36 @@ Gates: times 5% or 2 ps, glitch peak 15 mV.
 
 | figure | model | reference | error | bound | ok |
 |---|---|---|---|---|---|
-| rise quiet delay | 345.28 ps | 345.28 ps | 0.00 ps | 17.26 ps | yes |
+| rise quiet delay | 345.31 ps | 345.31 ps | 0.00 ps | 17.27 ps | yes |
 | rise quiet wire_delay | 8.61 ps | 8.61 ps | -0.00 ps | 2.00 ps | yes |
 | rise quiet slew | 132.89 ps | 132.89 ps | 0.00 ps | 6.64 ps | yes |
-| rise same delay | 323.05 ps | 323.05 ps | -0.00 ps | 16.15 ps | yes |
+| rise same delay | 323.07 ps | 323.07 ps | -0.00 ps | 16.15 ps | yes |
 | rise same wire_delay | 3.62 ps | 3.62 ps | 0.00 ps | 2.00 ps | yes |
 | rise same slew | 58.51 ps | 58.51 ps | -0.00 ps | 2.93 ps | yes |
-| rise opposite delay | 424.22 ps | 424.22 ps | -0.00 ps | 21.21 ps | yes |
-| rise opposite wire_delay | 8.69 ps | 8.69 ps | -0.00 ps | 2.00 ps | yes |
+| rise opposite delay | 424.25 ps | 424.25 ps | -0.00 ps | 21.21 ps | yes |
+| rise opposite wire_delay | 8.70 ps | 8.70 ps | -0.00 ps | 2.00 ps | yes |
 | rise opposite slew | 213.75 ps | 213.75 ps | -0.00 ps | 10.69 ps | yes |
-| rise same delta delay | -22.23 ps | -22.23 ps | -0.00 ps | 2.00 ps | yes |
+| rise same delta delay | -22.24 ps | -22.24 ps | -0.00 ps | 2.00 ps | yes |
 | rise opposite delta delay | 78.94 ps | 78.94 ps | -0.00 ps | 3.95 ps | yes |
-| fall quiet delay | 298.44 ps | 298.44 ps | 0.00 ps | 14.92 ps | yes |
+| fall quiet delay | 298.49 ps | 298.49 ps | 0.00 ps | 14.92 ps | yes |
 | fall quiet wire_delay | 8.53 ps | 8.53 ps | 0.00 ps | 2.00 ps | yes |
 | fall quiet slew | 101.00 ps | 101.00 ps | 0.00 ps | 5.05 ps | yes |
-| fall same delay | 278.51 ps | 278.51 ps | -0.00 ps | 13.93 ps | yes |
+| fall same delay | 278.55 ps | 278.55 ps | 0.00 ps | 13.93 ps | yes |
 | fall same wire_delay | 3.81 ps | 3.81 ps | 0.00 ps | 2.00 ps | yes |
 | fall same slew | 47.30 ps | 47.30 ps | 0.00 ps | 2.37 ps | yes |
-| fall opposite delay | 360.20 ps | 360.20 ps | 0.00 ps | 18.01 ps | yes |
+| fall opposite delay | 360.24 ps | 360.24 ps | 0.00 ps | 18.01 ps | yes |
 | fall opposite wire_delay | 9.25 ps | 9.25 ps | 0.00 ps | 2.00 ps | yes |
-| fall opposite slew | 163.57 ps | 163.57 ps | 0.00 ps | 8.18 ps | yes |
-| fall same delta delay | -19.93 ps | -19.93 ps | -0.00 ps | 2.00 ps | yes |
+| fall opposite slew | 163.56 ps | 163.56 ps | 0.00 ps | 8.18 ps | yes |
+| fall same delta delay | -19.94 ps | -19.94 ps | 0.00 ps | 2.00 ps | yes |
 | fall opposite delta delay | 61.76 ps | 61.76 ps | 0.00 ps | 3.09 ps | yes |
 | glitch_low peak | 266.10 mV | 266.10 mV | -0.00 mV | 15.00 mV | yes |
 | glitch_low width | 79.67 ps | 79.67 ps | -0.00 ps | 3.98 ps | yes |
-| glitch_high peak | -355.15 mV | -355.15 mV | -0.00 mV | 15.00 mV | yes |
-| glitch_high width | 91.17 ps | 91.17 ps | -0.00 ps | 4.56 ps | yes |
+| glitch_high peak | -355.13 mV | -355.13 mV | -0.00 mV | 15.00 mV | yes |
+| glitch_high width | 91.16 ps | 91.16 ps | -0.00 ps | 4.56 ps | yes |
 
 Signs (full net): rise opposite delta > 0: yes, rise same delta < 0: yes, fall opposite delta > 0: yes, fall same delta < 0: yes, glitch_low peak > 0: yes, glitch_high peak < 0: yes
 
-Quiet state: aggressor outputs held low.  Aggressors aligned at skew 0: each aggressor's driver-pin crossing on the quiet victim driver pin's.  Glitch against the receiver pin's input threshold (Liberty header): glitch_low +266.1 mV stays below 600 mV, glitch_high -355.2 mV stays below 600 mV.  Receiver pin crossing its threshold more than once (delay to the last): none.
+Quiet state: aggressor outputs held low.  Aggressors aligned at skew 0: each aggressor's driver-pin crossing on the quiet victim driver pin's.  Glitch against the receiver pin's input threshold (Liberty header): glitch_low +266.1 mV stays below 600 mV, glitch_high -355.1 mV stays below 600 mV.  Receiver pin crossing its threshold more than once (delay to the last): none.
 
 ## OpenSTA quiet wire delay against ngspice (full net)
 Delay calculator dmp_ceff_two_pole (closest to ngspice on resistive flop-driven nets); coupling caps grounded at factor 1 (OpenSTA has no crosstalk analysis).  Gate 10% or 4 ps.
@@ -57,34 +57,34 @@ Quiet state: aggressor outputs held low.  Skew: each aggressor's driver-pin 50% 
   - opposite: delay 431.4 ps, delta +86.1 ps (skew 0: +78.9) at (+34.5, +34.5, +34.5) ps, 15 runs (16 for both edges); functional failures: +36..+42 ps (receiver pin crosses its 0.60 V threshold 3 times).
 - fall window [-262, +87] ps: from the victim driver pin's departure from its rail (-75 ps) less the aggressor glitch's decay to 10% of its peak (187 ps), to the receiver pin's end of edge (+64 ps) plus the aggressor driver pin's lead (23 ps).
   - same: delay 238.3 ps, delta -60.2 ps (skew 0: -19.9) at (-87.9, -87.9, -87.9) ps, 14 runs (14 for both edges); functional failures: none.
-  - opposite: delay 361.5 ps, delta +63.1 ps (skew 0: +61.8) at (+22.4, +22.4, +22.4) ps, 16 runs (16 for both edges); functional failures: none.
+  - opposite: delay 361.6 ps, delta +63.1 ps (skew 0: +61.8) at (+22.4, +22.4, +22.4) ps, 16 runs (16 for both edges); functional failures: none.
 - glitch_low: peak +266.1 mV (skew 0: +266.1), width 80 ps at relative skews (+0.0, +0.0, +0.0) ps, 16 runs; below the 600 mV threshold.
-- glitch_high: peak -355.2 mV (skew 0: -355.2), width 91 ps at relative skews (+0.0, +0.0, +0.0) ps, 16 runs; below the 600 mV threshold.
+- glitch_high: peak -355.1 mV (skew 0: -355.1), width 91 ps at relative skews (+0.0, +0.0, +0.0) ps, 16 runs; below the 600 mV threshold.
 
 Model against net at the worst points:
 
 | figure | model | reference | error | bound | ok |
 |---|---|---|---|---|---|
-| worst rise same delay at model skews | 275.52 ps | 275.52 ps | 0.00 ps | 13.78 ps | yes |
+| worst rise same delay at model skews | 275.55 ps | 275.55 ps | 0.00 ps | 13.78 ps | yes |
 | worst rise same wire_delay at model skews | 4.93 ps | 4.93 ps | -0.00 ps | 2.00 ps | yes |
-| worst rise same slew at model skews | 110.24 ps | 110.24 ps | -0.00 ps | 5.51 ps | yes |
+| worst rise same slew at model skews | 110.20 ps | 110.20 ps | -0.00 ps | 5.51 ps | yes |
 | worst rise same delta delay at model skews | -69.76 ps | -69.76 ps | -0.00 ps | 3.49 ps | yes |
 | worst rise same delta delay | -69.76 ps | -69.76 ps | -0.00 ps | 3.49 ps | yes |
 | worst rise same skew | -99.19 ps | -99.19 ps | -0.00 ps | 2.00 ps | yes |
-| worst rise opposite delay at model skews | 431.35 ps | 431.35 ps | -0.00 ps | 21.57 ps | yes |
-| worst rise opposite wire_delay at model skews | 9.24 ps | 9.24 ps | -0.00 ps | 2.00 ps | yes |
+| worst rise opposite delay at model skews | 431.38 ps | 431.38 ps | -0.00 ps | 21.57 ps | yes |
+| worst rise opposite wire_delay at model skews | 9.23 ps | 9.23 ps | -0.00 ps | 2.00 ps | yes |
 | worst rise opposite slew at model skews | 220.87 ps | 220.87 ps | -0.00 ps | 11.04 ps | yes |
 | worst rise opposite delta delay at model skews | 86.07 ps | 86.07 ps | -0.00 ps | 4.30 ps | yes |
 | worst rise opposite delta delay | 86.07 ps | 86.07 ps | -0.00 ps | 4.30 ps | yes |
 | worst rise opposite skew | 34.50 ps | 34.50 ps | 0.00 ps | 2.00 ps | yes |
-| worst fall same delay at model skews | 238.25 ps | 238.25 ps | 0.00 ps | 11.91 ps | yes |
+| worst fall same delay at model skews | 238.29 ps | 238.29 ps | 0.00 ps | 11.91 ps | yes |
 | worst fall same wire_delay at model skews | 5.28 ps | 5.28 ps | 0.00 ps | 2.00 ps | yes |
-| worst fall same slew at model skews | 92.09 ps | 92.09 ps | 0.00 ps | 4.60 ps | yes |
+| worst fall same slew at model skews | 92.08 ps | 92.08 ps | -0.00 ps | 4.60 ps | yes |
 | worst fall same delta delay at model skews | -60.19 ps | -60.19 ps | 0.00 ps | 3.01 ps | yes |
 | worst fall same delta delay | -60.19 ps | -60.19 ps | 0.00 ps | 3.01 ps | yes |
-| worst fall same skew | -87.94 ps | -87.94 ps | -0.00 ps | 2.00 ps | yes |
-| worst fall opposite delay at model skews | 361.52 ps | 361.52 ps | 0.00 ps | 18.08 ps | yes |
-| worst fall opposite wire_delay at model skews | 12.02 ps | 12.02 ps | -0.00 ps | 2.00 ps | yes |
+| worst fall same skew | -87.91 ps | -87.91 ps | -0.00 ps | 2.00 ps | yes |
+| worst fall opposite delay at model skews | 361.57 ps | 361.57 ps | 0.00 ps | 18.08 ps | yes |
+| worst fall opposite wire_delay at model skews | 12.02 ps | 12.02 ps | 0.00 ps | 2.00 ps | yes |
 | worst fall opposite slew at model skews | 167.90 ps | 167.90 ps | 0.00 ps | 8.40 ps | yes |
 | worst fall opposite delta delay at model skews | 63.08 ps | 63.08 ps | 0.00 ps | 3.15 ps | yes |
 | worst fall opposite delta delay | 63.08 ps | 63.08 ps | 0.00 ps | 3.15 ps | yes |
@@ -93,9 +93,9 @@ Model against net at the worst points:
 | worst glitch_low width at model skews | 79.67 ps | 79.67 ps | -0.00 ps | 3.98 ps | yes |
 | worst glitch_low peak | 266.10 mV | 266.10 mV | -0.00 mV | 15.00 mV | yes |
 | worst glitch_low skew | 0.00 ps | 0.00 ps | 0.00 ps | 2.00 ps | yes |
-| worst glitch_high peak at model skews | -355.15 mV | -355.15 mV | -0.00 mV | 15.00 mV | yes |
-| worst glitch_high width at model skews | 91.17 ps | 91.17 ps | -0.00 ps | 4.56 ps | yes |
-| worst glitch_high peak | -355.15 mV | -355.15 mV | -0.00 mV | 15.00 mV | yes |
+| worst glitch_high peak at model skews | -355.13 mV | -355.13 mV | -0.00 mV | 15.00 mV | yes |
+| worst glitch_high width at model skews | 91.16 ps | 91.16 ps | -0.00 ps | 4.56 ps | yes |
+| worst glitch_high peak | -355.13 mV | -355.13 mV | -0.00 mV | 15.00 mV | yes |
 | worst glitch_high skew | 0.00 ps | 0.00 ps | 0.00 ps | 2.00 ps | yes |
 
 ## The kit's shipped timing tables against ngspice (full net)
@@ -104,8 +104,8 @@ Liberty NLDM cell_rise/cell_fall of each arc (timing sense from the Liberty), bi
 
 | case | net | arc | cell | sense | slew ps | load fF | table ps | ngspice ps | error % |
 |---|---|---|---|---|---:|---:|---:|---:|---:|
-| q2_clk_m2_300_3agg | victim | CLK rise -> Q rise (cell_rise, line 9449) | sg13g2_dfrbp_2 | rising_edge non_unate | 100.0 | 57.79 | 351.52 | 336.67 | -4.22 |
-| q2_clk_m2_300_3agg | victim | CLK rise -> Q fall (cell_fall, line 9475) | sg13g2_dfrbp_2 | rising_edge non_unate | 100.0 | 57.79 | 312.63 | 289.91 | -7.27 |
+| q2_clk_m2_300_3agg | victim | CLK rise -> Q rise (cell_rise, line 9449) | sg13g2_dfrbp_2 | rising_edge non_unate | 100.0 | 57.79 | 351.52 | 336.70 | -4.21 |
+| q2_clk_m2_300_3agg | victim | CLK rise -> Q fall (cell_fall, line 9475) | sg13g2_dfrbp_2 | rising_edge non_unate | 100.0 | 57.79 | 312.63 | 289.96 | -7.25 |
 | q2_clk_m2_300_3agg | agg1 | A rise -> X rise (cell_rise, line 8558) | sg13g2_buf_8 | positive_unate | 100.0 | 47.02 | 113.07 | 95.39 | -15.64 |
 | q2_clk_m2_300_3agg | agg1 | A fall -> X fall (cell_fall, line 8584) | sg13g2_buf_8 | positive_unate | 100.0 | 47.02 | 117.80 | 101.95 | -13.46 |
 | q2_clk_m2_300_3agg | agg2 | A fall -> Y rise (cell_rise, line 16756) | sg13g2_inv_4 | negative_unate | 100.0 | 23.30 | 54.71 | 58.64 | +7.18 |
@@ -117,13 +117,13 @@ Liberty NLDM cell_rise/cell_fall of each arc (timing sense from the Liberty), bi
 |---|---:|---:|---:|---:|---|
 | sg13g2_buf_8 A->X fall | 1 | -13.46 | 13.46 | -13.46 | q2_clk_m2_300_3agg |
 | sg13g2_buf_8 A->X rise | 1 | -15.64 | 15.64 | -15.64 | q2_clk_m2_300_3agg |
-| sg13g2_dfrbp_2 CLK->Q fall | 1 | -7.27 | 7.27 | -7.27 | q2_clk_m2_300_3agg |
-| sg13g2_dfrbp_2 CLK->Q rise | 1 | -4.22 | 4.22 | -4.22 | q2_clk_m2_300_3agg |
+| sg13g2_dfrbp_2 CLK->Q fall | 1 | -7.25 | 7.25 | -7.25 | q2_clk_m2_300_3agg |
+| sg13g2_dfrbp_2 CLK->Q rise | 1 | -4.21 | 4.21 | -4.21 | q2_clk_m2_300_3agg |
 | sg13g2_inv_4 A->Y fall | 2 | +6.00 | 6.00 | +7.09 | q2_clk_m2_300_3agg |
 | sg13g2_inv_4 A->Y rise | 2 | +8.72 | 8.72 | +10.26 | q2_clk_m2_300_3agg |
-| all | 8 | +0.35 | 7.22 | -15.64 | q2_clk_m2_300_3agg |
+| all | 8 | +0.35 | 7.21 | -15.64 | q2_clk_m2_300_3agg |
 
-Median |error| over 8 arcs: 7.22% (gate: at most 25%, plain netlists; met).
+Median |error| over 8 arcs: 7.21% (gate: at most 25%, plain netlists; met).
 
 ## Planted faults (CI, one at a time)
 
@@ -137,4 +137,4 @@ Each is caught by a value outside its tolerance on that arc, never by a simulato
 - `timing_sense_flipped` (playback: sg13g2_inv_4's timing_sense read flipped from the Liberty: the inverting aggressor rests high and switches the wrong way): spine_rc: same- and opposite-direction delta delays against the independent simulation (sense from the Liberty's function).
 - `cell_l_doubled` (playback: in a copy of the kit's cell netlist, the victim driver's Q pull-up transistor at twice its length): q2_gate_m2_60: victim CLK->Q rise at the driver pin against the independent simulation (the kit's shipped cell netlist).
 
-Wall time 2444 s.
+Wall time 1234 s.

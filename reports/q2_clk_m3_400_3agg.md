@@ -9,32 +9,32 @@ Gates: times 5% or 2 ps, glitch peak 15 mV.
 
 | figure | model | reference | error | bound | ok |
 |---|---|---|---|---|---|
-| rise quiet delay | 402.78 ps | 402.78 ps | 0.00 ps | 20.14 ps | yes |
+| rise quiet delay | 402.77 ps | 402.77 ps | 0.00 ps | 20.14 ps | yes |
 | rise quiet wire_delay | 15.46 ps | 15.46 ps | -0.00 ps | 2.00 ps | yes |
 | rise quiet slew | 229.67 ps | 229.67 ps | 0.00 ps | 11.48 ps | yes |
-| rise same delay | 355.97 ps | 355.97 ps | 0.00 ps | 17.80 ps | yes |
-| rise same wire_delay | 6.75 ps | 6.75 ps | 0.00 ps | 2.00 ps | yes |
+| rise same delay | 355.96 ps | 355.96 ps | 0.00 ps | 17.80 ps | yes |
+| rise same wire_delay | 6.75 ps | 6.75 ps | -0.00 ps | 2.00 ps | yes |
 | rise same slew | 82.37 ps | 82.37 ps | -0.00 ps | 4.12 ps | yes |
-| rise opposite delay | 588.24 ps | 588.24 ps | 0.00 ps | 29.41 ps | yes |
+| rise opposite delay | 588.23 ps | 588.23 ps | 0.00 ps | 29.41 ps | yes |
 | rise opposite wire_delay | 15.62 ps | 15.62 ps | -0.00 ps | 2.00 ps | yes |
 | rise opposite slew | 235.53 ps | 235.53 ps | 0.00 ps | 11.78 ps | yes |
-| rise same delta delay | -46.82 ps | -46.82 ps | -0.00 ps | 2.34 ps | yes |
+| rise same delta delay | -46.81 ps | -46.81 ps | -0.00 ps | 2.34 ps | yes |
 | rise opposite delta delay | 185.46 ps | 185.46 ps | 0.00 ps | 9.27 ps | yes |
-| fall quiet delay | 343.50 ps | 343.50 ps | 0.00 ps | 17.17 ps | yes |
+| fall quiet delay | 343.53 ps | 343.53 ps | 0.00 ps | 17.18 ps | yes |
 | fall quiet wire_delay | 15.23 ps | 15.23 ps | 0.00 ps | 2.00 ps | yes |
 | fall quiet slew | 171.14 ps | 171.14 ps | 0.00 ps | 8.56 ps | yes |
-| fall same delay | 303.24 ps | 303.24 ps | -0.00 ps | 15.16 ps | yes |
+| fall same delay | 303.25 ps | 303.25 ps | -0.00 ps | 15.16 ps | yes |
 | fall same wire_delay | 6.27 ps | 6.27 ps | -0.00 ps | 2.00 ps | yes |
-| fall same slew | 64.22 ps | 64.22 ps | -0.00 ps | 3.21 ps | yes |
-| fall opposite delay | 483.89 ps | 483.89 ps | 0.00 ps | 24.19 ps | yes |
-| fall opposite wire_delay | 17.58 ps | 17.58 ps | 0.00 ps | 2.00 ps | yes |
-| fall opposite slew | 207.68 ps | 207.68 ps | 0.00 ps | 10.38 ps | yes |
-| fall same delta delay | -40.26 ps | -40.26 ps | -0.00 ps | 2.01 ps | yes |
+| fall same slew | 64.21 ps | 64.21 ps | -0.00 ps | 3.21 ps | yes |
+| fall opposite delay | 483.92 ps | 483.92 ps | 0.00 ps | 24.20 ps | yes |
+| fall opposite wire_delay | 17.59 ps | 17.59 ps | 0.00 ps | 2.00 ps | yes |
+| fall opposite slew | 207.74 ps | 207.74 ps | 0.00 ps | 10.39 ps | yes |
+| fall same delta delay | -40.28 ps | -40.28 ps | -0.00 ps | 2.01 ps | yes |
 | fall opposite delta delay | 140.39 ps | 140.39 ps | 0.00 ps | 7.02 ps | yes |
-| glitch_low peak | 384.67 mV | 384.67 mV | 0.00 mV | 15.00 mV | yes |
+| glitch_low peak | 384.67 mV | 384.66 mV | 0.00 mV | 15.00 mV | yes |
 | glitch_low width | 137.00 ps | 137.00 ps | -0.00 ps | 6.85 ps | yes |
-| glitch_high peak | -502.50 mV | -502.50 mV | 0.00 mV | 15.00 mV | yes |
-| glitch_high width | 165.63 ps | 165.63 ps | 0.00 ps | 8.28 ps | yes |
+| glitch_high peak | -502.46 mV | -502.46 mV | 0.00 mV | 15.00 mV | yes |
+| glitch_high width | 165.62 ps | 165.62 ps | 0.00 ps | 8.28 ps | yes |
 
 Signs (full net): rise opposite delta > 0: yes, rise same delta < 0: yes, fall opposite delta > 0: yes, fall same delta < 0: yes, glitch_low peak > 0: yes, glitch_high peak < 0: yes
 
@@ -54,48 +54,48 @@ Quiet state: aggressor outputs held low.  Skew: each aggressor's driver-pin 50% 
 
 - rise window [-408, +184] ps: from the victim driver pin's departure from its rail (-140 ps) less the aggressor glitch's decay to 10% of its peak (268 ps), to the receiver pin's end of edge (+152 ps) plus the aggressor driver pin's lead (32 ps).
   - same: delay 260.4 ps, delta -142.4 ps (skew 0: -46.8) at (-171.4, -171.4, -171.4) ps, 16 runs (16 for both edges); functional failures: none.
-  - opposite: delay 600.2 ps, delta +197.5 ps (skew 0: +185.5) at (+40.9, +40.9, +80.9) ps, 16 runs (16 for both edges); functional failures: +46..+184 ps (receiver pin crosses its 0.60 V threshold 3 times).
+  - opposite: delay 600.2 ps, delta +197.4 ps (skew 0: +185.5) at (+40.9, +40.9, +80.9) ps, 16 runs (16 for both edges); functional failures: +46..+184 ps (receiver pin crosses its 0.60 V threshold 3 times).
 - fall window [-461, +144] ps: from the victim driver pin's departure from its rail (-113 ps) less the aggressor glitch's decay to 10% of its peak (348 ps), to the receiver pin's end of edge (+112 ps) plus the aggressor driver pin's lead (32 ps).
   - same: delay 215.6 ps, delta -127.9 ps (skew 0: -40.3) at (-145.7, -145.7, -145.7) ps, 16 runs (16 for both edges); functional failures: -151..-147 ps (aggressors alone drive the receiver pin across 0.60 V).
-  - opposite: delay 495.3 ps, delta +151.8 ps (skew 0: +140.4) at (+34.7, +74.7, +144.2) ps, 16 runs (16 for both edges); functional failures: +46..+69 ps (receiver pin crosses its 0.60 V threshold 3 times).
-- glitch_low: peak +387.3 mV (skew 0: +384.7), width 134 ps at relative skews (+0.0, +0.0, +12.2) ps, 16 runs; below the 600 mV threshold.
+  - opposite: delay 495.4 ps, delta +151.8 ps (skew 0: +140.4) at (+34.7, +74.7, +144.2) ps, 16 runs (16 for both edges); functional failures: +46..+69 ps (receiver pin crosses its 0.60 V threshold 3 times).
+- glitch_low: peak +387.3 mV (skew 0: +384.7), width 134 ps at relative skews (+0.0, +0.0, +12.3) ps, 16 runs; below the 600 mV threshold.
 - glitch_high: peak -522.5 mV (skew 0: -502.5), width 154 ps at relative skews (+0.0, +21.1, +21.9) ps, 16 runs; below the 600 mV threshold.
 
 Model against net at the worst points:
 
 | figure | model | reference | error | bound | ok |
 |---|---|---|---|---|---|
-| worst rise same delay at model skews | 260.43 ps | 260.43 ps | 0.00 ps | 13.02 ps | yes |
-| worst rise same wire_delay at model skews | 3.67 ps | 3.67 ps | 0.00 ps | 2.00 ps | yes |
-| worst rise same slew at model skews | 147.59 ps | 147.59 ps | 0.00 ps | 7.38 ps | yes |
-| worst rise same delta delay at model skews | -142.36 ps | -142.36 ps | -0.00 ps | 7.12 ps | yes |
-| worst rise same delta delay | -142.36 ps | -142.36 ps | -0.00 ps | 7.12 ps | yes |
+| worst rise same delay at model skews | 260.39 ps | 260.39 ps | -0.00 ps | 13.02 ps | yes |
+| worst rise same wire_delay at model skews | 3.67 ps | 3.67 ps | -0.00 ps | 2.00 ps | yes |
+| worst rise same slew at model skews | 147.65 ps | 147.65 ps | 0.00 ps | 7.38 ps | yes |
+| worst rise same delta delay at model skews | -142.37 ps | -142.37 ps | -0.00 ps | 7.12 ps | yes |
+| worst rise same delta delay | -142.37 ps | -142.37 ps | -0.00 ps | 7.12 ps | yes |
 | worst rise same skew | -171.43 ps | -171.43 ps | -0.00 ps | 2.00 ps | yes |
-| worst rise opposite delay at model skews | 600.24 ps | 600.24 ps | 0.00 ps | 30.01 ps | yes |
+| worst rise opposite delay at model skews | 600.21 ps | 600.21 ps | 0.00 ps | 30.01 ps | yes |
 | worst rise opposite wire_delay at model skews | 15.79 ps | 15.79 ps | 0.00 ps | 2.00 ps | yes |
-| worst rise opposite slew at model skews | 431.45 ps | 431.45 ps | 0.00 ps | 21.57 ps | yes |
-| worst rise opposite delta delay at model skews | 197.45 ps | 197.45 ps | 0.00 ps | 9.87 ps | yes |
-| worst rise opposite delta delay | 197.45 ps | 197.45 ps | 0.00 ps | 9.87 ps | yes |
+| worst rise opposite slew at model skews | 431.44 ps | 431.43 ps | 0.00 ps | 21.57 ps | yes |
+| worst rise opposite delta delay at model skews | 197.44 ps | 197.44 ps | 0.00 ps | 9.87 ps | yes |
+| worst rise opposite delta delay | 197.44 ps | 197.44 ps | 0.00 ps | 9.87 ps | yes |
 | worst rise opposite skew | 40.86 ps | 40.86 ps | -0.00 ps | 2.00 ps | yes |
-| worst fall same delay at model skews | 215.62 ps | 215.62 ps | -0.00 ps | 10.78 ps | yes |
-| worst fall same wire_delay at model skews | 0.95 ps | 0.95 ps | -0.00 ps | 2.00 ps | yes |
-| worst fall same slew at model skews | 123.61 ps | 123.62 ps | -0.01 ps | 6.18 ps | yes |
-| worst fall same delta delay at model skews | -127.88 ps | -127.87 ps | -0.00 ps | 6.39 ps | yes |
-| worst fall same delta delay | -127.88 ps | -127.87 ps | -0.01 ps | 6.39 ps | yes |
-| worst fall same skew | -145.75 ps | -145.73 ps | -0.01 ps | 2.00 ps | yes |
-| worst fall opposite delay at model skews | 495.31 ps | 495.31 ps | -0.00 ps | 24.77 ps | yes |
-| worst fall opposite wire_delay at model skews | 72.35 ps | 72.34 ps | 0.01 ps | 3.62 ps | yes |
-| worst fall opposite slew at model skews | 333.85 ps | 333.85 ps | 0.00 ps | 16.69 ps | yes |
-| worst fall opposite delta delay at model skews | 151.82 ps | 151.82 ps | -0.00 ps | 7.59 ps | yes |
-| worst fall opposite delta delay | 151.82 ps | 151.81 ps | 0.00 ps | 7.59 ps | yes |
+| worst fall same delay at model skews | 215.64 ps | 215.65 ps | -0.01 ps | 10.78 ps | yes |
+| worst fall same wire_delay at model skews | 0.94 ps | 0.95 ps | -0.01 ps | 2.00 ps | yes |
+| worst fall same slew at model skews | 123.61 ps | 123.64 ps | -0.03 ps | 6.18 ps | yes |
+| worst fall same delta delay at model skews | -127.89 ps | -127.88 ps | -0.01 ps | 6.39 ps | yes |
+| worst fall same delta delay | -127.89 ps | -127.88 ps | -0.01 ps | 6.39 ps | yes |
+| worst fall same skew | -145.74 ps | -145.74 ps | -0.00 ps | 2.00 ps | yes |
+| worst fall opposite delay at model skews | 495.36 ps | 495.36 ps | -0.00 ps | 24.77 ps | yes |
+| worst fall opposite wire_delay at model skews | 72.28 ps | 72.27 ps | 0.01 ps | 3.61 ps | yes |
+| worst fall opposite slew at model skews | 333.84 ps | 333.84 ps | 0.00 ps | 16.69 ps | yes |
+| worst fall opposite delta delay at model skews | 151.83 ps | 151.83 ps | -0.00 ps | 7.59 ps | yes |
+| worst fall opposite delta delay | 151.83 ps | 151.83 ps | 0.00 ps | 7.59 ps | yes |
 | worst fall opposite skew | 144.15 ps | 144.15 ps | -0.00 ps | 2.00 ps | yes |
-| worst glitch_low peak at model skews | 387.34 mV | 387.34 mV | -0.00 mV | 15.00 mV | yes |
+| worst glitch_low peak at model skews | 387.33 mV | 387.34 mV | -0.00 mV | 15.00 mV | yes |
 | worst glitch_low width at model skews | 134.09 ps | 134.09 ps | -0.00 ps | 6.70 ps | yes |
-| worst glitch_low peak | 387.34 mV | 387.34 mV | -0.00 mV | 15.00 mV | yes |
+| worst glitch_low peak | 387.33 mV | 387.34 mV | -0.00 mV | 15.00 mV | yes |
 | worst glitch_low skew | 12.25 ps | 12.25 ps | 0.00 ps | 2.00 ps | yes |
-| worst glitch_high peak at model skews | -522.51 mV | -522.51 mV | -0.00 mV | 15.00 mV | yes |
-| worst glitch_high width at model skews | 154.20 ps | 154.20 ps | 0.00 ps | 7.71 ps | yes |
-| worst glitch_high peak | -522.51 mV | -522.51 mV | -0.00 mV | 15.00 mV | yes |
+| worst glitch_high peak at model skews | -522.48 mV | -522.47 mV | -0.00 mV | 15.00 mV | yes |
+| worst glitch_high width at model skews | 154.19 ps | 154.19 ps | 0.00 ps | 7.71 ps | yes |
+| worst glitch_high peak | -522.48 mV | -522.47 mV | -0.00 mV | 15.00 mV | yes |
 | worst glitch_high skew | 21.93 ps | 21.93 ps | 0.00 ps | 2.00 ps | yes |
 
 ## The kit's shipped timing tables against ngspice (full net)
@@ -104,8 +104,8 @@ Liberty NLDM cell_rise/cell_fall of each arc (timing sense from the Liberty), bi
 
 | case | net | arc | cell | sense | slew ps | load fF | table ps | ngspice ps | error % |
 |---|---|---|---|---|---:|---:|---:|---:|---:|
-| q2_clk_m3_400_3agg | victim | CLK rise -> Q rise (cell_rise, line 9449) | sg13g2_dfrbp_2 | rising_edge non_unate | 100.0 | 102.15 | 412.22 | 387.33 | -6.04 |
-| q2_clk_m3_400_3agg | victim | CLK rise -> Q fall (cell_fall, line 9475) | sg13g2_dfrbp_2 | rising_edge non_unate | 100.0 | 102.15 | 361.86 | 328.27 | -9.28 |
+| q2_clk_m3_400_3agg | victim | CLK rise -> Q rise (cell_rise, line 9449) | sg13g2_dfrbp_2 | rising_edge non_unate | 100.0 | 102.15 | 412.22 | 387.31 | -6.04 |
+| q2_clk_m3_400_3agg | victim | CLK rise -> Q fall (cell_fall, line 9475) | sg13g2_dfrbp_2 | rising_edge non_unate | 100.0 | 102.15 | 361.86 | 328.30 | -9.27 |
 | q2_clk_m3_400_3agg | agg1 | A fall -> Y rise (cell_rise, line 16756) | sg13g2_inv_4 | negative_unate | 100.0 | 89.97 | 124.49 | 88.47 | -28.94 |
 | q2_clk_m3_400_3agg | agg1 | A rise -> Y fall (cell_fall, line 16782) | sg13g2_inv_4 | negative_unate | 100.0 | 89.97 | 115.76 | 83.05 | -28.25 |
 | q2_clk_m3_400_3agg | agg2 | A rise -> X rise (cell_rise, line 8558) | sg13g2_buf_8 | positive_unate | 100.0 | 21.18 | 102.79 | 88.43 | -13.97 |
@@ -117,7 +117,7 @@ Liberty NLDM cell_rise/cell_fall of each arc (timing sense from the Liberty), bi
 |---|---:|---:|---:|---:|---|
 | sg13g2_buf_8 A->X fall | 2 | -12.78 | 12.78 | -12.99 | q2_clk_m3_400_3agg |
 | sg13g2_buf_8 A->X rise | 2 | -14.24 | 14.24 | -14.51 | q2_clk_m3_400_3agg |
-| sg13g2_dfrbp_2 CLK->Q fall | 1 | -9.28 | 9.28 | -9.28 | q2_clk_m3_400_3agg |
+| sg13g2_dfrbp_2 CLK->Q fall | 1 | -9.27 | 9.27 | -9.27 | q2_clk_m3_400_3agg |
 | sg13g2_dfrbp_2 CLK->Q rise | 1 | -6.04 | 6.04 | -6.04 | q2_clk_m3_400_3agg |
 | sg13g2_inv_4 A->Y fall | 1 | -28.25 | 28.25 | -28.25 | q2_clk_m3_400_3agg |
 | sg13g2_inv_4 A->Y rise | 1 | -28.94 | 28.94 | -28.94 | q2_clk_m3_400_3agg |
@@ -137,4 +137,4 @@ Each is caught by a value outside its tolerance on that arc, never by a simulato
 - `timing_sense_flipped` (playback: sg13g2_inv_4's timing_sense read flipped from the Liberty: the inverting aggressor rests high and switches the wrong way): spine_rc: same- and opposite-direction delta delays against the independent simulation (sense from the Liberty's function).
 - `cell_l_doubled` (playback: in a copy of the kit's cell netlist, the victim driver's Q pull-up transistor at twice its length): q2_gate_m2_60: victim CLK->Q rise at the driver pin against the independent simulation (the kit's shipped cell netlist).
 
-Wall time 2449 s.
+Wall time 1237 s.

@@ -9,31 +9,31 @@ Gates: times 5% or 2 ps, glitch peak 15 mV.
 
 | figure | model | reference | error | bound | ok |
 |---|---|---|---|---|---|
-| rise quiet delay | 295.99 ps | 295.99 ps | 0.00 ps | 14.80 ps | yes |
+| rise quiet delay | 296.02 ps | 296.02 ps | 0.00 ps | 14.80 ps | yes |
 | rise quiet wire_delay | 2.24 ps | 2.24 ps | 0.00 ps | 2.00 ps | yes |
-| rise quiet slew | 61.84 ps | 61.84 ps | -0.00 ps | 3.09 ps | yes |
-| rise same delay | 283.62 ps | 283.62 ps | -0.00 ps | 14.18 ps | yes |
+| rise quiet slew | 61.85 ps | 61.85 ps | -0.00 ps | 3.09 ps | yes |
+| rise same delay | 283.66 ps | 283.66 ps | -0.00 ps | 14.18 ps | yes |
 | rise same wire_delay | 1.01 ps | 1.01 ps | -0.00 ps | 2.00 ps | yes |
-| rise same slew | 30.02 ps | 30.02 ps | -0.00 ps | 2.00 ps | yes |
-| rise opposite delay | 334.87 ps | 334.87 ps | -0.00 ps | 16.74 ps | yes |
+| rise same slew | 30.03 ps | 30.03 ps | -0.00 ps | 2.00 ps | yes |
+| rise opposite delay | 334.90 ps | 334.90 ps | -0.00 ps | 16.74 ps | yes |
 | rise opposite wire_delay | 2.37 ps | 2.37 ps | -0.00 ps | 2.00 ps | yes |
 | rise opposite slew | 100.74 ps | 100.74 ps | -0.00 ps | 5.04 ps | yes |
-| rise same delta delay | -12.37 ps | -12.37 ps | -0.00 ps | 2.00 ps | yes |
+| rise same delta delay | -12.36 ps | -12.36 ps | -0.00 ps | 2.00 ps | yes |
 | rise opposite delta delay | 38.88 ps | 38.88 ps | -0.00 ps | 2.00 ps | yes |
-| fall quiet delay | 257.94 ps | 257.94 ps | -0.00 ps | 12.90 ps | yes |
+| fall quiet delay | 258.00 ps | 258.00 ps | -0.00 ps | 12.90 ps | yes |
 | fall quiet wire_delay | 2.22 ps | 2.22 ps | -0.00 ps | 2.00 ps | yes |
 | fall quiet slew | 49.31 ps | 49.31 ps | 0.00 ps | 2.47 ps | yes |
-| fall same delay | 246.37 ps | 246.37 ps | -0.00 ps | 12.32 ps | yes |
+| fall same delay | 246.41 ps | 246.41 ps | -0.00 ps | 12.32 ps | yes |
 | fall same wire_delay | 1.00 ps | 1.00 ps | -0.00 ps | 2.00 ps | yes |
-| fall same slew | 26.36 ps | 26.36 ps | -0.00 ps | 2.00 ps | yes |
-| fall opposite delay | 288.35 ps | 288.35 ps | 0.00 ps | 14.42 ps | yes |
+| fall same slew | 26.35 ps | 26.35 ps | -0.00 ps | 2.00 ps | yes |
+| fall opposite delay | 288.40 ps | 288.40 ps | 0.00 ps | 14.42 ps | yes |
 | fall opposite wire_delay | 2.68 ps | 2.68 ps | 0.00 ps | 2.00 ps | yes |
-| fall opposite slew | 78.88 ps | 78.88 ps | -0.00 ps | 3.94 ps | yes |
-| fall same delta delay | -11.57 ps | -11.57 ps | -0.00 ps | 2.00 ps | yes |
-| fall opposite delta delay | 30.40 ps | 30.40 ps | 0.00 ps | 2.00 ps | yes |
+| fall opposite slew | 78.91 ps | 78.91 ps | -0.00 ps | 3.95 ps | yes |
+| fall same delta delay | -11.59 ps | -11.59 ps | -0.00 ps | 2.00 ps | yes |
+| fall opposite delta delay | 30.41 ps | 30.41 ps | 0.00 ps | 2.00 ps | yes |
 | glitch_low peak | 219.43 mV | 219.44 mV | -0.01 mV | 15.00 mV | yes |
 | glitch_low width | 43.99 ps | 43.99 ps | 0.00 ps | 2.20 ps | yes |
-| glitch_high peak | -314.04 mV | -314.04 mV | 0.00 mV | 15.00 mV | yes |
+| glitch_high peak | -314.04 mV | -314.04 mV | -0.00 mV | 15.00 mV | yes |
 | glitch_high width | 49.87 ps | 49.87 ps | 0.00 ps | 2.49 ps | yes |
 
 Signs (full net): rise opposite delta > 0: yes, rise same delta < 0: yes, fall opposite delta > 0: yes, fall same delta < 0: yes, glitch_low peak > 0: yes, glitch_high peak < 0: yes
@@ -57,7 +57,7 @@ Quiet state: aggressor outputs held low.  Skew: each aggressor's driver-pin 50% 
   - opposite: delay 338.2 ps, delta +42.2 ps (skew 0: +38.9) at (+19.0, +19.0) ps, 12 runs (14 for both edges); functional failures: +20..+22 ps (receiver pin crosses its 0.60 V threshold 3 times).
 - fall window [-132, +47] ps: from the victim driver pin's departure from its rail (-43 ps) less the aggressor glitch's decay to 10% of its peak (89 ps), to the receiver pin's end of edge (+28 ps) plus the aggressor driver pin's lead (19 ps).
   - same: delay 223.2 ps, delta -34.8 ps (skew 0: -11.6) at (-53.3, -53.3) ps, 11 runs (11 for both edges); functional failures: none.
-  - opposite: delay 288.3 ps, delta +30.4 ps (skew 0: +30.4) at (+0.0, +0.0) ps, 14 runs (14 for both edges); functional failures: none.
+  - opposite: delay 288.4 ps, delta +30.4 ps (skew 0: +30.4) at (+0.0, +0.0) ps, 14 runs (14 for both edges); functional failures: none.
 - glitch_low: peak +219.8 mV (skew 0: +219.4), width 44 ps at relative skews (+0.0, -1.9) ps, 9 runs; below the 600 mV threshold.
 - glitch_high: peak -314.3 mV (skew 0: -314.0), width 50 ps at relative skews (+0.0, -1.6) ps, 9 runs; below the 600 mV threshold.
 
@@ -65,29 +65,29 @@ Model against net at the worst points:
 
 | figure | model | reference | error | bound | ok |
 |---|---|---|---|---|---|
-| worst rise same delay at model skews | 257.25 ps | 257.25 ps | 0.00 ps | 12.86 ps | yes |
+| worst rise same delay at model skews | 257.28 ps | 257.28 ps | 0.00 ps | 12.86 ps | yes |
 | worst rise same wire_delay at model skews | 0.98 ps | 0.98 ps | 0.00 ps | 2.00 ps | yes |
-| worst rise same slew at model skews | 62.66 ps | 62.66 ps | 0.00 ps | 3.13 ps | yes |
-| worst rise same delta delay at model skews | -38.74 ps | -38.74 ps | 0.00 ps | 2.00 ps | yes |
-| worst rise same delta delay | -38.74 ps | -38.74 ps | 0.00 ps | 2.00 ps | yes |
-| worst rise same skew | -58.04 ps | -58.04 ps | 0.00 ps | 2.00 ps | yes |
-| worst rise opposite delay at model skews | 338.22 ps | 338.22 ps | -0.00 ps | 16.91 ps | yes |
-| worst rise opposite wire_delay at model skews | 3.71 ps | 3.71 ps | -0.00 ps | 2.00 ps | yes |
-| worst rise opposite slew at model skews | 106.74 ps | 106.74 ps | -0.00 ps | 5.34 ps | yes |
+| worst rise same slew at model skews | 62.69 ps | 62.69 ps | 0.00 ps | 3.13 ps | yes |
+| worst rise same delta delay at model skews | -38.75 ps | -38.75 ps | 0.00 ps | 2.00 ps | yes |
+| worst rise same delta delay | -38.75 ps | -38.75 ps | 0.00 ps | 2.00 ps | yes |
+| worst rise same skew | -58.05 ps | -58.05 ps | 0.00 ps | 2.00 ps | yes |
+| worst rise opposite delay at model skews | 338.25 ps | 338.25 ps | -0.00 ps | 16.91 ps | yes |
+| worst rise opposite wire_delay at model skews | 3.71 ps | 3.72 ps | -0.00 ps | 2.00 ps | yes |
+| worst rise opposite slew at model skews | 106.75 ps | 106.75 ps | -0.00 ps | 5.34 ps | yes |
 | worst rise opposite delta delay at model skews | 42.23 ps | 42.23 ps | -0.00 ps | 2.11 ps | yes |
 | worst rise opposite delta delay | 42.23 ps | 42.23 ps | -0.00 ps | 2.11 ps | yes |
 | worst rise opposite skew | 19.01 ps | 19.01 ps | -0.00 ps | 2.00 ps | yes |
-| worst fall same delay at model skews | 223.19 ps | 223.19 ps | -0.00 ps | 11.16 ps | yes |
-| worst fall same wire_delay at model skews | 1.01 ps | 1.01 ps | 0.00 ps | 2.00 ps | yes |
-| worst fall same slew at model skews | 54.32 ps | 54.32 ps | 0.00 ps | 2.72 ps | yes |
-| worst fall same delta delay at model skews | -34.76 ps | -34.76 ps | 0.00 ps | 2.00 ps | yes |
-| worst fall same delta delay | -34.76 ps | -34.76 ps | 0.00 ps | 2.00 ps | yes |
-| worst fall same skew | -53.32 ps | -53.32 ps | -0.00 ps | 2.00 ps | yes |
-| worst fall opposite delay at model skews | 288.35 ps | 288.35 ps | 0.00 ps | 14.42 ps | yes |
+| worst fall same delay at model skews | 223.23 ps | 223.23 ps | -0.00 ps | 11.16 ps | yes |
+| worst fall same wire_delay at model skews | 1.00 ps | 1.00 ps | 0.00 ps | 2.00 ps | yes |
+| worst fall same slew at model skews | 54.27 ps | 54.27 ps | 0.00 ps | 2.71 ps | yes |
+| worst fall same delta delay at model skews | -34.77 ps | -34.77 ps | -0.00 ps | 2.00 ps | yes |
+| worst fall same delta delay | -34.77 ps | -34.77 ps | -0.00 ps | 2.00 ps | yes |
+| worst fall same skew | -53.29 ps | -53.29 ps | -0.00 ps | 2.00 ps | yes |
+| worst fall opposite delay at model skews | 288.40 ps | 288.40 ps | 0.00 ps | 14.42 ps | yes |
 | worst fall opposite wire_delay at model skews | 2.68 ps | 2.68 ps | 0.00 ps | 2.00 ps | yes |
-| worst fall opposite slew at model skews | 78.88 ps | 78.88 ps | -0.00 ps | 3.94 ps | yes |
-| worst fall opposite delta delay at model skews | 30.40 ps | 30.40 ps | 0.00 ps | 2.00 ps | yes |
-| worst fall opposite delta delay | 30.40 ps | 30.40 ps | 0.00 ps | 2.00 ps | yes |
+| worst fall opposite slew at model skews | 78.91 ps | 78.91 ps | -0.00 ps | 3.95 ps | yes |
+| worst fall opposite delta delay at model skews | 30.41 ps | 30.41 ps | 0.00 ps | 2.00 ps | yes |
+| worst fall opposite delta delay | 30.41 ps | 30.41 ps | 0.00 ps | 2.00 ps | yes |
 | worst fall opposite skew | 0.00 ps | 0.00 ps | 0.00 ps | 2.00 ps | yes |
 | worst glitch_low peak at model skews | 219.79 mV | 219.79 mV | -0.01 mV | 15.00 mV | yes |
 | worst glitch_low width at model skews | 43.80 ps | 43.80 ps | 0.00 ps | 2.19 ps | yes |
@@ -104,8 +104,8 @@ Liberty NLDM cell_rise/cell_fall of each arc (timing sense from the Liberty), bi
 
 | case | net | arc | cell | sense | slew ps | load fF | table ps | ngspice ps | error % |
 |---|---|---|---|---|---:|---:|---:|---:|---:|
-| q2_gate_m2_60 | victim | CLK rise -> Q rise (cell_rise, line 9449) | sg13g2_dfrbp_2 | rising_edge non_unate | 100.0 | 23.98 | 309.69 | 293.75 | -5.15 |
-| q2_gate_m2_60 | victim | CLK rise -> Q fall (cell_fall, line 9475) | sg13g2_dfrbp_2 | rising_edge non_unate | 100.0 | 23.98 | 274.59 | 255.73 | -6.87 |
+| q2_gate_m2_60 | victim | CLK rise -> Q rise (cell_rise, line 9449) | sg13g2_dfrbp_2 | rising_edge non_unate | 100.0 | 23.98 | 309.69 | 293.78 | -5.14 |
+| q2_gate_m2_60 | victim | CLK rise -> Q fall (cell_fall, line 9475) | sg13g2_dfrbp_2 | rising_edge non_unate | 100.0 | 23.98 | 274.59 | 255.78 | -6.85 |
 | q2_gate_m2_60 | agg1 | A rise -> X rise (cell_rise, line 8558) | sg13g2_buf_8 | positive_unate | 100.0 | 23.05 | 103.53 | 88.75 | -14.28 |
 | q2_gate_m2_60 | agg1 | A fall -> X fall (cell_fall, line 8584) | sg13g2_buf_8 | positive_unate | 100.0 | 23.05 | 109.20 | 95.37 | -12.67 |
 | q2_gate_m2_60 | agg2 | A fall -> Y rise (cell_rise, line 16756) | sg13g2_inv_4 | negative_unate | 100.0 | 12.78 | 43.70 | 49.02 | +12.20 |
@@ -115,11 +115,11 @@ Liberty NLDM cell_rise/cell_fall of each arc (timing sense from the Liberty), bi
 |---|---:|---:|---:|---:|---|
 | sg13g2_buf_8 A->X fall | 1 | -12.67 | 12.67 | -12.67 | q2_gate_m2_60 |
 | sg13g2_buf_8 A->X rise | 1 | -14.28 | 14.28 | -14.28 | q2_gate_m2_60 |
-| sg13g2_dfrbp_2 CLK->Q fall | 1 | -6.87 | 6.87 | -6.87 | q2_gate_m2_60 |
-| sg13g2_dfrbp_2 CLK->Q rise | 1 | -5.15 | 5.15 | -5.15 | q2_gate_m2_60 |
+| sg13g2_dfrbp_2 CLK->Q fall | 1 | -6.85 | 6.85 | -6.85 | q2_gate_m2_60 |
+| sg13g2_dfrbp_2 CLK->Q rise | 1 | -5.14 | 5.14 | -5.14 | q2_gate_m2_60 |
 | sg13g2_inv_4 A->Y fall | 1 | +8.60 | 8.60 | +8.60 | q2_gate_m2_60 |
 | sg13g2_inv_4 A->Y rise | 1 | +12.20 | 12.20 | +12.20 | q2_gate_m2_60 |
-| all | 6 | -6.01 | 10.40 | -14.28 | q2_gate_m2_60 |
+| all | 6 | -5.99 | 10.40 | -14.28 | q2_gate_m2_60 |
 
 Median |error| over 6 arcs: 10.40% (gate: at most 25%, plain netlists; met).
 
@@ -135,4 +135,4 @@ Each is caught by a value outside its tolerance on that arc, never by a simulato
 - `timing_sense_flipped` (playback: sg13g2_inv_4's timing_sense read flipped from the Liberty: the inverting aggressor rests high and switches the wrong way): spine_rc: same- and opposite-direction delta delays against the independent simulation (sense from the Liberty's function).
 - `cell_l_doubled` (playback: in a copy of the kit's cell netlist, the victim driver's Q pull-up transistor at twice its length): q2_gate_m2_60: victim CLK->Q rise at the driver pin against the independent simulation (the kit's shipped cell netlist).
 
-Wall time 2453 s.
+Wall time 1242 s.

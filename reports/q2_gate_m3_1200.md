@@ -28,13 +28,13 @@ Gates: times 5% or 2 ps, glitch peak 15 mV.
 | fall same slew | 120.24 ps | 120.24 ps | -0.00 ps | 6.01 ps | yes |
 | fall opposite delay | 707.41 ps | 707.41 ps | 0.00 ps | 35.37 ps | yes |
 | fall opposite wire_delay | 72.67 ps | 72.67 ps | -0.00 ps | 3.63 ps | yes |
-| fall opposite slew | 379.41 ps | 379.43 ps | -0.01 ps | 18.97 ps | yes |
+| fall opposite slew | 379.41 ps | 379.42 ps | -0.01 ps | 18.97 ps | yes |
 | fall same delta delay | -71.84 ps | -71.86 ps | 0.02 ps | 3.59 ps | yes |
 | fall opposite delta delay | 240.59 ps | 240.59 ps | -0.00 ps | 12.03 ps | yes |
 | glitch_low peak | 354.66 mV | 354.64 mV | 0.02 mV | 15.00 mV | yes |
 | glitch_low width | 293.38 ps | 293.41 ps | -0.03 ps | 14.67 ps | yes |
-| glitch_high peak | -445.77 mV | -445.74 mV | -0.03 mV | 15.00 mV | yes |
-| glitch_high width | 334.82 ps | 334.86 ps | -0.03 ps | 16.74 ps | yes |
+| glitch_high peak | -445.75 mV | -445.72 mV | -0.03 mV | 15.00 mV | yes |
+| glitch_high width | 334.81 ps | 334.85 ps | -0.03 ps | 16.74 ps | yes |
 
 Signs (full net): rise opposite delta > 0: yes, rise same delta < 0: yes, fall opposite delta > 0: yes, fall same delta < 0: yes, glitch_low peak > 0: yes, glitch_high peak < 0: yes
 
@@ -77,7 +77,7 @@ Model against net at the worst points:
 | worst rise opposite delta delay at model skews | 351.71 ps | 351.71 ps | -0.00 ps | 17.59 ps | yes |
 | worst rise opposite delta delay | 351.71 ps | 351.71 ps | -0.00 ps | 17.59 ps | yes |
 | worst rise opposite skew | 217.62 ps | 217.62 ps | 0.00 ps | 2.00 ps | yes |
-| worst fall same delay at model skews | 264.21 ps | 264.22 ps | -0.02 ps | 13.21 ps | yes |
+| worst fall same delay at model skews | 264.21 ps | 264.23 ps | -0.02 ps | 13.21 ps | yes |
 | worst fall same wire_delay at model skews | 24.18 ps | 24.18 ps | -0.00 ps | 2.00 ps | yes |
 | worst fall same slew at model skews | 264.64 ps | 264.65 ps | -0.01 ps | 13.23 ps | yes |
 | worst fall same delta delay at model skews | -202.61 ps | -202.60 ps | -0.02 ps | 10.13 ps | yes |
@@ -93,9 +93,9 @@ Model against net at the worst points:
 | worst glitch_low width at model skews | 292.34 ps | 292.37 ps | -0.04 ps | 14.62 ps | yes |
 | worst glitch_low peak | 354.72 mV | 354.70 mV | 0.02 mV | 15.00 mV | yes |
 | worst glitch_low skew | -5.69 ps | -5.69 ps | -0.00 ps | 2.00 ps | yes |
-| worst glitch_high peak at model skews | -446.23 mV | -446.20 mV | -0.03 mV | 15.00 mV | yes |
-| worst glitch_high width at model skews | 332.60 ps | 332.63 ps | -0.04 ps | 16.63 ps | yes |
-| worst glitch_high peak | -446.23 mV | -446.20 mV | -0.03 mV | 15.00 mV | yes |
+| worst glitch_high peak at model skews | -446.21 mV | -446.18 mV | -0.03 mV | 15.00 mV | yes |
+| worst glitch_high width at model skews | 332.58 ps | 332.62 ps | -0.04 ps | 16.63 ps | yes |
+| worst glitch_high peak | -446.21 mV | -446.18 mV | -0.03 mV | 15.00 mV | yes |
 | worst glitch_high skew | -12.90 ps | -12.89 ps | -0.01 ps | 2.00 ps | yes |
 
 ## The kit's shipped timing tables against ngspice (full net)
@@ -135,4 +135,4 @@ Each is caught by a value outside its tolerance on that arc, never by a simulato
 - `timing_sense_flipped` (playback: sg13g2_inv_4's timing_sense read flipped from the Liberty: the inverting aggressor rests high and switches the wrong way): spine_rc: same- and opposite-direction delta delays against the independent simulation (sense from the Liberty's function).
 - `cell_l_doubled` (playback: in a copy of the kit's cell netlist, the victim driver's Q pull-up transistor at twice its length): q2_gate_m2_60: victim CLK->Q rise at the driver pin against the independent simulation (the kit's shipped cell netlist).
 
-Wall time 2442 s.
+Wall time 1232 s.

@@ -14,31 +14,31 @@ Gates: times 5% or 2 ps, glitch peak 15 mV.
 | rise quiet slew | 307.83 ps | 307.83 ps | 0.00 ps | 15.39 ps | yes |
 | rise same delay | 403.59 ps | 403.59 ps | 0.00 ps | 20.18 ps | yes |
 | rise same wire_delay | 7.63 ps | 7.63 ps | 0.00 ps | 2.00 ps | yes |
-| rise same slew | 103.66 ps | 103.66 ps | 0.00 ps | 5.18 ps | yes |
+| rise same slew | 103.66 ps | 103.65 ps | 0.00 ps | 5.18 ps | yes |
 | rise opposite delay | 711.23 ps | 711.23 ps | 0.00 ps | 35.56 ps | yes |
 | rise opposite wire_delay | 26.98 ps | 26.98 ps | 0.00 ps | 2.00 ps | yes |
 | rise opposite slew | 308.54 ps | 308.54 ps | 0.00 ps | 15.43 ps | yes |
 | rise same delta delay | -57.47 ps | -57.47 ps | 0.00 ps | 2.87 ps | yes |
 | rise opposite delta delay | 250.17 ps | 250.17 ps | 0.00 ps | 12.51 ps | yes |
-| fall quiet delay | 390.80 ps | 390.80 ps | 0.00 ps | 19.54 ps | yes |
+| fall quiet delay | 390.82 ps | 390.82 ps | 0.00 ps | 19.54 ps | yes |
 | fall quiet wire_delay | 26.66 ps | 26.66 ps | -0.00 ps | 2.00 ps | yes |
 | fall quiet slew | 230.20 ps | 230.20 ps | 0.00 ps | 11.51 ps | yes |
-| fall same delay | 338.88 ps | 338.88 ps | 0.00 ps | 16.94 ps | yes |
+| fall same delay | 338.92 ps | 338.92 ps | 0.00 ps | 16.95 ps | yes |
 | fall same wire_delay | 7.96 ps | 7.96 ps | -0.00 ps | 2.00 ps | yes |
 | fall same slew | 80.16 ps | 80.16 ps | 0.00 ps | 4.01 ps | yes |
-| fall opposite delay | 588.29 ps | 588.29 ps | 0.00 ps | 29.41 ps | yes |
+| fall opposite delay | 588.31 ps | 588.31 ps | 0.00 ps | 29.42 ps | yes |
 | fall opposite wire_delay | 27.28 ps | 27.28 ps | 0.00 ps | 2.00 ps | yes |
 | fall opposite slew | 237.17 ps | 237.17 ps | -0.00 ps | 11.86 ps | yes |
-| fall same delta delay | -51.92 ps | -51.92 ps | 0.00 ps | 2.60 ps | yes |
+| fall same delta delay | -51.91 ps | -51.91 ps | 0.00 ps | 2.60 ps | yes |
 | fall opposite delta delay | 197.49 ps | 197.49 ps | 0.00 ps | 9.87 ps | yes |
 | glitch_low peak | 480.74 mV | 480.75 mV | -0.01 mV | 15.00 mV | yes |
 | glitch_low width | 169.12 ps | 169.11 ps | 0.00 ps | 8.46 ps | yes |
-| glitch_high peak | -587.47 mV | -587.48 mV | 0.01 mV | 15.00 mV | yes |
-| glitch_high width | 203.10 ps | 203.10 ps | 0.00 ps | 10.16 ps | yes |
+| glitch_high peak | -587.43 mV | -587.44 mV | 0.01 mV | 15.00 mV | yes |
+| glitch_high width | 203.09 ps | 203.09 ps | 0.00 ps | 10.15 ps | yes |
 
 Signs (full net): rise opposite delta > 0: yes, rise same delta < 0: yes, fall opposite delta > 0: yes, fall same delta < 0: yes, glitch_low peak > 0: yes, glitch_high peak < 0: yes
 
-Quiet state: aggressor outputs held low.  Aggressors aligned at skew 0: each aggressor's driver-pin crossing on the quiet victim driver pin's.  Glitch against the receiver pin's input threshold (Liberty header): glitch_low +480.8 mV stays below 600 mV, glitch_high -587.5 mV stays below 600 mV.  Receiver pin crossing its threshold more than once (delay to the last): none.
+Quiet state: aggressor outputs held low.  Aggressors aligned at skew 0: each aggressor's driver-pin crossing on the quiet victim driver pin's.  Glitch against the receiver pin's input threshold (Liberty header): glitch_low +480.8 mV stays below 600 mV, glitch_high -587.4 mV stays below 600 mV.  Receiver pin crossing its threshold more than once (delay to the last): none.
 
 ## OpenSTA quiet wire delay against ngspice (full net)
 Delay calculator dmp_ceff_two_pole (closest to ngspice on resistive flop-driven nets); coupling caps grounded at factor 1 (OpenSTA has no crosstalk analysis).  Gate 10% or 4 ps.
@@ -57,9 +57,9 @@ Quiet state: aggressor outputs held low.  Skew: each aggressor's driver-pin 50% 
   - opposite: delay 743.2 ps, delta +282.1 ps (skew 0: +250.2) at (+66.3, +240.7, +66.3) ps, 15 runs (16 for both edges); functional failures: +77..+241 ps (receiver pin crosses its 0.60 V threshold 3 times).
 - fall window [-604, +189] ps: from the victim driver pin's departure from its rail (-149 ps) less the aggressor glitch's decay to 10% of its peak (454 ps), to the receiver pin's end of edge (+156 ps) plus the aggressor driver pin's lead (33 ps).
   - same: delay 215.8 ps, delta -175.0 ps (skew 0: -51.9) at (-171.5, -171.5, -171.5) ps, 16 runs (16 for both edges); functional failures: -198..-174 ps (aggressors alone drive the receiver pin across 0.60 V).
-  - opposite: delay 608.2 ps, delta +217.4 ps (skew 0: +197.5) at (+60.2, +189.0, +60.2) ps, 16 runs (16 for both edges); functional failures: +70..+189 ps (receiver pin crosses its 0.60 V threshold 3 times).
-- glitch_low: peak +483.1 mV (skew 0: +480.8), width 167 ps at relative skews (+0.0, +10.5, +0.0) ps, 16 runs; below the 600 mV threshold.
-- glitch_high: peak -588.5 mV (skew 0: -587.5), width 202 ps at relative skews (+0.0, +2.2, +0.0) ps, 16 runs; below the 600 mV threshold.
+  - opposite: delay 608.3 ps, delta +217.4 ps (skew 0: +197.5) at (+60.2, +189.0, +60.2) ps, 16 runs (16 for both edges); functional failures: +70..+189 ps (receiver pin crosses its 0.60 V threshold 3 times).
+- glitch_low: peak +483.4 mV (skew 0: +480.8), width 167 ps at relative skews (+0.0, +10.5, +7.2) ps, 16 runs; below the 600 mV threshold.
+- glitch_high: peak -588.4 mV (skew 0: -587.4), width 202 ps at relative skews (+0.0, +2.2, +0.0) ps, 16 runs; below the 600 mV threshold.
 
 Model against net at the worst points:
 
@@ -77,25 +77,25 @@ Model against net at the worst points:
 | worst rise opposite delta delay at model skews | 282.12 ps | 282.12 ps | 0.00 ps | 14.11 ps | yes |
 | worst rise opposite delta delay | 282.12 ps | 282.12 ps | 0.00 ps | 14.11 ps | yes |
 | worst rise opposite skew | 240.67 ps | 240.67 ps | -0.00 ps | 2.00 ps | yes |
-| worst fall same delay at model skews | 215.77 ps | 215.77 ps | -0.00 ps | 10.79 ps | yes |
-| worst fall same wire_delay at model skews | 1.17 ps | 1.17 ps | -0.00 ps | 2.00 ps | yes |
-| worst fall same slew at model skews | 131.74 ps | 131.74 ps | 0.00 ps | 6.59 ps | yes |
-| worst fall same delta delay at model skews | -175.03 ps | -175.03 ps | -0.00 ps | 8.75 ps | yes |
-| worst fall same delta delay | -175.03 ps | -175.03 ps | -0.00 ps | 8.75 ps | yes |
+| worst fall same delay at model skews | 215.80 ps | 215.80 ps | -0.00 ps | 10.79 ps | yes |
+| worst fall same wire_delay at model skews | 1.18 ps | 1.18 ps | -0.00 ps | 2.00 ps | yes |
+| worst fall same slew at model skews | 131.71 ps | 131.71 ps | 0.00 ps | 6.59 ps | yes |
+| worst fall same delta delay at model skews | -175.02 ps | -175.02 ps | -0.00 ps | 8.75 ps | yes |
+| worst fall same delta delay | -175.02 ps | -175.02 ps | -0.00 ps | 8.75 ps | yes |
 | worst fall same skew | -171.52 ps | -171.52 ps | -0.00 ps | 2.00 ps | yes |
-| worst fall opposite delay at model skews | 608.23 ps | 608.23 ps | -0.00 ps | 30.41 ps | yes |
-| worst fall opposite wire_delay at model skews | 28.88 ps | 28.88 ps | 0.00 ps | 2.00 ps | yes |
+| worst fall opposite delay at model skews | 608.25 ps | 608.25 ps | -0.00 ps | 30.41 ps | yes |
+| worst fall opposite wire_delay at model skews | 28.85 ps | 28.85 ps | 0.00 ps | 2.00 ps | yes |
 | worst fall opposite slew at model skews | 449.94 ps | 449.94 ps | 0.00 ps | 22.50 ps | yes |
 | worst fall opposite delta delay at model skews | 217.43 ps | 217.43 ps | -0.00 ps | 10.87 ps | yes |
 | worst fall opposite delta delay | 217.43 ps | 217.43 ps | 0.00 ps | 10.87 ps | yes |
 | worst fall opposite skew | 189.02 ps | 189.02 ps | -0.00 ps | 2.00 ps | yes |
-| worst glitch_low peak at model skews | 483.09 mV | 483.09 mV | -0.00 mV | 15.00 mV | yes |
-| worst glitch_low width at model skews | 166.65 ps | 166.66 ps | -0.00 ps | 8.33 ps | yes |
-| worst glitch_low peak | 483.09 mV | 483.09 mV | -0.00 mV | 15.00 mV | yes |
-| worst glitch_low skew | 10.47 ps | 10.47 ps | 0.00 ps | 2.00 ps | yes |
-| worst glitch_high peak at model skews | -588.49 mV | -588.48 mV | -0.01 mV | 15.00 mV | yes |
-| worst glitch_high width at model skews | 202.46 ps | 202.46 ps | -0.00 ps | 10.12 ps | yes |
-| worst glitch_high peak | -588.49 mV | -588.48 mV | -0.01 mV | 15.00 mV | yes |
+| worst glitch_low peak at model skews | 483.44 mV | 483.43 mV | 0.01 mV | 15.00 mV | yes |
+| worst glitch_low width at model skews | 167.09 ps | 167.09 ps | -0.00 ps | 8.35 ps | yes |
+| worst glitch_low peak | 483.44 mV | 483.44 mV | 0.00 mV | 15.00 mV | yes |
+| worst glitch_low skew | 7.15 ps | 7.20 ps | -0.06 ps | 2.00 ps | yes |
+| worst glitch_high peak at model skews | -588.46 mV | -588.45 mV | -0.01 mV | 15.00 mV | yes |
+| worst glitch_high width at model skews | 202.44 ps | 202.45 ps | -0.00 ps | 10.12 ps | yes |
+| worst glitch_high peak | -588.46 mV | -588.45 mV | -0.01 mV | 15.00 mV | yes |
 | worst glitch_high skew | 2.20 ps | 2.20 ps | 0.00 ps | 2.00 ps | yes |
 
 ## The kit's shipped timing tables against ngspice (full net)
@@ -105,7 +105,7 @@ Liberty NLDM cell_rise/cell_fall of each arc (timing sense from the Liberty), bi
 | case | net | arc | cell | sense | slew ps | load fF | table ps | ngspice ps | error % |
 |---|---|---|---|---|---:|---:|---:|---:|---:|
 | q2_gaten_m3_600_3agg | victim | CLK rise -> Q rise (cell_rise, line 9449) | sg13g2_dfrbp_2 | rising_edge non_unate | 100.0 | 138.78 | 462.92 | 434.14 | -6.22 |
-| q2_gaten_m3_600_3agg | victim | CLK rise -> Q fall (cell_fall, line 9475) | sg13g2_dfrbp_2 | rising_edge non_unate | 100.0 | 138.78 | 402.58 | 364.14 | -9.55 |
+| q2_gaten_m3_600_3agg | victim | CLK rise -> Q fall (cell_fall, line 9475) | sg13g2_dfrbp_2 | rising_edge non_unate | 100.0 | 138.78 | 402.58 | 364.17 | -9.54 |
 | q2_gaten_m3_600_3agg | agg1 | A fall -> Y rise (cell_rise, line 16756) | sg13g2_inv_4 | negative_unate | 100.0 | 78.35 | 112.33 | 86.58 | -22.92 |
 | q2_gaten_m3_600_3agg | agg1 | A rise -> Y fall (cell_fall, line 16782) | sg13g2_inv_4 | negative_unate | 100.0 | 78.35 | 104.86 | 80.07 | -23.65 |
 | q2_gaten_m3_600_3agg | agg2 | A rise -> X rise (cell_rise, line 8558) | sg13g2_buf_8 | positive_unate | 100.0 | 44.60 | 112.11 | 93.13 | -16.93 |
@@ -117,7 +117,7 @@ Liberty NLDM cell_rise/cell_fall of each arc (timing sense from the Liberty), bi
 |---|---:|---:|---:|---:|---|
 | sg13g2_buf_8 A->X fall | 1 | -15.16 | 15.16 | -15.16 | q2_gaten_m3_600_3agg |
 | sg13g2_buf_8 A->X rise | 1 | -16.93 | 16.93 | -16.93 | q2_gaten_m3_600_3agg |
-| sg13g2_dfrbp_2 CLK->Q fall | 1 | -9.55 | 9.55 | -9.55 | q2_gaten_m3_600_3agg |
+| sg13g2_dfrbp_2 CLK->Q fall | 1 | -9.54 | 9.54 | -9.54 | q2_gaten_m3_600_3agg |
 | sg13g2_dfrbp_2 CLK->Q rise | 1 | -6.22 | 6.22 | -6.22 | q2_gaten_m3_600_3agg |
 | sg13g2_inv_4 A->Y fall | 2 | -20.74 | 20.74 | -23.65 | q2_gaten_m3_600_3agg |
 | sg13g2_inv_4 A->Y rise | 2 | -20.04 | 20.04 | -22.92 | q2_gaten_m3_600_3agg |
@@ -137,4 +137,4 @@ Each is caught by a value outside its tolerance on that arc, never by a simulato
 - `timing_sense_flipped` (playback: sg13g2_inv_4's timing_sense read flipped from the Liberty: the inverting aggressor rests high and switches the wrong way): spine_rc: same- and opposite-direction delta delays against the independent simulation (sense from the Liberty's function).
 - `cell_l_doubled` (playback: in a copy of the kit's cell netlist, the victim driver's Q pull-up transistor at twice its length): q2_gate_m2_60: victim CLK->Q rise at the driver pin against the independent simulation (the kit's shipped cell netlist).
 
-Wall time 2438 s.
+Wall time 1228 s.

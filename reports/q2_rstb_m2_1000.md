@@ -9,7 +9,7 @@ Gates: times 5% or 2 ps, glitch peak 15 mV.
 
 | figure | model | reference | error | bound | ok |
 |---|---|---|---|---|---|
-| rise quiet delay | 493.27 ps | 493.27 ps | 0.00 ps | 24.66 ps | yes |
+| rise quiet delay | 493.28 ps | 493.28 ps | 0.00 ps | 24.66 ps | yes |
 | rise quiet wire_delay | 48.79 ps | 48.79 ps | 0.00 ps | 2.44 ps | yes |
 | rise quiet slew | 351.29 ps | 351.29 ps | -0.00 ps | 17.56 ps | yes |
 | rise same delay | 431.01 ps | 431.00 ps | 0.01 ps | 21.55 ps | yes |
@@ -18,23 +18,23 @@ Gates: times 5% or 2 ps, glitch peak 15 mV.
 | rise opposite delay | 704.49 ps | 704.49 ps | -0.00 ps | 35.22 ps | yes |
 | rise opposite wire_delay | 52.30 ps | 52.31 ps | -0.00 ps | 2.62 ps | yes |
 | rise opposite slew | 568.43 ps | 568.43 ps | -0.00 ps | 28.42 ps | yes |
-| rise same delta delay | -62.26 ps | -62.27 ps | 0.01 ps | 3.11 ps | yes |
+| rise same delta delay | -62.27 ps | -62.27 ps | 0.01 ps | 3.11 ps | yes |
 | rise opposite delta delay | 211.21 ps | 211.21 ps | -0.00 ps | 10.56 ps | yes |
-| fall quiet delay | 417.31 ps | 417.31 ps | 0.00 ps | 20.87 ps | yes |
+| fall quiet delay | 417.32 ps | 417.32 ps | 0.00 ps | 20.87 ps | yes |
 | fall quiet wire_delay | 47.85 ps | 47.85 ps | 0.00 ps | 2.39 ps | yes |
 | fall quiet slew | 261.77 ps | 261.77 ps | 0.00 ps | 13.09 ps | yes |
-| fall same delay | 363.76 ps | 363.75 ps | 0.01 ps | 18.19 ps | yes |
+| fall same delay | 363.77 ps | 363.76 ps | 0.01 ps | 18.19 ps | yes |
 | fall same wire_delay | 21.13 ps | 21.12 ps | 0.01 ps | 2.00 ps | yes |
 | fall same slew | 111.87 ps | 111.87 ps | -0.00 ps | 5.59 ps | yes |
-| fall opposite delay | 573.76 ps | 573.76 ps | 0.00 ps | 28.69 ps | yes |
-| fall opposite wire_delay | 60.22 ps | 60.22 ps | -0.00 ps | 3.01 ps | yes |
-| fall opposite slew | 428.70 ps | 428.70 ps | -0.00 ps | 21.43 ps | yes |
+| fall opposite delay | 573.77 ps | 573.77 ps | 0.00 ps | 28.69 ps | yes |
+| fall opposite wire_delay | 60.21 ps | 60.21 ps | -0.00 ps | 3.01 ps | yes |
+| fall opposite slew | 428.69 ps | 428.69 ps | -0.00 ps | 21.43 ps | yes |
 | fall same delta delay | -53.55 ps | -53.56 ps | 0.01 ps | 2.68 ps | yes |
 | fall opposite delta delay | 156.45 ps | 156.45 ps | 0.00 ps | 7.82 ps | yes |
 | glitch_low peak | 269.28 mV | 269.27 mV | 0.01 mV | 15.00 mV | yes |
 | glitch_low width | 243.66 ps | 243.67 ps | -0.02 ps | 12.18 ps | yes |
-| glitch_high peak | -349.45 mV | -349.44 mV | -0.01 mV | 15.00 mV | yes |
-| glitch_high width | 275.23 ps | 275.24 ps | -0.01 ps | 13.76 ps | yes |
+| glitch_high peak | -349.40 mV | -349.39 mV | -0.01 mV | 15.00 mV | yes |
+| glitch_high width | 275.19 ps | 275.20 ps | -0.01 ps | 13.76 ps | yes |
 
 Signs (full net): rise opposite delta > 0: yes, rise same delta < 0: yes, fall opposite delta > 0: yes, fall same delta < 0: yes, glitch_low peak > 0: yes, glitch_high peak < 0: yes
 
@@ -53,50 +53,50 @@ Delay calculator dmp_ceff_two_pole (closest to ngspice on resistive flop-driven 
 Quiet state: aggressor outputs held low.  Skew: each aggressor's driver-pin 50% crossing minus the quiet victim driver pin's.  A point where the receiver pin crosses its threshold more than once, or before the victim driver pin leaves its rail, is a functional failure, not a delay.
 
 - rise window [-665, +304] ps: from the victim driver pin's departure from its rail (-198 ps) less the aggressor glitch's decay to 10% of its peak (466 ps), to the receiver pin's end of edge (+257 ps) plus the aggressor driver pin's lead (48 ps).
-  - same: delay 329.0 ps, delta -164.3 ps (skew 0: -62.3) at (-226.7, -226.7) ps, 13 runs (13 for both edges); functional failures: none.
+  - same: delay 329.0 ps, delta -164.3 ps (skew 0: -62.3) at (-226.7, -226.7) ps, 13 runs (14 for both edges); functional failures: none.
   - opposite: delay 729.2 ps, delta +235.9 ps (skew 0: +211.2) at (+82.8, +172.8) ps, 16 runs (16 for both edges); functional failures: +97..+110 ps (receiver pin crosses its 0.60 V threshold 3 times).
 - fall window [-738, +244] ps: from the victim driver pin's departure from its rail (-156 ps) less the aggressor glitch's decay to 10% of its peak (582 ps), to the receiver pin's end of edge (+197 ps) plus the aggressor driver pin's lead (48 ps).
-  - same: delay 279.7 ps, delta -137.6 ps (skew 0: -53.6) at (-193.3, -193.3) ps, 13 runs (13 for both edges); functional failures: none.
+  - same: delay 279.8 ps, delta -137.6 ps (skew 0: -53.6) at (-193.3, -193.3) ps, 14 runs (14 for both edges); functional failures: none.
   - opposite: delay 576.4 ps, delta +159.1 ps (skew 0: +156.5) at (+0.0, +75.2) ps, 16 runs (16 for both edges); functional failures: none.
-- glitch_low: peak +270.1 mV (skew 0: +269.3), width 240 ps at relative skews (+0.0, +14.7) ps, 12 runs; below the 600 mV threshold.
+- glitch_low: peak +270.1 mV (skew 0: +269.3), width 240 ps at relative skews (+0.0, +14.7) ps, 11 runs; below the 600 mV threshold.
 - glitch_high: peak -352.0 mV (skew 0: -349.4), width 269 ps at relative skews (+0.0, +23.0) ps, 11 runs; below the 600 mV threshold.
 
 Model against net at the worst points:
 
 | figure | model | reference | error | bound | ok |
 |---|---|---|---|---|---|
-| worst rise same delay at model skews | 329.00 ps | 329.00 ps | -0.00 ps | 16.45 ps | yes |
+| worst rise same delay at model skews | 329.00 ps | 329.01 ps | -0.00 ps | 16.45 ps | yes |
 | worst rise same wire_delay at model skews | 27.36 ps | 27.36 ps | 0.00 ps | 2.00 ps | yes |
 | worst rise same slew at model skews | 254.91 ps | 254.91 ps | 0.00 ps | 12.75 ps | yes |
 | worst rise same delta delay at model skews | -164.27 ps | -164.27 ps | -0.00 ps | 8.21 ps | yes |
-| worst rise same delta delay | -164.27 ps | -164.27 ps | -0.00 ps | 8.21 ps | yes |
-| worst rise same skew | -226.71 ps | -226.71 ps | -0.00 ps | 2.00 ps | yes |
-| worst rise opposite delay at model skews | 729.21 ps | 729.20 ps | 0.00 ps | 36.46 ps | yes |
-| worst rise opposite wire_delay at model skews | 289.70 ps | 289.69 ps | 0.00 ps | 14.48 ps | yes |
-| worst rise opposite slew at model skews | 597.59 ps | 597.58 ps | 0.00 ps | 29.88 ps | yes |
-| worst rise opposite delta delay at model skews | 235.94 ps | 235.93 ps | 0.00 ps | 11.80 ps | yes |
-| worst rise opposite delta delay | 235.94 ps | 235.93 ps | 0.00 ps | 11.80 ps | yes |
+| worst rise same delta delay | -164.27 ps | -164.27 ps | 0.00 ps | 8.21 ps | yes |
+| worst rise same skew | -226.72 ps | -226.71 ps | -0.01 ps | 2.00 ps | yes |
+| worst rise opposite delay at model skews | 729.21 ps | 729.21 ps | 0.00 ps | 36.46 ps | yes |
+| worst rise opposite wire_delay at model skews | 289.70 ps | 289.70 ps | -0.00 ps | 14.48 ps | yes |
+| worst rise opposite slew at model skews | 597.59 ps | 597.59 ps | -0.00 ps | 29.88 ps | yes |
+| worst rise opposite delta delay at model skews | 235.93 ps | 235.93 ps | 0.00 ps | 11.80 ps | yes |
+| worst rise opposite delta delay | 235.93 ps | 235.93 ps | 0.00 ps | 11.80 ps | yes |
 | worst rise opposite skew | 82.75 ps | 82.75 ps | -0.00 ps | 2.00 ps | yes |
-| worst fall same delay at model skews | 279.75 ps | 279.75 ps | -0.00 ps | 13.99 ps | yes |
+| worst fall same delay at model skews | 279.76 ps | 279.77 ps | -0.00 ps | 13.99 ps | yes |
 | worst fall same wire_delay at model skews | 26.49 ps | 26.49 ps | 0.00 ps | 2.00 ps | yes |
-| worst fall same slew at model skews | 210.39 ps | 210.40 ps | -0.01 ps | 10.52 ps | yes |
+| worst fall same slew at model skews | 210.41 ps | 210.42 ps | -0.01 ps | 10.52 ps | yes |
 | worst fall same delta delay at model skews | -137.56 ps | -137.56 ps | -0.00 ps | 6.88 ps | yes |
 | worst fall same delta delay | -137.56 ps | -137.56 ps | -0.00 ps | 6.88 ps | yes |
-| worst fall same skew | -193.29 ps | -193.29 ps | 0.00 ps | 2.00 ps | yes |
-| worst fall opposite delay at model skews | 576.43 ps | 576.43 ps | 0.00 ps | 28.82 ps | yes |
-| worst fall opposite wire_delay at model skews | 77.89 ps | 77.90 ps | -0.00 ps | 3.89 ps | yes |
-| worst fall opposite slew at model skews | 433.18 ps | 433.18 ps | -0.00 ps | 21.66 ps | yes |
+| worst fall same skew | -193.31 ps | -193.31 ps | 0.00 ps | 2.00 ps | yes |
+| worst fall opposite delay at model skews | 576.45 ps | 576.44 ps | 0.00 ps | 28.82 ps | yes |
+| worst fall opposite wire_delay at model skews | 77.87 ps | 77.88 ps | -0.00 ps | 3.89 ps | yes |
+| worst fall opposite slew at model skews | 433.17 ps | 433.17 ps | -0.00 ps | 21.66 ps | yes |
 | worst fall opposite delta delay at model skews | 159.12 ps | 159.12 ps | 0.00 ps | 7.96 ps | yes |
 | worst fall opposite delta delay | 159.12 ps | 159.12 ps | 0.00 ps | 7.96 ps | yes |
-| worst fall opposite skew | 75.19 ps | 75.18 ps | 0.00 ps | 2.00 ps | yes |
+| worst fall opposite skew | 75.16 ps | 75.16 ps | 0.00 ps | 2.00 ps | yes |
 | worst glitch_low peak at model skews | 270.12 mV | 270.11 mV | 0.01 mV | 15.00 mV | yes |
 | worst glitch_low width at model skews | 239.99 ps | 240.01 ps | -0.02 ps | 12.00 ps | yes |
 | worst glitch_low peak | 270.12 mV | 270.11 mV | 0.01 mV | 15.00 mV | yes |
-| worst glitch_low skew | 14.70 ps | 14.70 ps | 0.00 ps | 2.00 ps | yes |
-| worst glitch_high peak at model skews | -352.04 mV | -352.03 mV | -0.01 mV | 15.00 mV | yes |
-| worst glitch_high width at model skews | 269.31 ps | 269.33 ps | -0.02 ps | 13.47 ps | yes |
-| worst glitch_high peak | -352.04 mV | -352.03 mV | -0.01 mV | 15.00 mV | yes |
-| worst glitch_high skew | 22.99 ps | 22.98 ps | 0.00 ps | 2.00 ps | yes |
+| worst glitch_low skew | 14.71 ps | 14.71 ps | -0.00 ps | 2.00 ps | yes |
+| worst glitch_high peak at model skews | -351.99 mV | -351.98 mV | -0.01 mV | 15.00 mV | yes |
+| worst glitch_high width at model skews | 269.28 ps | 269.29 ps | -0.02 ps | 13.46 ps | yes |
+| worst glitch_high peak | -351.99 mV | -351.98 mV | -0.01 mV | 15.00 mV | yes |
+| worst glitch_high skew | 22.98 ps | 22.98 ps | 0.00 ps | 2.00 ps | yes |
 
 ## The kit's shipped timing tables against ngspice (full net)
 
@@ -104,8 +104,8 @@ Liberty NLDM cell_rise/cell_fall of each arc (timing sense from the Liberty), bi
 
 | case | net | arc | cell | sense | slew ps | load fF | table ps | ngspice ps | error % |
 |---|---|---|---|---|---:|---:|---:|---:|---:|
-| q2_rstb_m2_1000 | victim | CLK rise -> Q rise (cell_rise, line 9449) | sg13g2_dfrbp_2 | rising_edge non_unate | 100.0 | 157.95 | 489.61 | 444.48 | -9.22 |
-| q2_rstb_m2_1000 | victim | CLK rise -> Q fall (cell_fall, line 9475) | sg13g2_dfrbp_2 | rising_edge non_unate | 100.0 | 157.95 | 423.85 | 369.45 | -12.83 |
+| q2_rstb_m2_1000 | victim | CLK rise -> Q rise (cell_rise, line 9449) | sg13g2_dfrbp_2 | rising_edge non_unate | 100.0 | 157.95 | 489.61 | 444.49 | -9.22 |
+| q2_rstb_m2_1000 | victim | CLK rise -> Q fall (cell_fall, line 9475) | sg13g2_dfrbp_2 | rising_edge non_unate | 100.0 | 157.95 | 423.85 | 369.47 | -12.83 |
 | q2_rstb_m2_1000 | agg1 | A fall -> Y rise (cell_rise, line 16756) | sg13g2_inv_4 | negative_unate | 100.0 | 130.52 | 155.11 | 108.30 | -30.18 |
 | q2_rstb_m2_1000 | agg1 | A rise -> Y fall (cell_fall, line 16782) | sg13g2_inv_4 | negative_unate | 100.0 | 130.52 | 141.76 | 93.56 | -34.01 |
 | q2_rstb_m2_1000 | agg2 | A rise -> X rise (cell_rise, line 8558) | sg13g2_buf_8 | positive_unate | 100.0 | 105.77 | 136.46 | 103.16 | -24.40 |
@@ -135,4 +135,4 @@ Each is caught by a value outside its tolerance on that arc, never by a simulato
 - `timing_sense_flipped` (playback: sg13g2_inv_4's timing_sense read flipped from the Liberty: the inverting aggressor rests high and switches the wrong way): spine_rc: same- and opposite-direction delta delays against the independent simulation (sense from the Liberty's function).
 - `cell_l_doubled` (playback: in a copy of the kit's cell netlist, the victim driver's Q pull-up transistor at twice its length): q2_gate_m2_60: victim CLK->Q rise at the driver pin against the independent simulation (the kit's shipped cell netlist).
 
-Wall time 2451 s.
+Wall time 1240 s.

@@ -9,32 +9,32 @@ Gates: times 5% or 2 ps, glitch peak 15 mV.
 
 | figure | model | reference | error | bound | ok |
 |---|---|---|---|---|---|
-| rise quiet delay | 292.07 ps | 292.07 ps | 0.00 ps | 14.60 ps | yes |
+| rise quiet delay | 292.10 ps | 292.10 ps | 0.00 ps | 14.60 ps | yes |
 | rise quiet wire_delay | 2.27 ps | 2.27 ps | 0.00 ps | 2.00 ps | yes |
 | rise quiet slew | 55.27 ps | 55.27 ps | -0.00 ps | 2.76 ps | yes |
-| rise same delay | 289.94 ps | 289.94 ps | -0.00 ps | 14.50 ps | yes |
+| rise same delay | 289.97 ps | 289.97 ps | -0.00 ps | 14.50 ps | yes |
 | rise same wire_delay | 2.01 ps | 2.01 ps | 0.00 ps | 2.00 ps | yes |
-| rise same slew | 51.24 ps | 51.24 ps | 0.00 ps | 2.56 ps | yes |
-| rise opposite delay | 294.74 ps | 294.74 ps | 0.00 ps | 14.74 ps | yes |
+| rise same slew | 51.25 ps | 51.25 ps | 0.00 ps | 2.56 ps | yes |
+| rise opposite delay | 294.76 ps | 294.76 ps | 0.00 ps | 14.74 ps | yes |
 | rise opposite wire_delay | 2.62 ps | 2.62 ps | -0.00 ps | 2.00 ps | yes |
 | rise opposite slew | 59.12 ps | 59.12 ps | -0.00 ps | 2.96 ps | yes |
-| rise same delta delay | -2.12 ps | -2.12 ps | -0.00 ps | 2.00 ps | yes |
-| rise opposite delta delay | 2.67 ps | 2.67 ps | -0.00 ps | 2.00 ps | yes |
-| fall quiet delay | 255.22 ps | 255.22 ps | -0.00 ps | 12.76 ps | yes |
+| rise same delta delay | -2.13 ps | -2.13 ps | -0.00 ps | 2.00 ps | yes |
+| rise opposite delta delay | 2.66 ps | 2.66 ps | -0.00 ps | 2.00 ps | yes |
+| fall quiet delay | 255.28 ps | 255.28 ps | -0.00 ps | 12.76 ps | yes |
 | fall quiet wire_delay | 2.26 ps | 2.26 ps | 0.00 ps | 2.00 ps | yes |
 | fall quiet slew | 44.68 ps | 44.68 ps | -0.00 ps | 2.23 ps | yes |
-| fall same delay | 253.38 ps | 253.38 ps | 0.00 ps | 12.67 ps | yes |
+| fall same delay | 253.44 ps | 253.44 ps | 0.00 ps | 12.67 ps | yes |
 | fall same wire_delay | 2.05 ps | 2.05 ps | -0.00 ps | 2.00 ps | yes |
-| fall same slew | 41.50 ps | 41.50 ps | 0.00 ps | 2.07 ps | yes |
-| fall opposite delay | 257.32 ps | 257.32 ps | 0.00 ps | 12.87 ps | yes |
+| fall same slew | 41.50 ps | 41.50 ps | 0.00 ps | 2.08 ps | yes |
+| fall opposite delay | 257.38 ps | 257.38 ps | 0.00 ps | 12.87 ps | yes |
 | fall opposite wire_delay | 2.51 ps | 2.51 ps | -0.00 ps | 2.00 ps | yes |
 | fall opposite slew | 47.48 ps | 47.48 ps | -0.00 ps | 2.37 ps | yes |
 | fall same delta delay | -1.84 ps | -1.84 ps | 0.00 ps | 2.00 ps | yes |
 | fall opposite delta delay | 2.10 ps | 2.10 ps | 0.00 ps | 2.00 ps | yes |
-| glitch_low peak | 22.21 mV | 22.22 mV | -0.00 mV | 15.00 mV | yes |
+| glitch_low peak | 22.22 mV | 22.22 mV | -0.00 mV | 15.00 mV | yes |
 | glitch_low width | 35.54 ps | 35.54 ps | 0.00 ps | 2.00 ps | yes |
 | glitch_high peak | -32.50 mV | -32.50 mV | 0.00 mV | 15.00 mV | yes |
-| glitch_high width | 39.28 ps | 39.28 ps | 0.00 ps | 2.00 ps | yes |
+| glitch_high width | 39.27 ps | 39.27 ps | 0.00 ps | 2.00 ps | yes |
 
 Signs (full net): rise opposite delta > 0: yes, rise same delta < 0: yes, fall opposite delta > 0: yes, fall same delta < 0: yes, glitch_low peak > 0: yes, glitch_high peak < 0: yes
 
@@ -53,11 +53,11 @@ Delay calculator dmp_ceff_two_pole (closest to ngspice on resistive flop-driven 
 Quiet state: aggressor outputs held low.  Skew: each aggressor's driver-pin 50% crossing minus the quiet victim driver pin's.  A point where the receiver pin crosses its threshold more than once, or before the victim driver pin leaves its rail, is a functional failure, not a delay.
 
 - rise window [-97, +49] ps: from the victim driver pin's departure from its rail (-47 ps) less the aggressor glitch's decay to 10% of its peak (51 ps), to the receiver pin's end of edge (+33 ps) plus the aggressor driver pin's lead (16 ps).
-  - same: delay 288.5 ps, delta -3.5 ps (skew 0: -2.1) at (-23.9, -23.9) ps, 12 runs (12 for both edges); functional failures: none.
-  - opposite: delay 295.7 ps, delta +3.7 ps (skew 0: +2.7) at (-18.2, -18.2) ps, 13 runs (13 for both edges); functional failures: none.
-- fall window [-112, +42] ps: from the victim driver pin's departure from its rail (-40 ps) less the aggressor glitch's decay to 10% of its peak (71 ps), to the receiver pin's end of edge (+25 ps) plus the aggressor driver pin's lead (16 ps).
-  - same: delay 252.1 ps, delta -3.1 ps (skew 0: -1.8) at (-19.6, -19.6) ps, 12 runs (12 for both edges); functional failures: none.
-  - opposite: delay 258.1 ps, delta +2.9 ps (skew 0: +2.1) at (-19.6, -19.6) ps, 12 runs (13 for both edges); functional failures: none.
+  - same: delay 288.6 ps, delta -3.5 ps (skew 0: -2.1) at (-23.9, -23.9) ps, 12 runs (12 for both edges); functional failures: none.
+  - opposite: delay 295.8 ps, delta +3.7 ps (skew 0: +2.7) at (-18.3, -18.3) ps, 13 runs (13 for both edges); functional failures: none.
+- fall window [-112, +42] ps: from the victim driver pin's departure from its rail (-40 ps) less the aggressor glitch's decay to 10% of its peak (72 ps), to the receiver pin's end of edge (+25 ps) plus the aggressor driver pin's lead (16 ps).
+  - same: delay 252.2 ps, delta -3.1 ps (skew 0: -1.8) at (-19.6, -19.6) ps, 12 runs (12 for both edges); functional failures: none.
+  - opposite: delay 258.2 ps, delta +2.9 ps (skew 0: +2.1) at (-19.6, -19.6) ps, 12 runs (13 for both edges); functional failures: none.
 - glitch_low: peak +22.5 mV (skew 0: +22.2), width 35 ps at relative skews (+0.0, -3.4) ps, 8 runs; below the 600 mV threshold.
 - glitch_high: peak -32.8 mV (skew 0: -32.5), width 38 ps at relative skews (+0.0, -3.0) ps, 8 runs; below the 600 mV threshold.
 
@@ -65,36 +65,36 @@ Model against net at the worst points:
 
 | figure | model | reference | error | bound | ok |
 |---|---|---|---|---|---|
-| worst rise same delay at model skews | 288.53 ps | 288.53 ps | 0.00 ps | 14.43 ps | yes |
-| worst rise same wire_delay at model skews | 2.18 ps | 2.18 ps | -0.00 ps | 2.00 ps | yes |
+| worst rise same delay at model skews | 288.56 ps | 288.56 ps | 0.00 ps | 14.43 ps | yes |
+| worst rise same wire_delay at model skews | 2.19 ps | 2.19 ps | -0.00 ps | 2.00 ps | yes |
 | worst rise same slew at model skews | 53.92 ps | 53.92 ps | -0.00 ps | 2.70 ps | yes |
 | worst rise same delta delay at model skews | -3.54 ps | -3.54 ps | 0.00 ps | 2.00 ps | yes |
 | worst rise same delta delay | -3.54 ps | -3.54 ps | 0.00 ps | 2.00 ps | yes |
 | worst rise same skew | -23.89 ps | -23.89 ps | 0.00 ps | 2.00 ps | yes |
-| worst rise opposite delay at model skews | 295.74 ps | 295.74 ps | 0.00 ps | 14.79 ps | yes |
+| worst rise opposite delay at model skews | 295.77 ps | 295.77 ps | 0.00 ps | 14.79 ps | yes |
 | worst rise opposite wire_delay at model skews | 2.32 ps | 2.32 ps | -0.00 ps | 2.00 ps | yes |
-| worst rise opposite slew at model skews | 56.89 ps | 56.89 ps | -0.00 ps | 2.84 ps | yes |
+| worst rise opposite slew at model skews | 56.88 ps | 56.88 ps | -0.00 ps | 2.84 ps | yes |
 | worst rise opposite delta delay at model skews | 3.67 ps | 3.67 ps | 0.00 ps | 2.00 ps | yes |
 | worst rise opposite delta delay | 3.67 ps | 3.67 ps | 0.00 ps | 2.00 ps | yes |
-| worst rise opposite skew | -18.22 ps | -18.22 ps | 0.00 ps | 2.00 ps | yes |
-| worst fall same delay at model skews | 252.12 ps | 252.12 ps | -0.00 ps | 12.61 ps | yes |
+| worst rise opposite skew | -18.26 ps | -18.26 ps | 0.00 ps | 2.00 ps | yes |
+| worst fall same delay at model skews | 252.18 ps | 252.18 ps | -0.00 ps | 12.61 ps | yes |
 | worst fall same wire_delay at model skews | 2.19 ps | 2.19 ps | -0.00 ps | 2.00 ps | yes |
-| worst fall same slew at model skews | 43.50 ps | 43.50 ps | 0.00 ps | 2.18 ps | yes |
+| worst fall same slew at model skews | 43.51 ps | 43.51 ps | 0.00 ps | 2.18 ps | yes |
 | worst fall same delta delay at model skews | -3.10 ps | -3.10 ps | -0.00 ps | 2.00 ps | yes |
 | worst fall same delta delay | -3.10 ps | -3.10 ps | -0.00 ps | 2.00 ps | yes |
 | worst fall same skew | -19.58 ps | -19.58 ps | -0.00 ps | 2.00 ps | yes |
-| worst fall opposite delay at model skews | 258.12 ps | 258.12 ps | -0.00 ps | 12.91 ps | yes |
+| worst fall opposite delay at model skews | 258.19 ps | 258.19 ps | -0.00 ps | 12.91 ps | yes |
 | worst fall opposite wire_delay at model skews | 2.32 ps | 2.32 ps | 0.00 ps | 2.00 ps | yes |
 | worst fall opposite slew at model skews | 45.27 ps | 45.27 ps | 0.00 ps | 2.26 ps | yes |
 | worst fall opposite delta delay at model skews | 2.90 ps | 2.90 ps | -0.00 ps | 2.00 ps | yes |
 | worst fall opposite delta delay | 2.90 ps | 2.90 ps | -0.00 ps | 2.00 ps | yes |
 | worst fall opposite skew | -19.58 ps | -19.58 ps | -0.00 ps | 2.00 ps | yes |
 | worst glitch_low peak at model skews | 22.49 mV | 22.49 mV | -0.00 mV | 15.00 mV | yes |
-| worst glitch_low width at model skews | 34.54 ps | 34.54 ps | 0.00 ps | 2.00 ps | yes |
+| worst glitch_low width at model skews | 34.55 ps | 34.54 ps | 0.00 ps | 2.00 ps | yes |
 | worst glitch_low peak | 22.49 mV | 22.49 mV | -0.00 mV | 15.00 mV | yes |
-| worst glitch_low skew | -3.40 ps | -3.40 ps | -0.00 ps | 2.00 ps | yes |
+| worst glitch_low skew | -3.40 ps | -3.39 ps | -0.01 ps | 2.00 ps | yes |
 | worst glitch_high peak at model skews | -32.77 mV | -32.77 mV | 0.00 mV | 15.00 mV | yes |
-| worst glitch_high width at model skews | 38.40 ps | 38.40 ps | -0.00 ps | 2.00 ps | yes |
+| worst glitch_high width at model skews | 38.39 ps | 38.39 ps | 0.00 ps | 2.00 ps | yes |
 | worst glitch_high peak | -32.77 mV | -32.77 mV | 0.00 mV | 15.00 mV | yes |
 | worst glitch_high skew | -2.97 ps | -2.98 ps | 0.00 ps | 2.00 ps | yes |
 
@@ -104,8 +104,8 @@ Liberty NLDM cell_rise/cell_fall of each arc (timing sense from the Liberty), bi
 
 | case | net | arc | cell | sense | slew ps | load fF | table ps | ngspice ps | error % |
 |---|---|---|---|---|---:|---:|---:|---:|---:|
-| q2_rstb_m3_200_low | victim | CLK rise -> Q rise (cell_rise, line 9449) | sg13g2_dfrbp_2 | rising_edge non_unate | 100.0 | 22.23 | 307.63 | 289.80 | -5.79 |
-| q2_rstb_m3_200_low | victim | CLK rise -> Q fall (cell_fall, line 9475) | sg13g2_dfrbp_2 | rising_edge non_unate | 100.0 | 22.23 | 272.62 | 252.96 | -7.21 |
+| q2_rstb_m3_200_low | victim | CLK rise -> Q rise (cell_rise, line 9449) | sg13g2_dfrbp_2 | rising_edge non_unate | 100.0 | 22.23 | 307.63 | 289.83 | -5.78 |
+| q2_rstb_m3_200_low | victim | CLK rise -> Q fall (cell_fall, line 9475) | sg13g2_dfrbp_2 | rising_edge non_unate | 100.0 | 22.23 | 272.62 | 253.02 | -7.19 |
 | q2_rstb_m3_200_low | agg1 | A rise -> X rise (cell_rise, line 8558) | sg13g2_buf_8 | positive_unate | 100.0 | 5.59 | 96.59 | 82.13 | -14.97 |
 | q2_rstb_m3_200_low | agg1 | A fall -> X fall (cell_fall, line 8584) | sg13g2_buf_8 | positive_unate | 100.0 | 5.59 | 102.93 | 88.59 | -13.94 |
 | q2_rstb_m3_200_low | agg2 | A fall -> Y rise (cell_rise, line 16756) | sg13g2_inv_4 | negative_unate | 100.0 | 6.72 | 37.36 | 40.13 | +7.42 |
@@ -115,13 +115,13 @@ Liberty NLDM cell_rise/cell_fall of each arc (timing sense from the Liberty), bi
 |---|---:|---:|---:|---:|---|
 | sg13g2_buf_8 A->X fall | 1 | -13.94 | 13.94 | -13.94 | q2_rstb_m3_200_low |
 | sg13g2_buf_8 A->X rise | 1 | -14.97 | 14.97 | -14.97 | q2_rstb_m3_200_low |
-| sg13g2_dfrbp_2 CLK->Q fall | 1 | -7.21 | 7.21 | -7.21 | q2_rstb_m3_200_low |
-| sg13g2_dfrbp_2 CLK->Q rise | 1 | -5.79 | 5.79 | -5.79 | q2_rstb_m3_200_low |
+| sg13g2_dfrbp_2 CLK->Q fall | 1 | -7.19 | 7.19 | -7.19 | q2_rstb_m3_200_low |
+| sg13g2_dfrbp_2 CLK->Q rise | 1 | -5.78 | 5.78 | -5.78 | q2_rstb_m3_200_low |
 | sg13g2_inv_4 A->Y fall | 1 | +4.38 | 4.38 | +4.38 | q2_rstb_m3_200_low |
 | sg13g2_inv_4 A->Y rise | 1 | +7.42 | 7.42 | +7.42 | q2_rstb_m3_200_low |
-| all | 6 | -6.50 | 7.31 | -14.97 | q2_rstb_m3_200_low |
+| all | 6 | -6.49 | 7.30 | -14.97 | q2_rstb_m3_200_low |
 
-Median |error| over 6 arcs: 7.31% (gate: at most 25%, plain netlists; met).
+Median |error| over 6 arcs: 7.30% (gate: at most 25%, plain netlists; met).
 
 ## Planted faults (CI, one at a time)
 
@@ -135,4 +135,4 @@ Each is caught by a value outside its tolerance on that arc, never by a simulato
 - `timing_sense_flipped` (playback: sg13g2_inv_4's timing_sense read flipped from the Liberty: the inverting aggressor rests high and switches the wrong way): spine_rc: same- and opposite-direction delta delays against the independent simulation (sense from the Liberty's function).
 - `cell_l_doubled` (playback: in a copy of the kit's cell netlist, the victim driver's Q pull-up transistor at twice its length): q2_gate_m2_60: victim CLK->Q rise at the driver pin against the independent simulation (the kit's shipped cell netlist).
 
-Wall time 2447 s.
+Wall time 1236 s.

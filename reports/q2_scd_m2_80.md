@@ -9,36 +9,36 @@ Gates: times 5% or 2 ps, glitch peak 15 mV.
 
 | figure | model | reference | error | bound | ok |
 |---|---|---|---|---|---|
-| rise quiet delay | 310.68 ps | 310.68 ps | 0.00 ps | 15.53 ps | yes |
+| rise quiet delay | 310.71 ps | 310.71 ps | 0.00 ps | 15.54 ps | yes |
 | rise quiet wire_delay | 3.33 ps | 3.33 ps | -0.00 ps | 2.00 ps | yes |
 | rise quiet slew | 83.46 ps | 83.46 ps | -0.00 ps | 4.17 ps | yes |
-| rise same delay | 291.16 ps | 291.16 ps | -0.00 ps | 14.56 ps | yes |
+| rise same delay | 291.18 ps | 291.18 ps | -0.00 ps | 14.56 ps | yes |
 | rise same wire_delay | 1.37 ps | 1.37 ps | -0.00 ps | 2.00 ps | yes |
 | rise same slew | 36.94 ps | 36.94 ps | -0.00 ps | 2.00 ps | yes |
-| rise opposite delay | 374.89 ps | 374.89 ps | 0.00 ps | 18.74 ps | yes |
+| rise opposite delay | 374.93 ps | 374.93 ps | 0.00 ps | 18.75 ps | yes |
 | rise opposite wire_delay | 3.43 ps | 3.43 ps | 0.00 ps | 2.00 ps | yes |
-| rise opposite slew | 85.54 ps | 85.54 ps | 0.00 ps | 4.28 ps | yes |
+| rise opposite slew | 85.52 ps | 85.52 ps | 0.00 ps | 4.28 ps | yes |
 | rise same delta delay | -19.52 ps | -19.52 ps | -0.00 ps | 2.00 ps | yes |
 | rise opposite delta delay | 64.22 ps | 64.22 ps | 0.00 ps | 3.21 ps | yes |
-| fall quiet delay | 270.13 ps | 270.13 ps | -0.00 ps | 13.51 ps | yes |
+| fall quiet delay | 270.18 ps | 270.18 ps | -0.00 ps | 13.51 ps | yes |
 | fall quiet wire_delay | 3.30 ps | 3.30 ps | -0.00 ps | 2.00 ps | yes |
-| fall quiet slew | 65.63 ps | 65.63 ps | 0.00 ps | 3.28 ps | yes |
-| fall same delay | 252.46 ps | 252.46 ps | -0.00 ps | 12.62 ps | yes |
+| fall quiet slew | 65.60 ps | 65.60 ps | 0.00 ps | 3.28 ps | yes |
+| fall same delay | 252.53 ps | 252.53 ps | -0.00 ps | 12.63 ps | yes |
 | fall same wire_delay | 1.31 ps | 1.31 ps | -0.00 ps | 2.00 ps | yes |
-| fall same slew | 31.09 ps | 31.09 ps | -0.00 ps | 2.00 ps | yes |
-| fall opposite delay | 319.52 ps | 319.52 ps | -0.00 ps | 15.98 ps | yes |
+| fall same slew | 31.10 ps | 31.10 ps | -0.00 ps | 2.00 ps | yes |
+| fall opposite delay | 319.57 ps | 319.57 ps | -0.00 ps | 15.98 ps | yes |
 | fall opposite wire_delay | 3.73 ps | 3.73 ps | 0.00 ps | 2.00 ps | yes |
-| fall opposite slew | 112.51 ps | 112.51 ps | -0.00 ps | 5.63 ps | yes |
-| fall same delta delay | -17.67 ps | -17.66 ps | -0.00 ps | 2.00 ps | yes |
-| fall opposite delta delay | 49.40 ps | 49.40 ps | -0.00 ps | 2.47 ps | yes |
+| fall opposite slew | 112.47 ps | 112.47 ps | -0.00 ps | 5.62 ps | yes |
+| fall same delta delay | -17.65 ps | -17.65 ps | -0.00 ps | 2.00 ps | yes |
+| fall opposite delta delay | 49.39 ps | 49.39 ps | -0.00 ps | 2.47 ps | yes |
 | glitch_low peak | 284.76 mV | 284.76 mV | -0.00 mV | 15.00 mV | yes |
 | glitch_low width | 57.32 ps | 57.32 ps | -0.00 ps | 2.87 ps | yes |
-| glitch_high peak | -409.88 mV | -409.88 mV | 0.00 mV | 15.00 mV | yes |
+| glitch_high peak | -409.83 mV | -409.83 mV | 0.00 mV | 15.00 mV | yes |
 | glitch_high width | 65.95 ps | 65.95 ps | 0.00 ps | 3.30 ps | yes |
 
 Signs (full net): rise opposite delta > 0: yes, rise same delta < 0: yes, fall opposite delta > 0: yes, fall same delta < 0: yes, glitch_low peak > 0: yes, glitch_high peak < 0: yes
 
-Quiet state: aggressor outputs held low.  Aggressors aligned at skew 0: each aggressor's driver-pin crossing on the quiet victim driver pin's.  Glitch against the receiver pin's input threshold (Liberty header): glitch_low +284.8 mV stays below 600 mV, glitch_high -409.9 mV stays below 600 mV.  Receiver pin crossing its threshold more than once (delay to the last): none.
+Quiet state: aggressor outputs held low.  Aggressors aligned at skew 0: each aggressor's driver-pin crossing on the quiet victim driver pin's.  Glitch against the receiver pin's input threshold (Liberty header): glitch_low +284.8 mV stays below 600 mV, glitch_high -409.8 mV stays below 600 mV.  Receiver pin crossing its threshold more than once (delay to the last): none.
 
 ## OpenSTA quiet wire delay against ngspice (full net)
 Delay calculator dmp_ceff_two_pole (closest to ngspice on resistive flop-driven nets); coupling caps grounded at factor 1 (OpenSTA has no crosstalk analysis).  Gate 10% or 4 ps.
@@ -53,49 +53,49 @@ Delay calculator dmp_ceff_two_pole (closest to ngspice on resistive flop-driven 
 Quiet state: aggressor outputs held low.  Skew: each aggressor's driver-pin 50% crossing minus the quiet victim driver pin's.  A point where the receiver pin crosses its threshold more than once, or before the victim driver pin leaves its rail, is a functional failure, not a delay.
 
 - rise window [-155, +76] ps: from the victim driver pin's departure from its rail (-63 ps) less the aggressor glitch's decay to 10% of its peak (92 ps), to the receiver pin's end of edge (+51 ps) plus the aggressor driver pin's lead (25 ps).
-  - same: delay 250.4 ps, delta -60.2 ps (skew 0: -19.5) at (-80.7, -80.7) ps, 14 runs (14 for both edges); functional failures: none.
+  - same: delay 250.5 ps, delta -60.2 ps (skew 0: -19.5) at (-80.7, -80.7) ps, 14 runs (14 for both edges); functional failures: none.
   - opposite: delay 380.9 ps, delta +70.2 ps (skew 0: +64.2) at (+24.2, +24.2) ps, 13 runs (15 for both edges); functional failures: +26..+30 ps (receiver pin crosses its 0.60 V threshold 3 times).
 - fall window [-174, +63] ps: from the victim driver pin's departure from its rail (-53 ps) less the aggressor glitch's decay to 10% of its peak (121 ps), to the receiver pin's end of edge (+39 ps) plus the aggressor driver pin's lead (25 ps).
-  - same: delay 213.7 ps, delta -56.5 ps (skew 0: -17.7) at (-74.1, -74.1) ps, 11 runs (14 for both edges); functional failures: none.
+  - same: delay 213.7 ps, delta -56.5 ps (skew 0: -17.6) at (-74.2, -74.2) ps, 11 runs (14 for both edges); functional failures: none.
   - opposite: delay 320.3 ps, delta +50.1 ps (skew 0: +49.4) at (+12.1, +12.1) ps, 14 runs (15 for both edges); functional failures: +24 ps (receiver pin crosses its 0.60 V threshold 3 times).
 - glitch_low: peak +288.2 mV (skew 0: +284.8), width 55 ps at relative skews (+0.0, +6.8) ps, 10 runs; below the 600 mV threshold.
-- glitch_high: peak -414.6 mV (skew 0: -409.9), width 64 ps at relative skews (+0.0, +4.8) ps, 11 runs; below the 600 mV threshold.
+- glitch_high: peak -414.5 mV (skew 0: -409.8), width 64 ps at relative skews (+0.0, +4.8) ps, 11 runs; below the 600 mV threshold.
 
 Model against net at the worst points:
 
 | figure | model | reference | error | bound | ok |
 |---|---|---|---|---|---|
-| worst rise same delay at model skews | 250.45 ps | 250.45 ps | -0.00 ps | 12.52 ps | yes |
+| worst rise same delay at model skews | 250.47 ps | 250.47 ps | -0.00 ps | 12.52 ps | yes |
 | worst rise same wire_delay at model skews | 0.73 ps | 0.73 ps | -0.00 ps | 2.00 ps | yes |
-| worst rise same slew at model skews | 79.65 ps | 79.65 ps | -0.00 ps | 3.98 ps | yes |
+| worst rise same slew at model skews | 79.67 ps | 79.67 ps | -0.00 ps | 3.98 ps | yes |
 | worst rise same delta delay at model skews | -60.23 ps | -60.23 ps | -0.00 ps | 3.01 ps | yes |
 | worst rise same delta delay | -60.23 ps | -60.23 ps | -0.00 ps | 3.01 ps | yes |
-| worst rise same skew | -80.70 ps | -80.70 ps | 0.00 ps | 2.00 ps | yes |
-| worst rise opposite delay at model skews | 380.86 ps | 380.86 ps | -0.00 ps | 19.04 ps | yes |
+| worst rise same skew | -80.70 ps | -80.70 ps | -0.00 ps | 2.00 ps | yes |
+| worst rise opposite delay at model skews | 380.90 ps | 380.90 ps | -0.00 ps | 19.04 ps | yes |
 | worst rise opposite wire_delay at model skews | 3.66 ps | 3.66 ps | 0.00 ps | 2.00 ps | yes |
 | worst rise opposite slew at model skews | 155.97 ps | 155.97 ps | -0.00 ps | 7.80 ps | yes |
 | worst rise opposite delta delay at model skews | 70.19 ps | 70.19 ps | -0.00 ps | 3.51 ps | yes |
 | worst rise opposite delta delay | 70.19 ps | 70.19 ps | -0.00 ps | 3.51 ps | yes |
 | worst rise opposite skew | 24.22 ps | 24.22 ps | -0.00 ps | 2.00 ps | yes |
-| worst fall same delay at model skews | 213.67 ps | 213.67 ps | 0.00 ps | 10.68 ps | yes |
+| worst fall same delay at model skews | 213.71 ps | 213.71 ps | 0.00 ps | 10.69 ps | yes |
 | worst fall same wire_delay at model skews | 0.37 ps | 0.37 ps | 0.00 ps | 2.00 ps | yes |
-| worst fall same slew at model skews | 72.20 ps | 72.20 ps | 0.00 ps | 3.61 ps | yes |
-| worst fall same delta delay at model skews | -56.45 ps | -56.45 ps | 0.00 ps | 2.82 ps | yes |
-| worst fall same delta delay | -56.45 ps | -56.45 ps | 0.00 ps | 2.82 ps | yes |
-| worst fall same skew | -74.14 ps | -74.14 ps | -0.00 ps | 2.00 ps | yes |
-| worst fall opposite delay at model skews | 320.26 ps | 320.26 ps | -0.00 ps | 16.01 ps | yes |
+| worst fall same slew at model skews | 72.22 ps | 72.22 ps | 0.00 ps | 3.61 ps | yes |
+| worst fall same delta delay at model skews | -56.46 ps | -56.46 ps | 0.00 ps | 2.82 ps | yes |
+| worst fall same delta delay | -56.46 ps | -56.46 ps | 0.00 ps | 2.82 ps | yes |
+| worst fall same skew | -74.15 ps | -74.15 ps | 0.00 ps | 2.00 ps | yes |
+| worst fall opposite delay at model skews | 320.31 ps | 320.31 ps | -0.00 ps | 16.02 ps | yes |
 | worst fall opposite wire_delay at model skews | 4.35 ps | 4.35 ps | 0.00 ps | 2.00 ps | yes |
-| worst fall opposite slew at model skews | 118.22 ps | 118.22 ps | -0.00 ps | 5.91 ps | yes |
+| worst fall opposite slew at model skews | 118.17 ps | 118.17 ps | -0.00 ps | 5.91 ps | yes |
 | worst fall opposite delta delay at model skews | 50.13 ps | 50.13 ps | -0.00 ps | 2.51 ps | yes |
 | worst fall opposite delta delay | 50.13 ps | 50.13 ps | -0.00 ps | 2.51 ps | yes |
 | worst fall opposite skew | 12.10 ps | 12.10 ps | -0.00 ps | 2.00 ps | yes |
-| worst glitch_low peak at model skews | 288.21 mV | 288.22 mV | -0.01 mV | 15.00 mV | yes |
+| worst glitch_low peak at model skews | 288.21 mV | 288.21 mV | -0.01 mV | 15.00 mV | yes |
 | worst glitch_low width at model skews | 55.36 ps | 55.35 ps | 0.00 ps | 2.77 ps | yes |
-| worst glitch_low peak | 288.21 mV | 288.22 mV | -0.01 mV | 15.00 mV | yes |
+| worst glitch_low peak | 288.21 mV | 288.21 mV | -0.01 mV | 15.00 mV | yes |
 | worst glitch_low skew | 6.79 ps | 6.79 ps | -0.00 ps | 2.00 ps | yes |
-| worst glitch_high peak at model skews | -414.60 mV | -414.60 mV | 0.00 mV | 15.00 mV | yes |
-| worst glitch_high width at model skews | 64.36 ps | 64.36 ps | -0.00 ps | 3.22 ps | yes |
-| worst glitch_high peak | -414.60 mV | -414.60 mV | 0.00 mV | 15.00 mV | yes |
+| worst glitch_high peak at model skews | -414.55 mV | -414.55 mV | 0.00 mV | 15.00 mV | yes |
+| worst glitch_high width at model skews | 64.35 ps | 64.35 ps | -0.00 ps | 3.22 ps | yes |
+| worst glitch_high peak | -414.55 mV | -414.55 mV | 0.00 mV | 15.00 mV | yes |
 | worst glitch_high skew | 4.80 ps | 4.80 ps | 0.00 ps | 2.00 ps | yes |
 
 ## The kit's shipped timing tables against ngspice (full net)
@@ -104,8 +104,8 @@ Liberty NLDM cell_rise/cell_fall of each arc (timing sense from the Liberty), bi
 
 | case | net | arc | cell | sense | slew ps | load fF | table ps | ngspice ps | error % |
 |---|---|---|---|---|---:|---:|---:|---:|---:|
-| q2_scd_m2_80 | victim | CLK rise -> Q rise (cell_rise, line 9449) | sg13g2_dfrbp_2 | rising_edge non_unate | 100.0 | 35.34 | 323.11 | 307.34 | -4.88 |
-| q2_scd_m2_80 | victim | CLK rise -> Q fall (cell_fall, line 9475) | sg13g2_dfrbp_2 | rising_edge non_unate | 100.0 | 35.34 | 287.47 | 266.83 | -7.18 |
+| q2_scd_m2_80 | victim | CLK rise -> Q rise (cell_rise, line 9449) | sg13g2_dfrbp_2 | rising_edge non_unate | 100.0 | 35.34 | 323.11 | 307.38 | -4.87 |
+| q2_scd_m2_80 | victim | CLK rise -> Q fall (cell_fall, line 9475) | sg13g2_dfrbp_2 | rising_edge non_unate | 100.0 | 35.34 | 287.47 | 266.88 | -7.16 |
 | q2_scd_m2_80 | agg1 | A fall -> Y rise (cell_rise, line 16756) | sg13g2_inv_4 | negative_unate | 100.0 | 28.38 | 60.03 | 63.91 | +6.46 |
 | q2_scd_m2_80 | agg1 | A rise -> Y fall (cell_fall, line 16782) | sg13g2_inv_4 | negative_unate | 100.0 | 28.38 | 58.01 | 60.22 | +3.81 |
 | q2_scd_m2_80 | agg2 | A rise -> X rise (cell_rise, line 8558) | sg13g2_buf_8 | positive_unate | 100.0 | 23.19 | 103.59 | 88.19 | -14.87 |
@@ -115,13 +115,13 @@ Liberty NLDM cell_rise/cell_fall of each arc (timing sense from the Liberty), bi
 |---|---:|---:|---:|---:|---|
 | sg13g2_buf_8 A->X fall | 1 | -12.90 | 12.90 | -12.90 | q2_scd_m2_80 |
 | sg13g2_buf_8 A->X rise | 1 | -14.87 | 14.87 | -14.87 | q2_scd_m2_80 |
-| sg13g2_dfrbp_2 CLK->Q fall | 1 | -7.18 | 7.18 | -7.18 | q2_scd_m2_80 |
-| sg13g2_dfrbp_2 CLK->Q rise | 1 | -4.88 | 4.88 | -4.88 | q2_scd_m2_80 |
+| sg13g2_dfrbp_2 CLK->Q fall | 1 | -7.16 | 7.16 | -7.16 | q2_scd_m2_80 |
+| sg13g2_dfrbp_2 CLK->Q rise | 1 | -4.87 | 4.87 | -4.87 | q2_scd_m2_80 |
 | sg13g2_inv_4 A->Y fall | 1 | +3.81 | 3.81 | +3.81 | q2_scd_m2_80 |
 | sg13g2_inv_4 A->Y rise | 1 | +6.46 | 6.46 | +6.46 | q2_scd_m2_80 |
-| all | 6 | -6.03 | 6.82 | -14.87 | q2_scd_m2_80 |
+| all | 6 | -6.02 | 6.81 | -14.87 | q2_scd_m2_80 |
 
-Median |error| over 6 arcs: 6.82% (gate: at most 25%, plain netlists; met).
+Median |error| over 6 arcs: 6.81% (gate: at most 25%, plain netlists; met).
 
 ## Planted faults (CI, one at a time)
 
@@ -135,4 +135,4 @@ Each is caught by a value outside its tolerance on that arc, never by a simulato
 - `timing_sense_flipped` (playback: sg13g2_inv_4's timing_sense read flipped from the Liberty: the inverting aggressor rests high and switches the wrong way): spine_rc: same- and opposite-direction delta delays against the independent simulation (sense from the Liberty's function).
 - `cell_l_doubled` (playback: in a copy of the kit's cell netlist, the victim driver's Q pull-up transistor at twice its length): q2_gate_m2_60: victim CLK->Q rise at the driver pin against the independent simulation (the kit's shipped cell netlist).
 
-Wall time 2440 s.
+Wall time 1230 s.

@@ -15,10 +15,10 @@ Gates: times 5% or 2 ps, glitch peak 15 mV.
 | rise same delay | 518.37 ps | 518.37 ps | -0.00 ps | 25.92 ps | yes |
 | rise same wire_delay | 6.58 ps | 6.58 ps | -0.00 ps | 2.00 ps | yes |
 | rise same slew | 208.09 ps | 208.09 ps | 0.00 ps | 10.40 ps | yes |
-| rise opposite delay | 1087.43 ps | 1087.42 ps | 0.00 ps | 54.37 ps | yes |
+| rise opposite delay | 1087.42 ps | 1087.42 ps | 0.00 ps | 54.37 ps | yes |
 | rise opposite wire_delay | 18.91 ps | 18.91 ps | 0.00 ps | 2.00 ps | yes |
 | rise opposite slew | 550.52 ps | 550.52 ps | 0.00 ps | 27.53 ps | yes |
-| rise same delta delay | -55.97 ps | -55.97 ps | -0.00 ps | 2.80 ps | yes |
+| rise same delta delay | -55.97 ps | -55.96 ps | -0.00 ps | 2.80 ps | yes |
 | rise opposite delta delay | 513.09 ps | 513.09 ps | 0.00 ps | 25.65 ps | yes |
 | fall quiet delay | 481.40 ps | 481.40 ps | 0.00 ps | 24.07 ps | yes |
 | fall quiet wire_delay | 18.78 ps | 18.78 ps | 0.00 ps | 2.00 ps | yes |
@@ -52,7 +52,7 @@ Delay calculator dmp_ceff_two_pole (closest to ngspice on resistive flop-driven 
 
 Quiet state: aggressor outputs held low.  Skew: each aggressor's driver-pin 50% crossing minus the quiet victim driver pin's.  A point where the receiver pin crosses its threshold more than once, or before the victim driver pin leaves its rail, is a functional failure, not a delay.
 
-- rise window [-909, +369] ps: from the victim driver pin's departure from its rail (-344 ps) less the aggressor glitch's decay to 10% of its peak (564 ps), to the receiver pin's end of edge (+340 ps) plus the aggressor driver pin's lead (30 ps).
+- rise window [-909, +369] ps: from the victim driver pin's departure from its rail (-344 ps) less the aggressor glitch's decay to 10% of its peak (565 ps), to the receiver pin's end of edge (+340 ps) plus the aggressor driver pin's lead (30 ps).
   - same: delay 212.0 ps, delta -362.3 ps (skew 0: -56.0) at (-361.5, -361.5) ps, 16 runs (17 for both edges); functional failures: -909..-363 ps (aggressors alone drive the receiver pin across 0.60 V; receiver pin crosses its 0.60 V threshold 3 times).
   - opposite: delay 1131.8 ps, delta +557.4 ps (skew 0: +513.1) at (+296.9, +56.9) ps, 16 runs (17 for both edges); functional failures: +71..+369 ps (receiver pin crosses its 0.60 V threshold 3 times).
 - fall window [-1068, +277] ps: from the victim driver pin's departure from its rail (-272 ps) less the aggressor glitch's decay to 10% of its peak (796 ps), to the receiver pin's end of edge (+247 ps) plus the aggressor driver pin's lead (30 ps).
@@ -135,4 +135,4 @@ Each is caught by a value outside its tolerance on that arc, never by a simulato
 - `timing_sense_flipped` (playback: sg13g2_inv_4's timing_sense read flipped from the Liberty: the inverting aggressor rests high and switches the wrong way): spine_rc: same- and opposite-direction delta delays against the independent simulation (sense from the Liberty's function).
 - `cell_l_doubled` (playback: in a copy of the kit's cell netlist, the victim driver's Q pull-up transistor at twice its length): q2_gate_m2_60: victim CLK->Q rise at the driver pin against the independent simulation (the kit's shipped cell netlist).
 
-Wall time 2421 s.
+Wall time 1213 s.
