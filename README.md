@@ -20,9 +20,9 @@ Run the tests:
 
     .venv/bin/python -m pytest -q -W error tests
 
-`.ci/run` runs the setup, the test command above (read from this file), prints
-`UNMET.md` (the one list of mission figures not met yet, with their measured values) and
-its wall time.
+`.ci/run` runs the setup, the test command above (read from this file), prints where the
+tests' CPU went (see CI time below), `UNMET.md` (the one list of the specification's
+figures not met yet, with their measured values) and its wall time.
 
 Any case runs by name (`python -m urcouplingreduce q2_gate_m3_1200`); `--all` plays the
 whole set, showing each ngspice run as it ends, and writes `reports/cases.md` (one row a
@@ -48,13 +48,11 @@ before the victim driver pin has left its rail (the aggressors alone drove it ac
 functional failure: reported as a skew range, never as a delay.  A glitch across the
 receiver pin's input threshold is a functional glitch, named by what the pin does.  The
 headline delta delays and glitches in `reports/cases.md` are the worst-case ones, skew 0
-beside them.  CI searches five cases (2 and 3 aggressors, every receiver pin kind:
-spine_rc, q1_gaten_m3_600_3agg, q2_scd_m2_80, q2_gate_m2_60, q2_rstb_m3_200_low; the full
-net and the model, the net replayed at the model's skews) and sweeps q2_gate_m2_60 on a
-20 ps grid.  The whole of `.ci/run` (2606 tests) took 15.5 min on eight cores, and 52 min
-on two (`taskset -c 0,1`) while another job kept the other six busy; nearly all of it is
-ngspice, so it scales as one over the cores.  The benchmark
-against dense sweeps (a few thousand runs; not a test) writes `reports/alignment_sweep.md`:
+beside them.  CI searches five cases (both victim drivers, 2 and 3 aggressors, every
+receiver pin kind: spine_rc, q2_gaten_m3_600_3agg, q2_scd_m2_80, q2_gate_m2_60,
+q2_rstb_m3_200_low; the full net and the model, the net replayed at the model's skews) and
+sweeps q2_gate_m2_60 on a 20 ps grid; `--all` searches all 16.  The benchmark against dense
+sweeps (a few thousand runs; not a test) writes `reports/alignment_sweep.md`:
 
     .venv/bin/python scripts/alignment_sweep.py
 
@@ -136,13 +134,58 @@ order and every idle input tied by its Liberty pin function (`cells.py`).
   run whose log warns (a line ngspice dropped) or whose deck holds a value ngspice would
   misread (`5q` reads as 5) is a failed run.
 
+## CI time
+
+`.ci/run` ends with a table of where the tests' CPU went (`scripts/ci_budget.py`, from the
+record a test session writes where `URCOUPLINGREDUCE_BUDGET` names a file): CPU-seconds per
+test module and per module or session fixture, the ngspice runs each made and their CPU
+(each run's own rusage), the runs by folder (a fixture's, by case), and any deck simulated
+twice.  A suite that fails or dies gets its failures listed and the table marked partial.
+The same table for a suite run alone:
+
+    .venv/bin/python scripts/ci_budget.py
+
+Nearly all of the time is ngspice: transient runs of transistor-level cells at a 5 ps step
+(about 0.3 s of CPU a simulated ns, and 0.3 s a run to start).  What keeps it short, each checked by a
+test:
+
+- **A transient only as long as the case needs.**  Each case has its own lead (before a CLK
+  edge, for the earliest aggressor the search places), settle (after an edge another
+  follows) and final (after a run's last edge), measured by `scripts/settle.py` at the long
+  timing every case used before (lead 1 ns, settle 3 ns: a 9 ns run) and written to
+  `reports/settle.md`: from 1.9 ns (q2_rstb_m3_200_low) to 8.1 ns (q1_clk_m2_1000) a run.
+  A glitch_low run (the victim still and low from reset) has the first window alone.
+  `tests/test_settle.py`: the CI sample's figures at skew 0 and at the worst points within
+  0.1 ps and 0.1 mV of the long timing's (measured 0.065 ps, 0.051 mV).
+- **Each deck simulated once a session.**  A finished run is kept under its deck's key (the
+  deck's text, `.spiceinit` and the content of each file it includes) and a later run of the
+  same deck takes its results (`URCOUPLINGREDUCE_SHARED`, set by `tests/conftest.py`).
+- **No gmin stepping after a net's first run.**  Later runs of a net that start from the
+  same source levels get the first run's DC operating point as `.nodeset`: the same
+  solution to ngspice's DC tolerance, about 0.4 s of CPU a run less (`tests/test_playback.py`).
+- **The search on a sample of the cheapest cases that cover what CI must**: both victim
+  drivers, every receiver pin, 2 and 3 aggressors (`tests/conftest.py` SEARCHED, checked by
+  `tests/test_cases.py`); the search's behaviours (cliffs, an aggressor past the common
+  cliff, budgets) on small synthetic objectives in `tests/test_alignment.py`.
+- **The independent path's step from its own convergence test** (`tests/test_independent.py`:
+  halving it moves no figure by more than half its gate): 2 ps; 3 ps moves a glitch peak
+  1.0 mV against a 1 mV gate.
+
+CI_TIME_FIGURES
+
+`--all` runs what CI leaves out: the search on the other 11 cases (full net and model,
+about 100 runs a case) and their replays, every figure of every case into the reports.  Not
+in CI either, as benchmarks: `scripts/settle.py` (every case at the long timing, about 1800
+runs), `scripts/independent_check.py` (170 runs at 2 ps) and `scripts/alignment_sweep.py`
+(a few thousand).
+
 ## Tools and packages
 
 The EDA tools are the machine's own: ngspice 45, OpenSTA 3.1 (`sta`), OpenROAD 26Q2
 (OpenRCX), with the IHP SG13G2 kit under `$PDK_ROOT`.  Debian serves only ngspice 44.2,
 so `scripts/setup.sh` checks for ngspice 45 on PATH rather than installing it.  Python
 packages (numpy, scipy, matplotlib, pytest, pinned in `requirements.txt`) come from PyPI
-into `.venv`; every package the mission names is served, none is substituted.
+into `.venv`; every package the specification names is served, none is substituted.
 
 ## Conventions
 

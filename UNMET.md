@@ -1,11 +1,11 @@
-# Figures of the mission not met yet
+# Figures of the specification not met yet
 
-The one list of what the mission asks that the kit does not yet meet, each with its
+The one list of what the specification asks that the kit does not yet meet, each with its
 measured value ("not built" where nothing measures it yet).  CI prints this file.  No
 release is cut while it has a row.  tests/test_pipeline.py reads the OpenSTA rows (a case
 that misses the OpenSTA wire-delay gate must have one, with its measured error).
 
-| # | mission figure | measured now |
+| # | figure of the specification | measured now |
 |---|---|---|
 | 1 | RLC nets (inductance in SPEF `*INDUC`): moment matching of at least q moments | not built: no RLC case in tests/cases |
 | 2 | Passivity of the J-form projected RLC model (PSD sym(G_n), PSD C_n, no pole with Re s > 0) on an RLC net; the Pade model's passivity reported | not built: checked on the 16 RC cases only (sym(G_n) and C_n PSD, poles Re <= 0) |
@@ -15,4 +15,4 @@ that misses the OpenSTA wire-delay gate must have one, with its measured error).
 | 6 | Whole timed paths within 10% | not built |
 | 7 | CI faults on characterised arcs: rise/fall swapped, unit off by 1000, wrong timing sense, one transistor's length doubled | not met on characterised arcs: the kit writes no Liberty yet (row 5).  Planted on the playback arcs instead and caught there by value (tests/test_faults.py): rise/fall swapped (spine_rc quiet delay), resistances in kOhm under *R_UNIT 1 OHM (spine_rc quiet wire delay), sg13g2_inv_4's timing_sense flipped (spine_rc delta delays), the victim driver's Q pull-up at twice its length (q2_gate_m2_60 CLK->Q rise) |
 | 8 | Next release: inductively coupled RLC bundles where Pade loses passivity; multiple expansion points; glitch propagation through the latch to Q; a sky130_fd_sc_hd twin | not built |
-| 9 | Aggressor alignment as reported: each aggressor's driver pin crossing at the skew the reports name (skew 0, the worst skews) | not met: the kit places aggressors from one calibration run with the victim still and never corrects; with the victim switching, coupling moves each aggressor driver's delay, so they land 1.2 to 15.7 ps off their aim (largest error a case on the searched sample: spine_rc 15.7, q2_scd_m2_80 13.8, q1_gaten_m3_600_3agg 11.2, q2_gate_m2_60 5.7, q2_rstb_m3_200_low 1.2 ps; same-direction aggressors early, opposite late).  Played exactly at skew 0 (independent.py, 3 secant rounds, 0.18 ps): spine_rc same delta -47.6 / -43.7 ps (rise/fall) against the reported -56.0 / -52.7; q2_scd_m2_80 fall opposite slew 71.5 ps against 112.5 (a pull-back across 80% the late aggressor misses); reports/independent.md.  The independent check compares both paths at the same physical placement (agree within 0.1 ps) |
+| 9 | Aggressor alignment as reported: each aggressor's driver pin crossing at the skew the reports name (skew 0, the worst skews) | not met: the kit places aggressors from one calibration run with the victim still and never corrects; with the victim switching, coupling moves each aggressor driver's delay, so they land 1.2 to 17.3 ps off their aim (largest error a case on the searched sample: q2_gaten_m3_600_3agg 17.3, spine_rc 15.7, q2_scd_m2_80 13.8, q2_gate_m2_60 5.7, q2_rstb_m3_200_low 1.2 ps; same-direction aggressors early, opposite late).  Played exactly at skew 0 (independent.py, 3 secant rounds, 0.18 ps): spine_rc same delta -47.6 / -43.7 ps (rise/fall) against the reported -56.0 / -52.7; q2_scd_m2_80 fall opposite slew 71.4 ps against 112.5 (a pull-back across 80% the late aggressor misses); reports/independent.md.  The independent check compares both paths at the same physical placement (agree within 0.1 ps) |
