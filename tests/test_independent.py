@@ -85,9 +85,12 @@ def test_kit_agrees_with_independent_path(pair, case, figure):
 # ---------------------------------------------------------------- (b) what the gates catch
 def _caught(gate, kit_value, right, wrong, what):
     """The kit reporting `kit_value` (its figure for `right`) where the figure `wrong`
-    belongs: caught wherever right and wrong differ by more than the bound; where they do
-    not, the mistake moves the figure by less than two bounds (invisible and harmless)."""
-    if abs(right - wrong) > gate.bound(wrong):
+    belongs: caught wherever right and wrong differ by more than the bound plus the kit's
+    own distance from right (within the bound: test (a)); where they do not, the mistake
+    moves the figure by less than two bounds (invisible and harmless).  The kit's distance
+    counts: q2_gaten_m3_600_3agg's rise and fall opposite wire delays are 0.304 ps apart,
+    the bound 0.3 ps, and the kit's rise 0.005 ps nearer the fall than the path's is."""
+    if abs(right - wrong) > gate.bound(wrong) + abs(kit_value - right):
         assert not gate.ok(kit_value, wrong), (
             f"{what}: the kit's {kit_value:.6g} passes against {wrong:.6g} (right figure "
             f"{right:.6g}, bound {gate.bound(wrong):.3g})")
