@@ -146,8 +146,8 @@ The same table for a suite run alone:
     .venv/bin/python scripts/ci_budget.py
 
 Nearly all of the time is ngspice: transient runs of transistor-level cells at a 5 ps step
-(about 0.3 s of CPU a simulated ns, and 0.3 s a run to start).  What keeps it short, each checked by a
-test:
+(about 0.3 s of CPU a simulated ns, and 0.3 s a run to start).  What keeps it short, each
+checked by a test:
 
 - **A transient only as long as the case needs.**  Each case has its own lead (before a CLK
   edge, for the earliest aggressor the search places), settle (after an edge another
@@ -162,16 +162,28 @@ test:
   same deck takes its results (`URCOUPLINGREDUCE_SHARED`, set by `tests/conftest.py`).
 - **No gmin stepping after a net's first run.**  Later runs of a net that start from the
   same source levels get the first run's DC operating point as `.nodeset`: the same
-  solution to ngspice's DC tolerance, about 0.4 s of CPU a run less (`tests/test_playback.py`).
+  solution to ngspice's DC tolerance, about 0.4 s of CPU a run less
+  (`tests/test_playback.py`).
 - **The search on a sample of the cheapest cases that cover what CI must**: both victim
   drivers, every receiver pin, 2 and 3 aggressors (`tests/conftest.py` SEARCHED, checked by
   `tests/test_cases.py`); the search's behaviours (cliffs, an aggressor past the common
   cliff, budgets) on small synthetic objectives in `tests/test_alignment.py`.
-- **The independent path's step from its own convergence test** (`tests/test_independent.py`:
-  halving it moves no figure by more than half its gate): 2 ps; 3 ps moves a glitch peak
-  1.0 mV against a 1 mV gate.
+- **The independent path's step from its own convergence test**
+  (`tests/test_independent.py`: halving it moves no figure by more than half its gate):
+  2 ps; at 3 ps a glitch peak is 1.0 mV off its 1 ps value, against a 1 mV gate.
 
-CI_TIME_FIGURES
+Measured in December 2026 on this machine (8 shared vCPUs): `.ci/run` on a clean clone
+with an empty HOME, pinned to 2 cores (`taskset -c 0,1`), took 18.0 min and 34.5 CPU
+minutes (`/usr/bin/time`, ngspice included; 2841 tests).  The suite as it stood before
+these measures (with the same recorder) and as it stands, run side by side on 4 cores
+each: 63.1 CPU minutes against 35.6 (two sessions), 0.56; the checks it had now take 0.52
+of their CPU, and the checks this added (the long-timing reference of
+`tests/test_settle.py`, the independent path at half its step) the rest.  CPU seconds of
+one session against another's on a shared machine differ by up to 40%, so only sessions
+run side by side are compared.  Nearly all of it is ngspice runs, one thread each, dealt
+out by a process pool in rounds, so the wall time is about the CPU time over the cores
+plus a minute or two (setup, STA, the rounds' last runs): 5.5 min on 8 cores, 10 min on 4,
+18 min on 2.
 
 `--all` runs what CI leaves out: the search on the other 11 cases (full net and model,
 about 100 runs a case) and their replays, every figure of every case into the reports.  Not
