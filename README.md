@@ -182,8 +182,8 @@ of their CPU, and the checks this added (the long-timing reference of
 one session against another's on a shared machine differ by up to 40%, so only sessions
 run side by side are compared.  Nearly all of it is ngspice runs, one thread each, dealt
 out by a process pool in rounds, so the wall time is about the CPU time over the cores
-plus a minute or two (setup, STA, the rounds' last runs): 5.5 min on 8 cores, 10 min on 4,
-18 min on 2.
+plus a minute or two (setup, STA, the rounds' last runs): the whole of `.ci/run` 6 min on
+8 cores and 18 min on 2, the tests alone 10 min on 4.
 
 `--all` runs what CI leaves out: the search on the other 11 cases (full net and model,
 about 100 runs a case) and their replays, every figure of every case into the reports.  Not
