@@ -7,10 +7,11 @@ ASCII raw file, reads that and measures with its own NumPy code.  Shared with th
 case data (cases.py), the kit's file paths (kit.py), the SDC's slews (sta.py) and the CPU
 accounting of runs (runlog.py).
 
-Conditions (the kit's definitions, so that figures compare): t0 = 1 ns, P = the case
-period (its lead + settle), each victim edge measured from lead before its CLK edge to
-settle after it, every source a linear ramp whose 20-80% time is the SDC transition, placed to cross
-the Liberty input threshold at its named time; quiet aggressor outputs held low; skew of an
+Conditions (the kit's definitions, so that figures compare): t0 = the case's lead + 0.1 ns,
+at least 0.5 ns; P = the case period (its lead + settle); each victim edge measured from
+lead before its CLK edge to settle after it (final after the fall, the run's last); every
+source a linear ramp whose 20-80% time is the SDC transition, placed to cross the Liberty
+input threshold at its named time; quiet aggressor outputs held low; skew of an
 aggressor = its driver-pin 50% crossing minus the quiet victim driver pin's.  Aggressor
 inputs are placed from a calibration run (victim still, each output rising at t0, falling
 at t0 + P): that round's figures compare with the kit's, which places them the same way;
