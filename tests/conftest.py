@@ -15,10 +15,11 @@ FAULT_CASES = {fault: case for fault, (case, _) in flow.FAULT_CHECKS.items()}
 # receiver pin kind (CLK, GATE_N, SCD, GATE, RESET_B).  A searched case plays about 100
 # runs, so each is the one with the shortest transient (cases.PLAYBACK_TIMING) of what it
 # stands for: spine_rc (the default case, the most coupled) for CLK and dfrbp_1,
-# q2_gaten_m3_600_3agg for GATE_N and three aggressors, the others for their pin.  `--all`
-# searches every case.
+# q2_gaten_m3_600_3agg for GATE_N and three aggressors, the others for their pin, and
+# q2_clk_tm2_2000_rlc for the RLC nets (the shortest of their transients).  `--all` and
+# scripts/rlc_report.py search every case.
 SEARCHED = ("spine_rc", "q2_gaten_m3_600_3agg", "q2_scd_m2_80", "q2_gate_m2_60",
-            "q2_rstb_m3_200_low")
+            "q2_rstb_m3_200_low", "q2_clk_tm2_2000_rlc")
 
 
 def pytest_configure(config):

@@ -11,6 +11,7 @@ from urcouplingreduce.cases import (BUF8_X, CLK, DFRBP1_Q, DFRBP2_Q, GATE, GATE_
 CASE_NAMES = list(cases.CASES)
 # The case set the issue asks for (issue 5): counts and ranges.
 MIN_CASES, MIN_THREE_AGGRESSOR_NETS, MIN_AGGRESSOR_SHARE = 15, 4, 0.05
+MIN_RLC_CASES = 3      # issue 14
 SHORT_UM, LONG_UM = 100.0, 1000.0
 LOW_SHARE, HIGH_SHARE = 0.15, 0.60
 
@@ -66,7 +67,14 @@ def test_case_set_covers_the_specification(read_back, kit):
     assert len(three) >= MIN_THREE_AGGRESSOR_NETS, three
     runs = [report.victim_run(cases.layout(n)) * 1e6 for n in CASE_NAMES]
     assert min(runs) < SHORT_UM and max(runs) >= LONG_UM
-    assert {c.layer for c in cs} == {"Metal2", "Metal3"}
+    assert {c.layer for c in cs} == {"Metal2", "Metal3", "TopMetal1", "TopMetal2"}
+    # RLC nets: the specification's "a few", on the top metals only, each in its roles
+    rlc = [c for c in cs if c.inductance]
+    assert len(rlc) >= MIN_RLC_CASES
+    assert {c.layer for c in rlc} == {"TopMetal1", "TopMetal2"}
+    assert all(read_back[c.name].inductance(n) > 0 for c in rlc for n in read_back[c.name].nets)
+    assert not any(read_back[c.name].inductance(n) for c in cs if not c.inductance
+                   for n in read_back[c.name].nets)
     smin = {c.layer: cells_smin(kit, c.layer) for c in cs}
     spacings = {round(a.spacing / smin[c.layer], 6) for c in cs for a in c.aggressors}
     assert {1.0, 2.0} <= spacings

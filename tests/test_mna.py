@@ -22,11 +22,20 @@ def measured(tmp_path_factory, read_back):
 @pytest.mark.parametrize("case", CASE_NAMES)
 def test_stamp_shapes(read_back, stamped, case):
     cn, m = read_back[case], stamped[case]
-    n = sum(len(net.nodes()) for net in cn.nets.values())
-    assert m.G.shape == m.C.shape == (n, n)
+    nodes = sum(len(net.nodes()) for net in cn.nets.values())
+    inductors = sum(len(net.ind) for net in cn.nets.values())
+    n = nodes + inductors
+    assert m.G.shape == m.C.shape == (n, n) and m.n_nodes == nodes
     assert m.B.shape == (n, 2 * len(cn.nets))
-    assert m.rc and np.array_equal(m.J.toarray(), np.eye(n))
-    # No DC path to ground: G is singular, one null vector a net.
+    assert m.rc == (inductors == 0) == (not cases.get(case).inductance)
+    # J = diag(I, -I): +1 on node rows, -1 on inductor currents (Freund eq. (8))
+    assert np.array_equal(m.J.toarray(), np.diag(np.r_[np.ones(nodes), -np.ones(inductors)]))
+    # G and C symmetric (indefinite once inductors are in: C's inductor block is -L)
+    assert abs(m.G - m.G.T).max() == 0 and abs(m.C - m.C.T).max() == 0
+    if inductors:
+        assert m.C.diagonal()[nodes:].max() < 0
+    # No DC path to ground: G is singular, one null vector a net (each net's nodes at one
+    # potential, no inductor current).
     assert np.linalg.matrix_rank(m.G.toarray()) == n - len(cn.nets)
 
 

@@ -6,6 +6,7 @@ import pytest
 from urcouplingreduce import cases, gates, krylov, project
 
 CASE_NAMES = list(cases.CASES)
+RC_CASES = [n for n in CASE_NAMES if not cases.get(n).inductance]
 
 # Five complex frequencies across and beyond the edges' band (rad/s).
 S_TEST = 2 * np.pi * np.array([1e8j, 1e9j, 3e9 + 3e9j, 1e10j, 2e9 + 3e10j])
@@ -63,12 +64,12 @@ def _moment_check(mna, red, k):
         gates.MOMENT_MATCH.check_matrix(b, a, f"moment {j}")
 
 
-@pytest.mark.parametrize("case", CASE_NAMES)
+@pytest.mark.parametrize("case", RC_CASES)
 def test_rc_model_matches_2q_moments(stamped, reduced, case):
     _moment_check(stamped[case], reduced[case], 2 * reduced[case].q)
 
 
-@pytest.mark.parametrize("case", CASE_NAMES)
+@pytest.mark.parametrize("case", RC_CASES)
 def test_one_block_less_fails_the_2q_moment_check(stamped, case):
     s0, q = _settings(case)
     less = project.prima(stamped[case], s0, q - 1)
@@ -100,7 +101,7 @@ def test_passivity_fails_just_past_its_limit(reduced):
         assert project.passivity(bad).ok(gates.PASSIVITY_TOL) is ok
 
 
-@pytest.mark.parametrize("case", CASE_NAMES)
+@pytest.mark.parametrize("case", RC_CASES)
 @pytest.mark.parametrize("full_reorth", [True, False], ids=["full-reorth", "band-recurrence"])
 def test_pade_from_lanczos_equals_projection(stamped, reduced, case, full_reorth):
     s0, q = _settings(case)

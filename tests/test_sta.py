@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from urcouplingreduce import cases, sta
+from urcouplingreduce import cases, flow, sta
 from urcouplingreduce.spef import read as read_spef
 
 CASE = Path(__file__).parent / "cases" / "spine_rc.spef"
@@ -47,17 +47,27 @@ def test_coupled_drivers_annotated(case_log):
     assert set(design.inputs) <= unannotated
 
 
+RLC_CASES = [n for n, c in cases.CASES.items() if c.inductance]
+
+
 @pytest.fixture(scope="module")
 def every_case(tmp_path_factory):
-    """Every case's SPEF read by OpenSTA on its own design, coupling kept."""
+    """Every case's SPEF read by OpenSTA on its own design, coupling kept: the case's own
+    file, and for an RLC case the view OpenSTA times it with (flow.sta_spef)."""
     root = tmp_path_factory.mktemp("sta_cases")
     out = {}
     for name, case in cases.CASES.items():
         try:
-            out[name] = (sta.read(cases.spef_path(name), root / name, case.roles()),
-                         root / name)
+            spef = flow.sta_spef(name, root / name / "view")
+            out[name] = (sta.read(spef, root / name, case.roles()), root / name, spef)
         except sta.StaError as e:
             out[name] = e
+        if case.inductance:
+            try:
+                out[name, "rlc"] = sta.read(cases.spef_path(name), root / name / "rlc",
+                                            case.roles(), annotated=False)
+            except sta.StaError as e:
+                out[name, "rlc"] = e
     return out
 
 
@@ -66,12 +76,30 @@ def test_every_case_reads_clean_with_every_driver_annotated(every_case, case):
     """sta.read raises on any Warning/Error line and on an unannotated coupled driver."""
     if isinstance(every_case[case], Exception):
         raise every_case[case]
-    log, folder = every_case[case]
+    log, folder, spef = every_case[case]
     assert not PROBLEM.findall(log)
     design = sta.Design(cases.get(case).roles())
     assert len(design.coupled_drivers()) == len(cases.get(case).aggressors) + 1
     assert not sta.unannotated_drivers(log) & design.coupled_drivers()
     script = (folder / "read.tcl").read_text()
+    assert f"read_spef -keep_capacitive_coupling {{{Path(spef).resolve()}}}" in script
+    if not cases.get(case).inductance:
+        assert Path(spef) == cases.spef_path(case)
+
+
+@pytest.mark.parametrize("case", RLC_CASES)
+def test_rlc_case_reads_clean_and_drops_its_inductors(every_case, case):
+    """The RLC file itself: no Warning/Error line, coupling kept, and (as measured) every
+    net's driver partially unannotated, the receiver beyond its first series inductor: OpenSTA
+    parses *INDUC and drops it, and the resistor path with it.  Its view with the inductors
+    shorted (above) is fully annotated: the nets' RC is read whole."""
+    log = every_case[case, "rlc"]
+    if isinstance(log, Exception):
+        raise log
+    assert not PROBLEM.findall(log)
+    design = sta.Design(cases.get(case).roles())
+    assert sta.unannotated_drivers(log) & design.coupled_drivers() == design.coupled_drivers()
+    script = (Path(every_case[case][1]) / "rlc" / "read.tcl").read_text()
     assert f"read_spef -keep_capacitive_coupling {{{cases.spef_path(case).resolve()}}}" in script
 
 
@@ -138,3 +166,12 @@ def test_wire_delay_is_max_of_report_edges(wire_runs, calc):
         assert hi - lo > 2 * REPORT_EDGES_PS
         assert abs(delays[calc][key] * 1e12 - hi) <= REPORT_EDGES_PS, key
     assert delays[calc]["slew_rise"] > 0 and delays[calc]["slew_fall"] > 0
+
+
+def test_partially_unannotated_drivers_are_parsed_without_their_loads():
+    log = ("Found 1 unannotated drivers.\n clk\n"
+           "Found 2 partially unannotated drivers.\n u_agg1/X\n  u_a1rcv/GATE_N\n"
+           " u_vdrv/Q\n  u_vrcv/CLK\n")
+    assert sta.unannotated_drivers(log) == {"clk", "u_agg1/X", "u_vdrv/Q"}
+    with pytest.raises(ValueError, match="2 announced, 1 listed"):
+        sta.unannotated_drivers(log.replace(" u_vdrv/Q\n", "  u_vdrv/Q\n"))

@@ -51,6 +51,8 @@ class Case:
     layer: str = "Metal3"
     run_um: float = 400.0
     width: float = 0.20
+    inductance: bool = False       # RLC: the runs' partial self-inductance in series
+    couple_within_um: float = 1.0  # neighbours further apart (edge to edge) do not couple
     sections: int = 25             # pi sections over the longest run
     s0: float = S0                 # rad/s, expansion point of the reduced model
     q: int = Q                     # block count of the reduced model
@@ -143,6 +145,32 @@ CASE_LIST = [
     Case("q2_gate_m2_60", DFRBP2_Q, GATE,
          (_above(BUF8_X, SCD, S1), _below(INV4_Y, CLK, S2)), layer="Metal2", run_um=60),
 ]
+# RLC nets: wide, thick top-metal runs, 1.5 to 3 mm, where the wire's inductance shows at
+# the edges' frequencies (omega L several times R per unit length: reports/rlc.md), with
+# sg13g2_buf_8 aggressors, the strongest driver the case set has.  Spacing twice each
+# layer's minimum (tech LEF SPACING): at the minimum, coupling (Sakurai-Tamaru, tall wires)
+# pulls the dfrbp victims back so far that they do not settle in the 3 ns after an edge.
+TM1_S, TM2_S = 3.28, 4.0
+# Their reduction: q = 2 about 3e9 rad/s misses the lines' flight time (wire delays 12 to
+# 26 ps off on the TopMetal2 nets at skew 0); about 3e10 rad/s, the edges' band of the
+# aggressors, q = 6 is the fewest blocks within the playback gates on all three (q2_scd_tm2:
+# 1.0 ps at q = 6, 6.2 ps at q = 4), and still short of the point where a block more
+# matches no moment the model lacks (tests/test_rlc.py).
+RLC_S0, RLC_Q = 3e10, 6
+CASE_LIST += [
+    Case("q2_clk_tm2_2000_rlc", DFRBP2_Q, CLK,
+         (_above(BUF8_X, GATE_N, TM2_S), _below(INV4_Y, SCD, TM2_S)), layer="TopMetal2",
+         run_um=2000, width=3.0, inductance=True, couple_within_um=5.0, s0=RLC_S0,
+         q=RLC_Q),
+    Case("q1_gaten_tm1_1500_3agg_rlc", DFRBP1_Q, GATE_N,
+         (_above(INV4_Y, RESET_B, TM1_S), _below(BUF8_X, CLK, TM1_S, (0.0, 0.5)),
+          _below(BUF8_X, GATE, TM1_S, (0.5, 1.0))), layer="TopMetal1", run_um=1500,
+         width=2.0, inductance=True, couple_within_um=5.0, s0=RLC_S0, q=RLC_Q),
+    Case("q2_scd_tm2_2500_rlc", DFRBP2_Q, SCD,
+         (_above(BUF8_X, GATE, TM2_S), _below(INV4_Y, RESET_B, TM2_S)),
+         layer="TopMetal2", run_um=2500, width=4.0, inductance=True, couple_within_um=5.0,
+         s0=RLC_S0, q=RLC_Q),
+]
 # Each case's playback (lead, settle, final) in seconds, measured by scripts/settle.py at the
 # long timing (1, 3, 3 ns) and chosen with their margins (reports/settle.md;
 # tests/test_settle.py checks the two agree and that the figures at these are those at the
@@ -165,8 +193,14 @@ PLAYBACK_TIMING = {
     "q2_clk_m3_400_3agg": (0.5e-9, 1.6e-9, 1.3e-9),
     "q2_rstb_m2_1000": (0.7e-9, 2.3e-9, 1.8e-9),
     "q2_gate_m2_60": (0.3e-9, 0.7e-9, 0.7e-9),
+    # the RLC nets: their dfrbp victims drive 0.2 to 0.4 pF, and opposite-direction
+    # aggressors at their worst hold them back for most of the long timing's 3 ns
+    "q2_clk_tm2_2000_rlc": (1.0e-9, 3.0e-9, 2.3e-9),
+    "q1_gaten_tm1_1500_3agg_rlc": (1.0e-9, 3.0e-9, 2.8e-9),
+    "q2_scd_tm2_2500_rlc": (1.0e-9, 3.0e-9, 2.8e-9),
 }
-CASE_LIST = [replace(c, **dict(zip(("lead", "settle", "final"), PLAYBACK_TIMING[c.name])))
+CASE_LIST = [replace(c, **dict(zip(("lead", "settle", "final"),
+                                   PLAYBACK_TIMING[c.name])))
              for c in CASE_LIST]
 CASES = {c.name: c for c in CASE_LIST}
 
@@ -213,7 +247,8 @@ def layout(name, kit=None, case=None):
 def net(name, kit=None, case=None):
     kit = kit or _kit()
     case = case or get(name)
-    return nets.build(layout(name, kit, case), kit, sections=case.sections)
+    return nets.build(layout(name, kit, case), kit, sections=case.sections,
+                      inductance=case.inductance, couple_within_um=case.couple_within_um)
 
 
 def spef_path(name):

@@ -11,7 +11,7 @@ import dataclasses
 import math
 from pathlib import Path
 
-from . import cases, gates, liberty, mna, ngspice, playback, project, realise, spef, sta
+from . import cases, gates, liberty, mna, ngspice, nets, playback, project, realise, spef, sta
 from .kit import kit as _kit
 
 EDGES = playback.EDGES
@@ -90,7 +90,7 @@ def model(case, workdir, faults=(), kit=None):
     c = cases.get(case)
     red = project.prima(mna.stamp(cn), c.s0, c.q)
     sub = workdir / "reduced.sp"
-    sub.write_text(realise.reduced_subckt(red, cn.ports()))
+    sub.write_text(realise.subckt(red, cn.ports()))
     return sub, red, cn
 
 
@@ -220,10 +220,21 @@ def signs(figs):
     return out
 
 
+def sta_spef(case, workdir):
+    """The SPEF OpenSTA times a case with: the case's own, or for an RLC net its view with
+    every inductor shorted (nets.shorted_inductors: OpenSTA drops *INDUC)."""
+    path = cases.spef_path(case)
+    cn = spef.read(path).coupled()
+    if not any(n.ind for n in cn.nets.values()):
+        return path
+    Path(workdir).mkdir(parents=True, exist_ok=True)
+    return spef.write(nets.shorted_inductors(cn), Path(workdir) / f"{case}_sta.spef")
+
+
 def sta_compare(case, ref_figs, workdir, calculator=sta.DEFAULT_CALCULATOR):
     """OpenSTA's quiet wire delay, victim driver pin -> receiver pin, against ngspice's on
     the full net."""
-    d = sta.wire_delays(cases.spef_path(case), workdir, cases.get(case).roles(),
+    d = sta.wire_delays(sta_spef(case, workdir), workdir, cases.get(case).roles(),
                         calculators=(calculator,))[calculator]
     return [(f"{e} quiet wire delay", d[e], ref_figs[e]["quiet"]["wire_delay"],
              d[e] - ref_figs[e]["quiet"]["wire_delay"],

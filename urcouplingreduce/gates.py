@@ -117,3 +117,22 @@ INDEPENDENT_GLITCH = Gate("independent simulation, glitch peak", rel=0.01, abs=1
 # 15 mV.
 SETTLE_TIME = Gate("own timing against the long timing, time figures", abs=0.1e-12)
 SETTLE_GLITCH = Gate("own timing against the long timing, glitch peak", abs=0.1e-3)
+# Project's own.  Grover's closed-form partial self-inductance of a bar (inductance.py)
+# against the Neumann integral for the same bar with uniform current (inductance.neumann,
+# quad at 1e-11 relative: it agrees with an independent dblquad to 2e-12).  Measured on the
+# kit's wires with l/(w+t) >= 10: TopMetal1 (t 2 um, w 1.64..10 um) and TopMetal2 (t 3 um,
+# w 2..10 um), l 200..5000 um, 600 bars: worst 3.68e-4 (TopMetal1, w 10 um, l 200 um), mostly
+# a floor set by Grover's GMD 0.2235 (w + t), not by length (3.0e-4 at l = 10 mm).  Bound:
+# 5e-4, 1.36x the measured, as the worst sits on the grid's corner (shortest, widest run)
+# and needs no more; a lost thickness (w for w + t) is 2.5% or more off and fails it.
+# Shorter bars (the 5..30 um risers, l/(w+t) 0.4..8) are outside it: up to 3.1% off.
+INDUCTANCE_FORMULA = Gate("partial self-inductance, closed form against the Neumann integral",
+                          rel=5e-4)
+# Project's own.  Moment matching on the RLC nets, about their s0 = 3e10 rad/s (cases.RLC_S0,
+# q = 6).  There the moments, scaled by s0^j, fall off so fast past the q-th that the 1e-6
+# bound does not tell a model one block short from a full one: the q = 5 models match the
+# 6th moment to 1.0e-6 (q1_gaten_tm1_1500_3agg_rlc).  Measured (December 2026): the q
+# matched moments agree to 6e-12; the first one a q = 6 model does not match is off by 5e-8
+# (q1_gaten_tm1_1500_3agg_rlc) to 1e-5, and a q = 5 model's 6th by 1e-6 to 1e-4.  Bound
+# 1e-9: 150x the matched ones' rounding, 50x under the closest unmatched.
+MOMENT_MATCH_RLC = Gate("moment matching, RLC nets", rel=1e-9)

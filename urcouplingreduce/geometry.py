@@ -7,7 +7,8 @@ A case is a victim run on one layer with aggressor runs on the tracks beside it:
 above (it spans the whole victim run) and any number below, end to end on one track, each
 over its own fraction of the victim's run.  Every cell sits in one row at y = 0; each pin
 reaches its run by a via stack on its Metal1 pin shape and a vertical riser on the layer
-beside the run's (Metal2 under a Metal3 run, Metal3 over a Metal2 run).  Cells are ordered
+beside the run's (Metal2 under a Metal3 run, Metal3 over a Metal2 run, Metal5 under
+TopMetal1, TopMetal1 under TopMetal2).  Cells are ordered
 so that no riser crosses another net's run (the spine case, spine_rc):
 
       agg1 ==========================================  (y0 + pitch)
@@ -72,6 +73,7 @@ class Via:
     upper: str
     x: float
     y: float
+    cuts: int = 1    # an array of this many of the definition, in parallel
 
 
 @dataclass
@@ -159,11 +161,24 @@ def pin_access(lef_path, place, pin):
 
 
 # Riser layer and via stack (pin to riser, riser to run) for each run layer.
+_UP_TO_METAL5 = [("Via1_XX", "Metal1", "Metal2"), ("Via2_XX", "Metal2", "Metal3"),
+                 ("Via3_XX", "Metal3", "Metal4"), ("Via4_XX", "Metal4", "Metal5")]
 RISER = {
     "Metal3": ("Metal2", [("Via1_XX", "Metal1", "Metal2")], ("Via2_XX", "Metal2", "Metal3")),
     "Metal2": ("Metal3", [("Via1_XX", "Metal1", "Metal2"), ("Via2_XX", "Metal2", "Metal3")],
                ("Via2_XX", "Metal2", "Metal3")),
+    # The top metals (the RLC cases): wide runs on risers at their layer's LEF WIDTH.
+    "TopMetal1": ("Metal5", _UP_TO_METAL5, ("TopVia1EWNS", "Metal5", "TopMetal1")),
+    "TopMetal2": ("TopMetal1", _UP_TO_METAL5 + [("TopVia1EWNS", "Metal5", "TopMetal1")],
+                  ("TopVia2EWNS", "TopMetal1", "TopMetal2")),
 }
+# Riser width where it is not the run's: tech LEF WIDTH of the riser layer.
+RISER_WIDTH = {"TopMetal1": 0.20, "TopMetal2": 1.64}
+# Via cuts a stack up to a top-metal run: single cuts (20 ohm each in the tech LEF) would put
+# 100 ohm or more at each end of a wire of a few ohm, which no one routes a wide top-metal
+# net with; 2 cuts on the Metal1 pin, 2 x 2 arrays above it.
+TOP_CUTS = {"Via1_XX": 2}
+TOP_CUTS_ABOVE = 4
 
 
 class GeometryError(ValueError):
@@ -240,17 +255,23 @@ def coupled_runs(lef_path, name, victim, tracks, run_um=400.0, layer="Metal3", w
     y_of = {"victim": y_run}
     for t in tracks:
         y_of[t.net] = y_run + t.side * (width + t.spacing)
+    riser_w = RISER_WIDTH.get(layer, width)
+
+    def cuts(via):
+        return TOP_CUTS.get(via, TOP_CUTS_ABOVE) if layer in RISER_WIDTH else 1
+
     routes = []
     for net, (d, r) in [("victim", victim)] + [(t.net, (t.driver, t.receiver)) for t in tracks]:
         dp, rp = Pin(*d), Pin(*r)
         (xd, yd) = pin_access(lef_path, places[dp.inst], dp.pin)
         (xr, yr) = pin_access(lef_path, places[rp.inst], rp.pin)
         y = snap(y_of[net])
-        path = ([Via(v, lo, up, xd, yd) for v, lo, up in pin_vias]
-                + [Wire(riser_layer, xd, yd, xd, y, width), Via(*run_via, xd, y),
-                   Wire(layer, xd, y, xr, y, width), Via(*run_via, xr, y),
-                   Wire(riser_layer, xr, y, xr, yr, width)]
-                + [Via(v, lo, up, xr, yr) for v, lo, up in pin_vias[::-1]])
+        path = ([Via(v, lo, up, xd, yd, cuts(v)) for v, lo, up in pin_vias]
+                + [Wire(riser_layer, xd, yd, xd, y, riser_w),
+                   Via(*run_via, xd, y, cuts(run_via[0])),
+                   Wire(layer, xd, y, xr, y, width), Via(*run_via, xr, y, cuts(run_via[0])),
+                   Wire(riser_layer, xr, y, xr, yr, riser_w)]
+                + [Via(v, lo, up, xr, yr, cuts(v)) for v, lo, up in pin_vias[::-1]])
         routes.append(Route(net, dp, rp, path))
     lay = Layout(name, list(places.values()), routes, die)
     lay.notes.update(run_um=run_um, layer=layer, width=width,

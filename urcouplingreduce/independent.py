@@ -71,7 +71,8 @@ TIES = {
 OUTPUTS = ("Q", "Q_N", "X", "Y", "GCLK")                     # left open when unused
 SUPPLIES = {"VDD": "vdd", "VSS": "0"}
 FLOP_INPUTS = {"CLK": "clk", "D": "d", "RESET_B": "rstb"}   # victim driver pin -> source
-SPEF_UNITS = {"C": {"FF": 1e-15, "PF": 1e-12, "NF": 1e-9}, "R": {"OHM": 1.0, "KOHM": 1e3}}
+SPEF_UNITS = {"C": {"FF": 1e-15, "PF": 1e-12, "NF": 1e-9}, "R": {"OHM": 1.0, "KOHM": 1e3},
+              "L": {"HENRY": 1.0, "MH": 1e-3, "UH": 1e-6, "NH": 1e-9}}
 
 
 class IndependentError(RuntimeError):
@@ -98,7 +99,7 @@ def read_spef(path):
         w = line.split()
         if not w or w[0].startswith("//"):
             continue
-        if w[0] in ("*C_UNIT", "*R_UNIT"):
+        if w[0] in ("*C_UNIT", "*R_UNIT", "*L_UNIT"):
             scale = SPEF_UNITS[w[0][1]].get(w[2].upper())
             if scale is None:
                 raise IndependentError(f"{path}:{n}: unknown unit {w[2]}")
@@ -107,7 +108,7 @@ def read_spef(path):
             section = w[0]
         elif w[0] == "*D_NET":
             net, section = name(w[1]), None
-            nets[net] = dict(conn=[], cap=[], res=[])
+            nets[net] = dict(conn=[], cap=[], res=[], ind=[])
         elif w[0] == "*END":
             net = section = None
         elif section == "*NAME_MAP" and len(w) == 2:
@@ -124,8 +125,10 @@ def read_spef(path):
             cc[key] = c
         elif section == "*RES" and len(w) == 4:
             nets[net]["res"].append((name(w[1]), name(w[2]), value(w[3], "R", n)))
+        elif section == "*INDUC" and len(w) == 4:
+            nets[net]["ind"].append((name(w[1]), name(w[2]), value(w[3], "L", n)))
         elif section is not None and section != "*NAME_MAP":
-            raise IndependentError(f"{path}:{n}: cannot read {line.strip()!r} (RC nets only)")
+            raise IndependentError(f"{path}:{n}: cannot read {line.strip()!r}")
     return nets, [(*sorted(k), c) for k, c in cc.items()]
 
 
@@ -242,6 +245,8 @@ class Bench:
                      for j, (a, b, r) in enumerate(nets[net]["res"], 1)]
             wire += [f"C{net}_{j} {_node(a)} 0 {c:.9g}"
                      for j, (a, c) in enumerate(nets[net]["cap"], 1)]
+            wire += [f"L{net}_{j} {_node(a)} {_node(b)} {v:.9g}"
+                     for j, (a, b, v) in enumerate(nets[net]["ind"], 1)]
         wire += [f"Cc_{j} {_node(a)} {_node(b)} {c:.9g}" for j, (a, b, c) in enumerate(cc, 1)]
         ports, lines = subckt_ports(self.kit.cells_spice), []
         for _, drv, rcv in self.roles:

@@ -169,3 +169,10 @@ def settle_time(t, v, tol, after=None, before=None):
     t, v = _window(t, v, after, before)
     off = np.nonzero(np.abs(v - v[-1]) > tol)[0]
     return float(t[off[-1]]) if len(off) else float(t[0])
+
+
+def overshoot(t, v, low, high, after=None, before=None):
+    """(over, under): how far v goes above `high` and below `low` in the window (volts,
+    0 where it stays within the rails): the ringing a net's inductance adds at a pin."""
+    t, v = _window(t, v, after, before)
+    return max(float(v.max()) - high, 0.0), max(low - float(v.min()), 0.0)

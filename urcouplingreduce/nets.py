@@ -10,6 +10,7 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from .geometry import Via, Wire
+from .inductance import per_metre
 from .stack import lef_via_resistance, read_itf
 
 
@@ -49,9 +50,14 @@ class CoupledNet:
         return {node: n.name for n in self.nets.values() for node in n.nodes()}
 
     def wire_resistance(self, net):
-        """Driver pin to receiver pin, through the resistor graph (a chain here)."""
-        return path_resistance(self.nets[net].res, self.nets[net].driver.node,
-                               self.nets[net].receiver.node)
+        """Driver pin to receiver pin, through the resistor graph (a chain here); inductors
+        are shorts at DC."""
+        n = self.nets[net]
+        return path_resistance(n.res, n.driver.node, n.receiver.node,
+                               shorts=[(a, b) for a, b, _ in n.ind])
+
+    def inductance(self, net):
+        return sum(l for *_, l in self.nets[net].ind)
 
     def ground_cap(self, net):
         return sum(c for _, c in self.nets[net].cap)
@@ -69,8 +75,50 @@ class CoupledNet:
         return self.ground_cap(net) + self.coupling_total(net)
 
 
-def path_resistance(res, src, dst):
-    """Series resistance src -> dst: the effective resistance of the resistor graph."""
+def shorted_inductors(cn):
+    """The net with every inductor a short (its two nodes one): what a reader that drops
+    *INDUC should have seen.  OpenSTA drops them and with them the resistor path through each
+    series inductor, leaving the drivers partially unannotated; this is the view it is given
+    to time an RLC net.  A pin, else a node with a cap, names the joined node."""
+    rename = {}
+    nets = {}
+    for name, net in cn.nets.items():
+        keep = {net.driver.node: 2, net.receiver.node: 2, **{n: 1 for n, _ in net.cap}}
+        root = {}
+
+        def find(n):
+            while root.get(n, n) != n:
+                n = root[n]
+            return n
+
+        for a, b, _ in net.ind:
+            a, b = find(a), find(b)
+            if a != b:
+                lo, hi = sorted((a, b), key=lambda n: keep.get(n, 0))
+                root[lo] = hi
+        for n in net.nodes():
+            rename[n] = find(n)
+        nets[name] = Net(name, net.driver, net.receiver,
+                         [(rename[a], rename[b], r) for a, b, r in net.res],
+                         _merge([(rename[n], c) for n, c in net.cap]))
+    return CoupledNet(cn.name, nets, _merge_pairs([(rename[a], rename[b], c)
+                                                   for a, b, c in cn.ccap]), dict(cn.notes))
+
+
+def path_resistance(res, src, dst, shorts=()):
+    """Series resistance src -> dst: the effective resistance of the resistor graph, the
+    node pairs in `shorts` joined."""
+    root = {}
+
+    def find(n):
+        while root.get(n, n) != n:
+            n = root[n]
+        return n
+
+    for a, b in shorts:
+        root[find(a)] = find(b)
+    res = [(find(a), find(b), r) for a, b, r in res]
+    src, dst = find(src), find(dst)
     nodes = sorted({n for a, b, _ in res for n in (a, b)})
     ix = {n: i for i, n in enumerate(nodes)}
     g = np.zeros((len(nodes), len(nodes)))
@@ -84,8 +132,13 @@ def path_resistance(res, src, dst):
     return float(v[keep.index(ix[src])])
 
 
-def build(layout, kit, sections=25, couple_within_um=1.0):
-    """CoupledNet of a Layout.  `sections` pi sections over the longest parallel run."""
+def build(layout, kit, sections=25, couple_within_um=1.0, inductance=False):
+    """CoupledNet of a Layout.  `sections` pi sections over the longest parallel run.
+
+    inductance: each section of a run (a horizontal wire) gets its share of the run's partial
+    self-inductance (inductance.py), in series after its resistor through a node of its own
+    (no cap: the section's C stays at its ends).  Risers and vias get none: a riser's partial
+    self-inductance (under 10 um, a few pH) is three orders under its run's."""
     stack = read_itf(str(kit.itf))
     via_r = lef_via_resistance(str(kit.tech_lef))
     um = 1e-6
@@ -123,7 +176,7 @@ def build(layout, kit, sections=25, couple_within_um=1.0):
             last = k == len(route.path) - 1
             if isinstance(item, Via):
                 nxt = route.receiver.node if last else new()
-                net.res.append((here, nxt, via_r[item.name]))
+                net.res.append((here, nxt, via_r[item.name] / item.cuts))
                 here = nxt
                 continue
             w = item
@@ -135,10 +188,17 @@ def build(layout, kit, sections=25, couple_within_um=1.0):
                 xs_w = [None, None]   # risers: one pi section, no coupling
             node_at[(route.net, id(w), xs_w[0])] = here
             r_m, cg_m = stack.r_per_m(w.layer, w.width), stack.cg_per_m(w.layer, w.width)
+            l_m = (per_metre(w.length * um, w.width * um, stack.conductors[w.layer].thickness
+                             * um) if inductance and w.horizontal else 0.0)
             for j in range(1, len(xs_w)):
                 seg = (abs(xs_w[j] - xs_w[j - 1]) if w.horizontal else w.length) * um
                 nxt = route.receiver.node if (last and j == len(xs_w) - 1) else new()
-                net.res.append((here, nxt, r_m * seg))
+                if l_m:
+                    mid = new()
+                    net.res.append((here, mid, r_m * seg))
+                    net.ind.append((mid, nxt, l_m * seg))
+                else:
+                    net.res.append((here, nxt, r_m * seg))
                 net.cap += [(here, cg_m * seg / 2), (nxt, cg_m * seg / 2)]
                 here = nxt
                 node_at[(route.net, id(w), xs_w[j])] = here

@@ -289,6 +289,11 @@ class _Run:
         return self._do(f"{node} slew", measure.slew, self.t, self.v(node), lo, hi, rising,
                         *window)
 
+    def ringing(self, node, after):
+        """(overshoot, undershoot) of a pin past its rails after `after` (volts)."""
+        return self._do(f"{node} ringing", measure.overshoot, self.t, self.v(node), 0.0,
+                        self.vdd, after)
+
     def level(self, node, when):
         return self._do(f"{node} level", measure.level_at, self.t, self.v(node), when)
 
@@ -549,6 +554,8 @@ def scenarios(net_subckt_path, roles, workdir, timing=Timing(), faults=(), kit=N
     # aggressor delays, input threshold -> driver-pin output threshold, by output direction,
     # and how long each driver pin's edge runs before its 50% crossing
     agg_delay, agg_lead = {}, {}
+    # each net's 20-80% slew at its driver pin: the edges whose band the wire sees
+    driver_slew = {f"victim_{e}": quiet.slew("d_victim", e == "rise", win[e]) for e in EDGES}
     for a in aggs:
         for e in EDGES:
             out_rising = e == "rise"
@@ -558,6 +565,7 @@ def scenarios(net_subckt_path, roles, workdir, timing=Timing(), faults=(), kit=N
             # Liberty's timing_sense, and a wrong sense must show in the figures, not here
             t_out, went_up = cal.switch(f"d_{a}", (t_in, win[e][1]))
             agg_delay[f"{a}_{e}"] = t_out - t_in
+            driver_slew[f"{a}_{e}"] = cal.slew(f"d_{a}", went_up, (t_in, win[e][1]))
             agg_lead[f"{a}_{e}"] = t_out - cal.edge_begins(f"d_{a}", went_up,
                                                             (t_in, win[e][1]))
     B.place = dict(
@@ -587,7 +595,15 @@ def scenarios(net_subckt_path, roles, workdir, timing=Timing(), faults=(), kit=N
                                    for s in DIRECTIONS}
     for g, p in zip(GLITCHES, runs[2:]):
         result[g] = B.glitch_point(p, g, g, zero)
+    # Ringing: each net's receiver pin past its rails while that net switches and the others
+    # are still (the victim in the quiet run, the aggressors in the calibration run: they
+    # switch together there, but sit on either side of the still victim).
+    result["ringing"] = {
+        net: dict(zip(("overshoot", "undershoot"),
+                      (quiet if net == "victim" else cal).ringing(f"r_{net}", T.t0 - T.lead)))
+        for net, *_ in B.roles}
     result["aggressor_delay"] = agg_delay
+    result["driver_slew"] = driver_slew
     result["alignment"] = {d: {e: shown[d][e]["aligned"] for e in EDGES} for d in DIRECTIONS}
     result["vdd"] = vdd
     result["tstep"] = T.tstep

@@ -8,7 +8,7 @@ from pathlib import Path
 from string import Template
 
 from . import spef as spef_io
-from .geometry import Wire
+from .geometry import Via, Wire
 from .kit import kit as default_kit
 from .layout import write_def
 
@@ -46,6 +46,9 @@ def check_widths(layout, tech_lef):
                 raise RcxError(f"net {r.net}: {w.layer} wire of width {w.width} um; DEF "
                                f"regular wiring draws {w.layer} at its LEF WIDTH "
                                f"{widths[w.layer]} um (a NONDEFAULTRULE would be needed)")
+            if isinstance(w, Via) and w.cuts != 1:
+                raise RcxError(f"net {r.net}: {w.name} array of {w.cuts} cuts; the DEF "
+                               f"writer draws single cuts")
 
 
 def extract(layout, workdir, kit=None):

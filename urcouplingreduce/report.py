@@ -51,7 +51,8 @@ def render(case, cn, red, ref, mod, rows, sta_rows, seconds, worst_rows=None,
         f"{ccv * 1e15:.1f} fF ({100 * ccv / cn.total_cap('victim'):.0f}%).",
         f"Aggressors: {aggs}.",
         f"Reduced model: PRIMA, q = {red.q} blocks, n = {red.n} states, "
-        f"s0 = {red.s0:.3g} rad/s.",
+        f"s0 = {red.s0:.3g} rad/s"
+        + (", J-form (RLC)." if any(n.ind for n in cn.nets.values()) else "."),
         "",
         "## Playback (ngspice 45, tt, transistor-level cells), model against full net",
         f"Gates: times {gates.PLAYBACK_DELAY.rel:.0%} or {gates.PLAYBACK_DELAY.abs * 1e12:g} ps, "
@@ -80,6 +81,7 @@ def render(case, cn, red, ref, mod, rows, sta_rows, seconds, worst_rows=None,
         "",
         table(sta_rows, ("figure", "OpenSTA", "ngspice", "error", "bound", "ok")),
         "",
+        *(rlc_section(case, cn, ref, mod) if any(n.ind for n in cn.nets.values()) else []),
         *(_worst_section(case, ref, worst_rows) if "worst" in ref else []),
         *(tables_section(table_rows) if table_rows else []),
         *fault_list(),
@@ -136,6 +138,56 @@ def _worst_section(case, ref, worst_rows):
                       f"below the {x['threshold'] * 1e3:.0f} mV threshold."))
     if worst_rows:
         out += ["", "Model against net at the worst points:", "", table(worst_rows)]
+    return out + [""]
+
+
+def line_figures(case, cn, figs, kit=None):
+    """Each net of an RLC case as a line: {net: {length, L, R, C (per metre), Z0, flight,
+    slew, omega_l_over_r}}.  L the run's partial self-inductance per metre (inductance.py),
+    R its resistance per metre, C the net's total capacitance (ground and coupling) over its
+    run's length, Z0 = sqrt(L/C), flight = length sqrt(L C); omega = 1 / slew, the fastest
+    20-80% slew at the net's driver pin (figs['driver_slew']), the low end of its edges'
+    band."""
+    from .geometry import Wire
+    from .inductance import per_metre
+    from .stack import read_itf
+    kit = kit or _kit()
+    c, st = cases.get(case), read_itf(str(kit.itf))
+    lay = cases.layout(case, kit)
+    out = {}
+    for net in cn.nets:
+        (run,) = [w for w in lay.route(net).path if isinstance(w, Wire) and w.horizontal]
+        length = run.length * 1e-6
+        l_m = per_metre(length, c.width * 1e-6, st.conductors[c.layer].thickness * 1e-6)
+        r_m = st.r_per_m(c.layer, c.width)
+        c_m = cn.total_cap(net) / length
+        slew = min(v for k, v in figs["driver_slew"].items() if k.rsplit("_", 1)[0] == net)
+        out[net] = dict(length=length, L=l_m, R=r_m, C=c_m, Z0=math.sqrt(l_m / c_m),
+                        flight=length * math.sqrt(l_m * c_m), slew=slew,
+                        omega_l_over_r=l_m / (r_m * slew))
+    return out
+
+
+def rlc_section(case, cn, ref, mod, kit=None):
+    """An RLC case's lines and the ringing at each receiver pin, full net against model."""
+    lines = line_figures(case, cn, ref, kit)
+    out = ["## Inductance (RLC net)", "",
+           "*INDUC: each run's partial self-inductance (Grover 1946; return current at "
+           "infinity), no mutual inductance (SPEF has none).  OpenSTA drops *INDUC: it times "
+           "the net with each inductor shorted (flow.sta_spef).  omega = 1 / (fastest 20-80% "
+           "slew at the net's driver pin).  Ringing: the receiver pin past its rails while its "
+           "net switches and the others are still.", "",
+           "| net | run | L' (nH/mm) | R' (ohm/mm) | C' (fF/mm) | Z0 (ohm) | flight (ps) | "
+           "slew (ps) | omega L'/R' | overshoot full / model (mV) | undershoot full / model "
+           "(mV) |", "|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|"]
+    for net, x in lines.items():
+        rf, rm = ref["ringing"][net], mod["ringing"][net]
+        out.append(f"| {net} | {x['length'] * 1e6:.0f} um | {x['L'] * 1e6:.3f} | "
+                   f"{x['R'] * 1e-3:.2f} | {x['C'] * 1e12:.1f} | {x['Z0']:.0f} | "
+                   f"{x['flight'] * 1e12:.1f} | {x['slew'] * 1e12:.0f} | "
+                   f"{x['omega_l_over_r']:.2f} | {rf['overshoot'] * 1e3:.1f} / "
+                   f"{rm['overshoot'] * 1e3:.1f} | {rf['undershoot'] * 1e3:.1f} / "
+                   f"{rm['undershoot'] * 1e3:.1f} |")
     return out + [""]
 
 

@@ -133,7 +133,7 @@ class StaError(RuntimeError):
     """An OpenSTA run that failed, warned or did not annotate what it must."""
 
 
-def _run(workdir, script, design):
+def _run(workdir, script, design, annotated=True):
     p = subprocess.run([STA, "-no_init", "-no_splash", "-exit", script], cwd=workdir,
                        stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
                        stderr=subprocess.STDOUT, text=True)
@@ -143,7 +143,8 @@ def _run(workdir, script, design):
     if p.returncode != 0 or problems:
         raise StaError(f"OpenSTA run in {workdir} (exit {p.returncode}): "
                        + ("; ".join(problems[:5]) if problems else "see sta.log"))
-    _check_annotated(log, workdir, design)
+    if annotated:
+        _check_annotated(log, workdir, design)
     return log
 
 
@@ -155,7 +156,8 @@ def unannotated_drivers(log):
     if len(blocks) != 2:
         raise ValueError("no report_parasitic_annotation -report_unannotated in the log")
     for count, what, body in blocks:
-        pins = body.split()
+        # a partially unannotated driver is followed by its unreached loads, indented further
+        pins = [ln.strip() for ln in body.splitlines() if not ln.startswith("  ")]
         if len(pins) != int(count):
             raise ValueError(f"{what} drivers: {count} announced, {len(pins)} listed")
         found.update(pins)
@@ -172,11 +174,13 @@ def _check_annotated(log, workdir, design):
                        f"{', '.join(sorted(missing))}")
 
 
-def read(spef, workdir, roles, delay_calculator=DEFAULT_CALCULATOR):
-    """Read `spef` on the case's design in run folder `workdir`; return OpenSTA's log."""
+def read(spef, workdir, roles, delay_calculator=DEFAULT_CALCULATOR, annotated=True):
+    """Read `spef` on the case's design in run folder `workdir`; return OpenSTA's log.
+    annotated=False: a coupled driver left unannotated is not an error (an RLC SPEF: OpenSTA
+    drops *INDUC, and with it the resistor path through each series inductor)."""
     design = Design(roles)
     workdir = _prepare(spef, workdir, design, delay_calculator)
-    return _run(workdir, "read.tcl", design)
+    return _run(workdir, "read.tcl", design, annotated)
 
 
 def wire_delays(spef, workdir, roles, calculators=(DEFAULT_CALCULATOR,), from_pin=None,

@@ -1,7 +1,7 @@
 # urcouplingreduce
 
 A Python kit that teaches how coupled wires become crosstalk numbers in timing.  It writes
-small coupled RC nets as SPEF, stamps their MNA matrices, reduces them by block Krylov
+small coupled RC and RLC nets as SPEF, stamps their MNA matrices, reduces them by block Krylov
 projection (PRIMA; Freund, "Passive reduced-order models for interconnect simulation and
 their computation via Krylov-subspace algorithms", DAC'99), realises the reduced model as
 an ngspice subcircuit and plays full net and model back between transistor-level IHP
@@ -58,13 +58,27 @@ sweeps (a few thousand runs; not a test) writes `reports/alignment_sweep.md`:
 
 ## The cases
 
-16 coupled RC nets in `tests/cases/`, written by the kit: every victim driver
+19 coupled nets in `tests/cases/`, written by the kit, 16 RC and 3 RLC: every victim driver
 (sg13g2_dfrbp_1 Q, sg13g2_dfrbp_2 Q) into every victim receiver pin (sg13g2_dllrq_1
 GATE_N, sg13g2_sdfbbp_1 SCD, sg13g2_slgcp_1 GATE, sg13g2_dfrbp_1 CLK and RESET_B); buf_8
 and inv_4 aggressors, two or three a net; Metal2 and Metal3 runs of 87 to 1233 um at 1x,
 2x and 3x minimum spacing; coupling from 8% to 76% of the victim's capacitance.  A case is
 data (`cases.py`); the deck template renders any case, each cell's ports in its `.subckt`
 order and every idle input tied by its Liberty pin function (`cells.py`).
+
+The RLC nets (`*_rlc`) run 1.5 to 2.5 mm on TopMetal1 and TopMetal2, 2 to 4 um wide, with
+buf_8 aggressors.  Each run carries its partial self-inductance (Grover's closed form,
+`inductance.py`, checked against the Neumann integral; the return current at infinity) as
+SPEF `*INDUC` in series with each section's resistor; SPEF has no mutual inductance.  Their
+models are the J-form projection (passive by construction: Freund's Theorem 3) at s0 = 3e10
+rad/s, q = 6, realised in real block-modal form; the SyMPVL Pade model of the same size is
+built and its passivity reported, not required.  OpenSTA reads the RLC files with no
+warning and coupling kept but drops `*INDUC`, and with it the resistor path through each
+series inductor (its drivers partially unannotated); it times an RLC net on the same net
+with every inductor shorted (`flow.sta_spef`).  `scripts/rlc_report.py` writes
+`reports/rlc.md`: each net as a line (L', R', C', Z0, flight time, omega L'/R' at its
+edges), moments matched, both models' passivity, the realisation's AC error, playback at
+skew 0 and at the worst points, and the ringing at each receiver with and without L.
 
 ## What is where
 
@@ -78,9 +92,12 @@ order and every idle input tied by its Liberty pin function (`cells.py`).
       spef.py       IEEE 1481 writer and reader (errors name file and line; values, units,
                     *NAME_MAP, *CONN, connectivity and *D_NET totals checked)
       mna.py        G, C, B, J (Freund eqs. (3)-(8)); Z(s) = B^T (G + sC)^-1 B
-      krylov.py     block Arnoldi with deflation; symmetric band Lanczos (Pade, RC)
-      project.py    congruence projection, moments, passivity, PRIMA
-      realise.py    full net and modal reduced model as ngspice .subckt
+      inductance.py partial self-inductance of a bar (Grover), and the Neumann integral
+      krylov.py     block Arnoldi with deflation; symmetric band Lanczos, J-symmetric on
+                    RLC nets (SyMPVL: the Pade model)
+      project.py    congruence projection (J-form), moments, passivity and its report, PRIMA
+      realise.py    full net and reduced model as ngspice .subckt: modal (RC), real
+                    block-modal (RLC)
       ac.py         port admittance by ngspice AC, against Z(s)
       liberty.py    the Liberty header: units, thresholds, operating conditions; pin functions,
                     timing arcs and their NLDM tables
@@ -99,7 +116,8 @@ order and every idle input tied by its Liberty pin function (`cells.py`).
                     and the deck templates: its own SPEF reader, deck, ASCII raw reader
     decks/   ngspice deck templates (independent.sp is the second path's own)
     tcl/     OpenSTA / OpenROAD templates and SDC
-    scripts/ setup.sh; alignment_sweep.py and independent_check.py (benchmarks, not tests)
+    scripts/ setup.sh; alignment_sweep.py and independent_check.py (benchmarks, not tests);
+             settle.py (each case's playback timing), rlc_report.py (reports/rlc.md)
     tests/cases/   SPEF the kit writes (regenerate: .venv/bin/python -m urcouplingreduce.cases)
 
 ## Trust: a second simulation path, the kit's tables, planted faults, bad input

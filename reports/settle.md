@@ -30,3 +30,6 @@ past the long timing.  A run is t0 + lead + settle + final long, a glitch_low ru
 | q2_clk_m3_400_3agg | 396 | 0.5 | 1424 | v(r_victim) in search/opposite_06 | 1.6 | 1106 | v(r_victim) in search/opposite_06 | 1.3 | 0.5, 1.6, 1.3 |
 | q2_rstb_m2_1000 | 644 | 0.7 | 2054 | v(r_victim) in search/opposite_06 | 2.3 | 1580 | v(r_victim) in search/opposite_06 | 1.8 | 0.7, 2.3, 1.8 |
 | q2_gate_m2_60 | 217 | 0.3 | 549 | v(r_victim) in search/opposite_05 | 0.7 | 557 | v(r_victim) in opposite | 0.7 | 0.3, 0.7, 0.7 |
+| q2_clk_tm2_2000_rlc | 943 | 1.0 | 2761 | v(d_victim) in search/opposite_06 | 3.0 | 2019 | v(r_victim) in search/opposite_06 | 2.3 | 1.0, 3.0, 2.3 |
+| q1_gaten_tm1_1500_3agg_rlc | 1115 (past the long lead: its window is clipped) | 1.0 | 2951 | v(r_victim) in search/opposite_06 | 3.0 | 2471 | v(r_victim) in search/opposite_06 | 2.8 | 1.0, 3.0, 2.8 |
+| q2_scd_tm2_2500_rlc | 1187 (past the long lead: its window is clipped) | 1.0 | 2946 | v(r_victim) in search/opposite_06 | 3.0 | 2486 | v(r_victim) in search/opposite_06 | 2.8 | 1.0, 3.0, 2.8 |
