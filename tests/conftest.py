@@ -15,11 +15,13 @@ FAULT_CASES = {fault: case for fault, (case, _) in flow.FAULT_CHECKS.items()}
 # receiver pin kind (CLK, GATE_N, SCD, GATE, RESET_B).  A searched case plays about 100
 # runs, so each is the one with the shortest transient (cases.PLAYBACK_TIMING) of what it
 # stands for: spine_rc (the default case, the most coupled) for CLK and dfrbp_1,
-# q2_gaten_m3_600_3agg for GATE_N and three aggressors, the others for their pin, and
-# q2_clk_tm2_2000_rlc for the RLC nets (the shortest of their transients).  `--all` and
-# scripts/rlc_report.py search every case.
+# q2_gaten_m3_600_3agg for GATE_N and three aggressors, the others for their pin.  `--all`
+# searches every case; scripts/rlc_report.py the RLC ones (their 1 ps step makes a search
+# about 20 CPU minutes a case).
 SEARCHED = ("spine_rc", "q2_gaten_m3_600_3agg", "q2_scd_m2_80", "q2_gate_m2_60",
-            "q2_rstb_m3_200_low", "q2_clk_tm2_2000_rlc")
+            "q2_rstb_m3_200_low")
+# RLC cases checked against the independent path at skew 0 (the shortest transient).
+INDEPENDENT_RLC = ("q2_clk_tm2_2000_rlc",)
 
 
 def pytest_configure(config):
@@ -143,6 +145,13 @@ def at_model(played):
     return lambda name: _ok(played[(name, "full at model skews")])
 
 
+def _step(case):
+    """The independent path's step: its own 2 ps, or the case's where finer (RLC): the
+    check is of the kit's reading, decks and measuring, at one step, not of the step."""
+    from urcouplingreduce import independent as ind
+    return min(ind.TSTEP, cases.get(case).tstep)
+
+
 @pytest.fixture(scope="session")
 def independent(request, tmp_path_factory):
     """independent(case, worst=False): the independent simulation path's figures of a case
@@ -157,8 +166,8 @@ def independent(request, tmp_path_factory):
     def get(name, worst=False):
         if name not in zero:
             names = [n for n in SEARCHED if n not in zero] if name in SEARCHED else [name]
-            out = ind.play_many([dict(case_name=n, workdir=root / n, corrections=0)
-                                 for n in names])
+            out = ind.play_many([dict(case_name=n, workdir=root / n, corrections=0,
+                                      tstep=_step(n)) for n in names])
             zero.update(zip(names, out))
         if not worst:
             return zero[name]
@@ -170,7 +179,7 @@ def independent(request, tmp_path_factory):
                 get(n)
             out = ind.play_many([dict(case_name=n, workdir=root / f"{n}_worst", base=zero[n],
                                       skews=ind.worst_skews(kit_figs(n, "full")),
-                                      corrections=0) for n in SEARCHED])
+                                      corrections=0, tstep=_step(n)) for n in SEARCHED])
             at_worst.update(zip(SEARCHED, out))
         return at_worst[name]
 

@@ -1,7 +1,8 @@
 """The kit's playback figures against an independent simulation path (independent.py: its
 own SPEF reader, deck, ngspice runner, ASCII raw reader and measurements), on the searched
-sample (conftest.SEARCHED) at skew 0 and at the kit's worst skews, both placing the
-aggressors from a calibration run (the same physical alignment).  Each figure is gated
+sample (conftest.SEARCHED) at skew 0 and at the kit's worst skews, and on an RLC case
+(conftest.INDEPENDENT_RLC) at skew 0 at its own step, both placing the aggressors from a
+calibration run (the same physical alignment).  Each figure is gated
 (gates.INDEPENDENT_*); then the gates are shown to catch what they must: a factor of 2, a
 rise/fall swap, same taken for opposite (min for max), a wrong aggressor sense."""
 import re
@@ -9,7 +10,7 @@ import re
 import numpy as np
 import pytest
 
-from conftest import SEARCHED
+from conftest import INDEPENDENT_RLC, SEARCHED
 from urcouplingreduce import cases, gates
 from urcouplingreduce import independent as ind
 from urcouplingreduce.kit import kit as _kit
@@ -38,7 +39,8 @@ def _swap(figure, a, b):
     return re.sub(rf"(?<![^\s_])({a}|{b})\b", lambda m: b if m.group(1) == a else a, figure)
 
 
-FIGURES = [(c, f) for c in SEARCHED for f in _names(c)]
+FIGURES = [(c, f) for c in SEARCHED for f in _names(c)] \
+    + [(c, f) for c in INDEPENDENT_RLC for f in _names(c) if not f.startswith("worst")]
 EDGE_PAIRS = [(c, f) for c, f in FIGURES if _swap(f, "rise", "fall") != f]
 DIRECTION_PAIRS = [(c, f) for c, f in FIGURES if _swap(f, "same", "opposite") != f
                    or _swap(f, "glitch_low", "glitch_high") != f]
@@ -58,7 +60,7 @@ def pair(figs, independent):
     def get(case):
         if case not in cache:
             cache[case] = (ind.figures(figs(case, "full")),
-                           ind.figures(independent(case, worst=True)))
+                           ind.figures(independent(case, worst=case in SEARCHED)))
         return cache[case]
     return get
 
@@ -134,7 +136,7 @@ def test_wrong_sense_is_caught(pair, flipped, net, figure):
             f"{SENSE_CASE} {figure} with {net}'s sense wrong")
 
 
-@pytest.mark.parametrize("case", SEARCHED)
+@pytest.mark.parametrize("case", SEARCHED + INDEPENDENT_RLC)
 def test_every_catch_bites(pair, flipped, case):
     """Each kind of mistake is caught on some figure of every case (none is vacuous)."""
     kit, ref = pair(case)

@@ -64,6 +64,9 @@ class Case:
     lead: float = 1e-9
     settle: float = 3e-9
     final: float = 3e-9
+    # s, playback's .tran step and TMAX (playback.Timing.tstep).  5 ps resolves the RC nets
+    # (tests/test_playback.py); a line's flight time and ringing need less (RLC_TSTEP).
+    tstep: float = 5e-12
 
     @property
     def period(self):
@@ -157,19 +160,24 @@ TM1_S, TM2_S = 3.28, 4.0
 # 1.0 ps at q = 6, 6.2 ps at q = 4), and still short of the point where a block more
 # matches no moment the model lacks (tests/test_rlc.py).
 RLC_S0, RLC_Q = 3e10, 6
+# Their playback step.  On q2_clk_tm2_2000_rlc (full net, skew 0) against a 1 ps step, a 5 ps
+# step moved delays and delta delays up to 3.3 ps and a 2 ps step up to 1.5 ps (glitch
+# widths; wire delays 0.9 ps), where on the RC nets 5 ps is within 0.2 ps of half of it.
+RLC_TSTEP = 1e-12
 CASE_LIST += [
     Case("q2_clk_tm2_2000_rlc", DFRBP2_Q, CLK,
          (_above(BUF8_X, GATE_N, TM2_S), _below(INV4_Y, SCD, TM2_S)), layer="TopMetal2",
          run_um=2000, width=3.0, inductance=True, couple_within_um=5.0, s0=RLC_S0,
-         q=RLC_Q),
+         q=RLC_Q, tstep=RLC_TSTEP),
     Case("q1_gaten_tm1_1500_3agg_rlc", DFRBP1_Q, GATE_N,
          (_above(INV4_Y, RESET_B, TM1_S), _below(BUF8_X, CLK, TM1_S, (0.0, 0.5)),
           _below(BUF8_X, GATE, TM1_S, (0.5, 1.0))), layer="TopMetal1", run_um=1500,
-         width=2.0, inductance=True, couple_within_um=5.0, s0=RLC_S0, q=RLC_Q),
+         width=2.0, inductance=True, couple_within_um=5.0, s0=RLC_S0, q=RLC_Q,
+         tstep=RLC_TSTEP),
     Case("q2_scd_tm2_2500_rlc", DFRBP2_Q, SCD,
          (_above(BUF8_X, GATE, TM2_S), _below(INV4_Y, RESET_B, TM2_S)),
          layer="TopMetal2", run_um=2500, width=4.0, inductance=True, couple_within_um=5.0,
-         s0=RLC_S0, q=RLC_Q),
+         s0=RLC_S0, q=RLC_Q, tstep=RLC_TSTEP),
 ]
 # Each case's playback (lead, settle, final) in seconds, measured by scripts/settle.py at the
 # long timing (1, 3, 3 ns) and chosen with their margins (reports/settle.md;

@@ -57,7 +57,7 @@ def timing(case, kit=None):
     ramp = sta.CLOCK_TRANSITION / (h.slew_upper_rise - h.slew_lower_rise)
     c = cases.get(case)
     return dataclasses.replace(playback.Timing(), ramp=ramp, lead=c.lead, settle=c.settle,
-                               final=c.final)
+                               final=c.final, tstep=c.tstep)
 
 
 def ground_couplings(cn):
