@@ -7,12 +7,10 @@ that misses the OpenSTA wire-delay gate must have one, with its measured error).
 
 | # | figure of the specification | measured now |
 |---|---|---|
-| 1 | RLC nets (inductance in SPEF `*INDUC`): moment matching of at least q moments | not built: no RLC case in tests/cases |
-| 2 | Passivity of the J-form projected RLC model (PSD sym(G_n), PSD C_n, no pole with Re s > 0) on an RLC net; the Pade model's passivity reported | not built: checked on the 16 RC cases only (sym(G_n) and C_n PSD, poles Re <= 0) |
-| 3 | Order chosen on some nets and slews, tested on others | not met: one setting (s0 = 3e9 rad/s, q = 2) chosen and tested on the same 16 nets at one input slew (100 ps); worst model error 0.05 ps |
-| 4 | Worst-case aggressor alignment: the search (16 runs a case, edge and direction) within 1 ps of a dense sweep | met against a common-skew sweep every 2 ps (spine_rc and q1_gaten_m3_600_3agg: the search at most 0.41 ps short, and 1.4 to 30 ps beyond it where an aggressor alone goes past the common cliff); **not met** against the per-aggressor grid (spine_rc, every 10 ps, each aggressor over -100..+400 ps about the common worst) on the opposite direction: the grid's worst, with buf_8 250 ps past the common cliff (inv_4 at it), is 2.73 ps (rise: 1134.51 against 1131.78 ps) and 3.53 ps (fall: 919.80 against 916.27 ps) beyond the search's; same direction within 0.62 ps (reports/alignment_sweep.md) |
-| 5 | Liberty / SDF written by the kit, read by OpenSTA and mapped by Yosys; median error against the kit's shipped tables at most 10% (extracted) / 25% (plain) | not built: the kit writes no Liberty or SDF yet |
-| 6 | Whole timed paths within 10% | not built |
-| 7 | CI faults on characterised arcs: rise/fall swapped, unit off by 1000, wrong timing sense, one transistor's length doubled | not met on characterised arcs: the kit writes no Liberty yet (row 5).  Planted on the playback arcs instead and caught there by value (tests/test_faults.py): rise/fall swapped (spine_rc quiet delay), resistances in kOhm under *R_UNIT 1 OHM (spine_rc quiet wire delay), sg13g2_inv_4's timing_sense flipped (spine_rc delta delays), the victim driver's Q pull-up at twice its length (q2_gate_m2_60 CLK->Q rise) |
-| 8 | Next release: inductively coupled RLC bundles where Pade loses passivity; multiple expansion points; glitch propagation through the latch to Q; a sky130_fd_sc_hd twin | not built |
-| 9 | Aggressor alignment as reported: each aggressor's driver pin crossing at the skew the reports name (skew 0, the worst skews) | not met: the kit places aggressors from one calibration run with the victim still and never corrects; with the victim switching, coupling moves each aggressor driver's delay, so they land 1.2 to 17.3 ps off their aim (largest error a case on the searched sample: q2_gaten_m3_600_3agg 17.3, spine_rc 15.7, q2_scd_m2_80 13.8, q2_gate_m2_60 5.7, q2_rstb_m3_200_low 1.2 ps; same-direction aggressors early, opposite late).  Played exactly at skew 0 (independent.py, 3 secant rounds, 0.18 ps): spine_rc same delta -47.6 / -43.7 ps (rise/fall) against the reported -56.0 / -52.7; q2_scd_m2_80 fall opposite slew 71.4 ps against 112.5 (a pull-back across 80% the late aggressor misses); reports/independent.md.  The independent check compares both paths at the same physical placement (agree within 0.1 ps) |
+| 1 | Order chosen on some nets and slews, tested on others | not met: one setting for the RC nets (s0 = 3e9 rad/s, q = 2) chosen and tested on the same 16 nets at one input slew (100 ps), worst model error 0.05 ps; one for the RLC nets (s0 = 3e10 rad/s, q = 6) chosen and tested on the same 3 nets at that slew |
+| 2 | Worst-case aggressor alignment: the search (16 runs a case, edge and direction) within 1 ps of a dense sweep | met against a common-skew sweep every 2 ps (spine_rc and q1_gaten_m3_600_3agg: the search at most 0.41 ps short, and 1.4 to 30 ps beyond it where an aggressor alone goes past the common cliff); **not met** against the per-aggressor grid (spine_rc, every 10 ps, each aggressor over -100..+400 ps about the common worst) on the opposite direction: the grid's worst, with buf_8 250 ps past the common cliff (inv_4 at it), is 2.73 ps (rise: 1134.51 against 1131.78 ps) and 3.53 ps (fall: 919.80 against 916.27 ps) beyond the search's; same direction within 0.62 ps (reports/alignment_sweep.md) |
+| 3 | Liberty / SDF written by the kit, read by OpenSTA and mapped by Yosys; median error against the kit's shipped tables at most 10% (extracted) / 25% (plain) | not built: the kit writes no Liberty or SDF yet |
+| 4 | Whole timed paths within 10% | not built |
+| 5 | CI faults on characterised arcs: rise/fall swapped, unit off by 1000, wrong timing sense, one transistor's length doubled | not met on characterised arcs: the kit writes no Liberty yet (row 3).  Planted on the playback arcs instead and caught there by value (tests/test_faults.py): rise/fall swapped (spine_rc quiet delay), resistances in kOhm under *R_UNIT 1 OHM (spine_rc quiet wire delay), sg13g2_inv_4's timing_sense flipped (spine_rc delta delays), the victim driver's Q pull-up at twice its length (q2_gate_m2_60 CLK->Q rise) |
+| 6 | Next release: inductively coupled RLC bundles where Pade loses passivity; multiple expansion points; glitch propagation through the latch to Q; a sky130_fd_sc_hd twin | not built |
+| 7 | Aggressor alignment as reported: each aggressor's driver pin crossing at the skew the reports name (skew 0, the worst skews) | not met: the kit places aggressors from one calibration run with the victim still and never corrects; with the victim switching, coupling moves each aggressor driver's delay, so they land 1.2 to 17.3 ps off their aim (largest error a case on the searched sample: q2_gaten_m3_600_3agg 17.3, spine_rc 15.7, q2_scd_m2_80 13.8, q2_gate_m2_60 5.7, q2_rstb_m3_200_low 1.2 ps; same-direction aggressors early, opposite late).  Played exactly at skew 0 (independent.py, 3 secant rounds, 0.18 ps): spine_rc same delta -47.6 / -43.7 ps (rise/fall) against the reported -56.0 / -52.7; q2_scd_m2_80 fall opposite slew 71.4 ps against 112.5 (a pull-back across 80% the late aggressor misses); reports/independent.md.  The independent check compares both paths at the same physical placement (agree within 0.1 ps) |
