@@ -44,7 +44,7 @@ def test_subckt_of_another_model_fails(measured, reduced, ok):
 @pytest.mark.parametrize("case", CASE_NAMES)
 def test_each_case_gets_the_form_its_G_n_allows(reduced, case):
     """RC: the modal form (G_n symmetric); RLC: the state form (the J-form G_n is not)."""
-    assert realise.form(reduced[case]) == ("state" if cases.get(case).inductance else "modal")
+    assert realise.form(reduced[case]) == ("block-modal" if cases.get(case).inductance else "modal")
 
 
 @pytest.mark.parametrize("case", RLC_CASES)

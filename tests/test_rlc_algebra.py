@@ -251,7 +251,7 @@ def _Y(red, f):
 @pytest.mark.parametrize("s0, q", SETTINGS, ids=IDS)
 def test_state_form_is_the_same_function(prima, s0, q):
     red = prima[(s0, q)]
-    assert realise.form(red) == "state"
+    assert realise.form(red) == "block-modal"
     c0, Gz, P = realise.state_form(red)
     for s in 2j * np.pi * np.array([1e8, 1e9, 1e10]):
         gates.AC_MATCH.check_matrix(P.T @ np.linalg.solve(Gz + s * c0 * np.eye(red.n), P),
@@ -281,7 +281,7 @@ def test_dispatcher_picks_the_modal_form_on_rc():
     assert realise.subckt(red, rc.ports()) == realise.reduced_subckt(red, rc.ports())
 
 
-def test_dispatcher_picks_the_state_form_on_rlc(rlc, prima):
+def test_dispatcher_picks_the_block_modal_form_on_rlc(rlc, prima):
     red = prima[(3e9, 2)]
-    assert realise.form(red) == "state"
+    assert realise.form(red) == "block-modal"
     assert realise.subckt(red, rlc.ports()) == realise.general_subckt(red, rlc.ports())

@@ -1,4 +1,6 @@
 """SPEF reader: round trip, and bad input named by file and line."""
+import re
+
 import pytest
 
 from urcouplingreduce import cases, spef
@@ -163,3 +165,34 @@ def test_openrcx_style_file_reads(tmp_path):
     cn = spef.read(p).coupled()
     assert cn.ccap == [("a:1", "b:1", pytest.approx(2e-15))]
     assert cn.nets["a"].driver.node == "u1:Y" and cn.nets["b"].receiver.node == "u4:A"
+
+
+@pytest.mark.parametrize("case", [n for n, c in cases.CASES.items() if c.inductance])
+def test_rlc_round_trip_keeps_every_inductor(tmp_path, kit, case):
+    """*INDUC and *L_UNIT written and read back: every inductor, its nodes and its value (6
+    significant digits), and each net's R, C and L."""
+    cn = cases.net(case, kit)
+    path = spef.write(cn, tmp_path / "x.spef")
+    text = path.read_text()
+    assert "*L_UNIT 1 HENRY" in text and text.count("*INDUC") == len(cn.nets)
+    back = spef.read(path).coupled()
+    for n in cn.nets:
+        a, b = cn.nets[n].ind, back.nets[n].ind
+        assert [x[:2] for x in a] == [x[:2] for x in b]
+        assert [x[2] for x in b] == pytest.approx([x[2] for x in a], rel=5e-6)
+        assert back.inductance(n) == pytest.approx(cn.inductance(n), rel=5e-6)
+        assert back.wire_resistance(n) == pytest.approx(cn.wire_resistance(n), rel=1e-5)
+        assert back.total_cap(n) == pytest.approx(cn.total_cap(n), rel=1e-5)
+
+
+def test_inductance_in_microhenry_reads_the_same(tmp_path):
+    case = next(n for n, c in cases.CASES.items() if c.inductance)
+    text = cases.spef_path(case).read_text()
+    uh = re.sub(r"(?ms)(^\*INDUC\n)(.*?)(?=^\*)", lambda m: m.group(1) + "".join(
+        f"{k} {a} {b} {float(v) * 1e6:.9g}\n" for k, a, b, v in
+        (ln.split() for ln in m.group(2).splitlines())), text)
+    p = tmp_path / "uh.spef"
+    p.write_text(uh.replace("*L_UNIT 1 HENRY", "*L_UNIT 1 UH"))
+    a, b = spef.read(cases.spef_path(case)).coupled(), spef.read(p).coupled()
+    for n in a.nets:
+        assert b.inductance(n) == pytest.approx(a.inductance(n), rel=1e-9)

@@ -68,17 +68,9 @@ def full_subckt(cn, name="net_full"):
 
 def modal(red):
     """(c0, lam, P) of an RC reduced model; raises if C_n is not positive definite."""
-    C = (red.C + red.C.T) / 2
-    G = (red.G + red.G.T) / 2
-    c0 = float(np.mean(np.diag(C)))
-    try:
-        L = la.cholesky(C / c0, lower=True)
-    except la.LinAlgError:
-        raise ValueError("C_n is not positive definite: no modal realisation") from None
-    Gh = la.solve_triangular(L, la.solve_triangular(L, G, lower=True).T, lower=True).T
-    lam, U = la.eigh((Gh + Gh.T) / 2)
-    P = U.T @ la.solve_triangular(L, red.B, lower=True)
-    return c0, lam, P
+    c0, Gz, P = state_form(red)
+    lam, U = la.eigh((Gz + Gz.T) / 2)
+    return c0, lam, U.T @ P
 
 
 def symmetric(G):
@@ -91,16 +83,30 @@ def reduced_subckt(red, ports, name="net_reduced", lam_floor=1e-9):
     if not symmetric(red.G):
         raise ValueError("modal realisation needs a symmetric G_n (RC nets)")
     c0, lam, P = modal(red)
+    lam = np.where(lam > lam_floor * lam.max(), lam, 0.0)
+    return _states(red, ports, name, "modal form", c0, np.diag(lam), P, P)
+
+
+def _states(red, ports, name, what, c0, Lam, Pin, Pout):
+    """States y of c0 dy/dt + Lam y = Pin i, v = Pout^T y: a capacitor c0 each, Lam's
+    diagonal a resistor (none where 0: a charge state), its off-diagonals VCCS."""
     pnames = [node(p) for p in ports]
-    n = len(lam)
+    n = len(Lam)
     out = [f"* reduced model: n = {n}, q = {red.q}, s0 = {red.s0:.6g} rad/s, "
-           f"modal form, c0 = {c0:.6g} F",
+           f"{what}, c0 = {c0:.6g} F",
            f".subckt {name} {' '.join(pnames)}"]
     for k in range(n):
         out.append(f"Cz{k} z{k} 0 {_fmt(c0)}")
-        if lam[k] > lam_floor * lam.max():
-            out.append(f"Rz{k} z{k} 0 {_fmt(1.0 / lam[k])}")
-    return "\n".join(out + _ports(pnames, P, name)) + "\n"
+        if Lam[k, k] > 0:
+            out.append(f"Rz{k} z{k} 0 {_fmt(1.0 / Lam[k, k])}")
+        elif Lam[k, k] < 0:
+            raise ValueError(f"state {k}: a pole in Re s > 0 ({-Lam[k, k] / c0:.3g} rad/s)")
+        for j in np.flatnonzero(Lam[k]):
+            if j != k:
+                # G n+ n- nc+ nc- gm: gm * v(nc) flows from n+ through it into n-, so
+                # Lam[k, j] v(z_j) leaves state k, as row k of Lam y says.
+                out.append(f"Gz{k}_{j} z{k} 0 z{j} 0 {_fmt(Lam[k, j])}")
+    return "\n".join(out + _ports(pnames, Pin, name, Pout)) + "\n"
 
 
 def _ports(pnames, P, name, Pout=None):
@@ -126,7 +132,7 @@ def state_form(red):
     try:
         L = la.cholesky(C / c0, lower=True)
     except la.LinAlgError:
-        raise ValueError("C_n is not positive definite: no state-form realisation") from None
+        raise ValueError("C_n is not positive definite: no realisation in states") from None
     Gz = la.solve_triangular(L, la.solve_triangular(L, red.G, lower=True).T, lower=True).T
     return c0, Gz, la.solve_triangular(L, red.B, lower=True)
 
@@ -171,30 +177,14 @@ def blocks(red, lam_floor=1e-9):
 def general_subckt(red, ports, name="net_reduced", lam_floor=1e-9):
     """The real block-modal realisation of a model with non-symmetric G_n (J-form RLC)."""
     c0, Lam, Pin, Pout = blocks(red, lam_floor)
-    pnames = [node(p) for p in ports]
-    n = len(Lam)
-    out = [f"* reduced model: n = {n}, q = {red.q}, s0 = {red.s0:.6g} rad/s, "
-           f"real block-modal form, c0 = {c0:.6g} F",
-           f".subckt {name} {' '.join(pnames)}"]
-    for k in range(n):
-        out.append(f"Cz{k} z{k} 0 {_fmt(c0)}")
-        if Lam[k, k] > 0:
-            out.append(f"Rz{k} z{k} 0 {_fmt(1.0 / Lam[k, k])}")
-        elif Lam[k, k] < 0:
-            raise ValueError(f"state {k}: a pole in Re s > 0 ({-Lam[k, k] / c0:.3g} rad/s)")
-        for j in range(n):
-            if j != k and Lam[k, j] != 0:
-                # G n+ n- nc+ nc- gm: gm * v(nc) flows from n+ through it into n-, so
-                # Lam[k, j] v(z_j) leaves state k, as row k of Lambda y says.
-                out.append(f"Gz{k}_{j} z{k} 0 z{j} 0 {_fmt(Lam[k, j])}")
-    return "\n".join(out + _ports(pnames, Pin, name, Pout)) + "\n"
+    return _states(red, ports, name, "real block-modal form", c0, Lam, Pin, Pout)
 
 
 def form(red):
-    """'modal' for a symmetric G_n, else 'state'.  Symmetric: RC (J = I), and an RLC
+    """'modal' for a symmetric G_n, else 'block-modal'.  Symmetric: RC (J = I), and an RLC
     J-form model of one block, whose basis K^-1 B has inductor currents (s0 L)^-1 A_l^T x
     slaved to its node voltages x, so the skew part of V^T JG V cancels."""
-    return "modal" if symmetric(red.G) else "state"
+    return "modal" if symmetric(red.G) else "block-modal"
 
 
 def subckt(red, ports, name="net_reduced"):
