@@ -31,6 +31,15 @@ def _max_over_bound(rows):
     return max((abs(r[3]) / r[4], r[0]) for r in rows if np.isfinite(r[3]))
 
 
+def _misses(rows):
+    return "; ".join(f"{r[0]}: model {_v(r[0], r[1])}, net {_v(r[0], r[2])}" for r in rows
+                     if not r[5]) or "none"
+
+
+def _v(name, x):
+    return f"{x * 1e3:.2f} mV" if "peak" in name else f"{x * 1e12:.2f} ps"
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("cases", nargs="*")
@@ -81,7 +90,13 @@ def main(argv=None):
            "Re s > 0 and the largest Re, the smallest eigenvalue of the Hermitian part of "
            "Z(j omega) over 1 MHz..1 THz relative to |Z| (project.passivity_report).  "
            "Playback gates: times 5% or 2 ps, glitch peak 15 mV; error/bound is the worst "
-           "figure's error over its bound (1 = at the gate).", ""]
+           "figure's error over its bound (1 = at the gate); the worst skews, model against "
+           "net, 2 ps (gates.WORST_SKEW).  Ringing: each receiver pin past its rails while its "
+           "net switches and the others are still; 'no L' is the same net with every "
+           "inductor shorted: what it still shows is the driver's own overshoot (its input "
+           "edge through the output stage's gate-drain capacitance), the difference is the "
+           "line's.  The drivers' output resistance is several times the lines' Z0, so the "
+           "lines ring little.", ""]
     for name in names:
         sub, red, cn = models[name]
         full, mod, no_l = (figs[name][k] for k in RINGING_NETS)
@@ -129,8 +144,12 @@ def main(argv=None):
                 f"Z_n(s) at {len(f)} frequencies: {ac_err:.1e} relative "
                 f"(gate {gates.AC_MATCH.rel:g}).",
                 "- Playback, model against full net: skew 0 worst {:.2f} of its bound ({}); "
-                "worst points {:.2f} ({}).".format(*_max_over_bound(rows),
-                                                   *_max_over_bound(worst_rows)),
+                "at the worst points, figures {:.2f} ({}), the worst skews {:.2f} ({}).  "
+                "Misses: {}.".format(
+                    *_max_over_bound(rows),
+                    *_max_over_bound([r for r in worst_rows if not r[0].endswith(" skew")]),
+                    *_max_over_bound([r for r in worst_rows if r[0].endswith(" skew")]),
+                    _misses(rows + worst_rows)),
                 "- OpenSTA quiet wire delay (" + sta.DEFAULT_CALCULATOR + ", the net with its "
                 "inductors shorted) against ngspice: " + "; ".join(
                     f"{r[0].split()[0]} {r[1] * 1e12:.2f} ps against {r[2] * 1e12:.2f} ps on "

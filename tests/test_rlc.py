@@ -8,9 +8,14 @@ model's passivity is reported, not required (reports/rlc.md)."""
 import numpy as np
 import pytest
 
-from urcouplingreduce import cases, gates, krylov, nets, project, report
+from urcouplingreduce import cases, flow, gates, krylov, nets, project, realise, report
 
 RLC_CASES = [n for n, c in cases.CASES.items() if c.inductance]
+# Ringing: measured (reports/rlc.md) on q2_clk_tm2_2000_rlc, the buf_8 aggressor's receiver
+# 5.3 mV further over VDD and 6.2 mV further under ground with its line's inductance than
+# without; 3 mV is three times the glitch floor (playback.GLITCH_FLOOR).
+RINGING_CASE = "q2_clk_tm2_2000_rlc"
+RINGING_ADDED = 3e-3
 
 
 def _check_moments(mna, model, k, G=None, C=None, B=None):
@@ -128,14 +133,34 @@ def test_ringing_of_the_model_is_the_nets(case, figs):
             gates.PLAYBACK_GLITCH.check(mod[net][k], ref[net][k], f"{case} {net} {k}")
 
 
-def test_an_aggressor_rings_at_its_receiver(figs):
-    """At least one RLC aggressor's receiver pin goes past a rail by more than the glitch
-    floor's 20x while its net switches (overshoot from the line's inductance: the same net
-    without it, reports/rlc.md, stays within a few mV)."""
-    worst = max((figs(n, "full")["ringing"][a][k], n, a, k) for n in RLC_CASES
-                for a in figs(n, "full")["ringing"] if a != "victim"
-                for k in ("overshoot", "undershoot"))
-    assert worst[0] > 0.02, worst
+@pytest.fixture(scope="module")
+def no_l(tmp_path_factory):
+    """RINGING_CASE's full net with every inductor shorted, played at skew 0."""
+    root = tmp_path_factory.mktemp("no_l")
+    sub = root / "full.sp"
+    sub.write_text(realise.full_subckt(nets.shorted_inductors(cases.net(RINGING_CASE))))
+    (out,) = flow.play_all([(RINGING_CASE, sub, root / "play")])
+    if isinstance(out, Exception):
+        raise out
+    return out
+
+
+def test_the_inductance_rings_an_aggressor(figs, no_l):
+    """An aggressor's receiver pin goes further past its rails with the line's inductance
+    than without it (the same net, inductors shorted), by more than RINGING_ADDED.  Most of
+    the overshoot is there without L (the driver's input edge through its output stage's
+    gate-drain capacitance): the drivers' output resistance is several times the lines' Z0
+    (about 110 ohm), so the lines ring little."""
+    added = _added(figs(RINGING_CASE, "full")["ringing"], no_l["ringing"])
+    assert added[0] > RINGING_ADDED, added
+    # just past the limit: the net without L against itself adds nothing
+    assert not _added(no_l["ringing"], no_l["ringing"])[0] > RINGING_ADDED
+
+
+def _added(with_l, without):
+    """(the most an aggressor's receiver goes further past a rail, aggressor, which)."""
+    return max((with_l[a][k] - without[a][k], a, k) for a in with_l if a != "victim"
+               for k in ("overshoot", "undershoot"))
 
 
 def test_shorted_inductors_keep_the_rc(read_back):

@@ -68,7 +68,7 @@ def full_subckt(cn, name="net_full"):
 
 def modal(red):
     """(c0, lam, P) of an RC reduced model; raises if C_n is not positive definite."""
-    c0, Gz, P = state_form(red)
+    c0, Gz, P = state_form(red, (red.G + red.G.T) / 2)
     lam, U = la.eigh((Gz + Gz.T) / 2)
     return c0, lam, U.T @ P
 
@@ -125,15 +125,17 @@ def _ports(pnames, P, name, Pout=None):
     return out
 
 
-def state_form(red):
-    """(c0, Gz, P) of a model with C_n symmetric positive definite and any G_n."""
+def state_form(red, G=None):
+    """(c0, Gz, P) of a model with C_n symmetric positive definite and any G_n (or the G
+    given in its place)."""
     C = (red.C + red.C.T) / 2
     c0 = float(np.mean(np.diag(C)))
     try:
         L = la.cholesky(C / c0, lower=True)
     except la.LinAlgError:
         raise ValueError("C_n is not positive definite: no realisation in states") from None
-    Gz = la.solve_triangular(L, la.solve_triangular(L, red.G, lower=True).T, lower=True).T
+    G = red.G if G is None else G
+    Gz = la.solve_triangular(L, la.solve_triangular(L, G, lower=True).T, lower=True).T
     return c0, Gz, la.solve_triangular(L, red.B, lower=True)
 
 

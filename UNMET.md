@@ -14,3 +14,4 @@ that misses the OpenSTA wire-delay gate must have one, with its measured error).
 | 5 | CI faults on characterised arcs: rise/fall swapped, unit off by 1000, wrong timing sense, one transistor's length doubled | not met on characterised arcs: the kit writes no Liberty yet (row 3).  Planted on the playback arcs instead and caught there by value (tests/test_faults.py): rise/fall swapped (spine_rc quiet delay), resistances in kOhm under *R_UNIT 1 OHM (spine_rc quiet wire delay), sg13g2_inv_4's timing_sense flipped (spine_rc delta delays), the victim driver's Q pull-up at twice its length (q2_gate_m2_60 CLK->Q rise) |
 | 6 | Next release: inductively coupled RLC bundles where Pade loses passivity; multiple expansion points; glitch propagation through the latch to Q; a sky130_fd_sc_hd twin | not built |
 | 7 | Aggressor alignment as reported: each aggressor's driver pin crossing at the skew the reports name (skew 0, the worst skews) | not met: the kit places aggressors from one calibration run with the victim still and never corrects; with the victim switching, coupling moves each aggressor driver's delay, so they land 1.2 to 17.3 ps off their aim (largest error a case on the searched sample: q2_gaten_m3_600_3agg 17.3, spine_rc 15.7, q2_scd_m2_80 13.8, q2_gate_m2_60 5.7, q2_rstb_m3_200_low 1.2 ps; same-direction aggressors early, opposite late).  Played exactly at skew 0 (independent.py, 3 secant rounds, 0.18 ps): spine_rc same delta -47.6 / -43.7 ps (rise/fall) against the reported -56.0 / -52.7; q2_scd_m2_80 fall opposite slew 71.4 ps against 112.5 (a pull-back across 80% the late aggressor misses); reports/independent.md.  The independent check compares both paths at the same physical placement (agree within 0.1 ps) |
+| 8 | Playback at the worst-alignment points on the RLC nets, model against net (scripts/rlc_report.py, reports/rlc.md; the CI search sample is RC) | not met: every figure within its gate (at most 0.21 of its bound), but the model's worst skews 2.1 to 44.5 ps from the net's (gate 2 ps) where the worst is flat: q2_clk_tm2_2000_rlc fall same (-336.8 against -339.3 ps) and glitch_low (10.3 against 8.2 ps), q2_scd_tm2_2500_rlc fall same (-432.8 against -436.8 ps), q1_gaten_tm1_1500_3agg_rlc rise opposite (127.6 against 87.6 ps) and fall opposite (112.2 against 156.7 ps); and at q1_gaten_tm1_1500_3agg_rlc's rise opposite worst (the model's delay 1112.9 ps) the net fails: its receiver crosses 0.6 V three times |
