@@ -164,7 +164,8 @@ The same table for a suite run alone:
     .venv/bin/python scripts/ci_budget.py
 
 Nearly all of the time is ngspice: transient runs of transistor-level cells at a 5 ps step
-(about 0.3 s of CPU a simulated ns, and 0.3 s a run to start).  What keeps it short, each
+(about 0.3 s of CPU a simulated ns, and 0.3 s a run to start; the RLC nets at 1 ps, about
+four times that).  What keeps it short, each
 checked by a test:
 
 - **A transient only as long as the case needs.**  Each case has its own lead (before a CLK
@@ -191,8 +192,13 @@ checked by a test:
   2 ps; at 3 ps a glitch peak is 1.0 mV off its 1 ps value, against a 1 mV gate.
 
 Measured in December 2026 on this machine (8 shared vCPUs): `.ci/run` on a clean clone
-with an empty HOME, pinned to 2 cores (`taskset -c 0,1`), took 18.0 min and 34.5 CPU
-minutes (`/usr/bin/time`, ngspice included; 2841 tests).  The suite as it stood before
+with an empty HOME, pinned to 2 cores (`taskset -c 0,1`), took 31.6 min and 61.2 CPU
+minutes (`/usr/bin/time`, ngspice included; 3310 tests), the other 6 cores busy with the
+main job.  15.7 CPU minutes of it are the RLC nets: their skew-0 playback at a 1 ps step
+(36 runs, 12.4 min), one of them by the independent path (1.9 min) and without its
+inductors (1.5 min).  The same suite before them took 18.0 min and 34.5 CPU minutes in
+another session; the rest of it took 45 CPU minutes in this one (see below on comparing
+sessions).  The suite as it stood before
 these measures (with the same recorder) and as it stands, run side by side on 4 cores
 each: 63.1 CPU minutes against 35.6 (two sessions), 0.56; the checks it had now take 0.52
 of their CPU, and the checks this added (the long-timing reference of
@@ -203,8 +209,10 @@ out by a process pool in rounds, so the wall time is about the CPU time over the
 plus a minute or two (setup, STA, the rounds' last runs): the whole of `.ci/run` 6 min on
 8 cores and 18 min on 2, the tests alone 10 min on 4.
 
-`--all` runs what CI leaves out: the search on the other 11 cases (full net and model,
-about 100 runs a case) and their replays, every figure of every case into the reports.  Not
+`--all` runs what CI leaves out: the search on the other 14 cases (full net and model,
+about 100 runs a case) and their replays, every figure of every case into the reports;
+`scripts/rlc_report.py` the RLC cases' search (about 20 CPU minutes a case at their 1 ps
+step) and what `reports/rlc.md` holds.  Not
 in CI either, as benchmarks: `scripts/settle.py` (every case at the long timing, about 1800
 runs), `scripts/independent_check.py` (170 runs at 2 ps) and `scripts/alignment_sweep.py`
 (a few thousand).

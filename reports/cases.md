@@ -20,6 +20,9 @@ ngspice 45, tt, transistor-level cells; aggressor outputs held low when quiet.  
 | q2_clk_m3_400_3agg | dfrbp_2 Q -> dfrbp_1 CLK | inv_4 Y, buf_8 X, buf_8 X | Metal3, 442 um | 68% | 2, 16 | 402.8 / 343.5 ps | 0.00, 0.00, 0.00, 0.00, 0.00, 0.00 | -3.2% / -1.9% | +387 mV below (+385) / -522 mV below (-502) | - |
 | q2_rstb_m2_1000 | dfrbp_2 Q -> dfrbp_1 RESET_B | inv_4 Y, buf_8 X | Metal2, 1029 um | 49% | 2, 12 | 493.3 / 417.3 ps | 0.01, 0.01, 0.00, 0.01, 0.01, 0.02 | -1.2% / -0.8% | +270 mV below (+269) / -352 mV below (-349) | - |
 | q2_gate_m2_60 | dfrbp_2 Q -> slgcp_1 GATE | buf_8 X, inv_4 Y | Metal2, 91 um | 63% | 2, 12 | 296.0 / 258.0 ps | 0.00, 0.00, 0.00, 0.00, 0.01, 0.00 | +1.7% / +2.4% | +220 mV below (+219) / -314 mV below (-314) | - |
+| q2_clk_tm2_2000_rlc | dfrbp_2 Q -> dfrbp_1 CLK | buf_8 X, inv_4 Y | TopMetal2, 2039 um | 37% | 6, 36 | 654.0 / 544.2 ps | 0.19, 0.25, 0.12, 0.19, 0.37, 0.96 | -0.2% / -9.8% | +204 mV below (+203) / -286 mV below (-279) | - |
+| q1_gaten_tm1_1500_3agg_rlc | dfrbp_1 Q -> dllrq_1 GATE_N | inv_4 Y, buf_8 X, buf_8 X | TopMetal1, 1528 um | 30% | 6, 48 | 765.8 / 635.1 ps | 0.14, 0.09, 0.03, 0.14, 0.05, 0.11 | +0.4% / -0.8% | +215 mV below (+215) / -264 mV below (-259) | - |
+| q2_scd_tm2_2500_rlc | dfrbp_2 Q -> sdfbbp_1 SCD | buf_8 X, inv_4 Y | TopMetal2, 2530 um | 37% | 6, 36 | 760.3 / 629.2 ps | 0.10, 0.25, 0.08, 0.11, 0.77, 1.38 | +1.7% / -13.4% | +207 mV below (+204) / -289 mV below (-285) | - |
 
 ## Worst-case aggressor alignment (full net)
 
@@ -59,6 +62,12 @@ Skew: an aggressor's driver-pin 50% crossing minus the quiet victim driver pin's
 | q2_rstb_m2_1000 | fall | 417.3 ps | -53.6 / **-137.6** ps at (-193.3, -193.3) ps, 14 runs (14 for both edges) | +156.5 / **+159.1** ps at (+0.0, +75.2) ps, 16 runs (16 for both edges) | none; none | ok (0.01 of bound) |
 | q2_gate_m2_60 | rise | 296.0 ps | -12.4 / **-38.7** ps at (-58.0, -58.0) ps, 11 runs (11 for both edges) | +38.9 / **+42.2** ps at (+19.0, +19.0) ps, 12 runs (14 for both edges) | none; +20..+22 ps (receiver pin crosses its 0.60 V threshold 3 times) | ok (0.00 of bound) |
 | q2_gate_m2_60 | fall | 258.0 ps | -11.6 / **-34.8** ps at (-53.3, -53.3) ps, 11 runs (11 for both edges) | +30.4 / **+30.4** ps at (+0.0, +0.0) ps, 14 runs (14 for both edges) | none; none | ok (0.00 of bound) |
+| q2_clk_tm2_2000_rlc | rise | 654.0 ps | -71.3 / **-248.5** ps at (-370.1, -370.1) ps, 15 runs (15 for both edges) | +293.0 / **+307.6** ps at (+98.5, +98.5) ps, 16 runs (16 for both edges) | none; +100..+164 ps (receiver pin crosses its 0.60 V threshold 3 times) | **MISS** |
+| q2_clk_tm2_2000_rlc | fall | 544.2 ps | -58.3 / **-209.6** ps at (-339.3, -339.3) ps, 14 runs (15 for both edges) | +207.7 / **+218.8** ps at (-147.3, -107.3) ps, 16 runs (16 for both edges) | none; none | **MISS** |
+| q1_gaten_tm1_1500_3agg_rlc | rise | 765.8 ps | -51.4 / **-306.6** ps at (-482.3, -482.3, -401.0) ps, 16 runs (16 for both edges) | +333.7 / **+346.8** ps at (+87.6, +127.6, +87.6) ps, 16 runs (16 for both edges) | none; +91..+200 ps (receiver pin crosses its 0.60 V threshold 3 times) | **MISS** |
+| q1_gaten_tm1_1500_3agg_rlc | fall | 635.1 ps | -44.2 / **-248.7** ps at (-403.8, -283.8, -403.8) ps, 16 runs (16 for both edges) | +256.1 / **+261.2** ps at (+36.7, +36.7, +156.7) ps, 16 runs (16 for both edges) | none; none | **MISS** |
+| q2_scd_tm2_2500_rlc | rise | 760.3 ps | -88.4 / **-314.3** ps at (-472.8, -472.8) ps, 15 runs (16 for both edges) | +366.6 / **+388.1** ps at (+120.2, +120.2) ps, 16 runs (16 for both edges) | none; +122..+205 ps (receiver pin crosses its 0.60 V threshold 3 times; receiver pin crosses its 0.60 V threshold 5 times) | **MISS** |
+| q2_scd_tm2_2500_rlc | fall | 629.2 ps | -71.4 / **-265.6** ps at (-436.8, -436.8) ps, 16 runs (16 for both edges) | +258.6 / **+276.8** ps at (-191.6, -191.6) ps, 14 runs (16 for both edges) | -441 ps (receiver pin crosses its 0.60 V threshold 5 times); +111 ps (receiver pin crosses its 0.60 V threshold 3 times) | **MISS** |
 
 | case | glitch | skew 0 peak | worst peak, width, relative skews, runs | vs input threshold | what the receiver pin does |
 |---|---|---|---|---|---|
@@ -94,6 +103,12 @@ Skew: an aggressor's driver-pin 50% crossing minus the quiet victim driver pin's
 | q2_rstb_m2_1000 | glitch_high | -349.4 mV | **-352.0 mV**, 269 ps, (+0.0, +23.0) ps, 11 | below 600 mV | reset_n |
 | q2_gate_m2_60 | glitch_low | +219.4 mV | **+219.8 mV**, 44 ps, (+0.0, -1.9) ps, 9 | below 600 mV | clock_gate_enable |
 | q2_gate_m2_60 | glitch_high | -314.0 mV | **-314.3 mV**, 50 ps, (+0.0, -1.6) ps, 9 | below 600 mV | clock_gate_enable |
+| q2_clk_tm2_2000_rlc | glitch_low | +202.9 mV | **+203.9 mV**, 307 ps, (+0.0, +8.2) ps, 11 | below 600 mV | clock |
+| q2_clk_tm2_2000_rlc | glitch_high | -279.3 mV | **-285.9 mV**, 367 ps, (+0.0, -52.0) ps, 11 | below 600 mV | clock |
+| q1_gaten_tm1_1500_3agg_rlc | glitch_low | +215.0 mV | **+215.0 mV**, 322 ps, (+0.0, +0.0, +0.0) ps, 16 | below 600 mV | gate_n |
+| q1_gaten_tm1_1500_3agg_rlc | glitch_high | -259.4 mV | **-264.3 mV**, 406 ps, (+0.0, +18.9, +15.4) ps, 16 | below 600 mV | gate_n |
+| q2_scd_tm2_2500_rlc | glitch_low | +204.0 mV | **+206.7 mV**, 410 ps, (+0.0, -29.0) ps, 11 | below 600 mV | scan_in |
+| q2_scd_tm2_2500_rlc | glitch_high | -285.1 mV | **-289.2 mV**, 466 ps, (+0.0, -59.7) ps, 13 | below 600 mV | scan_in |
 
 ## The kit's shipped timing tables against ngspice (full net)
 
@@ -207,20 +222,40 @@ Liberty NLDM cell_rise/cell_fall of each arc (timing sense from the Liberty), bi
 | q2_gate_m2_60 | agg1 | A fall -> X fall (cell_fall, line 8584) | sg13g2_buf_8 | positive_unate | 100.0 | 23.05 | 109.20 | 95.37 | -12.67 |
 | q2_gate_m2_60 | agg2 | A fall -> Y rise (cell_rise, line 16756) | sg13g2_inv_4 | negative_unate | 100.0 | 12.78 | 43.70 | 49.02 | +12.20 |
 | q2_gate_m2_60 | agg2 | A rise -> Y fall (cell_fall, line 16782) | sg13g2_inv_4 | negative_unate | 100.0 | 12.78 | 43.37 | 47.10 | +8.60 |
+| q2_clk_tm2_2000_rlc | victim | CLK rise -> Q rise (cell_rise, line 9449) | sg13g2_dfrbp_2 | rising_edge non_unate | 100.0 | 284.35 | 665.93 | 645.25 | -3.11 |
+| q2_clk_tm2_2000_rlc | victim | CLK rise -> Q fall (cell_fall, line 9475) | sg13g2_dfrbp_2 | rising_edge non_unate | 100.0 | 284.35 | 564.31 | 534.53 | -5.28 |
+| q2_clk_tm2_2000_rlc | agg1 | A rise -> X rise (cell_rise, line 8558) | sg13g2_buf_8 | positive_unate | 100.0 | 235.87 | 185.91 | 155.71 | -16.25 |
+| q2_clk_tm2_2000_rlc | agg1 | A fall -> X fall (cell_fall, line 8584) | sg13g2_buf_8 | positive_unate | 100.0 | 235.87 | 182.09 | 150.51 | -17.34 |
+| q2_clk_tm2_2000_rlc | agg2 | A fall -> Y rise (cell_rise, line 16756) | sg13g2_inv_4 | negative_unate | 100.0 | 226.73 | 223.09 | 198.90 | -10.84 |
+| q2_clk_tm2_2000_rlc | agg2 | A rise -> Y fall (cell_fall, line 16782) | sg13g2_inv_4 | negative_unate | 100.0 | 226.73 | 197.91 | 164.68 | -16.79 |
+| q1_gaten_tm1_1500_3agg_rlc | victim | CLK rise -> Q rise (cell_rise, line 8729) | sg13g2_dfrbp_1 | rising_edge non_unate | 100.0 | 198.50 | 772.60 | 758.34 | -1.85 |
+| q1_gaten_tm1_1500_3agg_rlc | victim | CLK rise -> Q fall (cell_fall, line 8755) | sg13g2_dfrbp_1 | rising_edge non_unate | 100.0 | 198.50 | 649.65 | 627.54 | -3.40 |
+| q1_gaten_tm1_1500_3agg_rlc | agg1 | A fall -> Y rise (cell_rise, line 16756) | sg13g2_inv_4 | negative_unate | 100.0 | 176.18 | 187.74 | 159.84 | -14.86 |
+| q1_gaten_tm1_1500_3agg_rlc | agg1 | A rise -> Y fall (cell_fall, line 16782) | sg13g2_inv_4 | negative_unate | 100.0 | 176.18 | 168.93 | 138.15 | -18.22 |
+| q1_gaten_tm1_1500_3agg_rlc | agg2 | A rise -> X rise (cell_rise, line 8558) | sg13g2_buf_8 | positive_unate | 100.0 | 84.39 | 127.94 | 111.12 | -13.15 |
+| q1_gaten_tm1_1500_3agg_rlc | agg2 | A fall -> X fall (cell_fall, line 8584) | sg13g2_buf_8 | positive_unate | 100.0 | 84.39 | 131.22 | 115.47 | -12.00 |
+| q1_gaten_tm1_1500_3agg_rlc | agg3 | A rise -> X rise (cell_rise, line 8558) | sg13g2_buf_8 | positive_unate | 100.0 | 83.73 | 127.68 | 110.95 | -13.11 |
+| q1_gaten_tm1_1500_3agg_rlc | agg3 | A fall -> X fall (cell_fall, line 8584) | sg13g2_buf_8 | positive_unate | 100.0 | 83.73 | 130.98 | 115.39 | -11.90 |
+| q2_scd_tm2_2500_rlc | victim | CLK rise -> Q rise (cell_rise, line 9449) | sg13g2_dfrbp_2 | rising_edge non_unate | 100.0 | 362.39 | 774.99 | 749.49 | -3.29 |
+| q2_scd_tm2_2500_rlc | victim | CLK rise -> Q fall (cell_fall, line 9475) | sg13g2_dfrbp_2 | rising_edge non_unate | 100.0 | 362.39 | 651.14 | 616.55 | -5.31 |
+| q2_scd_tm2_2500_rlc | agg1 | A rise -> X rise (cell_rise, line 8558) | sg13g2_buf_8 | positive_unate | 100.0 | 301.65 | 208.95 | 173.82 | -16.81 |
+| q2_scd_tm2_2500_rlc | agg1 | A fall -> X fall (cell_fall, line 8584) | sg13g2_buf_8 | positive_unate | 100.0 | 301.65 | 200.94 | 164.87 | -17.95 |
+| q2_scd_tm2_2500_rlc | agg2 | A fall -> Y rise (cell_rise, line 16756) | sg13g2_inv_4 | negative_unate | 100.0 | 295.82 | 271.23 | 241.83 | -10.84 |
+| q2_scd_tm2_2500_rlc | agg2 | A rise -> Y fall (cell_fall, line 16782) | sg13g2_inv_4 | negative_unate | 100.0 | 295.82 | 236.99 | 195.13 | -17.66 |
 
 | arc kind | arcs | median error % | median abs % | worst % | worst case |
 |---|---:|---:|---:|---:|---|
-| sg13g2_buf_8 A->X fall | 18 | -13.70 | 13.70 | -28.58 | q2_gate_m3_1200 |
-| sg13g2_buf_8 A->X rise | 18 | -15.30 | 15.30 | -30.78 | q2_gate_m3_1200 |
-| sg13g2_dfrbp_1 CLK->Q fall | 8 | -6.58 | 6.58 | -9.56 | q1_clk_m2_1000 |
-| sg13g2_dfrbp_1 CLK->Q rise | 8 | -4.21 | 4.21 | -6.68 | q1_clk_m2_1000 |
-| sg13g2_dfrbp_2 CLK->Q fall | 8 | -8.26 | 8.26 | -14.29 | q2_gate_m3_1200 |
-| sg13g2_dfrbp_2 CLK->Q rise | 8 | -5.91 | 5.91 | -10.28 | q2_gate_m3_1200 |
-| sg13g2_inv_4 A->Y fall | 19 | -5.75 | 8.60 | -35.20 | q2_gate_m3_1200 |
-| sg13g2_inv_4 A->Y rise | 19 | -4.09 | 12.06 | -31.92 | q2_gate_m3_1200 |
-| all | 106 | -12.40 | 12.40 | -35.20 | q2_gate_m3_1200 |
+| sg13g2_buf_8 A->X fall | 22 | -13.70 | 13.70 | -28.58 | q2_gate_m3_1200 |
+| sg13g2_buf_8 A->X rise | 22 | -15.30 | 15.30 | -30.78 | q2_gate_m3_1200 |
+| sg13g2_dfrbp_1 CLK->Q fall | 9 | -6.56 | 6.56 | -9.56 | q1_clk_m2_1000 |
+| sg13g2_dfrbp_1 CLK->Q rise | 9 | -4.08 | 4.08 | -6.68 | q1_clk_m2_1000 |
+| sg13g2_dfrbp_2 CLK->Q fall | 10 | -7.22 | 7.22 | -14.29 | q2_gate_m3_1200 |
+| sg13g2_dfrbp_2 CLK->Q rise | 10 | -5.46 | 5.46 | -10.28 | q2_gate_m3_1200 |
+| sg13g2_inv_4 A->Y fall | 22 | -14.01 | 14.01 | -35.20 | q2_gate_m3_1200 |
+| sg13g2_inv_4 A->Y rise | 22 | -10.38 | 12.05 | -31.92 | q2_gate_m3_1200 |
+| all | 126 | -12.40 | 12.40 | -35.20 | q2_gate_m3_1200 |
 
-Median |error| over 106 arcs: 12.40% (gate: at most 25%, plain netlists; met).
+Median |error| over 126 arcs: 12.40% (gate: at most 25%, plain netlists; met).
 
 ## Planted faults (CI, one at a time)
 
