@@ -84,18 +84,7 @@ def shorted_inductors(cn):
     nets = {}
     for name, net in cn.nets.items():
         keep = {net.driver.node: 2, net.receiver.node: 2, **{n: 1 for n, _ in net.cap}}
-        root = {}
-
-        def find(n):
-            while root.get(n, n) != n:
-                n = root[n]
-            return n
-
-        for a, b, _ in net.ind:
-            a, b = find(a), find(b)
-            if a != b:
-                lo, hi = sorted((a, b), key=lambda n: keep.get(n, 0))
-                root[lo] = hi
+        find = _joined([(a, b) for a, b, _ in net.ind], rank=lambda n: keep.get(n, 0))
         for n in net.nodes():
             rename[n] = find(n)
         nets[name] = Net(name, net.driver, net.receiver,
@@ -105,9 +94,9 @@ def shorted_inductors(cn):
                                                    for a, b, c in cn.ccap]), dict(cn.notes))
 
 
-def path_resistance(res, src, dst, shorts=()):
-    """Series resistance src -> dst: the effective resistance of the resistor graph, the
-    node pairs in `shorts` joined."""
+def _joined(pairs, rank=lambda n: 0):
+    """find(node) -> the node naming its group, each pair's nodes one group; of two groups
+    joined, the one whose name ranks higher names both."""
     root = {}
 
     def find(n):
@@ -115,8 +104,18 @@ def path_resistance(res, src, dst, shorts=()):
             n = root[n]
         return n
 
-    for a, b in shorts:
-        root[find(a)] = find(b)
+    for a, b in pairs:
+        a, b = find(a), find(b)
+        if a != b:
+            lo, hi = sorted((a, b), key=rank)
+            root[lo] = hi
+    return find
+
+
+def path_resistance(res, src, dst, shorts=()):
+    """Series resistance src -> dst: the effective resistance of the resistor graph, the
+    node pairs in `shorts` joined."""
+    find = _joined(shorts)
     res = [(find(a), find(b), r) for a, b, r in res]
     src, dst = find(src), find(dst)
     nodes = sorted({n for a, b, _ in res for n in (a, b)})
