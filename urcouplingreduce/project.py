@@ -32,9 +32,7 @@ class Reduced:
 
     def poles(self):
         """Finite s with det(G_n + s C_n) = 0."""
-        from scipy.linalg import eigvals
-        lam = eigvals(-self.G, self.C)
-        return lam[np.isfinite(lam)]
+        return _spectra(self.G, self.C)[2]
 
 
 def congruence(mna, V, q, s0, j_form=True):
@@ -89,12 +87,20 @@ class Passivity:
         return self.sym_G_min >= -tol and self.C_min >= -tol and self.pole_re_max <= tol
 
 
+def _spectra(G, C):
+    """(smallest eigenvalue of sym(G), of sym(C), each relative to its largest |.|; the
+    finite poles, s with det(G + s C) = 0)."""
+    from scipy.linalg import eigvals
+    eg = np.linalg.eigvalsh((G + G.T) / 2)
+    ec = np.linalg.eigvalsh((C + C.T) / 2)
+    p = eigvals(-G, C)
+    return (float(eg.min() / np.abs(eg).max()), float(ec.min() / np.abs(ec).max()),
+            p[np.isfinite(p)])
+
+
 def passivity(red):
-    eg = np.linalg.eigvalsh((red.G + red.G.T) / 2)
-    ec = np.linalg.eigvalsh((red.C + red.C.T) / 2)
-    p = red.poles()
-    return Passivity(float(eg.min() / np.abs(eg).max()), float(ec.min() / np.abs(ec).max()),
-                     float(p.real.max() / np.abs(p).max()) if p.size else 0.0)
+    g_min, c_min, p = _spectra(red.G, red.C)
+    return Passivity(g_min, c_min, float(p.real.max() / np.abs(p).max()) if p.size else 0.0)
 
 
 # Frequencies of the positive-real check: 10 a decade from 1 MHz to 1 THz, a decade beyond
@@ -150,12 +156,8 @@ def passivity_report(model, tol=1e-9, pr_tol=1e-8):
     pr_tol: pr_min of one function through two congruent pencils (a Pade model and the
     non-J projection it equals) differs by up to 1.9e-9 at 1 MHz on a 1 mm RLC bundle,
     where Z is nearly all 1/(j omega C); 1e-8 is 5x that."""
-    from scipy.linalg import eigvals
     G, C, _ = _descriptor(model)
-    eg = np.linalg.eigvalsh((G + G.T) / 2)
-    ec = np.linalg.eigvalsh((C + C.T) / 2)
-    p = eigvals(-G, C)
-    p = p[np.isfinite(p)]
+    g_min, c_min, p = _spectra(G, C)
     scale = np.abs(p).max() if p.size else 1.0
     pr = []
     for f in PR_GRID_HZ:
@@ -163,8 +165,7 @@ def passivity_report(model, tol=1e-9, pr_tol=1e-8):
         pr.append(np.linalg.eigvalsh((Z + Z.conj().T) / 2).min() / np.linalg.norm(Z, 2))
     k = int(np.argmin(pr))
     re_max = float(p.real.max()) if p.size else -np.inf
-    return PassivityReport(float(eg.min() / np.abs(eg).max()), float(ec.min() / np.abs(ec).max()),
-                           int((p.real > tol * scale).sum()), re_max, re_max / scale,
+    return PassivityReport(g_min, c_min, int((p.real > tol * scale).sum()), re_max, re_max / scale,
                            float(pr[k]), float(PR_GRID_HZ[k]), tol, pr_tol)
 
 
