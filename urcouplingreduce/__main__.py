@@ -4,9 +4,11 @@
 
 Each case is played at skew 0 and then searched for its worst-case aggressor alignment
 (alignment.py), full net and reduced model alike; the full net is then played at the
-model's worst skews.  One case writes reports/CASE.md with a Bode and a waveform plot;
---all plays every case (all ngspice runs of a round in one process pool, one thread a run)
-and also writes reports/cases.md and reports/cases.json.  Exit status 1 if any figure
+model's worst skews.  Then the crosstalk in timing: the model's worst-case deltas as an SDF
+(reports/CASE.sdf), OpenSTA's victim path with it against the whole path run at transistor
+level (paths.py; reports/CASE_path.png).  One case writes reports/CASE.md with a Bode and a
+waveform plot; --all plays every case (all ngspice runs of a round in one process pool, one thread a run)
+and also writes reports/cases.md, reports/cases.json and reports/paths.md.  Exit status 1 if any figure
 misses its gate or any run fails; 2 on bad input (an unknown case or kit, a folder that
 cannot be written, a case file that does not read), found before any ngspice run starts.
 A failing run deletes nothing already in --reports: each report is written whole once its
@@ -20,7 +22,8 @@ import tempfile
 import time
 from pathlib import Path
 
-from . import alignment, cases, flow, gates, ngspice, plots, report, tables
+from . import (alignment, cases, flow, gates, independent, ngspice, paths, plots, report,
+               sdf, sta, tables)
 from .cells import CellError
 from .geometry import GeometryError
 from .kit import KitError, kit as get_kit
@@ -95,6 +98,18 @@ def main(argv=None):
     replayed = dict(zip(both, flow.replay_all(
         [(name, items[2 * names.index(name)][1], work / name / "replay_full", ref, mod)
          for name, (ref, mod) in both.items()], kit, progress=progress, reuse=a.reuse)))
+    # whole timed paths: the independent simulation's runs of each case (full net, receiving
+    # cell live) at the model's worst skews, all in one pool
+    print(f"urcouplingreduce: whole timed paths, {4 * len(both)} independent ngspice runs",
+          file=sys.stderr, flush=True)
+    try:
+        path_refs = dict(zip(both, independent.play_many(
+            [paths.reference_item(name, mod, work / name / "path_ngspice")
+             for name, (ref, mod) in both.items()])))
+    except independent.IndependentError as e:
+        print(f"urcouplingreduce: whole timed paths: {e}", file=sys.stderr)
+        ok, path_refs = False, {}
+    path_results = []
     for name, (ref, mod) in both.items():
         sub, red, cn = models[name]
         rows = all_rows[name] = flow.compare(mod, ref)
@@ -109,19 +124,37 @@ def main(argv=None):
             ok = False
             continue
         table_rows = all_tables[name] = tables.rows(name, ref, kit)
+        path_lines, path_summary = [], None
+        if name in path_refs:
+            try:
+                sdf_path = paths.write_sdf(name, mod, out / f"{name}.sdf")
+                st = paths.timing(name, sdf_path, work / name / "sta_path")
+                found = (st, paths.path_rows(name, st, path_refs[name]),
+                         paths.entry_rows(st, path_refs[name]), paths.slacks(name, st))
+                plots.path_waveforms(name, work / name / "path_ngspice", st,
+                                     out / f"{name}_path.png")
+                path_lines = report.paths_section(name, *found)
+                path_summary = report.paths_summary(name, *found)
+                path_results.append((name, path_summary))
+            except (sdf.SdfError, sta.StaError, independent.IndependentError) as e:
+                print(f"urcouplingreduce: {name}: whole timed path: {e}", file=sys.stderr)
+                ok = False
         text = report.render(name, cn, red, ref, mod, rows, sta_rows, time.perf_counter() - t0,
-                             worst_rows, table_rows)
+                             worst_rows, table_rows, path_lines)
         _write(out / f"{name}.md", text)
         plots.waveforms(work / name, out / f"{name}_waveforms.png")
         plots.bode(cn, red, out / f"{name}_bode.png")
         s = report.summary(name, cn, red, ref, mod, rows, sta_rows,
                            report.victim_run(cases.layout(name, kit)), worst_rows, kit)
+        s["paths"] = path_summary
         summaries.append(s)
-        ok &= s["model_ok"] and s["sta_ok"] and s["signs_ok"] and s["worst_ok"]
+        ok &= s["model_ok"] and s["sta_ok"] and s["signs_ok"] and s["worst_ok"] \
+            and path_summary is not None and path_summary["paths_ok"] and path_summary["sdf_ok"]
         print(text if not a.all else
               f"{name}: model {'ok' if s['model_ok'] else 'MISS'}, OpenSTA "
               f"{'ok' if s['sta_ok'] else 'MISS'}, signs {'ok' if s['signs_ok'] else 'WRONG'}, "
-              f"worst case {'ok' if s['worst_ok'] else 'MISS'}")
+              f"worst case {'ok' if s['worst_ok'] else 'MISS'}, timed path "
+              f"{'ok' if path_summary and path_summary['paths_ok'] else 'MISS'}")
     if a.all and len(summaries) < len(names):
         print(f"urcouplingreduce: {len(names) - len(summaries)} case(s) did not finish; "
               f"{out / 'cases.md'} and {out / 'cases.json'} are left as they were",
@@ -137,6 +170,7 @@ def main(argv=None):
         _write(out / "cases.json", json.dumps(summaries, indent=1, sort_keys=True,
                                               allow_nan=False) + "\n")
         plots.error_histograms(all_rows, out / "cases_errors.png", report.CLASSES)
+        _write(out / "paths.md", report.paths_table(path_results))
         print(f"wrote {out / 'cases.md'} and {out / 'cases.json'} "
               f"({time.perf_counter() - t0:.0f} s)")
     return 0 if ok and len(summaries) == len(names) else 1

@@ -136,3 +136,17 @@ INDUCTANCE_FORMULA = Gate("partial self-inductance, closed form against the Neum
 # (q1_gaten_tm1_1500_3agg_rlc) to 1e-5, and a q = 5 model's 6th by 1e-6 to 1e-4.  Bound
 # 1e-9: 150x the matched ones' rounding, 50x under the closest unmatched.
 MOMENT_MATCH_RLC = Gate("moment matching, RLC nets", rel=1e-9)
+# Project's own.  Each SDF entry as OpenSTA annotates it (its arc delay with the kit's SDF
+# minus without) against the same share of the stage delta in the independent simulation's
+# whole-path runs (full net, receiving cell live, the model's worst skews, its 2 ps step).
+# Measured (December 2026) on the CI sample, 40 entries from -344 to +557 ps: within 0.26 ps
+# (q2_gate_m2_60 INTERCONNECT rise max, 1.47 against 1.22 ps; the model's 5 ps step and its
+# 0.05 ps model error against the net), 0.09 ps where over 50 ps.  Bound: about twice that.
+# Tight enough for a factor 2 on every entry over 1 ps, min written for max on every entry
+# (the two slots differ in sign), and a rise/fall swap wherever the two differ by more than
+# twice the bound (spine_rc IOPATH min: -344 against -272 ps).
+SDF_ENTRY = Gate("SDF entry against the independent simulation", rel=0.01, abs=0.5e-12)
+# Project's own.  A committed SDF sample against a fresh write from CI's own runs: the same
+# decks on the same ngspice give the same waveforms, so only the file's last digit (1 fs)
+# may move.
+SDF_SAMPLE = Gate("committed SDF sample against a fresh write", abs=0.01e-12)

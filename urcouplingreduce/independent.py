@@ -33,7 +33,7 @@ import numpy as np
 
 from . import cases, runlog
 from .kit import kit as _kit
-from .sta import CLOCK_TRANSITION, INPUT_TRANSITION
+from .sta import CLOCK_TRANSITION, INPUT_TRANSITION, OUTPUT_LOAD
 
 DECK = Path(__file__).resolve().parent.parent / "decks" / "independent.sp"
 # The first CLK edge: the case's lead after a START, and no sooner than T0_MIN (RESET_B
@@ -68,6 +68,16 @@ TIES = {
     ("sg13g2_sdfbbp_1", "SCE"): 1, ("sg13g2_sdfbbp_1", "SET_B"): 1,
     ("sg13g2_slgcp_1", "CLK"): 0, ("sg13g2_slgcp_1", "GATE"): 0, ("sg13g2_slgcp_1", "SCE"): 0,
 }
+# A whole timed path runs on through a receiving flop or latch to its Q: these receiver
+# pins (cell, pin) get their other inputs set so that the victim's edge changes Q, and the
+# victim edge that does it and Q's direction.  The flop: D high, reset released before the
+# first CLK edge, so the victim's rise captures a 1.  The latch (open while GATE_N is low):
+# D falls while the victim holds it closed (between its rise and fall), so the victim's
+# fall opens it and Q falls.
+LIVE = {("sg13g2_dfrbp_1", "CLK"): {"D": "vdd", "RESET_B": "rstb"},
+        ("sg13g2_dllrq_1", "GATE_N"): {"D": "d"}}
+CAPTURE = {("sg13g2_dfrbp_1", "CLK"): ("Q", "rise", True),
+           ("sg13g2_dllrq_1", "GATE_N"): ("Q", "fall", False)}
 OUTPUTS = ("Q", "Q_N", "X", "Y", "GCLK")                     # left open when unused
 SUPPLIES = {"VDD": "vdd", "VSS": "0"}
 FLOP_INPUTS = {"CLK": "clk", "D": "d", "RESET_B": "rstb"}   # victim driver pin -> source
@@ -207,7 +217,7 @@ def crossings(t, v, level, rising, lo, hi):
 class Bench:
     """One case: its net, cells and stimulus.  Renders decks and measures their waves."""
 
-    def __init__(self, name, kit=None):
+    def __init__(self, name, kit=None, live=False):
         self.kit = kit or _kit()
         self.name, case = name, cases.get(name)
         self.roles, self.P = case.roles(), case.lead + case.settle
@@ -229,6 +239,13 @@ class Bench:
         for k, (net, drv, rcv) in enumerate(self.roles):
             if net not in nets:
                 raise IndependentError(f"{spef}: no *D_NET {net}")
+            if k == 0:
+                key = (rcv[1], rcv[2])
+                self.capture = CAPTURE.get(key) if live else None
+                if self.capture:
+                    driven.setdefault(rcv[0], {}).update(LIVE[key])
+                    driven[rcv[0]][self.capture[0]] = self.saves["q_victim"] = \
+                        f"q_{rcv[0]}".lower()
             for (inst, cell, pin), d in ((drv, "O"), (rcv, "I")):
                 if (f"{inst}:{pin}", d, cell) not in nets[net]["conn"]:
                     raise IndependentError(f"{spef}: {net} *CONN lacks {inst}:{pin} {d} {cell}")
@@ -248,6 +265,9 @@ class Bench:
             wire += [f"L{net}_{j} {_node(a)} {_node(b)} {v:.9g}"
                      for j, (a, b, v) in enumerate(nets[net]["ind"], 1)]
         wire += [f"Cc_{j} {_node(a)} {_node(b)} {c:.9g}" for j, (a, b, c) in enumerate(cc, 1)]
+        if self.capture:
+            # the receiving cell's Q drives the SDC's output load, as in OpenSTA's design
+            wire.append(f"Cq_load {self.saves['q_victim']} 0 {OUTPUT_LOAD:.9g}")
         ports, lines = subckt_ports(self.kit.cells_spice), []
         for _, drv, rcv in self.roles:
             for inst, cell, _ in (drv, rcv):
@@ -315,8 +335,13 @@ class Bench:
         t_near = self.cross(w, "r_victim", near, rising, lo, t_far)
         n = len(crossings(w["time"], w["r_victim"], h[f"input_threshold_pct_{e}"] * self.vdd,
                           rising, lo, hi))
-        return dict(delay=t_r - t_clk, wire_delay=t_r - t_d, clk_to_q=t_d - t_clk,
-                    slew=t_far - t_near, crossings=n)
+        out = dict(delay=t_r - t_clk, wire_delay=t_r - t_d, clk_to_q=t_d - t_clk,
+                   slew=t_far - t_near, crossings=n)
+        if self.capture and self.capture[1] == e:
+            up = self.capture[2]
+            frac = h[f"output_threshold_pct_{'rise' if up else 'fall'}"]
+            out["q_delay"] = self.cross(w, "q_victim", frac, up, lo, hi) - t_clk
+        return out
 
     def glitch(self, w):
         """Peak: largest signed deviation from the level at the window start; width: how
@@ -431,11 +456,12 @@ def run_rounds(procedures, workers=None):
 
 # ---------------------------------------------------------------- scenarios
 def playing(name, workdir, skews=None, base=None, tstep=TSTEP, flip=(),
-            corrections=CORRECTIONS, kit=None):
+            corrections=CORRECTIONS, kit=None, live=False, zero=True):
     """Generator of one case's runs (see `play`)."""
-    B = Bench(name, kit)
+    B = Bench(name, kit, live)
     W = Path(workdir).resolve()
-    h, aggs, inv, zero = B.hdr, B.aggs, B.inv, tuple(0.0 for _ in B.aggs)
+    h, aggs, inv = B.hdr, B.aggs, B.inv
+    at_zero, zero = zero, tuple(0.0 for _ in B.aggs)
     count = dict(runs=0, cpu=0.0)
 
     def run(specs, tag):
@@ -468,7 +494,7 @@ def playing(name, workdir, skews=None, base=None, tstep=TSTEP, flip=(),
         result = copy.deepcopy(base)
         target, agg_delay = base["placement"]["target"], base["aggressor_delay"]
         quiet = base["placement"]["quiet"]
-    plan = [] if base is not None and not flip else \
+    plan = [] if (base is not None or not at_zero) and not flip else \
         [(d, {e: zero for e in EDGES}, "") for d in DIRECTIONS] + [(g, zero, "") for g in GLITCHES]
     plan += [(k, v, "worst_") for k, v in (skews or {}).items()]
 
@@ -555,10 +581,14 @@ def _figures(B, specs, waves, quiet):
 
 def play_many(items, workers=None):
     """play() of many cases, each round of all of them in one pool.  items: dicts of
-    play()'s keywords (case_name, workdir, skews, base, tstep, flip, corrections)."""
+    play()'s keywords (case_name, workdir, skews, base, tstep, flip, corrections) and
+    `live` (the receiver wired so that the victim's edge changes its Q: LIVE; each edge's
+    figures then hold q_delay, CLK to the receiver's Q, on the edge CAPTURE names) and
+    `zero` (False: no skew-0 scenarios, only quiet, calibrate and the given skews)."""
     return run_rounds([playing(it["case_name"], it["workdir"], it.get("skews"),
                                it.get("base"), it.get("tstep", TSTEP), it.get("flip", ()),
-                               it.get("corrections", CORRECTIONS)) for it in items], workers)
+                               it.get("corrections", CORRECTIONS), live=it.get("live", False),
+                               zero=it.get("zero", True)) for it in items], workers)
 
 
 def play(case_name, workdir, skews=None, workers=None, base=None, tstep=TSTEP, flip=(),

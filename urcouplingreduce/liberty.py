@@ -359,6 +359,42 @@ def pin_functions(cell, path=None):
     return out
 
 
+def state_output(cell, path=None):
+    """The output pin that is the cell's stored state: the one whose `function` is the
+    first variable of its ff or latch group (IQ), e.g. a flop's or a latch's Q."""
+    path = _lib(path)
+    c = _cell(cell, path)
+    seq = c.find("ff") + c.find("latch")
+    if len(seq) != 1 or not seq[0].args:
+        raise LibertyError(f"{path}:{c.line}: cell {cell!r} has {len(seq)} ff/latch groups, "
+                           f"needs one")
+    state = seq[0].args[0].strip('"')
+    pins = [name for g in c.find("pin") for name in g.args
+            if g.attrs.get("direction", ("", 0))[0] == "output"
+            and g.attrs.get("function", ("", 0))[0].strip('"').replace(" ", "") == state]
+    if len(pins) != 1:
+        raise LibertyError(f"{path}:{seq[0].line}: cell {cell!r} has {len(pins)} outputs "
+                           f"whose function is {state!r}, needs one")
+    return pins[0]
+
+
+# Timing checks by Liberty timing_type: (the check's name at max, at min analysis)
+CHECK_TYPES = {"setup": "max", "hold": "min", "recovery": "max", "removal": "min"}
+
+
+def checks(cell, pin, path=None):
+    """{timing_type: related_pin} of the timing checks on `cell`/`pin` (setup_rising,
+    hold_rising, recovery_rising, removal_rising, ...)."""
+    path = _lib(path)
+    p = _pin(_cell(cell, path), cell, pin, path)
+    out = {}
+    for g in p.find("timing"):
+        t = g.attrs.get("timing_type", ("combinational", 0))[0]
+        if t.split("_")[0] in CHECK_TYPES:
+            out[t] = g.attrs.get("related_pin", ("", 0))[0]
+    return out
+
+
 # The planted fault 'timing_sense_flipped' reads these the other way round.
 FLIPPED_SENSE = {"positive_unate": "negative_unate", "negative_unate": "positive_unate"}
 

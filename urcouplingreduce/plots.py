@@ -74,3 +74,54 @@ def error_histograms(rows_by_case, path, classes):
     fig.savefig(path, dpi=110)
     plt.close(fig)
     return Path(path)
+
+
+def path_waveforms(case, ref_folder, st, path):
+    """One timed path of a case (the independent simulation's whole-path runs, read from
+    their raw files): each victim edge from its launching CLK edge, the victim driver pin,
+    the receiver pin and the receiving cell's Q, quiet / min (same direction) / max
+    (opposite direction) overlaid; OpenSTA's arrivals with the kit's SDF marked."""
+    from . import independent, paths
+    B = independent.Bench(case, live=True)
+    folder = Path(ref_folder)
+    runs = {"quiet": "quiet", "min": "worst_same_0", "max": "worst_opposite_0"}
+    waves = {k: independent.read_raw(folder / v / "out.raw") for k, v in runs.items()}
+    cap = paths.capture(case)
+    fig, axs = plt.subplots(1, 2, figsize=(11, 3.8), sharey=True)
+    for ax, e in zip(axs, ("rise", "fall")):
+        lo, hi = B.windows[e]
+        for k, style in (("quiet", "-"), ("min", "--"), ("max", ":")):
+            w = waves[k]
+            t = w["time"]
+            keep = (t >= lo) & (t <= hi)
+            t_clk = independent.crossings(t, w[f"v({B.saves['clk']})"],
+                                          B.hdr["input_threshold_pct_rise"] * B.vdd, True,
+                                          lo, hi)[0]
+            x = (t[keep] - t_clk) * 1e12
+            for sig, color in (("clk", "0.6"), ("d_victim", "C0"), ("r_victim", "C1"),
+                               ("q_victim", "C2")):
+                if sig in B.saves and (sig != "q_victim" or (cap and cap[0] == e)):
+                    ax.plot(x, w[f"v({B.saves[sig]})"][keep], style, color=color, lw=1,
+                            label=f"{sig} {k}" if e == "rise" or sig == "q_victim" else None)
+        pin = st["receiver_pin"]
+        marks = [(pin, e, None, "C1")]
+        if cap and cap[0] == e:
+            marks.append((st["q_pin"], cap[1], "^" if e == "rise" else "v", "C2"))
+        for p, rf, ce, color in marks:
+            q = paths.sta_arrival(st, "quiet", p, rf, ce)[1]
+            lo_s, hi_s = paths.sta_arrival(st, "sdf", p, rf, ce)
+            for t, style in ((q, "-"), (lo_s, "--"), (hi_s, ":")):
+                ax.axvline(t * 1e12, color=color, ls=style, lw=0.7)
+        ax.set_title(f"victim {e}: OpenSTA arrivals (vertical) quiet / min / max", fontsize=9)
+        ax.set_xlabel("t from the launching CLK edge (ps)")
+        ax.set_xlim(-100, None)
+    axs[0].set_ylabel("V")
+    axs[0].legend(fontsize=6, ncol=2)
+    if cap:
+        axs[1 if cap[0] == "fall" else 0].legend(fontsize=6, ncol=2)
+    fig.suptitle(f"{case}: whole timed path, ngspice (independent runs) against OpenSTA with "
+                 "the kit's SDF", fontsize=10)
+    fig.tight_layout()
+    fig.savefig(path, dpi=110)
+    plt.close(fig)
+    return Path(path)

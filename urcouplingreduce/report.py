@@ -2,7 +2,7 @@
 the case set's summary, one row a case (cases.md), with the same figures in SI (cases.json)."""
 import math
 
-from . import alignment, cases, cells, flow, gates, playback, sta, tables
+from . import alignment, cases, cells, flow, gates, playback, sdf, sta, tables
 from .kit import kit as _kit
 
 # Figure classes of the summary: the compare() rows each class takes.
@@ -37,7 +37,7 @@ def _coupling(cn):
 
 
 def render(case, cn, red, ref, mod, rows, sta_rows, seconds, worst_rows=None,
-           table_rows=None):
+           table_rows=None, path_lines=()):
     ccv = _coupling(cn)
     aggs = ", ".join(f"{a} {n.driver.cell}/{n.driver.pin} -> {n.receiver.cell}/"
                      f"{n.receiver.pin} ({100 * cn.coupling_cap('victim', a) / cn.total_cap('victim'):.0f}%)"
@@ -84,6 +84,7 @@ def render(case, cn, red, ref, mod, rows, sta_rows, seconds, worst_rows=None,
         *(rlc_section(case, cn, ref, mod) if any(n.ind for n in cn.nets.values()) else []),
         *(_worst_section(case, ref, worst_rows) if "worst" in ref else []),
         *(tables_section(table_rows) if table_rows else []),
+        *path_lines,
         *fault_list(),
         f"Wall time {seconds:.0f} s.",
         "",
@@ -109,7 +110,10 @@ def fault_list():
             "Each is caught by a value outside its tolerance on that arc, never by a "
             "simulator error, against a reference that does not pass through the faulted "
             "step.", ""] + [f"- `{f}` ({what}): {': '.join(flow.FAULT_CHECKS[f])}."
-                            for f, what in flow.FAULTS.items()] + [""]
+                            for f, what in flow.FAULTS.items()] \
+        + [f"- `{f}` (SDF writer: {what}): spine_rc: each SDF entry as OpenSTA annotates it "
+           "against the independent simulation's whole-path runs (tests/test_paths.py)."
+           for f, what in sdf.FAULTS.items()] + [""]
 
 
 def _worst_section(case, ref, worst_rows):
@@ -414,3 +418,110 @@ def alignment_table(summaries):
                        f"{x['threshold'] * 1e3:.0f} mV | {x['pin_function']}"
                        f"{': ' + x['effect'] if x['effect'] else ''} |")
     return "\n".join(out)
+
+
+def paths_section(case, st, path_rows, entry_rows, slacks):
+    """Crosstalk in timing: OpenSTA with the kit's SDF against the whole path in ngspice."""
+    from . import paths
+    c = paths.capture(case)
+    lines = [
+        "## Crosstalk in timing: OpenSTA with the kit's SDF against the whole path",
+        "",
+        f"The SDF ({case}.sdf beside this report) adds the reduced model's worst-case "
+        "crosstalk to OpenSTA's own delays: INCREMENT IOPATH on the victim driver's CLK -> Q "
+        "(the change at its driver pin) and INCREMENT INTERCONNECT on the wire (the change "
+        "of the wire delay), (min::max) = (worst same-direction :: worst opposite-direction "
+        "delta); OpenSTA ignores the typ slot.  ngspice: the independent simulation's "
+        "whole-path runs (full net, receiving cell live, its Q loaded by the SDC's output "
+        "load), quiet and at the model's worst skews.  Arrivals from the launching clock "
+        "edge; OpenSTA's quiet rows are without the SDF.  Gate "
+        f"{gates.TIMED_PATH.rel:.0%} (the specification's, over whole timed paths).",
+        "",
+        table(path_rows, ("path", "OpenSTA", "ngspice", "error", "bound", "ok")),
+        "",
+    ]
+    if c:
+        lines += [f"The receiver pin clocks its cell: the victim net is a generated clock "
+                  f"(divide by 2 at the victim driver pin, propagated) so that OpenSTA goes on "
+                  f"through it to {st['q_pin']}, which the victim's {c[0]} moves ({c[1]}).  "
+                  "SDF carries no slew: the receiving cell's own delay sees OpenSTA's quiet "
+                  "slew at its pin, not the slew crosstalk leaves there.", ""]
+    lines += ["Each SDF entry as OpenSTA annotates it (arc delay with the SDF minus "
+              "without) against the same share of the stage delta in the ngspice runs:", "",
+              table(entry_rows, ("entry", "OpenSTA", "ngspice", "error", "bound", "ok")), ""]
+    if slacks:
+        lines += ["Slack at the receiver pin (OpenSTA; the check's own time as in the quiet "
+                  "path, the SDF moves the arrival only):", "",
+                  "| check | edge | quiet | with crosstalk | change |", "|---|---|---|---|---|"]
+        for (kind, rf), (q, s) in sorted(slacks.items()):
+            lines.append(f"| {kind} | {rf} | {q * 1e12:.2f} ps | {s * 1e12:.2f} ps | "
+                         f"{(s - q) * 1e12:+.2f} ps |")
+        lines.append("")
+    lines += [f"![whole timed path]({case}_path.png)", ""]
+    return lines
+
+
+def paths_summary(case, st, path_rows, entry_rows, slacks):
+    """The same figures for cases.json, SI units."""
+    return {
+        "receiver_pin": st["receiver_pin"], "q_pin": st["q_pin"],
+        "arrivals": [{"path": n, "opensta": s, "ngspice": r, "error": e / r if r else None,
+                      "ok": ok} for n, s, r, e, _, ok, _ in path_rows],
+        "sdf_entries": [{"entry": n, "opensta": s, "ngspice": r, "error": e, "ok": ok}
+                        for n, s, r, e, _, ok, _ in entry_rows],
+        "slack": [{"check": k, "edge": rf, "quiet": q, "crosstalk": s, "change": s - q}
+                  for (k, rf), (q, s) in sorted(slacks.items())],
+        "paths_ok": all(r[5] for r in path_rows),
+        "sdf_ok": all(r[5] for r in entry_rows),
+    }
+
+
+def paths_table(results):
+    """reports/paths.md: per case and receiver pin, quiet / min / max arrivals, OpenSTA with
+    the kit's SDF against ngspice, and the slack changes.  results: [(case, summary)]."""
+    out = ["# Whole timed paths: OpenSTA with the kit's SDF against ngspice", "",
+           "Launch clock -> victim driver CLK -> Q -> receiver pin (and on through the "
+           "receiving flop or latch to its Q where the pin clocks it).  OpenSTA 3.1 reads the "
+           "shipped Liberty, the case's Verilog, SDC and SPEF, then the kit's SDF (INCREMENT "
+           "IOPATH on the victim driver, INTERCONNECT on the wire; min = worst same-direction, "
+           "max = worst opposite-direction crosstalk of the reduced model) with no Warning or "
+           "Error line.  ngspice: the independent simulation's whole-path runs at transistor "
+           "level (full net), quiet and at the model's worst skews.  Errors relative to "
+           f"ngspice; gate {gates.TIMED_PATH.rel:.0%}.", "",
+           "| case | path | quiet OpenSTA / ngspice | min OpenSTA / ngspice | max OpenSTA / "
+           "ngspice | errors quiet, min, max | ok |", "|---|---|---|---|---|---|---|"]
+    for case, s in results:
+        by = {}
+        for a in s["arrivals"]:
+            name, kind = a["path"].rsplit(" arrival", 1)[0], None
+            for k in ("quiet max", "quiet min", "min", "max"):
+                if name.endswith(" " + k):
+                    name, kind = name[: -len(k) - 1], k
+                    break
+            by.setdefault(name, {})[kind] = a
+        for name, k in by.items():
+            q, lo, hi = k["quiet max"], k["min"], k["max"]
+            ok = all(x["ok"] for x in k.values())
+            out.append(
+                f"| {case} | {name} | {q['opensta'] * 1e12:.1f} / {q['ngspice'] * 1e12:.1f} | "
+                f"{lo['opensta'] * 1e12:.1f} / {lo['ngspice'] * 1e12:.1f} | "
+                f"{hi['opensta'] * 1e12:.1f} / {hi['ngspice'] * 1e12:.1f} | "
+                f"{100 * q['error']:+.1f}%, {100 * lo['error']:+.1f}%, {100 * hi['error']:+.1f}% "
+                f"| {'yes' if ok else '**NO**'} |")
+    out += ["", "Slack change at the receiver pin's checks (OpenSTA, with the SDF against "
+            "without; a negative change is lost slack):", "",
+            "| case | receiver pin | check, edge: quiet slack -> with crosstalk (change) |",
+            "|---|---|---|"]
+    for case, s in results:
+        if s["slack"]:
+            out.append(f"| {case} | {s['receiver_pin']} | " + "; ".join(
+                f"{x['check']} {x['edge']}: {x['quiet'] * 1e12:.1f} -> "
+                f"{x['crosstalk'] * 1e12:.1f} ps ({x['change'] * 1e12:+.1f})"
+                for x in s["slack"]) + " |")
+    worst = max((abs(e["error"]), case, e["entry"]) for case, s in results
+                for e in s["sdf_entries"]) if results else None
+    if worst:
+        out += ["", f"SDF entries as OpenSTA annotates them against the ngspice runs: "
+                f"largest error {worst[0] * 1e12:.2f} ps ({worst[1]}, {worst[2]}); gate "
+                f"{gates.SDF_ENTRY.rel:.0%} or {gates.SDF_ENTRY.abs * 1e12:g} ps."]
+    return "\n".join(out) + "\n"

@@ -13,7 +13,8 @@ from pathlib import Path
 from string import Template
 
 from .kit import kit
-from .liberty import header as liberty_header, pin_functions
+from . import cells
+from .liberty import header as liberty_header, pin_functions, state_output
 
 TCL = Path(__file__).resolve().parent.parent / "tcl"
 STA = "sta"
@@ -202,6 +203,109 @@ def wire_delays(spef, workdir, roles, calculators=(DEFAULT_CALCULATOR,), from_pi
         (run / "wire.tcl").write_text(_render(
             "sta_wire.tcl", read_script=run / "read.tcl", from_pin=from_pin, to_pin=to_pin))
         out[calc] = parse_wire(_run(run, "wire.tcl", design), run)
+    return out
+
+
+# Receiver pin functions that clock their cell: the path goes on through it to its Q.
+CLOCKING = ("clock", "clock_n", "gate", "gate_n")
+# Side-input functions a receiver's checks depend on, set by case analysis at the levels the
+# decks tie them to (cells.TIES): scan mode on, clock-gate test off, asynchronous set and
+# reset released.
+CASE_ANALYSIS = ("scan_enable", "clock_gate_test", "reset_n", "set_n")
+VICTIM_CLOCK = "victim_clock"
+
+
+def path_setup(design, kit_=None):
+    """The fields of tcl/sta_path.tcl for a design's victim path: (fields, receiver's Q pin
+    or None)."""
+    k = kit_ or kit()
+    h = liberty_header(k.liberty)
+    _, (di, dc, dp), (ri, rc, rp) = design.roles[0]
+    funcs = pin_functions(rc, k.liberty)
+    cases = []
+    for pin, f in funcs.items():
+        net = design.conns[ri][1].get(pin)
+        if pin != rp and f in CASE_ANALYSIS and net in design.data_inputs:
+            level = 1 if cells.TIES[f][0] == "high" else 0
+            cases.append(f"set_case_analysis {level} [get_ports {net}]")
+    q_pin = None
+    clock_lines = "# (the receiver pin clocks nothing: the path ends at its check)"
+    if funcs[rp] in CLOCKING:
+        q_pin = f"{ri}/{state_output(rc, k.liberty)}"
+        # Q toggles at every launch clock rise in playback: a clock divided by 2.  Propagated
+        # clocks take the clock port's input transition (the ideal clock's slew is gone).
+        clock_lines = "\n".join([
+            f"set_input_transition {_num(CLOCK_TRANSITION / h.time_unit)} "
+            f"[get_ports {CLOCK_PORT}]",
+            f"create_generated_clock -name {VICTIM_CLOCK} -source [get_ports {CLOCK_PORT}] "
+            f"-divide_by 2 [get_pins {di}/{dp}]",
+            "set_propagated_clock [all_clocks]"])
+    driver_clock = f"{di}/{cells.pin_of(k, dc, 'clock')}"
+    fields = dict(case_analysis="\n".join(cases) or "# (no side input to set)",
+                  clock_lines=clock_lines, driver_clock=driver_clock,
+                  driver_pin=f"{di}/{dp}", receiver_pin=f"{ri}/{rp}",
+                  arrival_pins=" ".join([f"{ri}/{rp}"] + ([q_pin] if q_pin else [])),
+                  slack_pins="" if q_pin else f"{ri}/{rp}")
+    return fields, q_pin
+
+
+def paths(spef, sdf, workdir, roles, calculator=DEFAULT_CALCULATOR, annotated=True):
+    """OpenSTA on a case's victim path, quiet and with `sdf` read on top (tcl/sta_path.tcl).
+    Returns parse_path's dict, plus 'q_pin' (the receiving cell's Q where the path goes on
+    through it, else None) and 'log'."""
+    design = Design(roles)
+    run = _prepare(spef, workdir, design, calculator)
+    fields, q_pin = path_setup(design)
+    (run / "path.tcl").write_text(_render("sta_path.tcl", read_script=run / "read.tcl",
+                                          sdf=Path(sdf).resolve(), **fields))
+    log = _run(run, "path.tcl", design, annotated)
+    out = parse_path(log, run)
+    out.update(q_pin=q_pin, receiver_pin=fields["receiver_pin"], log=log)
+    return out
+
+
+_ARRIVAL = re.compile(r"^\((\S+) ([\^v])\) r (\S+):(\S+) f (\S+):(\S+)\s*$")
+
+
+def parse_path(log, workdir):
+    """The lines tcl/sta_path.tcl prints, SI units:
+
+    'arc'[tag][(arc, from edge, to edge, min|max)] = delay, arc 'iopath' / 'interconnect';
+    'arrival'[tag][pin][(rise|fall, clock edge)] = (min, max), each from its clock edge's
+    time; 'slack'[tag][pin][rise|fall] = (min, max) (hold or removal, setup or recovery);
+    tag 'quiet' or 'sdf'.  An edge with no value is absent."""
+    # the clock edges come last (sta_path.tcl prints them after a timing update)
+    clocks = {w[1]: [float(x) for x in w[3:5]] for w in map(str.split, log.splitlines())
+              if len(w) == 5 and w[0] == "clock"}
+    out = {"arc": {}, "arrival": {}, "slack": {}}
+    section = None
+    for line in log.splitlines():
+        w = line.split()
+        if not w:
+            continue
+        if w[0] == "arc" and len(w) == 7:
+            tag, name, fe, te, mm, v = w[1:]
+            out["arc"].setdefault(tag, {})[(name, fe, te, mm)] = float(v)
+        elif w[0] in ("arrival", "slack") and len(w) == 3:
+            section = (w[0], w[1], w[2])
+            out[w[0]].setdefault(w[1], {}).setdefault(w[2], {})
+        elif section and _ARRIVAL.match(line.strip()):
+            clk, edge, *v = _ARRIVAL.match(line.strip()).groups()
+            if clk not in clocks:
+                raise StaError(f"OpenSTA run in {workdir}: clock {clk} has no edges in sta.log")
+            t0 = clocks[clk][0 if edge == "^" else 1]
+            kind, tag, pin = section
+            into = out[kind][tag][pin]
+            for rf, lo, hi in (("rise", v[0], v[1]), ("fall", v[2], v[3])):
+                if lo.startswith("---"):
+                    continue
+                if kind == "arrival":
+                    into[(rf, edge)] = (float(lo) * 1e-12 - t0, float(hi) * 1e-12 - t0)
+                else:
+                    into[rf] = (float(lo) * 1e-12, float(hi) * 1e-12)
+    for tag in ("quiet", "sdf"):
+        if not out["arc"].get(tag):
+            raise StaError(f"OpenSTA run in {workdir}: no {tag} arc delays in sta.log")
     return out
 
 

@@ -1,0 +1,31 @@
+(DELAYFILE
+ (SDFVERSION "3.0")
+ (DESIGN "coupled")
+ (VENDOR "urcouplingreduce")
+ (PROGRAM "urcouplingreduce.sdf")
+ (VERSION "0.1")
+ (DIVIDER /)
+ (VOLTAGE 1.2::1.2)
+ (TEMPERATURE 25::25)
+ (TIMESCALE 1ns)
+ // case q1_scd_m2_150: crosstalk at the worst alignments (min: same direction, max:
+ // opposite direction), added to the quiet delays OpenSTA computes
+ (CELL
+  (CELLTYPE "sg13g2_dfrbp_1")
+  (INSTANCE u_vdrv)
+  (DELAY
+   (INCREMENT
+    (IOPATH (posedge CLK) Q (-0.053392::0.064812) (-0.044360::0.047009))
+   )
+  )
+ )
+ (CELL
+  (CELLTYPE "coupled")
+  (INSTANCE)
+  (DELAY
+   (INCREMENT
+    (INTERCONNECT u_vdrv/Q u_vrcv/SCD (-0.000617::0.000132) (-0.000644::0.000616))
+   )
+  )
+ )
+)

@@ -1,0 +1,297 @@
+"""Crosstalk in timing: the kit's SDF, read by OpenSTA with no message, against whole timed
+paths run at transistor level (paths.py), on the searched sample (conftest.SEARCHED: every
+receiver pin kind, both victim drivers, 2 and 3 aggressors).
+
+(a) each SDF entry type (IOPATH, INTERCONNECT; rise, fall; min, max) as OpenSTA annotates it,
+    against the independent simulation's runs of the whole path; each planted SDF fault
+    (a factor 2, rise and fall swapped, min written for max) fails there by value;
+(b) OpenSTA's arrivals, quiet and with the SDF, against the same runs within the
+    specification's 10% over whole timed paths; a miss is a row in UNMET.md with its value;
+(c) the no-message gate fails on a planted Warning; the path verdict over several paths
+    finds one planted failure among passing ones, on each side;
+(d) the SDF writer: units from the Liberty header, what it writes reads back, the committed
+    samples are what CI writes afresh, no SDF for a case with no valid worst point.
+"""
+import math
+import re
+from pathlib import Path
+
+import pytest
+
+from conftest import SEARCHED
+from urcouplingreduce import cases, gates, paths, sdf, sta
+from urcouplingreduce import independent as ind
+from urcouplingreduce.liberty import CHECK_TYPES
+
+UNMET = Path(__file__).resolve().parents[1] / "UNMET.md"
+REPORTS = Path(__file__).resolve().parents[1] / "reports"
+FAULT_CASE = "spine_rc"      # its IOPATH rise and fall differ by 70 ps: a swap shows
+
+
+@pytest.fixture(scope="module")
+def timed(figs, tmp_path_factory):
+    """timed(case) -> (SDF path, OpenSTA's paths, the independent whole-path runs) of every
+    searched case, the runs of all of them in one pool."""
+    root = tmp_path_factory.mktemp("paths")
+    refs = ind.play_many([paths.reference_item(c, figs(c, "model"), root / c / "ngspice")
+                          for c in SEARCHED])
+    out = {}
+    for c, ref in zip(SEARCHED, refs):
+        path = paths.write_sdf(c, figs(c, "model"), root / c / f"{c}.sdf")
+        out[c] = (path, paths.timing(c, path, root / c / "sta"), ref)
+    return out.__getitem__
+
+
+@pytest.fixture(scope="module")
+def faulted(figs, timed, tmp_path_factory):
+    """{fault: OpenSTA's paths with that SDF fault planted} on FAULT_CASE."""
+    root = tmp_path_factory.mktemp("sdf_faults")
+    out = {}
+    for f in sdf.FAULTS:
+        path = paths.write_sdf(FAULT_CASE, figs(FAULT_CASE, "model"), root / f / "f.sdf",
+                               faults=(f,))
+        out[f] = paths.timing(FAULT_CASE, path, root / f / "sta")
+    return out
+
+
+ENTRIES = [f"SDF {a.upper()} {e} {mm}" for a in sdf.ARCS for e in sdf.EDGES
+           for mm in paths.SLOT]
+
+
+# ---------------------------------------------------------------- (a) SDF entries
+@pytest.mark.parametrize("entry", ENTRIES)
+@pytest.mark.parametrize("case", SEARCHED)
+def test_sdf_entry_against_independent_simulation(timed, case, entry):
+    _, st, ref = timed(case)
+    name, got, want, err, bound, ok, gate = next(r for r in paths.entry_rows(st, ref)
+                                                 if r[0] == entry)
+    gate.check(got, want, f"{case} {name}")
+
+
+@pytest.mark.parametrize("fault", sorted(sdf.FAULTS))
+def test_planted_sdf_fault_fails_on_its_entries(timed, faulted, fault):
+    """Every entry the fault moves by more than twice the gate's bound fails, by value, and
+    there is at least one."""
+    _, st, ref = timed(FAULT_CASE)
+    good = {r[0]: r[1] for r in paths.entry_rows(st, ref)}
+    rows = paths.entry_rows(faulted[fault], ref)
+    moved = [r for r in rows if abs(r[1] - good[r[0]]) > 2 * r[4]]
+    assert moved, f"{fault} moved no entry past the gate"
+    assert all(not r[5] for r in moved), [r[0] for r in moved if r[5]]
+
+
+def test_sdf_entries_are_split_where_playback_measured_them(figs):
+    """IOPATH + INTERCONNECT is the stage delta of each edge and slot, and IOPATH is the
+    change at the driver pin."""
+    f = figs(FAULT_CASE, "model")
+    inc = sdf.increments(FAULT_CASE, f)
+    for e in sdf.EDGES:
+        for k, d in enumerate(sdf.DIRECTIONS):
+            w = f["worst"][e][d]
+            stage = w["delay"] - f[e]["quiet"]["delay"]
+            assert math.isclose(inc[("iopath", e)][k] + inc[("interconnect", e)][k], stage,
+                                rel_tol=1e-12, abs_tol=1e-18)
+            assert inc[("interconnect", e)][k] == pytest.approx(
+                w["wire_delay"] - f[e]["quiet"]["wire_delay"], abs=1e-18)
+
+
+# ---------------------------------------------------------------- (b) timed paths
+def unmet_path_rows(text):
+    """{case: {path row name: error %}} of UNMET.md's rows for timed-path misses: '| N |
+    Whole timed path within 10%: CASE | NAME +11.9% (...); NAME ... |'."""
+    out = {}
+    for line in text.splitlines():
+        m = re.match(r"\|\s*\d+\w*\s*\|\s*Whole timed path within 10%: (\w+)\s*\|(.*)\|\s*$", line)
+        if m:
+            out[m.group(1)] = {name.strip(): float(pct) for name, pct in
+                               re.findall(r"([^;|]+? arrival) ([+-]\d+\.\d+)%", m.group(2))}
+    return out
+
+
+@pytest.mark.parametrize("case", SEARCHED)
+def test_timed_paths_against_ngspice(timed, case):
+    """OpenSTA with the kit's SDF (and without it, quiet) within 10% of the whole path at
+    transistor level, or listed in UNMET.md with its measured error: never both, never
+    neither.  The bound is not widened for a miss."""
+    _, st, ref = timed(case)
+    rows = paths.path_rows(case, st, ref)
+    assert all(math.isfinite(r[2]) for r in rows), [r[0] for r in rows if not math.isfinite(r[2])]
+    misses = {name: 100 * err / r for name, s, r, err, bound, ok, gate in rows if not ok}
+    listed = unmet_path_rows(UNMET.read_text()).get(case)
+    if not misses:
+        assert listed is None, f"{case} meets the timed-path gate: drop its row from UNMET.md"
+        return
+    assert listed is not None, f"{case} misses the timed-path gate ({misses}); UNMET.md has no row"
+    assert set(listed) == set(misses), (listed, misses)
+    for name, pct in misses.items():
+        assert abs(listed[name] - pct) <= 0.15, (name, listed[name], pct)
+
+
+def test_unmet_path_rows_are_read():
+    text = ("| 9 | Whole timed path within 10%: some_case | u_vrcv/CLK fall min arrival "
+            "+11.85% (213.5 ps against 190.9 ps); u_vrcv/Q rise (victim rise) min arrival "
+            "+23.50% (565.2 against 457.6 ps) |")
+    assert unmet_path_rows(text) == {"some_case": {
+        "u_vrcv/CLK fall min arrival": 11.85, "u_vrcv/Q rise (victim rise) min arrival": 23.5}}
+
+
+@pytest.mark.parametrize("case", SEARCHED)
+def test_every_path_of_the_case_is_timed(timed, case):
+    """Both edges at the receiver pin, and the receiving cell's Q where the pin clocks it;
+    the checks the receiving cell's Liberty has at that pin."""
+    _, st, ref = timed(case)
+    names = {r[0] for r in paths.path_rows(case, st, ref)}
+    pin = st["receiver_pin"]
+    want = {f"{pin} {e} {k} arrival" for e in sdf.EDGES for k in ("quiet max", "quiet min",
+                                                                   "min", "max")}
+    cap = paths.capture(case)
+    if cap:
+        want |= {f"{st['q_pin']} {cap[1]} (victim {cap[0]}) {k} arrival"
+                 for k in ("quiet max", "quiet min", "min", "max")}
+    assert names == want
+    checks = paths.slacks(case, st)
+    assert bool(checks) == (cap is None)
+
+
+@pytest.mark.parametrize("case", SEARCHED)
+def test_crosstalk_moves_slack_by_the_sdf(timed, case):
+    """Setup and recovery slack fall by the max delta, hold and removal by minus the min
+    delta (the SDF moves the arrival only; the checks' own times see the same slews)."""
+    _, st, _ = timed(case)
+    for (kind, rf), (quiet, with_sdf) in paths.slacks(case, st).items():
+        lo_q, hi_q = paths.sta_arrival(st, "quiet", st["receiver_pin"], rf)
+        lo_s, hi_s = paths.sta_arrival(st, "sdf", st["receiver_pin"], rf)
+        moved = -(hi_s - hi_q) if CHECK_TYPES[kind] == "max" else (lo_s - lo_q)
+        assert with_sdf - quiet == pytest.approx(moved, abs=0.01e-12), (kind, rf)
+
+
+# ---------------------------------------------------------------- (c) gates over paths
+def test_path_gate_catches_a_factor_of_two_and_min_for_max(timed):
+    _, st, ref = timed(FAULT_CASE)
+    rows = paths.path_rows(FAULT_CASE, st, ref)
+    for name, s, r, *_, gate in rows:
+        for wrong in (2 * r, r / 2):
+            assert not gate.ok(wrong, r), name
+    by = {name: r for name, s, r, *_ in rows}
+    pin = st["receiver_pin"]
+    for e in sdf.EDGES:
+        lo, hi = by[f"{pin} {e} min arrival"], by[f"{pin} {e} max arrival"]
+        assert not gates.TIMED_PATH.ok(lo, hi) and not gates.TIMED_PATH.ok(hi, lo), e
+
+
+@pytest.mark.parametrize("side", (+1, -1), ids=("over", "under"))
+@pytest.mark.parametrize("term", ("quiet max", "min", "max"))
+def test_one_planted_path_fails_among_passing_ones(timed, term, side):
+    """Every path of the sample set just inside the gate, one of them (this term, this side)
+    just past it: the verdict names that one alone."""
+    rows = []
+    for c in SEARCHED:
+        _, st, ref = timed(c)
+        rows += [(f"{c} {r[0]}",) + r[1:] for r in paths.path_rows(c, st, ref)]
+    gate = gates.TIMED_PATH
+    planted = next(r for r in rows if r[0].endswith(f" {term} arrival"))
+    made = []
+    for name, s, r, *_ in rows:
+        f = 1.001 if name == planted[0] else 0.999
+        m = r + side * f * gate.bound(r)
+        made.append((name, m, r, m - r, gate.bound(r), gate.ok(m, r), gate))
+    assert [r[0] for r in paths.misses(made)] == [planted[0]]
+
+
+def test_a_warning_fails_the_sta_run(figs, tmp_path):
+    """An SDF naming a pin the design lacks: OpenSTA warns (it reads the rest), and the run
+    fails naming its folder."""
+    good = paths.write_sdf(FAULT_CASE, figs(FAULT_CASE, "model"), tmp_path / "good.sdf")
+    bad = tmp_path / "bad.sdf"
+    bad.write_text(good.read_text().replace("u_vrcv/CLK", "u_vrcv/NOPIN"))
+    with pytest.raises(sta.StaError, match=r"OpenSTA run in \S+path.*Warning"):
+        paths.timing(FAULT_CASE, bad, tmp_path / "sta")
+
+
+# ---------------------------------------------------------------- (d) the writer
+@pytest.mark.parametrize("case", SEARCHED)
+def test_sdf_reads_back(timed, figs, case):
+    path, *_ = timed(case)
+    got = sdf.read(path)
+    inc = sdf.increments(case, figs(case, "model"))
+    _, (di, dc, dp), (ri, _, rp) = cases.get(case).roles()[0]
+    want = {("INCREMENT", "IOPATH", f"{di}/posedge CLK", f"{di}/{dp}"): "iopath",
+            ("INCREMENT", "INTERCONNECT", f"{di}/{dp}", f"{ri}/{rp}"): "interconnect"}
+    assert set(got) == set(want)
+    for key, arc in want.items():
+        for e in sdf.EDGES:
+            lo, typ, hi = got[key][e]
+            assert typ is None
+            assert (lo, hi) == pytest.approx(inc[(arc, e)], abs=0.6e-15)
+
+
+@pytest.mark.parametrize("case", SEARCHED)
+def test_committed_sample_is_what_ci_writes(timed, case):
+    """reports/CASE.sdf (written by the main job) against this run's fresh SDF."""
+    fresh, *_ = timed(case)
+    committed = sdf.read(REPORTS / f"{case}.sdf")
+    new = sdf.read(fresh)
+    assert set(committed) == set(new)
+    for key in new:
+        for e in sdf.EDGES:
+            for a, b in zip(new[key][e], committed[key][e]):
+                if a is not None or b is not None:
+                    gates.SDF_SAMPLE.check(a, b, f"{case} {key} {e}")
+
+
+@pytest.mark.parametrize("unit,text", [(1e-9, "1ns"), (1e-12, "1ps"), (10e-12, "10ps"),
+                                       (100e-9, "100ns"), (1e-15, "1fs")])
+def test_timescale_from_the_liberty_unit(unit, text):
+    assert sdf.timescale(unit) == (text, pytest.approx(unit))
+
+
+def test_timescale_refuses_a_unit_sdf_has_not():
+    with pytest.raises(sdf.SdfError, match="3e-09 s has no SDF TIMESCALE"):
+        sdf.timescale(3e-9)
+
+
+def test_timescale_is_the_liberty_headers(timed):
+    from urcouplingreduce import liberty
+    path, *_ = timed(FAULT_CASE)
+    ts, _ = sdf.timescale(liberty.header().time_unit)
+    assert f"(TIMESCALE {ts})" in path.read_text()
+
+
+def _one_edge_failing(figs, edge, direction):
+    import copy
+    f = copy.deepcopy(figs(FAULT_CASE, "model"))
+    f["worst"][edge][direction]["failure"] = "receiver pin crosses its 0.60 V threshold 3 times"
+    return f
+
+
+@pytest.mark.parametrize("edge", sdf.EDGES)
+@pytest.mark.parametrize("direction", sdf.DIRECTIONS)
+def test_no_sdf_without_a_valid_worst_point(figs, tmp_path, edge, direction):
+    f = _one_edge_failing(figs, edge, direction)
+    out = tmp_path / "x.sdf"
+    with pytest.raises(sdf.SdfError, match=rf"case {FAULT_CASE}: {edge} {direction}: no valid "
+                                           r"worst point"):
+        paths.write_sdf(FAULT_CASE, f, out)
+    assert not out.exists()
+
+
+def test_no_sdf_without_a_search(figs, tmp_path):
+    f = {k: v for k, v in figs(FAULT_CASE, "model").items() if k != "worst"}
+    with pytest.raises(sdf.SdfError, match="no worst-case alignment searched"):
+        paths.write_sdf(FAULT_CASE, f, tmp_path / "x.sdf")
+
+
+@pytest.mark.parametrize("text,why", [
+    ("(DELAYFILE (TIMESCALE 1ns) (CELL (INSTANCE u) (DELAY (INCREMENT (IOPATH A Y (1:2)))))",
+     r"1 '\(' left open"),
+    ("(DELAYFILE (TIMESCALE 3ns))", r":1: TIMESCALE '3ns'"),
+    ("(DELAYFILE\n(CELL (INSTANCE u) (DELAY (INCREMENT (IOPATH A Y (1:x:2))))))",
+     r":2: '1:x:2' is not a number triple"),
+    ("(DELAYFILE\n(CELL (INSTANCE u) (DELAY (PATHPULSE (IOPATH A Y (1))))))",
+     r":2: PATHPULSE delays are not read"),
+])
+def test_bad_sdf_names_file_and_line(tmp_path, text, why):
+    p = tmp_path / "bad.sdf"
+    p.write_text(text)
+    with pytest.raises(sdf.SdfError, match=why):
+        sdf.read(p)

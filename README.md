@@ -80,6 +80,33 @@ with every inductor shorted (`flow.sta_spef`).  `scripts/rlc_report.py` writes
 edges), moments matched, both models' passivity, the realisation's AC error, playback at
 skew 0 and at the worst points, and the ringing at each receiver with and without L.
 
+## Crosstalk in timing: SDF and whole timed paths
+
+OpenSTA 3.1 has no crosstalk analysis: it grounds the coupling.  The kit hands it the
+crosstalk as SDF (`sdf.py`, written to `reports/CASE.sdf` by the main job; SDF 3.0,
+TIMESCALE from the Liberty header): per case, the reduced model's worst-case deltas as
+`INCREMENT` entries that OpenSTA adds to its own delays, `(min::max)` = (worst
+same-direction :: worst opposite-direction delta), rise and fall (typ is left empty: OpenSTA
+ignores it).  The stage delta (victim CLK to receiver pin) is split where playback measured
+it: `IOPATH (posedge CLK) Q` on the victim driver, the move of its driver pin's crossing
+(the driver's output sees the coupled aggressors), and `INTERCONNECT` on the wire, the move
+of the wire delay; the two add up to the stage delta.
+
+`tcl/sta_path.tcl` reads the shipped Liberty, the case's Verilog, SDC and SPEF, then the
+SDF, with no Warning or Error line, and reports the victim path quiet and with crosstalk:
+the arrival at the receiver pin and the slack of the receiving cell's checks there (scan
+setup/hold with SCE high, recovery/removal, clock-gating setup/hold).  Where the receiver
+pin clocks its cell (a flop's CLK, a latch's GATE_N) the victim net is made a generated
+clock (divide by 2 at the victim driver pin, propagated) and the path goes on to the
+receiving cell's Q.  The reference is the whole path at transistor level: the independent
+simulation path's runs (full net, receiving cell live, its Q loaded as in the SDC), quiet
+and at the model's worst skews (`paths.py`).  Each arrival is gated at the
+specification's 10%; each SDF entry, as OpenSTA annotates it, against the same runs
+(`tests/test_paths.py`, on the CI sample).  `reports/paths.md` has every case;
+`reports/CASE_path.png` the waveforms with OpenSTA's arrivals marked.  SDF carries no slew:
+OpenSTA times the receiving cell with its quiet slew, so a Q arrival after a sharpened
+same-direction edge is late in OpenSTA (UNMET.md).
+
 ## What is where
 
     urcouplingreduce/
@@ -109,7 +136,10 @@ skew 0 and at the worst points, and the ringing at each receiver with and withou
       playback.py   scenarios (quiet, same, opposite, glitch) and their figures
       alignment.py  the worst-case skew search (by count of runs), grids for sweeps
       layout.py, rcx.py   DEF writer; OpenROAD/OpenRCX extraction
-      sta.py        a case's Verilog top, SDC, OpenSTA runs (read with coupling, wire delays)
+      sta.py        a case's Verilog top, SDC, OpenSTA runs (read with coupling, wire delays,
+                    the victim's timed path quiet and with an SDF)
+      sdf.py        SDF 3.0 of a case's crosstalk (INCREMENT IOPATH, INTERCONNECT); reader
+      paths.py      whole timed paths: OpenSTA with the kit's SDF against ngspice
       flow.py       one case end to end: reference (full net) against model
       report.py, plots.py, __main__.py   the main job (one case or --all)
       independent.py  a second simulation path written apart from playback, measure, raw
@@ -228,7 +258,7 @@ into `.venv`; every package the specification names is served, none is substitut
 ## Conventions
 
 SI units inside Python; units are converted only where a file is read or written (SPEF,
-Liberty, SDC).  Every number comes from the kit's own runs; a failed or cut-short run raises
+Liberty, SDC, SDF).  Every number comes from the kit's own runs; a failed or cut-short run raises
 an error naming its run folder.  No `.measure`: waveforms are read from ngspice's binary raw
 files.  Thresholds (50% delay, 20-80% slew), VDD and temperature come from the shipped
 `sg13g2_stdcell_typ_1p20V_25C.lib` header at run time.

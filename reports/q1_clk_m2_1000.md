@@ -123,6 +123,42 @@ Liberty NLDM cell_rise/cell_fall of each arc (timing sense from the Liberty), bi
 
 Median |error| over 6 arcs: 27.13% (gate: at most 25%, plain netlists; NOT met).
 
+## Crosstalk in timing: OpenSTA with the kit's SDF against the whole path
+
+The SDF (q1_clk_m2_1000.sdf beside this report) adds the reduced model's worst-case crosstalk to OpenSTA's own delays: INCREMENT IOPATH on the victim driver's CLK -> Q (the change at its driver pin) and INCREMENT INTERCONNECT on the wire (the change of the wire delay), (min::max) = (worst same-direction :: worst opposite-direction delta); OpenSTA ignores the typ slot.  ngspice: the independent simulation's whole-path runs (full net, receiving cell live, its Q loaded by the SDC's output load), quiet and at the model's worst skews.  Arrivals from the launching clock edge; OpenSTA's quiet rows are without the SDF.  Gate 10% (the specification's, over whole timed paths).
+
+| path | OpenSTA | ngspice | error | bound | ok |
+|---|---|---|---|---|---|
+| u_vrcv/CLK rise quiet max arrival | 735.35 ps | 717.79 ps | 17.56 ps | 71.78 ps | yes |
+| u_vrcv/CLK rise quiet min arrival | 733.97 ps | 717.79 ps | 16.17 ps | 71.78 ps | yes |
+| u_vrcv/CLK rise min arrival | 296.86 ps | 280.70 ps | 16.16 ps | 28.07 ps | yes |
+| u_vrcv/CLK rise max arrival | 1301.33 ps | 1283.77 ps | 17.55 ps | 128.38 ps | yes |
+| u_vrcv/CLK fall quiet max arrival | 621.43 ps | 596.89 ps | 24.54 ps | 59.69 ps | yes |
+| u_vrcv/CLK fall quiet min arrival | 620.10 ps | 596.89 ps | 23.21 ps | 59.69 ps | yes |
+| u_vrcv/CLK fall min arrival | 259.24 ps | 236.06 ps | 23.18 ps | 23.61 ps | yes |
+| u_vrcv/CLK fall max arrival | 1061.78 ps | 1037.23 ps | 24.54 ps | 103.72 ps | yes |
+| u_vrcv/Q rise (victim rise) quiet max arrival | 1103.63 ps | 1087.26 ps | 16.37 ps | 108.73 ps | yes |
+| u_vrcv/Q rise (victim rise) quiet min arrival | 1102.01 ps | 1087.26 ps | 14.75 ps | 108.73 ps | yes |
+| u_vrcv/Q rise (victim rise) min arrival | 664.90 ps | 613.68 ps | 51.22 ps | 61.37 ps | yes |
+| u_vrcv/Q rise (victim rise) max arrival | 1669.61 ps | 1653.17 ps | 16.43 ps | 165.32 ps | yes |
+
+The receiver pin clocks its cell: the victim net is a generated clock (divide by 2 at the victim driver pin, propagated) so that OpenSTA goes on through it to u_vrcv/Q, which the victim's rise moves (rise).  SDF carries no slew: the receiving cell's own delay sees OpenSTA's quiet slew at its pin, not the slew crosstalk leaves there.
+
+Each SDF entry as OpenSTA annotates it (arc delay with the SDF minus without) against the same share of the stage delta in the ngspice runs:
+
+| entry | OpenSTA | ngspice | error | bound | ok |
+|---|---|---|---|---|---|
+| SDF IOPATH rise min | -405.60 ps | -405.62 ps | 0.02 ps | 4.06 ps | yes |
+| SDF IOPATH rise max | 565.99 ps | 565.99 ps | -0.00 ps | 5.66 ps | yes |
+| SDF IOPATH fall min | -330.17 ps | -330.18 ps | 0.01 ps | 3.30 ps | yes |
+| SDF IOPATH fall max | 436.75 ps | 436.75 ps | 0.00 ps | 4.37 ps | yes |
+| SDF INTERCONNECT rise min | -31.51 ps | -31.48 ps | -0.04 ps | 0.50 ps | yes |
+| SDF INTERCONNECT rise max | -0.02 ps | -0.01 ps | -0.00 ps | 0.50 ps | yes |
+| SDF INTERCONNECT fall min | -30.69 ps | -30.65 ps | -0.04 ps | 0.50 ps | yes |
+| SDF INTERCONNECT fall max | 3.60 ps | 3.60 ps | -0.00 ps | 0.50 ps | yes |
+
+![whole timed path](q1_clk_m2_1000_path.png)
+
 ## Planted faults (CI, one at a time)
 
 Each is caught by a value outside its tolerance on that arc, never by a simulator error, against a reference that does not pass through the faulted step.
@@ -134,5 +170,8 @@ Each is caught by a value outside its tolerance on that arc, never by a simulato
 - `rise_fall_swapped` (playback: the victim's rise figures reported as its fall figures and the fall as the rise): spine_rc: quiet stage delay of each edge against the independent simulation (urcouplingreduce/independent.py).
 - `timing_sense_flipped` (playback: sg13g2_inv_4's timing_sense read flipped from the Liberty: the inverting aggressor rests high and switches the wrong way): spine_rc: same- and opposite-direction delta delays against the independent simulation (sense from the Liberty's function).
 - `cell_l_doubled` (playback: in a copy of the kit's cell netlist, the victim driver's Q pull-up transistor at twice its length): q2_gate_m2_60: victim CLK->Q rise at the driver pin against the independent simulation (the kit's shipped cell netlist).
+- `sdf_factor_2` (SDF writer: every increment written at twice its value): spine_rc: each SDF entry as OpenSTA annotates it against the independent simulation's whole-path runs (tests/test_paths.py).
+- `sdf_edge_swapped` (SDF writer: the rise and fall slots of every entry swapped): spine_rc: each SDF entry as OpenSTA annotates it against the independent simulation's whole-path runs (tests/test_paths.py).
+- `sdf_min_max_swapped` (SDF writer: the min and max slots of every entry swapped (the same-direction delta written for max analysis)): spine_rc: each SDF entry as OpenSTA annotates it against the independent simulation's whole-path runs (tests/test_paths.py).
 
-Wall time 1021 s.
+Wall time 153 s.

@@ -123,6 +123,45 @@ Liberty NLDM cell_rise/cell_fall of each arc (timing sense from the Liberty), bi
 
 Median |error| over 6 arcs: 9.26% (gate: at most 25%, plain netlists; met).
 
+## Crosstalk in timing: OpenSTA with the kit's SDF against the whole path
+
+The SDF (q1_gate_m2_300_low.sdf beside this report) adds the reduced model's worst-case crosstalk to OpenSTA's own delays: INCREMENT IOPATH on the victim driver's CLK -> Q (the change at its driver pin) and INCREMENT INTERCONNECT on the wire (the change of the wire delay), (min::max) = (worst same-direction :: worst opposite-direction delta); OpenSTA ignores the typ slot.  ngspice: the independent simulation's whole-path runs (full net, receiving cell live, its Q loaded by the SDC's output load), quiet and at the model's worst skews.  Arrivals from the launching clock edge; OpenSTA's quiet rows are without the SDF.  Gate 10% (the specification's, over whole timed paths).
+
+| path | OpenSTA | ngspice | error | bound | ok |
+|---|---|---|---|---|---|
+| u_vrcv/GATE rise quiet max arrival | 307.78 ps | 300.15 ps | 7.64 ps | 30.01 ps | yes |
+| u_vrcv/GATE rise quiet min arrival | 306.76 ps | 300.15 ps | 6.61 ps | 30.01 ps | yes |
+| u_vrcv/GATE rise min arrival | 292.51 ps | 285.92 ps | 6.59 ps | 28.59 ps | yes |
+| u_vrcv/GATE rise max arrival | 322.94 ps | 315.30 ps | 7.64 ps | 31.53 ps | yes |
+| u_vrcv/GATE fall quiet max arrival | 278.73 ps | 264.84 ps | 13.89 ps | 26.48 ps | yes |
+| u_vrcv/GATE fall quiet min arrival | 276.68 ps | 264.84 ps | 11.84 ps | 26.48 ps | yes |
+| u_vrcv/GATE fall min arrival | 265.20 ps | 253.37 ps | 11.83 ps | 25.34 ps | yes |
+| u_vrcv/GATE fall max arrival | 290.10 ps | 276.21 ps | 13.89 ps | 27.62 ps | yes |
+
+Each SDF entry as OpenSTA annotates it (arc delay with the SDF minus without) against the same share of the stage delta in the ngspice runs:
+
+| entry | OpenSTA | ngspice | error | bound | ok |
+|---|---|---|---|---|---|
+| SDF IOPATH rise min | -14.17 ps | -14.16 ps | -0.01 ps | 0.50 ps | yes |
+| SDF IOPATH rise max | 14.99 ps | 15.00 ps | -0.02 ps | 0.50 ps | yes |
+| SDF IOPATH fall min | -11.42 ps | -11.41 ps | -0.01 ps | 0.50 ps | yes |
+| SDF IOPATH fall max | 11.21 ps | 11.21 ps | 0.00 ps | 0.50 ps | yes |
+| SDF INTERCONNECT rise min | -0.08 ps | -0.06 ps | -0.01 ps | 0.50 ps | yes |
+| SDF INTERCONNECT rise max | 0.17 ps | 0.15 ps | 0.02 ps | 0.50 ps | yes |
+| SDF INTERCONNECT fall min | -0.06 ps | -0.05 ps | -0.01 ps | 0.50 ps | yes |
+| SDF INTERCONNECT fall max | 0.16 ps | 0.17 ps | -0.01 ps | 0.50 ps | yes |
+
+Slack at the receiver pin (OpenSTA; the check's own time as in the quiet path, the SDF moves the arrival only):
+
+| check | edge | quiet | with crosstalk | change |
+|---|---|---|---|---|
+| hold | fall | 350.57 ps | 339.09 ps | -11.48 ps |
+| hold | rise | 369.16 ps | 354.91 ps | -14.25 ps |
+| setup | fall | 9598.05 ps | 9586.68 ps | -11.37 ps |
+| setup | rise | 9596.46 ps | 9581.30 ps | -15.16 ps |
+
+![whole timed path](q1_gate_m2_300_low_path.png)
+
 ## Planted faults (CI, one at a time)
 
 Each is caught by a value outside its tolerance on that arc, never by a simulator error, against a reference that does not pass through the faulted step.
@@ -134,5 +173,8 @@ Each is caught by a value outside its tolerance on that arc, never by a simulato
 - `rise_fall_swapped` (playback: the victim's rise figures reported as its fall figures and the fall as the rise): spine_rc: quiet stage delay of each edge against the independent simulation (urcouplingreduce/independent.py).
 - `timing_sense_flipped` (playback: sg13g2_inv_4's timing_sense read flipped from the Liberty: the inverting aggressor rests high and switches the wrong way): spine_rc: same- and opposite-direction delta delays against the independent simulation (sense from the Liberty's function).
 - `cell_l_doubled` (playback: in a copy of the kit's cell netlist, the victim driver's Q pull-up transistor at twice its length): q2_gate_m2_60: victim CLK->Q rise at the driver pin against the independent simulation (the kit's shipped cell netlist).
+- `sdf_factor_2` (SDF writer: every increment written at twice its value): spine_rc: each SDF entry as OpenSTA annotates it against the independent simulation's whole-path runs (tests/test_paths.py).
+- `sdf_edge_swapped` (SDF writer: the rise and fall slots of every entry swapped): spine_rc: each SDF entry as OpenSTA annotates it against the independent simulation's whole-path runs (tests/test_paths.py).
+- `sdf_min_max_swapped` (SDF writer: the min and max slots of every entry swapped (the same-direction delta written for max analysis)): spine_rc: each SDF entry as OpenSTA annotates it against the independent simulation's whole-path runs (tests/test_paths.py).
 
-Wall time 1016 s.
+Wall time 148 s.

@@ -123,6 +123,42 @@ Liberty NLDM cell_rise/cell_fall of each arc (timing sense from the Liberty), bi
 
 Median |error| over 6 arcs: 10.29% (gate: at most 25%, plain netlists; met).
 
+## Crosstalk in timing: OpenSTA with the kit's SDF against the whole path
+
+The SDF (q1_gaten_m2_50.sdf beside this report) adds the reduced model's worst-case crosstalk to OpenSTA's own delays: INCREMENT IOPATH on the victim driver's CLK -> Q (the change at its driver pin) and INCREMENT INTERCONNECT on the wire (the change of the wire delay), (min::max) = (worst same-direction :: worst opposite-direction delta); OpenSTA ignores the typ slot.  ngspice: the independent simulation's whole-path runs (full net, receiving cell live, its Q loaded by the SDC's output load), quiet and at the model's worst skews.  Arrivals from the launching clock edge; OpenSTA's quiet rows are without the SDF.  Gate 10% (the specification's, over whole timed paths).
+
+| path | OpenSTA | ngspice | error | bound | ok |
+|---|---|---|---|---|---|
+| u_vrcv/GATE_N rise quiet max arrival | 272.59 ps | 263.43 ps | 9.15 ps | 26.34 ps | yes |
+| u_vrcv/GATE_N rise quiet min arrival | 271.28 ps | 263.43 ps | 7.85 ps | 26.34 ps | yes |
+| u_vrcv/GATE_N rise min arrival | 239.65 ps | 231.83 ps | 7.82 ps | 23.18 ps | yes |
+| u_vrcv/GATE_N rise max arrival | 310.65 ps | 301.61 ps | 9.04 ps | 30.16 ps | yes |
+| u_vrcv/GATE_N fall quiet max arrival | 249.14 ps | 235.57 ps | 13.56 ps | 23.56 ps | yes |
+| u_vrcv/GATE_N fall quiet min arrival | 247.38 ps | 235.57 ps | 11.81 ps | 23.56 ps | yes |
+| u_vrcv/GATE_N fall min arrival | 220.27 ps | 208.46 ps | 11.80 ps | 20.85 ps | yes |
+| u_vrcv/GATE_N fall max arrival | 276.87 ps | 263.31 ps | 13.56 ps | 26.33 ps | yes |
+| u_vrcv/Q fall (victim fall) quiet max arrival | 436.75 ps | 424.42 ps | 12.34 ps | 42.44 ps | yes |
+| u_vrcv/Q fall (victim fall) quiet min arrival | 433.98 ps | 424.42 ps | 9.57 ps | 42.44 ps | yes |
+| u_vrcv/Q fall (victim fall) min arrival | 406.87 ps | 397.33 ps | 9.54 ps | 39.73 ps | yes |
+| u_vrcv/Q fall (victim fall) max arrival | 464.48 ps | 452.65 ps | 11.83 ps | 45.27 ps | yes |
+
+The receiver pin clocks its cell: the victim net is a generated clock (divide by 2 at the victim driver pin, propagated) so that OpenSTA goes on through it to u_vrcv/Q, which the victim's fall moves (fall).  SDF carries no slew: the receiving cell's own delay sees OpenSTA's quiet slew at its pin, not the slew crosstalk leaves there.
+
+Each SDF entry as OpenSTA annotates it (arc delay with the SDF minus without) against the same share of the stage delta in the ngspice runs:
+
+| entry | OpenSTA | ngspice | error | bound | ok |
+|---|---|---|---|---|---|
+| SDF IOPATH rise min | -31.32 ps | -31.31 ps | -0.01 ps | 0.50 ps | yes |
+| SDF IOPATH rise max | 37.59 ps | 37.70 ps | -0.10 ps | 0.50 ps | yes |
+| SDF IOPATH fall min | -26.80 ps | -26.84 ps | 0.04 ps | 0.50 ps | yes |
+| SDF IOPATH fall max | 27.56 ps | 27.58 ps | -0.02 ps | 0.50 ps | yes |
+| SDF INTERCONNECT rise min | -0.31 ps | -0.29 ps | -0.01 ps | 0.50 ps | yes |
+| SDF INTERCONNECT rise max | 0.47 ps | 0.48 ps | -0.01 ps | 0.50 ps | yes |
+| SDF INTERCONNECT fall min | -0.31 ps | -0.27 ps | -0.04 ps | 0.50 ps | yes |
+| SDF INTERCONNECT fall max | 0.17 ps | 0.15 ps | 0.02 ps | 0.50 ps | yes |
+
+![whole timed path](q1_gaten_m2_50_path.png)
+
 ## Planted faults (CI, one at a time)
 
 Each is caught by a value outside its tolerance on that arc, never by a simulator error, against a reference that does not pass through the faulted step.
@@ -134,5 +170,8 @@ Each is caught by a value outside its tolerance on that arc, never by a simulato
 - `rise_fall_swapped` (playback: the victim's rise figures reported as its fall figures and the fall as the rise): spine_rc: quiet stage delay of each edge against the independent simulation (urcouplingreduce/independent.py).
 - `timing_sense_flipped` (playback: sg13g2_inv_4's timing_sense read flipped from the Liberty: the inverting aggressor rests high and switches the wrong way): spine_rc: same- and opposite-direction delta delays against the independent simulation (sense from the Liberty's function).
 - `cell_l_doubled` (playback: in a copy of the kit's cell netlist, the victim driver's Q pull-up transistor at twice its length): q2_gate_m2_60: victim CLK->Q rise at the driver pin against the independent simulation (the kit's shipped cell netlist).
+- `sdf_factor_2` (SDF writer: every increment written at twice its value): spine_rc: each SDF entry as OpenSTA annotates it against the independent simulation's whole-path runs (tests/test_paths.py).
+- `sdf_edge_swapped` (SDF writer: the rise and fall slots of every entry swapped): spine_rc: each SDF entry as OpenSTA annotates it against the independent simulation's whole-path runs (tests/test_paths.py).
+- `sdf_min_max_swapped` (SDF writer: the min and max slots of every entry swapped (the same-direction delta written for max analysis)): spine_rc: each SDF entry as OpenSTA annotates it against the independent simulation's whole-path runs (tests/test_paths.py).
 
-Wall time 1012 s.
+Wall time 142 s.

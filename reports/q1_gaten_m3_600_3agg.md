@@ -125,6 +125,42 @@ Liberty NLDM cell_rise/cell_fall of each arc (timing sense from the Liberty), bi
 
 Median |error| over 8 arcs: 9.75% (gate: at most 25%, plain netlists; met).
 
+## Crosstalk in timing: OpenSTA with the kit's SDF against the whole path
+
+The SDF (q1_gaten_m3_600_3agg.sdf beside this report) adds the reduced model's worst-case crosstalk to OpenSTA's own delays: INCREMENT IOPATH on the victim driver's CLK -> Q (the change at its driver pin) and INCREMENT INTERCONNECT on the wire (the change of the wire delay), (min::max) = (worst same-direction :: worst opposite-direction delta); OpenSTA ignores the typ slot.  ngspice: the independent simulation's whole-path runs (full net, receiving cell live, its Q loaded by the SDC's output load), quiet and at the model's worst skews.  Arrivals from the launching clock edge; OpenSTA's quiet rows are without the SDF.  Gate 10% (the specification's, over whole timed paths).
+
+| path | OpenSTA | ngspice | error | bound | ok |
+|---|---|---|---|---|---|
+| u_vrcv/GATE_N rise quiet max arrival | 513.83 ps | 502.49 ps | 11.34 ps | 50.25 ps | yes |
+| u_vrcv/GATE_N rise quiet min arrival | 512.41 ps | 502.49 ps | 9.92 ps | 50.25 ps | yes |
+| u_vrcv/GATE_N rise min arrival | 254.90 ps | 244.95 ps | 9.95 ps | 24.50 ps | yes |
+| u_vrcv/GATE_N rise max arrival | 828.81 ps | 817.47 ps | 11.34 ps | 81.75 ps | yes |
+| u_vrcv/GATE_N fall quiet max arrival | 444.05 ps | 425.83 ps | 18.22 ps | 42.58 ps | yes |
+| u_vrcv/GATE_N fall quiet min arrival | 442.29 ps | 425.83 ps | 16.46 ps | 42.58 ps | yes |
+| u_vrcv/GATE_N fall min arrival | 228.78 ps | 212.28 ps | 16.50 ps | 21.23 ps | yes |
+| u_vrcv/GATE_N fall max arrival | 694.23 ps | 676.01 ps | 18.22 ps | 67.60 ps | yes |
+| u_vrcv/Q fall (victim fall) quiet max arrival | 710.31 ps | 691.61 ps | 18.70 ps | 69.16 ps | yes |
+| u_vrcv/Q fall (victim fall) quiet min arrival | 707.98 ps | 691.61 ps | 16.37 ps | 69.16 ps | yes |
+| u_vrcv/Q fall (victim fall) min arrival | 494.47 ps | 468.63 ps | 25.84 ps | 46.86 ps | yes |
+| u_vrcv/Q fall (victim fall) max arrival | 960.50 ps | 941.99 ps | 18.51 ps | 94.20 ps | yes |
+
+The receiver pin clocks its cell: the victim net is a generated clock (divide by 2 at the victim driver pin, propagated) so that OpenSTA goes on through it to u_vrcv/Q, which the victim's fall moves (fall).  SDF carries no slew: the receiving cell's own delay sees OpenSTA's quiet slew at its pin, not the slew crosstalk leaves there.
+
+Each SDF entry as OpenSTA annotates it (arc delay with the SDF minus without) against the same share of the stage delta in the ngspice runs:
+
+| entry | OpenSTA | ngspice | error | bound | ok |
+|---|---|---|---|---|---|
+| SDF IOPATH rise min | -246.84 ps | -246.89 ps | 0.05 ps | 2.47 ps | yes |
+| SDF IOPATH rise max | 314.96 ps | 314.96 ps | -0.00 ps | 3.15 ps | yes |
+| SDF IOPATH fall min | -202.96 ps | -203.01 ps | 0.05 ps | 2.03 ps | yes |
+| SDF IOPATH fall max | 250.11 ps | 250.11 ps | -0.00 ps | 2.50 ps | yes |
+| SDF INTERCONNECT rise min | -10.67 ps | -10.65 ps | -0.02 ps | 0.50 ps | yes |
+| SDF INTERCONNECT rise max | 0.02 ps | 0.02 ps | 0.00 ps | 0.50 ps | yes |
+| SDF INTERCONNECT fall min | -10.55 ps | -10.54 ps | -0.01 ps | 0.50 ps | yes |
+| SDF INTERCONNECT fall max | 0.08 ps | 0.08 ps | 0.00 ps | 0.50 ps | yes |
+
+![whole timed path](q1_gaten_m3_600_3agg_path.png)
+
 ## Planted faults (CI, one at a time)
 
 Each is caught by a value outside its tolerance on that arc, never by a simulator error, against a reference that does not pass through the faulted step.
@@ -136,5 +172,8 @@ Each is caught by a value outside its tolerance on that arc, never by a simulato
 - `rise_fall_swapped` (playback: the victim's rise figures reported as its fall figures and the fall as the rise): spine_rc: quiet stage delay of each edge against the independent simulation (urcouplingreduce/independent.py).
 - `timing_sense_flipped` (playback: sg13g2_inv_4's timing_sense read flipped from the Liberty: the inverting aggressor rests high and switches the wrong way): spine_rc: same- and opposite-direction delta delays against the independent simulation (sense from the Liberty's function).
 - `cell_l_doubled` (playback: in a copy of the kit's cell netlist, the victim driver's Q pull-up transistor at twice its length): q2_gate_m2_60: victim CLK->Q rise at the driver pin against the independent simulation (the kit's shipped cell netlist).
+- `sdf_factor_2` (SDF writer: every increment written at twice its value): spine_rc: each SDF entry as OpenSTA annotates it against the independent simulation's whole-path runs (tests/test_paths.py).
+- `sdf_edge_swapped` (SDF writer: the rise and fall slots of every entry swapped): spine_rc: each SDF entry as OpenSTA annotates it against the independent simulation's whole-path runs (tests/test_paths.py).
+- `sdf_min_max_swapped` (SDF writer: the min and max slots of every entry swapped (the same-direction delta written for max analysis)): spine_rc: each SDF entry as OpenSTA annotates it against the independent simulation's whole-path runs (tests/test_paths.py).
 
-Wall time 1023 s.
+Wall time 155 s.

@@ -133,6 +133,42 @@ Liberty NLDM cell_rise/cell_fall of each arc (timing sense from the Liberty), bi
 
 Median |error| over 8 arcs: 12.55% (gate: at most 25%, plain netlists; met).
 
+## Crosstalk in timing: OpenSTA with the kit's SDF against the whole path
+
+The SDF (q1_gaten_tm1_1500_3agg_rlc.sdf beside this report) adds the reduced model's worst-case crosstalk to OpenSTA's own delays: INCREMENT IOPATH on the victim driver's CLK -> Q (the change at its driver pin) and INCREMENT INTERCONNECT on the wire (the change of the wire delay), (min::max) = (worst same-direction :: worst opposite-direction delta); OpenSTA ignores the typ slot.  ngspice: the independent simulation's whole-path runs (full net, receiving cell live, its Q loaded by the SDC's output load), quiet and at the model's worst skews.  Arrivals from the launching clock edge; OpenSTA's quiet rows are without the SDF.  Gate 10% (the specification's, over whole timed paths).
+
+| path | OpenSTA | ngspice | error | bound | ok |
+|---|---|---|---|---|---|
+| u_vrcv/GATE_N rise quiet max arrival | 776.68 ps | 765.90 ps | 10.79 ps | 76.59 ps | yes |
+| u_vrcv/GATE_N rise quiet min arrival | 775.33 ps | 765.90 ps | 9.44 ps | 76.59 ps | yes |
+| u_vrcv/GATE_N rise min arrival | 468.80 ps | 459.32 ps | 9.49 ps | 45.93 ps | yes |
+| u_vrcv/GATE_N rise max arrival | 1123.74 ps | 1112.96 ps | 10.78 ps | 111.30 ps | yes |
+| u_vrcv/GATE_N fall quiet max arrival | 652.67 ps | 635.15 ps | 17.53 ps | 63.51 ps | yes |
+| u_vrcv/GATE_N fall quiet min arrival | 651.01 ps | 635.15 ps | 15.86 ps | 63.51 ps | yes |
+| u_vrcv/GATE_N fall min arrival | 402.39 ps | 386.49 ps | 15.90 ps | 38.65 ps | yes |
+| u_vrcv/GATE_N fall max arrival | 911.15 ps | 893.61 ps | 17.54 ps | 89.36 ps | yes |
+| u_vrcv/Q fall (victim fall) quiet max arrival | 972.48 ps | 951.57 ps | 20.91 ps | 95.16 ps | yes |
+| u_vrcv/Q fall (victim fall) quiet min arrival | 970.41 ps | 951.57 ps | 18.84 ps | 95.16 ps | yes |
+| u_vrcv/Q fall (victim fall) min arrival | 721.79 ps | 701.58 ps | 20.20 ps | 70.16 ps | yes |
+| u_vrcv/Q fall (victim fall) max arrival | 1230.96 ps | 1216.07 ps | 14.89 ps | 121.61 ps | yes |
+
+The receiver pin clocks its cell: the victim net is a generated clock (divide by 2 at the victim driver pin, propagated) so that OpenSTA goes on through it to u_vrcv/Q, which the victim's fall moves (fall).  SDF carries no slew: the receiving cell's own delay sees OpenSTA's quiet slew at its pin, not the slew crosstalk leaves there.
+
+Each SDF entry as OpenSTA annotates it (arc delay with the SDF minus without) against the same share of the stage delta in the ngspice runs:
+
+| entry | OpenSTA | ngspice | error | bound | ok |
+|---|---|---|---|---|---|
+| SDF IOPATH rise min | -301.86 ps | -301.80 ps | -0.06 ps | 3.02 ps | yes |
+| SDF IOPATH rise max | 346.75 ps | 346.77 ps | -0.01 ps | 3.47 ps | yes |
+| SDF IOPATH fall min | -240.59 ps | -240.54 ps | -0.05 ps | 2.41 ps | yes |
+| SDF IOPATH fall max | 255.70 ps | 255.61 ps | 0.09 ps | 2.56 ps | yes |
+| SDF INTERCONNECT rise min | -4.67 ps | -4.78 ps | 0.11 ps | 0.50 ps | yes |
+| SDF INTERCONNECT rise max | 0.31 ps | 0.29 ps | 0.01 ps | 0.50 ps | yes |
+| SDF INTERCONNECT fall min | -8.03 ps | -8.12 ps | 0.09 ps | 0.50 ps | yes |
+| SDF INTERCONNECT fall max | 2.78 ps | 2.85 ps | -0.07 ps | 0.50 ps | yes |
+
+![whole timed path](q1_gaten_tm1_1500_3agg_rlc_path.png)
+
 ## Planted faults (CI, one at a time)
 
 Each is caught by a value outside its tolerance on that arc, never by a simulator error, against a reference that does not pass through the faulted step.
@@ -144,5 +180,8 @@ Each is caught by a value outside its tolerance on that arc, never by a simulato
 - `rise_fall_swapped` (playback: the victim's rise figures reported as its fall figures and the fall as the rise): spine_rc: quiet stage delay of each edge against the independent simulation (urcouplingreduce/independent.py).
 - `timing_sense_flipped` (playback: sg13g2_inv_4's timing_sense read flipped from the Liberty: the inverting aggressor rests high and switches the wrong way): spine_rc: same- and opposite-direction delta delays against the independent simulation (sense from the Liberty's function).
 - `cell_l_doubled` (playback: in a copy of the kit's cell netlist, the victim driver's Q pull-up transistor at twice its length): q2_gate_m2_60: victim CLK->Q rise at the driver pin against the independent simulation (the kit's shipped cell netlist).
+- `sdf_factor_2` (SDF writer: every increment written at twice its value): spine_rc: each SDF entry as OpenSTA annotates it against the independent simulation's whole-path runs (tests/test_paths.py).
+- `sdf_edge_swapped` (SDF writer: the rise and fall slots of every entry swapped): spine_rc: each SDF entry as OpenSTA annotates it against the independent simulation's whole-path runs (tests/test_paths.py).
+- `sdf_min_max_swapped` (SDF writer: the min and max slots of every entry swapped (the same-direction delta written for max analysis)): spine_rc: each SDF entry as OpenSTA annotates it against the independent simulation's whole-path runs (tests/test_paths.py).
 
-Wall time 1046 s.
+Wall time 189 s.

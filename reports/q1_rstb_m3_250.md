@@ -123,6 +123,43 @@ Liberty NLDM cell_rise/cell_fall of each arc (timing sense from the Liberty), bi
 
 Median |error| over 6 arcs: 6.10% (gate: at most 25%, plain netlists; met).
 
+## Crosstalk in timing: OpenSTA with the kit's SDF against the whole path
+
+The SDF (q1_rstb_m3_250.sdf beside this report) adds the reduced model's worst-case crosstalk to OpenSTA's own delays: INCREMENT IOPATH on the victim driver's CLK -> Q (the change at its driver pin) and INCREMENT INTERCONNECT on the wire (the change of the wire delay), (min::max) = (worst same-direction :: worst opposite-direction delta); OpenSTA ignores the typ slot.  ngspice: the independent simulation's whole-path runs (full net, receiving cell live, its Q loaded by the SDC's output load), quiet and at the model's worst skews.  Arrivals from the launching clock edge; OpenSTA's quiet rows are without the SDF.  Gate 10% (the specification's, over whole timed paths).
+
+| path | OpenSTA | ngspice | error | bound | ok |
+|---|---|---|---|---|---|
+| u_vrcv/RESET_B rise quiet max arrival | 420.44 ps | 403.01 ps | 17.43 ps | 40.30 ps | yes |
+| u_vrcv/RESET_B rise quiet min arrival | 414.82 ps | 403.01 ps | 11.81 ps | 40.30 ps | yes |
+| u_vrcv/RESET_B rise min arrival | 222.56 ps | 210.68 ps | 11.88 ps | 21.07 ps | yes |
+| u_vrcv/RESET_B rise max arrival | 674.78 ps | 657.35 ps | 17.44 ps | 65.73 ps | yes |
+| u_vrcv/RESET_B fall quiet max arrival | 366.30 ps | 346.73 ps | 19.57 ps | 34.67 ps | yes |
+| u_vrcv/RESET_B fall quiet min arrival | 365.05 ps | 346.73 ps | 18.33 ps | 34.67 ps | yes |
+| u_vrcv/RESET_B fall min arrival | 208.19 ps | 189.73 ps | 18.47 ps | 18.97 ps | yes |
+| u_vrcv/RESET_B fall max arrival | 558.28 ps | 538.72 ps | 19.56 ps | 53.87 ps | yes |
+
+Each SDF entry as OpenSTA annotates it (arc delay with the SDF minus without) against the same share of the stage delta in the ngspice runs:
+
+| entry | OpenSTA | ngspice | error | bound | ok |
+|---|---|---|---|---|---|
+| SDF IOPATH rise min | -185.36 ps | -185.45 ps | 0.08 ps | 1.85 ps | yes |
+| SDF IOPATH rise max | 254.54 ps | 254.53 ps | 0.01 ps | 2.55 ps | yes |
+| SDF IOPATH fall min | -150.09 ps | -150.26 ps | 0.17 ps | 1.50 ps | yes |
+| SDF IOPATH fall max | 191.96 ps | 191.97 ps | -0.01 ps | 1.92 ps | yes |
+| SDF INTERCONNECT rise min | -6.90 ps | -6.89 ps | -0.02 ps | 0.50 ps | yes |
+| SDF INTERCONNECT rise max | -0.20 ps | -0.20 ps | -0.00 ps | 0.50 ps | yes |
+| SDF INTERCONNECT fall min | -6.76 ps | -6.73 ps | -0.03 ps | 0.50 ps | yes |
+| SDF INTERCONNECT fall max | 0.02 ps | 0.02 ps | -0.00 ps | 0.50 ps | yes |
+
+Slack at the receiver pin (OpenSTA; the check's own time as in the quiet path, the SDF moves the arrival only):
+
+| check | edge | quiet | with crosstalk | change |
+|---|---|---|---|---|
+| recovery | rise | 9390.38 ps | 9136.04 ps | -254.34 ps |
+| removal | rise | 584.22 ps | 391.96 ps | -192.26 ps |
+
+![whole timed path](q1_rstb_m3_250_path.png)
+
 ## Planted faults (CI, one at a time)
 
 Each is caught by a value outside its tolerance on that arc, never by a simulator error, against a reference that does not pass through the faulted step.
@@ -134,5 +171,8 @@ Each is caught by a value outside its tolerance on that arc, never by a simulato
 - `rise_fall_swapped` (playback: the victim's rise figures reported as its fall figures and the fall as the rise): spine_rc: quiet stage delay of each edge against the independent simulation (urcouplingreduce/independent.py).
 - `timing_sense_flipped` (playback: sg13g2_inv_4's timing_sense read flipped from the Liberty: the inverting aggressor rests high and switches the wrong way): spine_rc: same- and opposite-direction delta delays against the independent simulation (sense from the Liberty's function).
 - `cell_l_doubled` (playback: in a copy of the kit's cell netlist, the victim driver's Q pull-up transistor at twice its length): q2_gate_m2_60: victim CLK->Q rise at the driver pin against the independent simulation (the kit's shipped cell netlist).
+- `sdf_factor_2` (SDF writer: every increment written at twice its value): spine_rc: each SDF entry as OpenSTA annotates it against the independent simulation's whole-path runs (tests/test_paths.py).
+- `sdf_edge_swapped` (SDF writer: the rise and fall slots of every entry swapped): spine_rc: each SDF entry as OpenSTA annotates it against the independent simulation's whole-path runs (tests/test_paths.py).
+- `sdf_min_max_swapped` (SDF writer: the min and max slots of every entry swapped (the same-direction delta written for max analysis)): spine_rc: each SDF entry as OpenSTA annotates it against the independent simulation's whole-path runs (tests/test_paths.py).
 
-Wall time 1019 s.
+Wall time 150 s.

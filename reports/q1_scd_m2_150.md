@@ -123,6 +123,45 @@ Liberty NLDM cell_rise/cell_fall of each arc (timing sense from the Liberty), bi
 
 Median |error| over 6 arcs: 10.29% (gate: at most 25%, plain netlists; met).
 
+## Crosstalk in timing: OpenSTA with the kit's SDF against the whole path
+
+The SDF (q1_scd_m2_150.sdf beside this report) adds the reduced model's worst-case crosstalk to OpenSTA's own delays: INCREMENT IOPATH on the victim driver's CLK -> Q (the change at its driver pin) and INCREMENT INTERCONNECT on the wire (the change of the wire delay), (min::max) = (worst same-direction :: worst opposite-direction delta); OpenSTA ignores the typ slot.  ngspice: the independent simulation's whole-path runs (full net, receiving cell live, its Q loaded by the SDC's output load), quiet and at the model's worst skews.  Arrivals from the launching clock edge; OpenSTA's quiet rows are without the SDF.  Gate 10% (the specification's, over whole timed paths).
+
+| path | OpenSTA | ngspice | error | bound | ok |
+|---|---|---|---|---|---|
+| u_vrcv/SCD rise quiet max arrival | 295.86 ps | 287.28 ps | 8.58 ps | 28.73 ps | yes |
+| u_vrcv/SCD rise quiet min arrival | 294.70 ps | 287.28 ps | 7.42 ps | 28.73 ps | yes |
+| u_vrcv/SCD rise min arrival | 240.69 ps | 233.29 ps | 7.40 ps | 23.33 ps | yes |
+| u_vrcv/SCD rise max arrival | 360.80 ps | 352.21 ps | 8.59 ps | 35.22 ps | yes |
+| u_vrcv/SCD fall quiet max arrival | 269.18 ps | 254.44 ps | 14.74 ps | 25.44 ps | yes |
+| u_vrcv/SCD fall quiet min arrival | 268.27 ps | 254.44 ps | 13.83 ps | 25.44 ps | yes |
+| u_vrcv/SCD fall min arrival | 223.27 ps | 209.39 ps | 13.88 ps | 20.94 ps | yes |
+| u_vrcv/SCD fall max arrival | 316.81 ps | 302.07 ps | 14.73 ps | 30.21 ps | yes |
+
+Each SDF entry as OpenSTA annotates it (arc delay with the SDF minus without) against the same share of the stage delta in the ngspice runs:
+
+| entry | OpenSTA | ngspice | error | bound | ok |
+|---|---|---|---|---|---|
+| SDF IOPATH rise min | -53.39 ps | -53.38 ps | -0.01 ps | 0.53 ps | yes |
+| SDF IOPATH rise max | 64.81 ps | 64.79 ps | 0.02 ps | 0.65 ps | yes |
+| SDF IOPATH fall min | -44.36 ps | -44.37 ps | 0.01 ps | 0.50 ps | yes |
+| SDF IOPATH fall max | 47.01 ps | 47.01 ps | -0.00 ps | 0.50 ps | yes |
+| SDF INTERCONNECT rise min | -0.62 ps | -0.61 ps | -0.01 ps | 0.50 ps | yes |
+| SDF INTERCONNECT rise max | 0.13 ps | 0.14 ps | -0.00 ps | 0.50 ps | yes |
+| SDF INTERCONNECT fall min | -0.64 ps | -0.69 ps | 0.04 ps | 0.50 ps | yes |
+| SDF INTERCONNECT fall max | 0.62 ps | 0.62 ps | -0.00 ps | 0.50 ps | yes |
+
+Slack at the receiver pin (OpenSTA; the check's own time as in the quiet path, the SDF moves the arrival only):
+
+| check | edge | quiet | with crosstalk | change |
+|---|---|---|---|---|
+| hold | fall | 404.35 ps | 359.34 ps | -45.00 ps |
+| hold | rise | 434.57 ps | 380.56 ps | -54.01 ps |
+| setup | fall | 9535.75 ps | 9488.13 ps | -47.62 ps |
+| setup | rise | 9536.17 ps | 9471.23 ps | -64.94 ps |
+
+![whole timed path](q1_scd_m2_150_path.png)
+
 ## Planted faults (CI, one at a time)
 
 Each is caught by a value outside its tolerance on that arc, never by a simulator error, against a reference that does not pass through the faulted step.
@@ -134,5 +173,8 @@ Each is caught by a value outside its tolerance on that arc, never by a simulato
 - `rise_fall_swapped` (playback: the victim's rise figures reported as its fall figures and the fall as the rise): spine_rc: quiet stage delay of each edge against the independent simulation (urcouplingreduce/independent.py).
 - `timing_sense_flipped` (playback: sg13g2_inv_4's timing_sense read flipped from the Liberty: the inverting aggressor rests high and switches the wrong way): spine_rc: same- and opposite-direction delta delays against the independent simulation (sense from the Liberty's function).
 - `cell_l_doubled` (playback: in a copy of the kit's cell netlist, the victim driver's Q pull-up transistor at twice its length): q2_gate_m2_60: victim CLK->Q rise at the driver pin against the independent simulation (the kit's shipped cell netlist).
+- `sdf_factor_2` (SDF writer: every increment written at twice its value): spine_rc: each SDF entry as OpenSTA annotates it against the independent simulation's whole-path runs (tests/test_paths.py).
+- `sdf_edge_swapped` (SDF writer: the rise and fall slots of every entry swapped): spine_rc: each SDF entry as OpenSTA annotates it against the independent simulation's whole-path runs (tests/test_paths.py).
+- `sdf_min_max_swapped` (SDF writer: the min and max slots of every entry swapped (the same-direction delta written for max analysis)): spine_rc: each SDF entry as OpenSTA annotates it against the independent simulation's whole-path runs (tests/test_paths.py).
 
-Wall time 1025 s.
+Wall time 158 s.

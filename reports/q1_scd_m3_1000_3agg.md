@@ -125,6 +125,45 @@ Liberty NLDM cell_rise/cell_fall of each arc (timing sense from the Liberty), bi
 
 Median |error| over 8 arcs: 13.36% (gate: at most 25%, plain netlists; met).
 
+## Crosstalk in timing: OpenSTA with the kit's SDF against the whole path
+
+The SDF (q1_scd_m3_1000_3agg.sdf beside this report) adds the reduced model's worst-case crosstalk to OpenSTA's own delays: INCREMENT IOPATH on the victim driver's CLK -> Q (the change at its driver pin) and INCREMENT INTERCONNECT on the wire (the change of the wire delay), (min::max) = (worst same-direction :: worst opposite-direction delta); OpenSTA ignores the typ slot.  ngspice: the independent simulation's whole-path runs (full net, receiving cell live, its Q loaded by the SDC's output load), quiet and at the model's worst skews.  Arrivals from the launching clock edge; OpenSTA's quiet rows are without the SDF.  Gate 10% (the specification's, over whole timed paths).
+
+| path | OpenSTA | ngspice | error | bound | ok |
+|---|---|---|---|---|---|
+| u_vrcv/SCD rise quiet max arrival | 700.39 ps | 685.89 ps | 14.49 ps | 68.59 ps | yes |
+| u_vrcv/SCD rise quiet min arrival | 699.16 ps | 685.89 ps | 13.26 ps | 68.59 ps | yes |
+| u_vrcv/SCD rise min arrival | 256.38 ps | 243.09 ps | 13.29 ps | 24.31 ps | yes |
+| u_vrcv/SCD rise max arrival | 1229.14 ps | 1214.65 ps | 14.49 ps | 121.46 ps | yes |
+| u_vrcv/SCD fall quiet max arrival | 593.69 ps | 572.28 ps | 21.42 ps | 57.23 ps | yes |
+| u_vrcv/SCD fall quiet min arrival | 592.73 ps | 572.28 ps | 20.46 ps | 57.23 ps | yes |
+| u_vrcv/SCD fall min arrival | 226.48 ps | 206.09 ps | 20.38 ps | 20.61 ps | yes |
+| u_vrcv/SCD fall max arrival | 1013.14 ps | 991.73 ps | 21.41 ps | 99.17 ps | yes |
+
+Each SDF entry as OpenSTA annotates it (arc delay with the SDF minus without) against the same share of the stage delta in the ngspice runs:
+
+| entry | OpenSTA | ngspice | error | bound | ok |
+|---|---|---|---|---|---|
+| SDF IOPATH rise min | -408.55 ps | -408.62 ps | 0.07 ps | 4.09 ps | yes |
+| SDF IOPATH rise max | 529.15 ps | 529.15 ps | -0.00 ps | 5.29 ps | yes |
+| SDF IOPATH fall min | -325.49 ps | -325.54 ps | 0.05 ps | 3.26 ps | yes |
+| SDF IOPATH fall max | 417.70 ps | 417.71 ps | -0.00 ps | 4.18 ps | yes |
+| SDF INTERCONNECT rise min | -34.22 ps | -34.18 ps | -0.04 ps | 0.50 ps | yes |
+| SDF INTERCONNECT rise max | -0.39 ps | -0.40 ps | 0.00 ps | 0.50 ps | yes |
+| SDF INTERCONNECT fall min | -40.76 ps | -40.64 ps | -0.12 ps | 0.50 ps | yes |
+| SDF INTERCONNECT fall max | 1.74 ps | 1.75 ps | -0.00 ps | 0.50 ps | yes |
+
+Slack at the receiver pin (OpenSTA; the check's own time as in the quiet path, the SDF moves the arrival only):
+
+| check | edge | quiet | with crosstalk | change |
+|---|---|---|---|---|
+| hold | fall | 855.09 ps | 488.84 ps | -366.26 ps |
+| hold | rise | 1004.17 ps | 561.39 ps | -442.78 ps |
+| setup | fall | 9083.91 ps | 8664.46 ps | -419.45 ps |
+| setup | rise | 8963.07 ps | 8434.32 ps | -528.75 ps |
+
+![whole timed path](q1_scd_m3_1000_3agg_path.png)
+
 ## Planted faults (CI, one at a time)
 
 Each is caught by a value outside its tolerance on that arc, never by a simulator error, against a reference that does not pass through the faulted step.
@@ -136,5 +175,8 @@ Each is caught by a value outside its tolerance on that arc, never by a simulato
 - `rise_fall_swapped` (playback: the victim's rise figures reported as its fall figures and the fall as the rise): spine_rc: quiet stage delay of each edge against the independent simulation (urcouplingreduce/independent.py).
 - `timing_sense_flipped` (playback: sg13g2_inv_4's timing_sense read flipped from the Liberty: the inverting aggressor rests high and switches the wrong way): spine_rc: same- and opposite-direction delta delays against the independent simulation (sense from the Liberty's function).
 - `cell_l_doubled` (playback: in a copy of the kit's cell netlist, the victim driver's Q pull-up transistor at twice its length): q2_gate_m2_60: victim CLK->Q rise at the driver pin against the independent simulation (the kit's shipped cell netlist).
+- `sdf_factor_2` (SDF writer: every increment written at twice its value): spine_rc: each SDF entry as OpenSTA annotates it against the independent simulation's whole-path runs (tests/test_paths.py).
+- `sdf_edge_swapped` (SDF writer: the rise and fall slots of every entry swapped): spine_rc: each SDF entry as OpenSTA annotates it against the independent simulation's whole-path runs (tests/test_paths.py).
+- `sdf_min_max_swapped` (SDF writer: the min and max slots of every entry swapped (the same-direction delta written for max analysis)): spine_rc: each SDF entry as OpenSTA annotates it against the independent simulation's whole-path runs (tests/test_paths.py).
 
-Wall time 1014 s.
+Wall time 144 s.

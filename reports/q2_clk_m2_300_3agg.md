@@ -125,6 +125,42 @@ Liberty NLDM cell_rise/cell_fall of each arc (timing sense from the Liberty), bi
 
 Median |error| over 8 arcs: 7.21% (gate: at most 25%, plain netlists; met).
 
+## Crosstalk in timing: OpenSTA with the kit's SDF against the whole path
+
+The SDF (q2_clk_m2_300_3agg.sdf beside this report) adds the reduced model's worst-case crosstalk to OpenSTA's own delays: INCREMENT IOPATH on the victim driver's CLK -> Q (the change at its driver pin) and INCREMENT INTERCONNECT on the wire (the change of the wire delay), (min::max) = (worst same-direction :: worst opposite-direction delta); OpenSTA ignores the typ slot.  ngspice: the independent simulation's whole-path runs (full net, receiving cell live, its Q loaded by the SDC's output load), quiet and at the model's worst skews.  Arrivals from the launching clock edge; OpenSTA's quiet rows are without the SDF.  Gate 10% (the specification's, over whole timed paths).
+
+| path | OpenSTA | ngspice | error | bound | ok |
+|---|---|---|---|---|---|
+| u_vrcv/CLK rise quiet max arrival | 356.19 ps | 345.28 ps | 10.90 ps | 34.53 ps | yes |
+| u_vrcv/CLK rise quiet min arrival | 355.50 ps | 345.28 ps | 10.22 ps | 34.53 ps | yes |
+| u_vrcv/CLK rise min arrival | 285.74 ps | 275.51 ps | 10.23 ps | 27.55 ps | yes |
+| u_vrcv/CLK rise max arrival | 442.26 ps | 431.33 ps | 10.92 ps | 43.13 ps | yes |
+| u_vrcv/CLK fall quiet max arrival | 316.79 ps | 298.42 ps | 18.37 ps | 29.84 ps | yes |
+| u_vrcv/CLK fall quiet min arrival | 316.12 ps | 298.42 ps | 17.70 ps | 29.84 ps | yes |
+| u_vrcv/CLK fall min arrival | 255.92 ps | 238.24 ps | 17.68 ps | 23.82 ps | yes |
+| u_vrcv/CLK fall max arrival | 379.87 ps | 361.50 ps | 18.37 ps | 36.15 ps | yes |
+| u_vrcv/Q rise (victim rise) quiet max arrival | 604.03 ps | 592.70 ps | 11.34 ps | 59.27 ps | yes |
+| u_vrcv/Q rise (victim rise) quiet min arrival | 603.06 ps | 592.70 ps | 10.36 ps | 59.27 ps | yes |
+| u_vrcv/Q rise (victim rise) min arrival | 533.30 ps | 519.91 ps | 13.39 ps | 51.99 ps | yes |
+| u_vrcv/Q rise (victim rise) max arrival | 690.10 ps | 677.95 ps | 12.15 ps | 67.79 ps | yes |
+
+The receiver pin clocks its cell: the victim net is a generated clock (divide by 2 at the victim driver pin, propagated) so that OpenSTA goes on through it to u_vrcv/Q, which the victim's rise moves (rise).  SDF carries no slew: the receiving cell's own delay sees OpenSTA's quiet slew at its pin, not the slew crosstalk leaves there.
+
+Each SDF entry as OpenSTA annotates it (arc delay with the SDF minus without) against the same share of the stage delta in the ngspice runs:
+
+| entry | OpenSTA | ngspice | error | bound | ok |
+|---|---|---|---|---|---|
+| SDF IOPATH rise min | -66.08 ps | -66.09 ps | 0.01 ps | 0.66 ps | yes |
+| SDF IOPATH rise max | 85.44 ps | 85.43 ps | 0.02 ps | 0.85 ps | yes |
+| SDF IOPATH fall min | -56.95 ps | -56.94 ps | -0.01 ps | 0.57 ps | yes |
+| SDF IOPATH fall max | 59.59 ps | 59.73 ps | -0.14 ps | 0.60 ps | yes |
+| SDF INTERCONNECT rise min | -3.68 ps | -3.68 ps | -0.00 ps | 0.50 ps | yes |
+| SDF INTERCONNECT rise max | 0.63 ps | 0.62 ps | 0.01 ps | 0.50 ps | yes |
+| SDF INTERCONNECT fall min | -3.25 ps | -3.23 ps | -0.01 ps | 0.50 ps | yes |
+| SDF INTERCONNECT fall max | 3.49 ps | 3.35 ps | 0.14 ps | 0.50 ps | yes |
+
+![whole timed path](q2_clk_m2_300_3agg_path.png)
+
 ## Planted faults (CI, one at a time)
 
 Each is caught by a value outside its tolerance on that arc, never by a simulator error, against a reference that does not pass through the faulted step.
@@ -136,5 +172,8 @@ Each is caught by a value outside its tolerance on that arc, never by a simulato
 - `rise_fall_swapped` (playback: the victim's rise figures reported as its fall figures and the fall as the rise): spine_rc: quiet stage delay of each edge against the independent simulation (urcouplingreduce/independent.py).
 - `timing_sense_flipped` (playback: sg13g2_inv_4's timing_sense read flipped from the Liberty: the inverting aggressor rests high and switches the wrong way): spine_rc: same- and opposite-direction delta delays against the independent simulation (sense from the Liberty's function).
 - `cell_l_doubled` (playback: in a copy of the kit's cell netlist, the victim driver's Q pull-up transistor at twice its length): q2_gate_m2_60: victim CLK->Q rise at the driver pin against the independent simulation (the kit's shipped cell netlist).
+- `sdf_factor_2` (SDF writer: every increment written at twice its value): spine_rc: each SDF entry as OpenSTA annotates it against the independent simulation's whole-path runs (tests/test_paths.py).
+- `sdf_edge_swapped` (SDF writer: the rise and fall slots of every entry swapped): spine_rc: each SDF entry as OpenSTA annotates it against the independent simulation's whole-path runs (tests/test_paths.py).
+- `sdf_min_max_swapped` (SDF writer: the min and max slots of every entry swapped (the same-direction delta written for max analysis)): spine_rc: each SDF entry as OpenSTA annotates it against the independent simulation's whole-path runs (tests/test_paths.py).
 
-Wall time 1034 s.
+Wall time 170 s.

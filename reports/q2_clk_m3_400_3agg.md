@@ -125,6 +125,42 @@ Liberty NLDM cell_rise/cell_fall of each arc (timing sense from the Liberty), bi
 
 Median |error| over 8 arcs: 13.48% (gate: at most 25%, plain netlists; met).
 
+## Crosstalk in timing: OpenSTA with the kit's SDF against the whole path
+
+The SDF (q2_clk_m3_400_3agg.sdf beside this report) adds the reduced model's worst-case crosstalk to OpenSTA's own delays: INCREMENT IOPATH on the victim driver's CLK -> Q (the change at its driver pin) and INCREMENT INTERCONNECT on the wire (the change of the wire delay), (min::max) = (worst same-direction :: worst opposite-direction delta); OpenSTA ignores the typ slot.  ngspice: the independent simulation's whole-path runs (full net, receiving cell live, its Q loaded by the SDC's output load), quiet and at the model's worst skews.  Arrivals from the launching clock edge; OpenSTA's quiet rows are without the SDF.  Gate 10% (the specification's, over whole timed paths).
+
+| path | OpenSTA | ngspice | error | bound | ok |
+|---|---|---|---|---|---|
+| u_vrcv/CLK rise quiet max arrival | 419.77 ps | 402.73 ps | 17.03 ps | 40.27 ps | yes |
+| u_vrcv/CLK rise quiet min arrival | 419.08 ps | 402.73 ps | 16.34 ps | 40.27 ps | yes |
+| u_vrcv/CLK rise min arrival | 276.70 ps | 260.43 ps | 16.27 ps | 26.04 ps | yes |
+| u_vrcv/CLK rise max arrival | 617.21 ps | 600.20 ps | 17.01 ps | 60.02 ps | yes |
+| u_vrcv/CLK fall quiet max arrival | 368.37 ps | 343.47 ps | 24.90 ps | 34.35 ps | yes |
+| u_vrcv/CLK fall quiet min arrival | 367.70 ps | 343.47 ps | 24.23 ps | 34.35 ps | yes |
+| u_vrcv/CLK fall min arrival | 239.81 ps | 215.65 ps | 24.16 ps | 21.56 ps | **NO** |
+| u_vrcv/CLK fall max arrival | 520.20 ps | 495.39 ps | 24.81 ps | 49.54 ps | yes |
+| u_vrcv/Q rise (victim rise) quiet max arrival | 693.86 ps | 677.99 ps | 15.87 ps | 67.80 ps | yes |
+| u_vrcv/Q rise (victim rise) quiet min arrival | 692.94 ps | 677.99 ps | 14.95 ps | 67.80 ps | yes |
+| u_vrcv/Q rise (victim rise) min arrival | 550.57 ps | 516.00 ps | 34.58 ps | 51.60 ps | yes |
+| u_vrcv/Q rise (victim rise) max arrival | 891.30 ps | 875.61 ps | 15.69 ps | 87.56 ps | yes |
+
+The receiver pin clocks its cell: the victim net is a generated clock (divide by 2 at the victim driver pin, propagated) so that OpenSTA goes on through it to u_vrcv/Q, which the victim's rise moves (rise).  SDF carries no slew: the receiving cell's own delay sees OpenSTA's quiet slew at its pin, not the slew crosstalk leaves there.
+
+Each SDF entry as OpenSTA annotates it (arc delay with the SDF minus without) against the same share of the stage delta in the ngspice runs:
+
+| entry | OpenSTA | ngspice | error | bound | ok |
+|---|---|---|---|---|---|
+| SDF IOPATH rise min | -130.58 ps | -130.52 ps | -0.06 ps | 1.31 ps | yes |
+| SDF IOPATH rise max | 197.12 ps | 197.13 ps | -0.02 ps | 1.97 ps | yes |
+| SDF IOPATH fall min | -113.61 ps | -113.58 ps | -0.03 ps | 1.14 ps | yes |
+| SDF IOPATH fall max | 94.77 ps | 95.08 ps | -0.31 ps | 0.95 ps | yes |
+| SDF INTERCONNECT rise min | -11.79 ps | -11.78 ps | -0.02 ps | 0.50 ps | yes |
+| SDF INTERCONNECT rise max | 0.33 ps | 0.33 ps | -0.00 ps | 0.50 ps | yes |
+| SDF INTERCONNECT fall min | -14.28 ps | -14.25 ps | -0.03 ps | 0.50 ps | yes |
+| SDF INTERCONNECT fall max | 57.05 ps | 56.84 ps | 0.22 ps | 0.57 ps | yes |
+
+![whole timed path](q2_clk_m3_400_3agg_path.png)
+
 ## Planted faults (CI, one at a time)
 
 Each is caught by a value outside its tolerance on that arc, never by a simulator error, against a reference that does not pass through the faulted step.
@@ -136,5 +172,8 @@ Each is caught by a value outside its tolerance on that arc, never by a simulato
 - `rise_fall_swapped` (playback: the victim's rise figures reported as its fall figures and the fall as the rise): spine_rc: quiet stage delay of each edge against the independent simulation (urcouplingreduce/independent.py).
 - `timing_sense_flipped` (playback: sg13g2_inv_4's timing_sense read flipped from the Liberty: the inverting aggressor rests high and switches the wrong way): spine_rc: same- and opposite-direction delta delays against the independent simulation (sense from the Liberty's function).
 - `cell_l_doubled` (playback: in a copy of the kit's cell netlist, the victim driver's Q pull-up transistor at twice its length): q2_gate_m2_60: victim CLK->Q rise at the driver pin against the independent simulation (the kit's shipped cell netlist).
+- `sdf_factor_2` (SDF writer: every increment written at twice its value): spine_rc: each SDF entry as OpenSTA annotates it against the independent simulation's whole-path runs (tests/test_paths.py).
+- `sdf_edge_swapped` (SDF writer: the rise and fall slots of every entry swapped): spine_rc: each SDF entry as OpenSTA annotates it against the independent simulation's whole-path runs (tests/test_paths.py).
+- `sdf_min_max_swapped` (SDF writer: the min and max slots of every entry swapped (the same-direction delta written for max analysis)): spine_rc: each SDF entry as OpenSTA annotates it against the independent simulation's whole-path runs (tests/test_paths.py).
 
-Wall time 1038 s.
+Wall time 176 s.

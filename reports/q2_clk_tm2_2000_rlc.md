@@ -133,6 +133,42 @@ Liberty NLDM cell_rise/cell_fall of each arc (timing sense from the Liberty), bi
 
 Median |error| over 6 arcs: 13.54% (gate: at most 25%, plain netlists; met).
 
+## Crosstalk in timing: OpenSTA with the kit's SDF against the whole path
+
+The SDF (q2_clk_tm2_2000_rlc.sdf beside this report) adds the reduced model's worst-case crosstalk to OpenSTA's own delays: INCREMENT IOPATH on the victim driver's CLK -> Q (the change at its driver pin) and INCREMENT INTERCONNECT on the wire (the change of the wire delay), (min::max) = (worst same-direction :: worst opposite-direction delta); OpenSTA ignores the typ slot.  ngspice: the independent simulation's whole-path runs (full net, receiving cell live, its Q loaded by the SDC's output load), quiet and at the model's worst skews.  Arrivals from the launching clock edge; OpenSTA's quiet rows are without the SDF.  Gate 10% (the specification's, over whole timed paths).
+
+| path | OpenSTA | ngspice | error | bound | ok |
+|---|---|---|---|---|---|
+| u_vrcv/CLK rise quiet max arrival | 669.04 ps | 654.03 ps | 15.02 ps | 65.40 ps | yes |
+| u_vrcv/CLK rise quiet min arrival | 668.39 ps | 654.03 ps | 14.37 ps | 65.40 ps | yes |
+| u_vrcv/CLK rise min arrival | 419.73 ps | 405.47 ps | 14.25 ps | 40.55 ps | yes |
+| u_vrcv/CLK rise max arrival | 976.63 ps | 961.64 ps | 14.99 ps | 96.16 ps | yes |
+| u_vrcv/CLK fall quiet max arrival | 566.65 ps | 544.23 ps | 22.42 ps | 54.42 ps | yes |
+| u_vrcv/CLK fall quiet min arrival | 566.03 ps | 544.23 ps | 21.80 ps | 54.42 ps | yes |
+| u_vrcv/CLK fall min arrival | 356.85 ps | 334.99 ps | 21.86 ps | 33.50 ps | yes |
+| u_vrcv/CLK fall max arrival | 785.45 ps | 762.98 ps | 22.47 ps | 76.30 ps | yes |
+| u_vrcv/Q rise (victim rise) quiet max arrival | 1016.97 ps | 998.10 ps | 18.86 ps | 99.81 ps | yes |
+| u_vrcv/Q rise (victim rise) quiet min arrival | 1016.16 ps | 998.10 ps | 18.05 ps | 99.81 ps | yes |
+| u_vrcv/Q rise (victim rise) min arrival | 767.49 ps | 737.59 ps | 29.90 ps | 73.76 ps | yes |
+| u_vrcv/Q rise (victim rise) max arrival | 1324.56 ps | 1309.93 ps | 14.62 ps | 130.99 ps | yes |
+
+The receiver pin clocks its cell: the victim net is a generated clock (divide by 2 at the victim driver pin, propagated) so that OpenSTA goes on through it to u_vrcv/Q, which the victim's rise moves (rise).  SDF carries no slew: the receiving cell's own delay sees OpenSTA's quiet slew at its pin, not the slew crosstalk leaves there.
+
+Each SDF entry as OpenSTA annotates it (arc delay with the SDF minus without) against the same share of the stage delta in the ngspice runs:
+
+| entry | OpenSTA | ngspice | error | bound | ok |
+|---|---|---|---|---|---|
+| SDF IOPATH rise min | -231.72 ps | -231.80 ps | 0.08 ps | 2.32 ps | yes |
+| SDF IOPATH rise max | 298.50 ps | 298.34 ps | 0.17 ps | 2.98 ps | yes |
+| SDF IOPATH fall min | -194.52 ps | -194.48 ps | -0.04 ps | 1.94 ps | yes |
+| SDF IOPATH fall max | 216.45 ps | 216.51 ps | -0.06 ps | 2.17 ps | yes |
+| SDF INTERCONNECT rise min | -16.94 ps | -16.75 ps | -0.19 ps | 0.50 ps | yes |
+| SDF INTERCONNECT rise max | 9.08 ps | 9.28 ps | -0.19 ps | 0.50 ps | yes |
+| SDF INTERCONNECT fall min | -14.66 ps | -14.76 ps | 0.10 ps | 0.50 ps | yes |
+| SDF INTERCONNECT fall max | 2.35 ps | 2.24 ps | 0.11 ps | 0.50 ps | yes |
+
+![whole timed path](q2_clk_tm2_2000_rlc_path.png)
+
 ## Planted faults (CI, one at a time)
 
 Each is caught by a value outside its tolerance on that arc, never by a simulator error, against a reference that does not pass through the faulted step.
@@ -144,5 +180,8 @@ Each is caught by a value outside its tolerance on that arc, never by a simulato
 - `rise_fall_swapped` (playback: the victim's rise figures reported as its fall figures and the fall as the rise): spine_rc: quiet stage delay of each edge against the independent simulation (urcouplingreduce/independent.py).
 - `timing_sense_flipped` (playback: sg13g2_inv_4's timing_sense read flipped from the Liberty: the inverting aggressor rests high and switches the wrong way): spine_rc: same- and opposite-direction delta delays against the independent simulation (sense from the Liberty's function).
 - `cell_l_doubled` (playback: in a copy of the kit's cell netlist, the victim driver's Q pull-up transistor at twice its length): q2_gate_m2_60: victim CLK->Q rise at the driver pin against the independent simulation (the kit's shipped cell netlist).
+- `sdf_factor_2` (SDF writer: every increment written at twice its value): spine_rc: each SDF entry as OpenSTA annotates it against the independent simulation's whole-path runs (tests/test_paths.py).
+- `sdf_edge_swapped` (SDF writer: the rise and fall slots of every entry swapped): spine_rc: each SDF entry as OpenSTA annotates it against the independent simulation's whole-path runs (tests/test_paths.py).
+- `sdf_min_max_swapped` (SDF writer: the min and max slots of every entry swapped (the same-direction delta written for max analysis)): spine_rc: each SDF entry as OpenSTA annotates it against the independent simulation's whole-path runs (tests/test_paths.py).
 
-Wall time 1044 s.
+Wall time 185 s.

@@ -123,6 +123,45 @@ Liberty NLDM cell_rise/cell_fall of each arc (timing sense from the Liberty), bi
 
 Median |error| over 6 arcs: 10.40% (gate: at most 25%, plain netlists; met).
 
+## Crosstalk in timing: OpenSTA with the kit's SDF against the whole path
+
+The SDF (q2_gate_m2_60.sdf beside this report) adds the reduced model's worst-case crosstalk to OpenSTA's own delays: INCREMENT IOPATH on the victim driver's CLK -> Q (the change at its driver pin) and INCREMENT INTERCONNECT on the wire (the change of the wire delay), (min::max) = (worst same-direction :: worst opposite-direction delta); OpenSTA ignores the typ slot.  ngspice: the independent simulation's whole-path runs (full net, receiving cell live, its Q loaded by the SDC's output load), quiet and at the model's worst skews.  Arrivals from the launching clock edge; OpenSTA's quiet rows are without the SDF.  Gate 10% (the specification's, over whole timed paths).
+
+| path | OpenSTA | ngspice | error | bound | ok |
+|---|---|---|---|---|---|
+| u_vrcv/GATE rise quiet max arrival | 311.85 ps | 295.99 ps | 15.87 ps | 29.60 ps | yes |
+| u_vrcv/GATE rise quiet min arrival | 311.40 ps | 295.99 ps | 15.41 ps | 29.60 ps | yes |
+| u_vrcv/GATE rise min arrival | 272.65 ps | 257.28 ps | 15.37 ps | 25.73 ps | yes |
+| u_vrcv/GATE rise max arrival | 354.08 ps | 338.16 ps | 15.92 ps | 33.82 ps | yes |
+| u_vrcv/GATE fall quiet max arrival | 276.41 ps | 257.92 ps | 18.49 ps | 25.79 ps | yes |
+| u_vrcv/GATE fall quiet min arrival | 275.32 ps | 257.92 ps | 17.39 ps | 25.79 ps | yes |
+| u_vrcv/GATE fall min arrival | 240.54 ps | 223.27 ps | 17.27 ps | 22.33 ps | yes |
+| u_vrcv/GATE fall max arrival | 306.82 ps | 288.32 ps | 18.50 ps | 28.83 ps | yes |
+
+Each SDF entry as OpenSTA annotates it (arc delay with the SDF minus without) against the same share of the stage delta in the ngspice runs:
+
+| entry | OpenSTA | ngspice | error | bound | ok |
+|---|---|---|---|---|---|
+| SDF IOPATH rise min | -37.48 ps | -37.45 ps | -0.03 ps | 0.50 ps | yes |
+| SDF IOPATH rise max | 40.76 ps | 40.96 ps | -0.20 ps | 0.50 ps | yes |
+| SDF IOPATH fall min | -33.55 ps | -33.55 ps | -0.00 ps | 0.50 ps | yes |
+| SDF IOPATH fall max | 29.94 ps | 29.96 ps | -0.02 ps | 0.50 ps | yes |
+| SDF INTERCONNECT rise min | -1.27 ps | -1.25 ps | -0.02 ps | 0.50 ps | yes |
+| SDF INTERCONNECT rise max | 1.47 ps | 1.22 ps | 0.26 ps | 0.50 ps | yes |
+| SDF INTERCONNECT fall min | -1.22 ps | -1.10 ps | -0.12 ps | 0.50 ps | yes |
+| SDF INTERCONNECT fall max | 0.47 ps | 0.44 ps | 0.03 ps | 0.50 ps | yes |
+
+Slack at the receiver pin (OpenSTA; the check's own time as in the quiet path, the SDF moves the arrival only):
+
+| check | edge | quiet | with crosstalk | change |
+|---|---|---|---|---|
+| hold | fall | 336.06 ps | 301.29 ps | -34.77 ps |
+| hold | rise | 357.21 ps | 318.46 ps | -38.75 ps |
+| setup | fall | 9614.61 ps | 9584.21 ps | -30.41 ps |
+| setup | rise | 9610.65 ps | 9568.42 ps | -42.23 ps |
+
+![whole timed path](q2_gate_m2_60_path.png)
+
 ## Planted faults (CI, one at a time)
 
 Each is caught by a value outside its tolerance on that arc, never by a simulator error, against a reference that does not pass through the faulted step.
@@ -134,5 +173,8 @@ Each is caught by a value outside its tolerance on that arc, never by a simulato
 - `rise_fall_swapped` (playback: the victim's rise figures reported as its fall figures and the fall as the rise): spine_rc: quiet stage delay of each edge against the independent simulation (urcouplingreduce/independent.py).
 - `timing_sense_flipped` (playback: sg13g2_inv_4's timing_sense read flipped from the Liberty: the inverting aggressor rests high and switches the wrong way): spine_rc: same- and opposite-direction delta delays against the independent simulation (sense from the Liberty's function).
 - `cell_l_doubled` (playback: in a copy of the kit's cell netlist, the victim driver's Q pull-up transistor at twice its length): q2_gate_m2_60: victim CLK->Q rise at the driver pin against the independent simulation (the kit's shipped cell netlist).
+- `sdf_factor_2` (SDF writer: every increment written at twice its value): spine_rc: each SDF entry as OpenSTA annotates it against the independent simulation's whole-path runs (tests/test_paths.py).
+- `sdf_edge_swapped` (SDF writer: the rise and fall slots of every entry swapped): spine_rc: each SDF entry as OpenSTA annotates it against the independent simulation's whole-path runs (tests/test_paths.py).
+- `sdf_min_max_swapped` (SDF writer: the min and max slots of every entry swapped (the same-direction delta written for max analysis)): spine_rc: each SDF entry as OpenSTA annotates it against the independent simulation's whole-path runs (tests/test_paths.py).
 
-Wall time 1042 s.
+Wall time 182 s.

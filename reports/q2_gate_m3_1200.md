@@ -123,6 +123,45 @@ Liberty NLDM cell_rise/cell_fall of each arc (timing sense from the Liberty), bi
 
 Median |error| over 6 arcs: 29.68% (gate: at most 25%, plain netlists; NOT met).
 
+## Crosstalk in timing: OpenSTA with the kit's SDF against the whole path
+
+The SDF (q2_gate_m3_1200.sdf beside this report) adds the reduced model's worst-case crosstalk to OpenSTA's own delays: INCREMENT IOPATH on the victim driver's CLK -> Q (the change at its driver pin) and INCREMENT INTERCONNECT on the wire (the change of the wire delay), (min::max) = (worst same-direction :: worst opposite-direction delta); OpenSTA ignores the typ slot.  ngspice: the independent simulation's whole-path runs (full net, receiving cell live, its Q loaded by the SDC's output load), quiet and at the model's worst skews.  Arrivals from the launching clock edge; OpenSTA's quiet rows are without the SDF.  Gate 10% (the specification's, over whole timed paths).
+
+| path | OpenSTA | ngspice | error | bound | ok |
+|---|---|---|---|---|---|
+| u_vrcv/GATE rise quiet max arrival | 575.59 ps | 555.87 ps | 19.73 ps | 55.59 ps | yes |
+| u_vrcv/GATE rise quiet min arrival | 574.99 ps | 555.87 ps | 19.13 ps | 55.59 ps | yes |
+| u_vrcv/GATE rise min arrival | 334.09 ps | 314.96 ps | 19.13 ps | 31.50 ps | yes |
+| u_vrcv/GATE rise max arrival | 927.30 ps | 907.57 ps | 19.73 ps | 90.76 ps | yes |
+| u_vrcv/GATE fall quiet max arrival | 495.17 ps | 466.77 ps | 28.40 ps | 46.68 ps | yes |
+| u_vrcv/GATE fall quiet min arrival | 493.93 ps | 466.77 ps | 27.17 ps | 46.68 ps | yes |
+| u_vrcv/GATE fall min arrival | 291.32 ps | 264.17 ps | 27.15 ps | 26.42 ps | **NO** |
+| u_vrcv/GATE fall max arrival | 745.95 ps | 717.55 ps | 28.41 ps | 71.75 ps | yes |
+
+Each SDF entry as OpenSTA annotates it (arc delay with the SDF minus without) against the same share of the stage delta in the ngspice runs:
+
+| entry | OpenSTA | ngspice | error | bound | ok |
+|---|---|---|---|---|---|
+| SDF IOPATH rise min | -201.32 ps | -201.35 ps | 0.03 ps | 2.01 ps | yes |
+| SDF IOPATH rise max | 335.52 ps | 335.53 ps | -0.00 ps | 3.36 ps | yes |
+| SDF IOPATH fall min | -161.75 ps | -161.78 ps | 0.03 ps | 1.62 ps | yes |
+| SDF IOPATH fall max | -2.68 ps | -2.69 ps | 0.01 ps | 0.50 ps | yes |
+| SDF INTERCONNECT rise min | -39.59 ps | -39.56 ps | -0.03 ps | 0.50 ps | yes |
+| SDF INTERCONNECT rise max | 16.18 ps | 16.18 ps | 0.00 ps | 0.50 ps | yes |
+| SDF INTERCONNECT fall min | -40.87 ps | -40.82 ps | -0.04 ps | 0.50 ps | yes |
+| SDF INTERCONNECT fall max | 253.46 ps | 253.46 ps | -0.01 ps | 2.53 ps | yes |
+
+Slack at the receiver pin (OpenSTA; the check's own time as in the quiet path, the SDF moves the arrival only):
+
+| check | edge | quiet | with crosstalk | change |
+|---|---|---|---|---|
+| hold | fall | 631.77 ps | 429.15 ps | -202.61 ps |
+| hold | rise | 712.52 ps | 471.61 ps | -240.91 ps |
+| setup | fall | 9315.01 ps | 9064.23 ps | -250.78 ps |
+| setup | rise | 9247.23 ps | 8895.52 ps | -351.71 ps |
+
+![whole timed path](q2_gate_m3_1200_path.png)
+
 ## Planted faults (CI, one at a time)
 
 Each is caught by a value outside its tolerance on that arc, never by a simulator error, against a reference that does not pass through the faulted step.
@@ -134,5 +173,8 @@ Each is caught by a value outside its tolerance on that arc, never by a simulato
 - `rise_fall_swapped` (playback: the victim's rise figures reported as its fall figures and the fall as the rise): spine_rc: quiet stage delay of each edge against the independent simulation (urcouplingreduce/independent.py).
 - `timing_sense_flipped` (playback: sg13g2_inv_4's timing_sense read flipped from the Liberty: the inverting aggressor rests high and switches the wrong way): spine_rc: same- and opposite-direction delta delays against the independent simulation (sense from the Liberty's function).
 - `cell_l_doubled` (playback: in a copy of the kit's cell netlist, the victim driver's Q pull-up transistor at twice its length): q2_gate_m2_60: victim CLK->Q rise at the driver pin against the independent simulation (the kit's shipped cell netlist).
+- `sdf_factor_2` (SDF writer: every increment written at twice its value): spine_rc: each SDF entry as OpenSTA annotates it against the independent simulation's whole-path runs (tests/test_paths.py).
+- `sdf_edge_swapped` (SDF writer: the rise and fall slots of every entry swapped): spine_rc: each SDF entry as OpenSTA annotates it against the independent simulation's whole-path runs (tests/test_paths.py).
+- `sdf_min_max_swapped` (SDF writer: the min and max slots of every entry swapped (the same-direction delta written for max analysis)): spine_rc: each SDF entry as OpenSTA annotates it against the independent simulation's whole-path runs (tests/test_paths.py).
 
-Wall time 1032 s.
+Wall time 167 s.

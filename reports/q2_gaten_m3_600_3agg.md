@@ -125,6 +125,42 @@ Liberty NLDM cell_rise/cell_fall of each arc (timing sense from the Liberty), bi
 
 Median |error| over 8 arcs: 17.04% (gate: at most 25%, plain netlists; met).
 
+## Crosstalk in timing: OpenSTA with the kit's SDF against the whole path
+
+The SDF (q2_gaten_m3_600_3agg.sdf beside this report) adds the reduced model's worst-case crosstalk to OpenSTA's own delays: INCREMENT IOPATH on the victim driver's CLK -> Q (the change at its driver pin) and INCREMENT INTERCONNECT on the wire (the change of the wire delay), (min::max) = (worst same-direction :: worst opposite-direction delta); OpenSTA ignores the typ slot.  ngspice: the independent simulation's whole-path runs (full net, receiving cell live, its Q loaded by the SDC's output load), quiet and at the model's worst skews.  Arrivals from the launching clock edge; OpenSTA's quiet rows are without the SDF.  Gate 10% (the specification's, over whole timed paths).
+
+| path | OpenSTA | ngspice | error | bound | ok |
+|---|---|---|---|---|---|
+| u_vrcv/GATE_N rise quiet max arrival | 475.63 ps | 461.06 ps | 14.57 ps | 46.11 ps | yes |
+| u_vrcv/GATE_N rise quiet min arrival | 474.88 ps | 461.06 ps | 13.82 ps | 46.11 ps | yes |
+| u_vrcv/GATE_N rise min arrival | 261.58 ps | 247.74 ps | 13.83 ps | 24.77 ps | yes |
+| u_vrcv/GATE_N rise max arrival | 757.75 ps | 743.15 ps | 14.60 ps | 74.32 ps | yes |
+| u_vrcv/GATE_N fall quiet max arrival | 413.93 ps | 390.77 ps | 23.16 ps | 39.08 ps | yes |
+| u_vrcv/GATE_N fall quiet min arrival | 412.98 ps | 390.77 ps | 22.21 ps | 39.08 ps | yes |
+| u_vrcv/GATE_N fall min arrival | 237.96 ps | 215.64 ps | 22.32 ps | 21.56 ps | **NO** |
+| u_vrcv/GATE_N fall max arrival | 631.35 ps | 608.19 ps | 23.16 ps | 60.82 ps | yes |
+| u_vrcv/Q fall (victim fall) quiet max arrival | 656.94 ps | 635.26 ps | 21.68 ps | 63.53 ps | yes |
+| u_vrcv/Q fall (victim fall) quiet min arrival | 655.71 ps | 635.26 ps | 20.45 ps | 63.53 ps | yes |
+| u_vrcv/Q fall (victim fall) min arrival | 480.69 ps | 443.24 ps | 37.44 ps | 44.32 ps | yes |
+| u_vrcv/Q fall (victim fall) max arrival | 874.37 ps | 851.22 ps | 23.15 ps | 85.12 ps | yes |
+
+The receiver pin clocks its cell: the victim net is a generated clock (divide by 2 at the victim driver pin, propagated) so that OpenSTA goes on through it to u_vrcv/Q, which the victim's fall moves (fall).  SDF carries no slew: the receiving cell's own delay sees OpenSTA's quiet slew at its pin, not the slew crosstalk leaves there.
+
+Each SDF entry as OpenSTA annotates it (arc delay with the SDF minus without) against the same share of the stage delta in the ngspice runs:
+
+| entry | OpenSTA | ngspice | error | bound | ok |
+|---|---|---|---|---|---|
+| SDF IOPATH rise min | -186.79 ps | -186.78 ps | -0.01 ps | 1.87 ps | yes |
+| SDF IOPATH rise max | 286.20 ps | 286.18 ps | 0.02 ps | 2.86 ps | yes |
+| SDF IOPATH fall min | -149.54 ps | -149.63 ps | 0.09 ps | 1.50 ps | yes |
+| SDF IOPATH fall max | 215.23 ps | 215.18 ps | 0.05 ps | 2.15 ps | yes |
+| SDF INTERCONNECT rise min | -26.51 ps | -26.54 ps | 0.03 ps | 0.50 ps | yes |
+| SDF INTERCONNECT rise max | -4.09 ps | -4.09 ps | 0.01 ps | 0.50 ps | yes |
+| SDF INTERCONNECT fall min | -25.48 ps | -25.50 ps | 0.02 ps | 0.50 ps | yes |
+| SDF INTERCONNECT fall max | 2.20 ps | 2.24 ps | -0.04 ps | 0.50 ps | yes |
+
+![whole timed path](q2_gaten_m3_600_3agg_path.png)
+
 ## Planted faults (CI, one at a time)
 
 Each is caught by a value outside its tolerance on that arc, never by a simulator error, against a reference that does not pass through the faulted step.
@@ -136,5 +172,8 @@ Each is caught by a value outside its tolerance on that arc, never by a simulato
 - `rise_fall_swapped` (playback: the victim's rise figures reported as its fall figures and the fall as the rise): spine_rc: quiet stage delay of each edge against the independent simulation (urcouplingreduce/independent.py).
 - `timing_sense_flipped` (playback: sg13g2_inv_4's timing_sense read flipped from the Liberty: the inverting aggressor rests high and switches the wrong way): spine_rc: same- and opposite-direction delta delays against the independent simulation (sense from the Liberty's function).
 - `cell_l_doubled` (playback: in a copy of the kit's cell netlist, the victim driver's Q pull-up transistor at twice its length): q2_gate_m2_60: victim CLK->Q rise at the driver pin against the independent simulation (the kit's shipped cell netlist).
+- `sdf_factor_2` (SDF writer: every increment written at twice its value): spine_rc: each SDF entry as OpenSTA annotates it against the independent simulation's whole-path runs (tests/test_paths.py).
+- `sdf_edge_swapped` (SDF writer: the rise and fall slots of every entry swapped): spine_rc: each SDF entry as OpenSTA annotates it against the independent simulation's whole-path runs (tests/test_paths.py).
+- `sdf_min_max_swapped` (SDF writer: the min and max slots of every entry swapped (the same-direction delta written for max analysis)): spine_rc: each SDF entry as OpenSTA annotates it against the independent simulation's whole-path runs (tests/test_paths.py).
 
-Wall time 1027 s.
+Wall time 161 s.

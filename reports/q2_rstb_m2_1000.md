@@ -123,6 +123,43 @@ Liberty NLDM cell_rise/cell_fall of each arc (timing sense from the Liberty), bi
 
 Median |error| over 6 arcs: 23.37% (gate: at most 25%, plain netlists; met).
 
+## Crosstalk in timing: OpenSTA with the kit's SDF against the whole path
+
+The SDF (q2_rstb_m2_1000.sdf beside this report) adds the reduced model's worst-case crosstalk to OpenSTA's own delays: INCREMENT IOPATH on the victim driver's CLK -> Q (the change at its driver pin) and INCREMENT INTERCONNECT on the wire (the change of the wire delay), (min::max) = (worst same-direction :: worst opposite-direction delta); OpenSTA ignores the typ slot.  ngspice: the independent simulation's whole-path runs (full net, receiving cell live, its Q loaded by the SDC's output load), quiet and at the model's worst skews.  Arrivals from the launching clock edge; OpenSTA's quiet rows are without the SDF.  Gate 10% (the specification's, over whole timed paths).
+
+| path | OpenSTA | ngspice | error | bound | ok |
+|---|---|---|---|---|---|
+| u_vrcv/RESET_B rise quiet max arrival | 512.80 ps | 493.26 ps | 19.55 ps | 49.33 ps | yes |
+| u_vrcv/RESET_B rise quiet min arrival | 510.04 ps | 493.26 ps | 16.78 ps | 49.33 ps | yes |
+| u_vrcv/RESET_B rise min arrival | 345.77 ps | 328.98 ps | 16.79 ps | 32.90 ps | yes |
+| u_vrcv/RESET_B rise max arrival | 748.74 ps | 729.19 ps | 19.55 ps | 72.92 ps | yes |
+| u_vrcv/RESET_B fall quiet max arrival | 442.87 ps | 417.26 ps | 25.61 ps | 41.73 ps | yes |
+| u_vrcv/RESET_B fall quiet min arrival | 442.14 ps | 417.26 ps | 24.87 ps | 41.73 ps | yes |
+| u_vrcv/RESET_B fall min arrival | 304.58 ps | 279.69 ps | 24.89 ps | 27.97 ps | yes |
+| u_vrcv/RESET_B fall max arrival | 602.00 ps | 576.40 ps | 25.60 ps | 57.64 ps | yes |
+
+Each SDF entry as OpenSTA annotates it (arc delay with the SDF minus without) against the same share of the stage delta in the ngspice runs:
+
+| entry | OpenSTA | ngspice | error | bound | ok |
+|---|---|---|---|---|---|
+| SDF IOPATH rise min | -142.84 ps | -142.86 ps | 0.02 ps | 1.43 ps | yes |
+| SDF IOPATH rise max | -4.97 ps | -4.99 ps | 0.01 ps | 0.50 ps | yes |
+| SDF IOPATH fall min | -116.20 ps | -116.19 ps | -0.01 ps | 1.16 ps | yes |
+| SDF IOPATH fall max | 129.10 ps | 129.13 ps | -0.03 ps | 1.29 ps | yes |
+| SDF INTERCONNECT rise min | -21.43 ps | -21.42 ps | -0.02 ps | 0.50 ps | yes |
+| SDF INTERCONNECT rise max | 240.91 ps | 240.92 ps | -0.01 ps | 2.41 ps | yes |
+| SDF INTERCONNECT fall min | -21.36 ps | -21.38 ps | 0.02 ps | 0.50 ps | yes |
+| SDF INTERCONNECT fall max | 30.02 ps | 30.00 ps | 0.02 ps | 0.50 ps | yes |
+
+Slack at the receiver pin (OpenSTA; the check's own time as in the quiet path, the SDF moves the arrival only):
+
+| check | edge | quiet | with crosstalk | change |
+|---|---|---|---|---|
+| recovery | rise | 9284.35 ps | 9048.42 ps | -235.93 ps |
+| removal | rise | 694.15 ps | 529.87 ps | -164.27 ps |
+
+![whole timed path](q2_rstb_m2_1000_path.png)
+
 ## Planted faults (CI, one at a time)
 
 Each is caught by a value outside its tolerance on that arc, never by a simulator error, against a reference that does not pass through the faulted step.
@@ -134,5 +171,8 @@ Each is caught by a value outside its tolerance on that arc, never by a simulato
 - `rise_fall_swapped` (playback: the victim's rise figures reported as its fall figures and the fall as the rise): spine_rc: quiet stage delay of each edge against the independent simulation (urcouplingreduce/independent.py).
 - `timing_sense_flipped` (playback: sg13g2_inv_4's timing_sense read flipped from the Liberty: the inverting aggressor rests high and switches the wrong way): spine_rc: same- and opposite-direction delta delays against the independent simulation (sense from the Liberty's function).
 - `cell_l_doubled` (playback: in a copy of the kit's cell netlist, the victim driver's Q pull-up transistor at twice its length): q2_gate_m2_60: victim CLK->Q rise at the driver pin against the independent simulation (the kit's shipped cell netlist).
+- `sdf_factor_2` (SDF writer: every increment written at twice its value): spine_rc: each SDF entry as OpenSTA annotates it against the independent simulation's whole-path runs (tests/test_paths.py).
+- `sdf_edge_swapped` (SDF writer: the rise and fall slots of every entry swapped): spine_rc: each SDF entry as OpenSTA annotates it against the independent simulation's whole-path runs (tests/test_paths.py).
+- `sdf_min_max_swapped` (SDF writer: the min and max slots of every entry swapped (the same-direction delta written for max analysis)): spine_rc: each SDF entry as OpenSTA annotates it against the independent simulation's whole-path runs (tests/test_paths.py).
 
-Wall time 1040 s.
+Wall time 179 s.

@@ -123,6 +123,43 @@ Liberty NLDM cell_rise/cell_fall of each arc (timing sense from the Liberty), bi
 
 Median |error| over 6 arcs: 7.30% (gate: at most 25%, plain netlists; met).
 
+## Crosstalk in timing: OpenSTA with the kit's SDF against the whole path
+
+The SDF (q2_rstb_m3_200_low.sdf beside this report) adds the reduced model's worst-case crosstalk to OpenSTA's own delays: INCREMENT IOPATH on the victim driver's CLK -> Q (the change at its driver pin) and INCREMENT INTERCONNECT on the wire (the change of the wire delay), (min::max) = (worst same-direction :: worst opposite-direction delta); OpenSTA ignores the typ slot.  ngspice: the independent simulation's whole-path runs (full net, receiving cell live, its Q loaded by the SDC's output load), quiet and at the model's worst skews.  Arrivals from the launching clock edge; OpenSTA's quiet rows are without the SDF.  Gate 10% (the specification's, over whole timed paths).
+
+| path | OpenSTA | ngspice | error | bound | ok |
+|---|---|---|---|---|---|
+| u_vrcv/RESET_B rise quiet max arrival | 311.06 ps | 292.04 ps | 19.02 ps | 29.20 ps | yes |
+| u_vrcv/RESET_B rise quiet min arrival | 308.53 ps | 292.04 ps | 16.49 ps | 29.20 ps | yes |
+| u_vrcv/RESET_B rise min arrival | 304.99 ps | 288.52 ps | 16.47 ps | 28.85 ps | yes |
+| u_vrcv/RESET_B rise max arrival | 314.73 ps | 295.71 ps | 19.02 ps | 29.57 ps | yes |
+| u_vrcv/RESET_B fall quiet max arrival | 274.31 ps | 255.22 ps | 19.10 ps | 25.52 ps | yes |
+| u_vrcv/RESET_B fall quiet min arrival | 273.65 ps | 255.22 ps | 18.44 ps | 25.52 ps | yes |
+| u_vrcv/RESET_B fall min arrival | 270.55 ps | 252.11 ps | 18.45 ps | 25.21 ps | yes |
+| u_vrcv/RESET_B fall max arrival | 277.22 ps | 258.14 ps | 19.08 ps | 25.81 ps | yes |
+
+Each SDF entry as OpenSTA annotates it (arc delay with the SDF minus without) against the same share of the stage delta in the ngspice runs:
+
+| entry | OpenSTA | ngspice | error | bound | ok |
+|---|---|---|---|---|---|
+| SDF IOPATH rise min | -3.46 ps | -3.46 ps | -0.00 ps | 0.50 ps | yes |
+| SDF IOPATH rise max | 3.62 ps | 3.64 ps | -0.02 ps | 0.50 ps | yes |
+| SDF IOPATH fall min | -3.03 ps | -3.04 ps | 0.00 ps | 0.50 ps | yes |
+| SDF IOPATH fall max | 2.85 ps | 2.88 ps | -0.03 ps | 0.50 ps | yes |
+| SDF INTERCONNECT rise min | -0.08 ps | -0.06 ps | -0.02 ps | 0.50 ps | yes |
+| SDF INTERCONNECT rise max | 0.05 ps | 0.04 ps | 0.01 ps | 0.50 ps | yes |
+| SDF INTERCONNECT fall min | -0.07 ps | -0.07 ps | 0.00 ps | 0.50 ps | yes |
+| SDF INTERCONNECT fall max | 0.06 ps | 0.05 ps | 0.01 ps | 0.50 ps | yes |
+
+Slack at the receiver pin (OpenSTA; the check's own time as in the quiet path, the SDF moves the arrival only):
+
+| check | edge | quiet | with crosstalk | change |
+|---|---|---|---|---|
+| recovery | rise | 9567.58 ps | 9563.92 ps | -3.67 ps |
+| removal | rise | 412.73 ps | 409.19 ps | -3.54 ps |
+
+![whole timed path](q2_rstb_m3_200_low_path.png)
+
 ## Planted faults (CI, one at a time)
 
 Each is caught by a value outside its tolerance on that arc, never by a simulator error, against a reference that does not pass through the faulted step.
@@ -134,5 +171,8 @@ Each is caught by a value outside its tolerance on that arc, never by a simulato
 - `rise_fall_swapped` (playback: the victim's rise figures reported as its fall figures and the fall as the rise): spine_rc: quiet stage delay of each edge against the independent simulation (urcouplingreduce/independent.py).
 - `timing_sense_flipped` (playback: sg13g2_inv_4's timing_sense read flipped from the Liberty: the inverting aggressor rests high and switches the wrong way): spine_rc: same- and opposite-direction delta delays against the independent simulation (sense from the Liberty's function).
 - `cell_l_doubled` (playback: in a copy of the kit's cell netlist, the victim driver's Q pull-up transistor at twice its length): q2_gate_m2_60: victim CLK->Q rise at the driver pin against the independent simulation (the kit's shipped cell netlist).
+- `sdf_factor_2` (SDF writer: every increment written at twice its value): spine_rc: each SDF entry as OpenSTA annotates it against the independent simulation's whole-path runs (tests/test_paths.py).
+- `sdf_edge_swapped` (SDF writer: the rise and fall slots of every entry swapped): spine_rc: each SDF entry as OpenSTA annotates it against the independent simulation's whole-path runs (tests/test_paths.py).
+- `sdf_min_max_swapped` (SDF writer: the min and max slots of every entry swapped (the same-direction delta written for max analysis)): spine_rc: each SDF entry as OpenSTA annotates it against the independent simulation's whole-path runs (tests/test_paths.py).
 
-Wall time 1036 s.
+Wall time 173 s.

@@ -123,6 +123,45 @@ Liberty NLDM cell_rise/cell_fall of each arc (timing sense from the Liberty), bi
 
 Median |error| over 6 arcs: 6.81% (gate: at most 25%, plain netlists; met).
 
+## Crosstalk in timing: OpenSTA with the kit's SDF against the whole path
+
+The SDF (q2_scd_m2_80.sdf beside this report) adds the reduced model's worst-case crosstalk to OpenSTA's own delays: INCREMENT IOPATH on the victim driver's CLK -> Q (the change at its driver pin) and INCREMENT INTERCONNECT on the wire (the change of the wire delay), (min::max) = (worst same-direction :: worst opposite-direction delta); OpenSTA ignores the typ slot.  ngspice: the independent simulation's whole-path runs (full net, receiving cell live, its Q loaded by the SDC's output load), quiet and at the model's worst skews.  Arrivals from the launching clock edge; OpenSTA's quiet rows are without the SDF.  Gate 10% (the specification's, over whole timed paths).
+
+| path | OpenSTA | ngspice | error | bound | ok |
+|---|---|---|---|---|---|
+| u_vrcv/SCD rise quiet max arrival | 325.36 ps | 310.68 ps | 14.68 ps | 31.07 ps | yes |
+| u_vrcv/SCD rise quiet min arrival | 324.84 ps | 310.68 ps | 14.16 ps | 31.07 ps | yes |
+| u_vrcv/SCD rise min arrival | 264.60 ps | 250.45 ps | 14.15 ps | 25.05 ps | yes |
+| u_vrcv/SCD rise max arrival | 395.55 ps | 380.84 ps | 14.71 ps | 38.08 ps | yes |
+| u_vrcv/SCD fall quiet max arrival | 289.25 ps | 270.11 ps | 19.14 ps | 27.01 ps | yes |
+| u_vrcv/SCD fall quiet min arrival | 288.77 ps | 270.11 ps | 18.66 ps | 27.01 ps | yes |
+| u_vrcv/SCD fall min arrival | 232.31 ps | 213.60 ps | 18.71 ps | 21.36 ps | yes |
+| u_vrcv/SCD fall max arrival | 339.38 ps | 320.25 ps | 19.13 ps | 32.03 ps | yes |
+
+Each SDF entry as OpenSTA annotates it (arc delay with the SDF minus without) against the same share of the stage delta in the ngspice runs:
+
+| entry | OpenSTA | ngspice | error | bound | ok |
+|---|---|---|---|---|---|
+| SDF IOPATH rise min | -57.63 ps | -57.59 ps | -0.05 ps | 0.58 ps | yes |
+| SDF IOPATH rise max | 69.86 ps | 69.84 ps | 0.02 ps | 0.70 ps | yes |
+| SDF IOPATH fall min | -53.53 ps | -53.55 ps | 0.02 ps | 0.54 ps | yes |
+| SDF IOPATH fall max | 49.08 ps | 49.08 ps | -0.00 ps | 0.50 ps | yes |
+| SDF INTERCONNECT rise min | -2.60 ps | -2.64 ps | 0.04 ps | 0.50 ps | yes |
+| SDF INTERCONNECT rise max | 0.33 ps | 0.31 ps | 0.01 ps | 0.50 ps | yes |
+| SDF INTERCONNECT fall min | -2.93 ps | -2.96 ps | 0.03 ps | 0.50 ps | yes |
+| SDF INTERCONNECT fall max | 1.05 ps | 1.06 ps | -0.01 ps | 0.50 ps | yes |
+
+Slack at the receiver pin (OpenSTA; the check's own time as in the quiet path, the SDF moves the arrival only):
+
+| check | edge | quiet | with crosstalk | change |
+|---|---|---|---|---|
+| hold | fall | 419.29 ps | 362.83 ps | -56.46 ps |
+| hold | rise | 455.49 ps | 395.25 ps | -60.23 ps |
+| setup | fall | 9521.47 ps | 9471.33 ps | -50.13 ps |
+| setup | rise | 9516.37 ps | 9446.18 ps | -70.19 ps |
+
+![whole timed path](q2_scd_m2_80_path.png)
+
 ## Planted faults (CI, one at a time)
 
 Each is caught by a value outside its tolerance on that arc, never by a simulator error, against a reference that does not pass through the faulted step.
@@ -134,5 +173,8 @@ Each is caught by a value outside its tolerance on that arc, never by a simulato
 - `rise_fall_swapped` (playback: the victim's rise figures reported as its fall figures and the fall as the rise): spine_rc: quiet stage delay of each edge against the independent simulation (urcouplingreduce/independent.py).
 - `timing_sense_flipped` (playback: sg13g2_inv_4's timing_sense read flipped from the Liberty: the inverting aggressor rests high and switches the wrong way): spine_rc: same- and opposite-direction delta delays against the independent simulation (sense from the Liberty's function).
 - `cell_l_doubled` (playback: in a copy of the kit's cell netlist, the victim driver's Q pull-up transistor at twice its length): q2_gate_m2_60: victim CLK->Q rise at the driver pin against the independent simulation (the kit's shipped cell netlist).
+- `sdf_factor_2` (SDF writer: every increment written at twice its value): spine_rc: each SDF entry as OpenSTA annotates it against the independent simulation's whole-path runs (tests/test_paths.py).
+- `sdf_edge_swapped` (SDF writer: the rise and fall slots of every entry swapped): spine_rc: each SDF entry as OpenSTA annotates it against the independent simulation's whole-path runs (tests/test_paths.py).
+- `sdf_min_max_swapped` (SDF writer: the min and max slots of every entry swapped (the same-direction delta written for max analysis)): spine_rc: each SDF entry as OpenSTA annotates it against the independent simulation's whole-path runs (tests/test_paths.py).
 
-Wall time 1030 s.
+Wall time 164 s.

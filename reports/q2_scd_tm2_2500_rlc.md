@@ -133,6 +133,45 @@ Liberty NLDM cell_rise/cell_fall of each arc (timing sense from the Liberty), bi
 
 Median |error| over 6 arcs: 13.83% (gate: at most 25%, plain netlists; met).
 
+## Crosstalk in timing: OpenSTA with the kit's SDF against the whole path
+
+The SDF (q2_scd_tm2_2500_rlc.sdf beside this report) adds the reduced model's worst-case crosstalk to OpenSTA's own delays: INCREMENT IOPATH on the victim driver's CLK -> Q (the change at its driver pin) and INCREMENT INTERCONNECT on the wire (the change of the wire delay), (min::max) = (worst same-direction :: worst opposite-direction delta); OpenSTA ignores the typ slot.  ngspice: the independent simulation's whole-path runs (full net, receiving cell live, its Q loaded by the SDC's output load), quiet and at the model's worst skews.  Arrivals from the launching clock edge; OpenSTA's quiet rows are without the SDF.  Gate 10% (the specification's, over whole timed paths).
+
+| path | OpenSTA | ngspice | error | bound | ok |
+|---|---|---|---|---|---|
+| u_vrcv/SCD rise quiet max arrival | 778.43 ps | 760.31 ps | 18.12 ps | 76.03 ps | yes |
+| u_vrcv/SCD rise quiet min arrival | 777.85 ps | 760.31 ps | 17.54 ps | 76.03 ps | yes |
+| u_vrcv/SCD rise min arrival | 463.66 ps | 446.10 ps | 17.57 ps | 44.61 ps | yes |
+| u_vrcv/SCD rise max arrival | 1166.58 ps | 1148.36 ps | 18.22 ps | 114.84 ps | yes |
+| u_vrcv/SCD fall quiet max arrival | 653.76 ps | 629.26 ps | 24.50 ps | 62.93 ps | yes |
+| u_vrcv/SCD fall quiet min arrival | 653.31 ps | 629.26 ps | 24.05 ps | 62.93 ps | yes |
+| u_vrcv/SCD fall min arrival | 387.97 ps | 364.11 ps | 23.86 ps | 36.41 ps | yes |
+| u_vrcv/SCD fall max arrival | 930.68 ps | 906.05 ps | 24.63 ps | 90.60 ps | yes |
+
+Each SDF entry as OpenSTA annotates it (arc delay with the SDF minus without) against the same share of the stage delta in the ngspice runs:
+
+| entry | OpenSTA | ngspice | error | bound | ok |
+|---|---|---|---|---|---|
+| SDF IOPATH rise min | -290.99 ps | -291.11 ps | 0.11 ps | 2.91 ps | yes |
+| SDF IOPATH rise max | 372.61 ps | 372.59 ps | 0.02 ps | 3.73 ps | yes |
+| SDF IOPATH fall min | -242.66 ps | -242.62 ps | -0.04 ps | 2.43 ps | yes |
+| SDF IOPATH fall max | 272.42 ps | 272.52 ps | -0.10 ps | 2.73 ps | yes |
+| SDF INTERCONNECT rise min | -23.19 ps | -23.11 ps | -0.08 ps | 0.50 ps | yes |
+| SDF INTERCONNECT rise max | 15.55 ps | 15.47 ps | 0.08 ps | 0.50 ps | yes |
+| SDF INTERCONNECT fall min | -22.68 ps | -22.53 ps | -0.15 ps | 0.50 ps | yes |
+| SDF INTERCONNECT fall max | 4.50 ps | 4.26 ps | 0.24 ps | 0.50 ps | yes |
+
+Slack at the receiver pin (OpenSTA; the check's own time as in the quiet path, the SDF moves the arrival only):
+
+| check | edge | quiet | with crosstalk | change |
+|---|---|---|---|---|
+| hold | fall | 924.96 ps | 659.61 ps | -265.34 ps |
+| hold | rise | 1095.95 ps | 781.76 ps | -314.18 ps |
+| setup | fall | 9014.56 ps | 8737.64 ps | -276.92 ps |
+| setup | rise | 8871.58 ps | 8483.43 ps | -388.16 ps |
+
+![whole timed path](q2_scd_tm2_2500_rlc_path.png)
+
 ## Planted faults (CI, one at a time)
 
 Each is caught by a value outside its tolerance on that arc, never by a simulator error, against a reference that does not pass through the faulted step.
@@ -144,5 +183,8 @@ Each is caught by a value outside its tolerance on that arc, never by a simulato
 - `rise_fall_swapped` (playback: the victim's rise figures reported as its fall figures and the fall as the rise): spine_rc: quiet stage delay of each edge against the independent simulation (urcouplingreduce/independent.py).
 - `timing_sense_flipped` (playback: sg13g2_inv_4's timing_sense read flipped from the Liberty: the inverting aggressor rests high and switches the wrong way): spine_rc: same- and opposite-direction delta delays against the independent simulation (sense from the Liberty's function).
 - `cell_l_doubled` (playback: in a copy of the kit's cell netlist, the victim driver's Q pull-up transistor at twice its length): q2_gate_m2_60: victim CLK->Q rise at the driver pin against the independent simulation (the kit's shipped cell netlist).
+- `sdf_factor_2` (SDF writer: every increment written at twice its value): spine_rc: each SDF entry as OpenSTA annotates it against the independent simulation's whole-path runs (tests/test_paths.py).
+- `sdf_edge_swapped` (SDF writer: the rise and fall slots of every entry swapped): spine_rc: each SDF entry as OpenSTA annotates it against the independent simulation's whole-path runs (tests/test_paths.py).
+- `sdf_min_max_swapped` (SDF writer: the min and max slots of every entry swapped (the same-direction delta written for max analysis)): spine_rc: each SDF entry as OpenSTA annotates it against the independent simulation's whole-path runs (tests/test_paths.py).
 
-Wall time 1048 s.
+Wall time 192 s.

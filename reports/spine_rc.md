@@ -123,6 +123,42 @@ Liberty NLDM cell_rise/cell_fall of each arc (timing sense from the Liberty), bi
 
 Median |error| over 6 arcs: 22.36% (gate: at most 25%, plain netlists; met).
 
+## Crosstalk in timing: OpenSTA with the kit's SDF against the whole path
+
+The SDF (spine_rc.sdf beside this report) adds the reduced model's worst-case crosstalk to OpenSTA's own delays: INCREMENT IOPATH on the victim driver's CLK -> Q (the change at its driver pin) and INCREMENT INTERCONNECT on the wire (the change of the wire delay), (min::max) = (worst same-direction :: worst opposite-direction delta); OpenSTA ignores the typ slot.  ngspice: the independent simulation's whole-path runs (full net, receiving cell live, its Q loaded by the SDC's output load), quiet and at the model's worst skews.  Arrivals from the launching clock edge; OpenSTA's quiet rows are without the SDF.  Gate 10% (the specification's, over whole timed paths).
+
+| path | OpenSTA | ngspice | error | bound | ok |
+|---|---|---|---|---|---|
+| u_vrcv/CLK rise quiet max arrival | 590.71 ps | 574.30 ps | 16.41 ps | 57.43 ps | yes |
+| u_vrcv/CLK rise quiet min arrival | 589.39 ps | 574.30 ps | 15.09 ps | 57.43 ps | yes |
+| u_vrcv/CLK rise min arrival | 227.08 ps | 211.95 ps | 15.12 ps | 21.20 ps | yes |
+| u_vrcv/CLK rise max arrival | 1148.16 ps | 1131.75 ps | 16.41 ps | 113.17 ps | yes |
+| u_vrcv/CLK fall quiet max arrival | 505.14 ps | 481.33 ps | 23.81 ps | 48.13 ps | yes |
+| u_vrcv/CLK fall quiet min arrival | 503.87 ps | 481.33 ps | 22.54 ps | 48.13 ps | yes |
+| u_vrcv/CLK fall min arrival | 213.51 ps | 190.89 ps | 22.62 ps | 19.09 ps | **NO** |
+| u_vrcv/CLK fall max arrival | 940.00 ps | 916.20 ps | 23.81 ps | 91.62 ps | yes |
+| u_vrcv/Q rise (victim rise) quiet max arrival | 929.12 ps | 913.10 ps | 16.02 ps | 91.31 ps | yes |
+| u_vrcv/Q rise (victim rise) quiet min arrival | 927.48 ps | 913.10 ps | 14.38 ps | 91.31 ps | yes |
+| u_vrcv/Q rise (victim rise) min arrival | 565.16 ps | 457.62 ps | 107.54 ps | 45.76 ps | **NO** |
+| u_vrcv/Q rise (victim rise) max arrival | 1486.57 ps | 1470.55 ps | 16.02 ps | 147.05 ps | yes |
+
+The receiver pin clocks its cell: the victim net is a generated clock (divide by 2 at the victim driver pin, propagated) so that OpenSTA goes on through it to u_vrcv/Q, which the victim's rise moves (rise).  SDF carries no slew: the receiving cell's own delay sees OpenSTA's quiet slew at its pin, not the slew crosstalk leaves there.
+
+Each SDF entry as OpenSTA annotates it (arc delay with the SDF minus without) against the same share of the stage delta in the ngspice runs:
+
+| entry | OpenSTA | ngspice | error | bound | ok |
+|---|---|---|---|---|---|
+| SDF IOPATH rise min | -344.32 ps | -344.37 ps | 0.05 ps | 3.44 ps | yes |
+| SDF IOPATH rise max | 557.45 ps | 557.44 ps | 0.00 ps | 5.57 ps | yes |
+| SDF IOPATH fall min | -272.46 ps | -272.53 ps | 0.08 ps | 2.73 ps | yes |
+| SDF IOPATH fall max | 434.91 ps | 434.92 ps | -0.00 ps | 4.35 ps | yes |
+| SDF INTERCONNECT rise min | -18.00 ps | -17.98 ps | -0.02 ps | 0.50 ps | yes |
+| SDF INTERCONNECT rise max | -0.00 ps | -0.00 ps | -0.00 ps | 0.50 ps | yes |
+| SDF INTERCONNECT fall min | -17.91 ps | -17.90 ps | -0.01 ps | 0.50 ps | yes |
+| SDF INTERCONNECT fall max | -0.05 ps | -0.05 ps | 0.00 ps | 0.50 ps | yes |
+
+![whole timed path](spine_rc_path.png)
+
 ## Planted faults (CI, one at a time)
 
 Each is caught by a value outside its tolerance on that arc, never by a simulator error, against a reference that does not pass through the faulted step.
@@ -134,5 +170,8 @@ Each is caught by a value outside its tolerance on that arc, never by a simulato
 - `rise_fall_swapped` (playback: the victim's rise figures reported as its fall figures and the fall as the rise): spine_rc: quiet stage delay of each edge against the independent simulation (urcouplingreduce/independent.py).
 - `timing_sense_flipped` (playback: sg13g2_inv_4's timing_sense read flipped from the Liberty: the inverting aggressor rests high and switches the wrong way): spine_rc: same- and opposite-direction delta delays against the independent simulation (sense from the Liberty's function).
 - `cell_l_doubled` (playback: in a copy of the kit's cell netlist, the victim driver's Q pull-up transistor at twice its length): q2_gate_m2_60: victim CLK->Q rise at the driver pin against the independent simulation (the kit's shipped cell netlist).
+- `sdf_factor_2` (SDF writer: every increment written at twice its value): spine_rc: each SDF entry as OpenSTA annotates it against the independent simulation's whole-path runs (tests/test_paths.py).
+- `sdf_edge_swapped` (SDF writer: the rise and fall slots of every entry swapped): spine_rc: each SDF entry as OpenSTA annotates it against the independent simulation's whole-path runs (tests/test_paths.py).
+- `sdf_min_max_swapped` (SDF writer: the min and max slots of every entry swapped (the same-direction delta written for max analysis)): spine_rc: each SDF entry as OpenSTA annotates it against the independent simulation's whole-path runs (tests/test_paths.py).
 
-Wall time 1010 s.
+Wall time 139 s.
