@@ -180,7 +180,7 @@ def test_path_gate_catches_a_factor_of_two_and_min_for_max(timed):
 
 
 @pytest.mark.parametrize("side", (+1, -1), ids=("over", "under"))
-@pytest.mark.parametrize("term", ("quiet max", "min", "max"))
+@pytest.mark.parametrize("term", ("quiet max", "quiet min", "min", "max"))
 def test_one_planted_path_fails_among_passing_ones(timed, term, side):
     """Every path of the sample set just inside the gate, one of them (this term, this side)
     just past it: the verdict names that one alone."""
@@ -189,7 +189,8 @@ def test_one_planted_path_fails_among_passing_ones(timed, term, side):
         _, st, ref = timed(c)
         rows += [(f"{c} {r[0]}",) + r[1:] for r in paths.path_rows(c, st, ref)]
     gate = gates.TIMED_PATH
-    planted = next(r for r in rows if r[0].endswith(f" {term} arrival"))
+    planted = next(r for r in rows if r[0].endswith(f" {term} arrival")
+                   and (term.startswith("quiet") or " quiet " not in r[0]))
     made = []
     for name, s, r, *_ in rows:
         f = 1.001 if name == planted[0] else 0.999

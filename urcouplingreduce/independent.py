@@ -17,6 +17,11 @@ inputs are placed from a calibration run (victim still, each output rising at t0
 at t0 + P): that round's figures compare with the kit's, which places them the same way;
 `corrections` further rounds move each input until its driver pin crosses at its aim (the
 skew's definition) and give r['exact'].
+
+Whole timed paths (`live`): the victim's receiving flop or latch is wired so that the
+victim's edge changes its Q (LIVE, CAPTURE), its Q loaded by the SDC's output load, and
+each edge's figures gain q_delay, CLK to that Q: the reference OpenSTA's timed path with
+the kit's SDF is checked against (paths.py).
 """
 import copy
 import hashlib

@@ -1,8 +1,9 @@
-"""OpenSTA beside the kit: read a case's SPEF with coupling kept and report its quiet wire delay.
+"""OpenSTA beside the kit: read a case's SPEF with coupling kept and report its quiet wire
+delay, and the victim's timed path quiet and with the kit's SDF of its crosstalk.
 
 The design is a case's cells (its roles: driver and receiver of each net, victim first)
 written as a Verilog top, constrained by tcl/case.sdc and driven by the Tcl templates
-tcl/sta_read.tcl and tcl/sta_wire.tcl.  Each run has its own folder; a run that fails, warns
+tcl/sta_read.tcl, tcl/sta_wire.tcl and tcl/sta_path.tcl.  Each run has its own folder; a run that fails, warns
 or leaves a coupled net's driver unannotated raises StaError naming that folder.  Values are
 SI (seconds, farads) here, Liberty units in the SDC.
 """
