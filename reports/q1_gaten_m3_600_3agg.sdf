@@ -28,4 +28,13 @@
    )
   )
  )
+ (CELL
+  (CELLTYPE "sg13g2_dllrq_1")
+  (INSTANCE u_vrcv)
+  (DELAY
+   (INCREMENT
+    (IOPATH (negedge GATE_N) Q () (-0.009482::0.000185))
+   )
+  )
+ )
 )

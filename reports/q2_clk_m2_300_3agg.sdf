@@ -28,4 +28,13 @@
    )
   )
  )
+ (CELL
+  (CELLTYPE "sg13g2_dfrbp_1")
+  (INSTANCE u_vrcv)
+  (DELAY
+   (INCREMENT
+    (IOPATH (posedge CLK) Q (-0.003059::-0.000819) ())
+   )
+  )
+ )
 )

@@ -28,4 +28,13 @@
    )
   )
  )
+ (CELL
+  (CELLTYPE "sg13g2_dfrbp_1")
+  (INSTANCE u_vrcv)
+  (DELAY
+   (INCREMENT
+    (IOPATH (posedge CLK) Q (-0.011851::0.004242) ())
+   )
+  )
+ )
 )

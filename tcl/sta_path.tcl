@@ -31,6 +31,7 @@ proc arc_delays {tag name from to} {
 proc stage {tag} {
   arc_delays $$tag iopath {$driver_clock} {$driver_pin}
   arc_delays $$tag interconnect {$driver_pin} {$receiver_pin}
+  $receiver_arc
   foreach pin {$arrival_pins} {
     puts "arrival $$tag $$pin"
     report_arrival -digits 6 $$pin

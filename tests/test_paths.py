@@ -19,7 +19,7 @@ from pathlib import Path
 import pytest
 
 from conftest import SEARCHED
-from urcouplingreduce import cases, gates, paths, sdf, sta
+from urcouplingreduce import cases, flow, gates, paths, sdf, sta
 from urcouplingreduce import independent as ind
 from urcouplingreduce.liberty import CHECK_TYPES
 
@@ -29,7 +29,19 @@ FAULT_CASE = "spine_rc"      # its IOPATH rise and fall differ by 70 ps: a swap 
 
 
 @pytest.fixture(scope="module")
-def timed(figs, tmp_path_factory):
+def kit_paths(figs, tmp_path_factory):
+    """{case: the model's whole-path runs (playback.path_runs)} of the searched cases whose
+    receiver pin clocks its cell."""
+    root = tmp_path_factory.mktemp("kit_paths")
+    live = [c for c in SEARCHED if paths.capture(c)]
+    items = [(c, flow.model(c, root / c / "model")[0], root / c / "play", figs(c, "model"))
+             for c in live]
+    return {c: r for c, r in zip(live, flow.path_all(items)) if not isinstance(r, Exception)
+            or pytest.fail(f"{c}: {r}")}
+
+
+@pytest.fixture(scope="module")
+def timed(figs, kit_paths, tmp_path_factory):
     """timed(case) -> (SDF path, OpenSTA's paths, the independent whole-path runs) of every
     searched case, the runs of all of them in one pool."""
     root = tmp_path_factory.mktemp("paths")
@@ -37,35 +49,53 @@ def timed(figs, tmp_path_factory):
                           for c in SEARCHED])
     out = {}
     for c, ref in zip(SEARCHED, refs):
-        path = paths.write_sdf(c, figs(c, "model"), root / c / f"{c}.sdf")
+        path = paths.write_sdf(c, figs(c, "model"), root / c / f"{c}.sdf",
+                               path_runs=kit_paths.get(c))
         out[c] = (path, paths.timing(c, path, root / c / "sta"), ref)
     return out.__getitem__
 
 
 @pytest.fixture(scope="module")
-def faulted(figs, timed, tmp_path_factory):
+def faulted(figs, kit_paths, tmp_path_factory):
     """{fault: OpenSTA's paths with that SDF fault planted} on FAULT_CASE."""
     root = tmp_path_factory.mktemp("sdf_faults")
     out = {}
     for f in sdf.FAULTS:
         path = paths.write_sdf(FAULT_CASE, figs(FAULT_CASE, "model"), root / f / "f.sdf",
-                               faults=(f,))
+                               faults=(f,), path_runs=kit_paths.get(FAULT_CASE))
         out[f] = paths.timing(FAULT_CASE, path, root / f / "sta")
     return out
 
 
-ENTRIES = [f"SDF {a.upper()} {e} {mm}" for a in sdf.ARCS for e in sdf.EDGES
-           for mm in paths.SLOT]
+ENTRIES = [(c, name) for c in SEARCHED for name in paths.entry_names(c)]
 
 
 # ---------------------------------------------------------------- (a) SDF entries
-@pytest.mark.parametrize("entry", ENTRIES)
-@pytest.mark.parametrize("case", SEARCHED)
+@pytest.mark.parametrize("case,entry", ENTRIES, ids=[f"{c}-{n}" for c, n in ENTRIES])
 def test_sdf_entry_against_independent_simulation(timed, case, entry):
     _, st, ref = timed(case)
-    name, got, want, err, bound, ok, gate = next(r for r in paths.entry_rows(st, ref)
+    name, got, want, err, bound, ok, gate = next(r for r in paths.entry_rows(case, st, ref)
                                                  if r[0] == entry)
     gate.check(got, want, f"{case} {name}")
+
+
+def test_every_receiver_kind_has_its_entries():
+    """The receiving cell's IOPATH where the receiver pin clocks its cell (CLK, GATE_N):
+    both Q edges, the one the victim's edge makes against its measured change, the other
+    against none; no such entry elsewhere."""
+    for c in SEARCHED:
+        extra = [n for n in paths.entry_names(c) if "receiving cell" in n]
+        assert len(extra) == (4 if paths.capture(c) else 0), c
+
+
+def test_kit_and_independent_path_wire_the_receiver_alike(kit):
+    """The kit's live receiver rule (cells.LIVE, by pin function) and the independent
+    path's (by cell and pin), written apart, name the same Q edge for every case."""
+    for c in cases.CASES:
+        _, _, (_, cell, pin) = cases.get(c).roles()[0]
+        theirs = ind.CAPTURE.get((cell, pin))
+        assert paths.capture(c) == ((theirs[1], "rise" if theirs[2] else "fall")
+                                    if theirs else None), c
 
 
 @pytest.mark.parametrize("fault", sorted(sdf.FAULTS))
@@ -73,8 +103,8 @@ def test_planted_sdf_fault_fails_on_its_entries(timed, faulted, fault):
     """Every entry the fault moves by more than twice the gate's bound fails, by value, and
     there is at least one."""
     _, st, ref = timed(FAULT_CASE)
-    good = {r[0]: r[1] for r in paths.entry_rows(st, ref)}
-    rows = paths.entry_rows(faulted[fault], ref)
+    good = {r[0]: r[1] for r in paths.entry_rows(FAULT_CASE, st, ref)}
+    rows = paths.entry_rows(FAULT_CASE, faulted[fault], ref)
     moved = [r for r in rows if abs(r[1] - good[r[0]]) > 2 * r[4]]
     assert moved, f"{fault} moved no entry past the gate"
     assert all(not r[5] for r in moved), [r[0] for r in moved if r[5]]
@@ -85,6 +115,7 @@ def test_sdf_entries_are_split_where_playback_measured_them(figs):
     change at the driver pin."""
     f = figs(FAULT_CASE, "model")
     inc = sdf.increments(FAULT_CASE, f)
+    assert not any(a == sdf.RECEIVER for a, _ in inc)
     for e in sdf.EDGES:
         for k, d in enumerate(sdf.DIRECTIONS):
             w = f["worst"][e][d]
@@ -211,19 +242,26 @@ def test_a_warning_fails_the_sta_run(figs, tmp_path):
 
 # ---------------------------------------------------------------- (d) the writer
 @pytest.mark.parametrize("case", SEARCHED)
-def test_sdf_reads_back(timed, figs, case):
+def test_sdf_reads_back(timed, figs, kit_paths, case):
     path, *_ = timed(case)
     got = sdf.read(path)
-    inc = sdf.increments(case, figs(case, "model"))
+    inc = sdf.increments(case, figs(case, "model"), kit_paths.get(case))
     _, (di, dc, dp), (ri, _, rp) = cases.get(case).roles()[0]
     want = {("INCREMENT", "IOPATH", f"{di}/posedge CLK", f"{di}/{dp}"): "iopath",
             ("INCREMENT", "INTERCONNECT", f"{di}/{dp}", f"{ri}/{rp}"): "interconnect"}
+    cap = paths.capture(case)
+    if cap:
+        edge = "posedge" if cap[0] == "rise" else "negedge"
+        want[("INCREMENT", "IOPATH", f"{ri}/{edge} {rp}", f"{ri}/Q")] = sdf.RECEIVER
     assert set(got) == set(want)
     for key, arc in want.items():
         for e in sdf.EDGES:
             lo, typ, hi = got[key][e]
             assert typ is None
-            assert (lo, hi) == pytest.approx(inc[(arc, e)], abs=0.6e-15)
+            if (arc, e) in inc:
+                assert (lo, hi) == pytest.approx(inc[(arc, e)], abs=0.6e-15)
+            else:
+                assert (lo, hi) == (None, None)
 
 
 @pytest.mark.parametrize("case", SEARCHED)

@@ -98,8 +98,14 @@ def main(argv=None):
     replayed = dict(zip(both, flow.replay_all(
         [(name, items[2 * names.index(name)][1], work / name / "replay_full", ref, mod)
          for name, (ref, mod) in both.items()], kit, progress=progress, reuse=a.reuse)))
-    # whole timed paths: the independent simulation's runs of each case (full net, receiving
-    # cell live) at the model's worst skews, all in one pool
+    # whole timed paths: the model's own runs with the receiving cell live, where the
+    # receiver pin clocks its cell (the SDF's receiving-cell IOPATH) ...
+    live = [name for name in both if paths.capture(name)]
+    kit_paths = dict(zip(live, flow.path_all(
+        [(name, models[name][0], work / name / "path_model", both[name][1]) for name in live],
+        kit, progress=progress, reuse=a.reuse)))
+    # ... and the reference: the independent simulation's runs of each case (full net,
+    # receiving cell live) at the model's worst skews, all in one pool
     print(f"urcouplingreduce: whole timed paths, {4 * len(both)} independent ngspice runs",
           file=sys.stderr, flush=True)
     try:
@@ -127,16 +133,20 @@ def main(argv=None):
         path_lines, path_summary = [], None
         if name in path_refs:
             try:
-                sdf_path = paths.write_sdf(name, mod, out / f"{name}.sdf")
+                if isinstance(kit_paths.get(name), Exception):
+                    raise kit_paths[name]
+                sdf_path = paths.write_sdf(name, mod, out / f"{name}.sdf",
+                                           path_runs=kit_paths.get(name))
                 st = paths.timing(name, sdf_path, work / name / "sta_path")
                 found = (st, paths.path_rows(name, st, path_refs[name]),
-                         paths.entry_rows(st, path_refs[name]), paths.slacks(name, st))
+                         paths.entry_rows(name, st, path_refs[name]), paths.slacks(name, st))
                 plots.path_waveforms(name, work / name / "path_ngspice", st,
                                      out / f"{name}_path.png")
                 path_lines = report.paths_section(name, *found)
                 path_summary = report.paths_summary(name, *found)
                 path_results.append((name, path_summary))
-            except (sdf.SdfError, sta.StaError, independent.IndependentError) as e:
+            except (sdf.SdfError, sta.StaError, independent.IndependentError,
+                    flow.playback.PlaybackError, ngspice.RunError) as e:
                 print(f"urcouplingreduce: {name}: whole timed path: {e}", file=sys.stderr)
                 ok = False
         text = report.render(name, cn, red, ref, mod, rows, sta_rows, time.perf_counter() - t0,

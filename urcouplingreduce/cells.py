@@ -143,11 +143,40 @@ def aggressor_input(kit, cell, where=""):
     return inputs[0]
 
 
-def driven_pins(kit, roles, where=""):
+# A whole timed path goes on through a receiving cell that the victim clocks: by the
+# function of the victim's receiver pin, the receiving cell's other inputs (by function) on
+# these nodes, so that the victim's edge changes its stored state.  A flop: D high, reset
+# from the victim driver's own (released before the first CLK edge), so the victim's rise
+# captures a 1.  A latch open while its gate is low: D from the victim driver's D, which
+# falls while the victim (high) holds the latch closed, so the victim's fall opens it and
+# Q falls.
+LIVE = {"clock": {"data": "vdd", "reset_n": "rst_vdrv"},
+        "gate_n": {"data": "d_vdrv"}}
+# ... and the victim edge that changes Q, and Q's direction.
+CAPTURE = {"clock": ("rise", "rise"), "gate_n": ("fall", "fall")}
+Q_NODE = "q_victim"
+
+
+def capture(kit, roles, where=""):
+    """(receiving cell's state output pin, victim edge, Q's direction) where the victim's
+    receiver pin clocks its cell (LIVE), else None."""
+    _, _, (_, rc, rp) = roles[0]
+    f = _functions(kit, rc, where).get(rp)
+    if f not in LIVE:
+        return None
+    try:
+        q = liberty.state_output(rc, kit.liberty)
+    except liberty.LibertyError as e:
+        raise CellError(f"{where}{e}") from None
+    return (q,) + CAPTURE[f]
+
+
+def driven_pins(kit, roles, where="", live=False):
     """{inst: {pin: node}} of the pins the playback deck drives or observes: each net's
     driver pin d_<net> and receiver pin r_<net>; the victim driver's clock, data and
     active-low reset from the sources clk, d_vdrv, rst_vdrv; each aggressor driver's one
-    input from a_<net>."""
+    input from a_<net>.  live: the victim's receiving cell wired by LIVE, its Q on
+    Q_NODE."""
     out = {}
     for k, (net, (di, dc, dp), (ri, rc, rp)) in enumerate(roles):
         out.setdefault(di, {})[dp] = f"d_{net}"
@@ -155,14 +184,19 @@ def driven_pins(kit, roles, where=""):
         if k == 0:
             for fn, node in (("clock", "clk"), ("data", "d_vdrv"), ("reset_n", "rst_vdrv")):
                 out[di][pin_of(kit, dc, fn, where)] = node
+            if live and capture(kit, roles, where):
+                rule = LIVE[_functions(kit, rc, where)[rp]]
+                for fn, node in rule.items():
+                    out[ri][pin_of(kit, rc, fn, where)] = node
+                out[ri][capture(kit, roles, where)[0]] = Q_NODE
         else:
             out[di][aggressor_input(kit, dc, where)] = f"a_{net}"
     return out
 
 
-def instances(kit, roles, where=""):
+def instances(kit, roles, where="", live=False):
     """Instance lines of every cell of a case, in role order (driver, receiver a net)."""
-    pins = driven_pins(kit, roles, where)
+    pins = driven_pins(kit, roles, where, live)
     lines = []
     for _, d, r in roles:
         for inst, cell, _ in (d, r):

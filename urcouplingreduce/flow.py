@@ -140,6 +140,20 @@ def replay_all(items, kit=None, workers=None, progress=None, reuse=False):
     return ngspice.run_rounds(gens, workers, progress, reuse)
 
 
+def path_all(items, kit=None, workers=None, progress=None, reuse=False):
+    """The kit's whole-path runs (playback.path_runs: the receiving cell live, quiet and at
+    the worst skews) of nets whose receiver pin clocks its cell.  items: (case, subckt,
+    workdir, the same net's searched figures: its placement and worst skews).  Returns, for
+    each, what path_runs returns, or the exception."""
+    gens = []
+    for case, subckt, workdir, figs in items:
+        skews = {d: {e: figs["worst"][e][d]["skews"] for e in EDGES}
+                 for d in playback.DIRECTIONS}
+        gens.append(playback.path_runs(subckt, cases.get(case).roles(), workdir,
+                                       figs["placement"], skews, timing(case, kit), kit))
+    return ngspice.run_rounds(gens, workers, progress, reuse)
+
+
 def worst_compare(model_figs, ref_figs, ref_at_model):
     """Rows (figure, model, reference, error, bound, ok, gate) of the worst-case alignment:
     the model's worst points against the full net played at the model's skews

@@ -22,7 +22,8 @@ delta (the driver pin's crossing for IOPATH, the wire delay for INTERCONNECT).
 import math
 from pathlib import Path
 
-from . import cases, flow, gates, independent, liberty, sdf, spef, sta
+from . import cases, cells, flow, gates, independent, liberty, sdf, spef, sta
+from .kit import kit
 
 EDGES = ("rise", "fall")
 SLOT = {"min": "same", "max": "opposite"}          # SDF slot -> the run it comes from
@@ -44,8 +45,11 @@ def reference_item(case, model_figs, workdir):
                 tstep=min(independent.TSTEP, cases.get(case).tstep))
 
 
-def write_sdf(case, model_figs, path, faults=()):
-    return sdf.write(case, cases.get(case).roles(), model_figs, path, faults=faults)
+def write_sdf(case, model_figs, path, faults=(), path_runs=None):
+    """The case's SDF from the model's searched figures (and its whole-path runs, where the
+    receiver pin clocks its cell: playback.path_runs)."""
+    return sdf.write(case, cases.get(case).roles(), model_figs, path, faults=faults,
+                     path_runs=path_runs)
 
 
 def timing(case, sdf_path, workdir):
@@ -74,10 +78,9 @@ def sta_arrival(st, tag, pin, rf, clock_edge=None):
 
 def capture(case):
     """(victim edge, Q's direction) where the path goes on to the receiving cell's Q, or
-    None (the independent path's CAPTURE of the case's receiver)."""
-    _, _, (_, cell, pin) = cases.get(case).roles()[0]
-    c = independent.CAPTURE.get((cell, pin))
-    return (c[1], "rise" if c[2] else "fall") if c else None
+    None (cells.capture)."""
+    c = cells.capture(kit(), cases.get(case).roles())
+    return c[1:] if c else None
 
 
 def arrivals(case, st, ref):
@@ -113,8 +116,9 @@ def path_rows(case, st, ref, gate=gates.TIMED_PATH):
 
 def annotated(st):
     """{(arc, edge, min|max): OpenSTA's arc delay with the SDF minus without}: each SDF
-    entry as OpenSTA applied it.  arc 'iopath' (the driver's CLK rise -> Q edge) or
-    'interconnect' (driver pin -> receiver pin, edge at both ends)."""
+    entry as OpenSTA applied it.  arc 'iopath' (the driver's CLK rise -> Q edge),
+    'interconnect' (driver pin -> receiver pin, edge at both ends) or sdf.RECEIVER (the
+    receiving cell's pin -> Q edge)."""
     q, s = st["arc"]["quiet"], st["arc"]["sdf"]
     out = {}
     for (name, fe, te, mm), v in s.items():
@@ -124,9 +128,10 @@ def annotated(st):
     return out
 
 
-def measured_entries(ref):
+def measured_entries(case, ref):
     """{(arc, edge, min|max): the same share of the stage delta measured in the reference
-    runs}: IOPATH the change of CLK -> driver pin, INTERCONNECT of the wire delay."""
+    runs}: IOPATH the change of CLK -> driver pin, INTERCONNECT of the wire delay, and
+    where the path goes on through the receiving cell, its pin -> Q on Q's edge."""
     out = {}
     for e in EDGES:
         q = ref[e]["quiet"]
@@ -134,19 +139,48 @@ def measured_entries(ref):
             w = ref["worst"][e][d]
             out[("iopath", e, mm)] = w["clk_to_q"] - q["clk_to_q"]
             out[("interconnect", e, mm)] = w["wire_delay"] - q["wire_delay"]
+    cap = capture(case)
+    if cap is not None:
+        e, q_rf = cap
+        q = ref[e]["quiet"]
+        for mm, d in SLOT.items():
+            w = ref["worst"][e][d]
+            out[(sdf.RECEIVER, q_rf, mm)] = (w["q_delay"] - w["delay"]) \
+                - (q["q_delay"] - q["delay"])
+            # the other Q edge is not measured: the SDF leaves it, OpenSTA keeps its delay
+            out[(sdf.RECEIVER, "fall" if q_rf == "rise" else "rise", mm)] = 0.0
     return out
 
 
-def entry_rows(st, ref, gate=gates.SDF_ENTRY):
+ENTRY_NAMES = {"iopath": "IOPATH", "interconnect": "INTERCONNECT",
+               sdf.RECEIVER: "IOPATH receiving cell"}
+
+
+def entry_names(case):
+    """The names of a case's entry rows, known before any run."""
+    arcs = [(a, e) for a in sdf.ARCS + ((sdf.RECEIVER,) if capture(case) else ())
+            for e in EDGES]
+    return [f"SDF {ENTRY_NAMES[a]} {e} {mm}" for a, e in arcs for mm in SLOT]
+
+
+def entry_rows(case, st, ref, gate=gates.SDF_ENTRY):
     """Rows (figure, SDF as OpenSTA reads it, ngspice, error, bound, ok, gate) of every SDF
-    entry type: IOPATH and INTERCONNECT, rise and fall, min and max."""
-    got, want = annotated(st), measured_entries(ref)
-    if set(got) != set(want):
-        raise sta.StaError(f"OpenSTA annotated {sorted(got)}, the SDF has {sorted(want)}")
-    return [(f"SDF {a.upper()} {e} {mm}", got[(a, e, mm)], want[(a, e, mm)],
-             got[(a, e, mm)] - want[(a, e, mm)], gate.bound(want[(a, e, mm)]),
-             gate.ok(got[(a, e, mm)], want[(a, e, mm)]), gate)
-            for a in sdf.ARCS for e in EDGES for mm in SLOT]
+    entry type: IOPATH and INTERCONNECT, rise and fall, min and max; and the receiving
+    cell's IOPATH where the path goes on through it (its other Q edge, not measured, against
+    no change: OpenSTA must keep its own delay there)."""
+    got, want = annotated(st), measured_entries(case, ref)
+    if set(want) != set(got):
+        raise sta.StaError(f"OpenSTA times {sorted(got)}, the SDF's arcs are {sorted(want)}")
+    rows = []
+    for name, (a, e, mm) in zip(entry_names(case), sorted(want, key=_entry_order)):
+        g, w = got[(a, e, mm)], want[(a, e, mm)]
+        rows.append((name, g, w, g - w, gate.bound(w), gate.ok(g, w), gate))
+    return rows
+
+
+def _entry_order(key):
+    a, e, mm = key
+    return ((list(sdf.ARCS) + [sdf.RECEIVER]).index(a), EDGES.index(e), list(SLOT).index(mm))
 
 
 def slacks(case, st):

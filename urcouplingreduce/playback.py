@@ -34,6 +34,7 @@ from string import Template
 
 from . import alignment, cells, liberty, measure, ngspice
 from .kit import kit as _kit
+from .sta import OUTPUT_LOAD
 
 DECK = Path(__file__).resolve().parent.parent / "decks" / "playback.sp"
 # Deviations up to this are drift (slow charge leakage of a quiet net), not a glitch; well
@@ -206,11 +207,14 @@ def lengthened(kit, cell, pin, folder):
 
 
 def render(scenario, net_file, roles, timing, hdr, kit, agg, victim=True, clk_one_edge=False,
-           d_stays_high=False, cells_netlist="sg13g2_stdcell.spice", nodeset=None, stop=None):
+           d_stays_high=False, cells_netlist="sg13g2_stdcell.spice", nodeset=None, stop=None,
+           live=False):
     """Deck text.  agg: {aggressor net: PWL point string of its driver's input}; victim
     False holds the victim driver's CLK at 0 (Q stays low from reset).  nodeset: {node:
     volts}, the starting guess of the DC operating point (see `initial_state`).  stop: the
-    measurements' end (timing.tstop unless given)."""
+    measurements' end (timing.tstop unless given).  live: the victim's receiving cell wired
+    so that the victim's edge changes its Q (cells.LIVE), Q saved and loaded by the SDC's
+    output load, as in OpenSTA's design."""
     vdd = hdr.nom_voltage
     T = timing
     d_edges = [] if d_stays_high else [(T.t0 + T.period / 2, 0.0)]
@@ -229,12 +233,16 @@ def render(scenario, net_file, roles, timing, hdr, kit, agg, victim=True, clk_on
     sources += [f"VA_{net} a_{net} 0 PWL({agg[net]})" for net in nets[1:]]
     saves = ["v(clk)"] + [f"v({e}_{net})" for net in nets for e in "dr"] \
         + [f"v(a_{net})" for net in nets[1:]]
+    instances = cells.instances(kit, roles, live=live)
+    if live and cells.capture(kit, roles):
+        saves.append(f"v({cells.Q_NODE})")
+        instances.append(f"Cq_load {cells.Q_NODE} 0 {_num(OUTPUT_LOAD)}")
     fields = dict(
         scenario=scenario, net_name=subckt_name(net_file, 2 * len(roles)),
         net_file=str(net_file), cells_netlist=str(cells_netlist),
         corner_lib=kit.corner_lib, corner=kit.corner,
         temp=_num(hdr.nom_temperature), vdd=_num(vdd), sources="\n".join(sources),
-        cells="\n".join(cells.instances(kit, roles)),
+        cells="\n".join(instances),
         net_ports=" ".join(f"d_{net} r_{net}" for net in nets), saves=" ".join(saves),
         tstep=_num(T.tstep), tstop=_num((stop or T.tstop) + RUN_PAST * T.tstep),
         nodeset=_nodeset(nodeset))
@@ -415,8 +423,10 @@ TAIL = 0.1
 class _Bench:
     """Renders and measures the runs of one net: its decks, its aggressors' placement."""
 
-    def __init__(self, net_file, roles, workdir, timing, kit, faults):
+    def __init__(self, net_file, roles, workdir, timing, kit, faults, live=False):
         self.kit = kit
+        self.live = live
+        self.capture = cells.capture(kit, roles) if live else None
         self.hdr = liberty.header(kit.liberty)
         self.net_file, self.roles, self.workdir = net_file, roles, workdir
         self.T = timing
@@ -438,12 +448,12 @@ class _Bench:
         """(deck, folder, run options) of one run; kind: a glitch kind ends at its window."""
         stop = self.T.stop(kind)
         deck = render(name, self.net_file, self.roles, self.T, self.hdr, self.kit,
-                      cells_netlist=self.cells_netlist, stop=stop, **kw)
+                      cells_netlist=self.cells_netlist, stop=stop, live=self.live, **kw)
         state = initial_state(deck)
         if self.op.get(state):
             deck = render(name, self.net_file, self.roles, self.T, self.hdr, self.kit,
                           cells_netlist=self.cells_netlist, nodeset=self.op[state],
-                          stop=stop, **kw)
+                          stop=stop, live=self.live, **kw)
         self.state[name] = state
         return (deck, self.workdir / name, dict(kit=self.kit, scale_end=stop, expect="time"))
 
@@ -493,6 +503,21 @@ class _Bench:
         return self.job(name, kind, clk_one_edge=True, d_stays_high=True,
                         agg=self.waves([(times, False)], self.vdd))
 
+    def quiet_inputs(self):
+        """PWL of every aggressor input holding its output low."""
+        return {a: pwl(self.vdd if self.inv[a] else 0.0, [], self.T.ramp, self.vdd, self.hdr)
+                for a in self.aggs}
+
+    def with_q(self, r, e, f):
+        """f plus q_delay (victim CLK to the receiving cell's Q) on the edge that moves Q
+        in a live run."""
+        if self.capture and self.capture[1] == e and f.get("delay") is not None:
+            up = self.capture[2] == "rise"
+            w = self.win[e]
+            f["q_delay"] = r.cross(cells.Q_NODE, "output", up, w) \
+                - r.cross("clk", "input", True, w, which="first")
+        return f
+
     def delay_points(self, plots, name, direction, skews, onset=True):
         """{edge: figures} of a delay run, each with its skews and the aggressors' achieved
         placement error (driver-pin crossing minus its aim)."""
@@ -500,7 +525,8 @@ class _Bench:
         dirs = self.directions(direction)
         out = {}
         for e, rising in zip(EDGES, dirs):
-            f = r.victim(e, self.win[e], self.place["onset"][e] if onset else None)
+            f = self.with_q(r, e, r.victim(e, self.win[e],
+                                           self.place["onset"][e] if onset else None))
             f["skews"] = tuple(skews[e])
             f["aligned"] = {a: r.switch(f"d_{a}", self.win[e])[0]
                             - (self.place["target"][e] + s) for a, s in zip(self.aggs, skews[e])}
@@ -540,7 +566,7 @@ def scenarios(net_subckt_path, roles, workdir, timing=Timing(), faults=(), kit=N
     # Round 1.  Quiet aggressors sit with their outputs low.
     t1, t2 = T.t0, T.t0 + T.period
     low, high = 0.0, vdd
-    quiet_agg = {a: pwl(high if inv[a] else low, [], T.ramp, vdd, B.hdr) for a in aggs}
+    quiet_agg = B.quiet_inputs()
     cal_agg = {a: pwl(high if inv[a] else low, [(t1, low if inv[a] else high),
                                                  (t2, high if inv[a] else low)], T.ramp, vdd,
                       B.hdr)
@@ -765,6 +791,28 @@ def replay(net_subckt_path, roles, workdir, placement, delay_skews, glitch_skews
     for k, p in zip(keys, plots):
         out[k] = (B.delay_points(p, k, k, delay_skews[k], onset) if k in delay_skews
                   else B.glitch_point(p, k, k, glitch_skews[k]))
+    return out
+
+
+def path_runs(net_subckt_path, roles, workdir, placement, delay_skews, timing=Timing(),
+              kit=None):
+    """Generator: one net's whole-path runs, the victim's receiving cell live (cells.LIVE:
+    the victim's edge changes its Q), quiet and each direction at the given skews, placed
+    by `placement` (the net's own playback's).  Returns {'quiet' | direction: {edge:
+    figures}}, each edge's figures as playback's plus q_delay on the edge that moves Q."""
+    kit = kit or _kit()
+    B = _Bench(Path(net_subckt_path).resolve(), roles, Path(workdir).resolve(), timing, kit,
+               (), live=True)
+    if B.capture is None:
+        raise PlaybackError(f"{roles[0][2][1]} {roles[0][2][2]}: the receiver pin clocks "
+                            f"nothing; a timed path ends there")
+    B.place = placement
+    plots = yield [B.job("quiet", agg=B.quiet_inputs())] \
+        + [B.delay_job(d, d, delay_skews[d]) for d in delay_skews]
+    r = B.run(plots[0], "quiet")
+    out = {"quiet": {e: B.with_q(r, e, r.victim(e, B.win[e])) for e in EDGES}}
+    for d, p in zip(delay_skews, plots[1:]):
+        out[d] = B.delay_points(p, d, d, delay_skews[d], onset=False)
     return out
 
 

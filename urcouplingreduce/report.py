@@ -444,8 +444,10 @@ def paths_section(case, st, path_rows, entry_rows, slacks):
         lines += [f"The receiver pin clocks its cell: the victim net is a generated clock "
                   f"(divide by 2 at the victim driver pin, propagated) so that OpenSTA goes on "
                   f"through it to {st['q_pin']}, which the victim's {c[0]} moves ({c[1]}).  "
-                  "SDF carries no slew: the receiving cell's own delay sees OpenSTA's quiet "
-                  "slew at its pin, not the slew crosstalk leaves there.", ""]
+                  "SDF carries no slew, so OpenSTA would time the receiving cell with its "
+                  "quiet slew at the pin; the move crosstalk makes there (the model's "
+                  "whole-path runs: pin to Q against quiet) goes as INCREMENT IOPATH on the "
+                  "receiving cell, for that Q edge (the other left without an entry).", ""]
     lines += ["Each SDF entry as OpenSTA annotates it (arc delay with the SDF minus "
               "without) against the same share of the stage delta in the ngspice runs:", "",
               table(entry_rows, ("entry", "OpenSTA", "ngspice", "error", "bound", "ok")), ""]

@@ -11,7 +11,16 @@ playback measures both at the worst alignments the search found.  Each edge's st
   INTERCONNECT Q -> receiver    the change of the wire delay (driver pin -> receiver pin)
 
 so the two add up to the stage delta exactly and OpenSTA's arrival at each pin moves by what
-playback measured there.  Each entry is (rise) (fall), named by the transition at the arc's
+playback measured there.  Where the receiver pin clocks its cell (a flop's CLK, a latch's
+GATE_N) the path goes on to that cell's Q, and crosstalk moves that arc too: it leaves a
+different slew at the pin (sharper where the aggressors switch with the victim), and SDF
+carries no slew, so OpenSTA would time the receiving cell with its quiet one.  That move,
+measured in the kit's whole-path runs of the model (playback.path_runs: CLK to the
+receiving cell's Q, less CLK to its pin, against the quiet run), goes as
+
+  IOPATH (posedge CLK) Q        on the receiving cell, for the Q edge the victim's edge
+                                makes there (the other slot left empty: not measured)
+  Each entry is (rise) (fall), named by the transition at the arc's
 end (the victim's rise: Q rises, the receiver pin rises); each triple is (min::max): min =
 the worst same-direction delta (aggressors switching with the victim speed it up), max =
 the worst opposite-direction delta.  OpenSTA reads the first slot for min analysis and the
@@ -30,6 +39,7 @@ from .kit import kit as _kit
 EDGES = ("rise", "fall")
 DIRECTIONS = ("same", "opposite")        # the min and the max slot
 ARCS = ("iopath", "interconnect")
+RECEIVER = "receiver_iopath"
 DESIGN = "coupled"                       # the Verilog top OpenSTA links (sta.TOP)
 DECIMALS = 6                             # in the TIMESCALE unit: 1 fs at 1 ns
 # Planted faults the writer knows (tests/test_sdf.py plants them, one at a time): each is
@@ -46,14 +56,18 @@ class SdfError(ValueError):
     pass
 
 
-def increments(case, figs):
+def increments(case, figs, path=None):
     """{(arc, edge): (min, max)} in seconds from a searched net's figures (playback's result
     with 'worst'): the IOPATH and INTERCONNECT shares of each edge's worst same- and
-    opposite-direction stage delta.  A case whose search found no valid worst point on an
-    edge and direction (every skew a functional failure) is an error naming both."""
+    opposite-direction stage delta; with `path` (playback.path_runs' result for the same
+    net at the same skews), (RECEIVER, Q's edge): the receiving cell's CLK -> Q change.  A
+    case whose search found no valid worst point on an edge and direction (every skew a
+    functional failure) is an error naming both."""
     if "worst" not in figs:
         raise SdfError(f"case {case}: no worst-case alignment searched; the SDF needs one")
     out = {}
+    if path is not None:
+        out.update(_receiver(case, path))
     for e in EDGES:
         q = figs[e]["quiet"]
         q_iopath = q["delay"] - q["wire_delay"]
@@ -69,6 +83,18 @@ def increments(case, figs):
         for a in ARCS:
             out[(a, e)] = (slots["same"][a], slots["opposite"][a])
     return out
+
+
+def _receiver(case, path):
+    found = [(e, k) for e in EDGES for k in DIRECTIONS + ("quiet",)
+             if "q_delay" in path[k][e]]
+    edges = {e for e, _ in found}
+    if len(edges) != 1 or len(found) != 3:
+        raise SdfError(f"case {case}: the whole-path runs measure the receiving cell's Q on "
+                       f"{sorted(found)}; one edge, quiet and both directions, expected")
+    e = edges.pop()
+    stage = {k: path[k][e]["q_delay"] - path[k][e]["delay"] for k in DIRECTIONS + ("quiet",)}
+    return {(RECEIVER, e): (stage["same"] - stage["quiet"], stage["opposite"] - stage["quiet"])}
 
 
 def timescale(seconds):
@@ -87,24 +113,42 @@ def _triple(lo, hi, unit):
 
 def text(case, roles, inc, kit=None, faults=()):
     """The SDF text of one case: `inc` as `increments` returns it; `roles` the case's
-    (victim first)."""
+    (victim first).  A slot `inc` lacks is written empty: no annotation."""
     bad = set(faults) - set(FAULTS)
     if bad:
         raise ValueError(f"unknown SDF fault(s) {sorted(bad)}; known: {sorted(FAULTS)}")
     kit = kit or _kit()
     h = liberty.header(kit.liberty)
     ts, unit = timescale(h.time_unit)
-    _, (di, dc, dp), (ri, _, rp) = roles[0]
+    _, (di, dc, dp), (ri, rc, rp) = roles[0]
     clock = cells.pin_of(kit, dc, "clock")
 
     def slots(arc):
-        v = {e: inc[(arc, e)] for e in EDGES}
+        v = {e: inc[(arc, e)] for e in EDGES if (arc, e) in inc}
         if "sdf_factor_2" in faults:
             v = {e: (2 * lo, 2 * hi) for e, (lo, hi) in v.items()}
         if "sdf_min_max_swapped" in faults:
             v = {e: (hi, lo) for e, (lo, hi) in v.items()}
         order = EDGES[::-1] if "sdf_edge_swapped" in faults else EDGES
-        return " ".join(_triple(*v[e], unit) for e in order)
+        return " ".join(_triple(*v[e], unit) if e in v else "()" for e in order)
+
+    receiver = []
+    if any(a == RECEIVER for a, _ in inc):
+        cap = cells.capture(kit, roles)
+        if cap is None:
+            raise SdfError(f"case {case}: {rc}/{rp} clocks nothing; no receiving-cell IOPATH")
+        q, victim_edge, _ = cap
+        edge = "posedge" if victim_edge == "rise" else "negedge"
+        receiver = [
+            " (CELL",
+            f'  (CELLTYPE "{rc}")',
+            f"  (INSTANCE {ri})",
+            "  (DELAY",
+            "   (INCREMENT",
+            f"    (IOPATH ({edge} {rp}) {q} {slots(RECEIVER)})",
+            "   )",
+            "  )",
+            " )"]
 
     return "\n".join([
         "(DELAYFILE",
@@ -137,13 +181,15 @@ def text(case, roles, inc, kit=None, faults=()):
         "   )",
         "  )",
         " )",
+        *receiver,
         ")",
         ""])
 
 
-def write(case, roles, figs, path, kit=None, faults=()):
-    """Write the case's SDF to `path` (whole or not at all); return the path."""
-    body = text(case, roles, increments(case, figs), kit, faults)
+def write(case, roles, figs, path, kit=None, faults=(), path_runs=None):
+    """Write the case's SDF to `path` (whole or not at all); return the path.  path_runs:
+    the kit's whole-path runs of the same net (see `increments`)."""
+    body = text(case, roles, increments(case, figs, path_runs), kit, faults)
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     tmp = path.with_name(path.name + ".part")

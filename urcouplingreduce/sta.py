@@ -245,6 +245,8 @@ def path_setup(design, kit_=None):
     fields = dict(case_analysis="\n".join(cases) or "# (no side input to set)",
                   clock_lines=clock_lines, driver_clock=driver_clock,
                   driver_pin=f"{di}/{dp}", receiver_pin=f"{ri}/{rp}",
+                  receiver_arc=(f"arc_delays $tag receiver_iopath {{{ri}/{rp}}} {{{q_pin}}}"
+                                if q_pin else "# (no receiving-cell arc on the path)"),
                   arrival_pins=" ".join([f"{ri}/{rp}"] + ([q_pin] if q_pin else [])),
                   slack_pins="" if q_pin else f"{ri}/{rp}")
     return fields, q_pin

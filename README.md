@@ -103,9 +103,11 @@ simulation path's runs (full net, receiving cell live, its Q loaded as in the SD
 and at the model's worst skews (`paths.py`).  Each arrival is gated at the
 specification's 10%; each SDF entry, as OpenSTA annotates it, against the same runs
 (`tests/test_paths.py`, on the CI sample).  `reports/paths.md` has every case;
-`reports/CASE_path.png` the waveforms with OpenSTA's arrivals marked.  SDF carries no slew:
-OpenSTA times the receiving cell with its quiet slew, so a Q arrival after a sharpened
-same-direction edge is late in OpenSTA (UNMET.md).
+`reports/CASE_path.png` the waveforms with OpenSTA's arrivals marked.  SDF carries no slew,
+so OpenSTA would time a receiving flop or latch with its quiet slew where crosstalk left
+another (spine_rc: 131 ps against 550 ps, its CLK->Q 93 ps faster): the kit plays its
+model once more with the receiving cell live (`playback.path_runs`) and writes that move as
+`INCREMENT IOPATH` on the receiving cell, for the Q edge the victim's edge makes.
 
 ## What is where
 

@@ -139,8 +139,8 @@ The SDF (q1_clk_m2_1000.sdf beside this report) adds the reduced model's worst-c
 | u_vrcv/CLK fall max arrival | 1061.78 ps | 1037.23 ps | 24.54 ps | 103.72 ps | yes |
 | u_vrcv/Q rise (victim rise) quiet max arrival | 1103.63 ps | 1087.26 ps | 16.37 ps | 108.73 ps | yes |
 | u_vrcv/Q rise (victim rise) quiet min arrival | 1102.01 ps | 1087.26 ps | 14.75 ps | 108.73 ps | yes |
-| u_vrcv/Q rise (victim rise) min arrival | 664.90 ps | 613.68 ps | 51.22 ps | 61.37 ps | yes |
-| u_vrcv/Q rise (victim rise) max arrival | 1669.61 ps | 1653.17 ps | 16.43 ps | 165.32 ps | yes |
+| u_vrcv/Q rise (victim rise) min arrival | 628.42 ps | 613.68 ps | 14.74 ps | 61.37 ps | yes |
+| u_vrcv/Q rise (victim rise) max arrival | 1669.52 ps | 1653.17 ps | 16.35 ps | 165.32 ps | yes |
 
 The receiver pin clocks its cell: the victim net is a generated clock (divide by 2 at the victim driver pin, propagated) so that OpenSTA goes on through it to u_vrcv/Q, which the victim's rise moves (rise).  SDF carries no slew: the receiving cell's own delay sees OpenSTA's quiet slew at its pin, not the slew crosstalk leaves there.
 
@@ -156,6 +156,10 @@ Each SDF entry as OpenSTA annotates it (arc delay with the SDF minus without) ag
 | SDF INTERCONNECT rise max | -0.02 ps | -0.01 ps | -0.00 ps | 0.50 ps | yes |
 | SDF INTERCONNECT fall min | -30.69 ps | -30.65 ps | -0.04 ps | 0.50 ps | yes |
 | SDF INTERCONNECT fall max | 3.60 ps | 3.60 ps | -0.00 ps | 0.50 ps | yes |
+| SDF IOPATH receiving cell rise min | -36.49 ps | -36.49 ps | 0.00 ps | 0.50 ps | yes |
+| SDF IOPATH receiving cell rise max | -0.09 ps | -0.07 ps | -0.02 ps | 0.50 ps | yes |
+| SDF IOPATH receiving cell fall min | 0.00 ps | 0.00 ps | 0.00 ps | 0.50 ps | yes |
+| SDF IOPATH receiving cell fall max | 0.00 ps | 0.00 ps | 0.00 ps | 0.50 ps | yes |
 
 ![whole timed path](q1_clk_m2_1000_path.png)
 
@@ -174,4 +178,4 @@ Each is caught by a value outside its tolerance on that arc, never by a simulato
 - `sdf_edge_swapped` (SDF writer: the rise and fall slots of every entry swapped): spine_rc: each SDF entry as OpenSTA annotates it against the independent simulation's whole-path runs (tests/test_paths.py).
 - `sdf_min_max_swapped` (SDF writer: the min and max slots of every entry swapped (the same-direction delta written for max analysis)): spine_rc: each SDF entry as OpenSTA annotates it against the independent simulation's whole-path runs (tests/test_paths.py).
 
-Wall time 153 s.
+Wall time 163 s.

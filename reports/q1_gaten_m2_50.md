@@ -139,8 +139,8 @@ The SDF (q1_gaten_m2_50.sdf beside this report) adds the reduced model's worst-c
 | u_vrcv/GATE_N fall max arrival | 276.87 ps | 263.31 ps | 13.56 ps | 26.33 ps | yes |
 | u_vrcv/Q fall (victim fall) quiet max arrival | 436.75 ps | 424.42 ps | 12.34 ps | 42.44 ps | yes |
 | u_vrcv/Q fall (victim fall) quiet min arrival | 433.98 ps | 424.42 ps | 9.57 ps | 42.44 ps | yes |
-| u_vrcv/Q fall (victim fall) min arrival | 406.87 ps | 397.33 ps | 9.54 ps | 39.73 ps | yes |
-| u_vrcv/Q fall (victim fall) max arrival | 464.48 ps | 452.65 ps | 11.83 ps | 45.27 ps | yes |
+| u_vrcv/Q fall (victim fall) min arrival | 406.90 ps | 397.33 ps | 9.57 ps | 39.73 ps | yes |
+| u_vrcv/Q fall (victim fall) max arrival | 465.00 ps | 452.65 ps | 12.35 ps | 45.27 ps | yes |
 
 The receiver pin clocks its cell: the victim net is a generated clock (divide by 2 at the victim driver pin, propagated) so that OpenSTA goes on through it to u_vrcv/Q, which the victim's fall moves (fall).  SDF carries no slew: the receiving cell's own delay sees OpenSTA's quiet slew at its pin, not the slew crosstalk leaves there.
 
@@ -156,6 +156,10 @@ Each SDF entry as OpenSTA annotates it (arc delay with the SDF minus without) ag
 | SDF INTERCONNECT rise max | 0.47 ps | 0.48 ps | -0.01 ps | 0.50 ps | yes |
 | SDF INTERCONNECT fall min | -0.31 ps | -0.27 ps | -0.04 ps | 0.50 ps | yes |
 | SDF INTERCONNECT fall max | 0.17 ps | 0.15 ps | 0.02 ps | 0.50 ps | yes |
+| SDF IOPATH receiving cell rise min | 0.00 ps | 0.00 ps | 0.00 ps | 0.50 ps | yes |
+| SDF IOPATH receiving cell rise max | 0.00 ps | 0.00 ps | 0.00 ps | 0.50 ps | yes |
+| SDF IOPATH receiving cell fall min | 0.03 ps | 0.03 ps | 0.00 ps | 0.50 ps | yes |
+| SDF IOPATH receiving cell fall max | 0.52 ps | 0.50 ps | 0.02 ps | 0.50 ps | yes |
 
 ![whole timed path](q1_gaten_m2_50_path.png)
 
@@ -174,4 +178,4 @@ Each is caught by a value outside its tolerance on that arc, never by a simulato
 - `sdf_edge_swapped` (SDF writer: the rise and fall slots of every entry swapped): spine_rc: each SDF entry as OpenSTA annotates it against the independent simulation's whole-path runs (tests/test_paths.py).
 - `sdf_min_max_swapped` (SDF writer: the min and max slots of every entry swapped (the same-direction delta written for max analysis)): spine_rc: each SDF entry as OpenSTA annotates it against the independent simulation's whole-path runs (tests/test_paths.py).
 
-Wall time 142 s.
+Wall time 153 s.

@@ -141,8 +141,8 @@ The SDF (q1_gaten_m3_600_3agg.sdf beside this report) adds the reduced model's w
 | u_vrcv/GATE_N fall max arrival | 694.23 ps | 676.01 ps | 18.22 ps | 67.60 ps | yes |
 | u_vrcv/Q fall (victim fall) quiet max arrival | 710.31 ps | 691.61 ps | 18.70 ps | 69.16 ps | yes |
 | u_vrcv/Q fall (victim fall) quiet min arrival | 707.98 ps | 691.61 ps | 16.37 ps | 69.16 ps | yes |
-| u_vrcv/Q fall (victim fall) min arrival | 494.47 ps | 468.63 ps | 25.84 ps | 46.86 ps | yes |
-| u_vrcv/Q fall (victim fall) max arrival | 960.50 ps | 941.99 ps | 18.51 ps | 94.20 ps | yes |
+| u_vrcv/Q fall (victim fall) min arrival | 484.99 ps | 468.63 ps | 16.36 ps | 46.86 ps | yes |
+| u_vrcv/Q fall (victim fall) max arrival | 960.68 ps | 941.99 ps | 18.69 ps | 94.20 ps | yes |
 
 The receiver pin clocks its cell: the victim net is a generated clock (divide by 2 at the victim driver pin, propagated) so that OpenSTA goes on through it to u_vrcv/Q, which the victim's fall moves (fall).  SDF carries no slew: the receiving cell's own delay sees OpenSTA's quiet slew at its pin, not the slew crosstalk leaves there.
 
@@ -158,6 +158,10 @@ Each SDF entry as OpenSTA annotates it (arc delay with the SDF minus without) ag
 | SDF INTERCONNECT rise max | 0.02 ps | 0.02 ps | 0.00 ps | 0.50 ps | yes |
 | SDF INTERCONNECT fall min | -10.55 ps | -10.54 ps | -0.01 ps | 0.50 ps | yes |
 | SDF INTERCONNECT fall max | 0.08 ps | 0.08 ps | 0.00 ps | 0.50 ps | yes |
+| SDF IOPATH receiving cell rise min | 0.00 ps | 0.00 ps | 0.00 ps | 0.50 ps | yes |
+| SDF IOPATH receiving cell rise max | 0.00 ps | 0.00 ps | 0.00 ps | 0.50 ps | yes |
+| SDF IOPATH receiving cell fall min | -9.48 ps | -9.44 ps | -0.05 ps | 0.50 ps | yes |
+| SDF IOPATH receiving cell fall max | 0.18 ps | 0.19 ps | -0.01 ps | 0.50 ps | yes |
 
 ![whole timed path](q1_gaten_m3_600_3agg_path.png)
 
@@ -176,4 +180,4 @@ Each is caught by a value outside its tolerance on that arc, never by a simulato
 - `sdf_edge_swapped` (SDF writer: the rise and fall slots of every entry swapped): spine_rc: each SDF entry as OpenSTA annotates it against the independent simulation's whole-path runs (tests/test_paths.py).
 - `sdf_min_max_swapped` (SDF writer: the min and max slots of every entry swapped (the same-direction delta written for max analysis)): spine_rc: each SDF entry as OpenSTA annotates it against the independent simulation's whole-path runs (tests/test_paths.py).
 
-Wall time 155 s.
+Wall time 166 s.

@@ -149,8 +149,8 @@ The SDF (q1_gaten_tm1_1500_3agg_rlc.sdf beside this report) adds the reduced mod
 | u_vrcv/GATE_N fall max arrival | 911.15 ps | 893.61 ps | 17.54 ps | 89.36 ps | yes |
 | u_vrcv/Q fall (victim fall) quiet max arrival | 972.48 ps | 951.57 ps | 20.91 ps | 95.16 ps | yes |
 | u_vrcv/Q fall (victim fall) quiet min arrival | 970.41 ps | 951.57 ps | 18.84 ps | 95.16 ps | yes |
-| u_vrcv/Q fall (victim fall) min arrival | 721.79 ps | 701.58 ps | 20.20 ps | 70.16 ps | yes |
-| u_vrcv/Q fall (victim fall) max arrival | 1230.96 ps | 1216.07 ps | 14.89 ps | 121.61 ps | yes |
+| u_vrcv/Q fall (victim fall) min arrival | 720.42 ps | 701.58 ps | 18.84 ps | 70.16 ps | yes |
+| u_vrcv/Q fall (victim fall) max arrival | 1236.98 ps | 1216.07 ps | 20.90 ps | 121.61 ps | yes |
 
 The receiver pin clocks its cell: the victim net is a generated clock (divide by 2 at the victim driver pin, propagated) so that OpenSTA goes on through it to u_vrcv/Q, which the victim's fall moves (fall).  SDF carries no slew: the receiving cell's own delay sees OpenSTA's quiet slew at its pin, not the slew crosstalk leaves there.
 
@@ -166,6 +166,10 @@ Each SDF entry as OpenSTA annotates it (arc delay with the SDF minus without) ag
 | SDF INTERCONNECT rise max | 0.31 ps | 0.29 ps | 0.01 ps | 0.50 ps | yes |
 | SDF INTERCONNECT fall min | -8.03 ps | -8.12 ps | 0.09 ps | 0.50 ps | yes |
 | SDF INTERCONNECT fall max | 2.78 ps | 2.85 ps | -0.07 ps | 0.50 ps | yes |
+| SDF IOPATH receiving cell rise min | 0.00 ps | 0.00 ps | 0.00 ps | 0.50 ps | yes |
+| SDF IOPATH receiving cell rise max | 0.00 ps | 0.00 ps | 0.00 ps | 0.50 ps | yes |
+| SDF IOPATH receiving cell fall min | -1.37 ps | -1.33 ps | -0.04 ps | 0.50 ps | yes |
+| SDF IOPATH receiving cell fall max | 6.02 ps | 6.04 ps | -0.02 ps | 0.50 ps | yes |
 
 ![whole timed path](q1_gaten_tm1_1500_3agg_rlc_path.png)
 
@@ -184,4 +188,4 @@ Each is caught by a value outside its tolerance on that arc, never by a simulato
 - `sdf_edge_swapped` (SDF writer: the rise and fall slots of every entry swapped): spine_rc: each SDF entry as OpenSTA annotates it against the independent simulation's whole-path runs (tests/test_paths.py).
 - `sdf_min_max_swapped` (SDF writer: the min and max slots of every entry swapped (the same-direction delta written for max analysis)): spine_rc: each SDF entry as OpenSTA annotates it against the independent simulation's whole-path runs (tests/test_paths.py).
 
-Wall time 189 s.
+Wall time 197 s.

@@ -141,8 +141,8 @@ The SDF (q2_clk_m2_300_3agg.sdf beside this report) adds the reduced model's wor
 | u_vrcv/CLK fall max arrival | 379.87 ps | 361.50 ps | 18.37 ps | 36.15 ps | yes |
 | u_vrcv/Q rise (victim rise) quiet max arrival | 604.03 ps | 592.70 ps | 11.34 ps | 59.27 ps | yes |
 | u_vrcv/Q rise (victim rise) quiet min arrival | 603.06 ps | 592.70 ps | 10.36 ps | 59.27 ps | yes |
-| u_vrcv/Q rise (victim rise) min arrival | 533.30 ps | 519.91 ps | 13.39 ps | 51.99 ps | yes |
-| u_vrcv/Q rise (victim rise) max arrival | 690.10 ps | 677.95 ps | 12.15 ps | 67.79 ps | yes |
+| u_vrcv/Q rise (victim rise) min arrival | 530.24 ps | 519.91 ps | 10.33 ps | 51.99 ps | yes |
+| u_vrcv/Q rise (victim rise) max arrival | 689.28 ps | 677.95 ps | 11.33 ps | 67.79 ps | yes |
 
 The receiver pin clocks its cell: the victim net is a generated clock (divide by 2 at the victim driver pin, propagated) so that OpenSTA goes on through it to u_vrcv/Q, which the victim's rise moves (rise).  SDF carries no slew: the receiving cell's own delay sees OpenSTA's quiet slew at its pin, not the slew crosstalk leaves there.
 
@@ -158,6 +158,10 @@ Each SDF entry as OpenSTA annotates it (arc delay with the SDF minus without) ag
 | SDF INTERCONNECT rise max | 0.63 ps | 0.62 ps | 0.01 ps | 0.50 ps | yes |
 | SDF INTERCONNECT fall min | -3.25 ps | -3.23 ps | -0.01 ps | 0.50 ps | yes |
 | SDF INTERCONNECT fall max | 3.49 ps | 3.35 ps | 0.14 ps | 0.50 ps | yes |
+| SDF IOPATH receiving cell rise min | -3.06 ps | -3.02 ps | -0.04 ps | 0.50 ps | yes |
+| SDF IOPATH receiving cell rise max | -0.82 ps | -0.79 ps | -0.02 ps | 0.50 ps | yes |
+| SDF IOPATH receiving cell fall min | 0.00 ps | 0.00 ps | 0.00 ps | 0.50 ps | yes |
+| SDF IOPATH receiving cell fall max | 0.00 ps | 0.00 ps | 0.00 ps | 0.50 ps | yes |
 
 ![whole timed path](q2_clk_m2_300_3agg_path.png)
 
@@ -176,4 +180,4 @@ Each is caught by a value outside its tolerance on that arc, never by a simulato
 - `sdf_edge_swapped` (SDF writer: the rise and fall slots of every entry swapped): spine_rc: each SDF entry as OpenSTA annotates it against the independent simulation's whole-path runs (tests/test_paths.py).
 - `sdf_min_max_swapped` (SDF writer: the min and max slots of every entry swapped (the same-direction delta written for max analysis)): spine_rc: each SDF entry as OpenSTA annotates it against the independent simulation's whole-path runs (tests/test_paths.py).
 
-Wall time 170 s.
+Wall time 179 s.

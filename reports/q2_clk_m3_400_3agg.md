@@ -141,8 +141,8 @@ The SDF (q2_clk_m3_400_3agg.sdf beside this report) adds the reduced model's wor
 | u_vrcv/CLK fall max arrival | 520.20 ps | 495.39 ps | 24.81 ps | 49.54 ps | yes |
 | u_vrcv/Q rise (victim rise) quiet max arrival | 693.86 ps | 677.99 ps | 15.87 ps | 67.80 ps | yes |
 | u_vrcv/Q rise (victim rise) quiet min arrival | 692.94 ps | 677.99 ps | 14.95 ps | 67.80 ps | yes |
-| u_vrcv/Q rise (victim rise) min arrival | 550.57 ps | 516.00 ps | 34.58 ps | 51.60 ps | yes |
-| u_vrcv/Q rise (victim rise) max arrival | 891.30 ps | 875.61 ps | 15.69 ps | 87.56 ps | yes |
+| u_vrcv/Q rise (victim rise) min arrival | 530.97 ps | 516.00 ps | 14.98 ps | 51.60 ps | yes |
+| u_vrcv/Q rise (victim rise) max arrival | 891.45 ps | 875.61 ps | 15.84 ps | 87.56 ps | yes |
 
 The receiver pin clocks its cell: the victim net is a generated clock (divide by 2 at the victim driver pin, propagated) so that OpenSTA goes on through it to u_vrcv/Q, which the victim's rise moves (rise).  SDF carries no slew: the receiving cell's own delay sees OpenSTA's quiet slew at its pin, not the slew crosstalk leaves there.
 
@@ -158,6 +158,10 @@ Each SDF entry as OpenSTA annotates it (arc delay with the SDF minus without) ag
 | SDF INTERCONNECT rise max | 0.33 ps | 0.33 ps | -0.00 ps | 0.50 ps | yes |
 | SDF INTERCONNECT fall min | -14.28 ps | -14.25 ps | -0.03 ps | 0.50 ps | yes |
 | SDF INTERCONNECT fall max | 57.05 ps | 56.84 ps | 0.22 ps | 0.57 ps | yes |
+| SDF IOPATH receiving cell rise min | -19.60 ps | -19.69 ps | 0.10 ps | 0.50 ps | yes |
+| SDF IOPATH receiving cell rise max | 0.15 ps | 0.16 ps | -0.01 ps | 0.50 ps | yes |
+| SDF IOPATH receiving cell fall min | 0.00 ps | 0.00 ps | 0.00 ps | 0.50 ps | yes |
+| SDF IOPATH receiving cell fall max | 0.00 ps | 0.00 ps | 0.00 ps | 0.50 ps | yes |
 
 ![whole timed path](q2_clk_m3_400_3agg_path.png)
 
@@ -176,4 +180,4 @@ Each is caught by a value outside its tolerance on that arc, never by a simulato
 - `sdf_edge_swapped` (SDF writer: the rise and fall slots of every entry swapped): spine_rc: each SDF entry as OpenSTA annotates it against the independent simulation's whole-path runs (tests/test_paths.py).
 - `sdf_min_max_swapped` (SDF writer: the min and max slots of every entry swapped (the same-direction delta written for max analysis)): spine_rc: each SDF entry as OpenSTA annotates it against the independent simulation's whole-path runs (tests/test_paths.py).
 
-Wall time 176 s.
+Wall time 185 s.

@@ -149,8 +149,8 @@ The SDF (q2_clk_tm2_2000_rlc.sdf beside this report) adds the reduced model's wo
 | u_vrcv/CLK fall max arrival | 785.45 ps | 762.98 ps | 22.47 ps | 76.30 ps | yes |
 | u_vrcv/Q rise (victim rise) quiet max arrival | 1016.97 ps | 998.10 ps | 18.86 ps | 99.81 ps | yes |
 | u_vrcv/Q rise (victim rise) quiet min arrival | 1016.16 ps | 998.10 ps | 18.05 ps | 99.81 ps | yes |
-| u_vrcv/Q rise (victim rise) min arrival | 767.49 ps | 737.59 ps | 29.90 ps | 73.76 ps | yes |
-| u_vrcv/Q rise (victim rise) max arrival | 1324.56 ps | 1309.93 ps | 14.62 ps | 130.99 ps | yes |
+| u_vrcv/Q rise (victim rise) min arrival | 755.64 ps | 737.59 ps | 18.05 ps | 73.76 ps | yes |
+| u_vrcv/Q rise (victim rise) max arrival | 1328.80 ps | 1309.93 ps | 18.86 ps | 130.99 ps | yes |
 
 The receiver pin clocks its cell: the victim net is a generated clock (divide by 2 at the victim driver pin, propagated) so that OpenSTA goes on through it to u_vrcv/Q, which the victim's rise moves (rise).  SDF carries no slew: the receiving cell's own delay sees OpenSTA's quiet slew at its pin, not the slew crosstalk leaves there.
 
@@ -166,6 +166,10 @@ Each SDF entry as OpenSTA annotates it (arc delay with the SDF minus without) ag
 | SDF INTERCONNECT rise max | 9.08 ps | 9.28 ps | -0.19 ps | 0.50 ps | yes |
 | SDF INTERCONNECT fall min | -14.66 ps | -14.76 ps | 0.10 ps | 0.50 ps | yes |
 | SDF INTERCONNECT fall max | 2.35 ps | 2.24 ps | 0.11 ps | 0.50 ps | yes |
+| SDF IOPATH receiving cell rise min | -11.85 ps | -11.97 ps | 0.11 ps | 0.50 ps | yes |
+| SDF IOPATH receiving cell rise max | 4.24 ps | 4.22 ps | 0.02 ps | 0.50 ps | yes |
+| SDF IOPATH receiving cell fall min | 0.00 ps | 0.00 ps | 0.00 ps | 0.50 ps | yes |
+| SDF IOPATH receiving cell fall max | 0.00 ps | 0.00 ps | 0.00 ps | 0.50 ps | yes |
 
 ![whole timed path](q2_clk_tm2_2000_rlc_path.png)
 
@@ -184,4 +188,4 @@ Each is caught by a value outside its tolerance on that arc, never by a simulato
 - `sdf_edge_swapped` (SDF writer: the rise and fall slots of every entry swapped): spine_rc: each SDF entry as OpenSTA annotates it against the independent simulation's whole-path runs (tests/test_paths.py).
 - `sdf_min_max_swapped` (SDF writer: the min and max slots of every entry swapped (the same-direction delta written for max analysis)): spine_rc: each SDF entry as OpenSTA annotates it against the independent simulation's whole-path runs (tests/test_paths.py).
 
-Wall time 185 s.
+Wall time 194 s.

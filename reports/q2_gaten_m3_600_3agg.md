@@ -141,8 +141,8 @@ The SDF (q2_gaten_m3_600_3agg.sdf beside this report) adds the reduced model's w
 | u_vrcv/GATE_N fall max arrival | 631.35 ps | 608.19 ps | 23.16 ps | 60.82 ps | yes |
 | u_vrcv/Q fall (victim fall) quiet max arrival | 656.94 ps | 635.26 ps | 21.68 ps | 63.53 ps | yes |
 | u_vrcv/Q fall (victim fall) quiet min arrival | 655.71 ps | 635.26 ps | 20.45 ps | 63.53 ps | yes |
-| u_vrcv/Q fall (victim fall) min arrival | 480.69 ps | 443.24 ps | 37.44 ps | 44.32 ps | yes |
-| u_vrcv/Q fall (victim fall) max arrival | 874.37 ps | 851.22 ps | 23.15 ps | 85.12 ps | yes |
+| u_vrcv/Q fall (victim fall) min arrival | 463.68 ps | 443.24 ps | 20.44 ps | 44.32 ps | yes |
+| u_vrcv/Q fall (victim fall) max arrival | 872.91 ps | 851.22 ps | 21.68 ps | 85.12 ps | yes |
 
 The receiver pin clocks its cell: the victim net is a generated clock (divide by 2 at the victim driver pin, propagated) so that OpenSTA goes on through it to u_vrcv/Q, which the victim's fall moves (fall).  SDF carries no slew: the receiving cell's own delay sees OpenSTA's quiet slew at its pin, not the slew crosstalk leaves there.
 
@@ -158,6 +158,10 @@ Each SDF entry as OpenSTA annotates it (arc delay with the SDF minus without) ag
 | SDF INTERCONNECT rise max | -4.09 ps | -4.09 ps | 0.01 ps | 0.50 ps | yes |
 | SDF INTERCONNECT fall min | -25.48 ps | -25.50 ps | 0.02 ps | 0.50 ps | yes |
 | SDF INTERCONNECT fall max | 2.20 ps | 2.24 ps | -0.04 ps | 0.50 ps | yes |
+| SDF IOPATH receiving cell rise min | 0.00 ps | 0.00 ps | 0.00 ps | 0.50 ps | yes |
+| SDF IOPATH receiving cell rise max | 0.00 ps | 0.00 ps | 0.00 ps | 0.50 ps | yes |
+| SDF IOPATH receiving cell fall min | -17.00 ps | -16.89 ps | -0.12 ps | 0.50 ps | yes |
+| SDF IOPATH receiving cell fall max | -1.46 ps | -1.46 ps | -0.01 ps | 0.50 ps | yes |
 
 ![whole timed path](q2_gaten_m3_600_3agg_path.png)
 
@@ -176,4 +180,4 @@ Each is caught by a value outside its tolerance on that arc, never by a simulato
 - `sdf_edge_swapped` (SDF writer: the rise and fall slots of every entry swapped): spine_rc: each SDF entry as OpenSTA annotates it against the independent simulation's whole-path runs (tests/test_paths.py).
 - `sdf_min_max_swapped` (SDF writer: the min and max slots of every entry swapped (the same-direction delta written for max analysis)): spine_rc: each SDF entry as OpenSTA annotates it against the independent simulation's whole-path runs (tests/test_paths.py).
 
-Wall time 161 s.
+Wall time 171 s.

@@ -139,8 +139,8 @@ The SDF (spine_rc.sdf beside this report) adds the reduced model's worst-case cr
 | u_vrcv/CLK fall max arrival | 940.00 ps | 916.20 ps | 23.81 ps | 91.62 ps | yes |
 | u_vrcv/Q rise (victim rise) quiet max arrival | 929.12 ps | 913.10 ps | 16.02 ps | 91.31 ps | yes |
 | u_vrcv/Q rise (victim rise) quiet min arrival | 927.48 ps | 913.10 ps | 14.38 ps | 91.31 ps | yes |
-| u_vrcv/Q rise (victim rise) min arrival | 565.16 ps | 457.62 ps | 107.54 ps | 45.76 ps | **NO** |
-| u_vrcv/Q rise (victim rise) max arrival | 1486.57 ps | 1470.55 ps | 16.02 ps | 147.05 ps | yes |
+| u_vrcv/Q rise (victim rise) min arrival | 471.98 ps | 457.62 ps | 14.36 ps | 45.76 ps | yes |
+| u_vrcv/Q rise (victim rise) max arrival | 1486.56 ps | 1470.55 ps | 16.01 ps | 147.05 ps | yes |
 
 The receiver pin clocks its cell: the victim net is a generated clock (divide by 2 at the victim driver pin, propagated) so that OpenSTA goes on through it to u_vrcv/Q, which the victim's rise moves (rise).  SDF carries no slew: the receiving cell's own delay sees OpenSTA's quiet slew at its pin, not the slew crosstalk leaves there.
 
@@ -156,6 +156,10 @@ Each SDF entry as OpenSTA annotates it (arc delay with the SDF minus without) ag
 | SDF INTERCONNECT rise max | -0.00 ps | -0.00 ps | -0.00 ps | 0.50 ps | yes |
 | SDF INTERCONNECT fall min | -17.91 ps | -17.90 ps | -0.01 ps | 0.50 ps | yes |
 | SDF INTERCONNECT fall max | -0.05 ps | -0.05 ps | 0.00 ps | 0.50 ps | yes |
+| SDF IOPATH receiving cell rise min | -93.18 ps | -93.13 ps | -0.05 ps | 0.93 ps | yes |
+| SDF IOPATH receiving cell rise max | -0.01 ps | 0.00 ps | -0.01 ps | 0.50 ps | yes |
+| SDF IOPATH receiving cell fall min | 0.00 ps | 0.00 ps | 0.00 ps | 0.50 ps | yes |
+| SDF IOPATH receiving cell fall max | 0.00 ps | 0.00 ps | 0.00 ps | 0.50 ps | yes |
 
 ![whole timed path](spine_rc_path.png)
 
@@ -174,4 +178,4 @@ Each is caught by a value outside its tolerance on that arc, never by a simulato
 - `sdf_edge_swapped` (SDF writer: the rise and fall slots of every entry swapped): spine_rc: each SDF entry as OpenSTA annotates it against the independent simulation's whole-path runs (tests/test_paths.py).
 - `sdf_min_max_swapped` (SDF writer: the min and max slots of every entry swapped (the same-direction delta written for max analysis)): spine_rc: each SDF entry as OpenSTA annotates it against the independent simulation's whole-path runs (tests/test_paths.py).
 
-Wall time 139 s.
+Wall time 150 s.
