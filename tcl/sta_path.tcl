@@ -45,5 +45,8 @@ set_cmd_units -time ps
 stage quiet
 read_sdf {$sdf}
 stage sdf
+# With the kit's ABSOLUTE SDF (its own quiet delays in place of OpenSTA's), and the crosstalk
+# again on top: what is left of the error when the quiet delays are ngspice's.
+$absolute_stages
 # after a timing update: a generated clock's waveform is known only then
 clock_edges

@@ -51,7 +51,9 @@ def timed(figs, kit_paths, tmp_path_factory):
     for c, ref in zip(SEARCHED, refs):
         path = paths.write_sdf(c, figs(c, "model"), root / c / f"{c}.sdf",
                                path_runs=kit_paths.get(c))
-        out[c] = (path, paths.timing(c, path, root / c / "sta"), ref)
+        quiet = paths.write_quiet_sdf(c, figs(c, "model"), root / c / f"{c}_quiet.sdf",
+                                      path_runs=kit_paths.get(c))
+        out[c] = (path, paths.timing(c, path, root / c / "sta", quiet), ref)
     return out.__getitem__
 
 
@@ -77,6 +79,18 @@ def test_sdf_entry_against_independent_simulation(timed, case, entry):
     name, got, want, err, bound, ok, gate = next(r for r in paths.entry_rows(case, st, ref)
                                                  if r[0] == entry)
     gate.check(got, want, f"{case} {name}")
+
+
+@pytest.mark.parametrize("case", SEARCHED)
+def test_absolute_sdf_entries_against_independent_simulation(timed, case):
+    """Each ABSOLUTE entry (the kit's quiet delays) as OpenSTA annotates it, against the
+    quiet whole-path run: the driver's CLK -> Q and the wire on both edges, and the
+    receiving cell's pin -> Q where the path goes on through it."""
+    _, st, ref = timed(case)
+    rows = paths.absolute_rows(case, st, ref)
+    assert len(rows) == 4 * len(sdf.EDGES) + (2 if paths.capture(case) else 0)
+    for name, got, want, err, bound, ok, gate in rows:
+        gate.check(got, want, f"{case} {name}")
 
 
 def test_every_receiver_kind_has_its_entries():
@@ -156,6 +170,18 @@ def test_timed_paths_against_ngspice(timed, case):
     assert set(listed) == set(misses), (listed, misses)
     for name, pct in misses.items():
         assert abs(listed[name] - pct) <= 0.15, (name, listed[name], pct)
+
+
+@pytest.mark.parametrize("case", SEARCHED)
+def test_kit_quiet_and_crosstalk_sdf_give_the_whole_path(timed, case):
+    """OpenSTA with the kit's ABSOLUTE SDF (its quiet delays in place of the Liberty's) and
+    the crosstalk SDF on top: every arrival within gates.SDF_PATH of the whole path in
+    ngspice: what the timed-path gate misses is OpenSTA's own quiet delay calculation."""
+    _, st, ref = timed(case)
+    rows = paths.path_rows(case, st, ref, gates.SDF_PATH, paths.KIT_TAGS)
+    assert {r[0] for r in rows} == {r[0] for r in paths.path_rows(case, st, ref)}
+    for name, s_, r, err, bound, ok, gate in rows:
+        gate.check(s_, r, f"{case} {name}")
 
 
 def test_unmet_path_rows_are_read():
@@ -264,12 +290,14 @@ def test_sdf_reads_back(timed, figs, kit_paths, case):
                 assert (lo, hi) == (None, None)
 
 
+@pytest.mark.parametrize("suffix", ("", "_quiet"))
 @pytest.mark.parametrize("case", SEARCHED)
-def test_committed_sample_is_what_ci_writes(timed, case):
-    """reports/CASE.sdf (written by the main job) against this run's fresh SDF."""
+def test_committed_sample_is_what_ci_writes(timed, case, suffix):
+    """reports/CASE.sdf and CASE_quiet.sdf (written by the main job) against this run's
+    fresh ones."""
     fresh, *_ = timed(case)
-    committed = sdf.read(REPORTS / f"{case}.sdf")
-    new = sdf.read(fresh)
+    committed = sdf.read(REPORTS / f"{case}{suffix}.sdf")
+    new = sdf.read(fresh.with_name(f"{case}{suffix}.sdf"))
     assert set(committed) == set(new)
     for key in new:
         for e in sdf.EDGES:
@@ -287,6 +315,24 @@ def test_timescale_from_the_liberty_unit(unit, text):
 def test_timescale_refuses_a_unit_sdf_has_not():
     with pytest.raises(sdf.SdfError, match="3e-09 s has no SDF TIMESCALE"):
         sdf.timescale(3e-9)
+
+
+@pytest.mark.parametrize("case", SEARCHED)
+def test_quiet_sdf_holds_the_kits_quiet_delays(timed, figs, kit_paths, case):
+    """The ABSOLUTE variant: each arc's quiet delay as playback measured it (CLK -> driver
+    pin, the wire, the receiving cell's pin -> Q), min and max alike."""
+    path, *_ = timed(case)
+    got = sdf.read(path.with_name(f"{case}_quiet.sdf"))
+    assert {k[0] for k in got} == {"ABSOLUTE"}
+    q = sdf.quiet(case, figs(case, "model"), kit_paths.get(case))
+    f = figs(case, "model")
+    for e in sdf.EDGES:
+        assert q[("iopath", e)][0] == pytest.approx(
+            f[e]["quiet"]["delay"] - f[e]["quiet"]["wire_delay"], abs=1e-18)
+        assert q[("interconnect", e)][1] == f[e]["quiet"]["wire_delay"]
+    for key, slots in got.items():
+        for e, (lo, typ, hi) in slots.items():
+            assert lo == hi and typ is None
 
 
 def test_timescale_is_the_liberty_headers(timed):

@@ -137,13 +137,21 @@ def main(argv=None):
                     raise kit_paths[name]
                 sdf_path = paths.write_sdf(name, mod, out / f"{name}.sdf",
                                            path_runs=kit_paths.get(name))
-                st = paths.timing(name, sdf_path, work / name / "sta_path")
-                found = (st, paths.path_rows(name, st, path_refs[name]),
-                         paths.entry_rows(name, st, path_refs[name]), paths.slacks(name, st))
+                quiet_sdf = paths.write_quiet_sdf(name, mod, out / f"{name}_quiet.sdf",
+                                                  path_runs=kit_paths.get(name))
+                st = paths.timing(name, sdf_path, work / name / "sta_path", quiet_sdf)
+                ref_path = path_refs[name]
+                found = dict(
+                    st=st, path_rows=paths.path_rows(name, st, ref_path),
+                    entry_rows=paths.entry_rows(name, st, ref_path),
+                    absolute_rows=paths.absolute_rows(name, st, ref_path),
+                    slacks=paths.slacks(name, st),
+                    kit_rows=paths.path_rows(name, st, ref_path, gates.SDF_PATH,
+                                             paths.KIT_TAGS))
                 plots.path_waveforms(name, work / name / "path_ngspice", st,
                                      out / f"{name}_path.png")
-                path_lines = report.paths_section(name, *found)
-                path_summary = report.paths_summary(name, *found)
+                path_lines = report.paths_section(name, **found)
+                path_summary = report.paths_summary(name, **found)
                 path_results.append((name, path_summary))
             except (sdf.SdfError, sta.StaError, independent.IndependentError,
                     flow.playback.PlaybackError, ngspice.RunError) as e:
@@ -159,7 +167,8 @@ def main(argv=None):
         s["paths"] = path_summary
         summaries.append(s)
         ok &= s["model_ok"] and s["sta_ok"] and s["signs_ok"] and s["worst_ok"] \
-            and path_summary is not None and path_summary["paths_ok"] and path_summary["sdf_ok"]
+            and path_summary is not None and path_summary["paths_ok"] \
+            and path_summary["sdf_ok"] and path_summary["sdf_path_ok"]
         print(text if not a.all else
               f"{name}: model {'ok' if s['model_ok'] else 'MISS'}, OpenSTA "
               f"{'ok' if s['sta_ok'] else 'MISS'}, signs {'ok' if s['signs_ok'] else 'WRONG'}, "

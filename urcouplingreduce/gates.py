@@ -150,3 +150,11 @@ SDF_ENTRY = Gate("SDF entry against the independent simulation", rel=0.01, abs=0
 # decks on the same ngspice give the same waveforms, so only the file's last digit (1 fs)
 # may move.
 SDF_SAMPLE = Gate("committed SDF sample against a fresh write", abs=0.01e-12)
+# Project's own.  OpenSTA with the kit's ABSOLUTE SDF (its quiet delays, in place of the
+# shipped Liberty's) and the INCREMENT SDF on top, against the whole path in the independent
+# simulation: the SDF chain alone, without OpenSTA's own delay calculation.  Measured
+# (December 2026) on the CI sample: within 0.08% (0.2 ps), the model against the net and
+# the two simulation paths' steps.  Bound: 0.5% or 1 ps, five times that; a factor 2, a
+# swapped edge or min for max in any entry moves some arrival by more.
+SDF_PATH = Gate("OpenSTA with the kit's quiet and crosstalk SDF against the whole path",
+                rel=0.005, abs=1e-12)

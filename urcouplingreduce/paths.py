@@ -52,11 +52,20 @@ def write_sdf(case, model_figs, path, faults=(), path_runs=None):
                      path_runs=path_runs)
 
 
-def timing(case, sdf_path, workdir):
-    """OpenSTA's victim path of a case, quiet and with `sdf_path` (sta.paths)."""
+def write_quiet_sdf(case, model_figs, path, path_runs=None):
+    """The ABSOLUTE variant: the quiet delays the kit measures on its model, the same arcs
+    (sdf.quiet)."""
+    return sdf.write(case, cases.get(case).roles(), model_figs, path, path_runs=path_runs,
+                     absolute=True)
+
+
+def timing(case, sdf_path, workdir, absolute=None):
+    """OpenSTA's victim path of a case, quiet and with `sdf_path` (sta.paths); with
+    `absolute` (write_quiet_sdf's file) also with the kit's quiet delays in place of its
+    own, then `sdf_path` on top."""
     rlc = any(n.ind for n in spef.read(cases.spef_path(case)).coupled().nets.values())
     return sta.paths(flow.sta_spef(case, workdir), sdf_path, Path(workdir) / "path",
-                     cases.get(case).roles(), annotated=not rlc)
+                     cases.get(case).roles(), annotated=not rlc, absolute=absolute)
 
 
 def _ref_delay(ref, edge, kind, figure):
@@ -83,11 +92,13 @@ def capture(case):
     return c[1:] if c else None
 
 
-def arrivals(case, st, ref):
+def arrivals(case, st, ref, tags=("quiet", "sdf")):
     """Rows (path, kind, OpenSTA, ngspice) of every arrival the case has: at the receiver
     pin on each victim edge, and at the receiving cell's Q on the edge that changes it;
     kind 'quiet' (OpenSTA without the SDF: its max, and min where it differs), 'min'
-    (with the SDF, against the same-direction run) and 'max' (against the opposite one)."""
+    (with the SDF, against the same-direction run) and 'max' (against the opposite one).
+    tags: OpenSTA's stages for quiet and for crosstalk (('absolute', 'kit'): with the
+    kit's quiet delays in place of OpenSTA's)."""
     out = []
     pin = st["receiver_pin"]
     ends = [(pin, e, e, None, "delay") for e in EDGES]
@@ -99,8 +110,8 @@ def arrivals(case, st, ref):
         ends.append((st["q_pin"], edge, q_rf, "^" if edge == "rise" else "v", "q_delay"))
     for p, edge, rf, clock_edge, figure in ends:
         name = f"{p} {rf}" + (f" (victim {edge})" if p != pin else "")
-        q_lo, q_hi = sta_arrival(st, "quiet", p, rf, clock_edge)
-        s_lo, s_hi = sta_arrival(st, "sdf", p, rf, clock_edge)
+        q_lo, q_hi = sta_arrival(st, tags[0], p, rf, clock_edge)
+        s_lo, s_hi = sta_arrival(st, tags[1], p, rf, clock_edge)
         quiet = _ref_delay(ref, edge, "quiet", figure)
         out += [(name, "quiet max", q_hi, quiet), (name, "quiet min", q_lo, quiet),
                 (name, "min", s_lo, _ref_delay(ref, edge, "min", figure)),
@@ -108,10 +119,13 @@ def arrivals(case, st, ref):
     return out
 
 
-def path_rows(case, st, ref, gate=gates.TIMED_PATH):
+def path_rows(case, st, ref, gate=gates.TIMED_PATH, tags=("quiet", "sdf")):
     """Rows (figure, OpenSTA, ngspice, error, bound, ok, gate) of the timed-path gate."""
     return [(f"{name} {kind} arrival", s, r, s - r, gate.bound(r), gate.ok(s, r), gate)
-            for name, kind, s, r in arrivals(case, st, ref)]
+            for name, kind, s, r in arrivals(case, st, ref, tags)]
+
+
+KIT_TAGS = ("absolute", "kit")
 
 
 def annotated(st):
@@ -175,6 +189,32 @@ def entry_rows(case, st, ref, gate=gates.SDF_ENTRY):
     for name, (a, e, mm) in zip(entry_names(case), sorted(want, key=_entry_order)):
         g, w = got[(a, e, mm)], want[(a, e, mm)]
         rows.append((name, g, w, g - w, gate.bound(w), gate.ok(g, w), gate))
+    return rows
+
+
+def absolute_rows(case, st, ref, gate=gates.SDF_ENTRY):
+    """Rows of every ABSOLUTE SDF entry as OpenSTA annotates it (its arc delay after reading
+    the kit's quiet SDF) against the quiet ngspice run: the driver's CLK -> Q, the wire and
+    the receiving cell's pin -> Q on the edge the run measures (its other edge is OpenSTA's
+    own, no entry)."""
+    got = st["arc"].get("absolute")
+    if not got:
+        raise sta.StaError(f"case {case}: OpenSTA read no ABSOLUTE SDF")
+    want = {}
+    for e in EDGES:
+        q = ref[e]["quiet"]
+        want[("iopath", e)] = q["clk_to_q"]
+        want[("interconnect", e)] = q["wire_delay"]
+    cap = capture(case)
+    if cap is not None:
+        q = ref[cap[0]]["quiet"]
+        want[(sdf.RECEIVER, cap[1])] = q["q_delay"] - q["delay"]
+    rows = []
+    for (a, e), w in want.items():
+        for mm in SLOT:
+            (g,) = [v for (n, _, te, m), v in got.items() if (n, te, m) == (a, e, mm)]
+            rows.append((f"SDF ABSOLUTE {ENTRY_NAMES[a]} {e} {mm}", g, w, g - w,
+                         gate.bound(w), gate.ok(g, w), gate))
     return rows
 
 

@@ -509,13 +509,14 @@ class _Bench:
                 for a in self.aggs}
 
     def with_q(self, r, e, f):
-        """f plus q_delay (victim CLK to the receiving cell's Q) on the edge that moves Q
-        in a live run."""
+        """f plus q_delay (victim CLK to the receiving cell's Q) and q_edge (Q's direction)
+        on the edge that moves Q in a live run."""
         if self.capture and self.capture[1] == e and f.get("delay") is not None:
             up = self.capture[2] == "rise"
             w = self.win[e]
             f["q_delay"] = r.cross(cells.Q_NODE, "output", up, w) \
                 - r.cross("clk", "input", True, w, which="first")
+            f["q_edge"] = self.capture[2]
         return f
 
     def delay_points(self, plots, name, direction, skews, onset=True):

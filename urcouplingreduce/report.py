@@ -420,7 +420,7 @@ def alignment_table(summaries):
     return "\n".join(out)
 
 
-def paths_section(case, st, path_rows, entry_rows, slacks):
+def paths_section(case, st, path_rows, entry_rows, absolute_rows, slacks, kit_rows):
     """Crosstalk in timing: OpenSTA with the kit's SDF against the whole path in ngspice."""
     from . import paths
     c = paths.capture(case)
@@ -450,7 +450,14 @@ def paths_section(case, st, path_rows, entry_rows, slacks):
                   "receiving cell, for that Q edge (the other left without an entry).", ""]
     lines += ["Each SDF entry as OpenSTA annotates it (arc delay with the SDF minus "
               "without) against the same share of the stage delta in the ngspice runs:", "",
-              table(entry_rows, ("entry", "OpenSTA", "ngspice", "error", "bound", "ok")), ""]
+              table(entry_rows + absolute_rows,
+                    ("entry", "OpenSTA", "ngspice", "error", "bound", "ok")), "",
+              f"OpenSTA with the kit's quiet delays in place of its own ({case}_quiet.sdf, "
+              "the ABSOLUTE variant: the model's quiet CLK -> Q, wire and receiving-cell "
+              "delays) and the crosstalk SDF on top: what is left when OpenSTA's own delay "
+              "calculation (the shipped Liberty) is taken out.  Gate "
+              f"{gates.SDF_PATH.rel:.1%} or {gates.SDF_PATH.abs * 1e12:g} ps.", "",
+              table(kit_rows, ("path", "OpenSTA", "ngspice", "error", "bound", "ok")), ""]
     if slacks:
         lines += ["Slack at the receiver pin (OpenSTA; the check's own time as in the quiet "
                   "path, the SDF moves the arrival only):", "",
@@ -463,9 +470,14 @@ def paths_section(case, st, path_rows, entry_rows, slacks):
     return lines
 
 
-def paths_summary(case, st, path_rows, entry_rows, slacks):
+def paths_summary(case, st, path_rows, entry_rows, absolute_rows, slacks, kit_rows):
     """The same figures for cases.json, SI units."""
+    entry_rows = entry_rows + absolute_rows
     return {
+        "arrivals_with_kit_quiet_delays": [
+            {"path": n, "opensta": s, "ngspice": r, "error": e / r if r else None, "ok": ok}
+            for n, s, r, e, _, ok, _ in kit_rows],
+        "sdf_path_ok": all(r[5] for r in kit_rows),
         "receiver_pin": st["receiver_pin"], "q_pin": st["q_pin"],
         "arrivals": [{"path": n, "opensta": s, "ngspice": r, "error": e / r if r else None,
                       "ok": ok} for n, s, r, e, _, ok, _ in path_rows],
@@ -520,6 +532,13 @@ def paths_table(results):
                 f"{x['check']} {x['edge']}: {x['quiet'] * 1e12:.1f} -> "
                 f"{x['crosstalk'] * 1e12:.1f} ps ({x['change'] * 1e12:+.1f})"
                 for x in s["slack"]) + " |")
+    kit = max((abs(a["error"]), case, a["path"]) for case, s in results
+              for a in s["arrivals_with_kit_quiet_delays"]) if results else None
+    if kit:
+        out += ["", f"With the kit's quiet delays in place of OpenSTA's (the ABSOLUTE SDF, "
+                f"then the crosstalk SDF on top) every arrival is within "
+                f"{100 * kit[0]:.2f}% of ngspice ({kit[1]}, {kit[2]}): the errors above are "
+                "OpenSTA's own quiet delay calculation with the shipped Liberty."]
     worst = max((abs(e["error"]), case, e["entry"]) for case, s in results
                 for e in s["sdf_entries"]) if results else None
     if worst:

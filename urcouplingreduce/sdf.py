@@ -94,7 +94,8 @@ def _receiver(case, path):
                        f"{sorted(found)}; one edge, quiet and both directions, expected")
     e = edges.pop()
     stage = {k: path[k][e]["q_delay"] - path[k][e]["delay"] for k in DIRECTIONS + ("quiet",)}
-    return {(RECEIVER, e): (stage["same"] - stage["quiet"], stage["opposite"] - stage["quiet"])}
+    return {(RECEIVER, path["quiet"][e]["q_edge"]):
+            (stage["same"] - stage["quiet"], stage["opposite"] - stage["quiet"])}
 
 
 def timescale(seconds):
@@ -111,9 +112,10 @@ def _triple(lo, hi, unit):
     return f"({lo / unit:.{DECIMALS}f}::{hi / unit:.{DECIMALS}f})"
 
 
-def text(case, roles, inc, kit=None, faults=()):
+def text(case, roles, inc, kit=None, faults=(), kind="INCREMENT"):
     """The SDF text of one case: `inc` as `increments` returns it; `roles` the case's
-    (victim first).  A slot `inc` lacks is written empty: no annotation."""
+    (victim first).  A slot `inc` lacks is written empty: no annotation.  kind 'ABSOLUTE':
+    `inc` holds delays (`quiet`), not increments."""
     bad = set(faults) - set(FAULTS)
     if bad:
         raise ValueError(f"unknown SDF fault(s) {sorted(bad)}; known: {sorted(FAULTS)}")
@@ -144,7 +146,7 @@ def text(case, roles, inc, kit=None, faults=()):
             f'  (CELLTYPE "{rc}")',
             f"  (INSTANCE {ri})",
             "  (DELAY",
-            "   (INCREMENT",
+            f"   ({kind}",
             f"    (IOPATH ({edge} {rp}) {q} {slots(RECEIVER)})",
             "   )",
             "  )",
@@ -161,13 +163,16 @@ def text(case, roles, inc, kit=None, faults=()):
         f" (VOLTAGE {h.nom_voltage:g}::{h.nom_voltage:g})",
         f" (TEMPERATURE {h.nom_temperature:g}::{h.nom_temperature:g})",
         f" (TIMESCALE {ts})",
-        f" // case {case}: crosstalk at the worst alignments (min: same direction, max:",
-        " // opposite direction), added to the quiet delays OpenSTA computes",
+        *([f" // case {case}: crosstalk at the worst alignments (min: same direction, max:",
+           " // opposite direction), added to the quiet delays OpenSTA computes"]
+          if kind == "INCREMENT" else
+          [f" // case {case}: the quiet delays the kit measures (aggressors still), in place",
+           " // of those OpenSTA computes"]),
         " (CELL",
         f'  (CELLTYPE "{dc}")',
         f"  (INSTANCE {di})",
         "  (DELAY",
-        "   (INCREMENT",
+        f"   ({kind}",
         f"    (IOPATH (posedge {clock}) {dp} {slots('iopath')})",
         "   )",
         "  )",
@@ -176,7 +181,7 @@ def text(case, roles, inc, kit=None, faults=()):
         f'  (CELLTYPE "{DESIGN}")',
         "  (INSTANCE)",
         "  (DELAY",
-        "   (INCREMENT",
+        f"   ({kind}",
         f"    (INTERCONNECT {di}/{dp} {ri}/{rp} {slots('interconnect')})",
         "   )",
         "  )",
@@ -186,10 +191,30 @@ def text(case, roles, inc, kit=None, faults=()):
         ""])
 
 
-def write(case, roles, figs, path, kit=None, faults=(), path_runs=None):
+def quiet(case, figs, path=None):
+    """{(arc, edge): (d, d)}: the quiet delays of the same arcs as `increments`, as the kit
+    measures them (aggressors still): the victim driver's CLK -> Q at its driver pin, the
+    wire delay, and with `path` the receiving cell's pin -> Q on the edge it measures."""
+    out = {}
+    for e in EDGES:
+        q = figs[e]["quiet"]
+        out[("iopath", e)] = (q["delay"] - q["wire_delay"],) * 2
+        out[("interconnect", e)] = (q["wire_delay"],) * 2
+    if path is not None:
+        e = next(e for e in EDGES if "q_delay" in path["quiet"][e])
+        q = path["quiet"][e]
+        out[(RECEIVER, q["q_edge"])] = (q["q_delay"] - q["delay"],) * 2
+    return out
+
+
+def write(case, roles, figs, path, kit=None, faults=(), path_runs=None, absolute=False):
     """Write the case's SDF to `path` (whole or not at all); return the path.  path_runs:
-    the kit's whole-path runs of the same net (see `increments`)."""
-    body = text(case, roles, increments(case, figs, path_runs), kit, faults)
+    the kit's whole-path runs of the same net (see `increments`).  absolute: the ABSOLUTE
+    variant, the quiet delays the kit measures (`quiet`)."""
+    if absolute:
+        body = text(case, roles, quiet(case, figs, path_runs), kit, faults, "ABSOLUTE")
+    else:
+        body = text(case, roles, increments(case, figs, path_runs), kit, faults)
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     tmp = path.with_name(path.name + ".part")

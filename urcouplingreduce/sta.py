@@ -252,15 +252,23 @@ def path_setup(design, kit_=None):
     return fields, q_pin
 
 
-def paths(spef, sdf, workdir, roles, calculator=DEFAULT_CALCULATOR, annotated=True):
-    """OpenSTA on a case's victim path, quiet and with `sdf` read on top (tcl/sta_path.tcl).
-    Returns parse_path's dict, plus 'q_pin' (the receiving cell's Q where the path goes on
-    through it, else None) and 'log'."""
+def paths(spef, sdf, workdir, roles, calculator=DEFAULT_CALCULATOR, annotated=True,
+          absolute=None):
+    """OpenSTA on a case's victim path, quiet and with `sdf` read on top (tcl/sta_path.tcl);
+    with `absolute` (an ABSOLUTE SDF of the quiet delays), that read in place of OpenSTA's
+    own (tag 'absolute') and then `sdf` again on top (tag 'kit').  Returns parse_path's
+    dict, plus 'q_pin' (the receiving cell's Q where the path goes on through it, else
+    None) and 'log'."""
     design = Design(roles)
     run = _prepare(spef, workdir, design, calculator)
     fields, q_pin = path_setup(design)
+    sdf = Path(sdf).resolve()
+    stages = "# (no ABSOLUTE SDF)"
+    if absolute is not None:
+        stages = "\n".join([f"read_sdf {{{Path(absolute).resolve()}}}", "stage absolute",
+                            f"read_sdf {{{sdf}}}", "stage kit"])
     (run / "path.tcl").write_text(_render("sta_path.tcl", read_script=run / "read.tcl",
-                                          sdf=Path(sdf).resolve(), **fields))
+                                          sdf=sdf, absolute_stages=stages, **fields))
     log = _run(run, "path.tcl", design, annotated)
     out = parse_path(log, run)
     out.update(q_pin=q_pin, receiver_pin=fields["receiver_pin"], log=log)

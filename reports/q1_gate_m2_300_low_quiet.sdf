@@ -1,0 +1,31 @@
+(DELAYFILE
+ (SDFVERSION "3.0")
+ (DESIGN "coupled")
+ (VENDOR "urcouplingreduce")
+ (PROGRAM "urcouplingreduce.sdf")
+ (VERSION "0.1")
+ (DIVIDER /)
+ (VOLTAGE 1.2::1.2)
+ (TEMPERATURE 25::25)
+ (TIMESCALE 1ns)
+ // case q1_gate_m2_300_low: the quiet delays the kit measures (aggressors still), in place
+ // of those OpenSTA computes
+ (CELL
+  (CELLTYPE "sg13g2_dfrbp_1")
+  (INSTANCE u_vdrv)
+  (DELAY
+   (ABSOLUTE
+    (IOPATH (posedge CLK) Q (0.295910::0.295910) (0.260729::0.260729))
+   )
+  )
+ )
+ (CELL
+  (CELLTYPE "coupled")
+  (INSTANCE)
+  (DELAY
+   (ABSOLUTE
+    (INTERCONNECT u_vdrv/Q u_vrcv/GATE (0.004264::0.004264) (0.004180::0.004180))
+   )
+  )
+ )
+)

@@ -1,0 +1,40 @@
+(DELAYFILE
+ (SDFVERSION "3.0")
+ (DESIGN "coupled")
+ (VENDOR "urcouplingreduce")
+ (PROGRAM "urcouplingreduce.sdf")
+ (VERSION "0.1")
+ (DIVIDER /)
+ (VOLTAGE 1.2::1.2)
+ (TEMPERATURE 25::25)
+ (TIMESCALE 1ns)
+ // case q1_gaten_tm1_1500_3agg_rlc: the quiet delays the kit measures (aggressors still), in place
+ // of those OpenSTA computes
+ (CELL
+  (CELLTYPE "sg13g2_dfrbp_1")
+  (INSTANCE u_vdrv)
+  (DELAY
+   (ABSOLUTE
+    (IOPATH (posedge CLK) Q (0.758337::0.758337) (0.627543::0.627543))
+   )
+  )
+ )
+ (CELL
+  (CELLTYPE "coupled")
+  (INSTANCE)
+  (DELAY
+   (ABSOLUTE
+    (INTERCONNECT u_vdrv/Q u_vrcv/GATE_N (0.007511::0.007511) (0.007595::0.007595))
+   )
+  )
+ )
+ (CELL
+  (CELLTYPE "sg13g2_dllrq_1")
+  (INSTANCE u_vrcv)
+  (DELAY
+   (ABSOLUTE
+    (IOPATH (negedge GATE_N) Q () (0.316423::0.316423))
+   )
+  )
+ )
+)

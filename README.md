@@ -107,7 +107,11 @@ specification's 10%; each SDF entry, as OpenSTA annotates it, against the same r
 so OpenSTA would time a receiving flop or latch with its quiet slew where crosstalk left
 another (spine_rc: 131 ps against 550 ps, its CLK->Q 93 ps faster): the kit plays its
 model once more with the receiving cell live (`playback.path_runs`) and writes that move as
-`INCREMENT IOPATH` on the receiving cell, for the Q edge the victim's edge makes.
+`INCREMENT IOPATH` on the receiving cell, for the Q edge the victim's edge makes.  The
+ABSOLUTE variant (`reports/CASE_quiet.sdf`) holds the kit's own quiet delays of the same
+arcs; read before the crosstalk SDF, in place of OpenSTA's delay calculation, it leaves
+every arrival within 0.11% of ngspice, so what the 10% gate misses (UNMET.md) is the shipped
+Liberty's quiet CLK->Q (15 to 28 ps slower than the schematic netlists), not the SDF.
 
 ## What is where
 

@@ -10,8 +10,8 @@ tests/test_paths.py the timed-path rows of the CI sample in the same way.
 |---|---|---|
 | 1 | Order chosen on some nets and slews, tested on others | not met: one setting for the RC nets (s0 = 3e9 rad/s, q = 2) chosen and tested on the same 16 nets at one input slew (100 ps), worst model error 0.05 ps; one for the RLC nets (s0 = 3e10 rad/s, q = 6) chosen and tested on the same 3 nets at that slew |
 | 2 | Worst-case aggressor alignment: the search (16 runs a case, edge and direction) within 1 ps of a dense sweep | met against a common-skew sweep every 2 ps (spine_rc and q1_gaten_m3_600_3agg: the search at most 0.41 ps short, and 1.4 to 30 ps beyond it where an aggressor alone goes past the common cliff); **not met** against the per-aggressor grid (spine_rc, every 10 ps, each aggressor over -100..+400 ps about the common worst) on the opposite direction: the grid's worst, with buf_8 250 ps past the common cliff (inv_4 at it), is 2.73 ps (rise: 1134.51 against 1131.78 ps) and 3.53 ps (fall: 919.80 against 916.27 ps) beyond the search's; same direction within 0.62 ps (reports/alignment_sweep.md) |
-| 3 | Liberty written by the kit, read by OpenSTA and mapped by Yosys; median error against the kit's shipped tables at most 10% (extracted) / 25% (plain) | not built: the kit writes no Liberty yet.  (SDF is built: OpenSTA reads every SDF the kit writes with no Warning or Error line, and each entry as it annotates it is within 0.31 ps of the independent simulation's whole-path runs over all 19 cases, reports/paths.md) |
-| 4 | Whole timed paths within 10% (OpenSTA with the kit's SDF against the whole path at transistor level; reports/paths.md) | not met on 4 of 188 arrivals (47 paths of 19 cases, quiet / min / max): every quiet and max arrival within 7.5% and every arrival at a receiving cell's Q within 4.7%, but OpenSTA's quiet CLK->Q from the shipped Liberty (characterised on layout-extracted cells) is 15 to 28 ps slower than the schematic cell netlists ngspice runs, and on a fall-edge min arrival that same-direction crosstalk has cut by up to 60% that offset is over 10% on four cases.  Rows by case below |
+| 3 | Liberty written by the kit, read by OpenSTA and mapped by Yosys; median error against the kit's shipped tables at most 10% (extracted) / 25% (plain) | not built: the kit writes no Liberty yet.  (SDF is built: OpenSTA reads every SDF the kit writes, INCREMENT and ABSOLUTE, with no Warning or Error line; each entry as it annotates it is within 0.31 ps of the independent simulation's whole-path runs over all 19 cases, reports/paths.md) |
+| 4 | Whole timed paths within 10% (OpenSTA with the kit's SDF against the whole path at transistor level; reports/paths.md) | not met on 4 of 188 arrivals (47 paths of 19 cases, quiet / min / max): every quiet and max arrival within 7.5% and every arrival at a receiving cell's Q within 4.7%, but OpenSTA's quiet CLK->Q from the shipped Liberty (characterised on layout-extracted cells) is 15 to 28 ps slower than the schematic cell netlists ngspice runs, and on a fall-edge min arrival that same-direction crosstalk has cut by up to 60% that offset is over 10% on four cases.  With the kit's own quiet delays in place of the Liberty's (its ABSOLUTE SDF) every arrival is within 0.11%: the misses are the shipped Liberty's, not the crosstalk SDF's.  Rows by case below |
 | 4a | Whole timed path within 10%: spine_rc | u_vrcv/CLK fall min arrival +11.85% (213.5 against 190.9 ps) |
 | 4b | Whole timed path within 10%: q2_gaten_m3_600_3agg | u_vrcv/GATE_N fall min arrival +10.35% (238.0 against 215.6 ps) |
 | 4c | Whole timed path within 10%: q2_gate_m3_1200 | u_vrcv/GATE fall min arrival +10.28% (291.3 against 264.2 ps) |

@@ -67,4 +67,6 @@ Slack change at the receiver pin's checks (OpenSTA, with the SDF against without
 | q2_gate_m2_60 | u_vrcv/GATE | hold fall: 336.1 -> 301.3 ps (-34.8); hold rise: 357.2 -> 318.5 ps (-38.7); setup fall: 9614.6 -> 9584.2 ps (-30.4); setup rise: 9610.7 -> 9568.4 ps (-42.2) |
 | q2_scd_tm2_2500_rlc | u_vrcv/SCD | hold fall: 925.0 -> 659.6 ps (-265.3); hold rise: 1095.9 -> 781.8 ps (-314.2); setup fall: 9014.6 -> 8737.6 ps (-276.9); setup rise: 8871.6 -> 8483.4 ps (-388.2) |
 
+With the kit's quiet delays in place of OpenSTA's (the ABSOLUTE SDF, then the crosstalk SDF on top) every arrival is within 0.11% of ngspice (q1_rstb_m3_250, u_vrcv/RESET_B fall min arrival): the errors above are OpenSTA's own quiet delay calculation with the shipped Liberty.
+
 SDF entries as OpenSTA annotates them against the ngspice runs: largest error 0.31 ps (q2_clk_m3_400_3agg, SDF IOPATH fall max); gate 1% or 0.5 ps.

@@ -142,7 +142,7 @@ The SDF (q1_clk_m2_1000.sdf beside this report) adds the reduced model's worst-c
 | u_vrcv/Q rise (victim rise) min arrival | 628.42 ps | 613.68 ps | 14.74 ps | 61.37 ps | yes |
 | u_vrcv/Q rise (victim rise) max arrival | 1669.52 ps | 1653.17 ps | 16.35 ps | 165.32 ps | yes |
 
-The receiver pin clocks its cell: the victim net is a generated clock (divide by 2 at the victim driver pin, propagated) so that OpenSTA goes on through it to u_vrcv/Q, which the victim's rise moves (rise).  SDF carries no slew: the receiving cell's own delay sees OpenSTA's quiet slew at its pin, not the slew crosstalk leaves there.
+The receiver pin clocks its cell: the victim net is a generated clock (divide by 2 at the victim driver pin, propagated) so that OpenSTA goes on through it to u_vrcv/Q, which the victim's rise moves (rise).  SDF carries no slew, so OpenSTA would time the receiving cell with its quiet slew at the pin; the move crosstalk makes there (the model's whole-path runs: pin to Q against quiet) goes as INCREMENT IOPATH on the receiving cell, for that Q edge (the other left without an entry).
 
 Each SDF entry as OpenSTA annotates it (arc delay with the SDF minus without) against the same share of the stage delta in the ngspice runs:
 
@@ -160,6 +160,33 @@ Each SDF entry as OpenSTA annotates it (arc delay with the SDF minus without) ag
 | SDF IOPATH receiving cell rise max | -0.09 ps | -0.07 ps | -0.02 ps | 0.50 ps | yes |
 | SDF IOPATH receiving cell fall min | 0.00 ps | 0.00 ps | 0.00 ps | 0.50 ps | yes |
 | SDF IOPATH receiving cell fall max | 0.00 ps | 0.00 ps | 0.00 ps | 0.50 ps | yes |
+| SDF ABSOLUTE IOPATH rise min | 663.74 ps | 663.72 ps | 0.02 ps | 6.64 ps | yes |
+| SDF ABSOLUTE IOPATH rise max | 663.74 ps | 663.72 ps | 0.02 ps | 6.64 ps | yes |
+| SDF ABSOLUTE INTERCONNECT rise min | 54.08 ps | 54.07 ps | 0.02 ps | 0.54 ps | yes |
+| SDF ABSOLUTE INTERCONNECT rise max | 54.08 ps | 54.07 ps | 0.02 ps | 0.54 ps | yes |
+| SDF ABSOLUTE IOPATH fall min | 543.24 ps | 543.18 ps | 0.06 ps | 5.43 ps | yes |
+| SDF ABSOLUTE IOPATH fall max | 543.24 ps | 543.18 ps | 0.06 ps | 5.43 ps | yes |
+| SDF ABSOLUTE INTERCONNECT fall min | 53.72 ps | 53.71 ps | 0.01 ps | 0.54 ps | yes |
+| SDF ABSOLUTE INTERCONNECT fall max | 53.72 ps | 53.71 ps | 0.01 ps | 0.54 ps | yes |
+| SDF ABSOLUTE IOPATH receiving cell rise min | 369.57 ps | 369.47 ps | 0.10 ps | 3.69 ps | yes |
+| SDF ABSOLUTE IOPATH receiving cell rise max | 369.57 ps | 369.47 ps | 0.10 ps | 3.69 ps | yes |
+
+OpenSTA with the kit's quiet delays in place of its own (q1_clk_m2_1000_quiet.sdf, the ABSOLUTE variant: the model's quiet CLK -> Q, wire and receiving-cell delays) and the crosstalk SDF on top: what is left when OpenSTA's own delay calculation (the shipped Liberty) is taken out.  Gate 0.5% or 1 ps.
+
+| path | OpenSTA | ngspice | error | bound | ok |
+|---|---|---|---|---|---|
+| u_vrcv/CLK rise quiet max arrival | 717.83 ps | 717.79 ps | 0.04 ps | 3.59 ps | yes |
+| u_vrcv/CLK rise quiet min arrival | 717.83 ps | 717.79 ps | 0.04 ps | 3.59 ps | yes |
+| u_vrcv/CLK rise min arrival | 280.72 ps | 280.70 ps | 0.02 ps | 1.40 ps | yes |
+| u_vrcv/CLK rise max arrival | 1283.80 ps | 1283.77 ps | 0.03 ps | 6.42 ps | yes |
+| u_vrcv/CLK fall quiet max arrival | 596.96 ps | 596.89 ps | 0.07 ps | 2.98 ps | yes |
+| u_vrcv/CLK fall quiet min arrival | 596.96 ps | 596.89 ps | 0.07 ps | 2.98 ps | yes |
+| u_vrcv/CLK fall min arrival | 236.10 ps | 236.06 ps | 0.04 ps | 1.18 ps | yes |
+| u_vrcv/CLK fall max arrival | 1037.31 ps | 1037.23 ps | 0.08 ps | 5.19 ps | yes |
+| u_vrcv/Q rise (victim rise) quiet max arrival | 1087.40 ps | 1087.26 ps | 0.14 ps | 5.44 ps | yes |
+| u_vrcv/Q rise (victim rise) quiet min arrival | 1087.40 ps | 1087.26 ps | 0.14 ps | 5.44 ps | yes |
+| u_vrcv/Q rise (victim rise) min arrival | 613.80 ps | 613.68 ps | 0.12 ps | 3.07 ps | yes |
+| u_vrcv/Q rise (victim rise) max arrival | 1653.28 ps | 1653.17 ps | 0.11 ps | 8.27 ps | yes |
 
 ![whole timed path](q1_clk_m2_1000_path.png)
 
@@ -178,4 +205,4 @@ Each is caught by a value outside its tolerance on that arc, never by a simulato
 - `sdf_edge_swapped` (SDF writer: the rise and fall slots of every entry swapped): spine_rc: each SDF entry as OpenSTA annotates it against the independent simulation's whole-path runs (tests/test_paths.py).
 - `sdf_min_max_swapped` (SDF writer: the min and max slots of every entry swapped (the same-direction delta written for max analysis)): spine_rc: each SDF entry as OpenSTA annotates it against the independent simulation's whole-path runs (tests/test_paths.py).
 
-Wall time 163 s.
+Wall time 148 s.

@@ -150,6 +150,27 @@ Each SDF entry as OpenSTA annotates it (arc delay with the SDF minus without) ag
 | SDF INTERCONNECT rise max | 0.17 ps | 0.15 ps | 0.02 ps | 0.50 ps | yes |
 | SDF INTERCONNECT fall min | -0.06 ps | -0.05 ps | -0.01 ps | 0.50 ps | yes |
 | SDF INTERCONNECT fall max | 0.16 ps | 0.17 ps | -0.01 ps | 0.50 ps | yes |
+| SDF ABSOLUTE IOPATH rise min | 295.91 ps | 295.89 ps | 0.02 ps | 2.96 ps | yes |
+| SDF ABSOLUTE IOPATH rise max | 295.91 ps | 295.89 ps | 0.02 ps | 2.96 ps | yes |
+| SDF ABSOLUTE INTERCONNECT rise min | 4.26 ps | 4.26 ps | 0.01 ps | 0.50 ps | yes |
+| SDF ABSOLUTE INTERCONNECT rise max | 4.26 ps | 4.26 ps | 0.01 ps | 0.50 ps | yes |
+| SDF ABSOLUTE IOPATH fall min | 260.73 ps | 260.66 ps | 0.07 ps | 2.61 ps | yes |
+| SDF ABSOLUTE IOPATH fall max | 260.73 ps | 260.66 ps | 0.07 ps | 2.61 ps | yes |
+| SDF ABSOLUTE INTERCONNECT fall min | 4.18 ps | 4.18 ps | 0.00 ps | 0.50 ps | yes |
+| SDF ABSOLUTE INTERCONNECT fall max | 4.18 ps | 4.18 ps | 0.00 ps | 0.50 ps | yes |
+
+OpenSTA with the kit's quiet delays in place of its own (q1_gate_m2_300_low_quiet.sdf, the ABSOLUTE variant: the model's quiet CLK -> Q, wire and receiving-cell delays) and the crosstalk SDF on top: what is left when OpenSTA's own delay calculation (the shipped Liberty) is taken out.  Gate 0.5% or 1 ps.
+
+| path | OpenSTA | ngspice | error | bound | ok |
+|---|---|---|---|---|---|
+| u_vrcv/GATE rise quiet max arrival | 300.17 ps | 300.15 ps | 0.03 ps | 1.50 ps | yes |
+| u_vrcv/GATE rise quiet min arrival | 300.17 ps | 300.15 ps | 0.03 ps | 1.50 ps | yes |
+| u_vrcv/GATE rise min arrival | 285.93 ps | 285.92 ps | 0.01 ps | 1.43 ps | yes |
+| u_vrcv/GATE rise max arrival | 315.33 ps | 315.30 ps | 0.03 ps | 1.58 ps | yes |
+| u_vrcv/GATE fall quiet max arrival | 264.91 ps | 264.84 ps | 0.07 ps | 1.32 ps | yes |
+| u_vrcv/GATE fall quiet min arrival | 264.91 ps | 264.84 ps | 0.07 ps | 1.32 ps | yes |
+| u_vrcv/GATE fall min arrival | 253.43 ps | 253.37 ps | 0.06 ps | 1.27 ps | yes |
+| u_vrcv/GATE fall max arrival | 276.28 ps | 276.21 ps | 0.07 ps | 1.38 ps | yes |
 
 Slack at the receiver pin (OpenSTA; the check's own time as in the quiet path, the SDF moves the arrival only):
 
@@ -177,4 +198,4 @@ Each is caught by a value outside its tolerance on that arc, never by a simulato
 - `sdf_edge_swapped` (SDF writer: the rise and fall slots of every entry swapped): spine_rc: each SDF entry as OpenSTA annotates it against the independent simulation's whole-path runs (tests/test_paths.py).
 - `sdf_min_max_swapped` (SDF writer: the min and max slots of every entry swapped (the same-direction delta written for max analysis)): spine_rc: each SDF entry as OpenSTA annotates it against the independent simulation's whole-path runs (tests/test_paths.py).
 
-Wall time 158 s.
+Wall time 143 s.

@@ -142,7 +142,7 @@ The SDF (q1_gaten_m2_50.sdf beside this report) adds the reduced model's worst-c
 | u_vrcv/Q fall (victim fall) min arrival | 406.90 ps | 397.33 ps | 9.57 ps | 39.73 ps | yes |
 | u_vrcv/Q fall (victim fall) max arrival | 465.00 ps | 452.65 ps | 12.35 ps | 45.27 ps | yes |
 
-The receiver pin clocks its cell: the victim net is a generated clock (divide by 2 at the victim driver pin, propagated) so that OpenSTA goes on through it to u_vrcv/Q, which the victim's fall moves (fall).  SDF carries no slew: the receiving cell's own delay sees OpenSTA's quiet slew at its pin, not the slew crosstalk leaves there.
+The receiver pin clocks its cell: the victim net is a generated clock (divide by 2 at the victim driver pin, propagated) so that OpenSTA goes on through it to u_vrcv/Q, which the victim's fall moves (fall).  SDF carries no slew, so OpenSTA would time the receiving cell with its quiet slew at the pin; the move crosstalk makes there (the model's whole-path runs: pin to Q against quiet) goes as INCREMENT IOPATH on the receiving cell, for that Q edge (the other left without an entry).
 
 Each SDF entry as OpenSTA annotates it (arc delay with the SDF minus without) against the same share of the stage delta in the ngspice runs:
 
@@ -160,6 +160,33 @@ Each SDF entry as OpenSTA annotates it (arc delay with the SDF minus without) ag
 | SDF IOPATH receiving cell rise max | 0.00 ps | 0.00 ps | 0.00 ps | 0.50 ps | yes |
 | SDF IOPATH receiving cell fall min | 0.03 ps | 0.03 ps | 0.00 ps | 0.50 ps | yes |
 | SDF IOPATH receiving cell fall max | 0.52 ps | 0.50 ps | 0.02 ps | 0.50 ps | yes |
+| SDF ABSOLUTE IOPATH rise min | 261.82 ps | 261.78 ps | 0.04 ps | 2.62 ps | yes |
+| SDF ABSOLUTE IOPATH rise max | 261.82 ps | 261.78 ps | 0.04 ps | 2.62 ps | yes |
+| SDF ABSOLUTE INTERCONNECT rise min | 1.66 ps | 1.65 ps | 0.01 ps | 0.50 ps | yes |
+| SDF ABSOLUTE INTERCONNECT rise max | 1.66 ps | 1.65 ps | 0.01 ps | 0.50 ps | yes |
+| SDF ABSOLUTE IOPATH fall min | 234.03 ps | 233.94 ps | 0.08 ps | 2.34 ps | yes |
+| SDF ABSOLUTE IOPATH fall max | 234.03 ps | 233.94 ps | 0.08 ps | 2.34 ps | yes |
+| SDF ABSOLUTE INTERCONNECT fall min | 1.62 ps | 1.63 ps | -0.01 ps | 0.50 ps | yes |
+| SDF ABSOLUTE INTERCONNECT fall max | 1.62 ps | 1.63 ps | -0.01 ps | 0.50 ps | yes |
+| SDF ABSOLUTE IOPATH receiving cell fall min | 188.93 ps | 188.84 ps | 0.09 ps | 1.89 ps | yes |
+| SDF ABSOLUTE IOPATH receiving cell fall max | 188.93 ps | 188.84 ps | 0.09 ps | 1.89 ps | yes |
+
+OpenSTA with the kit's quiet delays in place of its own (q1_gaten_m2_50_quiet.sdf, the ABSOLUTE variant: the model's quiet CLK -> Q, wire and receiving-cell delays) and the crosstalk SDF on top: what is left when OpenSTA's own delay calculation (the shipped Liberty) is taken out.  Gate 0.5% or 1 ps.
+
+| path | OpenSTA | ngspice | error | bound | ok |
+|---|---|---|---|---|---|
+| u_vrcv/GATE_N rise quiet max arrival | 263.48 ps | 263.43 ps | 0.05 ps | 1.32 ps | yes |
+| u_vrcv/GATE_N rise quiet min arrival | 263.48 ps | 263.43 ps | 0.05 ps | 1.32 ps | yes |
+| u_vrcv/GATE_N rise min arrival | 231.85 ps | 231.83 ps | 0.03 ps | 1.16 ps | yes |
+| u_vrcv/GATE_N rise max arrival | 301.55 ps | 301.61 ps | -0.07 ps | 1.51 ps | yes |
+| u_vrcv/GATE_N fall quiet max arrival | 235.65 ps | 235.57 ps | 0.07 ps | 1.18 ps | yes |
+| u_vrcv/GATE_N fall quiet min arrival | 235.65 ps | 235.57 ps | 0.07 ps | 1.18 ps | yes |
+| u_vrcv/GATE_N fall min arrival | 208.54 ps | 208.46 ps | 0.07 ps | 1.04 ps | yes |
+| u_vrcv/GATE_N fall max arrival | 263.38 ps | 263.31 ps | 0.07 ps | 1.32 ps | yes |
+| u_vrcv/Q fall (victim fall) quiet max arrival | 424.58 ps | 424.42 ps | 0.17 ps | 2.12 ps | yes |
+| u_vrcv/Q fall (victim fall) quiet min arrival | 424.58 ps | 424.42 ps | 0.17 ps | 2.12 ps | yes |
+| u_vrcv/Q fall (victim fall) min arrival | 397.50 ps | 397.33 ps | 0.17 ps | 1.99 ps | yes |
+| u_vrcv/Q fall (victim fall) max arrival | 452.83 ps | 452.65 ps | 0.18 ps | 2.26 ps | yes |
 
 ![whole timed path](q1_gaten_m2_50_path.png)
 
@@ -178,4 +205,4 @@ Each is caught by a value outside its tolerance on that arc, never by a simulato
 - `sdf_edge_swapped` (SDF writer: the rise and fall slots of every entry swapped): spine_rc: each SDF entry as OpenSTA annotates it against the independent simulation's whole-path runs (tests/test_paths.py).
 - `sdf_min_max_swapped` (SDF writer: the min and max slots of every entry swapped (the same-direction delta written for max analysis)): spine_rc: each SDF entry as OpenSTA annotates it against the independent simulation's whole-path runs (tests/test_paths.py).
 
-Wall time 153 s.
+Wall time 137 s.

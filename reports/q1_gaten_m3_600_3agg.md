@@ -144,7 +144,7 @@ The SDF (q1_gaten_m3_600_3agg.sdf beside this report) adds the reduced model's w
 | u_vrcv/Q fall (victim fall) min arrival | 484.99 ps | 468.63 ps | 16.36 ps | 46.86 ps | yes |
 | u_vrcv/Q fall (victim fall) max arrival | 960.68 ps | 941.99 ps | 18.69 ps | 94.20 ps | yes |
 
-The receiver pin clocks its cell: the victim net is a generated clock (divide by 2 at the victim driver pin, propagated) so that OpenSTA goes on through it to u_vrcv/Q, which the victim's fall moves (fall).  SDF carries no slew: the receiving cell's own delay sees OpenSTA's quiet slew at its pin, not the slew crosstalk leaves there.
+The receiver pin clocks its cell: the victim net is a generated clock (divide by 2 at the victim driver pin, propagated) so that OpenSTA goes on through it to u_vrcv/Q, which the victim's fall moves (fall).  SDF carries no slew, so OpenSTA would time the receiving cell with its quiet slew at the pin; the move crosstalk makes there (the model's whole-path runs: pin to Q against quiet) goes as INCREMENT IOPATH on the receiving cell, for that Q edge (the other left without an entry).
 
 Each SDF entry as OpenSTA annotates it (arc delay with the SDF minus without) against the same share of the stage delta in the ngspice runs:
 
@@ -162,6 +162,33 @@ Each SDF entry as OpenSTA annotates it (arc delay with the SDF minus without) ag
 | SDF IOPATH receiving cell rise max | 0.00 ps | 0.00 ps | 0.00 ps | 0.50 ps | yes |
 | SDF IOPATH receiving cell fall min | -9.48 ps | -9.44 ps | -0.05 ps | 0.50 ps | yes |
 | SDF IOPATH receiving cell fall max | 0.18 ps | 0.19 ps | -0.01 ps | 0.50 ps | yes |
+| SDF ABSOLUTE IOPATH rise min | 482.76 ps | 482.75 ps | 0.01 ps | 4.83 ps | yes |
+| SDF ABSOLUTE IOPATH rise max | 482.76 ps | 482.75 ps | 0.01 ps | 4.83 ps | yes |
+| SDF ABSOLUTE INTERCONNECT rise min | 19.72 ps | 19.74 ps | -0.02 ps | 0.50 ps | yes |
+| SDF ABSOLUTE INTERCONNECT rise max | 19.72 ps | 19.74 ps | -0.02 ps | 0.50 ps | yes |
+| SDF ABSOLUTE IOPATH fall min | 406.36 ps | 406.30 ps | 0.06 ps | 4.06 ps | yes |
+| SDF ABSOLUTE IOPATH fall max | 406.36 ps | 406.30 ps | 0.06 ps | 4.06 ps | yes |
+| SDF ABSOLUTE INTERCONNECT fall min | 19.53 ps | 19.53 ps | 0.00 ps | 0.50 ps | yes |
+| SDF ABSOLUTE INTERCONNECT fall max | 19.53 ps | 19.53 ps | 0.00 ps | 0.50 ps | yes |
+| SDF ABSOLUTE IOPATH receiving cell fall min | 265.87 ps | 265.79 ps | 0.08 ps | 2.66 ps | yes |
+| SDF ABSOLUTE IOPATH receiving cell fall max | 265.87 ps | 265.79 ps | 0.08 ps | 2.66 ps | yes |
+
+OpenSTA with the kit's quiet delays in place of its own (q1_gaten_m3_600_3agg_quiet.sdf, the ABSOLUTE variant: the model's quiet CLK -> Q, wire and receiving-cell delays) and the crosstalk SDF on top: what is left when OpenSTA's own delay calculation (the shipped Liberty) is taken out.  Gate 0.5% or 1 ps.
+
+| path | OpenSTA | ngspice | error | bound | ok |
+|---|---|---|---|---|---|
+| u_vrcv/GATE_N rise quiet max arrival | 502.48 ps | 502.49 ps | -0.01 ps | 2.51 ps | yes |
+| u_vrcv/GATE_N rise quiet min arrival | 502.48 ps | 502.49 ps | -0.01 ps | 2.51 ps | yes |
+| u_vrcv/GATE_N rise min arrival | 244.98 ps | 244.95 ps | 0.02 ps | 1.22 ps | yes |
+| u_vrcv/GATE_N rise max arrival | 817.46 ps | 817.47 ps | -0.01 ps | 4.09 ps | yes |
+| u_vrcv/GATE_N fall quiet max arrival | 425.89 ps | 425.83 ps | 0.07 ps | 2.13 ps | yes |
+| u_vrcv/GATE_N fall quiet min arrival | 425.89 ps | 425.83 ps | 0.07 ps | 2.13 ps | yes |
+| u_vrcv/GATE_N fall min arrival | 212.38 ps | 212.28 ps | 0.11 ps | 1.06 ps | yes |
+| u_vrcv/GATE_N fall max arrival | 676.08 ps | 676.01 ps | 0.07 ps | 3.38 ps | yes |
+| u_vrcv/Q fall (victim fall) quiet max arrival | 691.76 ps | 691.61 ps | 0.15 ps | 3.46 ps | yes |
+| u_vrcv/Q fall (victim fall) quiet min arrival | 691.76 ps | 691.61 ps | 0.15 ps | 3.46 ps | yes |
+| u_vrcv/Q fall (victim fall) min arrival | 468.77 ps | 468.63 ps | 0.14 ps | 2.34 ps | yes |
+| u_vrcv/Q fall (victim fall) max arrival | 942.13 ps | 941.99 ps | 0.14 ps | 4.71 ps | yes |
 
 ![whole timed path](q1_gaten_m3_600_3agg_path.png)
 
@@ -180,4 +207,4 @@ Each is caught by a value outside its tolerance on that arc, never by a simulato
 - `sdf_edge_swapped` (SDF writer: the rise and fall slots of every entry swapped): spine_rc: each SDF entry as OpenSTA annotates it against the independent simulation's whole-path runs (tests/test_paths.py).
 - `sdf_min_max_swapped` (SDF writer: the min and max slots of every entry swapped (the same-direction delta written for max analysis)): spine_rc: each SDF entry as OpenSTA annotates it against the independent simulation's whole-path runs (tests/test_paths.py).
 
-Wall time 166 s.
+Wall time 151 s.

@@ -152,7 +152,7 @@ The SDF (q1_gaten_tm1_1500_3agg_rlc.sdf beside this report) adds the reduced mod
 | u_vrcv/Q fall (victim fall) min arrival | 720.42 ps | 701.58 ps | 18.84 ps | 70.16 ps | yes |
 | u_vrcv/Q fall (victim fall) max arrival | 1236.98 ps | 1216.07 ps | 20.90 ps | 121.61 ps | yes |
 
-The receiver pin clocks its cell: the victim net is a generated clock (divide by 2 at the victim driver pin, propagated) so that OpenSTA goes on through it to u_vrcv/Q, which the victim's fall moves (fall).  SDF carries no slew: the receiving cell's own delay sees OpenSTA's quiet slew at its pin, not the slew crosstalk leaves there.
+The receiver pin clocks its cell: the victim net is a generated clock (divide by 2 at the victim driver pin, propagated) so that OpenSTA goes on through it to u_vrcv/Q, which the victim's fall moves (fall).  SDF carries no slew, so OpenSTA would time the receiving cell with its quiet slew at the pin; the move crosstalk makes there (the model's whole-path runs: pin to Q against quiet) goes as INCREMENT IOPATH on the receiving cell, for that Q edge (the other left without an entry).
 
 Each SDF entry as OpenSTA annotates it (arc delay with the SDF minus without) against the same share of the stage delta in the ngspice runs:
 
@@ -170,6 +170,33 @@ Each SDF entry as OpenSTA annotates it (arc delay with the SDF minus without) ag
 | SDF IOPATH receiving cell rise max | 0.00 ps | 0.00 ps | 0.00 ps | 0.50 ps | yes |
 | SDF IOPATH receiving cell fall min | -1.37 ps | -1.33 ps | -0.04 ps | 0.50 ps | yes |
 | SDF IOPATH receiving cell fall max | 6.02 ps | 6.04 ps | -0.02 ps | 0.50 ps | yes |
+| SDF ABSOLUTE IOPATH rise min | 758.34 ps | 758.37 ps | -0.04 ps | 7.58 ps | yes |
+| SDF ABSOLUTE IOPATH rise max | 758.34 ps | 758.37 ps | -0.04 ps | 7.58 ps | yes |
+| SDF ABSOLUTE INTERCONNECT rise min | 7.51 ps | 7.52 ps | -0.01 ps | 0.50 ps | yes |
+| SDF ABSOLUTE INTERCONNECT rise max | 7.51 ps | 7.52 ps | -0.01 ps | 0.50 ps | yes |
+| SDF ABSOLUTE IOPATH fall min | 627.54 ps | 627.55 ps | -0.01 ps | 6.28 ps | yes |
+| SDF ABSOLUTE IOPATH fall max | 627.54 ps | 627.55 ps | -0.01 ps | 6.28 ps | yes |
+| SDF ABSOLUTE INTERCONNECT fall min | 7.59 ps | 7.59 ps | 0.00 ps | 0.50 ps | yes |
+| SDF ABSOLUTE INTERCONNECT fall max | 7.59 ps | 7.59 ps | 0.00 ps | 0.50 ps | yes |
+| SDF ABSOLUTE IOPATH receiving cell fall min | 316.42 ps | 316.42 ps | 0.00 ps | 3.16 ps | yes |
+| SDF ABSOLUTE IOPATH receiving cell fall max | 316.42 ps | 316.42 ps | 0.00 ps | 3.16 ps | yes |
+
+OpenSTA with the kit's quiet delays in place of its own (q1_gaten_tm1_1500_3agg_rlc_quiet.sdf, the ABSOLUTE variant: the model's quiet CLK -> Q, wire and receiving-cell delays) and the crosstalk SDF on top: what is left when OpenSTA's own delay calculation (the shipped Liberty) is taken out.  Gate 0.5% or 1 ps.
+
+| path | OpenSTA | ngspice | error | bound | ok |
+|---|---|---|---|---|---|
+| u_vrcv/GATE_N rise quiet max arrival | 765.85 ps | 765.90 ps | -0.05 ps | 3.83 ps | yes |
+| u_vrcv/GATE_N rise quiet min arrival | 765.85 ps | 765.90 ps | -0.05 ps | 3.83 ps | yes |
+| u_vrcv/GATE_N rise min arrival | 459.32 ps | 459.32 ps | 0.00 ps | 2.30 ps | yes |
+| u_vrcv/GATE_N rise max arrival | 1112.91 ps | 1112.96 ps | -0.05 ps | 5.56 ps | yes |
+| u_vrcv/GATE_N fall quiet max arrival | 635.14 ps | 635.15 ps | -0.01 ps | 3.18 ps | yes |
+| u_vrcv/GATE_N fall quiet min arrival | 635.14 ps | 635.15 ps | -0.01 ps | 3.18 ps | yes |
+| u_vrcv/GATE_N fall min arrival | 386.51 ps | 386.49 ps | 0.03 ps | 1.93 ps | yes |
+| u_vrcv/GATE_N fall max arrival | 893.62 ps | 893.61 ps | 0.01 ps | 4.47 ps | yes |
+| u_vrcv/Q fall (victim fall) quiet max arrival | 951.56 ps | 951.57 ps | -0.01 ps | 4.76 ps | yes |
+| u_vrcv/Q fall (victim fall) quiet min arrival | 951.56 ps | 951.57 ps | -0.01 ps | 4.76 ps | yes |
+| u_vrcv/Q fall (victim fall) min arrival | 701.57 ps | 701.58 ps | -0.01 ps | 3.51 ps | yes |
+| u_vrcv/Q fall (victim fall) max arrival | 1216.06 ps | 1216.07 ps | -0.01 ps | 6.08 ps | yes |
 
 ![whole timed path](q1_gaten_tm1_1500_3agg_rlc_path.png)
 
@@ -188,4 +215,4 @@ Each is caught by a value outside its tolerance on that arc, never by a simulato
 - `sdf_edge_swapped` (SDF writer: the rise and fall slots of every entry swapped): spine_rc: each SDF entry as OpenSTA annotates it against the independent simulation's whole-path runs (tests/test_paths.py).
 - `sdf_min_max_swapped` (SDF writer: the min and max slots of every entry swapped (the same-direction delta written for max analysis)): spine_rc: each SDF entry as OpenSTA annotates it against the independent simulation's whole-path runs (tests/test_paths.py).
 
-Wall time 197 s.
+Wall time 184 s.

@@ -150,6 +150,27 @@ Each SDF entry as OpenSTA annotates it (arc delay with the SDF minus without) ag
 | SDF INTERCONNECT rise max | -0.20 ps | -0.20 ps | -0.00 ps | 0.50 ps | yes |
 | SDF INTERCONNECT fall min | -6.76 ps | -6.73 ps | -0.03 ps | 0.50 ps | yes |
 | SDF INTERCONNECT fall max | 0.02 ps | 0.02 ps | -0.00 ps | 0.50 ps | yes |
+| SDF ABSOLUTE IOPATH rise min | 395.20 ps | 395.18 ps | 0.02 ps | 3.95 ps | yes |
+| SDF ABSOLUTE IOPATH rise max | 395.20 ps | 395.18 ps | 0.02 ps | 3.95 ps | yes |
+| SDF ABSOLUTE INTERCONNECT rise min | 7.84 ps | 7.84 ps | 0.00 ps | 0.50 ps | yes |
+| SDF ABSOLUTE INTERCONNECT rise max | 7.84 ps | 7.84 ps | 0.00 ps | 0.50 ps | yes |
+| SDF ABSOLUTE IOPATH fall min | 339.18 ps | 339.12 ps | 0.07 ps | 3.39 ps | yes |
+| SDF ABSOLUTE IOPATH fall max | 339.18 ps | 339.12 ps | 0.07 ps | 3.39 ps | yes |
+| SDF ABSOLUTE INTERCONNECT fall min | 7.61 ps | 7.61 ps | -0.00 ps | 0.50 ps | yes |
+| SDF ABSOLUTE INTERCONNECT fall max | 7.61 ps | 7.61 ps | -0.00 ps | 0.50 ps | yes |
+
+OpenSTA with the kit's quiet delays in place of its own (q1_rstb_m3_250_quiet.sdf, the ABSOLUTE variant: the model's quiet CLK -> Q, wire and receiving-cell delays) and the crosstalk SDF on top: what is left when OpenSTA's own delay calculation (the shipped Liberty) is taken out.  Gate 0.5% or 1 ps.
+
+| path | OpenSTA | ngspice | error | bound | ok |
+|---|---|---|---|---|---|
+| u_vrcv/RESET_B rise quiet max arrival | 403.04 ps | 403.01 ps | 0.02 ps | 2.02 ps | yes |
+| u_vrcv/RESET_B rise quiet min arrival | 403.04 ps | 403.01 ps | 0.02 ps | 2.02 ps | yes |
+| u_vrcv/RESET_B rise min arrival | 210.77 ps | 210.68 ps | 0.09 ps | 1.05 ps | yes |
+| u_vrcv/RESET_B rise max arrival | 657.37 ps | 657.35 ps | 0.03 ps | 3.29 ps | yes |
+| u_vrcv/RESET_B fall quiet max arrival | 346.79 ps | 346.73 ps | 0.06 ps | 1.73 ps | yes |
+| u_vrcv/RESET_B fall quiet min arrival | 346.79 ps | 346.73 ps | 0.06 ps | 1.73 ps | yes |
+| u_vrcv/RESET_B fall min arrival | 189.93 ps | 189.73 ps | 0.20 ps | 1.00 ps | yes |
+| u_vrcv/RESET_B fall max arrival | 538.77 ps | 538.72 ps | 0.05 ps | 2.69 ps | yes |
 
 Slack at the receiver pin (OpenSTA; the check's own time as in the quiet path, the SDF moves the arrival only):
 
@@ -175,4 +196,4 @@ Each is caught by a value outside its tolerance on that arc, never by a simulato
 - `sdf_edge_swapped` (SDF writer: the rise and fall slots of every entry swapped): spine_rc: each SDF entry as OpenSTA annotates it against the independent simulation's whole-path runs (tests/test_paths.py).
 - `sdf_min_max_swapped` (SDF writer: the min and max slots of every entry swapped (the same-direction delta written for max analysis)): spine_rc: each SDF entry as OpenSTA annotates it against the independent simulation's whole-path runs (tests/test_paths.py).
 
-Wall time 160 s.
+Wall time 145 s.

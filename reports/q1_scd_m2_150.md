@@ -150,6 +150,27 @@ Each SDF entry as OpenSTA annotates it (arc delay with the SDF minus without) ag
 | SDF INTERCONNECT rise max | 0.13 ps | 0.14 ps | -0.00 ps | 0.50 ps | yes |
 | SDF INTERCONNECT fall min | -0.64 ps | -0.69 ps | 0.04 ps | 0.50 ps | yes |
 | SDF INTERCONNECT fall max | 0.62 ps | 0.62 ps | -0.00 ps | 0.50 ps | yes |
+| SDF ABSOLUTE IOPATH rise min | 284.59 ps | 284.55 ps | 0.04 ps | 2.85 ps | yes |
+| SDF ABSOLUTE IOPATH rise max | 284.59 ps | 284.55 ps | 0.04 ps | 2.85 ps | yes |
+| SDF ABSOLUTE INTERCONNECT rise min | 2.73 ps | 2.72 ps | 0.00 ps | 0.50 ps | yes |
+| SDF ABSOLUTE INTERCONNECT rise max | 2.73 ps | 2.72 ps | 0.00 ps | 0.50 ps | yes |
+| SDF ABSOLUTE IOPATH fall min | 251.82 ps | 251.75 ps | 0.08 ps | 2.52 ps | yes |
+| SDF ABSOLUTE IOPATH fall max | 251.82 ps | 251.75 ps | 0.08 ps | 2.52 ps | yes |
+| SDF ABSOLUTE INTERCONNECT fall min | 2.70 ps | 2.69 ps | 0.00 ps | 0.50 ps | yes |
+| SDF ABSOLUTE INTERCONNECT fall max | 2.70 ps | 2.69 ps | 0.00 ps | 0.50 ps | yes |
+
+OpenSTA with the kit's quiet delays in place of its own (q1_scd_m2_150_quiet.sdf, the ABSOLUTE variant: the model's quiet CLK -> Q, wire and receiving-cell delays) and the crosstalk SDF on top: what is left when OpenSTA's own delay calculation (the shipped Liberty) is taken out.  Gate 0.5% or 1 ps.
+
+| path | OpenSTA | ngspice | error | bound | ok |
+|---|---|---|---|---|---|
+| u_vrcv/SCD rise quiet max arrival | 287.32 ps | 287.28 ps | 0.04 ps | 1.44 ps | yes |
+| u_vrcv/SCD rise quiet min arrival | 287.32 ps | 287.28 ps | 0.04 ps | 1.44 ps | yes |
+| u_vrcv/SCD rise min arrival | 233.31 ps | 233.29 ps | 0.02 ps | 1.17 ps | yes |
+| u_vrcv/SCD rise max arrival | 352.26 ps | 352.21 ps | 0.05 ps | 1.76 ps | yes |
+| u_vrcv/SCD fall quiet max arrival | 254.52 ps | 254.44 ps | 0.08 ps | 1.27 ps | yes |
+| u_vrcv/SCD fall quiet min arrival | 254.52 ps | 254.44 ps | 0.08 ps | 1.27 ps | yes |
+| u_vrcv/SCD fall min arrival | 209.52 ps | 209.39 ps | 0.13 ps | 1.05 ps | yes |
+| u_vrcv/SCD fall max arrival | 302.15 ps | 302.07 ps | 0.08 ps | 1.51 ps | yes |
 
 Slack at the receiver pin (OpenSTA; the check's own time as in the quiet path, the SDF moves the arrival only):
 
@@ -177,4 +198,4 @@ Each is caught by a value outside its tolerance on that arc, never by a simulato
 - `sdf_edge_swapped` (SDF writer: the rise and fall slots of every entry swapped): spine_rc: each SDF entry as OpenSTA annotates it against the independent simulation's whole-path runs (tests/test_paths.py).
 - `sdf_min_max_swapped` (SDF writer: the min and max slots of every entry swapped (the same-direction delta written for max analysis)): spine_rc: each SDF entry as OpenSTA annotates it against the independent simulation's whole-path runs (tests/test_paths.py).
 
-Wall time 168 s.
+Wall time 154 s.

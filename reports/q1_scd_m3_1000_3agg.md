@@ -152,6 +152,27 @@ Each SDF entry as OpenSTA annotates it (arc delay with the SDF minus without) ag
 | SDF INTERCONNECT rise max | -0.39 ps | -0.40 ps | 0.00 ps | 0.50 ps | yes |
 | SDF INTERCONNECT fall min | -40.76 ps | -40.64 ps | -0.12 ps | 0.50 ps | yes |
 | SDF INTERCONNECT fall max | 1.74 ps | 1.75 ps | -0.00 ps | 0.50 ps | yes |
+| SDF ABSOLUTE IOPATH rise min | 639.75 ps | 639.73 ps | 0.02 ps | 6.40 ps | yes |
+| SDF ABSOLUTE IOPATH rise max | 639.75 ps | 639.73 ps | 0.02 ps | 6.40 ps | yes |
+| SDF ABSOLUTE INTERCONNECT rise min | 46.16 ps | 46.16 ps | -0.00 ps | 0.50 ps | yes |
+| SDF ABSOLUTE INTERCONNECT rise max | 46.16 ps | 46.16 ps | -0.00 ps | 0.50 ps | yes |
+| SDF ABSOLUTE IOPATH fall min | 526.56 ps | 526.50 ps | 0.06 ps | 5.27 ps | yes |
+| SDF ABSOLUTE IOPATH fall max | 526.56 ps | 526.50 ps | 0.06 ps | 5.27 ps | yes |
+| SDF ABSOLUTE INTERCONNECT fall min | 45.78 ps | 45.78 ps | 0.00 ps | 0.50 ps | yes |
+| SDF ABSOLUTE INTERCONNECT fall max | 45.78 ps | 45.78 ps | 0.00 ps | 0.50 ps | yes |
+
+OpenSTA with the kit's quiet delays in place of its own (q1_scd_m3_1000_3agg_quiet.sdf, the ABSOLUTE variant: the model's quiet CLK -> Q, wire and receiving-cell delays) and the crosstalk SDF on top: what is left when OpenSTA's own delay calculation (the shipped Liberty) is taken out.  Gate 0.5% or 1 ps.
+
+| path | OpenSTA | ngspice | error | bound | ok |
+|---|---|---|---|---|---|
+| u_vrcv/SCD rise quiet max arrival | 685.91 ps | 685.89 ps | 0.02 ps | 3.43 ps | yes |
+| u_vrcv/SCD rise quiet min arrival | 685.91 ps | 685.89 ps | 0.02 ps | 3.43 ps | yes |
+| u_vrcv/SCD rise min arrival | 243.13 ps | 243.09 ps | 0.04 ps | 1.22 ps | yes |
+| u_vrcv/SCD rise max arrival | 1214.66 ps | 1214.65 ps | 0.01 ps | 6.07 ps | yes |
+| u_vrcv/SCD fall quiet max arrival | 572.34 ps | 572.28 ps | 0.06 ps | 2.86 ps | yes |
+| u_vrcv/SCD fall quiet min arrival | 572.34 ps | 572.28 ps | 0.06 ps | 2.86 ps | yes |
+| u_vrcv/SCD fall min arrival | 206.08 ps | 206.09 ps | -0.01 ps | 1.03 ps | yes |
+| u_vrcv/SCD fall max arrival | 991.79 ps | 991.73 ps | 0.06 ps | 4.96 ps | yes |
 
 Slack at the receiver pin (OpenSTA; the check's own time as in the quiet path, the SDF moves the arrival only):
 
@@ -179,4 +200,4 @@ Each is caught by a value outside its tolerance on that arc, never by a simulato
 - `sdf_edge_swapped` (SDF writer: the rise and fall slots of every entry swapped): spine_rc: each SDF entry as OpenSTA annotates it against the independent simulation's whole-path runs (tests/test_paths.py).
 - `sdf_min_max_swapped` (SDF writer: the min and max slots of every entry swapped (the same-direction delta written for max analysis)): spine_rc: each SDF entry as OpenSTA annotates it against the independent simulation's whole-path runs (tests/test_paths.py).
 
-Wall time 155 s.
+Wall time 140 s.

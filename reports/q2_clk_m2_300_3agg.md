@@ -144,7 +144,7 @@ The SDF (q2_clk_m2_300_3agg.sdf beside this report) adds the reduced model's wor
 | u_vrcv/Q rise (victim rise) min arrival | 530.24 ps | 519.91 ps | 10.33 ps | 51.99 ps | yes |
 | u_vrcv/Q rise (victim rise) max arrival | 689.28 ps | 677.95 ps | 11.33 ps | 67.79 ps | yes |
 
-The receiver pin clocks its cell: the victim net is a generated clock (divide by 2 at the victim driver pin, propagated) so that OpenSTA goes on through it to u_vrcv/Q, which the victim's rise moves (rise).  SDF carries no slew: the receiving cell's own delay sees OpenSTA's quiet slew at its pin, not the slew crosstalk leaves there.
+The receiver pin clocks its cell: the victim net is a generated clock (divide by 2 at the victim driver pin, propagated) so that OpenSTA goes on through it to u_vrcv/Q, which the victim's rise moves (rise).  SDF carries no slew, so OpenSTA would time the receiving cell with its quiet slew at the pin; the move crosstalk makes there (the model's whole-path runs: pin to Q against quiet) goes as INCREMENT IOPATH on the receiving cell, for that Q edge (the other left without an entry).
 
 Each SDF entry as OpenSTA annotates it (arc delay with the SDF minus without) against the same share of the stage delta in the ngspice runs:
 
@@ -162,6 +162,33 @@ Each SDF entry as OpenSTA annotates it (arc delay with the SDF minus without) ag
 | SDF IOPATH receiving cell rise max | -0.82 ps | -0.79 ps | -0.02 ps | 0.50 ps | yes |
 | SDF IOPATH receiving cell fall min | 0.00 ps | 0.00 ps | 0.00 ps | 0.50 ps | yes |
 | SDF IOPATH receiving cell fall max | 0.00 ps | 0.00 ps | 0.00 ps | 0.50 ps | yes |
+| SDF ABSOLUTE IOPATH rise min | 336.70 ps | 336.68 ps | 0.03 ps | 3.37 ps | yes |
+| SDF ABSOLUTE IOPATH rise max | 336.70 ps | 336.68 ps | 0.03 ps | 3.37 ps | yes |
+| SDF ABSOLUTE INTERCONNECT rise min | 8.61 ps | 8.61 ps | -0.00 ps | 0.50 ps | yes |
+| SDF ABSOLUTE INTERCONNECT rise max | 8.61 ps | 8.61 ps | -0.00 ps | 0.50 ps | yes |
+| SDF ABSOLUTE IOPATH fall min | 289.96 ps | 289.90 ps | 0.06 ps | 2.90 ps | yes |
+| SDF ABSOLUTE IOPATH fall max | 289.96 ps | 289.90 ps | 0.06 ps | 2.90 ps | yes |
+| SDF ABSOLUTE INTERCONNECT fall min | 8.53 ps | 8.52 ps | 0.01 ps | 0.50 ps | yes |
+| SDF ABSOLUTE INTERCONNECT fall max | 8.53 ps | 8.52 ps | 0.01 ps | 0.50 ps | yes |
+| SDF ABSOLUTE IOPATH receiving cell rise min | 247.53 ps | 247.41 ps | 0.12 ps | 2.47 ps | yes |
+| SDF ABSOLUTE IOPATH receiving cell rise max | 247.53 ps | 247.41 ps | 0.12 ps | 2.47 ps | yes |
+
+OpenSTA with the kit's quiet delays in place of its own (q2_clk_m2_300_3agg_quiet.sdf, the ABSOLUTE variant: the model's quiet CLK -> Q, wire and receiving-cell delays) and the crosstalk SDF on top: what is left when OpenSTA's own delay calculation (the shipped Liberty) is taken out.  Gate 0.5% or 1 ps.
+
+| path | OpenSTA | ngspice | error | bound | ok |
+|---|---|---|---|---|---|
+| u_vrcv/CLK rise quiet max arrival | 345.31 ps | 345.28 ps | 0.03 ps | 1.73 ps | yes |
+| u_vrcv/CLK rise quiet min arrival | 345.31 ps | 345.28 ps | 0.03 ps | 1.73 ps | yes |
+| u_vrcv/CLK rise min arrival | 275.55 ps | 275.51 ps | 0.04 ps | 1.38 ps | yes |
+| u_vrcv/CLK rise max arrival | 431.38 ps | 431.33 ps | 0.05 ps | 2.16 ps | yes |
+| u_vrcv/CLK fall quiet max arrival | 298.49 ps | 298.42 ps | 0.07 ps | 1.49 ps | yes |
+| u_vrcv/CLK fall quiet min arrival | 298.49 ps | 298.42 ps | 0.07 ps | 1.49 ps | yes |
+| u_vrcv/CLK fall min arrival | 238.29 ps | 238.24 ps | 0.05 ps | 1.19 ps | yes |
+| u_vrcv/CLK fall max arrival | 361.57 ps | 361.50 ps | 0.07 ps | 1.81 ps | yes |
+| u_vrcv/Q rise (victim rise) quiet max arrival | 592.84 ps | 592.70 ps | 0.14 ps | 2.96 ps | yes |
+| u_vrcv/Q rise (victim rise) quiet min arrival | 592.84 ps | 592.70 ps | 0.14 ps | 2.96 ps | yes |
+| u_vrcv/Q rise (victim rise) min arrival | 520.02 ps | 519.91 ps | 0.11 ps | 2.60 ps | yes |
+| u_vrcv/Q rise (victim rise) max arrival | 678.09 ps | 677.95 ps | 0.14 ps | 3.39 ps | yes |
 
 ![whole timed path](q2_clk_m2_300_3agg_path.png)
 
@@ -180,4 +207,4 @@ Each is caught by a value outside its tolerance on that arc, never by a simulato
 - `sdf_edge_swapped` (SDF writer: the rise and fall slots of every entry swapped): spine_rc: each SDF entry as OpenSTA annotates it against the independent simulation's whole-path runs (tests/test_paths.py).
 - `sdf_min_max_swapped` (SDF writer: the min and max slots of every entry swapped (the same-direction delta written for max analysis)): spine_rc: each SDF entry as OpenSTA annotates it against the independent simulation's whole-path runs (tests/test_paths.py).
 
-Wall time 179 s.
+Wall time 166 s.

@@ -144,7 +144,7 @@ The SDF (q2_clk_m3_400_3agg.sdf beside this report) adds the reduced model's wor
 | u_vrcv/Q rise (victim rise) min arrival | 530.97 ps | 516.00 ps | 14.98 ps | 51.60 ps | yes |
 | u_vrcv/Q rise (victim rise) max arrival | 891.45 ps | 875.61 ps | 15.84 ps | 87.56 ps | yes |
 
-The receiver pin clocks its cell: the victim net is a generated clock (divide by 2 at the victim driver pin, propagated) so that OpenSTA goes on through it to u_vrcv/Q, which the victim's rise moves (rise).  SDF carries no slew: the receiving cell's own delay sees OpenSTA's quiet slew at its pin, not the slew crosstalk leaves there.
+The receiver pin clocks its cell: the victim net is a generated clock (divide by 2 at the victim driver pin, propagated) so that OpenSTA goes on through it to u_vrcv/Q, which the victim's rise moves (rise).  SDF carries no slew, so OpenSTA would time the receiving cell with its quiet slew at the pin; the move crosstalk makes there (the model's whole-path runs: pin to Q against quiet) goes as INCREMENT IOPATH on the receiving cell, for that Q edge (the other left without an entry).
 
 Each SDF entry as OpenSTA annotates it (arc delay with the SDF minus without) against the same share of the stage delta in the ngspice runs:
 
@@ -162,6 +162,33 @@ Each SDF entry as OpenSTA annotates it (arc delay with the SDF minus without) ag
 | SDF IOPATH receiving cell rise max | 0.15 ps | 0.16 ps | -0.01 ps | 0.50 ps | yes |
 | SDF IOPATH receiving cell fall min | 0.00 ps | 0.00 ps | 0.00 ps | 0.50 ps | yes |
 | SDF IOPATH receiving cell fall max | 0.00 ps | 0.00 ps | 0.00 ps | 0.50 ps | yes |
+| SDF ABSOLUTE IOPATH rise min | 387.31 ps | 387.28 ps | 0.02 ps | 3.87 ps | yes |
+| SDF ABSOLUTE IOPATH rise max | 387.31 ps | 387.28 ps | 0.02 ps | 3.87 ps | yes |
+| SDF ABSOLUTE INTERCONNECT rise min | 15.46 ps | 15.45 ps | 0.01 ps | 0.50 ps | yes |
+| SDF ABSOLUTE INTERCONNECT rise max | 15.46 ps | 15.45 ps | 0.01 ps | 0.50 ps | yes |
+| SDF ABSOLUTE IOPATH fall min | 328.30 ps | 328.24 ps | 0.06 ps | 3.28 ps | yes |
+| SDF ABSOLUTE IOPATH fall max | 328.30 ps | 328.24 ps | 0.06 ps | 3.28 ps | yes |
+| SDF ABSOLUTE INTERCONNECT fall min | 15.23 ps | 15.22 ps | 0.00 ps | 0.50 ps | yes |
+| SDF ABSOLUTE INTERCONNECT fall max | 15.23 ps | 15.22 ps | 0.00 ps | 0.50 ps | yes |
+| SDF ABSOLUTE IOPATH receiving cell rise min | 275.36 ps | 275.26 ps | 0.11 ps | 2.75 ps | yes |
+| SDF ABSOLUTE IOPATH receiving cell rise max | 275.36 ps | 275.26 ps | 0.11 ps | 2.75 ps | yes |
+
+OpenSTA with the kit's quiet delays in place of its own (q2_clk_m3_400_3agg_quiet.sdf, the ABSOLUTE variant: the model's quiet CLK -> Q, wire and receiving-cell delays) and the crosstalk SDF on top: what is left when OpenSTA's own delay calculation (the shipped Liberty) is taken out.  Gate 0.5% or 1 ps.
+
+| path | OpenSTA | ngspice | error | bound | ok |
+|---|---|---|---|---|---|
+| u_vrcv/CLK rise quiet max arrival | 402.77 ps | 402.73 ps | 0.03 ps | 2.01 ps | yes |
+| u_vrcv/CLK rise quiet min arrival | 402.77 ps | 402.73 ps | 0.03 ps | 2.01 ps | yes |
+| u_vrcv/CLK rise min arrival | 260.39 ps | 260.43 ps | -0.04 ps | 1.30 ps | yes |
+| u_vrcv/CLK rise max arrival | 600.21 ps | 600.20 ps | 0.01 ps | 3.00 ps | yes |
+| u_vrcv/CLK fall quiet max arrival | 343.53 ps | 343.47 ps | 0.06 ps | 1.72 ps | yes |
+| u_vrcv/CLK fall quiet min arrival | 343.53 ps | 343.47 ps | 0.06 ps | 1.72 ps | yes |
+| u_vrcv/CLK fall min arrival | 215.64 ps | 215.65 ps | -0.01 ps | 1.08 ps | yes |
+| u_vrcv/CLK fall max arrival | 495.36 ps | 495.39 ps | -0.03 ps | 2.48 ps | yes |
+| u_vrcv/Q rise (victim rise) quiet max arrival | 678.13 ps | 677.99 ps | 0.14 ps | 3.39 ps | yes |
+| u_vrcv/Q rise (victim rise) quiet min arrival | 678.13 ps | 677.99 ps | 0.14 ps | 3.39 ps | yes |
+| u_vrcv/Q rise (victim rise) min arrival | 516.16 ps | 516.00 ps | 0.16 ps | 2.58 ps | yes |
+| u_vrcv/Q rise (victim rise) max arrival | 875.72 ps | 875.61 ps | 0.11 ps | 4.38 ps | yes |
 
 ![whole timed path](q2_clk_m3_400_3agg_path.png)
 
@@ -180,4 +207,4 @@ Each is caught by a value outside its tolerance on that arc, never by a simulato
 - `sdf_edge_swapped` (SDF writer: the rise and fall slots of every entry swapped): spine_rc: each SDF entry as OpenSTA annotates it against the independent simulation's whole-path runs (tests/test_paths.py).
 - `sdf_min_max_swapped` (SDF writer: the min and max slots of every entry swapped (the same-direction delta written for max analysis)): spine_rc: each SDF entry as OpenSTA annotates it against the independent simulation's whole-path runs (tests/test_paths.py).
 
-Wall time 185 s.
+Wall time 171 s.

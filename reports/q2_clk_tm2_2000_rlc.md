@@ -152,7 +152,7 @@ The SDF (q2_clk_tm2_2000_rlc.sdf beside this report) adds the reduced model's wo
 | u_vrcv/Q rise (victim rise) min arrival | 755.64 ps | 737.59 ps | 18.05 ps | 73.76 ps | yes |
 | u_vrcv/Q rise (victim rise) max arrival | 1328.80 ps | 1309.93 ps | 18.86 ps | 130.99 ps | yes |
 
-The receiver pin clocks its cell: the victim net is a generated clock (divide by 2 at the victim driver pin, propagated) so that OpenSTA goes on through it to u_vrcv/Q, which the victim's rise moves (rise).  SDF carries no slew: the receiving cell's own delay sees OpenSTA's quiet slew at its pin, not the slew crosstalk leaves there.
+The receiver pin clocks its cell: the victim net is a generated clock (divide by 2 at the victim driver pin, propagated) so that OpenSTA goes on through it to u_vrcv/Q, which the victim's rise moves (rise).  SDF carries no slew, so OpenSTA would time the receiving cell with its quiet slew at the pin; the move crosstalk makes there (the model's whole-path runs: pin to Q against quiet) goes as INCREMENT IOPATH on the receiving cell, for that Q edge (the other left without an entry).
 
 Each SDF entry as OpenSTA annotates it (arc delay with the SDF minus without) against the same share of the stage delta in the ngspice runs:
 
@@ -170,6 +170,33 @@ Each SDF entry as OpenSTA annotates it (arc delay with the SDF minus without) ag
 | SDF IOPATH receiving cell rise max | 4.24 ps | 4.22 ps | 0.02 ps | 0.50 ps | yes |
 | SDF IOPATH receiving cell fall min | 0.00 ps | 0.00 ps | 0.00 ps | 0.50 ps | yes |
 | SDF IOPATH receiving cell fall max | 0.00 ps | 0.00 ps | 0.00 ps | 0.50 ps | yes |
+| SDF ABSOLUTE IOPATH rise min | 645.25 ps | 645.26 ps | -0.01 ps | 6.45 ps | yes |
+| SDF ABSOLUTE IOPATH rise max | 645.25 ps | 645.26 ps | -0.01 ps | 6.45 ps | yes |
+| SDF ABSOLUTE INTERCONNECT rise min | 8.77 ps | 8.76 ps | 0.00 ps | 0.50 ps | yes |
+| SDF ABSOLUTE INTERCONNECT rise max | 8.77 ps | 8.76 ps | 0.00 ps | 0.50 ps | yes |
+| SDF ABSOLUTE IOPATH fall min | 534.53 ps | 534.54 ps | -0.02 ps | 5.35 ps | yes |
+| SDF ABSOLUTE IOPATH fall max | 534.53 ps | 534.54 ps | -0.02 ps | 5.35 ps | yes |
+| SDF ABSOLUTE INTERCONNECT fall min | 9.69 ps | 9.69 ps | 0.00 ps | 0.50 ps | yes |
+| SDF ABSOLUTE INTERCONNECT fall max | 9.69 ps | 9.69 ps | 0.00 ps | 0.50 ps | yes |
+| SDF ABSOLUTE IOPATH receiving cell rise min | 344.08 ps | 344.08 ps | 0.00 ps | 3.44 ps | yes |
+| SDF ABSOLUTE IOPATH receiving cell rise max | 344.08 ps | 344.08 ps | 0.00 ps | 3.44 ps | yes |
+
+OpenSTA with the kit's quiet delays in place of its own (q2_clk_tm2_2000_rlc_quiet.sdf, the ABSOLUTE variant: the model's quiet CLK -> Q, wire and receiving-cell delays) and the crosstalk SDF on top: what is left when OpenSTA's own delay calculation (the shipped Liberty) is taken out.  Gate 0.5% or 1 ps.
+
+| path | OpenSTA | ngspice | error | bound | ok |
+|---|---|---|---|---|---|
+| u_vrcv/CLK rise quiet max arrival | 654.02 ps | 654.03 ps | -0.01 ps | 3.27 ps | yes |
+| u_vrcv/CLK rise quiet min arrival | 654.02 ps | 654.03 ps | -0.01 ps | 3.27 ps | yes |
+| u_vrcv/CLK rise min arrival | 405.35 ps | 405.47 ps | -0.12 ps | 2.03 ps | yes |
+| u_vrcv/CLK rise max arrival | 961.60 ps | 961.64 ps | -0.03 ps | 4.81 ps | yes |
+| u_vrcv/CLK fall quiet max arrival | 544.22 ps | 544.23 ps | -0.01 ps | 2.72 ps | yes |
+| u_vrcv/CLK fall quiet min arrival | 544.22 ps | 544.23 ps | -0.01 ps | 2.72 ps | yes |
+| u_vrcv/CLK fall min arrival | 335.04 ps | 334.99 ps | 0.05 ps | 1.67 ps | yes |
+| u_vrcv/CLK fall max arrival | 763.02 ps | 762.98 ps | 0.04 ps | 3.81 ps | yes |
+| u_vrcv/Q rise (victim rise) quiet max arrival | 998.09 ps | 998.10 ps | -0.01 ps | 4.99 ps | yes |
+| u_vrcv/Q rise (victim rise) quiet min arrival | 998.09 ps | 998.10 ps | -0.01 ps | 4.99 ps | yes |
+| u_vrcv/Q rise (victim rise) min arrival | 737.58 ps | 737.59 ps | -0.01 ps | 3.69 ps | yes |
+| u_vrcv/Q rise (victim rise) max arrival | 1309.93 ps | 1309.93 ps | -0.01 ps | 6.55 ps | yes |
 
 ![whole timed path](q2_clk_tm2_2000_rlc_path.png)
 
@@ -188,4 +215,4 @@ Each is caught by a value outside its tolerance on that arc, never by a simulato
 - `sdf_edge_swapped` (SDF writer: the rise and fall slots of every entry swapped): spine_rc: each SDF entry as OpenSTA annotates it against the independent simulation's whole-path runs (tests/test_paths.py).
 - `sdf_min_max_swapped` (SDF writer: the min and max slots of every entry swapped (the same-direction delta written for max analysis)): spine_rc: each SDF entry as OpenSTA annotates it against the independent simulation's whole-path runs (tests/test_paths.py).
 
-Wall time 194 s.
+Wall time 180 s.

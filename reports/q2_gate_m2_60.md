@@ -150,6 +150,27 @@ Each SDF entry as OpenSTA annotates it (arc delay with the SDF minus without) ag
 | SDF INTERCONNECT rise max | 1.47 ps | 1.22 ps | 0.26 ps | 0.50 ps | yes |
 | SDF INTERCONNECT fall min | -1.22 ps | -1.10 ps | -0.12 ps | 0.50 ps | yes |
 | SDF INTERCONNECT fall max | 0.47 ps | 0.44 ps | 0.03 ps | 0.50 ps | yes |
+| SDF ABSOLUTE IOPATH rise min | 293.78 ps | 293.73 ps | 0.05 ps | 2.94 ps | yes |
+| SDF ABSOLUTE IOPATH rise max | 293.78 ps | 293.73 ps | 0.05 ps | 2.94 ps | yes |
+| SDF ABSOLUTE INTERCONNECT rise min | 2.24 ps | 2.26 ps | -0.02 ps | 0.50 ps | yes |
+| SDF ABSOLUTE INTERCONNECT rise max | 2.24 ps | 2.26 ps | -0.02 ps | 0.50 ps | yes |
+| SDF ABSOLUTE IOPATH fall min | 255.78 ps | 255.72 ps | 0.06 ps | 2.56 ps | yes |
+| SDF ABSOLUTE IOPATH fall max | 255.78 ps | 255.72 ps | 0.06 ps | 2.56 ps | yes |
+| SDF ABSOLUTE INTERCONNECT fall min | 2.22 ps | 2.20 ps | 0.01 ps | 0.50 ps | yes |
+| SDF ABSOLUTE INTERCONNECT fall max | 2.22 ps | 2.20 ps | 0.01 ps | 0.50 ps | yes |
+
+OpenSTA with the kit's quiet delays in place of its own (q2_gate_m2_60_quiet.sdf, the ABSOLUTE variant: the model's quiet CLK -> Q, wire and receiving-cell delays) and the crosstalk SDF on top: what is left when OpenSTA's own delay calculation (the shipped Liberty) is taken out.  Gate 0.5% or 1 ps.
+
+| path | OpenSTA | ngspice | error | bound | ok |
+|---|---|---|---|---|---|
+| u_vrcv/GATE rise quiet max arrival | 296.02 ps | 295.99 ps | 0.04 ps | 1.48 ps | yes |
+| u_vrcv/GATE rise quiet min arrival | 296.02 ps | 295.99 ps | 0.04 ps | 1.48 ps | yes |
+| u_vrcv/GATE rise min arrival | 257.28 ps | 257.28 ps | -0.01 ps | 1.29 ps | yes |
+| u_vrcv/GATE rise max arrival | 338.25 ps | 338.16 ps | 0.09 ps | 1.69 ps | yes |
+| u_vrcv/GATE fall quiet max arrival | 258.00 ps | 257.92 ps | 0.08 ps | 1.29 ps | yes |
+| u_vrcv/GATE fall quiet min arrival | 258.00 ps | 257.92 ps | 0.08 ps | 1.29 ps | yes |
+| u_vrcv/GATE fall min arrival | 223.23 ps | 223.27 ps | -0.04 ps | 1.12 ps | yes |
+| u_vrcv/GATE fall max arrival | 288.40 ps | 288.32 ps | 0.08 ps | 1.44 ps | yes |
 
 Slack at the receiver pin (OpenSTA; the check's own time as in the quiet path, the SDF moves the arrival only):
 
@@ -177,4 +198,4 @@ Each is caught by a value outside its tolerance on that arc, never by a simulato
 - `sdf_edge_swapped` (SDF writer: the rise and fall slots of every entry swapped): spine_rc: each SDF entry as OpenSTA annotates it against the independent simulation's whole-path runs (tests/test_paths.py).
 - `sdf_min_max_swapped` (SDF writer: the min and max slots of every entry swapped (the same-direction delta written for max analysis)): spine_rc: each SDF entry as OpenSTA annotates it against the independent simulation's whole-path runs (tests/test_paths.py).
 
-Wall time 190 s.
+Wall time 177 s.

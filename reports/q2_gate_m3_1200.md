@@ -150,6 +150,27 @@ Each SDF entry as OpenSTA annotates it (arc delay with the SDF minus without) ag
 | SDF INTERCONNECT rise max | 16.18 ps | 16.18 ps | 0.00 ps | 0.50 ps | yes |
 | SDF INTERCONNECT fall min | -40.87 ps | -40.82 ps | -0.04 ps | 0.50 ps | yes |
 | SDF INTERCONNECT fall max | 253.46 ps | 253.46 ps | -0.01 ps | 2.53 ps | yes |
+| SDF ABSOLUTE IOPATH rise min | 489.82 ps | 489.80 ps | 0.02 ps | 4.90 ps | yes |
+| SDF ABSOLUTE IOPATH rise max | 489.82 ps | 489.80 ps | 0.02 ps | 4.90 ps | yes |
+| SDF ABSOLUTE INTERCONNECT rise min | 66.06 ps | 66.07 ps | -0.00 ps | 0.66 ps | yes |
+| SDF ABSOLUTE INTERCONNECT rise max | 66.06 ps | 66.07 ps | -0.00 ps | 0.66 ps | yes |
+| SDF ABSOLUTE IOPATH fall min | 401.78 ps | 401.72 ps | 0.05 ps | 4.02 ps | yes |
+| SDF ABSOLUTE IOPATH fall max | 401.78 ps | 401.72 ps | 0.05 ps | 4.02 ps | yes |
+| SDF ABSOLUTE INTERCONNECT fall min | 65.04 ps | 65.04 ps | 0.00 ps | 0.65 ps | yes |
+| SDF ABSOLUTE INTERCONNECT fall max | 65.04 ps | 65.04 ps | 0.00 ps | 0.65 ps | yes |
+
+OpenSTA with the kit's quiet delays in place of its own (q2_gate_m3_1200_quiet.sdf, the ABSOLUTE variant: the model's quiet CLK -> Q, wire and receiving-cell delays) and the crosstalk SDF on top: what is left when OpenSTA's own delay calculation (the shipped Liberty) is taken out.  Gate 0.5% or 1 ps.
+
+| path | OpenSTA | ngspice | error | bound | ok |
+|---|---|---|---|---|---|
+| u_vrcv/GATE rise quiet max arrival | 555.88 ps | 555.87 ps | 0.02 ps | 2.78 ps | yes |
+| u_vrcv/GATE rise quiet min arrival | 555.88 ps | 555.87 ps | 0.02 ps | 2.78 ps | yes |
+| u_vrcv/GATE rise min arrival | 314.98 ps | 314.96 ps | 0.02 ps | 1.57 ps | yes |
+| u_vrcv/GATE rise max arrival | 907.59 ps | 907.57 ps | 0.02 ps | 4.54 ps | yes |
+| u_vrcv/GATE fall quiet max arrival | 466.82 ps | 466.77 ps | 0.06 ps | 2.33 ps | yes |
+| u_vrcv/GATE fall quiet min arrival | 466.82 ps | 466.77 ps | 0.06 ps | 2.33 ps | yes |
+| u_vrcv/GATE fall min arrival | 264.21 ps | 264.17 ps | 0.04 ps | 1.32 ps | yes |
+| u_vrcv/GATE fall max arrival | 717.60 ps | 717.55 ps | 0.06 ps | 3.59 ps | yes |
 
 Slack at the receiver pin (OpenSTA; the check's own time as in the quiet path, the SDF moves the arrival only):
 
@@ -177,4 +198,4 @@ Each is caught by a value outside its tolerance on that arc, never by a simulato
 - `sdf_edge_swapped` (SDF writer: the rise and fall slots of every entry swapped): spine_rc: each SDF entry as OpenSTA annotates it against the independent simulation's whole-path runs (tests/test_paths.py).
 - `sdf_min_max_swapped` (SDF writer: the min and max slots of every entry swapped (the same-direction delta written for max analysis)): spine_rc: each SDF entry as OpenSTA annotates it against the independent simulation's whole-path runs (tests/test_paths.py).
 
-Wall time 176 s.
+Wall time 163 s.

@@ -144,7 +144,7 @@ The SDF (q2_gaten_m3_600_3agg.sdf beside this report) adds the reduced model's w
 | u_vrcv/Q fall (victim fall) min arrival | 463.68 ps | 443.24 ps | 20.44 ps | 44.32 ps | yes |
 | u_vrcv/Q fall (victim fall) max arrival | 872.91 ps | 851.22 ps | 21.68 ps | 85.12 ps | yes |
 
-The receiver pin clocks its cell: the victim net is a generated clock (divide by 2 at the victim driver pin, propagated) so that OpenSTA goes on through it to u_vrcv/Q, which the victim's fall moves (fall).  SDF carries no slew: the receiving cell's own delay sees OpenSTA's quiet slew at its pin, not the slew crosstalk leaves there.
+The receiver pin clocks its cell: the victim net is a generated clock (divide by 2 at the victim driver pin, propagated) so that OpenSTA goes on through it to u_vrcv/Q, which the victim's fall moves (fall).  SDF carries no slew, so OpenSTA would time the receiving cell with its quiet slew at the pin; the move crosstalk makes there (the model's whole-path runs: pin to Q against quiet) goes as INCREMENT IOPATH on the receiving cell, for that Q edge (the other left without an entry).
 
 Each SDF entry as OpenSTA annotates it (arc delay with the SDF minus without) against the same share of the stage delta in the ngspice runs:
 
@@ -162,6 +162,33 @@ Each SDF entry as OpenSTA annotates it (arc delay with the SDF minus without) ag
 | SDF IOPATH receiving cell rise max | 0.00 ps | 0.00 ps | 0.00 ps | 0.50 ps | yes |
 | SDF IOPATH receiving cell fall min | -17.00 ps | -16.89 ps | -0.12 ps | 0.50 ps | yes |
 | SDF IOPATH receiving cell fall max | -1.46 ps | -1.46 ps | -0.01 ps | 0.50 ps | yes |
+| SDF ABSOLUTE IOPATH rise min | 434.14 ps | 434.12 ps | 0.02 ps | 4.34 ps | yes |
+| SDF ABSOLUTE IOPATH rise max | 434.14 ps | 434.12 ps | 0.02 ps | 4.34 ps | yes |
+| SDF ABSOLUTE INTERCONNECT rise min | 26.93 ps | 26.95 ps | -0.02 ps | 0.50 ps | yes |
+| SDF ABSOLUTE INTERCONNECT rise max | 26.93 ps | 26.95 ps | -0.02 ps | 0.50 ps | yes |
+| SDF ABSOLUTE IOPATH fall min | 364.17 ps | 364.11 ps | 0.06 ps | 3.64 ps | yes |
+| SDF ABSOLUTE IOPATH fall max | 364.17 ps | 364.11 ps | 0.06 ps | 3.64 ps | yes |
+| SDF ABSOLUTE INTERCONNECT fall min | 26.66 ps | 26.66 ps | -0.00 ps | 0.50 ps | yes |
+| SDF ABSOLUTE INTERCONNECT fall max | 26.66 ps | 26.66 ps | -0.00 ps | 0.50 ps | yes |
+| SDF ABSOLUTE IOPATH receiving cell fall min | 244.57 ps | 244.49 ps | 0.08 ps | 2.44 ps | yes |
+| SDF ABSOLUTE IOPATH receiving cell fall max | 244.57 ps | 244.49 ps | 0.08 ps | 2.44 ps | yes |
+
+OpenSTA with the kit's quiet delays in place of its own (q2_gaten_m3_600_3agg_quiet.sdf, the ABSOLUTE variant: the model's quiet CLK -> Q, wire and receiving-cell delays) and the crosstalk SDF on top: what is left when OpenSTA's own delay calculation (the shipped Liberty) is taken out.  Gate 0.5% or 1 ps.
+
+| path | OpenSTA | ngspice | error | bound | ok |
+|---|---|---|---|---|---|
+| u_vrcv/GATE_N rise quiet max arrival | 461.06 ps | 461.06 ps | 0.00 ps | 2.31 ps | yes |
+| u_vrcv/GATE_N rise quiet min arrival | 461.06 ps | 461.06 ps | 0.00 ps | 2.31 ps | yes |
+| u_vrcv/GATE_N rise min arrival | 247.76 ps | 247.74 ps | 0.02 ps | 1.24 ps | yes |
+| u_vrcv/GATE_N rise max arrival | 743.18 ps | 743.15 ps | 0.03 ps | 3.72 ps | yes |
+| u_vrcv/GATE_N fall quiet max arrival | 390.83 ps | 390.77 ps | 0.05 ps | 1.95 ps | yes |
+| u_vrcv/GATE_N fall quiet min arrival | 390.83 ps | 390.77 ps | 0.05 ps | 1.95 ps | yes |
+| u_vrcv/GATE_N fall min arrival | 215.80 ps | 215.64 ps | 0.16 ps | 1.08 ps | yes |
+| u_vrcv/GATE_N fall max arrival | 608.25 ps | 608.19 ps | 0.06 ps | 3.04 ps | yes |
+| u_vrcv/Q fall (victim fall) quiet max arrival | 635.40 ps | 635.26 ps | 0.14 ps | 3.18 ps | yes |
+| u_vrcv/Q fall (victim fall) quiet min arrival | 635.40 ps | 635.26 ps | 0.14 ps | 3.18 ps | yes |
+| u_vrcv/Q fall (victim fall) min arrival | 443.37 ps | 443.24 ps | 0.13 ps | 2.22 ps | yes |
+| u_vrcv/Q fall (victim fall) max arrival | 851.36 ps | 851.22 ps | 0.14 ps | 4.26 ps | yes |
 
 ![whole timed path](q2_gaten_m3_600_3agg_path.png)
 
@@ -180,4 +207,4 @@ Each is caught by a value outside its tolerance on that arc, never by a simulato
 - `sdf_edge_swapped` (SDF writer: the rise and fall slots of every entry swapped): spine_rc: each SDF entry as OpenSTA annotates it against the independent simulation's whole-path runs (tests/test_paths.py).
 - `sdf_min_max_swapped` (SDF writer: the min and max slots of every entry swapped (the same-direction delta written for max analysis)): spine_rc: each SDF entry as OpenSTA annotates it against the independent simulation's whole-path runs (tests/test_paths.py).
 
-Wall time 171 s.
+Wall time 157 s.

@@ -150,6 +150,27 @@ Each SDF entry as OpenSTA annotates it (arc delay with the SDF minus without) ag
 | SDF INTERCONNECT rise max | 240.91 ps | 240.92 ps | -0.01 ps | 2.41 ps | yes |
 | SDF INTERCONNECT fall min | -21.36 ps | -21.38 ps | 0.02 ps | 0.50 ps | yes |
 | SDF INTERCONNECT fall max | 30.02 ps | 30.00 ps | 0.02 ps | 0.50 ps | yes |
+| SDF ABSOLUTE IOPATH rise min | 444.49 ps | 444.47 ps | 0.02 ps | 4.44 ps | yes |
+| SDF ABSOLUTE IOPATH rise max | 444.49 ps | 444.47 ps | 0.02 ps | 4.44 ps | yes |
+| SDF ABSOLUTE INTERCONNECT rise min | 48.79 ps | 48.79 ps | 0.00 ps | 0.50 ps | yes |
+| SDF ABSOLUTE INTERCONNECT rise max | 48.79 ps | 48.79 ps | 0.00 ps | 0.50 ps | yes |
+| SDF ABSOLUTE IOPATH fall min | 369.47 ps | 369.41 ps | 0.06 ps | 3.69 ps | yes |
+| SDF ABSOLUTE IOPATH fall max | 369.47 ps | 369.41 ps | 0.06 ps | 3.69 ps | yes |
+| SDF ABSOLUTE INTERCONNECT fall min | 47.85 ps | 47.85 ps | 0.00 ps | 0.50 ps | yes |
+| SDF ABSOLUTE INTERCONNECT fall max | 47.85 ps | 47.85 ps | 0.00 ps | 0.50 ps | yes |
+
+OpenSTA with the kit's quiet delays in place of its own (q2_rstb_m2_1000_quiet.sdf, the ABSOLUTE variant: the model's quiet CLK -> Q, wire and receiving-cell delays) and the crosstalk SDF on top: what is left when OpenSTA's own delay calculation (the shipped Liberty) is taken out.  Gate 0.5% or 1 ps.
+
+| path | OpenSTA | ngspice | error | bound | ok |
+|---|---|---|---|---|---|
+| u_vrcv/RESET_B rise quiet max arrival | 493.28 ps | 493.26 ps | 0.02 ps | 2.47 ps | yes |
+| u_vrcv/RESET_B rise quiet min arrival | 493.28 ps | 493.26 ps | 0.02 ps | 2.47 ps | yes |
+| u_vrcv/RESET_B rise min arrival | 329.01 ps | 328.98 ps | 0.02 ps | 1.64 ps | yes |
+| u_vrcv/RESET_B rise max arrival | 729.21 ps | 729.19 ps | 0.02 ps | 3.65 ps | yes |
+| u_vrcv/RESET_B fall quiet max arrival | 417.32 ps | 417.26 ps | 0.06 ps | 2.09 ps | yes |
+| u_vrcv/RESET_B fall quiet min arrival | 417.32 ps | 417.26 ps | 0.06 ps | 2.09 ps | yes |
+| u_vrcv/RESET_B fall min arrival | 279.76 ps | 279.69 ps | 0.07 ps | 1.40 ps | yes |
+| u_vrcv/RESET_B fall max arrival | 576.44 ps | 576.40 ps | 0.05 ps | 2.88 ps | yes |
 
 Slack at the receiver pin (OpenSTA; the check's own time as in the quiet path, the SDF moves the arrival only):
 
@@ -175,4 +196,4 @@ Each is caught by a value outside its tolerance on that arc, never by a simulato
 - `sdf_edge_swapped` (SDF writer: the rise and fall slots of every entry swapped): spine_rc: each SDF entry as OpenSTA annotates it against the independent simulation's whole-path runs (tests/test_paths.py).
 - `sdf_min_max_swapped` (SDF writer: the min and max slots of every entry swapped (the same-direction delta written for max analysis)): spine_rc: each SDF entry as OpenSTA annotates it against the independent simulation's whole-path runs (tests/test_paths.py).
 
-Wall time 188 s.
+Wall time 174 s.

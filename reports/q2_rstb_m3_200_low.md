@@ -150,6 +150,27 @@ Each SDF entry as OpenSTA annotates it (arc delay with the SDF minus without) ag
 | SDF INTERCONNECT rise max | 0.05 ps | 0.04 ps | 0.01 ps | 0.50 ps | yes |
 | SDF INTERCONNECT fall min | -0.07 ps | -0.07 ps | 0.00 ps | 0.50 ps | yes |
 | SDF INTERCONNECT fall max | 0.06 ps | 0.05 ps | 0.01 ps | 0.50 ps | yes |
+| SDF ABSOLUTE IOPATH rise min | 289.83 ps | 289.78 ps | 0.05 ps | 2.90 ps | yes |
+| SDF ABSOLUTE IOPATH rise max | 289.83 ps | 289.78 ps | 0.05 ps | 2.90 ps | yes |
+| SDF ABSOLUTE INTERCONNECT rise min | 2.27 ps | 2.25 ps | 0.01 ps | 0.50 ps | yes |
+| SDF ABSOLUTE INTERCONNECT rise max | 2.27 ps | 2.25 ps | 0.01 ps | 0.50 ps | yes |
+| SDF ABSOLUTE IOPATH fall min | 253.02 ps | 252.95 ps | 0.07 ps | 2.53 ps | yes |
+| SDF ABSOLUTE IOPATH fall max | 253.02 ps | 252.95 ps | 0.07 ps | 2.53 ps | yes |
+| SDF ABSOLUTE INTERCONNECT fall min | 2.26 ps | 2.26 ps | -0.00 ps | 0.50 ps | yes |
+| SDF ABSOLUTE INTERCONNECT fall max | 2.26 ps | 2.26 ps | -0.00 ps | 0.50 ps | yes |
+
+OpenSTA with the kit's quiet delays in place of its own (q2_rstb_m3_200_low_quiet.sdf, the ABSOLUTE variant: the model's quiet CLK -> Q, wire and receiving-cell delays) and the crosstalk SDF on top: what is left when OpenSTA's own delay calculation (the shipped Liberty) is taken out.  Gate 0.5% or 1 ps.
+
+| path | OpenSTA | ngspice | error | bound | ok |
+|---|---|---|---|---|---|
+| u_vrcv/RESET_B rise quiet max arrival | 292.10 ps | 292.04 ps | 0.06 ps | 1.46 ps | yes |
+| u_vrcv/RESET_B rise quiet min arrival | 292.10 ps | 292.04 ps | 0.06 ps | 1.46 ps | yes |
+| u_vrcv/RESET_B rise min arrival | 288.56 ps | 288.52 ps | 0.04 ps | 1.44 ps | yes |
+| u_vrcv/RESET_B rise max arrival | 295.77 ps | 295.71 ps | 0.05 ps | 1.48 ps | yes |
+| u_vrcv/RESET_B fall quiet max arrival | 255.28 ps | 255.22 ps | 0.07 ps | 1.28 ps | yes |
+| u_vrcv/RESET_B fall quiet min arrival | 255.28 ps | 255.22 ps | 0.07 ps | 1.28 ps | yes |
+| u_vrcv/RESET_B fall min arrival | 252.18 ps | 252.11 ps | 0.08 ps | 1.26 ps | yes |
+| u_vrcv/RESET_B fall max arrival | 258.19 ps | 258.14 ps | 0.05 ps | 1.29 ps | yes |
 
 Slack at the receiver pin (OpenSTA; the check's own time as in the quiet path, the SDF moves the arrival only):
 
@@ -175,4 +196,4 @@ Each is caught by a value outside its tolerance on that arc, never by a simulato
 - `sdf_edge_swapped` (SDF writer: the rise and fall slots of every entry swapped): spine_rc: each SDF entry as OpenSTA annotates it against the independent simulation's whole-path runs (tests/test_paths.py).
 - `sdf_min_max_swapped` (SDF writer: the min and max slots of every entry swapped (the same-direction delta written for max analysis)): spine_rc: each SDF entry as OpenSTA annotates it against the independent simulation's whole-path runs (tests/test_paths.py).
 
-Wall time 182 s.
+Wall time 169 s.

@@ -150,6 +150,27 @@ Each SDF entry as OpenSTA annotates it (arc delay with the SDF minus without) ag
 | SDF INTERCONNECT rise max | 0.33 ps | 0.31 ps | 0.01 ps | 0.50 ps | yes |
 | SDF INTERCONNECT fall min | -2.93 ps | -2.96 ps | 0.03 ps | 0.50 ps | yes |
 | SDF INTERCONNECT fall max | 1.05 ps | 1.06 ps | -0.01 ps | 0.50 ps | yes |
+| SDF ABSOLUTE IOPATH rise min | 307.38 ps | 307.34 ps | 0.04 ps | 3.07 ps | yes |
+| SDF ABSOLUTE IOPATH rise max | 307.38 ps | 307.34 ps | 0.04 ps | 3.07 ps | yes |
+| SDF ABSOLUTE INTERCONNECT rise min | 3.33 ps | 3.35 ps | -0.01 ps | 0.50 ps | yes |
+| SDF ABSOLUTE INTERCONNECT rise max | 3.33 ps | 3.35 ps | -0.01 ps | 0.50 ps | yes |
+| SDF ABSOLUTE IOPATH fall min | 266.88 ps | 266.81 ps | 0.07 ps | 2.67 ps | yes |
+| SDF ABSOLUTE IOPATH fall max | 266.88 ps | 266.81 ps | 0.07 ps | 2.67 ps | yes |
+| SDF ABSOLUTE INTERCONNECT fall min | 3.30 ps | 3.30 ps | -0.00 ps | 0.50 ps | yes |
+| SDF ABSOLUTE INTERCONNECT fall max | 3.30 ps | 3.30 ps | -0.00 ps | 0.50 ps | yes |
+
+OpenSTA with the kit's quiet delays in place of its own (q2_scd_m2_80_quiet.sdf, the ABSOLUTE variant: the model's quiet CLK -> Q, wire and receiving-cell delays) and the crosstalk SDF on top: what is left when OpenSTA's own delay calculation (the shipped Liberty) is taken out.  Gate 0.5% or 1 ps.
+
+| path | OpenSTA | ngspice | error | bound | ok |
+|---|---|---|---|---|---|
+| u_vrcv/SCD rise quiet max arrival | 310.71 ps | 310.68 ps | 0.03 ps | 1.55 ps | yes |
+| u_vrcv/SCD rise quiet min arrival | 310.71 ps | 310.68 ps | 0.03 ps | 1.55 ps | yes |
+| u_vrcv/SCD rise min arrival | 250.48 ps | 250.45 ps | 0.02 ps | 1.25 ps | yes |
+| u_vrcv/SCD rise max arrival | 380.90 ps | 380.84 ps | 0.06 ps | 1.90 ps | yes |
+| u_vrcv/SCD fall quiet max arrival | 270.17 ps | 270.11 ps | 0.07 ps | 1.35 ps | yes |
+| u_vrcv/SCD fall quiet min arrival | 270.17 ps | 270.11 ps | 0.07 ps | 1.35 ps | yes |
+| u_vrcv/SCD fall min arrival | 213.71 ps | 213.60 ps | 0.11 ps | 1.07 ps | yes |
+| u_vrcv/SCD fall max arrival | 320.31 ps | 320.25 ps | 0.06 ps | 1.60 ps | yes |
 
 Slack at the receiver pin (OpenSTA; the check's own time as in the quiet path, the SDF moves the arrival only):
 
@@ -177,4 +198,4 @@ Each is caught by a value outside its tolerance on that arc, never by a simulato
 - `sdf_edge_swapped` (SDF writer: the rise and fall slots of every entry swapped): spine_rc: each SDF entry as OpenSTA annotates it against the independent simulation's whole-path runs (tests/test_paths.py).
 - `sdf_min_max_swapped` (SDF writer: the min and max slots of every entry swapped (the same-direction delta written for max analysis)): spine_rc: each SDF entry as OpenSTA annotates it against the independent simulation's whole-path runs (tests/test_paths.py).
 
-Wall time 174 s.
+Wall time 160 s.

@@ -160,6 +160,27 @@ Each SDF entry as OpenSTA annotates it (arc delay with the SDF minus without) ag
 | SDF INTERCONNECT rise max | 15.55 ps | 15.47 ps | 0.08 ps | 0.50 ps | yes |
 | SDF INTERCONNECT fall min | -22.68 ps | -22.53 ps | -0.15 ps | 0.50 ps | yes |
 | SDF INTERCONNECT fall max | 4.50 ps | 4.26 ps | 0.24 ps | 0.50 ps | yes |
+| SDF ABSOLUTE IOPATH rise min | 749.50 ps | 749.50 ps | 0.00 ps | 7.50 ps | yes |
+| SDF ABSOLUTE IOPATH rise max | 749.50 ps | 749.50 ps | 0.00 ps | 7.50 ps | yes |
+| SDF ABSOLUTE INTERCONNECT rise min | 10.79 ps | 10.81 ps | -0.01 ps | 0.50 ps | yes |
+| SDF ABSOLUTE INTERCONNECT rise max | 10.79 ps | 10.81 ps | -0.01 ps | 0.50 ps | yes |
+| SDF ABSOLUTE IOPATH fall min | 616.54 ps | 616.57 ps | -0.03 ps | 6.17 ps | yes |
+| SDF ABSOLUTE IOPATH fall max | 616.54 ps | 616.57 ps | -0.03 ps | 6.17 ps | yes |
+| SDF ABSOLUTE INTERCONNECT fall min | 12.70 ps | 12.69 ps | 0.01 ps | 0.50 ps | yes |
+| SDF ABSOLUTE INTERCONNECT fall max | 12.70 ps | 12.69 ps | 0.01 ps | 0.50 ps | yes |
+
+OpenSTA with the kit's quiet delays in place of its own (q2_scd_tm2_2500_rlc_quiet.sdf, the ABSOLUTE variant: the model's quiet CLK -> Q, wire and receiving-cell delays) and the crosstalk SDF on top: what is left when OpenSTA's own delay calculation (the shipped Liberty) is taken out.  Gate 0.5% or 1 ps.
+
+| path | OpenSTA | ngspice | error | bound | ok |
+|---|---|---|---|---|---|
+| u_vrcv/SCD rise quiet max arrival | 760.29 ps | 760.31 ps | -0.01 ps | 3.80 ps | yes |
+| u_vrcv/SCD rise quiet min arrival | 760.29 ps | 760.31 ps | -0.01 ps | 3.80 ps | yes |
+| u_vrcv/SCD rise min arrival | 446.11 ps | 446.10 ps | 0.01 ps | 2.23 ps | yes |
+| u_vrcv/SCD rise max arrival | 1148.45 ps | 1148.36 ps | 0.09 ps | 5.74 ps | yes |
+| u_vrcv/SCD fall quiet max arrival | 629.25 ps | 629.26 ps | -0.02 ps | 3.15 ps | yes |
+| u_vrcv/SCD fall quiet min arrival | 629.25 ps | 629.26 ps | -0.02 ps | 3.15 ps | yes |
+| u_vrcv/SCD fall min arrival | 363.90 ps | 364.11 ps | -0.21 ps | 1.82 ps | yes |
+| u_vrcv/SCD fall max arrival | 906.16 ps | 906.05 ps | 0.12 ps | 4.53 ps | yes |
 
 Slack at the receiver pin (OpenSTA; the check's own time as in the quiet path, the SDF moves the arrival only):
 
@@ -187,4 +208,4 @@ Each is caught by a value outside its tolerance on that arc, never by a simulato
 - `sdf_edge_swapped` (SDF writer: the rise and fall slots of every entry swapped): spine_rc: each SDF entry as OpenSTA annotates it against the independent simulation's whole-path runs (tests/test_paths.py).
 - `sdf_min_max_swapped` (SDF writer: the min and max slots of every entry swapped (the same-direction delta written for max analysis)): spine_rc: each SDF entry as OpenSTA annotates it against the independent simulation's whole-path runs (tests/test_paths.py).
 
-Wall time 200 s.
+Wall time 186 s.

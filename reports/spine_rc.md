@@ -142,7 +142,7 @@ The SDF (spine_rc.sdf beside this report) adds the reduced model's worst-case cr
 | u_vrcv/Q rise (victim rise) min arrival | 471.98 ps | 457.62 ps | 14.36 ps | 45.76 ps | yes |
 | u_vrcv/Q rise (victim rise) max arrival | 1486.56 ps | 1470.55 ps | 16.01 ps | 147.05 ps | yes |
 
-The receiver pin clocks its cell: the victim net is a generated clock (divide by 2 at the victim driver pin, propagated) so that OpenSTA goes on through it to u_vrcv/Q, which the victim's rise moves (rise).  SDF carries no slew: the receiving cell's own delay sees OpenSTA's quiet slew at its pin, not the slew crosstalk leaves there.
+The receiver pin clocks its cell: the victim net is a generated clock (divide by 2 at the victim driver pin, propagated) so that OpenSTA goes on through it to u_vrcv/Q, which the victim's rise moves (rise).  SDF carries no slew, so OpenSTA would time the receiving cell with its quiet slew at the pin; the move crosstalk makes there (the model's whole-path runs: pin to Q against quiet) goes as INCREMENT IOPATH on the receiving cell, for that Q edge (the other left without an entry).
 
 Each SDF entry as OpenSTA annotates it (arc delay with the SDF minus without) against the same share of the stage delta in the ngspice runs:
 
@@ -160,6 +160,33 @@ Each SDF entry as OpenSTA annotates it (arc delay with the SDF minus without) ag
 | SDF IOPATH receiving cell rise max | -0.01 ps | 0.00 ps | -0.01 ps | 0.50 ps | yes |
 | SDF IOPATH receiving cell fall min | 0.00 ps | 0.00 ps | 0.00 ps | 0.50 ps | yes |
 | SDF IOPATH receiving cell fall max | 0.00 ps | 0.00 ps | 0.00 ps | 0.50 ps | yes |
+| SDF ABSOLUTE IOPATH rise min | 555.42 ps | 555.40 ps | 0.02 ps | 5.55 ps | yes |
+| SDF ABSOLUTE IOPATH rise max | 555.42 ps | 555.40 ps | 0.02 ps | 5.55 ps | yes |
+| SDF ABSOLUTE INTERCONNECT rise min | 18.91 ps | 18.90 ps | 0.01 ps | 0.50 ps | yes |
+| SDF ABSOLUTE INTERCONNECT rise max | 18.91 ps | 18.90 ps | 0.01 ps | 0.50 ps | yes |
+| SDF ABSOLUTE IOPATH fall min | 462.62 ps | 462.55 ps | 0.07 ps | 4.63 ps | yes |
+| SDF ABSOLUTE IOPATH fall max | 462.62 ps | 462.55 ps | 0.07 ps | 4.63 ps | yes |
+| SDF ABSOLUTE INTERCONNECT fall min | 18.78 ps | 18.78 ps | 0.00 ps | 0.50 ps | yes |
+| SDF ABSOLUTE INTERCONNECT fall max | 18.78 ps | 18.78 ps | 0.00 ps | 0.50 ps | yes |
+| SDF ABSOLUTE IOPATH receiving cell rise min | 338.90 ps | 338.80 ps | 0.10 ps | 3.39 ps | yes |
+| SDF ABSOLUTE IOPATH receiving cell rise max | 338.90 ps | 338.80 ps | 0.10 ps | 3.39 ps | yes |
+
+OpenSTA with the kit's quiet delays in place of its own (spine_rc_quiet.sdf, the ABSOLUTE variant: the model's quiet CLK -> Q, wire and receiving-cell delays) and the crosstalk SDF on top: what is left when OpenSTA's own delay calculation (the shipped Liberty) is taken out.  Gate 0.5% or 1 ps.
+
+| path | OpenSTA | ngspice | error | bound | ok |
+|---|---|---|---|---|---|
+| u_vrcv/CLK rise quiet max arrival | 574.34 ps | 574.30 ps | 0.03 ps | 2.87 ps | yes |
+| u_vrcv/CLK rise quiet min arrival | 574.34 ps | 574.30 ps | 0.03 ps | 2.87 ps | yes |
+| u_vrcv/CLK rise min arrival | 212.02 ps | 211.95 ps | 0.07 ps | 1.06 ps | yes |
+| u_vrcv/CLK rise max arrival | 1131.78 ps | 1131.75 ps | 0.03 ps | 5.66 ps | yes |
+| u_vrcv/CLK fall quiet max arrival | 481.40 ps | 481.33 ps | 0.07 ps | 2.41 ps | yes |
+| u_vrcv/CLK fall quiet min arrival | 481.40 ps | 481.33 ps | 0.07 ps | 2.41 ps | yes |
+| u_vrcv/CLK fall min arrival | 191.04 ps | 190.89 ps | 0.14 ps | 1.00 ps | yes |
+| u_vrcv/CLK fall max arrival | 916.27 ps | 916.20 ps | 0.07 ps | 4.58 ps | yes |
+| u_vrcv/Q rise (victim rise) quiet max arrival | 913.24 ps | 913.10 ps | 0.14 ps | 4.57 ps | yes |
+| u_vrcv/Q rise (victim rise) quiet min arrival | 913.24 ps | 913.10 ps | 0.14 ps | 4.57 ps | yes |
+| u_vrcv/Q rise (victim rise) min arrival | 457.74 ps | 457.62 ps | 0.12 ps | 2.29 ps | yes |
+| u_vrcv/Q rise (victim rise) max arrival | 1470.67 ps | 1470.55 ps | 0.12 ps | 7.35 ps | yes |
 
 ![whole timed path](spine_rc_path.png)
 
@@ -178,4 +205,4 @@ Each is caught by a value outside its tolerance on that arc, never by a simulato
 - `sdf_edge_swapped` (SDF writer: the rise and fall slots of every entry swapped): spine_rc: each SDF entry as OpenSTA annotates it against the independent simulation's whole-path runs (tests/test_paths.py).
 - `sdf_min_max_swapped` (SDF writer: the min and max slots of every entry swapped (the same-direction delta written for max analysis)): spine_rc: each SDF entry as OpenSTA annotates it against the independent simulation's whole-path runs (tests/test_paths.py).
 
-Wall time 150 s.
+Wall time 134 s.
