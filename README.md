@@ -228,9 +228,12 @@ checked by a test:
   2 ps; at 3 ps a glitch peak is 1.0 mV off its 1 ps value, against a 1 mV gate.
 
 Measured in December 2026 on this machine (8 shared vCPUs): `.ci/run` on a clean clone
-with an empty HOME, pinned to 2 cores (`taskset -c 0,1`), took 31.6 min and 61.2 CPU
-minutes (`/usr/bin/time`, ngspice included; 3310 tests), the other 6 cores busy with the
-main job.  15.7 CPU minutes of it are the RLC nets: their skew-0 playback at a 1 ps step
+with an empty HOME, pinned to 2 cores (`taskset -c 0,1`), took 25.0 min and 47.9 CPU
+minutes (`/usr/bin/time`, ngspice included; 3450 tests), the other cores mostly idle; the
+timed paths are 2.4 CPU minutes of it (20 independent whole-path runs at 2 ps, 6 runs of
+the models with the receiving cell live, 9 OpenSTA runs).  In an earlier session, with
+the other 6 cores busy, the suite without the timed paths took 31.6 min and 61.2 CPU
+minutes (3310 tests).  15.7 CPU minutes of it are the RLC nets: their skew-0 playback at a 1 ps step
 (36 runs, 12.4 min), one of them by the independent path (1.9 min) and without its
 inductors (1.5 min).  The same suite before them took 18.0 min and 34.5 CPU minutes in
 another session; the rest of it took 45 CPU minutes in this one (see below on comparing
