@@ -5,11 +5,12 @@
 Each case is played at skew 0 and then searched for its worst-case aggressor alignment
 (alignment.py), full net and reduced model alike; the full net is then played at the
 model's worst skews.  Then the crosstalk in timing: the model's worst-case deltas as an SDF
-(reports/CASE.sdf), OpenSTA's victim path with it against the whole path run at transistor
-level (paths.py; reports/CASE_path.png).  One case writes reports/CASE.md with a Bode and a
-waveform plot; --all plays every case (all ngspice runs of a round in one process pool, one thread a run)
-and also writes reports/cases.md, reports/cases.json and reports/paths.md.  Exit status 1 if any figure
-misses its gate or any run fails; 2 on bad input (an unknown case or kit, a folder that
+(reports/CASE.sdf, and its quiet delays as CASE_quiet.sdf), OpenSTA's victim path with it
+against the whole path run at transistor level (paths.py; reports/CASE_path.png).  One case
+writes reports/CASE.md with a Bode and a waveform plot; --all plays every case (all ngspice
+runs of a round in one process pool, one thread a run) and also writes reports/cases.md,
+reports/cases.json and reports/paths.md.  Exit status 1 if any figure misses its gate or
+any run fails; 2 on bad input (an unknown case or kit, a folder that
 cannot be written, a case file that does not read), found before any ngspice run starts.
 A failing run deletes nothing already in --reports: each report is written whole once its
 case has finished, and the set's summary only when every case has.

@@ -3,9 +3,9 @@ delay, and the victim's timed path quiet and with the kit's SDF of its crosstalk
 
 The design is a case's cells (its roles: driver and receiver of each net, victim first)
 written as a Verilog top, constrained by tcl/case.sdc and driven by the Tcl templates
-tcl/sta_read.tcl, tcl/sta_wire.tcl and tcl/sta_path.tcl.  Each run has its own folder; a run that fails, warns
-or leaves a coupled net's driver unannotated raises StaError naming that folder.  Values are
-SI (seconds, farads) here, Liberty units in the SDC.
+tcl/sta_read.tcl, tcl/sta_wire.tcl and tcl/sta_path.tcl.  Each run has its own folder; a
+run that fails, warns or leaves a coupled net's driver unannotated raises StaError naming
+that folder.  Values are SI (seconds, farads) here, Liberty units in the SDC.
 """
 import math
 import re
@@ -15,7 +15,7 @@ from string import Template
 
 from .kit import kit
 from . import cells
-from .liberty import header as liberty_header, pin_functions, state_output
+from .liberty import header as liberty_header, pin_functions
 
 TCL = Path(__file__).resolve().parent.parent / "tcl"
 STA = "sta"
@@ -207,8 +207,6 @@ def wire_delays(spef, workdir, roles, calculators=(DEFAULT_CALCULATOR,), from_pi
     return out
 
 
-# Receiver pin functions that clock their cell: the path goes on through it to its Q.
-CLOCKING = ("clock", "clock_n", "gate", "gate_n")
 # Side-input functions a receiver's checks depend on, set by case analysis at the levels the
 # decks tie them to (cells.TIES): scan mode on, clock-gate test off, asynchronous set and
 # reset released.
@@ -231,8 +229,10 @@ def path_setup(design, kit_=None):
             cases.append(f"set_case_analysis {level} [get_ports {net}]")
     q_pin = None
     clock_lines = "# (the receiver pin clocks nothing: the path ends at its check)"
-    if funcs[rp] in CLOCKING:
-        q_pin = f"{ri}/{state_output(rc, k.liberty)}"
+    cap = cells.capture(k, design.roles)
+    if cap is not None:
+        # the path goes on through the receiving cell to its stored state's output
+        q_pin = f"{ri}/{cap[0]}"
         # Q toggles at every launch clock rise in playback: a clock divided by 2.  Propagated
         # clocks take the clock port's input transition (the ideal clock's slew is gone).
         clock_lines = "\n".join([
@@ -284,7 +284,8 @@ def parse_path(log, workdir):
     'arc'[tag][(arc, from edge, to edge, min|max)] = delay, arc 'iopath' / 'interconnect';
     'arrival'[tag][pin][(rise|fall, clock edge)] = (min, max), each from its clock edge's
     time; 'slack'[tag][pin][rise|fall] = (min, max) (hold or removal, setup or recovery);
-    tag 'quiet' or 'sdf'.  An edge with no value is absent."""
+    tag 'quiet', 'sdf', and with an ABSOLUTE SDF 'absolute' and 'kit' (sta.paths).  An
+    edge with no value is absent."""
     # the clock edges come last (sta_path.tcl prints them after a timing update)
     clocks = {w[1]: [float(x) for x in w[3:5]] for w in map(str.split, log.splitlines())
               if len(w) == 5 and w[0] == "clock"}
