@@ -147,10 +147,9 @@ def path_all(items, kit=None, workers=None, progress=None, reuse=False):
     each, what path_runs returns, or the exception."""
     gens = []
     for case, subckt, workdir, figs in items:
-        skews = {d: {e: figs["worst"][e][d]["skews"] for e in EDGES}
-                 for d in playback.DIRECTIONS}
         gens.append(playback.path_runs(subckt, cases.get(case).roles(), workdir,
-                                       figs["placement"], skews, timing(case, kit), kit))
+                                       figs["placement"], worst_skews(figs)[0],
+                                       timing(case, kit), kit))
     return ngspice.run_rounds(gens, workers, progress, reuse)
 
 

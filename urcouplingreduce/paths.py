@@ -22,25 +22,18 @@ delta (the driver pin's crossing for IOPATH, the wire delay for INTERCONNECT).
 import math
 from pathlib import Path
 
-from . import cases, cells, flow, gates, independent, liberty, sdf, spef, sta
+from . import cases, cells, flow, gates, independent, liberty, sdf, sta
 from .kit import kit
 
 EDGES = ("rise", "fall")
 SLOT = {"min": "same", "max": "opposite"}          # SDF slot -> the run it comes from
-KINDS = ("quiet", "min", "max")
-
-
-def skews(model_figs):
-    """The model's worst skews of each direction, in independent.play's layout."""
-    w = model_figs["worst"]
-    return {d: {e: tuple(w[e][d]["skews"]) for e in EDGES} for d in SLOT.values()}
 
 
 def reference_item(case, model_figs, workdir):
     """independent.play_many's item for a case's whole-path runs: the full net, receiving
     cell live, quiet and at the model's worst skews (aggressors placed from its own
     calibration run, as the kit places them)."""
-    return dict(case_name=case, workdir=Path(workdir), skews=skews(model_figs),
+    return dict(case_name=case, workdir=Path(workdir), skews=flow.worst_skews(model_figs)[0],
                 corrections=0, live=True, zero=False,
                 tstep=min(independent.TSTEP, cases.get(case).tstep))
 
@@ -62,10 +55,10 @@ def write_quiet_sdf(case, model_figs, path, path_runs=None):
 def timing(case, sdf_path, workdir, absolute=None):
     """OpenSTA's victim path of a case, quiet and with `sdf_path` (sta.paths); with
     `absolute` (write_quiet_sdf's file) also with the kit's quiet delays in place of its
-    own, then `sdf_path` on top."""
-    rlc = any(n.ind for n in spef.read(cases.spef_path(case)).coupled().nets.values())
+    own, then `sdf_path` on top.  An RLC net is timed with its inductors shorted
+    (flow.sta_spef), every driver annotated."""
     return sta.paths(flow.sta_spef(case, workdir), sdf_path, Path(workdir) / "path",
-                     cases.get(case).roles(), annotated=not rlc, absolute=absolute)
+                     cases.get(case).roles(), absolute=absolute)
 
 
 def _ref_delay(ref, edge, kind, figure):

@@ -252,8 +252,7 @@ def path_setup(design, kit_=None):
     return fields, q_pin
 
 
-def paths(spef, sdf, workdir, roles, calculator=DEFAULT_CALCULATOR, annotated=True,
-          absolute=None):
+def paths(spef, sdf, workdir, roles, calculator=DEFAULT_CALCULATOR, absolute=None):
     """OpenSTA on a case's victim path, quiet and with `sdf` read on top (tcl/sta_path.tcl);
     with `absolute` (an ABSOLUTE SDF of the quiet delays), that read in place of OpenSTA's
     own (tag 'absolute') and then `sdf` again on top (tag 'kit').  Returns parse_path's
@@ -269,7 +268,7 @@ def paths(spef, sdf, workdir, roles, calculator=DEFAULT_CALCULATOR, annotated=Tr
                             f"read_sdf {{{sdf}}}", "stage kit"])
     (run / "path.tcl").write_text(_render("sta_path.tcl", read_script=run / "read.tcl",
                                           sdf=sdf, absolute_stages=stages, **fields))
-    log = _run(run, "path.tcl", design, annotated)
+    log = _run(run, "path.tcl", design)
     out = parse_path(log, run)
     out.update(q_pin=q_pin, receiver_pin=fields["receiver_pin"], log=log)
     return out
