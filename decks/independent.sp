@@ -20,5 +20,8 @@ $cells
 $wire
 
 .save $saves
+* a source corner a time point lands within minbreak of is taken as reached (ngspice's own
+* distance, 1e-10 of the step, is less than the round-off of a run of equal steps)
+.options minbreak=$minbreak
 .tran $tstep $tstop 0 $tmax
 .end

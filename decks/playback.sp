@@ -27,5 +27,10 @@ Xnet $net_ports $net_name
 $nodeset
 
 .save $saves
+* a breakpoint (a source corner) a time point lands within minbreak of is taken as reached:
+* ngspice's own distance, 1e-10 of the step, is less than the round-off by which a run of
+* equal steps can fall short of a corner, and the leftover step of ~1e-22 s never converges
+* ("Timestep too small"; urcouplingreduce/playback.py MINBREAK)
+.options minbreak=$minbreak
 .tran $tstep $tstop 0 $tstep
 .end

@@ -58,7 +58,7 @@ def box_plan(centres):
 def play(jobs, work):
     done = [0]
 
-    def progress(folder, error):
+    def progress(folder, error, how=None):
         done[0] += 1
         if done[0] % 100 == 0 or error:
             print(f"[{done[0]}] {folder}{' FAILED: ' + str(error) if error else ''}",

@@ -62,7 +62,7 @@ def main(argv=None):
                   (name, no_l, w / "play_no_l")]
     done = [0]
 
-    def progress(folder, error):
+    def progress(folder, error, how=None):
         done[0] += 1
         print(f"[{done[0]}] {folder}{' FAILED' if error else ''}", file=sys.stderr, flush=True)
 

@@ -93,7 +93,7 @@ def main(argv=None):
             where.append((name, net))
     done = [0]
 
-    def progress(folder, error):
+    def progress(folder, error, how=None):
         done[0] += 1
         print(f"[{done[0]}] {folder}{' FAILED' if error else ''}", file=sys.stderr, flush=True)
 

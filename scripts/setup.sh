@@ -22,9 +22,12 @@ if ! "$py" -c "import venv, ensurepip" 2>/dev/null; then
   apt-get update -qq && apt-get install -y -qq python3-venv >/dev/null
   py=/usr/bin/python3
 fi
-if [ ! -x .venv/bin/python ] || ! .venv/bin/python -c "import numpy, scipy, matplotlib, pytest" 2>/dev/null; then
+if [ ! -x .venv/bin/python ] || ! .venv/bin/pip install -q -r requirements.txt; then
   rm -rf .venv
   "$py" -m venv .venv
   .venv/bin/pip install -q -r requirements.txt
 fi
-.venv/bin/python -c "import numpy, scipy, matplotlib, pytest; print('setup: numpy', numpy.__version__, 'scipy', scipy.__version__, 'matplotlib', matplotlib.__version__, 'pytest', pytest.__version__)"
+# the `urcouplingreduce` command (pyproject.toml), the package where it lies in the repository
+.venv/bin/pip install -q --no-build-isolation --no-deps -e .
+.venv/bin/python -c "import numpy, scipy, matplotlib, pytest, tqdm; print('setup: numpy', numpy.__version__, 'scipy', scipy.__version__, 'matplotlib', matplotlib.__version__, 'tqdm', tqdm.__version__, 'pytest', pytest.__version__)"
+.venv/bin/urcouplingreduce --version

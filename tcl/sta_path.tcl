@@ -3,13 +3,8 @@
 # with the kit's SDF of the case's crosstalk read on top.  Filled by urcouplingreduce/sta.py
 # (fields are string.Template $$names); a Warning or Error line in the log fails the run.
 source {$read_script}
-# The receiving cell's side inputs at the levels the decks tie them to (cells.TIES), where a
-# check depends on them (a scan flop's SCD is checked with SCE high).
-$case_analysis
-# A receiver pin that clocks its cell (a flop's CLK, a latch's GATE_N): the victim net is a
-# clock of its own, generated at the victim driver pin, so that the path goes on through the
-# receiving cell to its Q (a data path into a clock pin ends there).
-$clock_lines
+# side inputs, the victim's generated clock where the receiver pin clocks its cell
+source {$setup_script}
 
 # Lines sta.py parses: times in seconds, each with the clock edge it is measured from.
 proc clock_edges {} {

@@ -493,7 +493,7 @@ def test_failing_cli_run_keeps_what_reports_holds(tmp_path, monkeypatch, capsys)
     monkeypatch.setattr(cases, "CASES", {"spine_rc": cases.CASES["spine_rc"]})
     monkeypatch.setattr(flow, "model", lambda name, w, kit=None: (Path(w) / "x.sp", None, None))
     monkeypatch.setattr(flow, "reference", lambda name, w, kit=None: Path(w) / "y.sp")
-    monkeypatch.setattr(flow, "play_all", lambda items, kit=None, progress=None, reuse=False:
+    monkeypatch.setattr(flow, "play_all", lambda items, kit=None, **kw:
                         [ngspice.RunError(tmp_path / "run", "planted failure")] * len(items))
     assert cli.main(["--all", "--work", str(tmp_path / "work"),
                      "--reports", str(reports)]) == 1

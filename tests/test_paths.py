@@ -380,3 +380,61 @@ def test_bad_sdf_names_file_and_line(tmp_path, text, why):
     p.write_text(text)
     with pytest.raises(sdf.SdfError, match=why):
         sdf.read(p)
+
+
+# ---------------------------------------------------------------- (e) the user's script
+USER_SCRIPT = Path(__file__).resolve().parents[1] / "tcl" / "report_case.tcl"
+
+
+def _report_arrivals(text):
+    """{(section, 'min'|'max'): data arrival time in seconds} of tcl/report_case.tcl's
+    output."""
+    out, section, kind = {}, None, None
+    for line in text.splitlines():
+        if line.startswith("== "):
+            section = "quiet" if ": quiet" in line else "sdf"
+        m = re.match(r"Path Type: (min|max)", line.strip())
+        if m:
+            kind = m.group(1)
+        m = re.match(r"^\s*(-?\d+\.\d+)\s+data arrival time", line)
+        if m and (section, kind) not in out:
+            out[(section, kind)] = float(m.group(1)) * 1e-9
+    return out
+
+
+@pytest.mark.parametrize("case", SEARCHED)
+def test_the_users_opensta_script_reports_the_jobs_arrivals(timed, case):
+    """tcl/report_case.tcl on the job's files: no Warning or Error line, a quiet and an SDF
+    section, and each arrival it reports is one of those the job's own OpenSTA run read
+    (min or max of an edge, within its 4 printed digits; at the receiver pin, or at the
+    receiving cell's Q where the path goes on through it, there counted from the edge of
+    the victim's generated clock that launched it)."""
+    import os
+    import subprocess
+    sdf_path, st, _ = timed(case)
+    run = sdf_path.parent / "sta" / "path"
+    env = dict(os.environ, CASE=case, RUN=str(run), SDF=str(sdf_path))
+    p = subprocess.run([sta.STA, "-no_init", "-no_splash", "-exit", str(USER_SCRIPT)],
+                       env=env, capture_output=True, text=True)
+    text = p.stdout + p.stderr
+    assert p.returncode == 0, text[-2000:]
+    assert not re.search(r"^\s*(Warning|Error)\b", text, re.M), text[-2000:]
+    got = _report_arrivals(text)
+    assert set(got) == {(s, k) for s in ("quiet", "sdf") for k in ("min", "max")}, got
+    pin = st["q_pin"] or st["receiver_pin"]
+    # the generated clock's edges: every launch clock period (it divides by two)
+    edges = (0.0, sta.CLOCK_PERIOD) if st["q_pin"] else (0.0,)
+    for tag in ("quiet", "sdf"):
+        for k, i in (("min", 0), ("max", 1)):
+            have = [v[i] + e for v in st["arrival"][tag][pin].values() for e in edges]
+            assert min(abs(got[(tag, k)] - h) for h in have) < 0.06e-12, (tag, k, got, have)
+
+
+def test_the_users_opensta_script_names_a_missing_file(tmp_path):
+    import os
+    import subprocess
+    env = dict(os.environ, CASE="spine_rc", RUN=str(tmp_path), SDF=str(tmp_path / "x.sdf"))
+    p = subprocess.run([sta.STA, "-no_init", "-no_splash", "-exit", str(USER_SCRIPT)],
+                       env=env, capture_output=True, text=True)
+    assert p.returncode != 0
+    assert f"Error: {tmp_path}/read.tcl: no such file" in p.stdout + p.stderr

@@ -148,9 +148,10 @@ CASE_LIST = [
     Case("q2_gate_m2_60", DFRBP2_Q, GATE,
          (_above(BUF8_X, SCD, S1), _below(INV4_Y, CLK, S2)), layer="Metal2", run_um=60),
 ]
-# RLC nets: wide, thick top-metal runs, 1.5 to 3 mm, where the wire's inductance shows at
-# the edges' frequencies (omega L several times R per unit length: reports/rlc.md), with
-# sg13g2_buf_8 aggressors, the strongest driver the case set has.  Spacing twice each
+# RLC nets: wide, thick top-metal runs, 1.5 to 2.5 mm, where the wire's inductance shows at
+# the edges' frequencies (omega L several times R per unit length: reports/rlc.md), each
+# with one sg13g2_inv_4 and one or two sg13g2_buf_8 aggressors (buf_8 the strongest driver
+# the case set has).  Spacing twice each
 # layer's minimum (tech LEF SPACING): at the minimum, coupling (Sakurai-Tamaru, tall wires)
 # pulls the dfrbp victims back so far that they do not settle in the 3 ns after an edge.
 TM1_S, TM2_S = 3.28, 4.0

@@ -11,7 +11,8 @@ import dataclasses
 import math
 from pathlib import Path
 
-from . import cases, gates, liberty, mna, ngspice, nets, playback, project, realise, spef, sta
+from . import (alignment, cases, cells, gates, liberty, mna, ngspice, nets, playback, project,
+               realise, spef, sta)
 from .kit import kit as _kit
 
 EDGES = playback.EDGES
@@ -103,20 +104,38 @@ def reference(case, workdir, kit=None):
     return sub
 
 
-def playing(case, subckt, workdir, kit=None, faults=(), search=None):
+def playing(case, subckt, workdir, kit=None, faults=(), search=None, out=None):
     """The playback generator of one net of a case (see playback.scenarios)."""
     return playback.scenarios(subckt, cases.get(case).roles(), workdir, timing(case, kit),
                               faults=[f for f in faults if f in playback.FAULTS], kit=kit,
-                              search=search)
+                              search=search, out=out)
 
 
-def play_all(items, kit=None, workers=None, progress=None, reuse=False):
+def play_all(items, kit=None, workers=None, progress=None, reuse=False, stop=False,
+             budgets=None, outs=None):
     """Play many nets at once, each round of all of them in one process pool.
     items: (case, subckt, workdir[, faults[, search]]).  Returns figures or the exception of
-    each.  reuse: see ngspice.run."""
+    each.  reuse, stop, budgets: see ngspice.run_rounds; outs: a dict a net, filled as its
+    figures are measured (playback.scenarios)."""
+    outs = outs or [None] * len(items)
     return ngspice.run_rounds([playing(i[0], i[1], i[2], kit, i[3] if len(i) > 3 else (),
-                                       i[4] if len(i) > 4 else None)
-                               for i in items], workers, progress, reuse)
+                                       i[4] if len(i) > 4 else None, o)
+                               for i, o in zip(items, outs)], workers, progress, reuse, stop,
+                              budgets)
+
+
+def run_budget(case, kit=None, search=None):
+    """The most ngspice runs the main job takes for a case, by stage: 'play' (both nets: six
+    skew-0 runs and the search, whose rise and fall points of a direction share runs while
+    both searches go on: at most twice the budget a direction, once a glitch kind),
+    'replay' (the full net at the model's worst skews), 'path_model' (the model's whole-path
+    runs, where the receiver pin clocks its cell) and 'path_ngspice' (the independent
+    path's: quiet, calibrate, both directions)."""
+    search = search or alignment.Search()
+    net = 6 + 2 * 2 * search.budget + 2 * search.budget
+    capture = cells.capture(kit or _kit(), cases.get(case).roles())
+    return dict(play=2 * net, replay=len(playback.DIRECTIONS) + len(playback.GLITCHES),
+                path_model=1 + len(playback.DIRECTIONS) if capture else 0, path_ngspice=4)
 
 
 def worst_skews(figs):
@@ -127,7 +146,7 @@ def worst_skews(figs):
             {g: w[g]["skews"] for g in playback.GLITCHES})
 
 
-def replay_all(items, kit=None, workers=None, progress=None, reuse=False):
+def replay_all(items, kit=None, workers=None, progress=None, reuse=False, stop=False):
     """Play nets at given skews.  items: (case, subckt, workdir, searched figures of the same
     net (for its placement), figures whose worst skews to play).  Returns, for each, what
     playback.replay returns, or the exception."""
@@ -137,10 +156,10 @@ def replay_all(items, kit=None, workers=None, progress=None, reuse=False):
         gens.append(playback.replay(subckt, cases.get(case).roles(), workdir,
                                     own["placement"], d, g, timing(case, kit), kit,
                                     own.get("operating_points")))
-    return ngspice.run_rounds(gens, workers, progress, reuse)
+    return ngspice.run_rounds(gens, workers, progress, reuse, stop)
 
 
-def path_all(items, kit=None, workers=None, progress=None, reuse=False):
+def path_all(items, kit=None, workers=None, progress=None, reuse=False, stop=False):
     """The kit's whole-path runs (playback.path_runs: the receiving cell live, quiet and at
     the worst skews) of nets whose receiver pin clocks its cell.  items: (case, subckt,
     workdir, the same net's searched figures: its placement and worst skews).  Returns, for
@@ -150,7 +169,7 @@ def path_all(items, kit=None, workers=None, progress=None, reuse=False):
         gens.append(playback.path_runs(subckt, cases.get(case).roles(), workdir,
                                        figs["placement"], worst_skews(figs)[0],
                                        timing(case, kit), kit))
-    return ngspice.run_rounds(gens, workers, progress, reuse)
+    return ngspice.run_rounds(gens, workers, progress, reuse, stop)
 
 
 def worst_compare(model_figs, ref_figs, ref_at_model):

@@ -4,8 +4,8 @@ Written apart from playback.py, measure.py, raw.py, ngspice.py, cells.py and the
 reads the case's SPEF itself, writes its own deck (decks/independent.sp) with the whole
 coupled net as R and C elements between the kit's transistor-level cells, runs ngspice for an
 ASCII raw file, reads that and measures with its own NumPy code.  Shared with the kit: the
-case data (cases.py), the kit's file paths (kit.py), the SDC's slews (sta.py) and the CPU
-accounting of runs (runlog.py).
+case data (cases.py), the kit's file paths (kit.py), the SDC's slews (sta.py), the CPU
+accounting of runs (runlog.py) and the process pool (jobs.py: job control only).
 
 Conditions (the kit's definitions, so that figures compare): t0 = the case's lead + 0.1 ns,
 at least 0.5 ns; P = the case period (its lead + settle); each victim edge measured from
@@ -30,13 +30,12 @@ import re
 import resource
 import shutil
 import subprocess
-from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 from string import Template
 
 import numpy as np
 
-from . import cases, runlog
+from . import cases, jobs, runlog
 from .kit import kit as _kit
 from .sta import CLOCK_TRANSITION, INPUT_TRANSITION, OUTPUT_LOAD
 
@@ -56,6 +55,11 @@ RUN_PAST = 40e-12       # the run goes this far past tstop; measurements end at 
 MAX_POINTS = 20000      # tstop / tstep of a deck; more is refused
 CORRECTIONS = 3         # placement rounds after the calibrated one
 TIME_GRID = 1e-14       # source corners snapped to this: no two corners 1e-20 s apart
+# ngspice's MINBREAK: a source corner that a run of equal steps reaches a round-off short
+# (1e-22 s) is taken as reached.  Left at ngspice's own 1e-10 of the step, the forced
+# leftover step does not converge and the run aborts ("Timestep too small") where a corner
+# lies a whole number of steps and a half after the one before.
+MINBREAK = 1e-16
 EDGES = ("rise", "fall")
 DIRECTIONS = ("same", "opposite")
 GLITCHES = ("glitch_low", "glitch_high")
@@ -313,7 +317,8 @@ class Bench:
             corner=self.kit.corner, temp=f"{h['nom_temperature']:g}", vdd=f"{vdd:g}",
             sources="\n".join(src), cells=self.cells, wire=self.wire,
             saves=" ".join(f"v({n})" for n in self.saves.values()),
-            tstep=f"{tstep:g}", tstop=f"{run_to:.6e}", tmax=f"{tstep:g}")
+            tstep=f"{tstep:g}", tstop=f"{run_to:.6e}", tmax=f"{tstep:g}",
+            minbreak=f"{MINBREAK:g}")
 
     # ------------------------------------------------------------ measurement
     def cross(self, w, sig, frac, rising, lo, hi, which=-1):
@@ -435,9 +440,10 @@ def workers_default():
     return int(n) if n else len(os.sched_getaffinity(0))
 
 
-def run_rounds(procedures, workers=None):
+def run_rounds(procedures, workers=None, progress=None):
     """Drive generators that yield lists of jobs and receive their waves: each round of
-    all of them in one process pool, one ngspice thread a worker.  A failed run raises."""
+    all of them in one process pool, one ngspice thread a worker.  A failed run raises
+    (the pool ended at once: jobs.Pool).  progress(folder, None, 'run') as each run ends."""
     out, pending = [None] * len(procedures), {}
 
     def step(i, send):
@@ -446,13 +452,21 @@ def run_rounds(procedures, workers=None):
         except StopIteration as stop:
             out[i] = stop.value
 
+    def done(f, folder):
+        if progress is not None and not f.cancelled() and f.exception() is None:
+            progress(folder, None, "run")
+
     for i, g in enumerate(procedures):
         step(i, g.__next__)
-    with ProcessPoolExecutor(max_workers=workers or workers_default()) as pool:
+    with jobs.Pool(workers or workers_default()) as pool:
         while pending:
             batch = dict(pending)
             pending.clear()
-            futures = {i: [pool.submit(_sim, job) for job in jobs] for i, jobs in batch.items()}
+            futures = {i: [pool.submit(_sim, job) for job in jobs_] for i, jobs_ in
+                       batch.items()}
+            for i, fs in futures.items():
+                for f, job in zip(fs, batch[i]):
+                    f.add_done_callback(lambda f, folder=job[1]: done(f, folder))
             for i, fs in futures.items():
                 waves = [f.result() for f in fs]
                 step(i, lambda g=procedures[i], w=waves: g.send(w))
@@ -584,7 +598,7 @@ def _figures(B, specs, waves, quiet):
     return out
 
 
-def play_many(items, workers=None):
+def play_many(items, workers=None, progress=None):
     """play() of many cases, each round of all of them in one pool.  items: dicts of
     play()'s keywords (case_name, workdir, skews, base, tstep, flip, corrections) and
     `live` (the receiver wired so that the victim's edge changes its Q: LIVE; each edge's
@@ -593,7 +607,8 @@ def play_many(items, workers=None):
     return run_rounds([playing(it["case_name"], it["workdir"], it.get("skews"),
                                it.get("base"), it.get("tstep", TSTEP), it.get("flip", ()),
                                it.get("corrections", CORRECTIONS), live=it.get("live", False),
-                               zero=it.get("zero", True)) for it in items], workers)
+                               zero=it.get("zero", True)) for it in items], workers,
+                      progress)
 
 
 def play(case_name, workdir, skews=None, workers=None, base=None, tstep=TSTEP, flip=(),

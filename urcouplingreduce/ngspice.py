@@ -9,22 +9,16 @@ import os
 import re
 import shutil
 import subprocess
-from concurrent.futures import ProcessPoolExecutor
 from functools import lru_cache
 from pathlib import Path
 
-from . import raw, runlog
+from . import jobs as jobs_, raw, runlog
 from .kit import kit as _kit
 
 def default_workers():
     """ngspice processes at once, one thread each: $URCOUPLINGREDUCE_JOBS, else one for each
     core this process may run on."""
-    n = os.environ.get("URCOUPLINGREDUCE_JOBS", "")
-    if n:
-        if not n.isdigit() or int(n) < 1:
-            raise ValueError(f"URCOUPLINGREDUCE_JOBS={n!r}: a positive count")
-        return int(n)
-    return len(os.sched_getaffinity(0)) or 1
+    return jobs_.workers_default()
 
 
 DECK = "deck.sp"
@@ -156,6 +150,12 @@ def run(deck_text, folder, kit=None, scale_end=None, reuse=False, expect=None):
     A deck ngspice would misread or that has more than MAX_POINTS time points is not run
     (see `deck_problem`).  Raises RunError naming the folder on any failure; the deck and
     ngspice's log stay in the folder."""
+    return _run(deck_text, folder, kit, scale_end, reuse, expect)[0]
+
+
+def _run(deck_text, folder, kit, scale_end, reuse, expect):
+    """`run`, and how its plots were had: 'run' (simulated now), 'reused' (a finished run in
+    the folder, `reuse`) or 'shared' (an earlier run of the same deck, SHARED)."""
     kit = kit or _kit()
     folder = Path(folder).resolve()
     spiceinit = _spiceinit(kit)
@@ -164,7 +164,7 @@ def run(deck_text, folder, kit=None, scale_end=None, reuse=False, expect=None):
         folder.mkdir(parents=True, exist_ok=True)
         if reuse and not problem and _same(folder, deck_text, spiceinit):
             try:
-                return _plots(folder, scale_end, expect)
+                return _plots(folder, scale_end, expect), "reused"
             except RunError:
                 pass                                # run it again
         for stale in (RAW, LOG):
@@ -179,7 +179,7 @@ def run(deck_text, folder, kit=None, scale_end=None, reuse=False, expect=None):
     key = deck_key(deck_text, spiceinit)
     if _take_shared(key, folder):
         runlog.record("kit", folder, key, 0.0, shared=True)
-        return _plots(folder, scale_end, expect)
+        return _plots(folder, scale_end, expect), "shared"
     env = dict(os.environ, PDK=kit.pdk, PDK_ROOT=str(kit.root.parent), OMP_NUM_THREADS="1")
     ngspice = shutil.which("ngspice")
     if ngspice is None:
@@ -191,7 +191,9 @@ def run(deck_text, folder, kit=None, scale_end=None, reuse=False, expect=None):
     runlog.record("kit", folder, key, runlog.children_cpu() - before)
     log = proc.stdout + ("\n--- stderr ---\n" + proc.stderr if proc.stderr else "")
     try:
-        (folder / LOG).write_text(log)
+        # whole or not at all: a run is finished once its log is there (see `_same`)
+        (folder / (LOG + ".part")).write_text(log)
+        os.replace(folder / (LOG + ".part"), folder / LOG)
     except OSError as e:
         raise RunError(folder, f"cannot write {LOG}: {e.strerror or e}") from None
     if proc.returncode != 0:
@@ -202,7 +204,7 @@ def run(deck_text, folder, kit=None, scale_end=None, reuse=False, expect=None):
         raise RunError(folder, f"log says {bad!r}; see {folder / LOG}")
     plots = _plots(folder, scale_end, expect)
     _keep_shared(key, folder)
-    return plots
+    return plots, "run"
 
 
 def _shared(key):
@@ -336,15 +338,19 @@ def _first_failure(log):
 
 def _job(job):
     deck_text, folder, kwargs = job
-    return run(deck_text, folder, **kwargs)
+    return _run(deck_text, folder, kwargs.get("kit"), kwargs.get("scale_end"),
+                kwargs.get("reuse", False), kwargs.get("expect"))
 
 
-def run_many(jobs, workers=None, return_exceptions=False, progress=None, reuse=False):
-    """Run jobs (deck_text, folder) or (deck_text, folder, run-kwargs) in a process pool.
+def run_many(jobs, workers=None, return_exceptions=False, progress=None, reuse=False,
+             stop=False):
+    """Run jobs (deck_text, folder) or (deck_text, folder, run-kwargs) in the process pool.
 
     Returns the results in job order.  A failed job's RunError is raised after all jobs have
-    finished, or, with return_exceptions, returned in its place.  progress(folder, error)
-    is called as each job ends.  reuse: see `run`."""
+    finished, or, with return_exceptions, returned in its place; with `stop`, the first
+    failed job ends the pool at once (queued jobs never start, running ones are killed) and
+    its RunError is raised.  progress(folder, error, how) is called as each job ends (how:
+    'run', 'reused' or 'shared', see `_run`; None with an error).  reuse: see `run`."""
     jobs = [(j[0], j[1], dict(j[2] if len(j) > 2 else {}, reuse=reuse)) for j in jobs]
     if not jobs:
         return []
@@ -356,20 +362,34 @@ def run_many(jobs, workers=None, return_exceptions=False, progress=None, reuse=F
         seen.add(key)
     results = [None] * len(jobs)
     n = max(1, min(workers or default_workers(), len(first)))
-    with ProcessPoolExecutor(max_workers=n) as pool:
+
+    def done(f, folder):
+        if progress is None or f.cancelled():
+            return
+        e = f.exception()
+        if isinstance(e, RunError) or e is None:     # not a pool killed by a stop
+            progress(folder, e, None if e else f.result()[1])
+
+    with jobs_.Pool(n) as pool:
         futures = {k: pool.submit(_job, jobs[k]) for k in first}
-        if progress:
-            for k, f in futures.items():
-                f.add_done_callback(lambda f, folder=jobs[k][1]: progress(folder, f.exception()))
         for k, f in futures.items():
-            results[k] = f.exception() or f.result()
+            f.add_done_callback(lambda f, folder=jobs[k][1]: done(f, folder))
+        if stop:
+            e = jobs_.first_failure(futures.values(), lambda e: True)
+            if e is not None:
+                raise e
+        for k, f in futures.items():
+            results[k] = f.exception() or f.result()[0]
     for k in repeats:
         try:
-            results[k] = _job(jobs[k])
-        except Exception as e:          # as the pool returns it
-            results[k] = e
+            results[k], how = _job(jobs[k])
+        except RunError as e:
+            if stop:
+                raise
+            results[k], how = e, None
         if progress:
-            progress(jobs[k][1], results[k] if isinstance(results[k], Exception) else None)
+            progress(jobs[k][1], results[k] if isinstance(results[k], Exception) else None,
+                     how)
     if not return_exceptions:
         for r in results:
             if isinstance(r, Exception):
@@ -381,32 +401,48 @@ def _spiceinit(kit):
     return (kit or _kit()).spiceinit.read_text().rstrip("\n") + "\nset num_threads=1\n"
 
 
-def run_rounds(procedures, workers=None, progress=None, reuse=False):
+def run_rounds(procedures, workers=None, progress=None, reuse=False, stop=False,
+               budgets=None):
     """Step generators that yield lists of jobs and receive their results (a round each), all
-    of one round in one pool; a failed job is thrown into its own generator only.
+    of one round in one pool; a failed job is thrown into its own generator only, or, with
+    `stop`, ends every generator and the pool at once and is raised (see `run_many`).
 
-    Returns each generator's return value, or the exception that ended it."""
+    budgets: the most runs each generator may ask for; as one ends, the runs it did not ask
+    for are told to `progress.unused(n)` where the progress has that method (a count of runs
+    to go that only shrinks).  Returns each generator's return value, or the exception that
+    ended it."""
     out, pending = [None] * len(procedures), {}
+    used = [0] * len(procedures)
+    unused = getattr(progress, "unused", None)
 
     def step(i, send):
         try:
             pending[i] = send()
+            used[i] += len(pending[i])
+            return
         except StopIteration as stop:
             out[i] = stop.value
         except Exception as e:      # the generator's own error ends that net only
             out[i] = e
+        if unused and budgets:
+            unused(max(0, budgets[i] - used[i]))
 
     for i, g in enumerate(procedures):
         step(i, lambda g=g: next(g))
-    while pending:
-        batch, pending = pending, {}
-        flat = [(i, job) for i, jobs in batch.items() for job in jobs]
-        results = run_many([job for _, job in flat], workers, return_exceptions=True,
-                           progress=progress, reuse=reuse)
-        for i in batch:
-            mine = [r for (k, _), r in zip(flat, results) if k == i]
-            err = next((r for r in mine if isinstance(r, Exception)), None)
-            g = procedures[i]
-            step(i, (lambda g=g, err=err: g.throw(err)) if err is not None
-                 else (lambda g=g, mine=mine: g.send(mine)))
+    try:
+        while pending:
+            batch, pending = pending, {}
+            flat = [(i, job) for i, jobs in batch.items() for job in jobs]
+            results = run_many([job for _, job in flat], workers, return_exceptions=True,
+                               progress=progress, reuse=reuse, stop=stop)
+            for i in batch:
+                mine = [r for (k, _), r in zip(flat, results) if k == i]
+                err = next((r for r in mine if isinstance(r, Exception)), None)
+                g = procedures[i]
+                step(i, (lambda g=g, err=err: g.throw(err)) if err is not None
+                     else (lambda g=g, mine=mine: g.send(mine)))
+    except BaseException:
+        for g in procedures:
+            g.close()
+        raise
     return out

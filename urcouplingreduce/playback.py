@@ -50,6 +50,19 @@ QUIET_STATE = "aggressor outputs held low"
 # rounding error short of the stop time (seen at 2 steps past too, never at 2.5).
 # Measurements end at tstop.
 RUN_PAST = 2.5
+# ngspice's MINBREAK (s): a breakpoint (a source corner) a time point lands within this of is
+# taken as reached.  ngspice 45 (an XSPICE build) sets it to 10 x its smallest step, 1e-10 of
+# the step (1e-22 s at 1 ps).  After each corner its steps climb 0.1, 0.2, 0.4, 0.8 of the
+# step and then go on at the whole step, so a corner that lies a whole number of steps plus
+# half a step after the one before is reached by a run of equal steps whose round-off can
+# leave it 1e-22 s short, just over that distance: the forced leftover step of 1.1e-22 s
+# does not converge and the run aborts ("Timestep too small; time = 3.0167e-09, timestep =
+# 1.25e-24" on q2_clk_tm2_2000_rlc's model, a corner 1246.5 ps after the one before at a
+# 1 ps step; tests/test_decks.py).  1e-16 s is over a thousand times the most round-off 10^4
+# steps of a 10 ns run can gather (1.6e-20 s) and a thousandth of TIME_GRID: corners stay
+# distinct, and a corner taken as reached a tenth of a femtosecond early moves nothing
+# measured.
+MINBREAK = 1e-16
 # RESET_B rises at least this long before the first CLK edge: twice the Liberty's largest
 # recovery_rising of sg13g2_dfrbp_1 at slews up to ours (0.12 ns at 19 ps; 0.05 ns at 516 ps)
 RECOVERY = 0.25e-9
@@ -245,6 +258,7 @@ def render(scenario, net_file, roles, timing, hdr, kit, agg, victim=True, clk_on
         cells="\n".join(instances),
         net_ports=" ".join(f"d_{net} r_{net}" for net in nets), saves=" ".join(saves),
         tstep=_num(T.tstep), tstop=_num((stop or T.tstop) + RUN_PAST * T.tstep),
+        minbreak=_num(MINBREAK),
         nodeset=_nodeset(nodeset))
     return Template(DECK.read_text()).substitute(fields)
 
@@ -543,7 +557,7 @@ class _Bench:
 
 
 def scenarios(net_subckt_path, roles, workdir, timing=Timing(), faults=(), kit=None,
-              search=None):
+              search=None, out=None):
     """Generator of the playback's ngspice jobs, in rounds; returns the net's crosstalk
     figures (SI units):
 
@@ -555,7 +569,9 @@ def scenarios(net_subckt_path, roles, workdir, timing=Timing(), faults=(), kit=N
     crossing minus its target).
 
     With `search` (an alignment.Search), the worst-case alignment follows: result['worst']
-    (see `_search`)."""
+    (see `_search`).  out: a dict filled as the figures are measured, and returned (a job
+    stopped part way keeps there what it measured; result['searched'] holds the search's
+    points as they come)."""
     bad = set(faults) - set(FAULTS)
     if bad:
         raise PlaybackError(f"unknown playback fault(s) {sorted(bad)}; known: {sorted(FAULTS)}")
@@ -577,7 +593,8 @@ def scenarios(net_subckt_path, roles, workdir, timing=Timing(), faults=(), kit=N
     quiet, cal = B.run(quiet_p, "quiet"), B.run(cal_p, "calibrate")
 
     win = B.win
-    result = {e: {"quiet": quiet.victim(e, win[e])} for e in EDGES}
+    result = {} if out is None else out
+    result.update({e: {"quiet": quiet.victim(e, win[e])} for e in EDGES})
     # aggressor delays, input threshold -> driver-pin output threshold, by output direction,
     # and how long each driver pin's edge runs before its 50% crossing
     agg_delay, agg_lead = {}, {}
@@ -681,6 +698,7 @@ def scenarios(net_subckt_path, roles, workdir, timing=Timing(), faults=(), kit=N
         raise PlaybackError(f"run {B.workdir / 'glitch_low'}: no glitch above "
                             f"{GLITCH_FLOOR * 1e3:g} mV at skew 0; nothing to align")
     result["worst"] = yield from _search(B, search, result, points, windows, half)
+    del result["searched"]            # in result['worst'] now, each with its figures
     result["search"] = dict(window=windows, window_reason=why, glitch_half_width=half,
                             lead_needed=lead_needed, clipped=lead_needed > T.lead,
                             settings=search if isinstance(search, alignment.Search) else None)
@@ -708,6 +726,7 @@ def _search(B, settings, result, zero_points, windows, half_width):
     searches = plan(len(B.aggs), windows, starts, half_width)
     figures = {key: {zero: (dict(zero_points[key[0]][key[1]]) if len(key) == 2
                             else dict(result[key[0]]))} for key in searches}
+    result["searched"] = figures      # as the points come, for a job stopped part way
     runs = {d: 1 for d in DIRECTIONS + GLITCHES}
     steps = alignment.lockstep(searches)
     try:

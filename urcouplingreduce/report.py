@@ -1,6 +1,7 @@
 """Short Markdown reports: one case's figures, full against reduced, with their gates; and
 the case set's summary, one row a case (cases.md), with the same figures in SI (cases.json)."""
 import math
+import re
 
 from . import alignment, cases, cells, flow, gates, playback, sdf, sta, tables
 from .kit import kit as _kit
@@ -86,6 +87,11 @@ def render(case, cn, red, ref, mod, rows, sta_rows, seconds, worst_rows=None,
         *(tables_section(table_rows) if table_rows else []),
         *path_lines,
         *fault_list(),
+        f"Pictures, written beside this report by the main job (README: only the default "
+        f"case's are committed): {case}_bode.png (Z(s), full net and model), "
+        f"{case}_waveforms.png (receiver pins, full net against model), {case}_path.png "
+        f"(the whole timed path, OpenSTA's arrivals marked).",
+        "",
         f"Wall time {seconds:.0f} s.",
         "",
     ]
@@ -466,7 +472,6 @@ def paths_section(case, st, path_rows, entry_rows, absolute_rows, slacks, kit_ro
             lines.append(f"| {kind} | {rf} | {q * 1e12:.2f} ps | {s * 1e12:.2f} ps | "
                          f"{(s - q) * 1e12:+.2f} ps |")
         lines.append("")
-    lines += [f"![whole timed path]({case}_path.png)", ""]
     return lines
 
 
@@ -546,3 +551,146 @@ def paths_table(results):
                 f"largest error {worst[0] * 1e12:.2f} ps ({worst[1]}, {worst[2]}); gate "
                 f"{gates.SDF_ENTRY.rel:.0%} or {gates.SDF_ENTRY.abs * 1e12:g} ps."]
     return "\n".join(out) + "\n"
+
+
+# ---------------------------------------------------------------- the main job's verdict
+def missed(case, rows, sta_rows, worst_rows, signs_ref, signs_mod, path_summary):
+    """(case, gate, detail) of each gate a finished case missed: the first figure it missed
+    on and how many."""
+    out = []
+
+    def gate(name, bad, what):
+        if bad:
+            out.append((case, name, f"{len(bad)} figure(s), first {what(bad[0])}"))
+
+    def fig(r):
+        return f"{r[0]}: {_v(r[0], r[1])} against {_v(r[0], r[2])} (bound {_v(r[0], r[4])})"
+
+    gate("model against full net", [r for r in rows if not r[5]], fig)
+    gate("OpenSTA wire delay", [r for r in sta_rows if not r[5]], fig)
+    gate("worst case", [r for r in worst_rows or () if not r[5]], fig)
+    gate("crosstalk signs", [k for k, v in {**{f"full net {k}": v for k, v in
+                                                signs_ref.items()},
+                                             **{f"model {k}": v for k, v in
+                                                signs_mod.items()}}.items() if not v], str)
+    if path_summary is not None:
+        def arr(a):
+            return (f"{a['path']}: OpenSTA {a['opensta'] * 1e12:.1f} ps against ngspice "
+                    f"{a['ngspice'] * 1e12:.1f} ps ({a['error']:+.2%})")
+        gate("whole timed path", [a for a in path_summary["arrivals"] if not a["ok"]], arr)
+        gate("SDF entries against ngspice",
+             [a for a in path_summary["sdf_entries"] if not a["ok"]], lambda a: a["entry"])
+        gate("timed path with the kit's quiet delays",
+             [a for a in path_summary["arrivals_with_kit_quiet_delays"] if not a["ok"]], arr)
+    return out
+
+
+def unmet_rows(path):
+    """[(row id, figure text, measured text)] of UNMET.md's table; [] where there is
+    none."""
+    try:
+        text = path.read_text()
+    except OSError:
+        return []
+    out = []
+    for line in text.splitlines():
+        cells_ = [c.strip() for c in line.strip().strip("|").split("|")]
+        if line.startswith("|") and len(cells_) >= 3 and cells_[0] not in ("#", "") \
+                and not set(cells_[0]) <= set("-"):
+            out.append((cells_[0], cells_[1], cells_[2]))
+    return out
+
+
+# The words an UNMET.md row uses for each gate the verdict names.
+UNMET_WORDS = {"whole timed path": "timed path", "OpenSTA wire delay": "OpenSTA",
+               "worst case": "worst-alignment", "model against full net": "playback"}
+
+
+def unmet_row(rows, case, gate):
+    """The id of the UNMET.md row that stands for `gate` missed on `case`, or None: the
+    first row whose figure has the gate's word and names the case (or whose measured value
+    does, where the figure names none)."""
+    word = UNMET_WORDS.get(gate)
+    if not word or not case:
+        return None
+    mine = [(rid, fig, val) for rid, fig, val in rows if word.lower() in fig.lower()]
+    for rid, fig, _ in mine:
+        if re.search(rf"\b{re.escape(case)}\b", fig):
+            return rid
+    for rid, fig, val in mine:
+        if re.search(rf"\b{re.escape(case)}\b", val):
+            return rid
+    return None
+
+
+def partial(stage, error, nets_by_case):
+    """The report of a job stopped at a failed run: that run's folder and ngspice's message,
+    then, per case and net, what was measured before it (skew-0 figures where that round
+    finished; the search's points so far, with the best of each).  nets_by_case: [(case,
+    {net label: figures as measured}, [finished run folders])]."""
+    folder = getattr(error, "folder", None)
+    why = getattr(error, "why", None) or str(error)
+    lines = ["# PARTIAL: the job stopped at a failed run", "",
+             f"Stage: {stage}.  Failed run: `{folder if folder is not None else '?'}`.", "",
+             f"ngspice: {why}", "",
+             "No figure below is a case's result: the job ended here, and nothing was "
+             "compared, searched to the end or gated.  The previous full reports, where "
+             "there are any, are left as they were.", ""]
+    for case, nets_, finished in nets_by_case:
+        lines += [f"## {case}", "", f"{len(finished)} runs finished in this job.", ""]
+        for label, figs in nets_.items():
+            lines += [f"### {label}", ""] + partial_figures(figs) + [""]
+    return "\n".join(lines)
+
+
+def partial_figures(figs):
+    """Lines of what one net had measured: skew-0 figures, then the search so far."""
+    if not figs or "rise" not in figs:
+        return ["Nothing measured yet (the quiet and calibration runs had not finished)."]
+    out = ["| edge | scenario | delay | wire delay | slew |", "|---|---|---|---|---|"]
+    for e in flow.EDGES:
+        for s in flow.SCENARIOS:
+            f = figs[e].get(s)
+            if f is None or f.get("delay") is None:
+                continue
+            out.append(f"| {e} | {s} | {_t(f['delay'])} | {_t(f['wire_delay'])} | "
+                       f"{_t(f['slew'])} |")
+    for g in playback.GLITCHES:
+        if g in figs:
+            out.append(f"\n{g} at skew 0: peak {figs[g]['peak'] * 1e3:.2f} mV, width "
+                       f"{_t(figs[g]['width'])}.")
+    searched = figs.get("searched")
+    if searched:
+        out += ["", "The search so far (each search's best valid point is the largest "
+                    "opposite-direction delay, the smallest same-direction delay, the "
+                    "largest glitch |peak|):", "",
+                "| search | points | best so far | at skews |", "|---|---|---|---|"]
+        for key, pts in searched.items():
+            best = search_best(key, pts)
+            name = " ".join(key[::-1]) if len(key) == 2 else key[0]
+            out.append(f"| {name} | {len(pts)} | "
+                       + (f"{best[1]} | {skews_text(best[0])} |" if best
+                          else "none valid | - |"))
+    return out
+
+
+def search_best(key, points):
+    """(skews, text) of the best valid point of a search so far, or None: the largest
+    delay (opposite), the smallest (same), the largest |peak| (a glitch)."""
+    if len(key) == 2:
+        valid = [(x, f["delay"]) for x, f in points.items()
+                 if f.get("failure") is None and f.get("delay") is not None]
+        if not valid:
+            return None
+        pick = max if key[0] == "opposite" else min
+        x, v = pick(valid, key=lambda p: p[1])
+        return x, _t(v)
+    valid = [(x, f["peak"]) for x, f in points.items() if f.get("peak") is not None]
+    if not valid:
+        return None
+    x, v = max(valid, key=lambda p: abs(p[1]))
+    return x, f"{v * 1e3:.2f} mV"
+
+
+def _t(x):
+    return f"{x * 1e12:.2f} ps"

@@ -266,8 +266,13 @@ def paths(spef, sdf, workdir, roles, calculator=DEFAULT_CALCULATOR, absolute=Non
     if absolute is not None:
         stages = "\n".join([f"read_sdf {{{Path(absolute).resolve()}}}", "stage absolute",
                             f"read_sdf {{{sdf}}}", "stage kit"])
+    (run / "setup.tcl").write_text(_render(
+        "sta_setup.tcl", path_end=q_pin or fields["receiver_pin"],
+        **{k: fields[k] for k in ("case_analysis", "clock_lines", "driver_clock",
+                                  "driver_pin", "receiver_pin")}))
     (run / "path.tcl").write_text(_render("sta_path.tcl", read_script=run / "read.tcl",
-                                          sdf=sdf, absolute_stages=stages, **fields))
+                                          setup_script=run / "setup.tcl", sdf=sdf,
+                                          absolute_stages=stages, **fields))
     log = _run(run, "path.tcl", design)
     out = parse_path(log, run)
     out.update(q_pin=q_pin, receiver_pin=fields["receiver_pin"], log=log)

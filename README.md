@@ -24,12 +24,47 @@ Run the tests:
 tests' CPU went (see CI time below), `UNMET.md` (the one list of the specification's
 figures not met yet, with their measured values) and its wall time.
 
-Any case runs by name (`python -m urcouplingreduce q2_gate_m3_1200`); `--all` plays the
-whole set, showing each ngspice run as it ends, and writes `reports/cases.md` (one row a
-case), `reports/cases.json` (the same figures in SI units) and `reports/cases_errors.png`
-(model against full net over every case and scenario).  ngspice runs one thread a run, one
-run a core (`URCOUPLINGREDUCE_JOBS=N` sets the count); `--reuse` keeps a finished run whose
-deck and `.spiceinit` are unchanged (rewriting the reports after a change to them alone).
+## The main job
+
+`scripts/setup.sh` also installs the package in place (`pip install -e .`, pyproject.toml),
+so `.venv/bin/urcouplingreduce` is the same command as `python -m urcouplingreduce`, from
+any folder.  `--help` describes every argument; `--list` names the cases with their kind
+(RC, RLC), victim driver and receiver pin, aggressors, transient length and step, and the
+most ngspice runs the job may take for each; `--version` prints the kit's version.  Any
+case runs by name (`urcouplingreduce q2_gate_m3_1200`); `--all` plays the whole set (it
+takes no case name) and writes `reports/cases.md` (one row a case), `reports/cases.json`
+(the same figures in SI units), `reports/paths.md` and `reports/cases_errors.png`.
+ngspice runs one thread a run, `-j N` runs at once (default `$URCOUPLINGREDUCE_JOBS`, else
+one for each core the job may use).
+
+- **Progress.**  On a terminal, a bar counts the runs done against the most the job can
+  still take (known before the first run: the skew-0 runs and each search's budget, the
+  replays and the whole-path runs; the count shrinks as a search ends short of its
+  budget), marks reused runs and shows elapsed and remaining time.  Where stderr is not a
+  terminal (CI) the job prints its stage lines and failures only.
+- **The verdict.**  The job ends with each gate it missed (the first figure and how many),
+  the UNMET.md row that stands for it where there is one, the files it wrote, and its exit
+  status: 0 every figure within its gate; 1 a figure missed its gate; 2 bad input (an
+  unknown case or kit, `--all` with a name, a folder that cannot be written, a case file
+  that does not read), found before any run; 3 a run failed; 130 or 143 stopped by SIGINT
+  or SIGTERM.  The default case exits 1 today: its whole timed path misses the
+  specification's 10% on one arrival (UNMET.md row 4a).
+- **A failed run** ends the job's scheduling at once: no queued run starts, the running
+  ones are ended, and what was measured before it (each net's skew-0 figures where that
+  round finished, the search's points so far) goes to `reports/CASE_partial.md`
+  (`cases_partial.md` with `--all`), naming the failed run folder and ngspice's message.
+  No figure of a failed run is used, and no report already in `--reports` is touched.
+- **Ctrl-C or SIGTERM** ends the job within seconds: the pool's workers each lead a
+  process group with their ngspice, and the job kills those groups, so nothing is left
+  running (`urcouplingreduce/jobs.py`).  A run is finished only once its log is written
+  after ngspice exits, so a run cut short is never kept as finished; the job prints the
+  command that resumes it with `--reuse`, which keeps every finished run whose deck,
+  `.spiceinit` and included files are unchanged.  Reports are written to a `.part` file and
+  renamed, so a signal mid-write leaves the previous report.  `tests/test_main_job.py`
+  sends each signal to a running job, checks that no process is left and no run was cut
+  short as finished, and resumes it to the end.
+
+Wall time of a case, by kind: see "CI time" below.
 
 ## Worst-case aggressor alignment
 
@@ -66,8 +101,8 @@ and inv_4 aggressors, two or three a net; Metal2 and Metal3 runs of 87 to 1233 u
 data (`cases.py`); the deck template renders any case, each cell's ports in its `.subckt`
 order and every idle input tied by its Liberty pin function (`cells.py`).
 
-The RLC nets (`*_rlc`) run 1.5 to 2.5 mm on TopMetal1 and TopMetal2, 2 to 4 um wide, with
-buf_8 aggressors.  Each run carries its partial self-inductance (Grover's closed form,
+The RLC nets (`*_rlc`) run 1.5 to 2.5 mm on TopMetal1 and TopMetal2, 2 to 4 um wide, each
+with one sg13g2_inv_4 and one or two sg13g2_buf_8 aggressors.  Each run carries its partial self-inductance (Grover's closed form,
 `inductance.py`, checked against the Neumann integral; the return current at infinity) as
 SPEF `*INDUC` in series with each section's resistor; SPEF has no mutual inductance.  Their
 models are the J-form projection (passive by construction: Freund's Theorem 3) at s0 = 3e10
@@ -92,8 +127,9 @@ it: `IOPATH (posedge CLK) Q` on the victim driver, the move of its driver pin's 
 (the driver's output sees the coupled aggressors), and `INTERCONNECT` on the wire, the move
 of the wire delay; the two add up to the stage delta.
 
-`tcl/sta_path.tcl` reads the shipped Liberty, the case's Verilog, SDC and SPEF, then the
-SDF, with no Warning or Error line, and reports the victim path quiet and with crosstalk:
+The main job's OpenSTA run (`sta.py` fills the templates `tcl/sta_read.tcl`,
+`tcl/sta_setup.tcl` and `tcl/sta_path.tcl` into the case's run folder) reads the shipped
+Liberty, the case's Verilog, SDC and SPEF, then the SDF, with no Warning or Error line, and reports the victim path quiet and with crosstalk:
 the arrival at the receiver pin and the slack of the receiving cell's checks there (scan
 setup/hold with SCE high, recovery/removal, clock-gating setup/hold).  Where the receiver
 pin clocks its cell (a flop's CLK, a latch's GATE_N) the victim net is made a generated
@@ -112,6 +148,17 @@ ABSOLUTE variant (`reports/CASE_quiet.sdf`) holds the kit's own quiet delays of 
 arcs; read before the crosstalk SDF, in place of OpenSTA's delay calculation, it leaves
 every arrival within 0.11% of ngspice, so what the 10% gate misses (UNMET.md) is the shipped
 Liberty's quiet CLK->Q (15 to 28 ps slower than the schematic netlists), not the SDF.
+
+To time a case yourself after the main job has played it, `tcl/report_case.tcl` (a script,
+not a template) sources the job's `read.tcl` and `setup.tcl` from the case's run folder and
+reports the victim path with `report_checks -path_delay min_max`, quiet and then with
+`reports/CASE.sdf` read on top (quiet first: OpenSTA adds an INCREMENT to the delays
+annotated when it reads the file, and before a timing update there are none):
+
+    CASE=spine_rc sta -no_init -no_splash -exit tcl/report_case.tcl
+
+(`RUN` and `SDF` name other folders and files; `tests/test_paths.py` runs it on the CI
+sample and finds the arrivals the job's own OpenSTA run read.)
 
 ## What is where
 
@@ -135,8 +182,10 @@ Liberty's quiet CLK->Q (15 to 28 ps slower than the schematic netlists), not the
       liberty.py    the Liberty header: units, thresholds, operating conditions; pin functions,
                     timing arcs and their NLDM tables
       tables.py     the kit's shipped NLDM tables against ngspice: lookup, per-arc errors
-      ngspice.py    runner: one folder and one thread a run, a process pool, rounds of many
-                    nets; refuses decks over a point count, and runs whose log warns
+      ngspice.py    runner: one folder and one thread a run, rounds of many nets in the pool;
+                    refuses decks over a point count, and runs whose log warns
+      jobs.py       the process pool: each worker a process group with its ngspice, killed
+                    as one on a signal or a failed run
       raw.py        ngspice binary raw reader
       measure.py    crossings, delay, slew, glitch peak and width (NumPy only)
       playback.py   scenarios (quiet, same, opposite, glitch) and their figures
@@ -147,11 +196,12 @@ Liberty's quiet CLK->Q (15 to 28 ps slower than the schematic netlists), not the
       sdf.py        SDF 3.0 of a case's crosstalk (INCREMENT IOPATH, INTERCONNECT); reader
       paths.py      whole timed paths: OpenSTA with the kit's SDF against ngspice
       flow.py       one case end to end: reference (full net) against model
-      report.py, plots.py, __main__.py   the main job (one case or --all)
+      report.py, plots.py, progress.py, __main__.py   the main job (one case or --all):
+                    reports, pictures, the progress bar, the command line and verdict
       independent.py  a second simulation path written apart from playback, measure, raw
                     and the deck templates: its own SPEF reader, deck, ASCII raw reader
     decks/   ngspice deck templates (independent.sp is the second path's own)
-    tcl/     OpenSTA / OpenROAD templates and SDC
+    tcl/     OpenSTA / OpenROAD templates and SDC; report_case.tcl, a script to run by hand
     scripts/ setup.sh; alignment_sweep.py and independent_check.py (benchmarks, not tests);
              settle.py (each case's playback timing), rlc_report.py (reports/rlc.md)
     tests/cases/   SPEF the kit writes (regenerate: .venv/bin/python -m urcouplingreduce.cases)
@@ -261,8 +311,9 @@ runs), `scripts/independent_check.py` (170 runs at 2 ps) and `scripts/alignment_
 The EDA tools are the machine's own: ngspice 45, OpenSTA 3.1 (`sta`), OpenROAD 26Q2
 (OpenRCX), with the IHP SG13G2 kit under `$PDK_ROOT`.  Debian serves only ngspice 44.2,
 so `scripts/setup.sh` checks for ngspice 45 on PATH rather than installing it.  Python
-packages (numpy, scipy, matplotlib, pytest, pinned in `requirements.txt`) come from PyPI
-into `.venv`; every package the specification names is served, none is substituted.
+packages (numpy, scipy, matplotlib, tqdm for the progress bar, pytest, pinned in
+`requirements.txt` with setuptools, the build backend `pip install -e .` uses) come from
+PyPI into `.venv`; every package the specification names is served, none is substituted.
 
 ## Conventions
 
@@ -270,4 +321,11 @@ SI units inside Python; units are converted only where a file is read or written
 Liberty, SDC, SDF).  Every number comes from the kit's own runs; a failed or cut-short run raises
 an error naming its run folder.  No `.measure`: waveforms are read from ngspice's binary raw
 files.  Thresholds (50% delay, 20-80% slew), VDD and temperature come from the shipped
-`sg13g2_stdcell_typ_1p20V_25C.lib` header at run time.
+`sg13g2_stdcell_typ_1p20V_25C.lib` header at run time.  Every transient sets ngspice's `minbreak`
+to 1e-16 s (`playback.MINBREAK`, `independent.MINBREAK`): ngspice 45's own, 1e-10 of the
+step, is less than the round-off by which a run of equal steps can fall short of a source
+corner, and the leftover step of about 1e-22 s does not converge.  q2_clk_tm2_2000_rlc's
+model aborted so at its search point `play_model/search/opposite_10` ("Timestep too small;
+time = 3.0167e-09"); `tests/test_decks.py` plays that deck with the kit's setting (it runs
+to the end), with ngspice's own (it aborts at that corner) and checks that up to the corner
+the two take the same time points and values.

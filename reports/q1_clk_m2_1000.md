@@ -88,7 +88,7 @@ Model against net at the worst points:
 | worst fall opposite slew at model skews | 1003.81 ps | 1003.81 ps | -0.00 ps | 50.19 ps | yes |
 | worst fall opposite delta delay at model skews | 440.35 ps | 440.35 ps | 0.00 ps | 22.02 ps | yes |
 | worst fall opposite delta delay | 440.35 ps | 440.35 ps | 0.00 ps | 22.02 ps | yes |
-| worst fall opposite skew | 109.69 ps | 109.69 ps | -0.00 ps | 2.00 ps | yes |
+| worst fall opposite skew | 229.69 ps | 229.69 ps | -0.00 ps | 2.00 ps | yes |
 | worst glitch_low peak at model skews | 411.91 mV | 411.90 mV | 0.01 mV | 15.00 mV | yes |
 | worst glitch_low width at model skews | 379.02 ps | 379.03 ps | -0.01 ps | 18.95 ps | yes |
 | worst glitch_low peak | 411.91 mV | 411.90 mV | 0.01 mV | 15.00 mV | yes |
@@ -188,8 +188,6 @@ OpenSTA with the kit's quiet delays in place of its own (q1_clk_m2_1000_quiet.sd
 | u_vrcv/Q rise (victim rise) min arrival | 613.80 ps | 613.68 ps | 0.12 ps | 3.07 ps | yes |
 | u_vrcv/Q rise (victim rise) max arrival | 1653.28 ps | 1653.17 ps | 0.11 ps | 8.27 ps | yes |
 
-![whole timed path](q1_clk_m2_1000_path.png)
-
 ## Planted faults (CI, one at a time)
 
 Each is caught by a value outside its tolerance on that arc, never by a simulator error, against a reference that does not pass through the faulted step.
@@ -205,4 +203,6 @@ Each is caught by a value outside its tolerance on that arc, never by a simulato
 - `sdf_edge_swapped` (SDF writer: the rise and fall slots of every entry swapped): spine_rc: each SDF entry as OpenSTA annotates it against the independent simulation's whole-path runs (tests/test_paths.py).
 - `sdf_min_max_swapped` (SDF writer: the min and max slots of every entry swapped (the same-direction delta written for max analysis)): spine_rc: each SDF entry as OpenSTA annotates it against the independent simulation's whole-path runs (tests/test_paths.py).
 
-Wall time 148 s.
+Pictures, written beside this report by the main job (README: only the default case's are committed): q1_clk_m2_1000_bode.png (Z(s), full net and model), q1_clk_m2_1000_waveforms.png (receiver pins, full net against model), q1_clk_m2_1000_path.png (the whole timed path, OpenSTA's arrivals marked).
+
+Wall time 275 s.

@@ -181,8 +181,6 @@ Slack at the receiver pin (OpenSTA; the check's own time as in the quiet path, t
 | setup | fall | 9598.05 ps | 9586.68 ps | -11.37 ps |
 | setup | rise | 9596.46 ps | 9581.30 ps | -15.16 ps |
 
-![whole timed path](q1_gate_m2_300_low_path.png)
-
 ## Planted faults (CI, one at a time)
 
 Each is caught by a value outside its tolerance on that arc, never by a simulator error, against a reference that does not pass through the faulted step.
@@ -198,4 +196,6 @@ Each is caught by a value outside its tolerance on that arc, never by a simulato
 - `sdf_edge_swapped` (SDF writer: the rise and fall slots of every entry swapped): spine_rc: each SDF entry as OpenSTA annotates it against the independent simulation's whole-path runs (tests/test_paths.py).
 - `sdf_min_max_swapped` (SDF writer: the min and max slots of every entry swapped (the same-direction delta written for max analysis)): spine_rc: each SDF entry as OpenSTA annotates it against the independent simulation's whole-path runs (tests/test_paths.py).
 
-Wall time 143 s.
+Pictures, written beside this report by the main job (README: only the default case's are committed): q1_gate_m2_300_low_bode.png (Z(s), full net and model), q1_gate_m2_300_low_waveforms.png (receiver pins, full net against model), q1_gate_m2_300_low_path.png (the whole timed path, OpenSTA's arrivals marked).
+
+Wall time 266 s.

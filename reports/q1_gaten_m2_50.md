@@ -188,8 +188,6 @@ OpenSTA with the kit's quiet delays in place of its own (q1_gaten_m2_50_quiet.sd
 | u_vrcv/Q fall (victim fall) min arrival | 397.50 ps | 397.33 ps | 0.17 ps | 1.99 ps | yes |
 | u_vrcv/Q fall (victim fall) max arrival | 452.83 ps | 452.65 ps | 0.18 ps | 2.26 ps | yes |
 
-![whole timed path](q1_gaten_m2_50_path.png)
-
 ## Planted faults (CI, one at a time)
 
 Each is caught by a value outside its tolerance on that arc, never by a simulator error, against a reference that does not pass through the faulted step.
@@ -205,4 +203,6 @@ Each is caught by a value outside its tolerance on that arc, never by a simulato
 - `sdf_edge_swapped` (SDF writer: the rise and fall slots of every entry swapped): spine_rc: each SDF entry as OpenSTA annotates it against the independent simulation's whole-path runs (tests/test_paths.py).
 - `sdf_min_max_swapped` (SDF writer: the min and max slots of every entry swapped (the same-direction delta written for max analysis)): spine_rc: each SDF entry as OpenSTA annotates it against the independent simulation's whole-path runs (tests/test_paths.py).
 
-Wall time 137 s.
+Pictures, written beside this report by the main job (README: only the default case's are committed): q1_gaten_m2_50_bode.png (Z(s), full net and model), q1_gaten_m2_50_waveforms.png (receiver pins, full net against model), q1_gaten_m2_50_path.png (the whole timed path, OpenSTA's arrivals marked).
+
+Wall time 257 s.

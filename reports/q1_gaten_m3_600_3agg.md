@@ -190,8 +190,6 @@ OpenSTA with the kit's quiet delays in place of its own (q1_gaten_m3_600_3agg_qu
 | u_vrcv/Q fall (victim fall) min arrival | 468.77 ps | 468.63 ps | 0.14 ps | 2.34 ps | yes |
 | u_vrcv/Q fall (victim fall) max arrival | 942.13 ps | 941.99 ps | 0.14 ps | 4.71 ps | yes |
 
-![whole timed path](q1_gaten_m3_600_3agg_path.png)
-
 ## Planted faults (CI, one at a time)
 
 Each is caught by a value outside its tolerance on that arc, never by a simulator error, against a reference that does not pass through the faulted step.
@@ -207,4 +205,6 @@ Each is caught by a value outside its tolerance on that arc, never by a simulato
 - `sdf_edge_swapped` (SDF writer: the rise and fall slots of every entry swapped): spine_rc: each SDF entry as OpenSTA annotates it against the independent simulation's whole-path runs (tests/test_paths.py).
 - `sdf_min_max_swapped` (SDF writer: the min and max slots of every entry swapped (the same-direction delta written for max analysis)): spine_rc: each SDF entry as OpenSTA annotates it against the independent simulation's whole-path runs (tests/test_paths.py).
 
-Wall time 151 s.
+Pictures, written beside this report by the main job (README: only the default case's are committed): q1_gaten_m3_600_3agg_bode.png (Z(s), full net and model), q1_gaten_m3_600_3agg_waveforms.png (receiver pins, full net against model), q1_gaten_m3_600_3agg_path.png (the whole timed path, OpenSTA's arrivals marked).
+
+Wall time 279 s.

@@ -183,8 +183,6 @@ Slack at the receiver pin (OpenSTA; the check's own time as in the quiet path, t
 | setup | fall | 9083.91 ps | 8664.46 ps | -419.45 ps |
 | setup | rise | 8963.07 ps | 8434.32 ps | -528.75 ps |
 
-![whole timed path](q1_scd_m3_1000_3agg_path.png)
-
 ## Planted faults (CI, one at a time)
 
 Each is caught by a value outside its tolerance on that arc, never by a simulator error, against a reference that does not pass through the faulted step.
@@ -200,4 +198,6 @@ Each is caught by a value outside its tolerance on that arc, never by a simulato
 - `sdf_edge_swapped` (SDF writer: the rise and fall slots of every entry swapped): spine_rc: each SDF entry as OpenSTA annotates it against the independent simulation's whole-path runs (tests/test_paths.py).
 - `sdf_min_max_swapped` (SDF writer: the min and max slots of every entry swapped (the same-direction delta written for max analysis)): spine_rc: each SDF entry as OpenSTA annotates it against the independent simulation's whole-path runs (tests/test_paths.py).
 
-Wall time 140 s.
+Pictures, written beside this report by the main job (README: only the default case's are committed): q1_scd_m3_1000_3agg_bode.png (Z(s), full net and model), q1_scd_m3_1000_3agg_waveforms.png (receiver pins, full net against model), q1_scd_m3_1000_3agg_path.png (the whole timed path, OpenSTA's arrivals marked).
+
+Wall time 262 s.

@@ -198,8 +198,6 @@ OpenSTA with the kit's quiet delays in place of its own (q2_clk_tm2_2000_rlc_qui
 | u_vrcv/Q rise (victim rise) min arrival | 737.58 ps | 737.59 ps | -0.01 ps | 3.69 ps | yes |
 | u_vrcv/Q rise (victim rise) max arrival | 1309.93 ps | 1309.93 ps | -0.01 ps | 6.55 ps | yes |
 
-![whole timed path](q2_clk_tm2_2000_rlc_path.png)
-
 ## Planted faults (CI, one at a time)
 
 Each is caught by a value outside its tolerance on that arc, never by a simulator error, against a reference that does not pass through the faulted step.
@@ -215,4 +213,6 @@ Each is caught by a value outside its tolerance on that arc, never by a simulato
 - `sdf_edge_swapped` (SDF writer: the rise and fall slots of every entry swapped): spine_rc: each SDF entry as OpenSTA annotates it against the independent simulation's whole-path runs (tests/test_paths.py).
 - `sdf_min_max_swapped` (SDF writer: the min and max slots of every entry swapped (the same-direction delta written for max analysis)): spine_rc: each SDF entry as OpenSTA annotates it against the independent simulation's whole-path runs (tests/test_paths.py).
 
-Wall time 180 s.
+Pictures, written beside this report by the main job (README: only the default case's are committed): q2_clk_tm2_2000_rlc_bode.png (Z(s), full net and model), q2_clk_tm2_2000_rlc_waveforms.png (receiver pins, full net against model), q2_clk_tm2_2000_rlc_path.png (the whole timed path, OpenSTA's arrivals marked).
+
+Wall time 324 s.

@@ -26,11 +26,11 @@ Gates: times 5% or 2 ps, glitch peak 15 mV.
 | fall same delay | 246.41 ps | 246.41 ps | -0.00 ps | 12.32 ps | yes |
 | fall same wire_delay | 1.00 ps | 1.00 ps | -0.00 ps | 2.00 ps | yes |
 | fall same slew | 26.35 ps | 26.35 ps | -0.00 ps | 2.00 ps | yes |
-| fall opposite delay | 288.40 ps | 288.40 ps | 0.00 ps | 14.42 ps | yes |
+| fall opposite delay | 288.40 ps | 288.40 ps | -0.00 ps | 14.42 ps | yes |
 | fall opposite wire_delay | 2.68 ps | 2.68 ps | 0.00 ps | 2.00 ps | yes |
 | fall opposite slew | 78.91 ps | 78.91 ps | -0.00 ps | 3.95 ps | yes |
 | fall same delta delay | -11.59 ps | -11.59 ps | -0.00 ps | 2.00 ps | yes |
-| fall opposite delta delay | 30.41 ps | 30.41 ps | 0.00 ps | 2.00 ps | yes |
+| fall opposite delta delay | 30.41 ps | 30.41 ps | -0.00 ps | 2.00 ps | yes |
 | glitch_low peak | 219.43 mV | 219.44 mV | -0.01 mV | 15.00 mV | yes |
 | glitch_low width | 43.99 ps | 43.99 ps | 0.00 ps | 2.20 ps | yes |
 | glitch_high peak | -314.04 mV | -314.04 mV | -0.00 mV | 15.00 mV | yes |
@@ -83,11 +83,11 @@ Model against net at the worst points:
 | worst fall same delta delay at model skews | -34.77 ps | -34.77 ps | -0.00 ps | 2.00 ps | yes |
 | worst fall same delta delay | -34.77 ps | -34.77 ps | -0.00 ps | 2.00 ps | yes |
 | worst fall same skew | -53.29 ps | -53.29 ps | -0.00 ps | 2.00 ps | yes |
-| worst fall opposite delay at model skews | 288.40 ps | 288.40 ps | 0.00 ps | 14.42 ps | yes |
+| worst fall opposite delay at model skews | 288.40 ps | 288.40 ps | -0.00 ps | 14.42 ps | yes |
 | worst fall opposite wire_delay at model skews | 2.68 ps | 2.68 ps | 0.00 ps | 2.00 ps | yes |
 | worst fall opposite slew at model skews | 78.91 ps | 78.91 ps | -0.00 ps | 3.95 ps | yes |
-| worst fall opposite delta delay at model skews | 30.41 ps | 30.41 ps | 0.00 ps | 2.00 ps | yes |
-| worst fall opposite delta delay | 30.41 ps | 30.41 ps | 0.00 ps | 2.00 ps | yes |
+| worst fall opposite delta delay at model skews | 30.41 ps | 30.41 ps | -0.00 ps | 2.00 ps | yes |
+| worst fall opposite delta delay | 30.41 ps | 30.41 ps | -0.00 ps | 2.00 ps | yes |
 | worst fall opposite skew | 0.00 ps | 0.00 ps | 0.00 ps | 2.00 ps | yes |
 | worst glitch_low peak at model skews | 219.79 mV | 219.79 mV | -0.01 mV | 15.00 mV | yes |
 | worst glitch_low width at model skews | 43.80 ps | 43.80 ps | 0.00 ps | 2.19 ps | yes |
@@ -181,8 +181,6 @@ Slack at the receiver pin (OpenSTA; the check's own time as in the quiet path, t
 | setup | fall | 9614.61 ps | 9584.21 ps | -30.41 ps |
 | setup | rise | 9610.65 ps | 9568.42 ps | -42.23 ps |
 
-![whole timed path](q2_gate_m2_60_path.png)
-
 ## Planted faults (CI, one at a time)
 
 Each is caught by a value outside its tolerance on that arc, never by a simulator error, against a reference that does not pass through the faulted step.
@@ -198,4 +196,6 @@ Each is caught by a value outside its tolerance on that arc, never by a simulato
 - `sdf_edge_swapped` (SDF writer: the rise and fall slots of every entry swapped): spine_rc: each SDF entry as OpenSTA annotates it against the independent simulation's whole-path runs (tests/test_paths.py).
 - `sdf_min_max_swapped` (SDF writer: the min and max slots of every entry swapped (the same-direction delta written for max analysis)): spine_rc: each SDF entry as OpenSTA annotates it against the independent simulation's whole-path runs (tests/test_paths.py).
 
-Wall time 177 s.
+Pictures, written beside this report by the main job (README: only the default case's are committed): q2_gate_m2_60_bode.png (Z(s), full net and model), q2_gate_m2_60_waveforms.png (receiver pins, full net against model), q2_gate_m2_60_path.png (the whole timed path, OpenSTA's arrivals marked).
+
+Wall time 319 s.

@@ -179,8 +179,6 @@ Slack at the receiver pin (OpenSTA; the check's own time as in the quiet path, t
 | recovery | rise | 9284.35 ps | 9048.42 ps | -235.93 ps |
 | removal | rise | 694.15 ps | 529.87 ps | -164.27 ps |
 
-![whole timed path](q2_rstb_m2_1000_path.png)
-
 ## Planted faults (CI, one at a time)
 
 Each is caught by a value outside its tolerance on that arc, never by a simulator error, against a reference that does not pass through the faulted step.
@@ -196,4 +194,6 @@ Each is caught by a value outside its tolerance on that arc, never by a simulato
 - `sdf_edge_swapped` (SDF writer: the rise and fall slots of every entry swapped): spine_rc: each SDF entry as OpenSTA annotates it against the independent simulation's whole-path runs (tests/test_paths.py).
 - `sdf_min_max_swapped` (SDF writer: the min and max slots of every entry swapped (the same-direction delta written for max analysis)): spine_rc: each SDF entry as OpenSTA annotates it against the independent simulation's whole-path runs (tests/test_paths.py).
 
-Wall time 174 s.
+Pictures, written beside this report by the main job (README: only the default case's are committed): q2_rstb_m2_1000_bode.png (Z(s), full net and model), q2_rstb_m2_1000_waveforms.png (receiver pins, full net against model), q2_rstb_m2_1000_path.png (the whole timed path, OpenSTA's arrivals marked).
+
+Wall time 315 s.

@@ -179,8 +179,6 @@ Slack at the receiver pin (OpenSTA; the check's own time as in the quiet path, t
 | recovery | rise | 9567.58 ps | 9563.92 ps | -3.67 ps |
 | removal | rise | 412.73 ps | 409.19 ps | -3.54 ps |
 
-![whole timed path](q2_rstb_m3_200_low_path.png)
-
 ## Planted faults (CI, one at a time)
 
 Each is caught by a value outside its tolerance on that arc, never by a simulator error, against a reference that does not pass through the faulted step.
@@ -196,4 +194,6 @@ Each is caught by a value outside its tolerance on that arc, never by a simulato
 - `sdf_edge_swapped` (SDF writer: the rise and fall slots of every entry swapped): spine_rc: each SDF entry as OpenSTA annotates it against the independent simulation's whole-path runs (tests/test_paths.py).
 - `sdf_min_max_swapped` (SDF writer: the min and max slots of every entry swapped (the same-direction delta written for max analysis)): spine_rc: each SDF entry as OpenSTA annotates it against the independent simulation's whole-path runs (tests/test_paths.py).
 
-Wall time 169 s.
+Pictures, written beside this report by the main job (README: only the default case's are committed): q2_rstb_m3_200_low_bode.png (Z(s), full net and model), q2_rstb_m3_200_low_waveforms.png (receiver pins, full net against model), q2_rstb_m3_200_low_path.png (the whole timed path, OpenSTA's arrivals marked).
+
+Wall time 305 s.

@@ -89,9 +89,9 @@ Model against net at the worst points:
 | worst fall opposite delta delay at model skews | 50.13 ps | 50.13 ps | -0.00 ps | 2.51 ps | yes |
 | worst fall opposite delta delay | 50.13 ps | 50.13 ps | -0.00 ps | 2.51 ps | yes |
 | worst fall opposite skew | 12.10 ps | 12.10 ps | -0.00 ps | 2.00 ps | yes |
-| worst glitch_low peak at model skews | 288.21 mV | 288.21 mV | -0.01 mV | 15.00 mV | yes |
-| worst glitch_low width at model skews | 55.36 ps | 55.35 ps | 0.00 ps | 2.77 ps | yes |
-| worst glitch_low peak | 288.21 mV | 288.21 mV | -0.01 mV | 15.00 mV | yes |
+| worst glitch_low peak at model skews | 288.21 mV | 288.21 mV | -0.00 mV | 15.00 mV | yes |
+| worst glitch_low width at model skews | 55.35 ps | 55.35 ps | 0.00 ps | 2.77 ps | yes |
+| worst glitch_low peak | 288.21 mV | 288.21 mV | -0.00 mV | 15.00 mV | yes |
 | worst glitch_low skew | 6.79 ps | 6.79 ps | -0.00 ps | 2.00 ps | yes |
 | worst glitch_high peak at model skews | -414.55 mV | -414.55 mV | 0.00 mV | 15.00 mV | yes |
 | worst glitch_high width at model skews | 64.35 ps | 64.35 ps | -0.00 ps | 3.22 ps | yes |
@@ -181,8 +181,6 @@ Slack at the receiver pin (OpenSTA; the check's own time as in the quiet path, t
 | setup | fall | 9521.47 ps | 9471.33 ps | -50.13 ps |
 | setup | rise | 9516.37 ps | 9446.18 ps | -70.19 ps |
 
-![whole timed path](q2_scd_m2_80_path.png)
-
 ## Planted faults (CI, one at a time)
 
 Each is caught by a value outside its tolerance on that arc, never by a simulator error, against a reference that does not pass through the faulted step.
@@ -198,4 +196,6 @@ Each is caught by a value outside its tolerance on that arc, never by a simulato
 - `sdf_edge_swapped` (SDF writer: the rise and fall slots of every entry swapped): spine_rc: each SDF entry as OpenSTA annotates it against the independent simulation's whole-path runs (tests/test_paths.py).
 - `sdf_min_max_swapped` (SDF writer: the min and max slots of every entry swapped (the same-direction delta written for max analysis)): spine_rc: each SDF entry as OpenSTA annotates it against the independent simulation's whole-path runs (tests/test_paths.py).
 
-Wall time 160 s.
+Pictures, written beside this report by the main job (README: only the default case's are committed): q2_scd_m2_80_bode.png (Z(s), full net and model), q2_scd_m2_80_waveforms.png (receiver pins, full net against model), q2_scd_m2_80_path.png (the whole timed path, OpenSTA's arrivals marked).
+
+Wall time 292 s.

@@ -191,8 +191,6 @@ Slack at the receiver pin (OpenSTA; the check's own time as in the quiet path, t
 | setup | fall | 9014.56 ps | 8737.64 ps | -276.92 ps |
 | setup | rise | 8871.58 ps | 8483.43 ps | -388.16 ps |
 
-![whole timed path](q2_scd_tm2_2500_rlc_path.png)
-
 ## Planted faults (CI, one at a time)
 
 Each is caught by a value outside its tolerance on that arc, never by a simulator error, against a reference that does not pass through the faulted step.
@@ -208,4 +206,6 @@ Each is caught by a value outside its tolerance on that arc, never by a simulato
 - `sdf_edge_swapped` (SDF writer: the rise and fall slots of every entry swapped): spine_rc: each SDF entry as OpenSTA annotates it against the independent simulation's whole-path runs (tests/test_paths.py).
 - `sdf_min_max_swapped` (SDF writer: the min and max slots of every entry swapped (the same-direction delta written for max analysis)): spine_rc: each SDF entry as OpenSTA annotates it against the independent simulation's whole-path runs (tests/test_paths.py).
 
-Wall time 186 s.
+Pictures, written beside this report by the main job (README: only the default case's are committed): q2_scd_tm2_2500_rlc_bode.png (Z(s), full net and model), q2_scd_tm2_2500_rlc_waveforms.png (receiver pins, full net against model), q2_scd_tm2_2500_rlc_path.png (the whole timed path, OpenSTA's arrivals marked).
+
+Wall time 335 s.

@@ -188,8 +188,6 @@ OpenSTA with the kit's quiet delays in place of its own (spine_rc_quiet.sdf, the
 | u_vrcv/Q rise (victim rise) min arrival | 457.74 ps | 457.62 ps | 0.12 ps | 2.29 ps | yes |
 | u_vrcv/Q rise (victim rise) max arrival | 1470.67 ps | 1470.55 ps | 0.12 ps | 7.35 ps | yes |
 
-![whole timed path](spine_rc_path.png)
-
 ## Planted faults (CI, one at a time)
 
 Each is caught by a value outside its tolerance on that arc, never by a simulator error, against a reference that does not pass through the faulted step.
@@ -205,4 +203,6 @@ Each is caught by a value outside its tolerance on that arc, never by a simulato
 - `sdf_edge_swapped` (SDF writer: the rise and fall slots of every entry swapped): spine_rc: each SDF entry as OpenSTA annotates it against the independent simulation's whole-path runs (tests/test_paths.py).
 - `sdf_min_max_swapped` (SDF writer: the min and max slots of every entry swapped (the same-direction delta written for max analysis)): spine_rc: each SDF entry as OpenSTA annotates it against the independent simulation's whole-path runs (tests/test_paths.py).
 
-Wall time 134 s.
+Pictures, written beside this report by the main job (README: only the default case's are committed): spine_rc_bode.png (Z(s), full net and model), spine_rc_waveforms.png (receiver pins, full net against model), spine_rc_path.png (the whole timed path, OpenSTA's arrivals marked).
+
+Wall time 253 s.
