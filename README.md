@@ -64,7 +64,21 @@ one for each core the job may use).
   sends each signal to a running job, checks that no process is left and no run was cut
   short as finished, and resumes it to the end.
 
-Wall time of a case, by kind: see "CI time" below.
+Wall time of a case, by kind, measured at commit 131dd5a on a clean clone with an empty
+HOME on this machine (8 shared vCPUs; `/usr/bin/time`, ngspice included):
+
+| case (kind) | runs | all 8 cores (`-j 8`, machine otherwise idle) | one core (`-j 1`) |
+|---|---:|---|---|
+| spine_rc (RC, the default; 7.4 ns at 5 ps) | 131 | 2 min 28 s, 11.1 CPU-min | 11 min 27 s, 11.2 CPU-min (`taskset -c 7`, the other cores busy) |
+| q2_clk_tm2_2000_rlc (RLC; 7.4 ns at 1 ps) | 127 | 9 min 42 s, 49.4 CPU-min | not run; its CPU time, about 49 min, is what one core takes |
+| `--all` (16 RC, 3 RLC) | 2305 | 71 min 15 s on 5 cores (`-j 5`, `.ci/run` on two other cores beside it), 330 CPU-min | about 5.5 hours (its CPU time) |
+
+The RC cases' runs are 1.9 to 8.1 ns long (`--list`), so spine_rc is one of the costlier;
+q2_clk_tm2_2000_rlc's runs took 23 CPU-seconds each on average, spine_rc's 5.  Under `--all`
+each round of runs waits for its slowest (an RLC run), so on few cores the RC cases finish
+early and the RLC ones set the wall time.  The `--all` run above wrote exactly the
+committed `reports/` (cases.json byte for byte; every report and SDF but its "Wall time"
+line).
 
 ## Worst-case aggressor alignment
 
@@ -278,30 +292,24 @@ checked by a test:
   2 ps; at 3 ps a glitch peak is 1.0 mV off its 1 ps value, against a 1 mV gate.
 
 Measured in December 2026 on this machine (8 shared vCPUs): `.ci/run` on a clean clone
-with an empty HOME, pinned to 2 cores (`taskset -c 0,1`), took 25.0 min and 47.9 CPU
-minutes (`/usr/bin/time`, ngspice included; 3450 tests), the other cores mostly idle; the
-timed paths are 2.4 CPU minutes of it (20 independent whole-path runs at 2 ps, 6 runs of
-the models with the receiving cell live, 9 OpenSTA runs).  In an earlier session, with
-the other 6 cores busy, the suite without the timed paths took 31.6 min and 61.2 CPU
-minutes (3310 tests).  15.7 CPU minutes of it are the RLC nets: their skew-0 playback at a 1 ps step
-(36 runs, 12.4 min), one of them by the independent path (1.9 min) and without its
-inductors (1.5 min).  The same suite before them took 18.0 min and 34.5 CPU minutes in
-another session; the rest of it took 45 CPU minutes in this one (see below on comparing
-sessions).  The suite as it stood before
-these measures (with the same recorder) and as it stands, run side by side on 4 cores
-each: 63.1 CPU minutes against 35.6 (two sessions), 0.56; the checks it had now take 0.52
-of their CPU, and the checks this added (the long-timing reference of
-`tests/test_settle.py`, the independent path at half its step) the rest.  CPU seconds of
-one session against another's on a shared machine differ by up to 40%, so only sessions
-run side by side are compared.  Nearly all of it is ngspice runs, one thread each, dealt
-out by a process pool in rounds, so the wall time is about the CPU time over the cores
-plus a minute or two (setup, STA, the rounds' last runs): the whole of `.ci/run` 6 min on
-8 cores and 18 min on 2, the tests alone 10 min on 4.
+with an empty HOME at commit 131dd5a, pinned to 2 cores (`taskset -c 0,1`) while `--all`
+ran on five others and a one-core main job on the last, took 51.3 min and 97.1 CPU
+minutes (`/usr/bin/time`, ngspice included; 3479 tests): with every core busy each ngspice
+run took about twice its CPU time on an idle machine (spine_rc's runs 5 s against 2.5 s),
+so that figure is the crowded machine's, not the suite's.  The main job's tests
+(`tests/test_main_job.py`: the stopped and resumed job, the failed run, 94 runs) are 4.4
+CPU minutes of it and the aborting RLC deck (`tests/test_decks.py`, 3 runs at 1 ps) 1.0.
+In an earlier session (3450 tests, before these) `.ci/run` on 2 cores took 25.0 min and
+47.9 CPU minutes with the other cores mostly idle.  CPU seconds of one session against
+another's on a shared machine differ by up to 40%, and more when its other cores are
+busy, so only sessions run side by side are compared.  Nearly all of it is ngspice runs,
+one thread each, dealt out by a process pool in rounds, so the wall time is about the CPU
+time over the cores plus a minute or two (setup, STA, the rounds' last runs).
 
-`--all` runs what CI leaves out: the search on the other 14 cases (full net and model,
-about 100 runs a case) and their replays, every figure of every case into the reports;
-`scripts/rlc_report.py` the RLC cases' search (about 20 CPU minutes a case at their 1 ps
-step) and what `reports/rlc.md` holds.  Not
+`--all` runs what CI leaves out: the search on the other 14 cases, the three RLC ones
+among them (full net and model, about 120 runs a case) and their replays, every figure of
+every case into the reports (wall time and CPU above); `scripts/rlc_report.py` what
+`reports/rlc.md` holds.  Not
 in CI either, as benchmarks: `scripts/settle.py` (every case at the long timing, about 1800
 runs), `scripts/independent_check.py` (170 runs at 2 ps) and `scripts/alignment_sweep.py`
 (a few thousand).
