@@ -22,6 +22,13 @@ SEARCHED = ("spine_rc", "q2_gaten_m3_600_3agg", "q2_scd_m2_80", "q2_gate_m2_60",
             "q2_rstb_m3_200_low")
 # RLC cases checked against the independent path at skew 0 (the shortest transient).
 INDEPENDENT_RLC = ("q2_clk_tm2_2000_rlc",)
+# The RLC cases CI plays (full net and model at skew 0): the one that aborted at a source
+# corner (tests/test_decks.py) and the independent path checks.  A run at their 1 ps step is
+# about 23 CPU-seconds, and the three cost 15 of CI's 88 CPU minutes on 2 cores; the other
+# two are played by the main job's --all, which gates them the same way.
+CI_RLC = ("q2_clk_tm2_2000_rlc",)
+# Every case CI plays at skew 0: each RC case and CI_RLC.
+PLAYED = [n for n in CASE_NAMES if not cases.get(n).inductance or n in CI_RLC]
 
 
 def pytest_configure(config):
@@ -86,12 +93,12 @@ def spine_reduce():
 
 @pytest.fixture(scope="session")
 def played(tmp_path_factory):
-    """Full net and reduced model of every case, and a case's model with each planted
+    """Full net and reduced model of every case CI plays (PLAYED), and a case's model with each planted
     fault (FAULT_CASES), played back together: rounds of one process pool for all of them.
     {(case, 'full' | 'model' | fault): figures, or the exception that stopped that net}."""
     root = tmp_path_factory.mktemp("played")
     items, keys = [], []
-    for name in CASE_NAMES:
+    for name in PLAYED:
         w = root / name
         search = alignment.Search() if name in SEARCHED else None
         items.append((name, flow.reference(name, w / "full"), w / "play_full", (), search))

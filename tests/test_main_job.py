@@ -219,8 +219,12 @@ def _finished(work):
             if "Total elapsed time" in p.read_text()}
 
 
-def _start(work, reports, *extra):
-    env = {k: v for k, v in os.environ.items() if k != ngspice.SHARED}   # real runs only
+def _start(work, reports, *extra, shared=False):
+    """The job as a subprocess; without `shared`, every run a real ngspice run (none taken
+    from the test session's earlier runs of the same deck), so there is one to stop."""
+    env = dict(os.environ)
+    if not shared:
+        env.pop(ngspice.SHARED, None)
     return subprocess.Popen([sys.executable, "-m", "urcouplingreduce", CHEAP, "-j", "2",
                              "--work", str(work), "--reports", str(reports), *extra],
                             cwd=REPO, env=env, stdout=subprocess.PIPE,
@@ -270,7 +274,9 @@ def test_sigint_and_sigterm_stop_the_job_and_reuse_finishes_it(tmp_path):
     done = _signal_while_ngspice_runs(proc, work, signal.SIGTERM, after=len(kept) + 4)
     kept = _stopped(proc, work, done, signal.SIGTERM)
 
-    proc = _start(work, reports, "--reuse")
+    # to the end: what the stopped jobs finished is reused from --work; the rest may come
+    # from the session's runs of the same decks (conftest.played searched this case)
+    proc = _start(work, reports, "--reuse", shared=True)
     out, err = proc.communicate(timeout=POLLS * 0.1)
     assert proc.returncode in (0, 1), err[-3000:]
     m = re.search(r"^urcouplingreduce: (\d+) ngspice runs simulated, (\d+) reused", err, re.M)

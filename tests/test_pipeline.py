@@ -1,4 +1,4 @@
-"""Steps 6-8 on every case: the reduced model against the full net in transistor-level
+"""Steps 6-8 on every case CI plays: the reduced model against the full net in transistor-level
 playback, the signs physics demands, OpenSTA against ngspice, and the planted faults."""
 import re
 from pathlib import Path
@@ -7,7 +7,10 @@ import pytest
 
 from urcouplingreduce import cases, flow, gates
 
-CASE_NAMES = list(cases.CASES)
+from conftest import PLAYED
+
+# the cases CI plays (conftest.PLAYED: every RC case and CI_RLC; --all plays the rest)
+CASE_NAMES = PLAYED
 UNMET = Path(__file__).resolve().parents[1] / "UNMET.md"
 
 # Step 6: every playback figure of the model within its gate of the full net's.

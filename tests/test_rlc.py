@@ -10,7 +10,10 @@ import pytest
 
 from urcouplingreduce import cases, flow, gates, krylov, nets, project, realise, report
 
+from conftest import CI_RLC
+
 RLC_CASES = [n for n, c in cases.CASES.items() if c.inductance]
+# playback of an RLC case in CI: conftest.CI_RLC (the main job's --all plays them all)
 # Ringing: measured (reports/rlc.md) on q2_clk_tm2_2000_rlc, the buf_8 aggressor's receiver
 # 5.3 mV further over VDD and 6.2 mV further under ground with its line's inductance than
 # without; 3 mV is three times the glitch floor (playback.GLITCH_FLOOR).
@@ -32,6 +35,12 @@ def _check_moments(mna, model, k, G=None, C=None, B=None):
 def pade(stamped):
     c = {n: cases.get(n) for n in RLC_CASES}
     return {n: krylov.sym_lanczos(stamped[n], c[n].s0, c[n].q) for n in RLC_CASES}
+
+
+def test_ci_plays_an_rlc_case_that_every_rlc_check_of_playback_reads():
+    from conftest import INDEPENDENT_RLC
+    assert CI_RLC and set(CI_RLC) <= set(RLC_CASES)
+    assert set(INDEPENDENT_RLC) <= set(CI_RLC) and RINGING_CASE in CI_RLC
 
 
 def test_the_rlc_cases_are_rlc(stamped, read_back):
@@ -111,7 +120,7 @@ def test_moment_counts_reported_are_the_measured_ones(stamped, reduced, pade):
                                rel) == 2 * q, n
 
 
-@pytest.mark.parametrize("case", RLC_CASES)
+@pytest.mark.parametrize("case", CI_RLC)
 def test_inductance_shows_at_the_edges(case, read_back, figs, kit):
     """The inductance written is each run's partial self-inductance, and on every case an
     aggressor's run is inductive at its own edges: omega L'/R' over 2 (reports/rlc.md has
@@ -123,7 +132,7 @@ def test_inductance_shows_at_the_edges(case, read_back, figs, kit):
     assert max(x["omega_l_over_r"] for net, x in w.items() if net != "victim") > 2, (case, w)
 
 
-@pytest.mark.parametrize("case", RLC_CASES)
+@pytest.mark.parametrize("case", CI_RLC)
 def test_ringing_of_the_model_is_the_nets(case, figs):
     """Each receiver pin's overshoot and undershoot past its rails, model against net,
     within the playback's glitch gate (the figure is a voltage at a pin, as the glitch)."""
@@ -135,13 +144,16 @@ def test_ringing_of_the_model_is_the_nets(case, figs):
 
 @pytest.fixture(scope="module")
 def no_l(tmp_path_factory):
-    """RINGING_CASE's full net with every inductor shorted, played at skew 0."""
+    """RINGING_CASE's full net with every inductor shorted: playback's first round (the
+    quiet and calibration runs), which is all its ringing figures need."""
+    from urcouplingreduce import ngspice
     root = tmp_path_factory.mktemp("no_l")
     sub = root / "full.sp"
     sub.write_text(realise.full_subckt(nets.shorted_inductors(cases.net(RINGING_CASE))))
-    (out,) = flow.play_all([(RINGING_CASE, sub, root / "play")])
-    if isinstance(out, Exception):
-        raise out
+    out = {}
+    g = flow.playing(RINGING_CASE, sub, root / "play", out=out)
+    g.send(ngspice.run_many(next(g)))       # round 1 measured; round 2 not run
+    g.close()
     return out
 
 

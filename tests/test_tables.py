@@ -9,7 +9,9 @@ from scipy.interpolate import RegularGridInterpolator
 
 from urcouplingreduce import cases, gates, liberty, spef, sta, tables
 
-CASE_NAMES = list(cases.CASES)
+from conftest import PLAYED
+
+CASE_NAMES = PLAYED      # the cases CI plays (conftest.PLAYED)
 
 
 def _table(idx1, idx2, values, variables=(tables.SLEW, tables.LOAD)):

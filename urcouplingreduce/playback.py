@@ -612,6 +612,14 @@ def scenarios(net_subckt_path, roles, workdir, timing=Timing(), faults=(), kit=N
             driver_slew[f"{a}_{e}"] = cal.slew(f"d_{a}", went_up, (t_in, win[e][1]))
             agg_lead[f"{a}_{e}"] = t_out - cal.edge_begins(f"d_{a}", went_up,
                                                             (t_in, win[e][1]))
+    # Ringing, from round 1 alone: each net's receiver pin past its rails while that net
+    # switches and the others are still (the victim in the quiet run, the aggressors in the
+    # calibration run: they switch together there, but sit on either side of the still
+    # victim).
+    result["ringing"] = {
+        net: dict(zip(("overshoot", "undershoot"),
+                      (quiet if net == "victim" else cal).ringing(f"r_{net}", T.t0 - T.lead)))
+        for net, *_ in B.roles}
     B.place = dict(
         # where the quiet victim driver pin crosses: skew 0 of every aggressor
         target={e: quiet.cross("d_victim", "output", e == "rise", win[e]) for e in EDGES},
@@ -639,13 +647,6 @@ def scenarios(net_subckt_path, roles, workdir, timing=Timing(), faults=(), kit=N
                                    for s in DIRECTIONS}
     for g, p in zip(GLITCHES, runs[2:]):
         result[g] = B.glitch_point(p, g, g, zero)
-    # Ringing: each net's receiver pin past its rails while that net switches and the others
-    # are still (the victim in the quiet run, the aggressors in the calibration run: they
-    # switch together there, but sit on either side of the still victim).
-    result["ringing"] = {
-        net: dict(zip(("overshoot", "undershoot"),
-                      (quiet if net == "victim" else cal).ringing(f"r_{net}", T.t0 - T.lead)))
-        for net, *_ in B.roles}
     result["aggressor_delay"] = agg_delay
     result["driver_slew"] = driver_slew
     result["alignment"] = {d: {e: shown[d][e]["aligned"] for e in EDGES} for d in DIRECTIONS}
