@@ -27,8 +27,15 @@ INDEPENDENT_RLC = ("q2_clk_tm2_2000_rlc",)
 # about 23 CPU-seconds, and the three cost 15 of CI's 88 CPU minutes on 2 cores; the other
 # two are played by the main job's --all, which gates them the same way.
 CI_RLC = ("q2_clk_tm2_2000_rlc",)
-# Every case CI plays at skew 0: each RC case and CI_RLC.
-PLAYED = [n for n in CASE_NAMES if not cases.get(n).inductance or n in CI_RLC]
+# RC cases CI plays at skew 0 besides the searched ones: with SEARCHED, every (victim
+# driver, receiver pin) pair, both layers, two and three aggressors, and the two longest RC
+# nets (1000 and 1233 um).  The other five RC cases (q1_clk_m2_1000, q1_gaten_m3_600_3agg,
+# q1_scd_m2_150, q2_clk_m3_400_3agg, q2_rstb_m2_1000: 5 CPU minutes) are played and gated by
+# the main job's --all; CI on 2 cores stays under 40 minutes (README, CI time).
+SKEW0 = ("q1_gaten_m2_50", "q1_gate_m2_300_low", "q1_rstb_m3_250", "q1_scd_m3_1000_3agg",
+         "q2_gate_m3_1200", "q2_clk_m2_300_3agg")
+# Every case CI plays, in case order.
+PLAYED = [n for n in CASE_NAMES if n in SEARCHED + SKEW0 + CI_RLC]
 
 
 def pytest_configure(config):

@@ -92,6 +92,23 @@ def test_ci_sample_covers_every_pin_both_drivers_and_aggressor_counts():
     assert {a.driver for c in cs for a in c.aggressors} == {BUF8_X, INV4_Y}
 
 
+def test_ci_plays_a_sample_that_covers_the_set():
+    """conftest.PLAYED: every victim driver and receiver pin pair of the set, both RC
+    layers, two and three aggressors, the longest RC net, and an RLC case."""
+    from conftest import PLAYED
+    played = [cases.get(n) for n in PLAYED]
+
+    def pairs(cs):
+        return {(c.driver, c.receiver) for c in cs}
+    assert pairs(played) == pairs(cases.CASES.values())
+    rc = [c for c in played if not c.inductance]
+    assert {c.layer for c in rc} == {c.layer for c in cases.CASES.values() if not c.inductance}
+    assert {len(c.aggressors) for c in played} == {2, 3}
+    assert max(c.run_um for c in rc) == max(c.run_um for c in cases.CASES.values()
+                                            if not c.inductance)
+    assert any(c.inductance for c in played)
+
+
 def cells_smin(kit, layer):
     from urcouplingreduce.stack import read_itf
     return read_itf(str(kit.itf)).conductors[layer].smin

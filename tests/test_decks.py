@@ -7,9 +7,9 @@ ran on a grid half a step off that corner, the CLK corner at 3016.7 ps lay on th
 and the run of equal steps reached it 1.15e-22 s short, just past ngspice's own MINBREAK
 (1e-22 s, 10 x its smallest step), so the leftover step of 1.15e-22 s was forced and did not
 converge.  The deck sets MINBREAK (playback.MINBREAK).  Here that very deck is rendered
-again (the same aggressor inputs, its DC operating point as .nodeset as the search had it):
-with the kit's setting it runs to the end; with ngspice's own MINBREAK it must abort at that
-corner, or the deck would not be the one that aborted; and up to the corner both runs take
+again (the same aggressor inputs, the model's DC operating point as .nodeset as the search
+had it): with the kit's setting it runs to the end; with ngspice's own MINBREAK it must
+abort at that corner, or the deck would not be the one that aborted; and up to the corner both runs take
 the same time points and values: the setting changes nothing else.
 """
 import numpy as np
@@ -27,9 +27,9 @@ NGSPICE_MINBREAK = 1e-22      # ngspice 45's own at a 1 ps step: 10 x 1e-11 x TM
 
 
 @pytest.fixture(scope="module")
-def aborted(tmp_path_factory, kit):
+def aborted(tmp_path_factory, kit, figs):
     """(runs with the kit's deck, the same deck at ngspice's own MINBREAK): each
-    (deck text, folder, plots or RunError)."""
+    plots or RunError, run side by side."""
     root = tmp_path_factory.mktemp("decks")
     sub, _, _ = flow.model(CASE, root / "model", kit=kit)
     hdr = liberty.header(kit.liberty)
@@ -40,23 +40,19 @@ def aborted(tmp_path_factory, kit):
         return playback.render("search/opposite_10", sub, roles, T, hdr, kit, AGG,
                                nodeset=nodeset)
 
-    # the search's runs started from the operating point of the net's first run from the
-    # same source levels (playback._Bench.job): found here the same way
-    first = ngspice.run(deck(), root / "first", kit=kit, scale_end=T.tstop)
-    assert first[-1]["time"][-1] >= T.tstop
-    op = ngspice.initial_solution(root / "first")
-    assert op, "no DC operating point in the first run's log"
+    # the search's runs start from the DC operating point of the net's first run from the
+    # same source levels (playback._Bench.job): the model's skew-0 opposite run, whose
+    # playback CI has (conftest.CI_RLC) and keeps by those levels
+    op = figs(CASE, "model")["operating_points"].get(playback.initial_state(deck()))
+    assert op, "no DC operating point of the model from these source levels"
     text = deck(op)
     line = f".options minbreak={playback._num(playback.MINBREAK)}"
     assert line in text.splitlines()
-    out = {}
-    for name, t in (("kit", text),
-                    ("ngspice", text.replace(line, f".options minbreak={NGSPICE_MINBREAK:g}"))):
-        try:
-            out[name] = ngspice.run(t, root / name, kit=kit, scale_end=T.tstop)
-        except ngspice.RunError as e:
-            out[name] = e
-    return out, root, T
+    variants = {"kit": text,
+                "ngspice": text.replace(line, f".options minbreak={NGSPICE_MINBREAK:g}")}
+    runs = ngspice.run_many([(t, root / name, dict(kit=kit, scale_end=T.tstop))
+                             for name, t in variants.items()], return_exceptions=True)
+    return dict(zip(variants, runs)), root, T
 
 
 def test_the_aborting_search_point_runs_to_the_end(aborted):

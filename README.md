@@ -287,12 +287,14 @@ checked by a test:
   drivers, every receiver pin, 2 and 3 aggressors (`tests/conftest.py` SEARCHED, checked by
   `tests/test_cases.py`); the search's behaviours (cliffs, an aggressor past the common
   cliff, budgets) on small synthetic objectives in `tests/test_alignment.py`.
-- **One RLC case in CI.**  CI plays every RC case and q2_clk_tm2_2000_rlc (the RLC case
-  that aborted, and the one the independent path and the ringing checks read) at skew 0;
-  the other two RLC cases cost 10 of CI's CPU minutes at their 1 ps step, and `--all`
-  plays and gates them (`tests/conftest.py` CI_RLC).  Their moments, passivity and basis
-  checks stay in CI on every case.  The ringing without inductance takes only playback's
-  first round (the quiet and calibration runs).
+- **A sample of the cases in CI.**  CI plays at skew 0 the five searched cases, six more RC
+  cases that with them hold every (victim driver, receiver pin) pair of the set, both
+  layers, two and three aggressors and the two longest RC nets, and q2_clk_tm2_2000_rlc (the
+  RLC case that aborted, and the one the independent path and the ringing checks read)
+  (`tests/conftest.py` PLAYED, checked by `tests/test_cases.py`).  The other five RC cases
+  (5 CPU minutes) and two RLC cases (10 CPU minutes at their 1 ps step) are played and gated
+  by `--all`.  Moments, passivity and basis checks stay in CI on every case.  The ringing
+  without inductance takes only playback's first round (the quiet and calibration runs).
 - **The independent path's step from its own convergence test**
   (`tests/test_independent.py`: halving it moves no figure by more than half its gate):
   2 ps; at 3 ps a glitch peak is 1.0 mV off its 1 ps value, against a 1 mV gate.
@@ -312,8 +314,8 @@ busy, so only sessions run side by side are compared.  Nearly all of it is ngspi
 one thread each, dealt out by a process pool in rounds, so the wall time is about the CPU
 time over the cores plus a minute or two (setup, STA, the rounds' last runs).
 
-`--all` runs what CI leaves out: the playback of two RLC cases, the search on the other
-14 cases, the three RLC ones among them (full net and model, about 120 runs a case) and their replays, every figure of
+`--all` runs what CI leaves out: the playback of five RC and two RLC cases, the search on
+the other 14 cases, the three RLC ones among them (full net and model, about 120 runs a case) and their replays, every figure of
 every case into the reports (wall time and CPU above); `scripts/rlc_report.py` what
 `reports/rlc.md` holds.  Not
 in CI either, as benchmarks: `scripts/settle.py` (every case at the long timing, about 1800
